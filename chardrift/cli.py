@@ -38,6 +38,8 @@ def _parser():
     ch.add_argument("--traps", default=None)
     ch.add_argument("--out", default="out")
     ch.add_argument("--build", default="build")
+    ch.add_argument("--aged-only", action="store_true",
+                    help="characterise only the aged view (the fresh view is not rewritten)")
 
     s = sub.add_parser("sheet", help="Verilog, SDF and plots (not built yet)")
     s.add_argument("--lib", required=True)

@@ -1,0 +1,6 @@
+* chardrift netlist: inverter (own netlist; device kinds and sizes as the kit's inv_1).
+* Devices are chardrift's derived ones; chardrift char adds each view's dvt to every instance.
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+XMN0 Y A VGND VNB chardrift_nfet_01v8 w=0.65 l=0.15
+XMP0 Y A VPWR VPB chardrift_pfet_01v8_hvt w=1.0 l=0.15
+.ends

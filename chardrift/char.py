@@ -1,0 +1,539 @@
+"""chardrift char: fresh and aged NLDM characterisation of the cells in ngspice.
+
+Flow: cells.yaml and netlists -> derived devices (build/models) -> `.op` per input vector on the
+fresh netlists (leakage, PMOS gate levels) -> stress duty and trap-reference shift per PMOS ->
+view netlists (build/netlists/<view>/<cell>.spice) -> delay, slew, energy and capacitance decks in
+chunks of about 250 points, one ngspice process each, --jobs workers with one run folder each ->
+Liberty, derate table and report, each written whole under its final name.
+"""
+
+import dataclasses
+import math
+import os
+import resource
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import cells as cellmod
+from . import devices, kit, spice, stress
+from .errors import InputError, RunFailed
+from .fileio import write_atomic
+
+CHUNK_POINTS = 250
+DELAY_T0_NS = 0.05         # input ramp starts here (ns)
+STEPS_PER_WINDOW = 300      # transient step: this many steps across ramp plus expected response
+EXTRAPOLATION_NOTE = "device models extrapolated past 125 C"
+
+
+@dataclass
+class Corner:
+    name: str          # tt_025C_1v80
+    process: str
+    vdd: float
+    temp_c: float
+
+
+KIT_CORNER = Corner(kit.KIT_CORNER, "tt", 1.8, 25.0)
+
+
+@dataclass
+class Arc:
+    out: str
+    pin: str
+    state: dict        # side inputs
+    in_edge: str       # "rise" or "fall" of the related pin
+    out_edge: str
+
+
+@dataclass
+class ArcGroup:
+    """One Liberty timing group: related pin, sense, optional when, and its side states."""
+    out: str
+    pin: str
+    sense: str
+    when: str
+    states: list
+
+
+@dataclass
+class CellResult:
+    cell: object
+    index_1: list
+    index_2: list
+    pin_cap: dict = field(default_factory=dict)         # pin -> (rise_pF, fall_pF)
+    leakage: list = field(default_factory=list)         # (when, nW)
+    groups: list = field(default_factory=list)          # (ArcGroup, tables dict name -> 2D array)
+
+
+# ---- arcs -------------------------------------------------------------------------------------
+
+def when_of(state):
+    return "&".join((p if v else "!" + p) for p, v in state.items())
+
+
+def arc_groups(cell):
+    """Timing groups: per output and related pin, the sensitising side states grouped by sense."""
+    groups = []
+    for out, fn in cell.outputs.items():
+        for pin in cell.inputs:
+            others = [p for p in cell.inputs if p != pin]
+            by_sense = {}
+            for side in cellmod.vectors(others):
+                lo = cellmod.evaluate(fn, {**side, pin: 0})
+                hi = cellmod.evaluate(fn, {**side, pin: 1})
+                if lo == hi:
+                    continue
+                sense = "positive_unate" if hi > lo else "negative_unate"
+                by_sense.setdefault(sense, []).append(side)
+            if len(by_sense) == 1:
+                sense, states = next(iter(by_sense.items()))
+                groups.append(ArcGroup(out, pin, sense, "", states))
+            else:
+                for sense, states in by_sense.items():
+                    for s in states:
+                        groups.append(ArcGroup(out, pin, sense, when_of(s), [s]))
+    return groups
+
+
+def grid_of(cell):
+    i1, i2 = kit.kit_grid(cell.grid)
+    i1 = sorted(set(i1) | set(cell.extra_index_1))
+    i2 = sorted(set(i2) | set(cell.extra_index_2))
+    return i1, i2
+
+
+# ---- decks ------------------------------------------------------------------------------------
+
+def _common(cell, view, corner, netlist, models_lines, devices_path, title):
+    return {
+        "title": title,
+        "models": "\n".join(models_lines),
+        "devices": str(devices_path.resolve()),
+        "netlist": str(netlist.resolve()),
+        "temp": f"{corner.temp_c:g}",
+        "vdd": f"{corner.vdd:g}",
+        "ports": " ".join(cell.ports),
+        "cell": cell.name,
+    }
+
+
+def _sources(cell, vdd, driven_pin, state):
+    lines = []
+    for p in cell.inputs:
+        if p == driven_pin:
+            continue
+        lines.append(f"V{p} {p} 0 {vdd if state.get(p, 0) else 0:g}")
+    if driven_pin is not None:
+        lines.append(f"VIN {driven_pin} 0 PWL(0 0 1n 0 1.1n {vdd:g})")
+    return "\n".join(lines)
+
+
+def op_deck(cell, view, corner, netlist, models_lines, devices_path):
+    common = _common(cell, view, corner, netlist, models_lines, devices_path, f"{cell.name} {view} op")
+    pts, order = [], []
+    pmos = cell.pmos()
+    for k, vec in enumerate(cellmod.vectors(cell.inputs)):
+        alters = "\n".join(f"alter V{p} {corner.vdd if v else 0:g}" for p, v in vec.items())
+        probes = " ".join(f"$&v({_node(cell, d.g)})" for d in pmos)
+        pts.append(spice.fill(spice.template("op_point.sp"),
+                              {"alters": alters, "key": k, "probes": probes, "results": "results.txt"}))
+        order.append(vec)
+    deck = spice.fill(spice.template("op.sp"),
+                      {**common, "sources": _sources(cell, corner.vdd, None, {}), "points": "\n".join(pts)})
+    return deck, order
+
+
+def _node(cell, net):
+    return net if net in cell.ports else f"xdut.{net}"
+
+
+def _expected(probe, cload):
+    """Expected response time (ns) at a load, interpolated between the probe's two loads."""
+    (c0, e0), (c1, e1) = probe
+    e = e0 + (e1 - e0) * (cload - c0) / (c1 - c0)
+    return max(e, 0.2 * e0, 1e-3)
+
+
+def delay_points(cell, arc, corner, points, probe):
+    """Point lines of a delay deck: points are (key, slew_ns, cload_pF)."""
+    vdd = corner.vdd
+    v0, v1 = (0.0, vdd) if arc.in_edge == "rise" else (vdd, 0.0)
+    lo, hi = 0.2 * vdd, 0.8 * vdd
+    vs_trig, vs_targ = (lo, hi) if arc.out_edge == "rise" else (hi, lo)
+    lines = []
+    for key, slew, cl in points:
+        ramp = slew / 0.6
+        est = _expected(probe, cl)
+        t0 = DELAY_T0_NS
+        window = ramp + est
+        step = window / STEPS_PER_WINDOW
+        tstop = t0 + ramp + 4.0 * est + 0.05
+        lines.append(spice.fill(spice.template("delay_point.sp"), {
+            "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": f"{t0:.6g}", "t1": f"{t0 + ramp:.6g}",
+            "cload": f"{cl:.8g}", "step": f"{step:.6g}", "tstop": f"{tstop:.6g}",
+            "tend": f"{tstop - step:.6g}",
+            "pin": arc.pin, "out": arc.out, "vmid": f"{vdd / 2:g}",
+            "in_edge": arc.in_edge, "out_edge": arc.out_edge,
+            "vs_trig": f"{vs_trig:g}", "vs_targ": f"{vs_targ:g}",
+            "key": key, "results": "results.txt"}))
+    return "\n".join(lines)
+
+
+def delay_deck(cell, arc, view, corner, netlist, models_lines, devices_path, points, probe):
+    common = _common(cell, view, corner, netlist, models_lines, devices_path,
+                     f"{cell.name} {view} {arc.pin} {arc.in_edge} -> {arc.out} {arc.out_edge} "
+                     f"when {when_of(arc.state) or '-'}")
+    return spice.fill(spice.template("delay.sp"), {
+        **common, "sources": _sources(cell, corner.vdd, arc.pin, arc.state), "out": arc.out,
+        "points": delay_points(cell, arc, corner, points, probe)})
+
+
+def cap_deck(cell, pin, state, view, corner, netlist, models_lines, devices_path, slew, cload):
+    common = _common(cell, view, corner, netlist, models_lines, devices_path, f"{cell.name} {view} {pin} cap")
+    pts = []
+    vdd = corner.vdd
+    ramp = slew / 0.6
+    for key, (v0, v1) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
+        pts.append(spice.fill(spice.template("cap_point.sp"), {
+            "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": "0.05", "t1": f"{0.05 + ramp:.6g}",
+            "step": f"{(ramp + 0.5) / STEPS_PER_WINDOW:.6g}", "tstop": f"{0.05 + ramp + 2.0:.6g}",
+            "key": key, "results": "results.txt"}))
+    loads = "\n".join(f"CL{o} {o} 0 {cload:.8g}p" for o in cell.outputs)
+    return spice.fill(spice.template("cap.sp"), {
+        **common, "sources": _sources(cell, vdd, pin, state), "loads": loads, "points": "\n".join(pts)})
+
+
+# ---- running ----------------------------------------------------------------------------------
+
+def _run_deck(folder, name, text, prefix):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    lines, log = spice.run(deck, "results.txt")
+    out = []
+    for ln in lines:
+        f = ln.split()
+        if not f or f[0] != prefix:
+            raise RunFailed(f"unparsed result line {ln!r}", deck, log)
+        out.append((f, deck, log))
+    return out
+
+
+def run_ops(pool, cell_list, view, corner, netlists, models_lines, devices_path):
+    tasks = []
+    for cell in cell_list:
+        deck, order = op_deck(cell, view, corner, netlists[cell.name], models_lines, devices_path)
+
+        def task(folder, cell=cell, deck=deck, order=order):
+            rows = _run_deck(folder, f"op_{view}_{cell.name}", deck, "VECTOR")
+            if len(rows) != len(order):
+                raise RunFailed(f"{len(rows)} of {len(order)} vectors", rows[0][1] if rows else None)
+            result = []
+            for (f, d, log), vec in zip(rows, order):
+                pm = cell.pmos()
+                if len(f) != 4 + len(pm):
+                    raise RunFailed(f"unparsed vector line {' '.join(f)!r}", d, log)
+                ivdd = spice.parse_number(f[2], d, log)
+                ivpb = spice.parse_number(f[3], d, log)
+                gates = {dev.name: spice.parse_number(v, d, log) for dev, v in zip(pm, f[4:])}
+                result.append((vec, ivdd, ivpb, gates))
+            return result
+        tasks.append(task)
+    return dict(zip([c.name for c in cell_list], pool.map(tasks)))
+
+
+def leakage_states(cell, ops, vdd):
+    out = []
+    for vec, ivdd, ivpb, _ in ops:
+        out.append((when_of(vec), -(ivdd + ivpb) * vdd * 1e9))   # nW
+    return out
+
+
+# ---- shifts -----------------------------------------------------------------------------------
+
+def pmos_duties(cell, ops, vdd):
+    """Per PMOS: the function mission duty -> its stress duty, as gate-low flags per vector."""
+    flags = {}
+    op_vectors = [(vec, gates) for vec, _, _, gates in ops]
+    for dev in cell.pmos():
+        flags[dev.name] = stress.gate_low(op_vectors, dev.name, vdd)
+    return flags
+
+
+def shift_for_duty_map(traps, mission, age_s, flags, seed):
+    """Trap-reference dVth (mV) of one PMOS whose stress duty in each phase follows its gate."""
+    from . import reference
+    phases = [dataclasses.replace(p, duty=stress.duty(flags, p.duty)) for p in mission.phases]
+    m = dataclasses.replace(mission, phases=phases)
+    duties = {p.duty for p in phases}
+    if len(duties) == 1:
+        d = duties.pop()
+        return reference.trap_shift(traps, m, age_s, d, seed=seed), d
+    return reference.trap_shift(traps, m, age_s, None, seed=seed), float("nan")
+
+
+# ---- main -------------------------------------------------------------------------------------
+
+def netlist_path(build, view, cell):
+    """build/netlists/<signoff corner>/<cell>.spice: a fresh view's corner is its corner's name."""
+    folder = view[len("fresh_"):] if view.startswith("fresh_") else view
+    return Path(build) / "netlists" / folder / f"{cell.name}.spice"
+
+
+def view_name(mission_name, method, corner):
+    if mission_name is None:
+        return f"fresh_{corner.name}"
+    name = mission_name
+    if method != "trap":
+        name += f"_{method}"
+    if corner.name != kit.KIT_CORNER:
+        name += f"_{corner.name}"
+    return name
+
+
+def _resolve_mission(arg):
+    from . import missions
+    p = Path(arg)
+    if not p.suffix:
+        p = Path("missions") / f"{arg}.yaml"
+    if not p.is_file():
+        raise InputError(p, 0, "--mission", "mission file not found")
+    return missions.load_mission(p)
+
+
+def _check_units(header):
+    if header["time_unit"] != '"1ns"' or not header["capacitive_load_unit"].endswith('"pf"') \
+            or header["voltage_unit"] != '"1V"':
+        raise InputError(kit.kit_liberty(), 0, "units", "decks assume 1ns, 1pF and 1V")
+
+
+def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devices_path, ops=None):
+    """Characterise one view; dvts maps cell -> {device: dvt volts}. Returns CellResults."""
+    netlists = {}
+    for cell in cell_list:
+        path = netlist_path(build, view, cell)
+        write_atomic(path, f"* {cell.name} for view {view}: written by chardrift char\n"
+                     + cellmod.view_netlist(cell, dvts.get(cell.name, {})))
+        netlists[cell.name] = path
+    if ops is None:
+        ops = run_ops(pool, cell_list, view, corner, netlists, models_lines, devices_path)
+    results, tasks, meta = {}, [], []
+    for cell in cell_list:
+        i1, i2 = grid_of(cell)
+        res = CellResult(cell, i1, i2, leakage=leakage_states(cell, ops[cell.name], corner.vdd))
+        results[cell.name] = res
+        grid_pts = [(f"{i}_{j}", s, c) for i, s in enumerate(i1) for j, c in enumerate(i2)]
+        for g in arc_groups(cell):
+            for si, state in enumerate(g.states):
+                for in_edge in ("rise", "fall"):
+                    out_edge = in_edge if g.sense == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
+                    arc = Arc(g.out, g.pin, state, in_edge, out_edge)
+                    meta.append((cell, g, si, arc, grid_pts))
+        # capacitance: first sensitising state of the pin's first group, a middle slew, smallest load
+        for pin in cell.inputs:
+            gs = [g for g in arc_groups(cell) if g.pin == pin]
+            state = gs[0].states[0] if gs else {p: 0 for p in cell.inputs if p != pin}
+            deck = cap_deck(cell, pin, state, view, corner, netlists[cell.name], models_lines, devices_path,
+                            slew=i1[len(i1) // 2], cload=i2[0])
+
+            def cap_task(folder, cell=cell, pin=pin, deck=deck):
+                rows = _run_deck(folder, f"cap_{view}_{cell.name}_{pin}", deck, "CAP")
+                got = {}
+                for f, d, log in rows:
+                    got[f[1]] = abs(spice.parse_number(f[2], d, log)) / corner.vdd * 1e12   # pF
+                if set(got) != {"rise", "fall"}:
+                    raise RunFailed("capacitance deck gave no rise and fall", rows[0][1] if rows else None)
+                return ("cap", cell.name, pin, (got["rise"], got["fall"]))
+            tasks.append((2, cap_task))
+
+    # probes: expected response at the smallest and the largest load, fastest slew (one run per arc)
+    probe_tasks = []
+    for k, (cell, g, si, arc, grid_pts) in enumerate(meta):
+        i1, i2 = results[cell.name].index_1, results[cell.name].index_2
+        pts = [(f"p{j}", i1[0], c) for j, c in ((0, i2[0]), (1, i2[-1]))]
+        coarse = ((i2[0], 2.0), (i2[-1], 2.0 + 40.0 * i2[-1] / 0.1))
+        deck = delay_deck(cell, arc, view, corner, netlists[cell.name], models_lines, devices_path, pts, coarse)
+
+        def probe_task(folder, k=k, deck=deck, pts=pts):
+            rows = _run_deck(folder, f"probe_{view}_{k}", deck, "POINT")
+            if len(rows) != 2:
+                raise RunFailed("probe gave no two points", rows[0][1] if rows else None)
+            out = []
+            for (f, d, log), (_, _, c) in zip(rows, pts):
+                dly = spice.parse_number(f[2], d, log) * 1e9
+                slw = spice.parse_number(f[3], d, log) * 1e9
+                out.append((c, max(dly, 0.0) + slw))
+            return out
+        probe_tasks.append(probe_task)
+    probes = pool.map(probe_tasks)
+
+    for k, (cell, g, si, arc, grid_pts) in enumerate(meta):
+        for c0 in range(0, len(grid_pts), CHUNK_POINTS):
+            chunk = grid_pts[c0:c0 + CHUNK_POINTS]
+            deck = delay_deck(cell, arc, view, corner, netlists[cell.name], models_lines, devices_path,
+                              chunk, probes[k])
+
+            def dtask(folder, k=k, c0=c0, deck=deck, n=len(chunk)):
+                rows = _run_deck(folder, f"delay_{view}_{k}_{c0}", deck, "POINT")
+                if len(rows) != n:
+                    raise RunFailed(f"{len(rows)} of {n} points", rows[0][1] if rows else None)
+                vals = {}
+                for f, d, log in rows:
+                    if len(f) != 8:
+                        raise RunFailed(f"unparsed point line {' '.join(f)!r}", d, log)
+                    vals[f[1]] = tuple(spice.parse_number(x, d, log) for x in f[2:8])
+                return ("delay", k, vals)
+            tasks.append((len(chunk), dtask))
+    tasks.sort(key=lambda t: -t[0])     # longest first
+    outs = pool.map([t for _, t in tasks])
+
+    raw = {}
+    for o in outs:
+        if o[0] == "cap":
+            results[o[1]].pin_cap[o[2]] = o[3]
+        else:
+            raw.setdefault(o[1], {}).update(o[2])
+    # assemble tables: per group, per output edge, the slowest side state at each point
+    for cell in cell_list:
+        res = results[cell.name]
+        n1, n2 = len(res.index_1), len(res.index_2)
+        for g in arc_groups(cell):
+            tables = {}
+            for out_edge in ("rise", "fall"):
+                best = None
+                for k, (c, gg, si, arc, _) in enumerate(meta):
+                    if c.name != cell.name or gg.out != g.out or gg.pin != g.pin or gg.when != g.when \
+                            or arc.out_edge != out_edge:
+                        continue
+                    d = np.zeros((n1, n2))
+                    s = np.zeros((n1, n2))
+                    e = np.zeros((n1, n2))
+                    for i in range(n1):
+                        for j in range(n2):
+                            dly, slw, qdd, ia, ib, tstop = raw[k][f"{i}_{j}"]
+                            d[i, j] = dly * 1e9
+                            s[i, j] = slw * 1e9
+                            e[i, j] = _internal_energy(qdd, ia, ib, tstop * 1e-9, corner.vdd,
+                                                       res.index_2[j], out_edge)
+                    if best is None:
+                        best = (d, s, e)
+                    else:
+                        pick = d > best[0]
+                        best = tuple(np.where(pick, new, old) for new, old in zip((d, s, e), best))
+                if best is None:
+                    raise RunFailed(f"{cell.name}: no {out_edge} arc from {g.pin}")
+                tables[f"cell_{out_edge}"] = best[0]
+                tables[f"{out_edge}_transition"] = best[1]
+                tables[f"{out_edge}_power"] = best[2]
+            res.groups.append((g, tables))
+    return [results[c.name] for c in cell_list], ops
+
+
+def _internal_energy(qdd, ia, ib, tstop, vdd, cload, out_edge):
+    """Internal energy (pJ) of one transition: the supply's energy over the window less the
+    static (leakage) current of the start state before the input moves and of the end state after,
+    and, on a rising output, less the load's C*V^2, which the supply delivers to the load."""
+    t0 = DELAY_T0_NS * 1e-9
+    e_supply = -qdd * vdd * 1e12
+    e_leak = -(ia * t0 + ib * (tstop - t0)) * vdd * 1e12
+    e = e_supply - e_leak
+    if out_edge == "rise":
+        e -= cload * vdd * vdd
+    return e
+
+
+def cmd_char(args):
+    from .liberty import write_liberty, derate_rows, derate_csv, report_md
+    t_start = time.time()
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    only = args.cells.split(",") if args.cells else None
+    cell_list = cellmod.load_cells(args.cells_dir, only)
+    if args.method not in ("trap", "ea", "perm"):
+        raise InputError("--method", 0, "method", f"unknown method {args.method!r} (trap, ea or perm)")
+    if args.method != "trap":
+        raise InputError("--method", 0, "method", f"{args.method} views are not built yet (signoff/pending)")
+    if args.corner == "hot":
+        raise InputError("--corner", 0, "corner", "the hot corner is not built yet (signoff/pending)")
+    if args.corner != "kit":
+        raise InputError("--corner", 0, "corner", f"unknown corner {args.corner!r} (kit or hot)")
+    corner = KIT_CORNER
+    header = kit.kit_header()
+    _check_units(header)
+    mission = traps = None
+    age_s = None
+    if args.mission:
+        from . import missions, traps as trapmod
+        mission = _resolve_mission(args.mission)
+        traps = trapmod.load_traps(args.traps or trapmod.default_traps_path())
+        if abs(mission.stress_voltage_V - traps.stress_voltage_V) > 1e-9:
+            raise InputError(mission.path, 0, "stress_voltage_V",
+                             f"{mission.stress_voltage_V} differs from the trap set's {traps.stress_voltage_V}")
+        age_s = missions.parse_duration(args.age, "--age", 0, "age") if args.age else mission.age_s
+    elif args.age:
+        raise InputError("--age", 0, "age", "--age needs --mission")
+    build = Path(args.build)
+    out = Path(args.out)
+    jobs = args.jobs or os.cpu_count() or 1
+    pool = spice.Pool(build / "runs" / (view_name(mission.name if mission else None, args.method, corner)), jobs)
+    devices_path = devices.write_devices(build, corner.process)
+    models_lines = kit.model_lines(corner.process)
+    fresh_view = view_name(None, args.method, corner)
+    zero = {c.name: {d.name: 0.0 for d in c.devices} for c in cell_list}
+    fresh, fresh_ops = None, None
+    if not (mission and args.aged_only):
+        fresh, fresh_ops = characterise(cell_list, fresh_view, corner, zero, build, pool, models_lines, devices_path)
+    written = []
+    lib_fresh_text = None
+    if fresh is not None:
+        lib_fresh_text = write_liberty(fresh_view, corner, header, fresh,
+                                       comment=[f"fresh view at {corner.name}", "generated by chardrift char"])
+    if mission is None:
+        write_atomic(out / f"{fresh_view}.lib", lib_fresh_text)
+        written.append(out / f"{fresh_view}.lib")
+    else:
+        view = view_name(mission.name, args.method, corner)
+        if fresh_ops is None:
+            fresh_netlists = {}
+            for cell in cell_list:
+                p = netlist_path(build, fresh_view, cell)
+                write_atomic(p, f"* {cell.name} for view {fresh_view}: written by chardrift char\n"
+                             + cellmod.view_netlist(cell, zero[cell.name]))
+                fresh_netlists[cell.name] = p
+            fresh_ops = run_ops(pool, cell_list, fresh_view, corner, fresh_netlists, models_lines, devices_path)
+        dvts, shifts = {}, []
+        for cell in cell_list:
+            flags = pmos_duties(cell, fresh_ops[cell.name], corner.vdd)
+            dvts[cell.name] = {d.name: 0.0 for d in cell.devices}
+            for dev in cell.pmos():
+                dv, duty = shift_for_duty_map(traps, mission, age_s, flags[dev.name], args.seed)
+                dvts[cell.name][dev.name] = -dv / 1000.0
+                shifts.append((cell.name, dev.name, dev.g, duty, dv))
+        aged, _ = characterise(cell_list, view, corner, dvts, build, pool, models_lines, devices_path)
+        hot = any(p.temperature_K > 398.15 for p in mission.phases)
+        comment = [f"aged view {view}: mission {mission.name}, age {age_s:g} s, method {args.method}",
+                   f"trap set {traps.path}, seed {args.seed}, corner {corner.name}",
+                   "every PMOS carries delvto = -dVth of the trap reference at its own stress duty",
+                   "generated by chardrift char"]
+        lib_aged = write_liberty(view, corner, header, aged, comment=comment)
+        ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
+        rows = derate_rows(fresh, aged) if fresh is not None else []
+        npts = sum(len(r.index_1) * len(r.index_2) * sum(2 * len(g.states) for g, _ in r.groups) for r in aged)
+        rep = report_md(view, mission, args.method, age_s, corner, traps, args.seed, shifts,
+                        hot, cpu, time.time() - t_start, npts * (2 if fresh is not None else 1))
+        write_atomic(out / f"{view}.lib", lib_aged)
+        written.append(out / f"{view}.lib")
+        if rows:
+            write_atomic(out / f"{view}_derate.csv", derate_csv(rows))
+            written.append(out / f"{view}_derate.csv")
+        write_atomic(out / f"{view}_report.md", rep)
+        written.append(out / f"{view}_report.md")
+        if lib_fresh_text is not None:
+            write_atomic(out / f"{fresh_view}.lib", lib_fresh_text)
+            written.append(out / f"{fresh_view}.lib")
+    for w in written:
+        print(f"wrote {w}")
+    print(f"char: {time.time() - t_start:.1f} s wall, {jobs} workers")
+    return 0
