@@ -24,7 +24,8 @@ from .fileio import write_atomic
 
 CHUNK_POINTS = 250
 DELAY_T0_NS = 0.05         # input ramp starts here (ns)
-STEPS_PER_WINDOW = 300      # transient step: this many steps across ramp plus expected response
+STEPS_PER_WINDOW = 300      # transient step: at least this many steps across ramp plus expected
+STEPS_PER_RESPONSE = 100    # response, and at least this many across the expected response alone
 EXTRAPOLATION_NOTE = "device models extrapolated past 125 C"
 
 
@@ -169,7 +170,7 @@ def delay_points(cell, arc, corner, points, probe):
         est = _expected(probe, cl)
         t0 = DELAY_T0_NS
         window = ramp + est
-        step = window / STEPS_PER_WINDOW
+        step = min(window / STEPS_PER_WINDOW, est / STEPS_PER_RESPONSE)
         tstop = t0 + ramp + 4.0 * est + 0.05
         lines.append(spice.fill(spice.template("delay_point.sp"), {
             "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": f"{t0:.6g}", "t1": f"{t0 + ramp:.6g}",
@@ -219,6 +220,20 @@ def _run_deck(folder, name, text, prefix):
             raise RunFailed(f"unparsed result line {ln!r}", deck, log)
         out.append((f, deck, log))
     return out
+
+
+def run_delay_deck(folder, name, deck, n):
+    """Run one delay deck of n points; {key: (delay s, slew s, supply charge C, i_start A, i_end A,
+    tstop ns)}. A point that gave no value, or a missing point, fails the run."""
+    rows = _run_deck(folder, name, deck, "POINT")
+    if len(rows) != n:
+        raise RunFailed(f"{len(rows)} of {n} points", *(rows[0][1:] if rows else (Path(folder) / f"{name}.sp",)))
+    vals = {}
+    for f, d, log in rows:
+        if len(f) != 8:
+            raise RunFailed(f"unparsed point line {' '.join(f)!r}", d, log)
+        vals[f[1]] = tuple(spice.parse_number(x, d, log) for x in f[2:8])
+    return vals
 
 
 def run_ops(pool, cell_list, view, corner, netlists, models_lines, devices_path):
@@ -376,15 +391,7 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                               chunk, probes[k])
 
             def dtask(folder, k=k, c0=c0, deck=deck, n=len(chunk)):
-                rows = _run_deck(folder, f"delay_{view}_{k}_{c0}", deck, "POINT")
-                if len(rows) != n:
-                    raise RunFailed(f"{len(rows)} of {n} points", rows[0][1] if rows else None)
-                vals = {}
-                for f, d, log in rows:
-                    if len(f) != 8:
-                        raise RunFailed(f"unparsed point line {' '.join(f)!r}", d, log)
-                    vals[f[1]] = tuple(spice.parse_number(x, d, log) for x in f[2:8])
-                return ("delay", k, vals)
+                return ("delay", k, run_delay_deck(folder, f"delay_{view}_{k}_{c0}", deck, n))
             tasks.append((len(chunk), dtask))
     tasks.sort(key=lambda t: -t[0])     # longest first
     outs = pool.map([t for _, t in tasks])

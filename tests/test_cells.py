@@ -1,0 +1,87 @@
+"""cells.yaml, netlists and Liberty functions."""
+
+import pytest
+
+from chardrift import cells
+from chardrift.errors import InputError
+
+
+def test_evaluate_functions():
+    assert cells.evaluate("!(A&B&C)", {"A": 1, "B": 1, "C": 1}) == 0
+    assert cells.evaluate("!(A&B&C)", {"A": 1, "B": 0, "C": 1}) == 1
+    assert cells.evaluate("(A&B)|(!S&C)", {"A": 0, "B": 1, "S": 0, "C": 1}) == 1
+    assert cells.evaluate("A^B", {"A": 1, "B": 1}) == 0
+    assert cells.evaluate("!A", {"A": 0}) == 1
+
+
+@pytest.mark.parametrize("expr", ["!(A&B", "A&", "A B", "A&Q", ""])
+def test_garbled_function_fails(expr):
+    with pytest.raises(ValueError):
+        cells.evaluate(expr, {"A": 1, "B": 0})
+
+
+def test_load_cells_reads_all(root):
+    cs = cells.load_cells(root / "cells")
+    names = [c.name for c in cs]
+    assert "sky130_fd_sc_hd__nand3_1" in names
+    nand3 = {c.name: c for c in cs}["sky130_fd_sc_hd__nand3_1"]
+    assert [d.name for d in nand3.pmos()] == ["XMPA", "XMPB", "XMPC"]
+    assert nand3.ports == ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def _cells_dir(tmp_path, yaml_text, netlist):
+    (tmp_path / "cells.yaml").write_text(yaml_text)
+    (tmp_path / "c1.spice").write_text(netlist)
+    return tmp_path
+
+
+NET = """.subckt c1 A VGND VNB VPB VPWR Y
+XN Y A VGND VNB chardrift_nfet_01v8 w=0.65 l=0.15
+XP Y A VPWR VPB chardrift_pfet_01v8_hvt w=1 l=0.15
+.ends
+"""
+
+
+def test_unknown_key_fails(tmp_path):
+    d = _cells_dir(tmp_path, "cells:\n  c1: {inputs: [A], outputs: {Y: '!A'}, grid: g, area: 1, colour: red}\n", NET)
+    with pytest.raises(InputError) as e:
+        cells.load_cells(d)
+    assert "colour" in e.value.field
+
+
+def test_garbled_yaml_fails(tmp_path):
+    d = _cells_dir(tmp_path, "cells:\n  c1: {inputs: [A\n", NET)
+    with pytest.raises(InputError) as e:
+        cells.load_cells(d)
+    assert e.value.line > 0
+
+
+def test_missing_port_fails(tmp_path):
+    d = _cells_dir(tmp_path, "cells:\n  c1: {inputs: [A, B], outputs: {Y: '!(A&B)'}, grid: g, area: 1}\n", NET)
+    with pytest.raises(InputError) as e:
+        cells.load_cells(d)
+    assert "port B" in str(e.value)
+
+
+def test_foreign_device_fails(tmp_path):
+    d = _cells_dir(tmp_path, "cells:\n  c1: {inputs: [A], outputs: {Y: '!A'}, grid: g, area: 1}\n",
+                   NET.replace("chardrift_pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8_hvt"))
+    with pytest.raises(InputError) as e:
+        cells.load_cells(d)
+    assert e.value.line == 3
+
+
+def test_dvt_in_netlist_fails(tmp_path):
+    d = _cells_dir(tmp_path, "cells:\n  c1: {inputs: [A], outputs: {Y: '!A'}, grid: g, area: 1}\n",
+                   NET.replace("w=1 l=0.15", "w=1 l=0.15 dvt=-0.02"))
+    with pytest.raises(InputError):
+        cells.load_cells(d)
+
+
+def test_view_netlist_sets_each_dvt(root):
+    c = {x.name: x for x in cells.load_cells(root / "cells")}["sky130_fd_sc_hd__buf_1"]
+    text = cells.view_netlist(c, {"XMP0": -0.021, "XMP1": -0.004, "XMN0": 0.0, "XMN1": 0.0})
+    lines = {ln.split()[0]: ln for ln in text.splitlines() if ln.startswith("X")}
+    assert lines["XMP0"].endswith("dvt=-2.100000e-02")
+    assert lines["XMP1"].endswith("dvt=-4.000000e-03")
+    assert lines["XMN0"].endswith("dvt=0.000000e+00")

@@ -1,0 +1,156 @@
+"""Characterisation: arcs, step count, failed measures, stress duty, bad kit paths."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from chardrift import cells as cellmod
+from chardrift import char, kit, spice, stress
+from chardrift.errors import RunFailed
+from conftest import need_tools
+
+
+@pytest.fixture(scope="module")
+def cellset(root):
+    return {c.name: c for c in cellmod.load_cells(root / "cells")}
+
+
+def _netlist(tmp_path, cell, dvt=None):
+    p = tmp_path / f"{cell.name}.spice"
+    p.write_text(cellmod.view_netlist(cell, dvt or {}))
+    return p
+
+
+def test_arc_groups_nand3(cellset):
+    gs = char.arc_groups(cellset["sky130_fd_sc_hd__nand3_1"])
+    assert [(g.pin, g.sense, g.when) for g in gs] == [("A", "negative_unate", ""), ("B", "negative_unate", ""),
+                                                      ("C", "negative_unate", "")]
+    assert gs[0].states == [{"B": 1, "C": 1}]
+
+
+def test_arc_groups_non_unate_gets_one_group_per_when():
+    c = cellmod.Cell("x", ["A", "B"], {"Y": "A^B"}, False, "g", 1.0, Path("x"))
+    gs = char.arc_groups(c)
+    a = [(g.sense, g.when) for g in gs if g.pin == "A"]
+    assert a == [("positive_unate", "!B"), ("negative_unate", "B")]
+
+
+def test_expected_response_interpolation():
+    probe = ((0.001, 0.05), (0.101, 1.05))          # two loads, all values differ
+    assert char._expected(probe, 0.051) == pytest.approx(0.55)      # off the points, inside
+    assert char._expected(probe, 0.101) == pytest.approx(1.05)      # last point
+    assert char._expected(probe, 0.091) == pytest.approx(0.95)      # last part of the interval
+    assert char._expected(probe, 0.201) == pytest.approx(2.05)      # past the last load: extrapolated
+    assert char._expected(probe, -1.0) == pytest.approx(0.2 * 0.05)  # floor
+
+
+def test_internal_energy_hand_calculation():
+    # supply charge -2e-15 C at 1.8 V: 3.6 fJ = 0.0036 pJ delivered; static currents -1e-12 A over
+    # 0.05 ns and -2e-12 A over 0.95 ns: (0.05e-21 + 1.9e-21) C x 1.8 V = 3.51e-21 J, negligible;
+    # a rising output less C V^2 = 1e-3 pF x 3.24 V^2 = 0.00324 pJ.
+    e_fall = char._internal_energy(-2e-15, -1e-12, -2e-12, 1.0e-9, 1.8, 1e-3, "fall")
+    e_rise = char._internal_energy(-2e-15, -1e-12, -2e-12, 1.0e-9, 1.8, 1e-3, "rise")
+    assert e_fall == pytest.approx(0.0036 - 3.51e-9, rel=1e-9)
+    assert e_rise == pytest.approx(0.0036 - 3.51e-9 - 0.00324, rel=1e-6)
+
+
+def _points(cell):
+    i1, i2 = char.grid_of(cell)
+    n1, n2 = len(i1) - 1, len(i2) - 1
+    return [(f"{i}_{j}", i1[i], i2[j]) for i, j in ((0, n2), (n1, 0), (n1 // 2, n2 // 2))]
+
+
+@pytest.mark.parametrize("name,pin", [("sky130_fd_sc_hd__inv_1", "A"), ("sky130_fd_sc_hd__nand3_1", "C"),
+                                      ("sky130_fd_sc_hd__buf_1", "A")])
+def test_ten_times_finer_step_moves_under_half_percent(tmp_path, cellset, devices_file, name, pin, monkeypatch):
+    need_tools()
+    cell = cellset[name]
+    net = _netlist(tmp_path, cell)
+    g = [g for g in char.arc_groups(cell) if g.pin == pin][0]
+    models = kit.model_lines("tt")
+    pts = _points(cell)
+    i2 = char.grid_of(cell)[1]
+    for in_edge in ("rise", "fall"):
+        out_edge = in_edge if g.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[in_edge]
+        arc = char.Arc(g.out, pin, g.states[0], in_edge, out_edge)
+        probe = ((i2[0], 0.05), (i2[-1], 2.0))
+        got = {}
+        base_w, base_r = char.STEPS_PER_WINDOW, char.STEPS_PER_RESPONSE
+        for steps in (1, 10):
+            monkeypatch.setattr(char, "STEPS_PER_WINDOW", steps * base_w)
+            monkeypatch.setattr(char, "STEPS_PER_RESPONSE", steps * base_r)
+            deck = char.delay_deck(cell, arc, "t", char.KIT_CORNER, net, models, devices_file, pts, probe)
+            got[steps] = char.run_delay_deck(tmp_path, f"d{steps}_{in_edge}", deck, len(pts))
+        base, fine = got.values()
+        for key in base:
+            for k, what in ((0, "delay"), (1, "slew")):
+                a, b = base[key][k], fine[key][k]
+                # a delay near zero is judged in absolute terms (0.5% of the slew at that point)
+                scale = max(abs(b), 0.5 * abs(fine[key][1]))
+                assert abs(a - b) <= 0.005 * scale, f"{name} {in_edge} {key} {what}: {a} vs {b}"
+
+
+def test_failed_measure_stops_with_deck_and_log(tmp_path, cellset, devices_file):
+    need_tools()
+    cell = cellset["sky130_fd_sc_hd__nand3_1"]
+    net = _netlist(tmp_path, cell)
+    arc = char.Arc("Y", "A", {"B": 0, "C": 1}, "rise", "fall")   # B low: the output never moves
+    deck = char.delay_deck(cell, arc, "t", char.KIT_CORNER, net, kit.model_lines("tt"), devices_file,
+                           [("0_0", 0.01, 0.001)], ((0.001, 0.05), (0.1, 1.0)))
+    with pytest.raises(RunFailed) as e:
+        char.run_delay_deck(tmp_path, "never", deck, 1)
+    msg = str(e.value)
+    assert "never.sp" in msg and "never.log" in msg
+
+
+def test_stress_duty_hand_calculation(tmp_path, cellset, devices_file):
+    """nand3_1: each PMOS gate is an input, so its duty is the mission's; buf_1: the output PMOS's gate
+    is the inverted input, so its duty is the complement. d = 0.9: 0.9 and 0.1 by hand."""
+    need_tools()
+    pool = spice.Pool(tmp_path / "runs", 2)
+    names = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__buf_1"]
+    cl = [cellset[n] for n in names]
+    nets = {c.name: _netlist(tmp_path, c) for c in cl}
+    ops = char.run_ops(pool, cl, "t", char.KIT_CORNER, nets, kit.model_lines("tt"), devices_file)
+    flags = char.pmos_duties(cellset[names[0]], ops[names[0]], 1.8)
+    for dev in ("XMPA", "XMPB", "XMPC"):
+        assert stress.duty(flags[dev], 0.9) == pytest.approx(0.9, abs=1e-12)
+    flags = char.pmos_duties(cellset[names[1]], ops[names[1]], 1.8)
+    assert stress.duty(flags["XMP0"], 0.9) == pytest.approx(0.9, abs=1e-12)
+    assert stress.duty(flags["XMP1"], 0.9) == pytest.approx(0.1, abs=1e-12)
+
+
+def test_vector_weight_and_duty_limits():
+    assert stress.vector_weight({"A": 0, "B": 1}, 0.9) == pytest.approx(0.9 * 0.1)
+    flags = [({"A": 0, "B": 0}, True), ({"A": 0, "B": 1}, True), ({"A": 1, "B": 0}, False), ({"A": 1, "B": 1}, False)]
+    assert stress.duty(flags, 0.7) == pytest.approx(0.7)
+    assert stress.duty(flags, 1.0) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        stress.duty(flags, 1.0001)
+    with pytest.raises(ValueError):
+        stress.duty(flags, -0.0001)
+
+
+def _char_cli(tmp_path, env):
+    return subprocess.run([sys.executable, "-m", "chardrift", "char", "cells/", "--cells", "sky130_fd_sc_hd__inv_1",
+                           "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build"), "--jobs", "1"],
+                          cwd=Path(__file__).resolve().parent.parent, env=env, capture_output=True, text=True)
+
+
+def test_pdk_root_unset_is_input_error(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    r = _char_cli(tmp_path, env)
+    assert r.returncode == 2, r.stderr
+    assert "PDK_ROOT" in r.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_pdk_root_nokit_is_input_error(tmp_path):
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    r = _char_cli(tmp_path, env)
+    assert r.returncode == 2, r.stderr
+    assert "nokit" in r.stderr
+    assert not (tmp_path / "out").exists()
