@@ -72,10 +72,26 @@ class Mission:
         return sum(p.duration_s for p in self.phases)
 
 
-def parse_duration(text):
-    """'1min', '1.5h', '1d' -> seconds. ValueError with a reason for anything else."""
+def parse_duration(text, file=None, line=0, field="duration"):
+    """'1min', '1.5h', '1d' -> seconds.
+
+    Anything else: ValueError with the reason, or, when `file` is given, InputError(file, line,
+    field, reason).
+    """
+    if file is not None:
+        try:
+            return parse_duration(text)
+        except ValueError as e:
+            raise InputError(file, line, field, str(e)) from None
     if isinstance(text, bool) or not isinstance(text, str):
         raise ValueError(f"{text!r} has no unit: write a number with one of "
+                         + ", ".join(UNITS) + " (e.g. 1min, 1.5h, 1d)")
+    try:
+        float(text)
+    except ValueError:
+        pass
+    else:
+        raise ValueError(f"a bare number ({text.strip()}) is no duration: add a unit, one of "
                          + ", ".join(UNITS) + " (e.g. 1min, 1.5h, 1d)")
     m = _DURATION.match(text)
     if not m:

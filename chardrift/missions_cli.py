@@ -1,0 +1,81 @@
+"""`chardrift mission`: the PMOS threshold shift trace of one mission, as out/<mission>_<method>.csv.
+
+Columns: time_s, phase (index into the mission's phases), temperature_K, stress (1: end of a
+stress half, 0: end of a recovery half), dvth_mV (PMOS |Vth| increase, positive). The header
+names the trap set, seed, method and age, and says where the device models are extrapolated.
+"""
+
+import sys
+from pathlib import Path
+
+from .errors import InputError
+from .fileio import write_atomic
+from .missions import check_stress_voltage, load_mission, parse_duration, with_age
+from .reference import FINE_LIMIT, trap_trace
+from .missions import total_periods
+from .traps import default_traps_path, load_traps
+
+METHODS = ("trap", "ea", "perm")
+PENDING_METHODS = ("ea", "perm")
+MODEL_LIMIT_K = 398.15  # 125 C: the kit's device models are not qualified above
+
+
+def _age_text(seconds):
+    for unit, s in (("y", 365 * 86400.0), ("mo", 30 * 86400.0), ("w", 7 * 86400.0), ("d", 86400.0),
+                    ("h", 3600.0), ("min", 60.0)):
+        if seconds >= s and abs(seconds / s - round(seconds / s)) < 1e-9:
+            return f"{round(seconds / s)}{unit}"
+    return f"{seconds:.12g}s"
+
+
+def render(mission, traps, trace, method, seed):
+    age = mission.age_s if mission.age_s is not None else mission.cycle_s
+    n = total_periods(mission)
+    points = ("the end of every stress half and every recovery half" if n <= FINE_LIMIT else
+              "the end of the stress half and of the recovery half of each phase instance's "
+              "last period")
+    lines = [
+        f"# chardrift mission {mission.name} (group {mission.group}, file {mission.path})",
+        f"# method: {method}" + (" (switching-trap reference)" if method == "trap" else ""),
+        f"# trap set: {traps.path} ({len(traps)} traps, T0 {traps.T0:g} K, "
+        f"stress voltage {traps.stress_voltage_V:g} V)",
+        f"# seed: {seed}",
+        f"# age: {age:.12g} s ({_age_text(age)}"
+        + (", one pass of the phases)" if mission.age_s is None else ")"),
+        f"# report points: {points} ({n} periods)",
+    ]
+    if any(p.temperature_K > MODEL_LIMIT_K for p in mission.phases):
+        lines.append("# device models extrapolated past 125 C")
+    lines.append("time_s,phase,temperature_K,stress,dvth_mV")
+    rows = [f"{t:.12g},{k},{T:g},{s},{v:.6f}" for t, k, T, s, v in
+            zip(trace.time_s, trace.phase, trace.temperature_K, trace.stress, trace.dvth_mV)]
+    return "\n".join(lines + rows) + "\n"
+
+
+def cmd_mission(args):
+    method = args.method
+    if method in PENDING_METHODS:
+        print(f"chardrift mission: method {method!r} is not built yet (listed in signoff/pending)",
+              file=sys.stderr)
+        return 2
+    if method not in METHODS:
+        print(f"chardrift mission: unknown method {method!r} (use one of {', '.join(METHODS)})",
+              file=sys.stderr)
+        return 2
+
+    mission = load_mission(args.mission_file)
+    if args.age is not None:
+        try:
+            age = parse_duration(args.age)
+        except ValueError as e:
+            raise InputError("command line", 0, "--age", str(e)) from None
+        mission = with_age(mission, age, field="--age")
+    traps = load_traps(args.traps if args.traps else default_traps_path())
+    check_stress_voltage(mission, traps)
+
+    trace = trap_trace(traps, mission, seed=args.seed)
+    out = Path(args.out) / f"{mission.name}_{method}.csv"
+    write_atomic(out, render(mission, traps, trace, method, args.seed))
+    print(f"wrote {out}: {len(trace.time_s)} points, dVth {trace.dvth_mV[-1]:.3f} mV at "
+          f"{trace.time_s[-1]:.12g} s")
+    return 0

@@ -1,0 +1,136 @@
+"""`chardrift mission`: output file, header, exit status 2 on bad input with no file left."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from chardrift.cli import main
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SHORT = """\
+name: short
+group: g
+stress_voltage_V: -1.8
+phases:
+  - {temperature_K: 300, frequency_Hz: 1, duty: 0.9, duration: 3s}
+  - {temperature_K: 400, frequency_Hz: 2, duty: 0.5, duration: 2s}
+"""
+
+
+@pytest.fixture(autouse=True)
+def _repo_root(monkeypatch):
+    monkeypatch.chdir(ROOT)  # the default trap set is relative to the repository root
+
+
+def _run(args, capsys):
+    rc = main(["mission", *map(str, args)])
+    out, err = capsys.readouterr()
+    return rc, out, err
+
+
+def _read(path):
+    lines = Path(path).read_text().splitlines()
+    head = [x for x in lines if x.startswith("#")]
+    cols = lines[len(head)]
+    data = np.loadtxt(lines[len(head) + 1:], delimiter=",", ndmin=2)
+    return head, cols, data
+
+
+def test_hot_cycle_trace(tmp_path, capsys):
+    rc, out, err = _run(["missions/hot_cycle.yaml", "--method", "trap", "--out", tmp_path], capsys)
+    assert rc == 0, err
+    f = tmp_path / "hot_cycle_trap.csv"
+    head, cols, data = _read(f)
+    text = "\n".join(head)
+    assert "tests/cases/traps_sky130_pfet.csv" in text
+    assert "# seed: 11" in head and "# method: trap (switching-trap reference)" in head
+    assert "# age: 86400 s (1d)" in head
+    assert "# device models extrapolated past 125 C" in head
+    assert cols == "time_s,phase,temperature_K,stress,dvth_mV"
+    assert data.shape == (2880, 5)
+    assert data[-1, 0] == 86400.0 and data[0, 0] == pytest.approx(59.9)
+    assert set(data[:, 1]) == {0, 1} and set(data[:, 2]) == {300, 400}
+    assert data[:, 3].tolist() == [1, 0] * 1440
+    assert 15.0 < data[-1, 4] < 35.0
+    assert [p.name for p in tmp_path.iterdir()] == ["hot_cycle_trap.csv"]  # no temporary left
+
+
+def test_seed_and_age_options(tmp_path, capsys):
+    rc, _, err = _run(["missions/warm_cycle.yaml", "--age", "10min", "--seed", "5",
+                       "--out", tmp_path], capsys)
+    assert rc == 0, err
+    head, _, data = _read(tmp_path / "warm_cycle_trap.csv")
+    assert "# seed: 5" in head and "# age: 600 s (10min)" in head
+    assert not any("extrapolated" in h for h in head)  # 350 K is inside the models' range
+    assert data.shape == (1200, 5)  # 600 periods: every half period reported
+    assert data[-1, 0] == 600.0
+
+
+def test_one_pass_without_age(tmp_path, capsys):
+    m = tmp_path / "short.yaml"
+    m.write_text(SHORT)
+    rc, _, err = _run([m, "--out", tmp_path / "out"], capsys)
+    assert rc == 0, err
+    head, _, data = _read(tmp_path / "out" / "short_trap.csv")
+    assert data[:, 0].tolist() == pytest.approx([0.9, 1, 1.9, 2, 2.9, 3, 3.25, 3.5, 3.75, 4,
+                                                 4.25, 4.5, 4.75, 5])
+    assert "# age: 5 s (5s, one pass of the phases)" in head
+
+
+@pytest.mark.parametrize("method, words", [("ea", "not built yet"), ("perm", "not built yet"),
+                                           ("nokit", "unknown method")])
+def test_methods_not_available(tmp_path, capsys, method, words):
+    rc, out, err = _run(["missions/hot_cycle.yaml", "--method", method, "--out", tmp_path], capsys)
+    assert rc == 2 and words in err
+    assert not list(tmp_path.iterdir())
+
+
+def _replace(old, new):
+    assert old in SHORT
+    return SHORT.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("text, extra, field", [
+    ("name: short\n  phases: [1, 2\n", [], "yaml"),                                # garbled
+    (SHORT + "colour: red\n", [], "colour"),                                       # unknown key
+    (_replace("duty: 0.9", "duty: 0"), [], "phases[0].duty"),
+    (_replace("duty: 0.9", "duty: 1.2"), [], "phases[0].duty"),
+    (_replace("duration: 3s", "duration: 0s"), [], "phases[0].duration"),
+    (_replace("duration: 2s", "duration: 2.2s"), [], "phases[1].duration"),          # 4.4 periods
+    (_replace("duration: 3s", "duration: 3"), [], "phases[0].duration"),            # bare number
+    (_replace("phases:\n", "age: 2.5s\nphases:\n"), [], "age"),   # 2.5 periods of phase 0
+    (SHORT, ["--age", "3.25s"], "--age"),                          # half a period of phase 1
+    (SHORT, ["--age", "7"], "--age"),
+    (SHORT, ["--traps", "tests/cases/nokit_traps.csv"], "traps"),                 # missing trap set
+    (_replace("temperature_K: 300", "temperature_K: 199.9"), [], "phases[0].temperature_K"),
+    (_replace("temperature_K: 400", "temperature_K: 450.1"), [], "phases[1].temperature_K"),
+    (_replace("stress_voltage_V: -1.8", "stress_voltage_V: -1.2"), [], "stress_voltage_V"),
+])
+def test_bad_input_exit_2_no_output(tmp_path, capsys, text, extra, field):
+    m = tmp_path / "short.yaml"
+    m.write_text(text)
+    out_dir = tmp_path / "out"
+    rc, out, err = _run([m, "--out", out_dir, *extra], capsys)
+    assert rc == 2
+    assert f": {field}: " in err, err
+    if field == "traps":
+        assert "nokit_traps.csv" in err
+    elif field == "--age" and "7" in extra:
+        assert "command line" in err
+    else:
+        assert str(m) in err
+    assert not out_dir.exists() or not list(out_dir.iterdir())
+
+
+@pytest.mark.parametrize("old, new", [("temperature_K: 300", "temperature_K: 200"),
+                                      ("temperature_K: 400", "temperature_K: 450")])
+def test_temperature_limits_pass(tmp_path, capsys, old, new):
+    m = tmp_path / "short.yaml"
+    m.write_text(_replace(old, new))
+    rc, _, err = _run([m, "--out", tmp_path / "out"], capsys)
+    assert rc == 0, err
+    head, _, data = _read(tmp_path / "out" / "short_trap.csv")
+    assert data.shape == (14, 5)
+    assert "# device models extrapolated past 125 C" in head  # a phase at 400 K or 450 K
