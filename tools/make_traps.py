@@ -138,14 +138,20 @@ def write(path, arrays, count, seed):
 
 def check(traps):
     from chardrift.missions import load_mission, with_duty
-    from chardrift.reference import _Phases, _plan, _step_maps, expected_shift
+    from chardrift.reference import _Phases, _plan, _step_maps, expected_shift, trap_shift
     hot = load_mission(ROOT / "missions" / "hot_cycle.yaml")
     print(f"traps {len(traps)}, permanent {int(traps.permanent.sum())}, "
           f"sum eta {traps.eta_mV.sum():.4g} mV, mean eta {traps.eta_mV.mean():.4g} mV")
     for T in (300.0, 350.0, 400.0):
-        print(f"DC 1 d at {T:g} K: expected {expected_shift(traps, dc_mission(T, 86400.0)):.3f} mV")
+        dc = dc_mission(T, 86400.0)
+        print(f"DC 1 d at {T:g} K: expected {expected_shift(traps, dc):.3f} mV, "
+              f"trap_shift seed 11 {trap_shift(traps, dc, None, 1.0, seed=11):.3f} mV")
+    for age, text in ((3600.0, "1 h"), (7 * 86400.0, "1 w"), (30 * 86400.0, "1 mo"),
+                      (365 * 86400.0, "1 y")):
+        print(f"DC {text} at 300 K: expected {expected_shift(traps, dc_mission(300.0, age)):.3f} mV")
     for d in (0.9, 0.5, 0.1):
-        print(f"hot_cycle 1 d duty {d}: expected {expected_shift(traps, with_duty(hot, d)):.3f} mV")
+        print(f"hot_cycle 1 d duty {d}: expected {expected_shift(traps, with_duty(hot, d)):.3f} mV, "
+              f"trap_shift seed 11 {trap_shift(traps, hot, None, d, seed=11):.3f} mV")
     warm = load_mission(ROOT / "missions" / "warm_cycle.yaml")
     print(f"warm_cycle 1 d: expected {expected_shift(traps, warm):.3f} mV")
     # analytic seed-to-seed standard deviation at each hot_cycle report point
