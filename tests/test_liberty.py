@@ -1,0 +1,105 @@
+"""Liberty writer read back with liberty-parser; derate ratio by hand; committed samples."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from chardrift import cells as cellmod
+from chardrift import char, kit, liberty
+
+
+def _result(cell, i1, i2, base):
+    res = char.CellResult(cell, i1, i2, leakage=[("!A", 1.5), ("A", 2.5)])
+    res.pin_cap = {p: (0.0021, 0.0019) for p in cell.inputs}
+    for g in char.arc_groups(cell):
+        t = {}
+        for k, name in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                  "rise_power", "fall_power")):
+            t[name] = base + k + np.arange(len(i1) * len(i2)).reshape(len(i1), len(i2)) / 100.0
+        res.groups.append((g, t))
+    return res
+
+
+HEADER = {k: "1.0" for k in kit.HEADER_KEYS}
+HEADER.update(time_unit='"1ns"', voltage_unit='"1V"', current_unit='"1mA"', leakage_power_unit='"1nW"',
+              pulling_resistance_unit='"1kohm"', capacitive_load_unit='1.0, "pf"')
+
+
+def test_writer_reads_back():
+    c = cellmod.Cell("x_nand2", ["A", "B"], {"Y": "!(A&B)"}, False, "g", 3.75, Path("x"))
+    x = cellmod.Cell("x_xor2", ["A", "B"], {"X": "A^B"}, False, "g", 8.0, Path("x"))
+    i1, i2 = [0.01, 0.1, 1.0], [0.001, 0.01]
+    text = liberty.write_liberty("v1", char.KIT_CORNER, HEADER, [_result(c, i1, i2, 1.0), _result(x, i1, i2, 2.0)],
+                                 comment=["test"])
+    lib = parse_liberty(text)
+    assert lib.args == ["v1"] or str(lib.args[0]).strip('"') == "v1"
+    cellsd = {str(g.args[0]).strip('"'): g for g in lib.get_groups("cell")}
+    nand = cellsd["x_nand2"]
+    assert float(nand["area"]) == pytest.approx(3.75)
+    pins = {str(p.args[0]).strip('"'): p for p in nand.get_groups("pin")}
+    assert set(pins) == {"A", "B", "Y"}
+    assert float(pins["A"]["rise_capacitance"]) == pytest.approx(0.0021)
+    tims = pins["Y"].get_groups("timing")
+    assert sorted(str(t["related_pin"]).strip('"') for t in tims) == ["A", "B"]
+    t = tims[0]
+    assert str(t["timing_sense"]).strip('"') == "negative_unate"
+    vals = t.get_groups("cell_fall")[0].get_array("values")
+    assert vals.shape == (3, 2)
+    assert vals[2, 1] == pytest.approx(1.0 + 1 + 5 / 100.0)
+    pg = {str(p.args[0]).strip('"'): str(p["pg_type"]).strip('"') for p in nand.get_groups("pg_pin")}
+    assert pg == {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+    xor = cellsd["x_xor2"]
+    xt = {str(p.args[0]).strip('"'): p for p in xor.get_groups("pin")}
+    whens = sorted((str(t["related_pin"]).strip('"'), str(t["when"]).strip('"'), str(t["timing_sense"]).strip('"'))
+                   for t in xt["X"].get_groups("timing"))
+    assert whens == [("A", "!B", "positive_unate"), ("A", "B", "negative_unate"),
+                     ("B", "!A", "positive_unate"), ("B", "A", "negative_unate")]
+    leak = [float(l["value"]) for l in nand.get_groups("leakage_power")]
+    assert leak == [1.5, 2.5]
+    assert float(nand["cell_leakage_power"]) == pytest.approx(2.0)
+
+
+def test_derate_ratio_hand_calculation():
+    c = cellmod.Cell("x_inv", ["A"], {"Y": "!A"}, False, "g", 1.0, Path("x"))
+    i1, i2 = [0.01, 0.1], [0.001, 0.01]
+    fresh = _result(c, i1, i2, 1.0)
+    aged = _result(c, i1, i2, 1.0)
+    aged.groups[0][1]["cell_rise"][1, 0] = 1.12 * fresh.groups[0][1]["cell_rise"][1, 0]
+    rows = liberty.derate_rows([fresh], [aged])
+    row = [r for r in rows if r[4] == "cell_rise" and r[5] == 1 and r[6] == 0][0]
+    # fresh cell_rise[1][0] = 1.0 + 0 + 2/100 = 1.02 ns; aged 1.12 x 1.02 = 1.1424 ns; ratio 1.12
+    assert row[9] == pytest.approx(1.02)
+    assert row[10] == pytest.approx(1.1424)
+    assert row[11] == pytest.approx(1.12)
+    other = [r for r in rows if r[4] == "cell_fall"][0]
+    assert other[11] == pytest.approx(1.0)
+
+
+def test_ratio_of_a_non_positive_fresh_value_is_nan():
+    assert np.isnan(liberty.ratio(0.5, 0.0))
+    assert np.isnan(liberty.ratio(0.5, -0.01))
+    assert liberty.ratio(0.2, 0.1) == pytest.approx(2.0)
+    assert liberty.ratio(0.1, 0.2) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("name", ["fresh_tt_025C_1v80", "hot_cycle"])
+def test_committed_sample_has_every_pin_arc_sense_and_when(root, name):
+    lib = parse_liberty((root / "libraries" / f"{name}.lib").read_text())
+    cells = {c.name: c for c in cellmod.load_cells(root / "cells")}
+    got = {str(g.args[0]).strip('"'): g for g in lib.get_groups("cell")}
+    assert set(got) == set(cells)
+    for cname, cell in cells.items():
+        pins = {str(p.args[0]).strip('"'): p for p in got[cname].get_groups("pin")}
+        assert set(pins) == set(cell.inputs) | set(cell.outputs)
+        for out, fn in cell.outputs.items():
+            assert str(pins[out]["function"]).strip('"') == fn
+            want = sorted((g.pin, g.sense, g.when) for g in char.arc_groups(cell) if g.out == out)
+            have = sorted((str(t["related_pin"]).strip('"'), str(t["timing_sense"]).strip('"'),
+                           str(t["when"]).strip('"') if t["when"] is not None else "")
+                          for t in pins[out].get_groups("timing"))
+            assert have == want, cname
+            for t in pins[out].get_groups("timing"):
+                for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    assert len(t.get_groups(table)) == 1
