@@ -125,7 +125,9 @@ def test_bad_input_exit_2_no_output(tmp_path, capsys, text, extra, field):
 
 
 @pytest.mark.parametrize("old, new", [("temperature_K: 300", "temperature_K: 200"),
-                                      ("temperature_K: 400", "temperature_K: 450")])
+                                      ("temperature_K: 400", "temperature_K: 450"),
+                                      ("duty: 0.9", "duty: 0.001"),
+                                      ("duty: 0.9", "duty: 0.999")])
 def test_temperature_limits_pass(tmp_path, capsys, old, new):
     m = tmp_path / "short.yaml"
     m.write_text(_replace(old, new))
