@@ -3,6 +3,8 @@
 # index grids (read from the kit Liberty at run time); `area` is the footprint of the kit's LEF
 # macro of the same name (width x height in um). `extra_index_1` / `extra_index_2` (ns / pF) are
 # points added to the kit's grid where 5% between points needs them; the kit's points are kept.
+# The extra points were chosen once by `python3 tools/choose_grid.py cells/ --rounds 3` (fresh and
+# hot_cycle aged views; three rounds, the last with no midpoint beyond 4% and 1.5 ps).
 cells:
   sky130_fd_sc_hd__inv_1:
     inputs: [A]
@@ -10,27 +12,37 @@ cells:
     three_state: false
     grid: sky130_fd_sc_hd__inv_1
     area: 3.7536        # 1.38 x 2.72
+    extra_index_1: [0.08780345, 0.2023925, 0.466527, 0.8630572, 1.075371, 1.287686]
+    extra_index_2: [0.000917585, 0.00189271, 0.00245025, 0.006542975, 0.01747191, 0.04665575]
   sky130_fd_sc_hd__inv_4:
     inputs: [A]
     outputs: {Y: "!A"}
     three_state: false
     grid: sky130_fd_sc_hd__inv_4
     area: 6.256         # 2.30 x 2.72
+    extra_index_1: [0.08780345, 0.2023925, 0.466527, 0.8630572, 1.075371, 1.287686]
+    extra_index_2: [0.001056375, 0.00340734, 0.008096147, 0.01099037, 0.02611415, 0.0354495, 0.1143426, 0.368812]
   sky130_fd_sc_hd__nand3_1:
     inputs: [A, B, C]
     outputs: {Y: "!(A&B&C)"}
     three_state: false
     grid: sky130_fd_sc_hd__nand3_1
     area: 5.0048        # 1.84 x 2.72
+    extra_index_1: [0.2023925, 0.466527, 1.075371]
+    extra_index_2: [0.00089429, 0.00230473, 0.00593967, 0.01530748, 0.0394499]
   sky130_fd_sc_hd__nand2_1:
     inputs: [A, B]
     outputs: {Y: "!(A&B)"}
     three_state: false
     grid: sky130_fd_sc_hd__nand2_1
     area: 3.7536        # 1.38 x 2.72
+    extra_index_1: [0.2023925, 0.466527, 1.075371, 1.287686]
+    extra_index_2: [0.000908275, 0.00185406, 0.00239157, 0.00629723, 0.01658118, 0.04365985]
   sky130_fd_sc_hd__buf_1:
     inputs: [A]
     outputs: {X: "A"}
     three_state: false
     grid: sky130_fd_sc_hd__buf_1
     area: 3.7536        # 1.38 x 2.72
+    extra_index_1: [1.075371]
+    extra_index_2: [0.000881605, 0.00222729]

@@ -289,6 +289,21 @@ def shift_for_duty_map(traps, mission, age_s, flags, seed):
     return reference.trap_shift(traps, m, age_s, None, seed=seed), float("nan")
 
 
+def aged_dvts(cell_list, fresh_ops, corner, traps, mission, age_s, seed):
+    """dvt (V) of every device of every cell for an aged view, and the report rows
+    (cell, device, gate, stress duty, dVth mV). Each PMOS: -dVth/1000 of the trap reference at its
+    own stress duty; NMOS: 0."""
+    dvts, shifts = {}, []
+    for cell in cell_list:
+        flags = pmos_duties(cell, fresh_ops[cell.name], corner.vdd)
+        dvts[cell.name] = {d.name: 0.0 for d in cell.devices}
+        for dev in cell.pmos():
+            dv, duty = shift_for_duty_map(traps, mission, age_s, flags[dev.name], seed)
+            dvts[cell.name][dev.name] = -dv / 1000.0
+            shifts.append((cell.name, dev.name, dev.g, duty, dv))
+    return dvts, shifts
+
+
 # ---- main -------------------------------------------------------------------------------------
 
 def netlist_path(build, view, cell):
@@ -487,10 +502,9 @@ def cmd_char(args):
         from . import missions, traps as trapmod
         mission = _resolve_mission(args.mission)
         traps = trapmod.load_traps(args.traps or trapmod.default_traps_path())
-        if abs(mission.stress_voltage_V - traps.stress_voltage_V) > 1e-9:
-            raise InputError(mission.path, 0, "stress_voltage_V",
-                             f"{mission.stress_voltage_V} differs from the trap set's {traps.stress_voltage_V}")
+        missions.check_stress_voltage(mission, traps)
         age_s = missions.parse_duration(args.age, "--age", 0, "age") if args.age else mission.age_s
+        missions.schedule(mission, age_s, field="--age" if args.age else "age")   # whole periods, before any run
     elif args.age:
         raise InputError("--age", 0, "age", "--age needs --mission")
     build = Path(args.build)
@@ -522,14 +536,7 @@ def cmd_char(args):
                              + cellmod.view_netlist(cell, zero[cell.name]))
                 fresh_netlists[cell.name] = p
             fresh_ops = run_ops(pool, cell_list, fresh_view, corner, fresh_netlists, models_lines, devices_path)
-        dvts, shifts = {}, []
-        for cell in cell_list:
-            flags = pmos_duties(cell, fresh_ops[cell.name], corner.vdd)
-            dvts[cell.name] = {d.name: 0.0 for d in cell.devices}
-            for dev in cell.pmos():
-                dv, duty = shift_for_duty_map(traps, mission, age_s, flags[dev.name], args.seed)
-                dvts[cell.name][dev.name] = -dv / 1000.0
-                shifts.append((cell.name, dev.name, dev.g, duty, dv))
+        dvts, shifts = aged_dvts(cell_list, fresh_ops, corner, traps, mission, age_s, args.seed)
         aged, _ = characterise(cell_list, view, corner, dvts, build, pool, models_lines, devices_path)
         hot = any(p.temperature_K > 398.15 for p in mission.phases)
         comment = [f"aged view {view}: mission {mission.name}, age {age_s:g} s, method {args.method}",

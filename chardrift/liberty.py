@@ -17,7 +17,7 @@ def _vals(arr):
 
 
 def _index(name, values):
-    return f'{name}("' + ", ".join(f"{v:.7f}" for v in values) + '");'
+    return f'{name}("' + ", ".join(f"{v:.10g}" for v in values) + '");'
 
 
 def _table(ind, name, template, i1, i2, arr):

@@ -108,7 +108,7 @@ def test_failed_measure_stops_with_deck_and_log(tmp_path, cellset, devices_file)
 
 def test_stress_duty_hand_calculation(tmp_path, cellset, devices_file):
     """nand3_1: each PMOS gate is an input, so its duty is the mission's; buf_1: the output PMOS's gate
-    is the inverted input, so its duty is the complement. d = 0.9: 0.9 and 0.1 by hand."""
+    is the inverted input, so its duty is the complement. d = 0.9: 0.9 and 0.1 in the hand calculation."""
     need_tools()
     pool = spice.Pool(tmp_path / "runs", 2)
     names = ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__buf_1"]

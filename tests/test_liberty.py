@@ -1,4 +1,4 @@
-"""Liberty writer read back with liberty-parser; derate ratio by hand; committed samples."""
+"""Liberty writer read back with liberty-parser; derate ratio against a hand calculation; committed samples."""
 
 from pathlib import Path
 

@@ -1,0 +1,144 @@
+"""Choose each cell's extra index points, once, for cells.yaml.
+
+The kit's index grids are too coarse in places for a table read between its points to stay within
+5% or 2 ps of ngspice (signoff's `arcs` bound between points). This script characterises every cell
+on its grid plus the arithmetic midpoint of every interval (both indices), fresh and aged by a
+mission, reads each delay and transition table between its points by bilinear interpolation from
+the grid entries alone, and compares with the simulated midpoints. Where a midpoint misses by more
+than four fifths of the relative bound or three quarters of the absolute one (4% or 1.5 ps), the midpoint of that interval becomes an extra point. It repeats
+on the grown grid until nothing misses or the round count is reached, and prints (or, with --write,
+writes) the extra points into cells.yaml. The kit's points are always kept.
+
+    python3 tools/choose_grid.py cells/ --mission hot_cycle [--rounds 3] [--jobs N] [--write]
+"""
+
+import argparse
+import dataclasses
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from chardrift import cells as cellmod                      # noqa: E402
+from chardrift import char, devices, kit, missions, spice  # noqa: E402
+from chardrift import traps as trapmod                      # noqa: E402
+from chardrift.interp import bilinear                       # noqa: E402
+
+REL = 0.04       # four fifths of signoff's 5%
+ABS_NS = 0.0015  # three quarters of signoff's 2 ps
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def mids(index):
+    return [(a + b) / 2 for a, b in zip(index, index[1:])]
+
+
+def misses(result, g1, g2):
+    """(slew interval, load interval, table, sim, interp) of every midpoint beyond the bound."""
+    r1, r2 = result.index_1, result.index_2
+    pos1 = [r1.index(x) for x in g1]
+    pos2 = [r2.index(x) for x in g2]
+    out = []
+    for grp, tables in result.groups:
+        for name in TABLES:
+            t = tables[name]
+            sub = [[t[i][j] for j in pos2] for i in pos1]
+            for i, x1 in enumerate(r1):
+                for j, x2 in enumerate(r2):
+                    if x1 in g1 and x2 in g2:
+                        continue
+                    sim = float(t[i][j])
+                    got = bilinear(g1, g2, sub, x1, x2)
+                    if abs(got - sim) > max(REL * abs(sim), ABS_NS):
+                        k1 = max(k for k in range(len(g1) - 1) if g1[k] <= x1)
+                        k2 = max(k for k in range(len(g2) - 1) if g2[k] <= x2)
+                        out.append((k1 if x1 not in g1 else None, k2 if x2 not in g2 else None,
+                                    f"{grp.pin}->{grp.out} {name}", sim, got))
+    return out
+
+
+def write_extras(path, extras):
+    text = Path(path).read_text()
+    for name, (e1, e2) in extras.items():
+        block = re.search(rf"^  {re.escape(name)}:\n((?:    .*\n)+)", text, re.M)
+        if not block:
+            raise SystemExit(f"{name} not found in {path}")
+        body = [ln for ln in block.group(1).splitlines(keepends=True)
+                if not re.match(r"    extra_index_[12]:", ln)]
+        if e1:
+            body.append(f"    extra_index_1: [{', '.join(f'{x:.7g}' for x in e1)}]\n")
+        if e2:
+            body.append(f"    extra_index_2: [{', '.join(f'{x:.7g}' for x in e2)}]\n")
+        text = text[:block.start(1)] + "".join(body) + text[block.end(1):]
+    Path(path).write_text(text)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cells_dir")
+    ap.add_argument("--mission", default="hot_cycle")
+    ap.add_argument("--rounds", type=int, default=3)
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--build", default="build/choose_grid")
+    ap.add_argument("--write", action="store_true")
+    args = ap.parse_args(argv)
+    cell_list = cellmod.load_cells(args.cells_dir)
+    corner = char.KIT_CORNER
+    build = Path(args.build)
+    pool = spice.Pool(build / "runs", args.jobs)
+    devices_path = devices.write_devices(build, corner.process)
+    models_lines = kit.model_lines(corner.process)
+    mission = missions.load_mission(Path("missions") / f"{args.mission}.yaml")
+    traps = trapmod.load_traps(trapmod.default_traps_path())
+    extras = {c.name: (list(c.extra_index_1), list(c.extra_index_2)) for c in cell_list}
+    zero = {c.name: {d.name: 0.0 for d in c.devices} for c in cell_list}
+    dvts = None
+    for rnd in range(1, args.rounds + 1):
+        grids, dense = {}, []
+        for c in cell_list:
+            cc = dataclasses.replace(c, extra_index_1=extras[c.name][0], extra_index_2=extras[c.name][1])
+            g1, g2 = char.grid_of(cc)
+            grids[c.name] = (g1, g2)
+            dense.append(dataclasses.replace(c, extra_index_1=sorted(set(g1) | set(mids(g1))),
+                                             extra_index_2=sorted(set(g2) | set(mids(g2)))))
+        fresh, ops = char.characterise(dense, f"grid_fresh_r{rnd}", corner, zero, build, pool,
+                                       models_lines, devices_path)
+        if dvts is None:
+            dvts, _ = char.aged_dvts(dense, ops, corner, traps, mission, mission.age_s, 11)
+        aged, _ = char.characterise(dense, f"grid_aged_r{rnd}", corner, dvts, build, pool,
+                                    models_lines, devices_path)
+        total = 0
+        for view, results in (("fresh", fresh), ("aged", aged)):
+            for res in results:
+                g1, g2 = grids[res.cell.name]
+                ms = misses(res, g1, g2)
+                total += len(ms)
+                e1, e2 = extras[res.cell.name]
+                for k1, k2, what, sim, got in ms:
+                    print(f"round {rnd} {view} {res.cell.name} {what} interval ({k1}, {k2}): "
+                          f"simulated {sim:.5f} ns, read {got:.5f} ns")
+                    if k1 is not None:
+                        m = (g1[k1] + g1[k1 + 1]) / 2
+                        if m not in e1:
+                            e1.append(m)
+                    if k2 is not None:
+                        m = (g2[k2] + g2[k2 + 1]) / 2
+                        if m not in e2:
+                            e2.append(m)
+                e1.sort()
+                e2.sort()
+        print(f"round {rnd}: {total} midpoints beyond {100 * REL:g}% and {1000 * ABS_NS:g} ps")
+        if total == 0:
+            break
+    for name, (e1, e2) in extras.items():
+        print(f"{name}: extra_index_1 {e1} extra_index_2 {e2}")
+    if args.write:
+        write_extras(Path(args.cells_dir) / "cells.yaml", extras)
+        print(f"wrote {Path(args.cells_dir) / 'cells.yaml'}")
+    return 0 if total == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

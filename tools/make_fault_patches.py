@@ -1,0 +1,56 @@
+"""Writes the planted-fault patches under tests/faults/ from the current sources.
+
+Each patch is a deliberate test bug: its first lines say so, and signoff applies it to a copy of
+the project (never to the product). Run after a change to the lines a patch touches:
+
+    python3 tools/make_fault_patches.py
+"""
+
+import difflib
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FAULTS = {
+    "arrhenius_sign": (
+        "chardrift/traps.py",
+        "    return np.exp(ea_eV / K_B_EV * (1.0 / T - 1.0 / T0))\n",
+        "    return np.exp(-ea_eV / K_B_EV * (1.0 / T - 1.0 / T0))\n",
+        "It flips the sign of the activation energy in the one Arrhenius function that every method\n"
+        "uses, so a hot phase slows capture and emission instead of speeding them up."),
+    "shift_on_nmos": (
+        "chardrift/char.py",
+        "            dvts[cell.name][dev.name] = -dv / 1000.0\n",
+        "            for other in cell.devices:\n"
+        "                if other.kind == \"n\" and other.g == dev.g:\n"
+        "                    dvts[cell.name][other.name] = -dv / 1000.0\n",
+        "It applies each PMOS's threshold shift to the NMOS devices that share its gate, and leaves\n"
+        "the PMOS unshifted."),
+    "duty_complement": (
+        "chardrift/stress.py",
+        "        w *= d if bit == 0 else (1.0 - d)\n",
+        "        w *= (1.0 - d) if bit == 0 else d\n",
+        "It complements the stress duty: an input is taken as low with probability 1 - d instead of\n"
+        "d, so a 90% mission ages its PMOS as a 10% one."),
+}
+
+
+def main():
+    for name, (path, old, new, what) in FAULTS.items():
+        text = (ROOT / path).read_text()
+        if text.count(old) != 1:
+            sys.exit(f"{name}: the line to change is not in {path} exactly once")
+        bad = text.replace(old, new)
+        diff = difflib.unified_diff(text.splitlines(keepends=True), bad.splitlines(keepends=True),
+                                    f"a/{path}", f"b/{path}")
+        head = ("This is a deliberate test bug, planted by signoff in a copy of the project (never in\n"
+                "the product); written by tools/make_fault_patches.py.\n" + what + "\n"
+                "The aged view hot_cycle must then differ from the committed sample: signoff's rebuilt\n"
+                "check fails on aged arcs.\n")
+        (ROOT / "tests" / "faults" / f"{name}.patch").write_text(head + "".join(diff))
+        print(f"wrote tests/faults/{name}.patch")
+
+
+if __name__ == "__main__":
+    main()

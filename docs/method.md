@@ -213,3 +213,72 @@ mission, method, trap set file, seed, age and report-point rule, and `# device m
 extrapolated past 125 C` where any phase is above 398.15 K; columns `time_s, phase` (index into
 the phases), `temperature_K, stress` (1 at the end of a stress half, 0 at the end of a recovery
 half), `dvth_mV` (PMOS |Vth| increase, positive).
+
+## Derived devices and the threshold shift
+
+The kit's device subcircuits take no `delvto` from outside. `chardrift.devices` reads, at run
+time, the subcircuits `sky130_fd_pr__pfet_01v8_hvt` and `sky130_fd_pr__nfet_01v8` from the kit's
+`libs.tech/combined/continuous/models_fet.spice` (the file that the corner's section of
+`sky130.lib.spice` includes) and writes `build/models/chardrift_devices.spice` with
+`chardrift_pfet_01v8_hvt` and `chardrift_nfet_01v8`: the same text, renamed, with one parameter
+`dvt` (volts, default 0) added to the instance's `delvto` expression. BSIM4 adds `delvto` to the
+signed `vth0`, so a PMOS whose |Vth| rises by dVth mV gets
+
+    dvt = -dVth / 1000
+
+Every deck includes that one file; the cell netlists only instantiate the derived devices, and
+`chardrift char` writes each view's netlists (`build/netlists/<view>/<cell>.spice`) with each
+device's `dvt`. NMOS devices carry `dvt = 0` (no PBTI model).
+
+Measured (run: `python3 -m pytest tests/test_devices.py -s`):
+- `dvt = 0` gives the kit device's drain current to better than 1e-6 relative over a DC sweep.
+- `dvt = -0.05` moves BSIM4's own threshold (operating-point `vth`) by 49.9 mV.
+- The same `dvt = -0.05` moves the constant-current threshold (100 nA x W/L, |Vds| = 0.9 V) by only
+  46.0 mV. In this model `delvto` is not a pure gate-voltage shift (the current's dependence on
+  the threshold beyond a shift: mobility and depletion terms). The issue asked for 50 mV within
+  2 mV by that criterion; the case stays in as a listed miss (signoff/pending), and an aged view
+  therefore carries about 92% of the trap reference's shift as a constant-current threshold shift.
+
+## Stress duty of each PMOS
+
+A mission phase's duty d is the share of each period that every primary input is low; the
+inputs are taken as independent, each low with probability d. For each input vector a ngspice
+`.op` gives every PMOS gate node; below VDD/2 counts as low. A PMOS's stress duty is
+
+    d_PMOS = sum over vectors v with the gate low of  prod_i (d if v_i = 0 else 1 - d)
+
+So a PMOS driven by an input gets d, and one driven by an inverted input gets 1 - d (buf_1's
+output stage: 0.1 for a 90% mission). Source and body levels are not considered (a conservative
+simplification). Each PMOS's shift is the switching-trap reference at its own duty, phase by phase,
+with the mission's seed (common random numbers across duties).
+
+## Characterisation
+
+- Header (units, 50% delay thresholds, 20/80% slew thresholds, `slew_derate_from_library`) from
+  the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`, read at run time; each cell's index grids from
+  the kit cell named in cells.yaml, plus the extra points committed there (below).
+- Decks are templates in `chardrift/decks/`: `delay.sp` with `delay_point.sp` (delay, slew and
+  supply charge), `op.sp` with `op_point.sp` (leakage and PMOS gate levels per vector), `cap.sp`
+  with `cap_point.sp` (input capacitance).
+- Input: a straight ramp from rail to rail whose 20-80% time is the table slew (full ramp slew/0.6).
+  Delay from 50% in to 50% out; slew 20-80% of the output.
+- Side inputs: every sensitising state of the other inputs is simulated, and each table entry is
+  the slowest state's delay (with that state's slew and energy). Where one pin has states of both
+  senses (a non-unate function), the Liberty carries one timing group per state with its `when`.
+- Transient step by count: the step is the smaller of (ramp + expected response)/300 and
+  (expected response)/100, where the expected response (delay plus slew at the fastest slew) comes
+  from a probe run of each arc at its smallest and largest load, interpolated in load. A ten times
+  finer step moves delay and slew by under 0.5% at the sample points of `tests/test_char.py`
+  (inv_1, nand3_1 and buf_1, both edges, three points each).
+- Batching: one ngspice process per chunk of at most 250 points of one (cell, arc, side state,
+  input edge, view); `set num_threads=1`; `--jobs` workers, each with its own run folder under
+  `build/runs/<view>/w<k>`; chunks run longest first. A failed `.measure`, an ngspice error or a
+  line that does not parse stops the run with the deck and log path; no value is ever defaulted.
+- Internal energy of a transition (Liberty `rise_power`, `fall_power`, pJ): the supply's energy
+  over the window, less the static currents of the start and end states over their parts of the
+  window, and, on a rising output, less the load's C*VDD^2.
+- Input capacitance: the charge that the input source delivers over a full swing (middle slew of
+  the grid, smallest load), divided by VDD; `rise_capacitance` from a rising input,
+  `fall_capacitance` from a falling one, `capacitance` their mean.
+- Leakage: VDD times the current from VPWR and VPB at each input vector (`leakage_power` with its
+  `when`); `cell_leakage_power` is the mean over the vectors.
