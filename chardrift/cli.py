@@ -41,6 +41,15 @@ def _parser():
     ch.add_argument("--aged-only", action="store_true",
                     help="characterise only the aged view (the fresh view is not rewritten)")
 
+    k = sub.add_parser("check", help="own checks on written views (aging: aged minus fresh against ngspice)")
+    k.add_argument("what", help="aging")
+    k.add_argument("cells_dir")
+    k.add_argument("--fresh", default="out/fresh_tt_025C_1v80.lib")
+    k.add_argument("--aged", default="out/hot_cycle.lib")
+    k.add_argument("--view", default="hot_cycle")
+    k.add_argument("--build", default="build")
+    k.add_argument("--jobs", type=int, default=0)
+
     s = sub.add_parser("sheet", help="Verilog, SDF and plots (not built yet)")
     s.add_argument("--lib", required=True)
     return p
@@ -55,6 +64,9 @@ def main(argv=None):
         if args.command == "char":
             from .char import cmd_char
             return cmd_char(args)
+        if args.command == "check":
+            from .checks import cmd_check
+            return cmd_check(args)
         print(f"chardrift {args.command}: not built yet (listed in signoff/pending)", file=sys.stderr)
         return 2
     except InputError as e:

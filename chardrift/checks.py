@@ -1,0 +1,182 @@
+"""The project's own checks on written views (product code, with tests).
+
+Aging check (second review of the plan, case 1): a rising arc of every cell, at a named table
+point, must show in the written libraries the aging that separate ngspice runs show. The aged minus
+fresh delay read from the two Liberty files is compared with the same difference from a separate
+simulation of each view's own netlist (one ngspice process per cell and view, a transient step ten
+times finer than the characterisation's), and must lie within 20% of it. A simulated difference of
+zero or less is no aging to compare with, and fails. A missing library, cell, table or netlist, or
+a failed run, fails too.
+"""
+
+import dataclasses
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import cells as cellmod
+from . import char, devices, kit, spice
+from .errors import InputError, RunFailed
+from .interp import bilinear
+
+AGING_LIMIT = 0.20       # |lib delta - sim delta| <= 20% of sim delta
+FINER = 10               # the second simulation's step is this many times finer
+
+
+@dataclasses.dataclass
+class AgingRow:
+    cell: str
+    arc: str
+    slew_ns: float
+    load_pF: float
+    lib_fresh: float
+    lib_aged: float
+    sim_fresh: float
+    sim_aged: float
+
+    @property
+    def lib_delta(self):
+        return self.lib_aged - self.lib_fresh
+
+    @property
+    def sim_delta(self):
+        return self.sim_aged - self.sim_fresh
+
+    @property
+    def error(self):
+        """(lib delta - sim delta) / sim delta; nan where the simulation shows no aging."""
+        if self.sim_delta <= 0.0:
+            return float("nan")
+        return (self.lib_delta - self.sim_delta) / self.sim_delta
+
+    @property
+    def passed(self):
+        e = self.error
+        return e == e and abs(e) <= AGING_LIMIT
+
+
+def _strip(x):
+    return str(x).strip().strip('"')
+
+
+_parsed = {}
+
+
+def _library(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(path, 0, "library", "missing")
+    key = (str(path.resolve()), path.stat().st_mtime_ns)
+    if key not in _parsed:
+        try:
+            _parsed[key] = parse_liberty(path.read_text())
+        except Exception as e:                  # the parser raises its own error kinds
+            raise InputError(path, 0, "library", f"does not parse: {e}")
+    return _parsed[key]
+
+
+def read_table(lib_path, cell, related_pin, table, out_pin):
+    """(index_1, index_2, values) of one table of a written Liberty file."""
+    path = Path(lib_path)
+    lib = _library(path)
+    for c in lib.get_groups("cell"):
+        if _strip(c.args[0]) != cell:
+            continue
+        for p in c.get_groups("pin"):
+            if _strip(p.args[0]) != out_pin:
+                continue
+            for t in p.get_groups("timing"):
+                if _strip(t["related_pin"]) != related_pin:
+                    continue
+                g = t.get_groups(table)
+                if len(g) != 1:
+                    break
+                i1 = [float(x) for x in _strip(g[0]["index_1"][0]).split(",")]
+                i2 = [float(x) for x in _strip(g[0]["index_2"][0]).split(",")]
+                vals = g[0].get_array("values")
+                return i1, i2, vals.tolist()
+    raise InputError(path, 0, f"{cell}/{out_pin}/{related_pin}/{table}", "no such table")
+
+
+def _sim_delay(cell, group, netlist, folder, name, slew, load, corner, models_lines, devices_path):
+    """Slowest-state 50% delay (ns) of the group's rising output, one ngspice process."""
+    worst = None
+    in_edge = "rise" if group.sense == "positive_unate" else "fall"
+    for k, state in enumerate(group.states):
+        arc = char.Arc(group.out, group.pin, state, in_edge, "rise")
+        probe = ((load * 0.5, 0.05), (load * 2.0, 1.0))
+        saved = (char.STEPS_PER_WINDOW, char.STEPS_PER_RESPONSE)
+        try:
+            char.STEPS_PER_WINDOW, char.STEPS_PER_RESPONSE = FINER * saved[0], FINER * saved[1]
+            deck = char.delay_deck(cell, arc, name, corner, netlist, models_lines, devices_path,
+                                   [("0_0", slew, load)], probe)
+        finally:
+            char.STEPS_PER_WINDOW, char.STEPS_PER_RESPONSE = saved
+        vals = char.run_delay_deck(folder, f"{name}_{k}", deck, 1)
+        d = vals["0_0"][0] * 1e9
+        worst = d if worst is None else max(worst, d)
+    return worst
+
+
+def aging_check(cells_dir, fresh_lib, aged_lib, view, build="build", jobs=1):
+    """One AgingRow per cell: its first timing group's cell_rise at the kit grid's middle point."""
+    corner = char.KIT_CORNER
+    build = Path(build)
+    cell_list = cellmod.load_cells(cells_dir)
+    devices_path = devices.write_devices(build, corner.process)
+    models_lines = kit.model_lines(corner.process)
+    pool = spice.Pool(build / "runs" / f"aging_check_{view}", jobs)
+    fresh_view = f"fresh_{corner.name}"
+    tasks, meta = [], []
+    for cell in cell_list:
+        group = char.arc_groups(cell)[0]
+        k1, k2 = kit.kit_grid(cell.grid)
+        slew, load = k1[len(k1) // 2], k2[len(k2) // 2]
+        lib = {}
+        for key, path in (("fresh", fresh_lib), ("aged", aged_lib)):
+            i1, i2, vals = read_table(path, cell.name, group.pin, "cell_rise", group.out)
+            lib[key] = bilinear(i1, i2, vals, slew, load)
+        nets = {}
+        for key, v in (("fresh", fresh_view), ("aged", view)):
+            p = char.netlist_path(build, v, cell)
+            if not p.is_file():
+                raise InputError(p, 0, "netlist", f"missing: run chardrift char for the view {v} first")
+            nets[key] = p
+        meta.append((cell, group, slew, load, lib))
+        for key in ("fresh", "aged"):
+            def task(folder, cell=cell, group=group, key=key, net=nets[key], slew=slew, load=load):
+                return _sim_delay(cell, group, net, folder, f"aging_{key}_{cell.name}", slew, load,
+                                  corner, models_lines, devices_path)
+            tasks.append(task)
+    sims = pool.map(tasks)
+    rows = []
+    for n, (cell, group, slew, load, lib) in enumerate(meta):
+        rows.append(AgingRow(cell.name, f"{group.pin}->{group.out} cell_rise", slew, load,
+                             lib["fresh"], lib["aged"], sims[2 * n], sims[2 * n + 1]))
+    return rows
+
+
+def aging_report(rows, view):
+    lines = [f"aging check of {view}: aged minus fresh rising delay, Liberty against separate "
+             f"ngspice runs (limit {100 * AGING_LIMIT:g}%)",
+             f"{'cell':28s} {'arc':16s} {'slew ns':>8s} {'load pF':>9s} {'lib ps':>8s} {'sim ps':>8s} "
+             f"{'error %':>8s}  result"]
+    for r in rows:
+        e = r.error
+        lines.append(f"{r.cell:28s} {r.arc:16s} {r.slew_ns:8.4f} {r.load_pF:9.5f} {1000 * r.lib_delta:8.3f} "
+                     f"{1000 * r.sim_delta:8.3f} {('%8.2f' % (100 * e)) if e == e else '     nan'}  "
+                     f"{'pass' if r.passed else 'FAIL'}")
+    return "\n".join(lines)
+
+
+def cmd_check(args):
+    if args.what != "aging":
+        raise InputError("check", 0, "what", f"unknown check {args.what!r} (aging)")
+    rows = aging_check(args.cells_dir, args.fresh, args.aged, args.view, args.build, args.jobs or 1)
+    print(aging_report(rows, args.view))
+    failed = [r for r in rows if not r.passed]
+    if failed:
+        print(f"aging check: {len(failed)} of {len(rows)} cells miss", flush=True)
+        return 1
+    print(f"aging check: {len(rows)} of {len(rows)} cells pass")
+    return 0
