@@ -33,6 +33,17 @@ FAULTS = {
         "        w *= (1.0 - d) if bit == 0 else d\n",
         "It complements the stress duty: an input is taken as low with probability 1 - d instead of\n"
         "d, so a 90% mission ages its PMOS as a 10% one."),
+    "aged_from_fresh_netlists": (
+        "chardrift/char.py",
+        "        netlists[cell.name] = path\n",
+        "        netlists[cell.name] = netlist_path(build, f\"fresh_{corner.name}\", cell)\n",
+        "It writes each aged view's netlists with their shifts but simulates the aged tables from the\n"
+        "fresh netlists (the second review of the plan, case 1): every derate is then 1.00."),
+}
+
+CATCHES = {
+    "aged_from_fresh_netlists": "The aging check (chardrift check aging) must then fail: the libraries show no aging\n"
+                                "where separate ngspice runs of the aged netlists do.\n",
 }
 
 
@@ -44,10 +55,10 @@ def main():
         bad = text.replace(old, new)
         diff = difflib.unified_diff(text.splitlines(keepends=True), bad.splitlines(keepends=True),
                                     f"a/{path}", f"b/{path}")
+        catch = CATCHES.get(name, "The aged view hot_cycle must then differ from the committed sample: "
+                                  "signoff's rebuilt\ncheck fails on aged arcs.\n")
         head = ("This is a deliberate test bug, planted by signoff in a copy of the project (never in\n"
-                "the product); written by tools/make_fault_patches.py.\n" + what + "\n"
-                "The aged view hot_cycle must then differ from the committed sample: signoff's rebuilt\n"
-                "check fails on aged arcs.\n")
+                "the product); written by tools/make_fault_patches.py.\n" + what + "\n" + catch)
         (ROOT / "tests" / "faults" / f"{name}.patch").write_text(head + "".join(diff))
         print(f"wrote tests/faults/{name}.patch")
 
