@@ -21,10 +21,18 @@ def _parser():
     m.add_argument("--traps", default=None, help="trap set CSV (default: the committed one)")
     m.add_argument("--out", default="out")
 
-    c = sub.add_parser("compare", help="CET map against the trap reference (not built yet)")
+    c = sub.add_parser("compare", help="CET map (ea, perm) against the trap reference, per mission "
+                       "and per group beside the document's tables")
     c.add_argument("missions_dir")
-    c.add_argument("--ref", default="trap")
+    c.add_argument("--ref", default="trap", help="the reference: trap (switching-trap model)")
     c.add_argument("--seed", type=int, default=11)
+    c.add_argument("--method", default="ea,perm", help="CET methods, comma-separated (ea,perm)")
+    c.add_argument("--group", action="append", default=None,
+                   help="only this mission group (repeatable)")
+    c.add_argument("--traps", default=None, help="trap set CSV (default: the committed one)")
+    c.add_argument("--tables", default=None,
+                   help="the document's figures (default: the committed docs/thesis_tables.csv)")
+    c.add_argument("--jobs", type=int, default=0, help="worker processes (default: cores)")
 
     ch = sub.add_parser("char", help="characterise fresh and aged Liberty views")
     ch.add_argument("cells_dir")
@@ -61,6 +69,9 @@ def main(argv=None):
         if args.command == "mission":
             from .missions_cli import cmd_mission
             return cmd_mission(args)
+        if args.command == "compare":
+            from .compare import cmd_compare
+            return cmd_compare(args)
         if args.command == "char":
             from .char import cmd_char
             return cmd_char(args)

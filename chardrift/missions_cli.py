@@ -13,10 +13,18 @@ from .fileio import write_atomic
 from .missions import check_stress_voltage, load_mission, parse_duration, with_age
 from .reference import FINE_LIMIT, trap_trace
 from .missions import total_periods
+from .cetmap import BINS_PER_DECADE, T_MAX_S, T_MIN_S
 from .traps import default_traps_path, load_traps
+from .transform import cet_trace, mean_energies
 
 METHODS = ("trap", "ea", "perm")
-PENDING_METHODS = ("ea", "perm")
+METHOD_TEXT = {
+    "trap": " (switching-trap reference)",
+    "ea": " (CET map; activation-energy transformation: one map at T0, times scaled by the "
+          "mean activation energies)",
+    "perm": " (CET map; permanent-shift transformation: one map per phase temperature, "
+            "equal dVth_perm at each change)",
+}
 MODEL_LIMIT_K = 398.15  # 125 C: the kit's device models are not qualified above
 
 
@@ -36,14 +44,19 @@ def render(mission, traps, trace, method, seed):
               "last period")
     lines = [
         f"# chardrift mission {mission.name} (group {mission.group}, file {mission.path})",
-        f"# method: {method}" + (" (switching-trap reference)" if method == "trap" else ""),
+        f"# method: {method}" + METHOD_TEXT[method],
         f"# trap set: {traps.path} ({len(traps)} traps, T0 {traps.T0:g} K, "
         f"stress voltage {traps.stress_voltage_V:g} V)",
-        f"# seed: {seed}",
+        f"# seed: {seed}" + ("" if method == "trap" else " (not used: the CET map is deterministic)"),
         f"# age: {age:.12g} s ({_age_text(age)}"
         + (", one pass of the phases)" if mission.age_s is None else ")"),
         f"# report points: {points} ({n} periods)",
     ]
+    if method != "trap":
+        ea_c, ea_e = mean_energies(traps)
+        lines.append(f"# CET map: {BINS_PER_DECADE} bins a decade in log tau_c and log tau_e, "
+                     f"{T_MIN_S:g} s to {T_MAX_S:g} s, permanent and recoverable traps in separate bins"
+                     + (f"; mean ea_c {ea_c:.4f} eV, mean ea_e {ea_e:.4f} eV" if method == "ea" else ""))
     if any(p.temperature_K > MODEL_LIMIT_K for p in mission.phases):
         lines.append("# device models extrapolated past 125 C")
     lines.append("time_s,phase,temperature_K,stress,dvth_mV")
@@ -54,10 +67,6 @@ def render(mission, traps, trace, method, seed):
 
 def cmd_mission(args):
     method = args.method
-    if method in PENDING_METHODS:
-        print(f"chardrift mission: method {method!r} is not built yet (listed in signoff/pending)",
-              file=sys.stderr)
-        return 2
     if method not in METHODS:
         print(f"chardrift mission: unknown method {method!r} (use one of {', '.join(METHODS)})",
               file=sys.stderr)
@@ -73,7 +82,10 @@ def cmd_mission(args):
     traps = load_traps(args.traps if args.traps else default_traps_path())
     check_stress_voltage(mission, traps)
 
-    trace = trap_trace(traps, mission, seed=args.seed)
+    if method == "trap":
+        trace = trap_trace(traps, mission, seed=args.seed)
+    else:
+        trace = cet_trace(traps, mission, method)
     out = Path(args.out) / f"{mission.name}_{method}.csv"
     write_atomic(out, render(mission, traps, trace, method, args.seed))
     print(f"wrote {out}: {len(trace.time_s)} points, dVth {trace.dvth_mV[-1]:.3f} mV at "

@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Write docs/thesis_tables.csv: the figures of Tables 5.3, 5.4, 5.5 and 7.1 of "Mission Scenario
+Aware Analysis of Threshold Voltage Degradation", read from the text of the document.
+
+    python3 tools/thesis_tables.py FOLDER [--out docs/thesis_tables.csv]
+
+FOLDER holds the text of the document's Sections 5.2.5.3 and 7.1 (plain text files, read in
+name order; the tables are found by their captions, so the file names do not matter). Every
+figure is taken from that text; none is typed in. Run it only where that folder exists: CI and
+the tests read the committed CSV, never the document.
+
+Each table in the text is a block that starts with its column header ("Method Ea ..." or
+"Duration Frequency Duty cycle" with the column names on the next line) and ends at its caption
+("Table 5.3: ..."); the block holds, per model (CET, PS, PS LUT, MSA), "RMS of rel. error [%]"
+and "Underestimation [%]", each followed by one figure a column. The technology and the
+temperatures come from the caption of the figure that the table's caption names.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from chardrift.fileio import write_atomic  # noqa: E402
+
+TITLE = "Mission Scenario Aware Analysis of Threshold Voltage Degradation"
+TABLES = ("5.3", "5.4", "5.5", "7.1")
+SECTIONS = {"5.3": "5.2.5.3", "5.4": "5.2.5.3", "5.5": "5.2.5.3", "7.1": "7.1"}
+COLUMNS = ("table", "section", "figure", "technology", "temperatures_K", "model", "quantity",
+           "column", "value")
+MODELS = ("PS LUT", "CET", "PS", "MSA")  # longest first, so "PS LUT" is not read as "PS"
+_NUM = r"[0-9]+(?:\.[0-9]+)?"
+
+
+class ParseError(Exception):
+    pass
+
+
+def _flat(text):
+    return re.sub(r"\s+", " ", text)
+
+
+def _columns(block):
+    """Column names of a table block, and the block after its header."""
+    m = re.match(r"\s*Method\s+Ea\s+∆\s*Vth\s*P\s*erm\b", block)
+    if m:
+        return ["Ea", "dVthPerm"], block[m.end():]
+    m = re.match(r"\s*Duration\s+Frequency\s+Duty cycle\s+((?:\S+\s+){7}\S+)", block)
+    if m:
+        names = m.group(1).split()
+        return names, block[m.end():]
+    raise ParseError(f"unknown table header: {block[:60]!r}")
+
+
+def _rows(body, ncol, table):
+    """[(model, quantity, [values])] of a table body."""
+    nums = r"\s+".join([f"({_NUM})"] * ncol)
+    pat = re.compile(r"(" + "|".join(re.escape(m) for m in MODELS) + r")\s+RMS of rel\. error \[%\]\s+"
+                     + nums + r"\s+Underestimation \[%\]\s+" + nums)
+    rows = []
+    for m in pat.finditer(body):
+        g = m.groups()
+        rows.append((g[0], "rms_rel_error_pct", list(g[1:1 + ncol])))
+        rows.append((g[0], "underestimation_pct", list(g[1 + ncol:1 + 2 * ncol])))
+    if not rows:
+        raise ParseError(f"Table {table}: no model rows found")
+    return rows
+
+
+def parse(text):
+    """Rows of the CSV (dicts) from the document's text."""
+    flat = _flat(text)
+    out = []
+    for table in TABLES:
+        cap = re.search(r"Table " + re.escape(table) + r": (.*?)(?=Table \d+\.\d+:|Figure \d+\.\d+:|$)", flat)
+        if not cap:
+            raise ParseError(f"caption of Table {table} not found")
+        starts = [m.start() for m in re.finditer(r"Method Ea|Duration Frequency Duty cycle",
+                                                 flat[:cap.start()])]
+        if not starts:
+            raise ParseError(f"header of Table {table} not found")
+        block = flat[starts[-1]:cap.start()]
+        names, body = _columns(block)
+        fig = re.search(r"presented in Figure (\d+\.\d+)", cap.group(1))
+        if not fig:
+            raise ParseError(f"Table {table}: its caption names no figure")
+        figure = fig.group(1)
+        fcap = re.search(r"Figure " + re.escape(figure) + r": (.*?)(?=Figure \d+\.\d+:|Table \d+\.\d+:|$)", flat)
+        if not fcap:
+            raise ParseError(f"caption of Figure {figure} not found")
+        tech = re.search(r"(\d+) nm technology", fcap.group(1))
+        temps = re.search(r"between (\d+) and (\d+) K", fcap.group(1))
+        const = re.search(r"scenarios with (\d+) K", fcap.group(1))
+        if not tech or not (temps or const):
+            raise ParseError(f"Figure {figure}: technology or temperatures not found in its caption")
+        temperatures = f"{temps.group(1)}-{temps.group(2)}" if temps else const.group(1)
+        for model, quantity, values in _rows(body, len(names), table):
+            for name, value in zip(names, values):
+                out.append({"table": table, "section": SECTIONS[table], "figure": figure,
+                            "technology": f"{tech.group(1)} nm", "temperatures_K": temperatures,
+                            "model": model, "quantity": quantity, "column": name,
+                            "value": value})
+    return out
+
+
+def render(rows):
+    head = [
+        f"# Generated by tools/thesis_tables.py from the text of \"{TITLE}\":",
+        "# Tables 5.3, 5.4 and 5.5 of Section 5.2.5.3 and Table 7.1 of Section 7.1 (root mean square of",
+        "# the relative errors and underestimation percentages against the switching trap model).",
+        "# Every figure is read from the document's text; not to be edited: run the script again.",
+        "# The figures are for the document's 22 nm and 130 nm technologies; chardrift compare prints",
+        "# them beside the project's sky130 figures for comparison only, never as a pass mark.",
+        ",".join(COLUMNS),
+    ]
+    return "\n".join(head + [",".join(r[c] for c in COLUMNS) for r in rows]) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("folder", help="folder with the text of the document's sections")
+    ap.add_argument("--out", default=str(ROOT / "docs" / "thesis_tables.csv"))
+    args = ap.parse_args(argv)
+    folder = Path(args.folder)
+    files = sorted(folder.glob("*.txt"))
+    if not files:
+        print(f"thesis_tables: no text files in {folder}", file=sys.stderr)
+        return 2
+    text = "\n".join(f.read_text(encoding="utf-8") for f in files)
+    try:
+        rows = parse(text)
+    except ParseError as e:
+        print(f"thesis_tables: {e}", file=sys.stderr)
+        return 2
+    write_atomic(args.out, render(rows))
+    print(f"wrote {args.out}: {len(rows)} figures from Tables {', '.join(TABLES)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
