@@ -49,6 +49,7 @@ TABLE_PER_DECADE = 64  # points a decade of the dVth_perm(t) table
 TABLE_T_MIN_S = T_MIN_S  # the table spans the map's own time range, and t = 0
 TABLE_T_MAX_S = T_MAX_S
 BISECTION_STEPS = 4  # fixed count inside the table's bracketing interval
+KINDS_KEPT = 32  # phase kinds kept per trap set (about 5 MB each)
 
 # F(m) = sum w (1 - exp(-lam m)): where x = lam m < _X_LOW by the series of 1 - exp(-x) to x^20
 # (the first term left out, x^21/21!, is below 2e-20 at x = 1); where x > _X_HIGH, 1 - exp(-x)
@@ -86,14 +87,14 @@ class ExpSum:
         self.ws = np.zeros(n + 1)
         self.ws[:n] = np.cumsum(self.w[::-1])[::-1]
         self._ws_list = self.ws.tolist()
-        # series prefix sums: P[i, j-1] = (-1)^(j+1) / j! * sum_{k < i} w_k lam_k^j
+        # series prefix sums, highest power first (Horner's rule):
+        # P[i, TERMS - j] = (-1)^(j+1) / j! * sum_{k < i} w_k lam_k^j, j = 1 .. TERMS
         self.P = np.zeros((n + 1, _TERMS))
         pw = self.w.copy()
         with np.errstate(under="ignore"):
             for j in range(1, _TERMS + 1):
                 pw = pw * self.lam
-                self.P[1:, j - 1] = np.cumsum(pw) * ((-1.0) ** (j + 1) / math.factorial(j))
-        self._P_rev = None  # per prefix, highest power first (Horner), made on the first call
+                self.P[1:, _TERMS - j] = np.cumsum(pw) * ((-1.0) ** (j + 1) / math.factorial(j))
         self._buf = np.empty(n)
 
     @property
@@ -114,10 +115,8 @@ class ExpSum:
             np.exp(buf, out=buf)
             s -= float(np.dot(self.w[i0:i1], buf))
         if i0:
-            if self._P_rev is None:
-                self._P_rev = self.P[:, ::-1].tolist()
             acc = 0.0
-            for c in self._P_rev[i0]:
+            for c in self.P[i0].tolist():
                 acc = acc * m + c
             s += acc * m
         return s
@@ -146,7 +145,7 @@ class ExpSum:
                 r -= np.einsum("ij,j->i", E, self.w[i0:i1])
             if i0:
                 acc = np.zeros(c.size)
-                for coef in self.P[i0, ::-1]:
+                for coef in self.P[i0].tolist():
                     acc = acc * c + coef
                 r += acc * c
             res[c0:c1] = r
@@ -283,10 +282,15 @@ class _Model:
         return self._ea
 
     def kind(self, T_K, frequency_Hz, duty):
+        """The phase kind (its table made once); the last KINDS_KEPT kinds are kept."""
         key = (float(T_K), float(frequency_Hz), float(duty))
-        if key not in self._kinds:
-            self._kinds[key] = PhaseKind(self.map_at(T_K), frequency_Hz, duty)
-        return self._kinds[key]
+        k = self._kinds.pop(key, None)
+        if k is None:
+            k = PhaseKind(self.map_at(T_K), frequency_Hz, duty)
+        self._kinds[key] = k  # most recent last
+        while len(self._kinds) > KINDS_KEPT:
+            self._kinds.pop(next(iter(self._kinds)))
+        return k
 
 
 _MODELS = {}

@@ -77,6 +77,10 @@ def test_committed_set_in_separate_permanent_bins():
     # the flag is the trap's own: at 400 K the same traps count as permanent
     hot = cet_map(traps, 400.0)
     assert hot.count[hot.permanent].sum() == traps.permanent.sum()
+    for T in (300.0, 350.0, 400.0):
+        mT = cet_map(traps, T)
+        print(f"map at {T:g} K: {len(mT)} bins, {int(mT.permanent.sum())} of them permanent, "
+              f"at most {int(mT.count.max())} traps a bin")
     assert hot.T_K == 400.0 and np.median(hot.tau_c) < np.median(m.tau_c)
 
 
