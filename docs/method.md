@@ -282,3 +282,214 @@ with the mission's seed (common random numbers across duties).
   `fall_capacitance` from a falling one, `capacitance` their mean.
 - Leakage: VDD times the current from VPWR and VPB at each input vector (`leakage_power` with its
   `when`); `cell_leakage_power` is the mean over the vectors.
+
+## CET map
+
+`chardrift.cetmap`. The capture/emission-time (CET) map stands for the trap set by bins on a log
+grid of (tau_c, tau_e): 8 bins a decade on each axis from 1e-9 s to 1e15 s (192 x 192 cells),
+permanent and recoverable traps in separate bins (the trap's fixed flag of "Trap set", so a grid
+cell holds up to two bins). For the traps i of bin k:
+
+    cell along an axis:  floor((log10 tau + 9) * 8), clipped to 0 .. 191
+    A_k          = sum_i eta_i                                   (mV)
+    log10 tau_c,k = sum_i eta_i log10 tau_c,i / A_k               (eta-weighted log-mean)
+    log10 tau_e,k = sum_i eta_i log10 tau_e,i / A_k
+
+A time outside the grid (far from T0 the scaled times leave it) counts in the edge cell of its
+axis; the bin's mean is still that of the traps' own times. A bin of one trap keeps that trap's
+own times (10 ** log10(x) can differ from x in the last digit). A bin whose eta sum is 0 is left
+out. The committed set gives 8,785 bins at 300 K (5,433 permanent), 9,017 at 350 K and 9,440 at
+400 K, at most 19 traps a bin (run: `python3 -m pytest tests/test_cetmap.py -s -k permanent_bins`).
+
+A bin evolves as a trap does: p_k <- a_k p_k + b_k per period with the reference's
+`period_map` (b and 1 - a through expm1), n periods in closed form (`power_map`), one mission
+cycle composed once and raised to the number of whole passes (`mission_map`), and the same
+report points. dVth = sum_k A_k p_k. `as_trapset` gives a map the form of a trap set, so the
+reference's kernels run on bins unchanged.
+
+**Binning error.** At T0 with no temperature change the map differs from the trap expectation
+(`reference.expected_trace`) only by binning: on 1 d at 300 K, 1 Hz, duty 0.5 (288 report points)
+the largest relative difference is 2.0e-5 at 8 bins a decade and 3.1e-7 at 32 (run: `python3 -m
+pytest tests/test_cetmap.py -s -k binning_error`, which fails unless the difference at 8 bins a
+decade is below 1e-4 and shrinks tenfold at 32). A map of one trap gives that trap's closed form
+(`test_map_of_one_trap_is_its_closed_form`).
+
+## Temperature transformations: ea and perm
+
+Section 5.2.5.3 of "Mission Scenario Aware Analysis of Threshold Voltage Degradation" evaluates
+two temperature transformations of the CET map, one based on activation energies and one based
+on the permanent shift in threshold voltage. Sections 5.2.5.1 and 5.2.5.2, which define them,
+are not in our copy: the two methods below are the project's formulation of the two named
+methods, not the document's equations. Both scale time constants only through
+`chardrift.traps.arrhenius`, the one Arrhenius function of the project. Module
+`chardrift.transform`; the public functions, called as `reference.trap_shift` is:
+
+    cet_trace(traps, mission, method, age_s=None)            -> reference.Trace
+    cet_shift(traps, mission, age_s, duty, method)           -> float, mV at the age
+
+with method `"ea"` or `"perm"`; age_s None takes the mission's own age; duty None keeps each
+phase's duty, a number replaces every phase's duty (a PMOS's own stress duty, 0 to 1).
+
+### ea (activation energy)
+
+One map at T0. With the eta-weighted mean activation energies of the whole trap set
+
+    <ea_c> = sum_i eta_i ea_c,i / sum_i eta_i = 0.7004 eV,   <ea_e> = 0.5522 eV (committed set)
+
+every bin's times at temperature T are
+
+    tau_c,k(T) = tau_c,k(T0) * arrhenius(<ea_c>, T),   tau_e,k(T) = tau_e,k(T0) * arrhenius(<ea_e>, T)
+
+and the occupancies carry over bin by bin at a temperature change. The bins then evolve as
+above, the mission cycle in closed form. The header of `chardrift mission --method ea` prints
+both mean energies. Test: at 400 K a bin's times scale by the hand-calculated factors
+exp(-<ea>/k_B/1200 K) (`test_ea_at_400K_scales_a_bin_by_the_hand_arrhenius_factor`).
+
+### perm (permanent shift)
+
+One map M_T per phase temperature T, binned from the trap set's times at T, each trap scaled
+with its own energies (`TrapSet.times_at`); permanent and recoverable traps in separate bins by
+the trap's fixed flag, so the same traps count as permanent on both sides of a change (finding
+L1 of "chardrift: design review of the plan"). The permanent part of a state p:
+
+    dVth_perm(p) = sum over permanent bins k of A_k p_k
+
+*Phase kind.* A phase kind is (T, f, d), P = 1/f. For every bin of M_T
+
+    lam_k = d P / tau_c,k + (1 - d) P / tau_e,k          (a_k = exp(-lam_k), as in period_map)
+    s_k   = b_k / (1 - a_k)                               (the periodic limit)
+    p_k(n) = s_k (1 - exp(-lam_k n)) = b_k (1 - a_k^n) / (1 - a_k)
+
+p(n) is the state of a fresh map after n whole periods (it equals `reference.power_map` from
+empty to 1e-9 relative, `test_fresh_state_is_the_reference_power_at_whole_periods`). For real
+n >= 0 the same closed form interpolates between period ends and rises with n; the exact trace
+within a period rises in the stress half and falls in the recovery half, so it would give a
+target several times. The fresh start after a time t is p(t f).
+
+*Change of temperature.* At a change T_a -> T_b into a phase of kind (T_b, f_b, d_b), with state
+p before it:
+
+    D = dVth_perm(p)                         (on M_{T_a})
+    D = 0:  the phase starts fresh
+    else:   t_eq >= 0 with  D_b(t_eq) = D,   D_b(t) = sum_perm A_k p_k(t f_b) on M_{T_b}
+            the phase starts from the whole state p(t_eq f_b) of M_{T_b}, recoverable bins too
+
+*Table and inversion (finding L5).* D_b(t) of each phase kind is tabulated once: t = 0 and 64
+points a decade from 1e-9 s to 1e15 s (1,538 points, the map's own time range), made
+non-decreasing by a running maximum (rounding only). t_eq: the table brackets D
+(v_{i-1} < D <= v_i); 4 bisection steps on the exact D_b halve the bracket (a ratio of
+10^(1/64) = 1.037 to begin with); t_eq is the linear interpolation in the last bracket, monotone
+in D. On hot_cycle (1 d, 1,439 changes) the largest relative difference between dVth_perm before
+and after a change is 1.6e-7 (run: `python3 -m pytest tests/test_transform.py -s -k
+300_400_300_400`, which fails above 2e-6). A D above the table's last value stops the run with an
+error naming the mission, the phase, both values and the table (`RunFailed`, exit 1; test
+`test_perm_target_above_the_table_names_mission_phase_and_values`).
+
+*Stepping.* perm steps every transition: the map changes with the temperature, so no mission
+cycle is raised to a power. Phases of the same kind continue the fresh-start form (n grows by
+the phase's periods, exactly: p(n + m) is p(n) followed by m periods). At a phase change without
+a temperature change (another frequency or duty) the state carries over bin by bin (the same
+map) and is stepped with the reference's maps.
+
+*Sums at many n.* dVth_perm, the total at the end of a period and the total at the end of a
+stress half (sum_k A_k (1 - e^{-x_c,k}) + sum_k A_k e^{-x_c,k} p_k(n), x_c = d P / tau_c) are each
+F(n) = sum_k w_k (1 - exp(-lam_k n)). With the terms sorted by lam, exp is needed only where
+1 <= lam n <= 37; below, the series of 1 - exp(-x) to x^20 from prefix sums of w lam^j (Horner's
+rule; the first term left out is below 2e-20 of x); above, 1 - exp(-x) is 1 in double precision.
+At many n the values are taken in chunks of sorted n spanning at most a factor 2. Test: within
+1e-12 relative of a direct sum (`test_expsum_against_a_direct_sum`). The last 32 phase kinds
+are kept (about 6 MB each). Run times: docs/bench.md.
+
+At T0 with no temperature change ea and perm use the same map and give the same trace to 1e-9 mV
+(`test_ea_and_perm_same_trace_at_T0`).
+
+**Output.** `chardrift mission <file> --method ea|perm` writes `out/<mission>_<method>.csv` in
+the format and with the header of the trap method; the seed line says that the seed is not used
+(the map is deterministic), and a line names the map's grid (and, for ea, the mean energies).
+
+## Mission suite
+
+missions/ holds the two short cycles (`hot_cycle`, `warm_cycle`, above) and 32 missions written
+by `tools/make_missions.py` (numpy `Generator(PCG64(52553))`, committed as YAML; `--check`
+compares the committed files with what it writes, as does `tests/test_mission_suite.py`). Each
+file names in a comment the document's figure or table it mirrors.
+
+| group | missions | mirrors |
+|---|---|---|
+| short_300_350K, short_300_400K | warm_cycle, hot_cycle: 1-minute 300/350 K and 300/400 K cycles, 1 Hz, duty 0.9, 1 d | Figures 5.22 to 5.25 |
+| day_300_350K | 1 d at 1 Hz, duty 0.5, 144 intervals of 10 min at 300 K or 350 K; each of the first 143 at 350 K with probability 25%, 50% or 75%; the last at the final temperature, 300 K or 350 K (6 missions) | Figure 5.26, Table 5.3 (and Figure 5.28, Table 5.5, for 130 nm) |
+| day_300_400K | the same between 300 K and 400 K (6 missions) | Figure 5.27, Table 5.4 |
+| const_300K | constant 300 K for 1 d, 1 w, 1 mo at 1 Hz and 10 Hz and duty 0.1, 0.5, 0.9 (18 missions) | Table 7.1 of Section 7.1 |
+| const_hot | constant 350 K and 400 K, 1 d, 1 Hz, duty 0.5 | the constant scenarios described with Figure 5.29 |
+
+The document's high-temperature probabilities are not in our copy; 25%, 50% and 75% are the
+project's choice. A constant mission is one 10-minute phase repeated to its age, so that its
+trace reports every 10 minutes (the phase-space time step chosen in Section 7.1). Every file has
+an `age`.
+
+## Comparison figures (`chardrift compare`)
+
+`chardrift compare missions/ --ref trap --seed 11 [--method ea,perm] [--group G] [--jobs N]`
+runs, for every mission, the switching-trap reference (`trap_trace`, seed 11) and the CET map
+under each method at the same report points, on `--jobs` worker processes (default: the cores).
+For model m and reference r over a set of points:
+
+    e_j = (m_j - r_j) / r_j                  over the points with r_j >= 0.1 mV
+    RMS of rel. error [%] = 100 sqrt(mean_j e_j^2)
+    Underestimation [%]   = 100 * (points with m_j < r_j) / (points used)
+
+Points with r_j < 0.1 mV are counted and printed, not used. Per mission and method, over its
+report points: the RMS, the underestimation, the count of points more than 1 mV from the
+reference and the worst difference. Gates, per mission and method (every mission, not only the
+constant ones): RMS <= 10 % and every point within 1 mV (a point at exactly 1 mV passes).
+
+Per group, over each mission's final value (as the document does), a table in the layout of
+Tables 5.3 to 5.5 (rows RMS and underestimation of the CET map; columns Ea and dVthPerm); for
+`const_300K` the layout of Table 7.1 (columns 1d 1w 1m, 1Hz 10Hz, 10% 50% 90%; a column gathers
+the missions with that value). Beside ours, where the document gives one: Table 5.3 (22 nm) and
+Table 5.5 (130 nm) for day_300_350K, Table 5.4 for day_300_400K, the CET rows of Table 7.1 for
+const_300K. Those figures are read from the committed `docs/thesis_tables.csv`, which
+`tools/thesis_tables.py` writes from the document's text (run only where that text is; CI and
+the tests read the CSV). Under each table a note says that the document's figures are for its
+22 nm and 130 nm technologies and ours for the sky130 trap set: compared only, never a pass
+mark.
+
+A miss is a finding of the method, printed at the end in a form for signoff/pending:
+
+    mission:<name>:<method>:rms  <RMS> % over <n> points, limit 10 %
+    mission:<name>:<method>:1mV  <count> of <n> points beyond 1 mV, worst <x> mV
+
+Exit 0 when every run ran (misses included); 2 on bad input (a missing or garbled mission or
+folder, a group with no missions, an unknown reference or method, a missing trap set or tables
+file); 1 if a run failed (each named).
+
+**Results** (run: `python3 -m chardrift compare missions/ --ref trap --seed 11` at commit 08e0ffb,
+8 cores, 9.5 s wall). Groups, each mission's final value:
+
+| group | Ea: ours | document | dVthPerm: ours | document |
+|---|---|---|---|---|
+| day_300_350K, RMS of rel. error [%] | 0.85 | 16.94 (Table 5.3, 22 nm); 20.47 (Table 5.5, 130 nm) | 1.28 | 7.68 (5.3); 15.06 (5.5) |
+| day_300_350K, Underestimation [%] | 100.00 | 100; 100 | 100.00 | 50; 100 |
+| day_300_400K, RMS of rel. error [%] | 0.63 | 57.39 (Table 5.4, 22 nm) | 1.22 | 6.73 |
+| day_300_400K, Underestimation [%] | 33.33 | 100 | 50.00 | 100 |
+| const_hot, RMS [%] / Underestimation [%] | 0.88 / 50.00 | no table | 0.74 / 50.00 | no table |
+| short_300_350K (warm_cycle), RMS / Underestimation | 0.09 / 100.00 | no table | 0.19 / 100.00 | no table |
+| short_300_400K (hot_cycle), RMS / Underestimation | 0.91 / 0.00 | no table | 0.55 / 0.00 | no table |
+
+const_300K (Table 7.1 layout; ea and perm coincide at T0), CET RMS of rel. error [%], ours then
+the document's (22 nm): 1d 0.73 / 3.82, 1w 0.39 / 4.31, 1m 0.80 / 4.19, 1Hz 0.71 / 4.04, 10Hz
+0.61 / 4.18, 10% 0.97 / 4.72, 50% 0.45 / 4.44, 90% 0.42 / 2.95; underestimation [%] 66.67,
+66.67, 100.00, 77.78, 77.78, 100.00, 66.67, 66.67 (the document: 100 in every column).
+
+Per mission and method, over the report points: every one of the 34 missions passes both gates
+under both methods. Largest RMS: ea 0.82 % (day_300_350K_p25_end300K), perm 1.24 % (hot_cycle);
+worst point: ea 0.380 mV (const_300K_1w_10Hz_d50 and const_300K_1mo_10Hz_d50), perm 0.668 mV
+(hot_cycle). No miss line was printed.
+
+Reading these figures: the reference is one seeded draw, and its seed-to-seed spread (0.090 mV
+mean, 0.146 mV largest over hot_cycle, "Trap set") is 0.4% to 1% of these shifts, the size of our
+RMS figures; one seed does not resolve a method error below that. Our figures lie far below the
+document's for its technologies. The assumed trap set draws every trap's activation energies
+independently of its times; a likely reason for the small differences, not tested here, is that
+the spread of energies (0.12 eV) then blurs the map at 400 K by about 0.5 decade, against
+components 1.5 to 3.5 decades wide.
