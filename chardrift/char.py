@@ -277,31 +277,47 @@ def pmos_duties(cell, ops, vdd):
     return flags
 
 
-def shift_for_duty_map(traps, mission, age_s, flags, seed):
-    """Trap-reference dVth (mV) of one PMOS whose stress duty in each phase follows its gate."""
+def shift_for_duty_map(traps, mission, age_s, flags, seed, method="trap"):
+    """dVth (mV) of one PMOS whose stress duty in each phase follows its gate, by `method`
+    (trap: the switching-trap reference with the seed; ea, perm: the CET map), and its duty
+    (nan where the phases give it different duties)."""
     from . import reference
     phases = [dataclasses.replace(p, duty=stress.duty(flags, p.duty)) for p in mission.phases]
     m = dataclasses.replace(mission, phases=phases)
     duties = {p.duty for p in phases}
-    if len(duties) == 1:
-        d = duties.pop()
-        return reference.trap_shift(traps, m, age_s, d, seed=seed), d
-    return reference.trap_shift(traps, m, age_s, None, seed=seed), float("nan")
+    d = duties.pop() if len(duties) == 1 else None
+    if method == "trap":
+        dv = reference.trap_shift(traps, m, age_s, d, seed=seed)
+    else:
+        from . import transform
+        dv = transform.cet_shift(traps, m, age_s, d, method)
+    return dv, (d if d is not None else float("nan"))
 
 
-def aged_dvts(cell_list, fresh_ops, corner, traps, mission, age_s, seed):
+def aged_dvts(cell_list, fresh_ops, corner, traps, mission, age_s, seed, method="trap"):
     """dvt (V) of every device of every cell for an aged view, and the report rows
-    (cell, device, gate, stress duty, dVth mV). Each PMOS: -dVth/1000 of the trap reference at its
-    own stress duty; NMOS: 0."""
-    dvts, shifts = {}, []
+    (cell, device, gate, stress duty, dVth mV by the method, dVth mV of the trap reference).
+    Each PMOS: -dVth/1000 at its own stress duty; NMOS: 0."""
+    dvts, shifts, memo = {}, [], {}
     for cell in cell_list:
         flags = pmos_duties(cell, fresh_ops[cell.name], corner.vdd)
         dvts[cell.name] = {d.name: 0.0 for d in cell.devices}
         for dev in cell.pmos():
-            dv, duty = shift_for_duty_map(traps, mission, age_s, flags[dev.name], seed)
+            key = tuple(stress.duty(flags[dev.name], p.duty) for p in mission.phases)
+            if key not in memo:
+                ref = shift_for_duty_map(traps, mission, age_s, flags[dev.name], seed, "trap")
+                got = ref if method == "trap" else shift_for_duty_map(traps, mission, age_s, flags[dev.name],
+                                                                      seed, method)
+                memo[key] = (got, ref[0])
+            (dv, duty), dv_ref = memo[key]
             dvts[cell.name][dev.name] = -dv / 1000.0
-            shifts.append((cell.name, dev.name, dev.g, duty, dv))
+            shifts.append((cell.name, dev.name, dev.g, duty, dv, dv_ref))
     return dvts, shifts
+
+
+def view_misses(shifts, limit_mV):
+    """Rows of a CET-driven view whose shift is more than limit_mV off the trap reference."""
+    return [r for r in shifts if abs(r[4] - r[5]) > limit_mV]
 
 
 # ---- main -------------------------------------------------------------------------------------
@@ -480,15 +496,13 @@ def _command(args):
 
 
 def cmd_char(args):
-    from .liberty import write_liberty, derate_rows, derate_csv, report_md
+    from .liberty import write_liberty, derate_rows, derate_csv, report_md, withheld_md
     t_start = time.time()
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     only = args.cells.split(",") if args.cells else None
     cell_list = cellmod.load_cells(args.cells_dir, only)
     if args.method not in ("trap", "ea", "perm"):
         raise InputError("--method", 0, "method", f"unknown method {args.method!r} (trap, ea or perm)")
-    if args.method != "trap":
-        raise InputError("--method", 0, "method", f"{args.method} views are not built yet (signoff/pending)")
     if args.corner == "hot":
         raise InputError("--corner", 0, "corner", "the hot corner is not built yet (signoff/pending)")
     if args.corner != "kit":
@@ -505,6 +519,8 @@ def cmd_char(args):
         missions.check_stress_voltage(mission, traps)
         age_s = missions.parse_duration(args.age, "--age", 0, "age") if args.age else mission.age_s
         missions.schedule(mission, age_s, field="--age" if args.age else "age")   # whole periods, before any run
+        if age_s is None:
+            age_s = sum(p.duration_s for p in mission.phases)                    # one pass
     elif args.age:
         raise InputError("--age", 0, "age", "--age needs --mission")
     build = Path(args.build)
@@ -536,17 +552,38 @@ def cmd_char(args):
                              + cellmod.view_netlist(cell, zero[cell.name]))
                 fresh_netlists[cell.name] = p
             fresh_ops = run_ops(pool, cell_list, fresh_view, corner, fresh_netlists, models_lines, devices_path)
-        dvts, shifts = aged_dvts(cell_list, fresh_ops, corner, traps, mission, age_s, args.seed)
+        dvts, shifts = aged_dvts(cell_list, fresh_ops, corner, traps, mission, age_s, args.seed, args.method)
+        if args.method != "trap":
+            from .compare import MV_LIMIT
+            misses = view_misses(shifts, MV_LIMIT)
+            if misses:
+                if lib_fresh_text is not None:
+                    write_atomic(out / f"{fresh_view}.lib", lib_fresh_text)
+                    print(f"wrote {out / f'{fresh_view}.lib'}")
+                text = withheld_md(view, mission, args.method, age_s, traps, args.seed, shifts, misses, MV_LIMIT)
+                write_atomic(out / f"withheld_{view}.md", text)
+                print(text, end="")
+                print(f"char: view {view} withheld: {len(misses)} of {len(shifts)} shifts beyond "
+                      f"{MV_LIMIT:g} mV of the trap reference; nothing written under its name "
+                      f"(see {out / f'withheld_{view}.md'})")
+                return 1
         aged, _ = characterise(cell_list, view, corner, dvts, build, pool, models_lines, devices_path)
         hot = any(p.temperature_K > 398.15 for p in mission.phases)
+        driven = ("the trap reference" if args.method == "trap" else
+                  f"the CET map ({args.method}), each within 1 mV of the trap reference")
         comment = [f"aged view {view}: mission {mission.name}, age {age_s:g} s, method {args.method}",
                    f"trap set {traps.path}, seed {args.seed}, corner {corner.name}",
-                   "every PMOS carries delvto = -dVth of the trap reference at its own stress duty",
+                   f"every PMOS carries delvto = -dVth of {driven} at its own stress duty",
                    "generated by: " + _command(args)]
         lib_aged = write_liberty(view, corner, header, aged, comment=comment)
         ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
-        rows = derate_rows(fresh, aged) if fresh is not None else []
+        fresh_for_derate = fresh
+        if fresh is None and (out / f"{fresh_view}.lib").is_file():
+            from .checks import tables_from_liberty
+            from .liberty import TIMING_TABLES
+            fresh_for_derate = tables_from_liberty(out / f"{fresh_view}.lib", aged, TIMING_TABLES)
+        rows = derate_rows(fresh_for_derate, aged) if fresh_for_derate is not None else []
         npts = sum(len(r.index_1) * len(r.index_2) * sum(2 * len(g.states) for g, _ in r.groups) for r in aged)
         rep = report_md(view, mission, args.method, age_s, corner, traps, args.seed, shifts,
                         hot, cpu, time.time() - t_start, npts * (2 if fresh is not None else 1))

@@ -12,6 +12,8 @@ a failed run, fails too.
 import dataclasses
 from pathlib import Path
 
+import numpy as np
+
 from liberty.parser import parse_liberty
 
 from . import cells as cellmod
@@ -75,8 +77,9 @@ def _library(path):
     return _parsed[key]
 
 
-def read_table(lib_path, cell, related_pin, table, out_pin):
-    """(index_1, index_2, values) of one table of a written Liberty file."""
+def read_table(lib_path, cell, related_pin, table, out_pin, when=""):
+    """(index_1, index_2, values) of one table of a written Liberty file (the timing group of that
+    related pin and `when`; "" for a group without one)."""
     path = Path(lib_path)
     lib = _library(path)
     for c in lib.get_groups("cell"):
@@ -88,6 +91,8 @@ def read_table(lib_path, cell, related_pin, table, out_pin):
             for t in p.get_groups("timing"):
                 if _strip(t["related_pin"]) != related_pin:
                     continue
+                if (_strip(t["when"]) if t["when"] is not None else "") != when:
+                    continue
                 g = t.get_groups(table)
                 if len(g) != 1:
                     break
@@ -96,6 +101,26 @@ def read_table(lib_path, cell, related_pin, table, out_pin):
                 vals = g[0].get_array("values")
                 return i1, i2, vals.tolist()
     raise InputError(path, 0, f"{cell}/{out_pin}/{related_pin}/{table}", "no such table")
+
+
+def tables_from_liberty(lib_path, results, tables):
+    """CellResults with the same cells, groups and grids as `results`, their tables read from a
+    written Liberty file (e.g. the fresh view beside an aged one characterised alone)."""
+    out = []
+    for r in results:
+        fr = char.CellResult(r.cell, r.index_1, r.index_2)
+        for g, _ in r.groups:
+            t = {}
+            for name in tables:
+                i1, i2, vals = read_table(lib_path, r.cell.name, g.pin, name, g.out, g.when)
+                if len(i1) != len(r.index_1) or len(i2) != len(r.index_2) or \
+                        any(abs(a - b) > 1e-9 * max(abs(b), 1e-12) for a, b in zip(i1 + i2, r.index_1 + r.index_2)):
+                    raise InputError(lib_path, 0, f"{r.cell.name}/{g.out}/{g.pin}/{name}",
+                                     "index grid differs from the view's; characterise both views again")
+                t[name] = np.asarray(vals)
+            fr.groups.append((g, t))
+        out.append(fr)
+    return out
 
 
 def _sim_delay(cell, group, netlist, folder, name, slew, load, corner, models_lines, devices_path):

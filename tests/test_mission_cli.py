@@ -79,12 +79,20 @@ def test_one_pass_without_age(tmp_path, capsys):
     assert "# age: 5 s (5s, one pass of the phases)" in head
 
 
-@pytest.mark.parametrize("method, words", [("ea", "not built yet"), ("perm", "not built yet"),
-                                           ("nokit", "unknown method")])
-def test_methods_not_available(tmp_path, capsys, method, words):
-    rc, out, err = _run(["missions/hot_cycle.yaml", "--method", method, "--out", tmp_path], capsys)
-    assert rc == 2 and words in err
+def test_unknown_method_is_input_error(tmp_path, capsys):
+    rc, out, err = _run(["missions/hot_cycle.yaml", "--method", "nokit", "--out", tmp_path], capsys)
+    assert rc == 2 and "unknown method" in err
     assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("method", ["ea", "perm"])
+def test_cet_methods_write_their_trace(tmp_path, capsys, method):
+    rc, out, err = _run(["missions/warm_cycle.yaml", "--method", method, "--age", "4min", "--out", tmp_path],
+                        capsys)
+    assert rc == 0, err
+    path = tmp_path / f"warm_cycle_{method}.csv"
+    assert path.is_file()
+    assert f"method: {method}" in path.read_text()
 
 
 def _replace(old, new):

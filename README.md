@@ -24,13 +24,28 @@ duty, age 1 day, trap reference with seed 11): `out/hot_cycle.lib`, `out/hot_cyc
 
 ## Commands
 
-    chardrift mission missions/hot_cycle.yaml --method trap [--seed 11] [--age 1d] [--out out/]
-    chardrift char cells/ [--mission hot_cycle] [--age 1d] [--method trap] [--corner kit] [--jobs N] [--out out/]
+    chardrift mission missions/hot_cycle.yaml --method trap|ea|perm [--seed 11] [--age 1d] [--out out/]
+    chardrift compare missions/ --ref trap --seed 11
+    chardrift char cells/ [--mission hot_cycle] [--age 1d] [--method trap|ea|perm] [--corner kit] [--jobs N] [--out out/]
+    chardrift check aging cells/ [--fresh out/fresh_tt_025C_1v80.lib] [--aged out/hot_cycle.lib] [--view hot_cycle]
+
+- `mission` writes the shift trace `out/<mission>_<method>.csv`: `trap` is the seeded
+  switching-trap reference, `ea` and `perm` the CET map under the Ea and the permanent-shift
+  temperature transformations.
+- `compare` prints, per mission group, the CET map's RMS of relative error and underestimation
+  beside the document's Tables 5.3 to 5.5 and 7.1, and per mission and method the 10% RMS gate and
+  the 1 mV check against the reference; each miss is printed as a line for signoff/pending.
+- `char` writes `out/<view>.lib`, `out/<view>_derate.csv`, `out/<view>_report.md` and the fresh
+  library; `<view>` is the mission, then `_<method>` unless `trap`. A CET-driven view (`ea`,
+  `perm`) is written only when every PMOS shift in it is within 1 mV of the trap reference;
+  otherwise nothing is written under its name, `out/withheld_<view>.md` lists each miss, and the
+  command exits 1.
+- `check aging` reads a rising arc of every cell from the fresh and an aged library and fails
+  when the aged-minus-fresh delay is more than 20% off the same difference simulated again.
 
 Exit status: 0 done; 1 a check failed or a run missed; 2 bad input, with a message naming file,
 line and field. No output file is left half-written: each is written under a temporary name in
-its folder and renamed. `compare`, `sheet`, the `ea` and `perm` methods and the `hot` corner are
-not built yet (signoff/pending).
+its folder and renamed. `sheet` and the `hot` corner are not built yet (signoff/pending).
 
 ## Sign-off
 
