@@ -103,3 +103,21 @@ def test_committed_sample_has_every_pin_arc_sense_and_when(root, name):
             for t in pins[out].get_groups("timing"):
                 for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     assert len(t.get_groups(table)) == 1
+
+
+def test_committed_hot_cycle_inv_1_rises_slower_and_falls_as_fresh(root):
+    """Issue 2 acceptance: at the middle of the kit grid, the aged inv_1's cell_rise is slower than
+    fresh (the PMOS carries the shift) and its cell_fall within 0.5% of fresh (the NMOS does not)."""
+    from chardrift import checks
+    from chardrift.interp import bilinear
+    from chardrift.kit import kit_grid
+    k1, k2 = kit_grid("sky130_fd_sc_hd__inv_1")
+    x1, x2 = k1[len(k1) // 2], k2[len(k2) // 2]
+    got = {}
+    for view in ("fresh_tt_025C_1v80", "hot_cycle"):
+        for table in ("cell_rise", "cell_fall"):
+            i1, i2, v = checks.read_table(root / "libraries" / f"{view}.lib", "sky130_fd_sc_hd__inv_1", "A", table, "Y")
+            assert x1 in i1 and x2 in i2
+            got[view, table] = bilinear(i1, i2, v, x1, x2)
+    assert got["hot_cycle", "cell_rise"] > got["fresh_tt_025C_1v80", "cell_rise"] * 1.005
+    assert abs(got["hot_cycle", "cell_fall"] / got["fresh_tt_025C_1v80", "cell_fall"] - 1) < 0.005

@@ -34,3 +34,17 @@ Notes:
   missions of 144 phases: `reference._Phases` keeps its maps per phase index (about 2 MB for each
   of the 144 phases on 25,000 traps), not per (temperature, frequency, duty). perm keeps its last
   32 phase kinds (about 6 MB each).
+
+## Batched decks against one ngspice process per point
+
+`python3 bench/peer_bench.py` (24 of inv_1's 169 fresh table points, output rise; run on the
+development machine while a CI run of the project used the other cores, so the wall times are
+loaded):
+
+| run | CPU a point | wall |
+|---|---|---|
+| one deck sweeping the points with alter (as `chardrift char`) | 51.0 ms | 1.2 s |
+| one ngspice process per point, same template, step and models | 426.0 ms | 10.3 s |
+
+Ratio 8.35: starting the simulator and loading the models for every point costs about eight times
+the transient itself. Both give the same delays (largest difference 0.0000%).
