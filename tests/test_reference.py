@@ -15,28 +15,15 @@ from chardrift.reference import (expected_shift, expected_trace, geometric_sum, 
                                  period_map, power_map, trap_shift, trap_trace)
 from chardrift.traps import K_B_EV, TAU_PERM, TrapSet, load_traps
 
+from helpers import make_mission as _mission, make_traps as _traps  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 TRAPS = ROOT / "tests" / "cases" / "traps_sky130_pfet.csv"
 HOT = ROOT / "missions" / "hot_cycle.yaml"
 
 
-def _traps(tau_c, tau_e, eta, ea_c=0.0, ea_e=0.0, n=1):
-    full = lambda v: np.full(n, float(v))  # noqa: E731
-    return TrapSet(tau_c=full(tau_c), tau_e=full(tau_e), eta_mV=full(eta), ea_c=full(ea_c),
-                   ea_e=full(ea_e), permanent=full(tau_e) > TAU_PERM, path="(test)", T0=300.0,
-                   stress_voltage_V=-1.8)
 
 
-def _mission(tmp_path, phases, age=None, name="m"):
-    text = f"name: {name}\ngroup: g\nstress_voltage_V: -1.8\n"
-    if age:
-        text += f"age: {age}\n"
-    text += "phases:\n" + "".join(
-        f"  - {{temperature_K: {T}, frequency_Hz: {f}, duty: {d}, duration: {dur}}}\n"
-        for T, f, d, dur in phases)
-    p = tmp_path / f"{name}.yaml"
-    p.write_text(text)
-    return load_mission(p)
 
 
 # ---- the kernel ----

@@ -14,6 +14,8 @@ from chardrift.missions import load_mission, with_duty
 from chardrift.reference import power_map
 from chardrift.traps import load_traps
 
+from helpers import make_mission as _mission  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 TRAPS = ROOT / "tests" / "cases" / "traps_sky130_pfet.csv"
 HOT = ROOT / "missions" / "hot_cycle.yaml"
@@ -23,16 +25,6 @@ ONE_TRAP = ("# T0_K: 300\n# stress_voltage_V: -1.8\ntau_c_s,tau_e_s,eta_mV,ea_c_
             "1e5,1e5,2.0,1.0,0.0\n")
 
 
-def _mission(tmp_path, phases, age=None, name="m"):
-    text = f"name: {name}\ngroup: g\nstress_voltage_V: -1.8\n"
-    if age:
-        text += f"age: {age}\n"
-    text += "phases:\n" + "".join(
-        f"  - {{temperature_K: {T}, frequency_Hz: {f}, duty: {d}, duration: {dur}}}\n"
-        for T, f, d, dur in phases)
-    p = tmp_path / f"{name}.yaml"
-    p.write_text(text)
-    return load_mission(p)
 
 
 # ---- the fresh-start sums ----
