@@ -73,22 +73,29 @@ def test_ten_times_finer_step_moves_under_half_percent(tmp_path, cellset, device
     models = kit.model_lines("tt")
     pts = _points(cell)
     i2 = char.grid_of(cell)[1]
+    decks = {}
+    base_w, base_r = char.STEPS_PER_WINDOW, char.STEPS_PER_RESPONSE
     for in_edge in ("rise", "fall"):
         out_edge = in_edge if g.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[in_edge]
         arc = char.Arc(g.out, pin, g.states[0], in_edge, out_edge)
         probe = ((i2[0], 0.05), (i2[-1], 2.0))
-        got = {}
-        base_w, base_r = char.STEPS_PER_WINDOW, char.STEPS_PER_RESPONSE
         for steps in (1, 10):
             monkeypatch.setattr(char, "STEPS_PER_WINDOW", steps * base_w)
             monkeypatch.setattr(char, "STEPS_PER_RESPONSE", steps * base_r)
-            deck = char.delay_deck(cell, arc, "t", char.KIT_CORNER, net, models, devices_file, pts, probe)
-            got[steps] = char.run_delay_deck(tmp_path, f"d{steps}_{in_edge}", deck, len(pts))
-        base, fine = got.values()
+            decks[in_edge, steps] = char.delay_deck(cell, arc, "t", char.KIT_CORNER, net, models, devices_file,
+                                                    pts, probe)
+    # the four decks run at once, each in its own folder
+    keys = list(decks)
+    pool = spice.Pool(tmp_path / "runs", len(keys))
+    runs = pool.map([lambda folder, k=k: char.run_delay_deck(folder, f"d{k[1]}_{k[0]}", decks[k], len(pts))
+                     for k in keys])
+    got = dict(zip(keys, runs))
+    for in_edge in ("rise", "fall"):
+        base, fine = got[in_edge, 1], got[in_edge, 10]
         for key in base:
             for k, what in ((0, "delay"), (1, "slew")):
                 a, b = base[key][k], fine[key][k]
-                # a delay near zero is judged in absolute terms (0.5% of the slew at that point)
+                # a delay near zero has no relative error: there the bound is 0.5% of half the slew
                 scale = max(abs(b), 0.5 * abs(fine[key][1]))
                 assert abs(a - b) <= 0.005 * scale, f"{name} {in_edge} {key} {what}: {a} vs {b}"
 
