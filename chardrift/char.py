@@ -158,8 +158,8 @@ def _expected(probe, cload):
     return max(e, 0.2 * e0, 1e-3)
 
 
-def delay_points(cell, arc, corner, points, probe):
-    """Point lines of a delay deck: points are (key, slew_ns, cload_pF)."""
+def delay_points(cell, arc, corner, points, probe, finer=1):
+    """Point lines of a delay deck: points are (key, slew_ns, cload_pF); finer divides the step."""
     vdd = corner.vdd
     v0, v1 = (0.0, vdd) if arc.in_edge == "rise" else (vdd, 0.0)
     lo, hi = 0.2 * vdd, 0.8 * vdd
@@ -170,12 +170,12 @@ def delay_points(cell, arc, corner, points, probe):
         est = _expected(probe, cl)
         t0 = DELAY_T0_NS
         window = ramp + est
-        step = min(window / STEPS_PER_WINDOW, est / STEPS_PER_RESPONSE)
+        step = min(window / STEPS_PER_WINDOW, est / STEPS_PER_RESPONSE) / finer
         tstop = t0 + ramp + 4.0 * est + 0.05
         lines.append(spice.fill(spice.template("delay_point.sp"), {
-            "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": f"{t0:.6g}", "t1": f"{t0 + ramp:.6g}",
-            "cload": f"{cl:.8g}", "step": f"{step:.6g}", "tstop": f"{tstop:.6g}",
-            "tend": f"{tstop - step:.6g}",
+            "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": f"{t0:.9g}", "t1": f"{t0 + ramp:.9g}",
+            "cload": f"{cl:.8g}", "step": f"{step:.9g}", "tstop": f"{tstop:.9g}",
+            "tend": f"{tstop - 2 * step:.9g}",
             "pin": arc.pin, "out": arc.out, "vmid": f"{vdd / 2:g}",
             "in_edge": arc.in_edge, "out_edge": arc.out_edge,
             "vs_trig": f"{vs_trig:g}", "vs_targ": f"{vs_targ:g}",
@@ -183,13 +183,13 @@ def delay_points(cell, arc, corner, points, probe):
     return "\n".join(lines)
 
 
-def delay_deck(cell, arc, view, corner, netlist, models_lines, devices_path, points, probe):
+def delay_deck(cell, arc, view, corner, netlist, models_lines, devices_path, points, probe, finer=1):
     common = _common(cell, view, corner, netlist, models_lines, devices_path,
                      f"{cell.name} {view} {arc.pin} {arc.in_edge} -> {arc.out} {arc.out_edge} "
                      f"when {when_of(arc.state) or '-'}")
     return spice.fill(spice.template("delay.sp"), {
         **common, "sources": _sources(cell, corner.vdd, arc.pin, arc.state), "out": arc.out,
-        "points": delay_points(cell, arc, corner, points, probe)})
+        "points": delay_points(cell, arc, corner, points, probe, finer)})
 
 
 def cap_deck(cell, pin, state, view, corner, netlist, models_lines, devices_path, slew, cload):

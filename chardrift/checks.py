@@ -130,13 +130,8 @@ def _sim_delay(cell, group, netlist, folder, name, slew, load, corner, models_li
     for k, state in enumerate(group.states):
         arc = char.Arc(group.out, group.pin, state, in_edge, "rise")
         probe = ((load * 0.5, 0.05), (load * 2.0, 1.0))
-        saved = (char.STEPS_PER_WINDOW, char.STEPS_PER_RESPONSE)
-        try:
-            char.STEPS_PER_WINDOW, char.STEPS_PER_RESPONSE = FINER * saved[0], FINER * saved[1]
-            deck = char.delay_deck(cell, arc, name, corner, netlist, models_lines, devices_path,
-                                   [("0_0", slew, load)], probe)
-        finally:
-            char.STEPS_PER_WINDOW, char.STEPS_PER_RESPONSE = saved
+        deck = char.delay_deck(cell, arc, name, corner, netlist, models_lines, devices_path,
+                               [("0_0", slew, load)], probe, finer=FINER)
         vals = char.run_delay_deck(folder, f"{name}_{k}", deck, 1)
         d = vals["0_0"][0] * 1e9
         worst = d if worst is None else max(worst, d)

@@ -65,7 +65,7 @@ def _points(cell):
 
 @pytest.mark.parametrize("name,pin", [("sky130_fd_sc_hd__inv_1", "A"), ("sky130_fd_sc_hd__nand3_1", "C"),
                                       ("sky130_fd_sc_hd__buf_1", "A")])
-def test_ten_times_finer_step_moves_under_half_percent(tmp_path, cellset, devices_file, name, pin, monkeypatch):
+def test_ten_times_finer_step_moves_under_half_percent(tmp_path, cellset, devices_file, name, pin):
     need_tools()
     cell = cellset[name]
     net = _netlist(tmp_path, cell)
@@ -74,16 +74,13 @@ def test_ten_times_finer_step_moves_under_half_percent(tmp_path, cellset, device
     pts = _points(cell)
     i2 = char.grid_of(cell)[1]
     decks = {}
-    base_w, base_r = char.STEPS_PER_WINDOW, char.STEPS_PER_RESPONSE
     for in_edge in ("rise", "fall"):
         out_edge = in_edge if g.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[in_edge]
         arc = char.Arc(g.out, pin, g.states[0], in_edge, out_edge)
         probe = ((i2[0], 0.05), (i2[-1], 2.0))
         for steps in (1, 10):
-            monkeypatch.setattr(char, "STEPS_PER_WINDOW", steps * base_w)
-            monkeypatch.setattr(char, "STEPS_PER_RESPONSE", steps * base_r)
             decks[in_edge, steps] = char.delay_deck(cell, arc, "t", char.KIT_CORNER, net, models, devices_file,
-                                                    pts, probe)
+                                                    pts, probe, finer=steps)
     # the four decks run at once, each in its own folder
     keys = list(decks)
     pool = spice.Pool(tmp_path / "runs", len(keys))
