@@ -399,7 +399,8 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
     for k, (cell, g, si, arc, grid_pts) in enumerate(meta):
         i1, i2 = results[cell.name].index_1, results[cell.name].index_2
         pts = [(f"p{j}", i1[0], c) for j, c in ((0, i2[0]), (1, i2[-1]))]
-        coarse = ((i2[0], 2.0), (i2[-1], 2.0 + 40.0 * i2[-1] / 0.1))
+        # the probe's own window is generous: 2 ns, plus 400 ns a pF (a 40 kOhm driver) at the largest load
+        coarse = ((i2[0], 2.0), (i2[-1], 2.0 + 400.0 * i2[-1]))
         deck = delay_deck(cell, arc, view, corner, netlists[cell.name], models_lines, devices_path, pts, coarse)
 
         def probe_task(folder, k=k, deck=deck, pts=pts):
@@ -455,11 +456,7 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                             s[i, j] = slw * 1e9
                             e[i, j] = _internal_energy(qdd, ia, ib, tstop * 1e-9, corner.vdd,
                                                        res.index_2[j], out_edge)
-                    if best is None:
-                        best = (d, s, e)
-                    else:
-                        pick = d > best[0]
-                        best = tuple(np.where(pick, new, old) for new, old in zip((d, s, e), best))
+                    best = slowest(best, (d, s, e))
                 if best is None:
                     raise RunFailed(f"{cell.name}: no {out_edge} arc from {g.pin}")
                 tables[f"cell_{out_edge}"] = best[0]
@@ -467,6 +464,15 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                 tables[f"{out_edge}_power"] = best[2]
             res.groups.append((g, tables))
     return [results[c.name] for c in cell_list], ops
+
+
+def slowest(best, new):
+    """Entry by entry, the side state with the larger delay: (delay, slew, energy) tables of the
+    state kept so far (None for none) and of a new state; slew and energy follow the delay's pick."""
+    if best is None:
+        return new
+    pick = new[0] > best[0]
+    return tuple(np.where(pick, n, b) for n, b in zip(new, best))
 
 
 def _internal_energy(qdd, ia, ib, tstop, vdd, cload, out_edge):

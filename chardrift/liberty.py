@@ -58,7 +58,7 @@ def write_liberty(view, corner, header, results, comment=()):
     a(f"        voltage : {_f(corner.vdd)};")
     a('        tree_type : "balanced_tree";')
     a("    }")
-    a("    default_max_transition : 1.5;")
+    a(f"    default_max_transition : {_f(max(r.index_1[-1] for r in results))};")
     a("    default_fanout_load : 1.0;")
     a("    default_cell_leakage_power : 0.0;")
     a("    default_input_pin_cap : 0.0;")

@@ -158,3 +158,14 @@ def test_pdk_root_nokit_is_input_error(tmp_path):
     assert r.returncode == 2, r.stderr
     assert "nokit" in r.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_slowest_side_state_both_orders():
+    import numpy as np
+    a = (np.array([[1.0, 5.0]]), np.array([[10.0, 50.0]]), np.array([[0.1, 0.5]]))
+    b = (np.array([[2.0, 4.0]]), np.array([[20.0, 40.0]]), np.array([[0.2, 0.4]]))
+    for first, second in ((a, b), (b, a)):
+        d, s, e = char.slowest(char.slowest(None, first), second)
+        assert d.tolist() == [[2.0, 5.0]]
+        assert s.tolist() == [[20.0, 50.0]]          # the slew of the state whose delay was kept
+        assert e.tolist() == [[0.2, 0.5]]
