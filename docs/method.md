@@ -493,3 +493,27 @@ document's for its technologies. The assumed trap set draws every trap's activat
 independently of its times; a likely reason for the small differences, not tested here, is that
 the spread of energies (0.12 eV) then blurs the map at 400 K by about 0.5 decade, against
 components 1.5 to 3.5 decades wide.
+
+## Aged views and their checks
+
+- View names: `<mission>`, then `_<method>` unless `trap`, then `_<corner>` unless the kit's
+  tt_025C_1v80; the fresh library of a corner is `fresh_<corner>`.
+- `trap` views are driven by the switching-trap reference and always written. `ea` and `perm`
+  views are driven by the CET map; each PMOS shift is compared with the trap reference at the same
+  age and duty, and the view is written only when every one is within 1 mV. Otherwise nothing is
+  written under the view's name, `out/withheld_<view>.md` lists each miss, and `char` exits 1.
+  In CI's runs hot_cycle_ea and hot_cycle_perm are written: worst shifts 0.122 mV and 0.131 mV off
+  the reference (buf_1's output PMOS at duty 0.1), from `out/hot_cycle_ea_report.md` and
+  `out/hot_cycle_perm_report.md` of `chardrift char cells/ --mission hot_cycle --method ea|perm
+  --aged-only`.
+- Aging check (`chardrift check aging`): for one rising arc of every cell, at the middle point of
+  the kit's grid, the aged-minus-fresh delay read from the two libraries must lie within 20% of the
+  same difference from separate ngspice runs of the two views' netlists (one process per cell and
+  view, a ten times finer step). A simulated difference of zero or less fails. On hot_cycle the
+  libraries and the separate runs agree to 0.05% (rising delay 2.1 to 4.0 ps slower; run:
+  `chardrift check aging cells/` in CI).
+- Extra index points: `tools/choose_grid.py` characterised every cell on its grid plus every
+  interval's midpoint, fresh and aged, and added the midpoint of each interval where bilinear
+  reading from the grid missed the simulated midpoint by more than 4% or 1.5 ps; three rounds, the
+  last with none beyond (run: `python3 tools/choose_grid.py cells/ --rounds 3`). The kit's points
+  are kept; the extras are committed in cells.yaml.
