@@ -32,6 +32,7 @@ from typing import NamedTuple
 import numpy as np
 
 from .errors import InputError, RunFailed
+from .fileio import read_input
 from .missions import check_stress_voltage, load_mission, segments, total_periods
 from .reference import FINE_LIMIT, trap_trace
 from .traps import default_traps_path, load_traps
@@ -121,13 +122,8 @@ def mv_miss_line(name, method, chk, limit=MV_LIMIT):
 def load_doc_tables(path):
     """{(table, model, quantity, column): row dict} from the committed CSV; InputError if bad."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise InputError(path, 0, "tables", "the document's tables file is missing (it is "
-                         "written by tools/thesis_tables.py and committed)") from None
-    except (OSError, UnicodeDecodeError) as e:
-        raise InputError(path, 0, "tables", f"cannot read: {e}") from None
+    text = read_input(path, "tables", "the document's tables file is missing (it is "
+                      "written by tools/thesis_tables.py and committed)")
     lines = [(i, ln) for i, ln in enumerate(text.splitlines(), start=1)
              if ln.strip() and not ln.startswith("#")]
     if not lines:

@@ -21,3 +21,15 @@ def write_atomic(path, text):
             os.unlink(tmp)
         raise
     return path
+
+
+def read_input(path, field, missing):
+    """The text of an input file; a missing or unreadable one is an InputError naming it."""
+    from .errors import InputError
+    path = Path(path)
+    try:
+        return path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise InputError(path, 0, field, missing) from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise InputError(path, 0, field, f"cannot read: {e}") from None

@@ -28,6 +28,7 @@ from pathlib import Path
 import yaml
 
 from .errors import InputError
+from .fileio import read_input
 
 T_MIN_K = 200.0
 T_MAX_K = 450.0
@@ -212,12 +213,7 @@ def _phase(loader, node, path, i):
 def load_mission(path):
     """Read and validate one mission file; InputError (file, line, field) on any fault."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(path, 0, "mission", "mission file not found") from None
-    except (OSError, UnicodeDecodeError) as e:
-        raise InputError(path, 0, "mission", f"cannot read the mission file: {e}") from None
+    text = read_input(path, "mission", "mission file not found")
 
     loader = yaml.SafeLoader(text)
     try:

@@ -23,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import InputError
+from .fileio import read_input
 
 K_B_EV = 8.617333262e-5  # Boltzmann constant, eV/K
 T0 = 300.0  # reference temperature of the trap set, K
@@ -76,12 +77,7 @@ def _header_number(path, lineno, key, text):
 def load_traps(path):
     """Read a trap set CSV; every fault is an InputError naming file, line and field."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise InputError(path, 0, "traps", "trap set file not found") from None
-    except OSError as e:
-        raise InputError(path, 0, "traps", f"cannot read the trap set: {e.strerror}") from None
+    text = read_input(path, "traps", "trap set file not found")
 
     header = {}
     columns = None
