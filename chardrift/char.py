@@ -19,14 +19,14 @@ import numpy as np
 
 from . import cells as cellmod
 from . import devices, kit, spice, stress
-from .errors import InputError, RunFailed
+from .errors import InputError, OptionError, RunFailed
 from .fileio import write_atomic
+from .limits import extrapolated
 
 CHUNK_POINTS = 250
 DELAY_T0_NS = 0.05         # input ramp starts here (ns)
 STEPS_PER_WINDOW = 300      # transient step: at least this many steps across ramp plus expected
 STEPS_PER_RESPONSE = 100    # response, and at least this many across the expected response alone
-EXTRAPOLATION_NOTE = "device models extrapolated past 125 C"
 
 
 @dataclass
@@ -341,11 +341,12 @@ def view_name(mission_name, method, corner):
 
 def _resolve_mission(arg):
     from . import missions
+    from . import repo
     p = Path(arg)
-    if not p.suffix:
-        p = Path("missions") / f"{arg}.yaml"
+    if not p.suffix and not p.is_file():
+        p = repo.MISSIONS / f"{arg}.yaml"
     if not p.is_file():
-        raise InputError(p, 0, "--mission", "mission file not found")
+        raise OptionError("--mission", f"mission file not found: {p}")
     return missions.load_mission(p)
 
 
@@ -560,7 +561,7 @@ def cmd_char(args):
             fresh_ops = run_ops(pool, cell_list, fresh_view, corner, fresh_netlists, models_lines, devices_path)
         dvts, shifts = aged_dvts(cell_list, fresh_ops, corner, traps, mission, age_s, args.seed, args.method)
         if args.method != "trap":
-            from .compare import MV_LIMIT
+            from .limits import MV_LIMIT
             misses = view_misses(shifts, MV_LIMIT)
             if misses:
                 if lib_fresh_text is not None:
@@ -574,7 +575,7 @@ def cmd_char(args):
                       f"(see {out / f'withheld_{view}.md'})")
                 return 1
         aged, _ = characterise(cell_list, view, corner, dvts, build, pool, models_lines, devices_path)
-        hot = any(p.temperature_K > 398.15 for p in mission.phases)
+        hot = extrapolated(mission)
         driven = ("the trap reference" if args.method == "trap" else
                   f"the CET map ({args.method}), each within 1 mV of the trap reference")
         comment = [f"aged view {view}: mission {mission.name}, age {age_s:g} s, method {args.method}",

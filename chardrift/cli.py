@@ -31,7 +31,7 @@ def _parser():
                    help="only this mission group (repeatable)")
     c.add_argument("--traps", default=None, help="trap set CSV (default: the committed one)")
     c.add_argument("--tables", default=None,
-                   help="the document's figures (default: the committed docs/thesis_tables.csv)")
+                   help="the document's figures (default: the committed doc/thesis_tables.csv)")
     c.add_argument("--jobs", type=int, default=0, help="worker processes (default: cores)")
 
     ch = sub.add_parser("char", help="characterise fresh and aged Liberty views")

@@ -17,7 +17,7 @@ Group tables follow the layout of Tables 5.3 to 5.5 of "Mission Scenario Aware A
 Threshold Voltage Degradation", Section 5.2.5.3 (columns Ea, dVthPerm), and, for the constant
 300 K suite, of Table 7.1 of its Section 7.1 (columns by duration, frequency, duty; a column
 gathers the missions with that value). The document's figures come from the committed
-docs/thesis_tables.csv and are printed beside ours for comparison only.
+doc/thesis_tables.csv and are printed beside ours for comparison only.
 """
 
 import csv
@@ -39,10 +39,9 @@ from .traps import default_traps_path, load_traps
 from .transform import METHODS, cet_trace
 
 FLOOR_MV = 0.1
-RMS_LIMIT_PCT = 10.0
-MV_LIMIT = 1.0
+from .limits import MV_LIMIT, RMS_LIMIT_PCT
 REFERENCES = ("trap",)
-DEFAULT_TABLES = Path(__file__).resolve().parent.parent / "docs" / "thesis_tables.csv"
+from .repo import THESIS_TABLES as DEFAULT_TABLES
 TABLE_COLUMNS = ("table", "section", "figure", "technology", "temperatures_K", "model",
                  "quantity", "column", "value")
 

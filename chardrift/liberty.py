@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from . import kit
+from .limits import EXTRAPOLATION_NOTE
 
 
 def _f(x):
@@ -198,8 +199,7 @@ def report_md(view, mission, method, age_s, corner, traps, seed, shifts, hot, cp
          f"- method: {method}; trap set {traps.path}; seed {seed}",
          f"- corner: {corner.name} (process {corner.process}, {corner.vdd:g} V, {corner.temp_c:g} C)"]
     if hot:
-        L.append("- the mission has a phase above 398.15 K: " + "device models extrapolated past 125 C"
-                 + " for the trap set's temperature scaling (the cells are simulated at the corner's temperature)")
+        L.append(f"- {EXTRAPOLATION_NOTE}; the cells are simulated at the corner's temperature")
     if method == "trap":
         L.append("- misses: none (the trap-driven view is the reference itself)")
     else:

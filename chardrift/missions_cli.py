@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from .errors import InputError
+from .limits import EXTRAPOLATION_NOTE, extrapolated
 from .fileio import write_atomic
 from .missions import check_stress_voltage, load_mission, parse_duration, with_age
 from .reference import FINE_LIMIT, trap_trace
@@ -25,7 +26,6 @@ METHOD_TEXT = {
     "perm": " (CET map; permanent-shift transformation: one map per phase temperature, "
             "equal dVth_perm at each change)",
 }
-MODEL_LIMIT_K = 398.15  # 125 C: the kit's device models are not qualified above
 
 
 def _age_text(seconds):
@@ -57,8 +57,8 @@ def render(mission, traps, trace, method, seed):
         lines.append(f"# CET map: {BINS_PER_DECADE} bins a decade in log tau_c and log tau_e, "
                      f"{T_MIN_S:g} s to {T_MAX_S:g} s, permanent and recoverable traps in separate bins"
                      + (f"; mean ea_c {ea_c:.4f} eV, mean ea_e {ea_e:.4f} eV" if method == "ea" else ""))
-    if any(p.temperature_K > MODEL_LIMIT_K for p in mission.phases):
-        lines.append("# device models extrapolated past 125 C")
+    if extrapolated(mission):
+        lines.append("# " + EXTRAPOLATION_NOTE)
     lines.append("time_s,phase,temperature_K,stress,dvth_mV")
     rows = [f"{t:.12g},{k},{T:g},{s},{v:.6f}" for t, k, T, s, v in
             zip(trace.time_s, trace.phase, trace.temperature_K, trace.stress, trace.dvth_mV)]

@@ -2,7 +2,7 @@
 
 The two methods are the project's formulation of the two transformations that "Mission Scenario
 Aware Analysis of Threshold Voltage Degradation" names in Section 5.2.5.3 (Sections 5.2.5.1 and
-5.2.5.2, which define them, are not in our copy). Equations: docs/method.md, "CET map" and the
+5.2.5.2, which define them, are not in our copy). Equations: doc/method.md, "CET map" and the
 sections after it.
 
 ea   One CET map at T0. At temperature T every bin's capture time is multiplied by

@@ -30,7 +30,6 @@ T0 = 300.0  # reference temperature of the trap set, K
 TAU_PERM = 1e4  # emission time at T0 above which a trap counts as permanent, s
 
 COLUMNS = ("tau_c_s", "tau_e_s", "eta_mV", "ea_c_eV", "ea_e_eV")
-DEFAULT_TRAPS = Path("tests") / "cases" / "traps_sky130_pfet.csv"
 
 
 def arrhenius(ea_eV, T, T0=T0):
@@ -60,8 +59,9 @@ class TrapSet:
 
 
 def default_traps_path():
-    """The committed trap set, relative to the working directory (the repository root)."""
-    return DEFAULT_TRAPS
+    """The committed trap set, found from the package's repository (any working folder)."""
+    from . import repo
+    return repo.default(repo.TRAPS, "--traps", "trap set")
 
 
 def _header_number(path, lineno, key, text):

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from chardrift.limits import EXTRAPOLATION_NOTE
 from chardrift.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,7 +48,7 @@ def test_hot_cycle_trace(tmp_path, capsys):
     assert "tests/cases/traps_sky130_pfet.csv" in text
     assert "# seed: 11" in head and "# method: trap (switching-trap reference)" in head
     assert "# age: 86400 s (1d)" in head
-    assert "# device models extrapolated past 125 C" in head
+    assert "# " + EXTRAPOLATION_NOTE in head
     assert cols == "time_s,phase,temperature_K,stress,dvth_mV"
     assert data.shape == (2880, 5)
     assert data[-1, 0] == 86400.0 and data[0, 0] == pytest.approx(59.9)
@@ -143,4 +144,4 @@ def test_temperature_limits_pass(tmp_path, capsys, old, new):
     assert rc == 0, err
     head, _, data = _read(tmp_path / "out" / "short_trap.csv")
     assert data.shape == (14, 5)
-    assert "# device models extrapolated past 125 C" in head  # a phase at 400 K or 450 K
+    assert "# " + EXTRAPOLATION_NOTE in head  # a phase at 400 K or 450 K

@@ -69,8 +69,8 @@ def test_committed_trap_set_is_what_the_generator_makes(tmp_path):
     assert np.allclose(a, b, rtol=2e-5, atol=0)
 
 
-def test_default_path_is_relative_to_the_working_directory():
-    assert default_traps_path() == Path("tests/cases/traps_sky130_pfet.csv")
+def test_default_path_is_found_from_the_package_repository():
+    assert default_traps_path() == ROOT / "tests" / "cases" / "traps_sky130_pfet.csv"
 
 
 HEADER = "# T0_K: 300\n# stress_voltage_V: -1.8\n"

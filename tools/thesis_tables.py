@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Write docs/thesis_tables.csv: the figures of Tables 5.3, 5.4, 5.5 and 7.1 of "Mission Scenario
+"""Write doc/thesis_tables.csv: the figures of Tables 5.3, 5.4, 5.5 and 7.1 of "Mission Scenario
 Aware Analysis of Threshold Voltage Degradation", read from the text of the document.
 
-    python3 tools/thesis_tables.py FOLDER [--out docs/thesis_tables.csv]
+    python3 tools/thesis_tables.py FOLDER [--out doc/thesis_tables.csv]
 
 FOLDER holds the text of the document's Sections 5.2.5.3 and 7.1 (plain text files, read in
 name order; the tables are found by their captions, so the file names do not matter). Every
@@ -122,7 +122,7 @@ def render(rows):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("folder", help="folder with the text of the document's sections")
-    ap.add_argument("--out", default=str(ROOT / "docs" / "thesis_tables.csv"))
+    ap.add_argument("--out", default=str(ROOT / "doc" / "thesis_tables.csv"))
     args = ap.parse_args(argv)
     folder = Path(args.folder)
     files = sorted(folder.glob("*.txt"))

@@ -5,7 +5,7 @@ switching-trap reference gives each PMOS its threshold shift at its own stress d
 applied through BSIM4 `delvto` in ngspice, and chardrift writes fresh and aged NLDM Liberty, a
 derate table (aged/fresh per arc and table point) and a report of the shifts.
 
-Method and equations: docs/method.md. What is not built yet, and every unmet figure: signoff/pending.
+Method and equations: doc/method.md. What is not built yet, and every unmet figure: signoff/pending.
 
 ## Set-up and the main job
 
@@ -66,4 +66,4 @@ that everything that failed stands on signoff/pending, which CI prints. `.ci/run
     signoff/        chardrift.toml, the locked limits, pending
     tests/          pytest; tests/cases/ the trap set; tests/faults/ planted faults
     tools/          generators
-    docs/           method.md, review.md
+    doc/           method.md, review.md

@@ -16,7 +16,7 @@ the second review (issue 5) are in doc/design_review.rst.
 | L2 = O4 | as O4 | as O4 |
 | L3 Ea sign flip could not fail `rebuilt` | fault arrhenius_sign (tests/faults/), whose build re-characterises only the trap view hot_cycle | caught by rebuilt in CI's `signoff run` (faults 4 of 4) |
 | L4 disable arcs | own disable definition | not built yet (einvp) |
-| L5 perm on long missions | dVth_perm tabulated per phase kind and inverted by interpolation and 4 bisection steps; `python3 bench/run_bench.py` | a 1-year perm trace of hot_cycle in 70.4 s on one core (docs/bench.md) |
-| B1 trap reference cost | each trap's mission-cycle map raised to the repeat count (`reference.mission_map`) | `chardrift mission missions/hot_cycle.yaml --method trap` in 2.2 s on one core; 1-month 10 Hz in 4.4 s (docs/bench.md) |
+| L5 perm on long missions | dVth_perm tabulated per phase kind and inverted by interpolation and 4 bisection steps; `python3 bench/run_bench.py` | a 1-year perm trace of hot_cycle in 70.4 s on one core (doc/bench.md) |
+| B1 trap reference cost | each trap's mission-cycle map raised to the repeat count (`reference.mission_map`) | `chardrift mission missions/hot_cycle.yaml --method trap` in 2.2 s on one core; 1-month 10 Hz in 4.4 s (doc/bench.md) |
 | B2 fault builds | each fault builds only `hot_cycle` (`--aged-only`) | see the CI time in the closing note of the session that ran it |
 | B3 one process per cell | chunks of at most 250 points per (cell, arc, side state, input edge, view), longest first | built |

@@ -398,7 +398,7 @@ F(n) = sum_k w_k (1 - exp(-lam_k n)). With the terms sorted by lam, exp is neede
 rule; the first term left out is below 2e-20 of x); above, 1 - exp(-x) is 1 in double precision.
 At many n the values are taken in chunks of sorted n spanning at most a factor 2. Test: within
 1e-12 relative of a direct sum (`test_expsum_against_a_direct_sum`). The last 32 phase kinds
-are kept (about 6 MB each). Run times: docs/bench.md.
+are kept (about 6 MB each). Run times: doc/bench.md.
 
 At T0 with no temperature change ea and perm use the same map and give the same trace to 1e-9 mV
 (`test_ea_and_perm_same_trace_at_T0`).
@@ -448,7 +448,7 @@ Tables 5.3 to 5.5 (rows RMS and underestimation of the CET map; columns Ea and d
 `const_300K` the layout of Table 7.1 (columns 1d 1w 1m, 1Hz 10Hz, 10% 50% 90%; a column gathers
 the missions with that value). Beside ours, where the document gives one: Table 5.3 (22 nm) and
 Table 5.5 (130 nm) for day_300_350K, Table 5.4 for day_300_400K, the CET rows of Table 7.1 for
-const_300K. Those figures are read from the committed `docs/thesis_tables.csv`, which
+const_300K. Those figures are read from the committed `doc/thesis_tables.csv`, which
 `tools/thesis_tables.py` writes from the document's text (run only where that text is; CI and
 the tests read the CSV). Under each table a note says that the document's figures are for its
 22 nm and 130 nm technologies and ours for the sky130 trap set: compared only, never a pass
