@@ -1,8 +1,9 @@
-import os
-import shutil
 from pathlib import Path
 
 import pytest
+
+import listed
+from listed import require
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,41 +22,21 @@ def devices_file(tmp_path_factory):
 
 
 def need_tools():
-    """The simulation tests need ngspice and the kit; a missing one fails (never a skip)."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    """The simulation tests need ngspice and the kit; a missing one fails (never a skip). It raises
+    listed.ToolMissing, not an AssertionError, so a listed test cannot pass it off as a listed miss."""
+    require(("ngspice",), ("PDK_ROOT",))
 
 
 # ---- listed misses ------------------------------------------------------------------------------
 # A test that fails stays in. Where its failure is a known, measured miss, it stands in
-# signoff/pending as a row `test:<node id>  <reason with the measured figure>`; such a failure is
-# reported as an expected failure (xfailed) that names the row, and does not fail CI. A listed test
-# that passes fails the run, so that its row is taken off the list.
+# signoff/pending as a row `test:<node id>  <reason with the measured figure>`; its failed
+# assertion is reported as an expected failure (xfailed) that names the row, and does not fail CI.
+# Any other exception (a crash, a missing tool, RunFailed, a setup error) fails the run; so does a
+# listed test that passes (its row comes off the list) or is skipped. A row naming a test that is
+# not collected fails the run: always when its file does not exist; otherwise when its file is in
+# this run (some test of the file selected or deselected) and pytest collected the row's module or
+# class without finding it. Rows for files outside a partial run (`pytest tests/test_x.py`) are not
+# looked at. The logic and the full rule are in tests/listed.py.
 
-def _listed():
-    rows = {}
-    pending = ROOT / "signoff" / "pending"
-    if pending.is_file():
-        for line in pending.read_text().splitlines():
-            if line.startswith("test:"):
-                key, _, reason = line[len("test:"):].partition(" ")
-                rows[key.strip()] = reason.strip()
-    return rows
-
-
-LISTED = _listed()
-
-
-@pytest.hookimpl(hookwrapper=True)
-def pytest_runtest_makereport(item, call):
-    outcome = yield
-    rep = outcome.get_result()
-    if rep.when != "call" or item.nodeid not in LISTED:
-        return
-    if rep.failed:
-        rep.outcome = "skipped"
-        rep.wasxfail = f"listed miss in signoff/pending: {LISTED[item.nodeid]}"
-    elif rep.passed:
-        rep.outcome = "failed"
-        rep.longrepr = (f"{item.nodeid} passes but stands in signoff/pending as a listed miss: "
-                        "take its row off the list")
+def pytest_configure(config):
+    listed.register(config, ROOT / "signoff" / "pending")
