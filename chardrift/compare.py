@@ -9,9 +9,13 @@ each mission's final value, as the document does):
 
 Points with r_j < 0.1 mV are counted and printed, not used. Gates, per mission and method:
 RMS <= 10 % over the mission's report points, and every report point within 1 mV of the
-reference (a point at exactly 1 mV passes). A miss is a finding of the method: it is listed at
-the end in a form for signoff/pending, and the run still exits 0. Exit 2: bad input; exit 1: a
-run failed (named).
+reference (a point at exactly 1 mV passes). An RMS that cannot be formed (no point with a
+reference of at least 0.1 mV, or no points) is NaN, and NaN fails the gate; so does a group
+figure with no usable mission. A miss is a finding of the method: it is listed at the end in a
+form for signoff/pending, and the run still exits 0. The 1 mV check and the figures raise
+ValueError on input they cannot judge (no points for the 1 mV check, unequal lengths, a value
+that is not finite); the command lists such a mission and method as failed (exit 1). Exit 2:
+bad input; exit 1: a run or a comparison failed (named).
 
 Group tables follow the layout of Tables 5.3 to 5.5 of "Mission Scenario Aware Analysis of
 Threshold Voltage Degradation", Section 5.2.5.3 (columns Ea, dVthPerm), and, for the constant
@@ -65,18 +69,36 @@ class Figures(NamedTuple):
     under_pct: float
 
 
+NO_POINT = f"no point with a reference of at least {FLOOR_MV:g} mV"
+NO_MISSION = f"no mission with a final reference of at least {FLOOR_MV:g} mV"
+
+
 class MvCheck(NamedTuple):
     n: int
     beyond: int  # points with |m - r| > 1 mV
     worst_mV: float  # largest |m - r|
 
 
-def figures(model, ref, floor=FLOOR_MV):
-    """RMS of the relative error and underestimation (percent) over points with ref >= floor."""
+def _pair(model, ref):
+    """model and reference as float arrays of one length; ValueError if they cannot be compared."""
     m = np.asarray(model, dtype=np.float64)
     r = np.asarray(ref, dtype=np.float64)
-    if m.shape != r.shape:
+    if m.ndim != 1 or m.shape != r.shape:
         raise ValueError(f"model and reference differ in length: {m.shape} and {r.shape}")
+    for what, x in (("model", m), ("reference", r)):
+        bad = np.flatnonzero(~np.isfinite(x))
+        if bad.size:
+            raise ValueError(f"{what} point {int(bad[0])} is not a finite number: {x[bad[0]]!r}")
+    return m, r
+
+
+def figures(model, ref, floor=FLOOR_MV):
+    """RMS of the relative error and underestimation (percent) over points with ref >= floor.
+
+    No such point (or no points at all): both figures are NaN, which fails the gate. ValueError
+    if the two differ in length or hold a value that is not finite.
+    """
+    m, r = _pair(model, ref)
     use = r >= floor
     used = int(use.sum())
     if used == 0:
@@ -88,13 +110,21 @@ def figures(model, ref, floor=FLOOR_MV):
 
 
 def mv_check(model, ref, limit=MV_LIMIT):
-    d = np.abs(np.asarray(model, dtype=np.float64) - np.asarray(ref, dtype=np.float64))
-    return MvCheck(d.size, int((d > limit).sum()), float(d.max()) if d.size else 0.0)
+    """Points with |m - r| beyond the limit (exactly at it passes) and the largest |m - r|.
+
+    ValueError if there is no point, the two differ in length or a value is not finite: a check
+    with nothing to judge is never a pass.
+    """
+    m, r = _pair(model, ref)
+    if m.size == 0:
+        raise ValueError("no point to compare (the 1 mV check needs at least one)")
+    d = np.abs(m - r)
+    return MvCheck(d.size, int((d > limit).sum()), float(d.max()))
 
 
 def rms_passes(fig, limit=RMS_LIMIT_PCT):
-    """The 10 % gate: passes at or below the limit; a mission with no usable point passes."""
-    return not (fig.rms_pct > limit)
+    """The 10 % gate: passes at or below the limit; a NaN RMS (no usable point) fails."""
+    return bool(fig.rms_pct <= limit)
 
 
 def _digits(x, limit, decimals):
@@ -107,8 +137,19 @@ def _digits(x, limit, decimals):
 
 
 def rms_miss_line(name, method, fig, limit=RMS_LIMIT_PCT):
+    if fig.used == 0:
+        count = f"{fig.below} of {fig.n} points below" if fig.n else "the trace has no points"
+        return f"mission:{name}:{method}:rms  {NO_POINT} ({count}), limit {limit:g} %"
     return (f"mission:{name}:{method}:rms  {_digits(fig.rms_pct, limit, 2)} % over {fig.used} "
             f"points, limit {limit:g} %")
+
+
+def group_miss_line(group, method, fig, column=None, limit=RMS_LIMIT_PCT):
+    """The miss line of a group figure with no usable mission (a column of Table 7.1's layout
+    is named)."""
+    where = f"column {column}: " if column else ""
+    return (f"group:{group}:{method}:rms  {where}{NO_MISSION} ({fig.below} of {fig.n} missions "
+            f"below), limit {limit:g} %")
 
 
 def mv_miss_line(name, method, chk, limit=MV_LIMIT):
@@ -244,6 +285,26 @@ def _fmt(x, decimals=2):
     return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x:.{decimals}f}"
 
 
+def _group_figure(names, method, finals):
+    """Figures over the final values of the named missions that have both runs; None if none has."""
+    names = [x for x in names if (x, method) in finals and (x, "trap") in finals]
+    if not names:
+        return None
+    return figures([finals[(x, method)] for x in names], [finals[(x, "trap")] for x in names])
+
+
+def _cell(fig, qty):
+    """A group table cell: '-' without a figure, 'none' when no mission is usable, else the value."""
+    if fig is None:
+        return "-"
+    if fig.used == 0:
+        return "none"
+    return _fmt(fig.rms_pct if qty.startswith("rms") else fig.under_pct)
+
+
+NONE_NOTE = f"none: {NO_MISSION}; listed at the end as a miss."
+
+
 def _table_7_1_column(mission):
     """(duration, frequency, duty) column names of a constant mission, None where mixed."""
     age = mission.age_s if mission.age_s is not None else mission.cycle_s
@@ -256,7 +317,11 @@ def _table_7_1_column(mission):
 
 
 def _group_table_5(group, members, methods, finals, doc):
+    """The group's table (lines) and the miss lines of its figures with no usable mission."""
     lines = []
+    figs = {x: _group_figure([mm.name for mm in members], x, finals) for x in methods}
+    misses = [group_miss_line(group, x, figs[x]) for x in methods
+              if figs[x] is not None and figs[x].used == 0]
     tables = DOC_TABLES.get(group, ())
     n = len(members)
     lines.append(f"Group {group}: {n} mission{'s' if n != 1 else ''}, each mission's final value "
@@ -273,24 +338,22 @@ def _group_table_5(group, members, methods, finals, doc):
                        ("underestimation_pct", "CET Underestimation [%]")):
         row = f"{title:30s}"
         for x in methods:
-            m = np.array([finals[(mm.name, x)] for mm in members if (mm.name, x) in finals])
-            r = np.array([finals[(mm.name, "trap")] for mm in members
-                          if (mm.name, x) in finals and (mm.name, "trap") in finals])
-            fig = figures(m, r) if m.size and m.size == r.size else None
-            ours = None if fig is None else (fig.rms_pct if qty.startswith("rms") else fig.under_pct)
-            row += f"| {_fmt(ours):>8s}  "
+            row += f"| {_cell(figs[x], qty):>8s}  "
             for t, _ in doc_cols:
                 d = doc.get((t, "CET", qty, DOC_COLUMN[x]))
                 row += f"{(d['value'] if d else '-'):>14s}  "
         lines.append(row.rstrip())
+    if misses:
+        lines.append(NONE_NOTE)
     if tables:
         lines.append(NOTE)
     else:
         lines.append("note: the document gives no table for this group; ours only.")
-    return lines
+    return lines, misses
 
 
 def _group_table_7_1(group, members, methods, finals, doc):
+    """The group's table (lines) and the miss lines of its columns with no usable mission."""
     lines = []
     n = len(members)
     lines.append(f"Group {group}: {n} missions, each mission's final value; a column gathers the "
@@ -299,21 +362,19 @@ def _group_table_7_1(group, members, methods, finals, doc):
     head2 = f"{'':38s}" + "".join("| " + "".join(f"{c:>7s} " for c in cs) for _, cs in LAYOUT_7_1)
     lines += [head1.rstrip(), head2.rstrip()]
     member_cols = {mm.name: _table_7_1_column(mm) for mm in members}
-
-    def ours(method, col, qty):
-        names = [mm.name for mm in members if col in member_cols[mm.name]
-                 and (mm.name, method) in finals and (mm.name, "trap") in finals]
-        if not names:
-            return None
-        fig = figures([finals[(x, method)] for x in names], [finals[(x, "trap")] for x in names])
-        return fig.rms_pct if qty.startswith("rms") else fig.under_pct
+    figs = {(x, c): _group_figure([mm.name for mm in members if c in member_cols[mm.name]],
+                                  x, finals)
+            for x in methods for _, cs in LAYOUT_7_1 for c in cs}
+    misses = [group_miss_line(group, x, figs[(x, c)], column=c)
+              for x in methods for _, cs in LAYOUT_7_1 for c in cs
+              if figs[(x, c)] is not None and figs[(x, c)].used == 0]
 
     for qty, title in (("rms_rel_error_pct", "RMS of rel. error [%]"),
                        ("underestimation_pct", "Underestimation [%]")):
         for x in methods:
             row = f"{'CET ' + METHOD_TITLE[x] + ' ' + title:38s}"
             for _, cs in LAYOUT_7_1:
-                row += "| " + "".join(f"{_fmt(ours(x, c, qty)):>7s} " for c in cs)
+                row += "| " + "".join(f"{_cell(figs[(x, c)], qty):>7s} " for c in cs)
             lines.append(row.rstrip())
         row = f"{'T7.1 22 nm CET ' + title:38s}"
         for _, cs in LAYOUT_7_1:
@@ -321,8 +382,10 @@ def _group_table_7_1(group, members, methods, finals, doc):
                 f"{(doc.get(('7.1', 'CET', qty, c)) or {'value': '-'})['value']:>7s} " for c in cs)
         lines.append(row.rstrip())
     lines.append("      (at 300 K = T0 the two methods use the same map and coincide)")
+    if misses:
+        lines.append(NONE_NOTE)
     lines.append(NOTE)
-    return lines
+    return lines, misses
 
 
 def cmd_compare(args):
@@ -366,13 +429,13 @@ def cmd_compare(args):
     finals = {}
     rms_misses, mv_misses = [], []
     hdr = (f"{'mission':30s} {'method':6s} {'points':>6s} {'<0.1mV':>6s} {'RMS [%]':>8s} "
-           f"{'under [%]':>9s} {'ref [mV]':>9s} {'CET [mV]':>9s} {'>1 mV':>6s} {'worst [mV]':>10s}"
-           f"  {'10% gate':8s} {'1 mV':4s}")
+           f"{'under [%]':>9s} {'ref [mV]':>9s} {'CET [mV]':>9s} {f'>{MV_LIMIT:g} mV':>6s} "
+           f"{'worst [mV]':>10s}  {f'{RMS_LIMIT_PCT:g}% gate':8s} {f'{MV_LIMIT:g} mV':4s}")
     print("Per mission and method (report points)")
     print(hdr)
     for m in missions:
         rkey = (m.name, "trap")
-        if rkey in results:
+        if rkey in results and len(results[rkey][0]):
             finals[rkey] = float(results[rkey][0][-1])
         for x in methods:
             key = (m.name, x)
@@ -381,29 +444,39 @@ def cmd_compare(args):
                 print(f"{m.name:30s} {x:6s} run failed: {why}")
                 continue
             mv, r = results[key][0], results[rkey][0]
+            try:
+                fig = figures(mv, r)
+                chk = mv_check(mv, r)
+            except ValueError as e:  # nothing to judge is a failed comparison, never a pass
+                errors[key] = f"comparison against the reference: {e}"
+                print(f"{m.name:30s} {x:6s} comparison failed: {e}")
+                continue
             finals[key] = float(mv[-1])
-            fig = figures(mv, r)
-            chk = mv_check(mv, r)
             ok_rms = rms_passes(fig)
             ok_mv = chk.beyond == 0
+            why = f"  {NO_POINT}" if fig.used == 0 else ""
             print(f"{m.name:30s} {x:6s} {fig.n:6d} {fig.below:6d} {_fmt(fig.rms_pct):>8s} "
                   f"{_fmt(fig.under_pct, 1):>9s} {r[-1]:9.3f} {mv[-1]:9.3f} {chk.beyond:6d} "
-                  f"{chk.worst_mV:10.3f}  {'pass' if ok_rms else 'MISS':8s} {'pass' if ok_mv else 'MISS'}")
+                  f"{chk.worst_mV:10.3f}  {'pass' if ok_rms else 'MISS':8s} "
+                  f"{'pass' if ok_mv else 'MISS'}{why}")
             if not ok_rms:
                 rms_misses.append(rms_miss_line(m.name, x, fig))
             if not ok_mv:
                 mv_misses.append(mv_miss_line(m.name, x, chk))
     print()
 
+    group_misses = []
     for g in sorted(groups):
         members = groups[g]
         if g in TABLE_7_1_GROUPS:
-            lines = _group_table_7_1(g, members, methods, finals, doc)
+            lines, misses = _group_table_7_1(g, members, methods, finals, doc)
         else:
-            lines = _group_table_5(g, members, methods, finals, doc)
+            lines, misses = _group_table_5(g, members, methods, finals, doc)
+        group_misses += misses
         print("\n".join(lines))
         print()
 
+    rms_misses += group_misses
     n_runs = len(missions) * (1 + len(methods))
     print(f"runs: {n_runs - len(errors)} of {n_runs} done; {len(rms_misses)} misses of the "
           f"{RMS_LIMIT_PCT:g} % gate and {len(mv_misses)} of the {MV_LIMIT:g} mV check "

@@ -232,10 +232,6 @@ class PhaseKind:
         """Total dVth after m periods (end of a recovery half)."""
         return self.end_sum(m)
 
-    def stress_value(self, m):
-        """Total dVth after m periods and one more stress half."""
-        return self.stress_const + self.stress_sum(m)
-
     def fresh(self, m):
         """The whole state (every bin) after m periods from empty."""
         return self.steady * -np.expm1(-self.lam * float(m))

@@ -2,6 +2,7 @@
 the miss lines, bad input, and small runs of the command."""
 
 import importlib.util
+import inspect
 import math
 import re
 import shutil
@@ -45,7 +46,7 @@ def test_three_points_the_other_order_hand_calculation():
     assert f.under_pct == pytest.approx(33.3333, abs=1e-4)
     none = compare.figures([1.0], [0.05])
     assert (none.used, none.below) == (0, 1) and math.isnan(none.rms_pct)
-    assert compare.rms_passes(none)
+    assert not compare.rms_passes(none)  # NaN is never a pass
 
 
 # ---- each limit, just inside and just past ----
@@ -86,6 +87,76 @@ def test_miss_lines_exact_form():
     assert "10.001 %" in compare.rms_miss_line("m", "ea", f)
     chk = compare.mv_check([11.0004], [10.0])
     assert "worst 1.0004 mV" in compare.mv_miss_line("m", "ea", chk)
+
+
+# ---- nothing to judge is never a pass ----
+
+def test_no_usable_point_fails_the_gate_and_says_why():
+    # every reference point below 0.1 mV (0.0999 is just under it): no relative error is formed
+    f = compare.figures([0.2, 0.05], [0.0999, 0.05])
+    assert (f.n, f.used, f.below) == (2, 0, 2)
+    assert math.isnan(f.rms_pct) and math.isnan(f.under_pct)
+    assert compare.rms_passes(f) is False
+    assert compare.rms_miss_line("cold", "ea", f) == (
+        "mission:cold:ea:rms  no point with a reference of at least 0.1 mV "
+        "(2 of 2 points below), limit 10 %")
+    # no points at all
+    empty = compare.figures([], [])
+    assert (empty.n, empty.used) == (0, 0) and math.isnan(empty.rms_pct)
+    assert compare.rms_passes(empty) is False
+    assert compare.rms_miss_line("cold", "perm", empty) == (
+        "mission:cold:perm:rms  no point with a reference of at least 0.1 mV "
+        "(the trace has no points), limit 10 %")
+
+
+@pytest.mark.parametrize("rms", [math.nan, math.inf])
+def test_rms_gate_never_passes_nan_or_inf(rms):
+    assert compare.rms_passes(compare.Figures(3, 3, 0, rms, 0.0)) is False
+
+
+def test_group_miss_line_form():
+    f = compare.figures([0.5, 0.2], [0.05, 0.0])
+    assert compare.group_miss_line("g", "ea", f) == (
+        "group:g:ea:rms  no mission with a final reference of at least 0.1 mV "
+        "(2 of 2 missions below), limit 10 %")
+    assert compare.group_miss_line("const_300K", "perm", f, column="1w").startswith(
+        "group:const_300K:perm:rms  column 1w: no mission")
+
+
+def test_mv_check_on_no_points_raises():
+    with pytest.raises(ValueError, match="no point to compare"):
+        compare.mv_check([], [])
+
+
+@pytest.mark.parametrize("model, ref", [([10.0, 10.0], [10.0]), ([10.0], [10.0, 10.0]),
+                                        ([], [10.0]), ([10.0], [])])
+def test_unequal_lengths_raise(model, ref):
+    with pytest.raises(ValueError, match="differ in length"):
+        compare.mv_check(model, ref)
+    with pytest.raises(ValueError, match="differ in length"):
+        compare.figures(model, ref)
+
+
+@pytest.mark.parametrize("model, ref, which", [([10.0, math.nan], [10.0, 10.0], "model"),
+                                               ([10.0, 10.0], [math.nan, 10.0], "reference"),
+                                               ([math.inf], [10.0], "model")])
+def test_values_that_are_not_finite_raise(model, ref, which):
+    # a NaN difference is never beyond 1 mV and a NaN reference is never at the floor:
+    # both would pass unseen, so they are errors
+    with pytest.raises(ValueError, match=f"{which} point"):
+        compare.mv_check(model, ref)
+    with pytest.raises(ValueError, match=f"{which} point"):
+        compare.figures(model, ref)
+
+
+def test_limits_come_from_the_limits_module():
+    from chardrift import limits
+    assert compare.RMS_LIMIT_PCT is limits.RMS_LIMIT_PCT and compare.MV_LIMIT is limits.MV_LIMIT
+    for fn, limit in ((compare.rms_passes, limits.RMS_LIMIT_PCT), (compare.mv_check, limits.MV_LIMIT),
+                      (compare.rms_miss_line, limits.RMS_LIMIT_PCT),
+                      (compare.group_miss_line, limits.RMS_LIMIT_PCT),
+                      (compare.mv_miss_line, limits.MV_LIMIT)):
+        assert inspect.signature(fn).parameters["limit"].default is limit, fn.__name__
 
 
 # ---- the document's tables ----
@@ -272,6 +343,55 @@ def test_document_figures_beside_ours(tmp_path, capsys, _root):
     row = next(x for x in out.splitlines() if x.startswith("T7.1 22 nm CET RMS"))
     assert doc[("7.1", "CET", "rms_rel_error_pct", "1d")]["value"] in row
     assert out.count("never as a pass mark") == 2
+
+
+def test_reference_below_the_floor_is_a_listed_miss(tmp_path, capsys, _root):
+    # two traps of 0.05 and 0.04 mV: the reference never reaches 0.1 mV, so no relative error
+    # is formed; each mission and method, each group figure and each Table 7.1 column with a
+    # member is a miss with its reason, and the run still exits 0
+    traps = tmp_path / "faint.csv"
+    traps.write_text("# T0_K: 300\n# stress_voltage_V: -1.8\ntau_c_s,tau_e_s,eta_mV,ea_c_eV,ea_e_eV\n"
+                     "10,20,0.05,0.6,0.5\n30,40,0.04,0.6,0.5\n")
+    folder = _short(tmp_path / "m", "faint", "g")
+    _short(folder, "flat", "const_300K", T=(300, 300))
+    rc, out, err = _run(capsys, folder, "--traps", traps, "--jobs", "1")
+    assert rc == 0, err
+    lines = out.splitlines()
+    for name in ("faint", "flat"):
+        for method in ("ea", "perm"):
+            row = next(x for x in lines if x.startswith(f"{name} ") and f" {method} " in x)
+            assert "MISS" in row and row.endswith("no point with a reference of at least 0.1 mV")
+            assert (f"mission:{name}:{method}:rms  no point with a reference of at least 0.1 mV "
+                    "(480 of 480 points below), limit 10 %") in lines
+    for method in ("ea", "perm"):
+        assert (f"group:g:{method}:rms  no mission with a final reference of at least 0.1 mV "
+                "(1 of 1 missions below), limit 10 %") in lines
+        for col in ("1Hz", "90%"):
+            assert (f"group:const_300K:{method}:rms  column {col}: no mission with a final "
+                    "reference of at least 0.1 mV (1 of 1 missions below), limit 10 %") in lines
+    assert not any(x.startswith("group:const_300K:") and "column 10Hz" in x for x in lines)
+    assert "10 misses of the 10 % gate" in out
+    assert out.count("none: no mission with a final reference of at least 0.1 mV") == 2
+
+
+def test_unequal_trace_lengths_fail_the_comparison(tmp_path, capsys, _root, monkeypatch):
+    # a method's trace one point short of the reference cannot be compared: a failed
+    # comparison (exit 1, named), never a pass
+    real = compare.cet_trace
+
+    def short(traps, mission, method):
+        tr = real(traps, mission, method)
+        return tr._replace(dvth_mV=tr.dvth_mV[:-1]) if method == "perm" else tr
+
+    monkeypatch.setattr(compare, "cet_trace", short)
+    folder = _short(tmp_path / "m")
+    rc, out, err = _run(capsys, folder, "--jobs", "1")
+    assert rc == 1, (out, err)
+    assert "run failed: mission a, perm: comparison against the reference: model and reference " \
+           "differ in length: (479,) and (480,)" in out
+    assert not any(x.startswith("mission:a:perm:") for x in out.splitlines())
+    row = next(x for x in out.splitlines() if x.startswith("a ") and " ea " in x)
+    assert row.split()[2] == "480"
 
 
 def test_misses_are_listed_and_exit_0(tmp_path, capsys, _root):
