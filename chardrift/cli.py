@@ -1,12 +1,30 @@
-"""Command line: chardrift mission | compare | char | sheet.
+"""Command line: chardrift mission | compare | char | check | sheet.
 
-Exit status: 0 done; 1 a check failed or a run missed (listed); 2 bad input (file, line, field).
+Exit status: 0 done; 1 a check failed or a run missed (listed); 2 bad input (file, line, field,
+or the option); 130 interrupted (every ngspice child stopped first).
 """
 
 import argparse
+import math
 import sys
 
-from .errors import InputError, RunFailed
+from .errors import InputError, OptionError, RunFailed
+
+AGE = ("a duration: a number and a unit, one of s, min, h, d, w, mo (30 d), y (365 d), "
+       "e.g. 30s, 10min, 2h, 1d, 1w, 1mo, 1y")
+SEED = "seed of the switching-trap draws (numpy PCG64), an integer >= 0; default 11"
+TRAPS = "trap set CSV; default tests/cases/traps_sky130_pfet.csv of the package's repository"
+
+
+def _duty(text):
+    """--duty: a number; its range, 0 to 1, is the missions code's check."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
+    return value
 
 
 def _parser():
@@ -14,58 +32,105 @@ def _parser():
     sub = p.add_subparsers(dest="command", required=True)
 
     m = sub.add_parser("mission", help="trace of one mission's PMOS threshold shift")
-    m.add_argument("mission_file")
-    m.add_argument("--method", default="trap", help="trap (reference), ea or perm")
-    m.add_argument("--seed", type=int, default=11)
-    m.add_argument("--age", default=None, help="overrides the mission's own age (e.g. 1d)")
-    m.add_argument("--traps", default=None, help="trap set CSV (default: the committed one)")
-    m.add_argument("--out", default="out")
+    m.add_argument("mission_file", help="mission YAML file (e.g. missions/hot_cycle.yaml)")
+    m.add_argument("--method", default="trap",
+                   help="trap (the switching-trap reference), ea or perm (the CET map under the "
+                        "activation-energy or the permanent-shift transformation); default trap")
+    m.add_argument("--seed", type=int, default=11, help=SEED + " (used by --method trap)")
+    m.add_argument("--age", default=None,
+                   help=f"age of the trace, {AGE}; default the mission's own `age` "
+                        "(one pass of the phases without one)")
+    m.add_argument("--duty", type=_duty, default=None,
+                   help="stress duty that replaces every phase's duty, a number from 0 to 1 (a PMOS's "
+                        "own stress duty: 0 never stressed, 1 DC stress); default each phase's own")
+    m.add_argument("--traps", default=None, help=TRAPS)
+    m.add_argument("--out", default="out",
+                   help="output folder, for <mission>_<method>.csv; default out")
 
     c = sub.add_parser("compare", help="CET map (ea, perm) against the trap reference, per mission "
                        "and per group beside the document's tables")
-    c.add_argument("missions_dir")
-    c.add_argument("--ref", default="trap", help="the reference: trap (switching-trap model)")
-    c.add_argument("--seed", type=int, default=11)
-    c.add_argument("--method", default="ea,perm", help="CET methods, comma-separated (ea,perm)")
+    c.add_argument("missions_dir", help="folder of mission YAML files (e.g. missions/)")
+    c.add_argument("--ref", default="trap",
+                   help="the reference: trap (the switching-trap model), the only one; default trap")
+    c.add_argument("--seed", type=int, default=11, help=SEED)
+    c.add_argument("--method", default="ea,perm",
+                   help="CET methods, comma-separated, from ea and perm; default ea,perm")
     c.add_argument("--group", action="append", default=None,
-                   help="only this mission group (repeatable)")
-    c.add_argument("--traps", default=None, help="trap set CSV (default: the committed one)")
+                   help="only the missions of this group (a mission's `group` field); repeatable; "
+                        "default every group")
+    c.add_argument("--traps", default=None, help=TRAPS)
     c.add_argument("--tables", default=None,
-                   help="the document's figures (default: the committed doc/thesis_tables.csv)")
-    c.add_argument("--jobs", type=int, default=0, help="worker processes (default: cores)")
+                   help="the document's figures, a CSV; default doc/thesis_tables.csv of the "
+                        "package's repository")
+    c.add_argument("--jobs", type=int, default=None,
+                   help="worker processes, an integer >= 1; default the machine's cores (those "
+                        "this process may run on)")
 
     ch = sub.add_parser("char", help="characterise fresh and aged Liberty views")
-    ch.add_argument("cells_dir")
-    ch.add_argument("--mission", default=None, help="mission name (missions/<name>.yaml) or file")
-    ch.add_argument("--age", default=None)
-    ch.add_argument("--method", default="trap")
-    ch.add_argument("--corner", default="kit")
-    ch.add_argument("--seed", type=int, default=11)
-    ch.add_argument("--jobs", type=int, default=0, help="ngspice workers (default: cores)")
-    ch.add_argument("--cells", default=None, help="comma-separated subset of cells.yaml")
-    ch.add_argument("--traps", default=None)
-    ch.add_argument("--out", default="out")
-    ch.add_argument("--build", default="build")
+    ch.add_argument("cells_dir", help="cell folder: cells.yaml and the cells' netlists (e.g. cells/)")
+    ch.add_argument("--mission", default=None,
+                    help="mission name (missions/<name>.yaml of the package's repository) or a "
+                         "mission YAML file; without it, only the fresh view")
+    ch.add_argument("--age", default=None,
+                    help=f"age of the view, {AGE}; default the mission's own `age`; needs --mission")
+    ch.add_argument("--method", default="trap",
+                    help="what drives the aged view: trap (the switching-trap reference), ea or "
+                         "perm (the CET map, written only if every shift is within 1 mV of the "
+                         "reference); default trap")
+    ch.add_argument("--corner", default="kit",
+                    help="kit or tt_025C_1v80 (the kit's corner, the one built); ss_100C_1v60 and "
+                         "ff_n40C_1v95 are not built yet (exit 2); default kit")
+    ch.add_argument("--seed", type=int, default=11, help=SEED)
+    ch.add_argument("--jobs", type=int, default=None,
+                    help="ngspice workers, one ngspice process each, an integer >= 1; default the "
+                         "machine's cores")
+    ch.add_argument("--cells", default=None,
+                    help="comma-separated subset of the cells in cells.yaml (e.g. "
+                         "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1); default every cell")
+    ch.add_argument("--traps", default=None, help=TRAPS + "; used with --mission")
+    ch.add_argument("--out", default="out",
+                    help="output folder: Liberty views, derate CSV, report; default out")
+    ch.add_argument("--build", default="build",
+                    help="work folder: derived device models, view netlists, ngspice run folders; "
+                         "default build")
     ch.add_argument("--aged-only", action="store_true",
                     help="characterise only the aged view (the fresh view is not rewritten)")
 
     k = sub.add_parser("check", help="own checks on written views (aging: aged minus fresh against ngspice)")
-    k.add_argument("what", help="aging")
-    k.add_argument("cells_dir")
-    k.add_argument("--fresh", default="out/fresh_tt_025C_1v80.lib")
-    k.add_argument("--aged", default="out/hot_cycle.lib")
-    k.add_argument("--view", default="hot_cycle")
-    k.add_argument("--build", default="build")
-    k.add_argument("--jobs", type=int, default=0)
+    k.add_argument("what", help="the check: aging (the only one)")
+    k.add_argument("cells_dir", help="cell folder: cells.yaml and the cells' netlists (e.g. cells/)")
+    k.add_argument("--fresh", default="out/fresh_tt_025C_1v80.lib",
+                   help="fresh Liberty view; default out/fresh_tt_025C_1v80.lib")
+    k.add_argument("--aged", default="out/hot_cycle.lib",
+                   help="aged Liberty view; default out/hot_cycle.lib")
+    k.add_argument("--view", default="hot_cycle",
+                   help="name of the aged view, whose netlists are in <build>/netlists/<view>; "
+                        "default hot_cycle")
+    k.add_argument("--build", default="build",
+                   help="work folder of the char runs that wrote the views; default build")
+    k.add_argument("--jobs", type=int, default=None,
+                   help="ngspice workers, one ngspice process each, an integer >= 1; default 1")
 
     s = sub.add_parser("sheet", help="Verilog, SDF and plots (not built yet)")
-    s.add_argument("--lib", required=True)
+    s.add_argument("--lib", required=True, help="Liberty view the sheet is made from")
     return p
 
 
+def _check_options(args):
+    """Values argparse's types do not check: a bad one is an OptionError naming its option."""
+    jobs = getattr(args, "jobs", None)
+    if jobs is not None and jobs < 1:
+        raise OptionError("--jobs", f"{jobs} workers: give an integer >= 1 (or leave --jobs out "
+                                    "for the default)")
+    seed = getattr(args, "seed", None)
+    if seed is not None and seed < 0:
+        raise OptionError("--seed", f"{seed}: the seed is an integer >= 0")
+
+
 def main(argv=None):
-    args = _parser().parse_args(argv)
     try:
+        args = _parser().parse_args(argv)
+        _check_options(args)
         if args.command == "mission":
             from .missions_cli import cmd_mission
             return cmd_mission(args)
@@ -86,6 +151,10 @@ def main(argv=None):
     except RunFailed as e:
         print(f"chardrift: run failed: {e}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        # spice.Pool has stopped every ngspice child; outputs are only ever renamed into place whole
+        print("chardrift: interrupted", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

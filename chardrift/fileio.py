@@ -1,26 +1,44 @@
-"""Output files appear whole or not at all: write to a temporary name in the same folder, rename."""
+"""Output files appear whole or not at all: write to a temporary name in the same folder, rename.
+
+An exception or an interrupt (KeyboardInterrupt) during the write removes the temporary file, so
+nothing is left under the final name nor beside it.
+"""
 
 import os
-import tempfile
+import secrets
 from pathlib import Path
 
 
 def write_atomic(path, text):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix="." + path.name + ".", suffix=".tmp", dir=path.parent)
+    tmp = None
     try:
+        while True:
+            # the name is set before the file exists, so an interrupt at any point finds it
+            tmp = path.parent / f".{path.name}.{secrets.token_hex(6)}.tmp"
+            try:
+                # O_EXCL: never another's file; mode 0o666 less the umask, as open() gives
+                fd = os.open(tmp, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
+            except FileExistsError:
+                tmp = None
+                continue
+            break
         with os.fdopen(fd, "w") as fh:
             fh.write(text)
-        umask = os.umask(0)
-        os.umask(umask)
-        os.chmod(tmp, 0o666 & ~umask)
         os.replace(tmp, path)
     except BaseException:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
+        if tmp is not None:
+            _remove(tmp)
         raise
     return path
+
+
+def _remove(tmp):
+    try:
+        os.unlink(tmp)
+    except FileNotFoundError:
+        pass
 
 
 def read_input(path, field, missing):

@@ -3,13 +3,22 @@
 Templates live in chardrift/decks/*.sp with @{name} placeholders (SPICE keeps its own braces).
 A run is `ngspice -b` in a worker's own run folder, one thread; a non-zero exit, an ngspice error
 or a result line that does not parse fails the run with the deck and log path.
+
+Every running ngspice is kept in one set, each in its own process group, so that an interrupt
+(KeyboardInterrupt in Pool.map, or in run itself) stops all of them: SIGTERM, then SIGKILL to
+those still running after a short wait. Once stopping has begun no new run starts.
 """
 
+import numbers
+import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
 import threading
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from .errors import RunFailed
@@ -41,6 +50,47 @@ def ngspice():
 _ERR = re.compile(r"^\s*(error|fatal)\b|measure.*failed|no such vector|syntax error", re.I | re.M)
 
 
+_running = set()           # Popen objects of the ngspice processes now running
+_running_lock = threading.Lock()
+_stopping = False          # set while an interrupt stops the runs: no new run starts
+TERM_POLLS = 40            # after SIGTERM, this many polls 0.05 s apart before SIGKILL
+
+
+def _signal_group(proc, sig):
+    if proc.poll() is None:
+        try:
+            os.killpg(proc.pid, sig)
+        except ProcessLookupError:
+            pass
+
+
+def stop_all():
+    """Stop every running ngspice (SIGTERM, then SIGKILL after TERM_POLLS polls); no new run
+    starts until resume() is called. Returns the number of processes that were running."""
+    global _stopping
+    with _running_lock:
+        _stopping = True
+        procs = list(_running)
+    for proc in procs:
+        _signal_group(proc, signal.SIGTERM)
+    for _ in range(TERM_POLLS):
+        if all(proc.poll() is not None for proc in procs):
+            break
+        time.sleep(0.05)
+    for proc in procs:
+        _signal_group(proc, signal.SIGKILL)
+    for proc in procs:
+        proc.wait()
+    return len(procs)
+
+
+def resume():
+    """Allow new runs again (after stop_all and after every worker has returned)."""
+    global _stopping
+    with _running_lock:
+        _stopping = False
+
+
 def run(deck_path, results_name):
     """Run one deck in its folder; return the lines of its results file."""
     deck_path = Path(deck_path)
@@ -48,9 +98,31 @@ def run(deck_path, results_name):
     res = deck_path.parent / results_name
     if res.exists():
         res.unlink()
+    exe = ngspice()
     with open(log, "w") as fh:
-        proc = subprocess.run([ngspice(), "-b", deck_path.name], cwd=deck_path.parent,
-                              stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        # start and register under one lock, so that stop_all sees every process it must stop;
+        # the absolute deck path names the run folder in the process list
+        with _running_lock:
+            if _stopping:
+                raise RunFailed("stopped: interrupted before the run started", deck_path)
+            proc = subprocess.Popen([exe, "-b", str(deck_path.resolve())], cwd=deck_path.parent,
+                                    stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                    process_group=0)
+            _running.add(proc)
+        try:
+            proc.wait()
+        except BaseException:
+            _signal_group(proc, signal.SIGTERM)
+            for _ in range(TERM_POLLS):
+                if proc.poll() is not None:
+                    break
+                time.sleep(0.05)
+            _signal_group(proc, signal.SIGKILL)
+            proc.wait()
+            raise
+        finally:
+            with _running_lock:
+                _running.discard(proc)
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise RunFailed(f"ngspice exited {proc.returncode}", deck_path, log)
@@ -72,12 +144,18 @@ def parse_number(tok, deck, log):
     return v
 
 
+class _NotStarted(Exception):
+    """A queued task that a failure or an interrupt kept from starting."""
+
+
 class Pool:
-    """--jobs workers, each with its own run folder; jobs are (name, callable(folder))."""
+    """--jobs workers, each with its own run folder (w0, w1, ...); a task is a callable taking it."""
 
     def __init__(self, root, jobs):
         self.root = Path(root)
-        self.jobs = max(1, int(jobs))
+        self.jobs = int(jobs)
+        if self.jobs < 1:
+            raise ValueError(f"a pool needs at least one worker, not {jobs!r}")
         self._free = list(range(self.jobs))
         self._lock = threading.Lock()
 
@@ -89,17 +167,66 @@ class Pool:
         with self._lock:
             self._free.append(k)
 
-    def map(self, tasks):
-        """tasks: list of callables taking a folder; run longest first (caller sorts); keep order."""
+    def map(self, tasks, label=None, weights=None):
+        """tasks: list of callables taking a folder; run longest first (caller sorts); keep order.
+
+        With a label, each finished task of one or more points prints `<label>: <done> of <total>
+        points` to stderr, where weights[i] is task i's number of table points (1 each without
+        weights). The first
+        task that fails cancels the queued tasks; the running ones finish, then its error is
+        raised. An interrupt stops every running ngspice, cancels the queued tasks, waits for
+        the workers and propagates."""
+        tasks = list(tasks)
+        if weights is None:
+            weights = [1] * len(tasks)
+        else:
+            weights = list(weights)
+            if len(weights) != len(tasks):
+                raise ValueError(f"{len(weights)} weights for {len(tasks)} tasks")
+            if any(isinstance(w, bool) or not isinstance(w, numbers.Integral) or w < 0 for w in weights):
+                raise ValueError("weights are the tasks' numbers of points, integers >= 0")
+        total = sum(weights)
+
+        stop = threading.Event()        # set by a failed task or an interrupt: start no more
+
         def wrap(task):
+            if stop.is_set():
+                raise _NotStarted()
             k = self._take()
             try:
                 folder = self.root / f"w{k}"
                 folder.mkdir(parents=True, exist_ok=True)
                 return task(folder)
+            except BaseException:
+                stop.set()
+                raise
             finally:
                 self._give(k)
 
-        with ThreadPoolExecutor(max_workers=self.jobs) as ex:
+        ex = ThreadPoolExecutor(max_workers=self.jobs)
+        try:
             futs = [ex.submit(wrap, t) for t in tasks]
+            index = {f: i for i, f in enumerate(futs)}
+            pending, done_points = set(futs), 0
+            while pending:
+                finished, pending = wait(pending, return_when=FIRST_COMPLETED)
+                if any(f.exception() is not None for f in finished):
+                    ex.shutdown(wait=True, cancel_futures=True)
+                    failed = [f for f in futs if f.done() and not f.cancelled()
+                              and f.exception() is not None and not isinstance(f.exception(), _NotStarted)]
+                    raise failed[0].exception()
+                if label is not None:
+                    for f in sorted(finished, key=index.get):
+                        if weights[index[f]]:          # a task of no points (a probe) prints nothing
+                            done_points += weights[index[f]]
+                            print(f"{label}: {done_points} of {total} points", file=sys.stderr, flush=True)
             return [f.result() for f in futs]
+        except KeyboardInterrupt:
+            stop.set()
+            ex.shutdown(wait=False, cancel_futures=True)
+            stop_all()
+            ex.shutdown(wait=True)
+            resume()        # every worker has returned: later runs may start again
+            raise
+        finally:
+            ex.shutdown(wait=True)

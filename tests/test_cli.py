@@ -1,0 +1,287 @@
+"""The command line: help texts, option values, and the interrupt (exit 130, every ngspice child
+stopped, no output file left)."""
+
+import argparse
+import re
+import signal
+import subprocess
+import sys
+
+import pytest
+
+from chardrift import cli, fileio
+from conftest import need_tools
+from test_spice import LONG_DECK, end_leftovers, ngspice_in, wait_for_ngspice
+
+PROGRESS = re.compile(r"^\S.*: \d+ of \d+ points$")
+
+
+def _commands():
+    """name -> subparser, from the parser itself (a new command is walked too)."""
+    p = cli._parser()
+    sub = next(a for a in p._actions if isinstance(a, argparse._SubParsersAction))
+    return dict(sub.choices)
+
+
+def _argv(name, parser, *extra):
+    """A command line of `name` with a placeholder for each positional and required option."""
+    argv = [name]
+    for a in parser._actions:
+        if not a.option_strings:
+            argv.append("x")
+        elif a.required:
+            argv += [a.option_strings[0], "x"]
+    return argv + list(extra)
+
+
+def _with_option(option):
+    return [n for n, sp in _commands().items()
+            if any(option in a.option_strings for a in sp._actions)]
+
+
+# ---- help texts -----------------------------------------------------------------------------------
+
+def test_every_option_of_every_command_has_help():
+    commands = _commands()
+    assert {"mission", "compare", "char", "check", "sheet"} <= set(commands)
+    for name, sp in commands.items():
+        for a in sp._actions:
+            label = a.option_strings[0] if a.option_strings else a.dest
+            assert a.help and a.help != argparse.SUPPRESS and a.help.strip(), f"{name} {label}"
+
+
+def test_every_command_has_help():
+    p = cli._parser()
+    sub = next(a for a in p._actions if isinstance(a, argparse._SubParsersAction))
+    helps = {c.dest: c.help for c in sub._choices_actions}
+    assert set(helps) == set(_commands())
+    assert all(h and h.strip() for h in helps.values())
+
+
+def test_help_names_the_values_and_defaults():
+    char = {a.dest: a.help for a in _commands()["char"]._actions}
+    assert "1mo" in char["age"] and "default the mission's own `age`" in char["age"]
+    assert "PCG64" in char["seed"] and "default 11" in char["seed"]
+    assert "trap" in char["method"] and "ea" in char["method"] and "perm" in char["method"]
+    assert "kit" in char["corner"]
+    assert "tests/cases/traps_sky130_pfet.csv" in char["traps"]
+    assert "default the machine's cores" in char["jobs"]
+    assert "from 0 to 1" in {a.dest: a.help for a in _commands()["mission"]._actions}["duty"]
+
+
+# ---- option values ----------------------------------------------------------------------------------
+
+def test_jobs_is_on_every_command_that_runs_workers():
+    assert set(_with_option("--jobs")) == {"compare", "char", "check"}
+
+
+@pytest.mark.parametrize("command", ["compare", "char", "check"])
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_jobs_below_one_is_exit_2_naming_jobs(capsys, command, jobs):
+    argv = _argv(command, _commands()[command], "--jobs", jobs)
+    assert cli.main(argv) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("chardrift: input error: option --jobs: "), err
+    assert len(err.splitlines()) == 1
+
+
+@pytest.mark.parametrize("command", ["compare", "char", "check"])
+def test_one_job_and_no_jobs_pass_the_check(command):
+    sp = _commands()[command]
+    for extra in (["--jobs", "1"], []):
+        args = cli._parser().parse_args(_argv(command, sp, *extra))
+        cli._check_options(args)
+    assert cli._parser().parse_args(_argv(command, sp)).jobs is None
+
+
+@pytest.mark.parametrize("command", ["compare", "char", "check"])
+@pytest.mark.parametrize("jobs", ["x", "1.5", ""])
+def test_jobs_not_an_integer_is_argparse_exit_2(capsys, command, jobs):
+    with pytest.raises(SystemExit) as e:
+        cli.main(_argv(command, _commands()[command], "--jobs", jobs))
+    assert e.value.code == 2
+    assert "argument --jobs: invalid int value" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", ["mission", "compare", "char"])
+def test_seed_below_zero_is_exit_2_naming_seed(capsys, command):
+    assert cli.main(_argv(command, _commands()[command], "--seed", "-1")) == 2
+    assert capsys.readouterr().err.startswith("chardrift: input error: option --seed: ")
+    args = cli._parser().parse_args(_argv(command, _commands()[command], "--seed", "0"))
+    cli._check_options(args)
+
+
+@pytest.mark.parametrize("duty", ["x", "", "0.9x", "nan", "inf"])
+def test_duty_not_a_number_is_argparse_exit_2(capsys, duty):
+    with pytest.raises(SystemExit) as e:
+        cli.main(["mission", "m.yaml", "--duty", duty])
+    assert e.value.code == 2
+    assert "argument --duty: " in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("duty,value", [("0.9", 0.9), ("1e-3", 0.001), ("1.5", 1.5), ("0", 0.0)])
+def test_duty_parses_as_a_number(duty, value):
+    """The parser reads the number; its range, 0 to 1, is the missions code's check."""
+    assert cli._parser().parse_args(["mission", "m.yaml", "--duty", duty]).duty == value
+    assert cli._parser().parse_args(["mission", "m.yaml"]).duty is None
+
+
+# ---- interrupt -----------------------------------------------------------------------------------
+
+def test_interrupt_is_one_line_and_exit_130(capsys, monkeypatch):
+    from chardrift import compare
+
+    def interrupted(args):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(compare, "cmd_compare", interrupted)
+    assert cli.main(["compare", "missions"]) == 130
+    cap = capsys.readouterr()
+    assert cap.err == "chardrift: interrupted\n" and cap.out == ""
+
+
+def test_write_interrupted_before_the_rename_leaves_nothing(tmp_path, monkeypatch):
+    (tmp_path / "kept.lib").write_text("old\n")
+
+    def interrupted(src, dst):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(fileio.os, "replace", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        fileio.write_atomic(tmp_path / "new.lib", "library (x) {}\n")
+    with pytest.raises(KeyboardInterrupt):
+        fileio.write_atomic(tmp_path / "kept.lib", "new\n")
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["kept.lib"]
+    assert (tmp_path / "kept.lib").read_text() == "old\n"
+
+
+def test_write_interrupted_mid_text_leaves_nothing(tmp_path, monkeypatch):
+    real_fdopen = fileio.os.fdopen
+
+    class HalfFile:
+        def __init__(self, fh):
+            self.fh = fh
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exc):
+            self.fh.close()
+
+        def write(self, text):
+            self.fh.write(text[:len(text) // 2])
+            self.fh.flush()
+            raise KeyboardInterrupt
+
+    monkeypatch.setattr(fileio.os, "fdopen", lambda fd, mode: HalfFile(real_fdopen(fd, mode)))
+    with pytest.raises(KeyboardInterrupt):
+        fileio.write_atomic(tmp_path / "out" / "v.lib", "library (v) {}\n" * 100)
+    assert [p for p in tmp_path.rglob("*") if p.is_file()] == []
+
+
+def test_a_write_gives_the_file_and_nothing_beside_it(tmp_path):
+    fileio.write_atomic(tmp_path / "a" / "v.lib", "text\n")
+    assert [p.name for p in (tmp_path / "a").iterdir()] == ["v.lib"]
+    assert (tmp_path / "a" / "v.lib").read_text() == "text\n"
+
+
+def _read_until_progress(proc):
+    """stderr lines of proc up to and with its first progress line; fails at the end of stderr."""
+    lines = []
+    for line in proc.stderr:
+        lines.append(line.rstrip("\n"))
+        if PROGRESS.match(lines[-1]):
+            return lines
+    proc.wait()
+    raise AssertionError(f"exit {proc.returncode} without a progress line:\n" + "\n".join(lines))
+
+
+POOL_SCRIPT = """
+import sys
+from pathlib import Path
+from chardrift import spice
+
+root = Path(sys.argv[1])
+QUICK = '''* quick
+R1 a 0 1k
+V1 a 0 1
+.control
+set num_threads=1
+op
+echo "DONE" > res.txt
+.endc
+.end
+'''
+
+
+def task(name, text):
+    def run(folder):
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        return spice.run(deck, "res.txt")
+    return run
+
+
+tasks = [task("quick", QUICK)] + [task(f"long{k}", Path(sys.argv[2]).read_text()) for k in range(3)]
+try:
+    spice.Pool(root / "runs", 2).map(tasks, label="standin", weights=[1, 100, 100, 100])
+except KeyboardInterrupt:
+    print("chardrift: interrupted", file=sys.stderr)
+    sys.exit(130)
+"""
+
+
+def test_interrupt_stops_the_pool_stand_in(tmp_path, root):
+    """spice.Pool directly, two workers: a quick run, then three long ones. At the first progress
+    line, SIGINT: every ngspice under the folder is gone, the third long run never started."""
+    need_tools()
+    long_deck = tmp_path / "long.txt"
+    long_deck.write_text(LONG_DECK)
+    proc = subprocess.Popen([sys.executable, "-c", POOL_SCRIPT, str(tmp_path), str(long_deck)],
+                            cwd=root, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    try:
+        assert _read_until_progress(proc)[-1] == "standin: 1 of 301 points"
+        wait_for_ngspice(tmp_path, proc)
+        proc.send_signal(signal.SIGINT)
+        err = proc.stderr.read()
+        proc.wait()
+        assert proc.returncode == 130, err
+        assert err.splitlines() == ["chardrift: interrupted"], err
+        assert ngspice_in(tmp_path) == []
+        started = sorted((tmp_path / "runs").rglob("long*.sp"))
+        assert len(started) == 2, started                 # the third was queued: cancelled
+        for deck in started:                               # both stopped before their end
+            log = deck.with_suffix(".log").read_text(errors="replace")
+            assert "No. of Data Rows" not in log, deck
+    finally:
+        if proc.poll() is None:
+            proc.kill()
+            proc.wait()
+        end_leftovers(tmp_path)
+
+
+def test_interrupt_stops_char(tmp_path, root):
+    """`chardrift char` of inv_1 on two workers, SIGINT at its first progress line: exit 130, the
+    one line, no ngspice left under the build folder, no file under the output folder.
+    Needs char.py to pass label= (and weights=) to spice.Pool.map."""
+    need_tools()
+    out, build = tmp_path / "out", tmp_path / "build"
+    proc = subprocess.Popen([sys.executable, "-m", "chardrift", "char", "cells/",
+                             "--cells", "sky130_fd_sc_hd__inv_1", "--jobs", "2",
+                             "--out", str(out), "--build", str(build)],
+                            cwd=root, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    try:
+        _read_until_progress(proc)
+        proc.send_signal(signal.SIGINT)
+        err = proc.stderr.read()
+        proc.wait()
+        assert proc.returncode == 130, err
+        assert err.splitlines()[-1] == "chardrift: interrupted", err
+        assert err.count("interrupted") == 1 and "Traceback" not in err, err
+        assert ngspice_in(build) == []
+        assert [p for p in out.rglob("*") if p.is_file()] == []
+    finally:
+        if proc.poll() is None:
+            proc.kill()
+            proc.wait()
+        end_leftovers(build)
