@@ -12,14 +12,11 @@ a failed run, fails too.
 import dataclasses
 from pathlib import Path
 
-import numpy as np
-
-from liberty.parser import parse_liberty
-
 from . import cells as cellmod
 from . import char, devices, kit, spice
 from .errors import InputError, RunFailed
 from .interp import bilinear
+from .liberty import read_table
 
 AGING_LIMIT = 0.20       # |lib delta - sim delta| <= 20% of sim delta
 FINER = 10               # the second simulation's step is this many times finer
@@ -57,74 +54,9 @@ class AgingRow:
         return e == e and abs(e) <= AGING_LIMIT
 
 
-def _strip(x):
-    return str(x).strip().strip('"')
-
-
-_parsed = {}
-
-
-def _library(path):
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(path, 0, "library", "missing")
-    key = (str(path.resolve()), path.stat().st_mtime_ns)
-    if key not in _parsed:
-        try:
-            _parsed[key] = parse_liberty(path.read_text())
-        except Exception as e:                  # the parser raises its own error kinds
-            raise InputError(path, 0, "library", f"does not parse: {e}")
-    return _parsed[key]
-
-
-def read_table(lib_path, cell, related_pin, table, out_pin, when=""):
-    """(index_1, index_2, values) of one table of a written Liberty file (the timing group of that
-    related pin and `when`; "" for a group without one)."""
-    path = Path(lib_path)
-    lib = _library(path)
-    for c in lib.get_groups("cell"):
-        if _strip(c.args[0]) != cell:
-            continue
-        for p in c.get_groups("pin"):
-            if _strip(p.args[0]) != out_pin:
-                continue
-            for t in p.get_groups("timing"):
-                if _strip(t["related_pin"]) != related_pin:
-                    continue
-                if (_strip(t["when"]) if t["when"] is not None else "") != when:
-                    continue
-                g = t.get_groups(table)
-                if len(g) != 1:
-                    break
-                i1 = [float(x) for x in _strip(g[0]["index_1"][0]).split(",")]
-                i2 = [float(x) for x in _strip(g[0]["index_2"][0]).split(",")]
-                vals = g[0].get_array("values")
-                return i1, i2, vals.tolist()
-    raise InputError(path, 0, f"{cell}/{out_pin}/{related_pin}/{table}", "no such table")
-
-
-def tables_from_liberty(lib_path, results, tables):
-    """CellResults with the same cells, groups and grids as `results`, their tables read from a
-    written Liberty file (e.g. the fresh view beside an aged one characterised alone)."""
-    out = []
-    for r in results:
-        fr = char.CellResult(r.cell, r.index_1, r.index_2)
-        for g, _ in r.groups:
-            t = {}
-            for name in tables:
-                i1, i2, vals = read_table(lib_path, r.cell.name, g.pin, name, g.out, g.when)
-                if len(i1) != len(r.index_1) or len(i2) != len(r.index_2) or \
-                        any(abs(a - b) > 1e-9 * max(abs(b), 1e-12) for a, b in zip(i1 + i2, r.index_1 + r.index_2)):
-                    raise InputError(lib_path, 0, f"{r.cell.name}/{g.out}/{g.pin}/{name}",
-                                     "index grid differs from the view's; characterise both views again")
-                t[name] = np.asarray(vals)
-            fr.groups.append((g, t))
-        out.append(fr)
-    return out
-
-
 def _sim_delay(cell, group, netlist, folder, name, slew, load, corner, models_lines, devices_path):
-    """Slowest-state 50% delay (ns) of the group's rising output, one ngspice process."""
+    """50% delay (ns) of the group's rising output in the slowest of the group's side states (one
+    ngspice process a state), as char takes the slowest state at each point of cell_rise."""
     worst = None
     in_edge = "rise" if group.sense == "positive_unate" else "fall"
     for k, state in enumerate(group.states):
@@ -133,13 +65,17 @@ def _sim_delay(cell, group, netlist, folder, name, slew, load, corner, models_li
         deck = char.delay_deck(cell, arc, name, corner, netlist, models_lines, devices_path,
                                [("0_0", slew, load)], probe, finer=FINER)
         vals = char.run_delay_deck(folder, f"{name}_{k}", deck, 1)
+        if set(vals) != {"0_0"}:
+            raise RunFailed(f"point 0_0 missing from {sorted(vals)}", Path(folder) / f"{name}_{k}.sp")
         d = vals["0_0"][0] * 1e9
         worst = d if worst is None else max(worst, d)
     return worst
 
 
 def aging_check(cells_dir, fresh_lib, aged_lib, view, build="build", jobs=1):
-    """One AgingRow per cell: its first timing group's cell_rise at the kit grid's middle point."""
+    """One AgingRow per cell: its first timing group's cell_rise at the kit grid's middle point,
+    read from the timing group of that related pin and `when`, and simulated in that group's side
+    states."""
     corner = char.KIT_CORNER
     build = Path(build)
     cell_list = cellmod.load_cells(cells_dir)
@@ -154,7 +90,7 @@ def aging_check(cells_dir, fresh_lib, aged_lib, view, build="build", jobs=1):
         slew, load = k1[len(k1) // 2], k2[len(k2) // 2]
         lib = {}
         for key, path in (("fresh", fresh_lib), ("aged", aged_lib)):
-            i1, i2, vals = read_table(path, cell.name, group.pin, "cell_rise", group.out)
+            i1, i2, vals = read_table(path, cell.name, group.pin, "cell_rise", group.out, group.when)
             lib[key] = bilinear(i1, i2, vals, slew, load)
         nets = {}
         for key, v in (("fresh", fresh_view), ("aged", view)):
@@ -171,7 +107,8 @@ def aging_check(cells_dir, fresh_lib, aged_lib, view, build="build", jobs=1):
     sims = pool.map(tasks)
     rows = []
     for n, (cell, group, slew, load, lib) in enumerate(meta):
-        rows.append(AgingRow(cell.name, f"{group.pin}->{group.out} cell_rise", slew, load,
+        when = f" when {group.when}" if group.when else ""
+        rows.append(AgingRow(cell.name, f"{group.pin}->{group.out} cell_rise{when}", slew, load,
                              lib["fresh"], lib["aged"], sims[2 * n], sims[2 * n + 1]))
     return rows
 

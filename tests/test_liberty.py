@@ -8,6 +8,7 @@ from liberty.parser import parse_liberty
 
 from chardrift import cells as cellmod
 from chardrift import char, kit, liberty
+from chardrift.errors import InputError
 
 
 def _result(cell, i1, i2, base):
@@ -108,7 +109,6 @@ def test_committed_sample_has_every_pin_arc_sense_and_when(root, name):
 def test_committed_hot_cycle_inv_1_rises_slower_and_falls_as_fresh(root):
     """Issue 2 acceptance: at the middle of the kit grid, the aged inv_1's cell_rise is slower than
     fresh (the PMOS carries the shift) and its cell_fall within 0.5% of fresh (the NMOS does not)."""
-    from chardrift import checks
     from chardrift.interp import bilinear
     from chardrift.kit import kit_grid
     k1, k2 = kit_grid("sky130_fd_sc_hd__inv_1")
@@ -116,8 +116,76 @@ def test_committed_hot_cycle_inv_1_rises_slower_and_falls_as_fresh(root):
     got = {}
     for view in ("fresh_tt_025C_1v80", "hot_cycle"):
         for table in ("cell_rise", "cell_fall"):
-            i1, i2, v = checks.read_table(root / "libraries" / f"{view}.lib", "sky130_fd_sc_hd__inv_1", "A", table, "Y")
+            i1, i2, v = liberty.read_table(root / "libraries" / f"{view}.lib", "sky130_fd_sc_hd__inv_1", "A", table, "Y")
             assert x1 in i1 and x2 in i2
             got[view, table] = bilinear(i1, i2, v, x1, x2)
     assert got["hot_cycle", "cell_rise"] > got["fresh_tt_025C_1v80", "cell_rise"] * 1.005
     assert abs(got["hot_cycle", "cell_fall"] / got["fresh_tt_025C_1v80", "cell_fall"] - 1) < 0.005
+
+
+# ---- tables read back from a written library (the fresh view beside an aged-only build) ---------
+
+def _xor_written(tmp_path, i1, i2):
+    """x_xor2 written with a different base in each of its four when groups."""
+    x = cellmod.Cell("x_xor2", ["A", "B"], {"X": "A^B"}, False, "g", 8.0, Path("x"))
+    res = _result(x, i1, i2, 0.0)
+    for k, (g, t) in enumerate(res.groups):
+        for name in t:
+            t[name] = t[name] + 10.0 * (k + 1)
+    path = tmp_path / "v.lib"
+    path.write_text(liberty.write_liberty("v", char.KIT_CORNER, HEADER, [res], comment=["test"]))
+    return res, path
+
+
+def test_tables_from_liberty_reads_each_when_group(tmp_path):
+    i1, i2 = [0.01, 0.1, 1.0], [0.001, 0.01]
+    res, path = _xor_written(tmp_path, i1, i2)
+    got = liberty.tables_from_liberty(path, [res], liberty.TIMING_TABLES)
+    assert len(got) == 1
+    r = got[0]
+    assert r.cell is res.cell and r.index_1 == i1 and r.index_2 == i2
+    assert r.pin_cap == {} and r.leakage == []
+    assert [g for g, _ in r.groups] == [g for g, _ in res.groups]
+    assert len({g.when for g, _ in r.groups}) == 4
+    for (g, want), (_, have) in zip(res.groups, r.groups):
+        assert set(have) == set(liberty.TIMING_TABLES)
+        for name in liberty.TIMING_TABLES:
+            assert np.allclose(have[name], want[name], rtol=0, atol=5e-8), (g.pin, g.when, name)
+    assert res.groups[0][1]["cell_rise"] is not r.groups[0][1]["cell_rise"]
+
+
+@pytest.mark.parametrize("scale,ok", [(1 + 0.5e-9, True), (1 - 0.5e-9, True), (1 + 2e-9, False), (1 - 2e-9, False)])
+def test_tables_from_liberty_grid_just_inside_and_past_the_limit(tmp_path, scale, ok):
+    """The written grid and the view's must agree within 1e-9 of each index (both orders)."""
+    res, path = _xor_written(tmp_path, [0.01, 0.1, 1.0], [0.001, 0.01])
+    res.index_1 = [0.01, 0.1 * scale, 1.0]
+    if ok:
+        liberty.tables_from_liberty(path, [res], liberty.TIMING_TABLES)
+    else:
+        with pytest.raises(InputError, match="index grid differs"):
+            liberty.tables_from_liberty(path, [res], liberty.TIMING_TABLES)
+
+
+def test_tables_from_liberty_fails_on_another_grid_size(tmp_path):
+    res, path = _xor_written(tmp_path, [0.01, 0.1, 1.0], [0.001, 0.01])
+    res.index_2 = [0.001, 0.01, 0.1]
+    with pytest.raises(InputError, match="index grid differs"):
+        liberty.tables_from_liberty(path, [res], liberty.TIMING_TABLES)
+
+
+def test_tables_from_liberty_fails_on_a_missing_when_group(tmp_path):
+    res, path = _xor_written(tmp_path, [0.01, 0.1, 1.0], [0.001, 0.01])
+    text = path.read_text()
+    text = text.replace('when : "!B";', 'when : "B";', 1)     # A's !B group now names B: no !B group
+    path.write_text(text)
+    with pytest.raises(InputError, match="when !B"):
+        liberty.tables_from_liberty(path, [res], liberty.TIMING_TABLES)
+
+
+def test_tables_from_liberty_fails_on_a_missing_or_garbled_file(tmp_path):
+    res, path = _xor_written(tmp_path, [0.01, 0.1, 1.0], [0.001, 0.01])
+    with pytest.raises(InputError, match="missing"):
+        liberty.tables_from_liberty(tmp_path / "none.lib", [res], liberty.TIMING_TABLES)
+    path.write_text(path.read_text()[:2000])
+    with pytest.raises(InputError, match="does not parse"):
+        liberty.tables_from_liberty(path, [res], liberty.TIMING_TABLES)
