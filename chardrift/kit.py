@@ -5,6 +5,7 @@ Nothing here is copied into the repository: every value is read from $PDK_ROOT w
 
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from .errors import InputError
@@ -36,10 +37,14 @@ def kit_liberty():
     return p
 
 
-def model_section(process="tt"):
-    """The `.param` lines and absolute include paths of `.lib <process>` in the combined file."""
-    path = combined_lib()
-    params, includes, inside, found = [], [], False, False
+def model_section(process="tt", path=None):
+    """The `.param` lines and absolute include paths of `.lib <process>` in the combined file.
+
+    Inside the section only `.param`, `.include`, comments and blank lines are expected; any other
+    line fails with file and line (so nothing the models need is dropped).
+    """
+    path = Path(path) if path else combined_lib()
+    params, includes, inside, found, low, n = [], [], False, False, "", 0
     with open(path) as fh:
         for n, raw in enumerate(fh, 1):
             line = raw.strip()
@@ -50,14 +55,25 @@ def model_section(process="tt"):
                 continue
             if low.startswith(".endl"):
                 break
+            if not line or line.startswith("*"):
+                continue                                  # blank line or comment
             if low.startswith(".param"):
                 params.append(line)
             elif low.startswith(".include"):
-                inc = line.split(None, 1)[1].strip().strip('"').strip("'")
+                f = line.split(None, 1)
+                if len(f) != 2:
+                    raise InputError(str(path), n, ".include", "no file named")
+                inc = f[1].strip().strip('"').strip("'")
                 p = (path.parent / inc).resolve()
                 if not p.is_file():
                     raise InputError(str(path), n, ".include", f"{p} missing")
                 includes.append(p)
+            else:
+                # a line the decks would not carry (.lib, .model, a continuation ...): never dropped
+                raise InputError(str(path), n, line.split()[0],
+                                 f"line of section '{process}' that the model reader cannot place")
+    if found and not low.startswith(".endl"):
+        raise InputError(str(path), n, ".endl", f"section '{process}' has no .endl")
     if not found:
         raise InputError(str(path), 0, ".lib", f"no section '{process}'")
     return params, includes
@@ -88,21 +104,119 @@ def _text(path):
 
 
 def kit_header(path=None):
-    """Library-level attributes of the kit Liberty that every view shares (units, thresholds)."""
+    """Library-level attributes of the kit Liberty that every view shares (units, thresholds).
+
+    Returns {key: text as written}; `header_lines` of the result maps each key to its line.
+    """
     path = path or kit_liberty()
     text = _text(path)
-    head = text[:text.index("cell (")]
-    out = {}
+    k = text.find("cell (")
+    head = text[:k if k >= 0 else len(text)]
+    out, lines = Header(), {}
     for key in HEADER_KEYS:
         m = re.search(r"^\s*" + key + r"\s*:\s*(.+?)\s*;", head, re.M)
         if not m:
             raise InputError(path, 0, key, "missing from the kit Liberty header")
         out[key] = m.group(1).strip()
+        lines[key] = head.count("\n", 0, m.start()) + 1
     m = re.search(r"capacitive_load_unit\s*\(([^)]*)\)", head)
     if not m:
         raise InputError(path, 0, "capacitive_load_unit", "missing from the kit Liberty header")
     out["capacitive_load_unit"] = m.group(1).strip()
+    lines["capacitive_load_unit"] = head.count("\n", 0, m.start()) + 1
+    out.path = str(path)
+    out.lines = lines
     return out
+
+
+class Header(dict):
+    """The header values, with the file and the line of each (for error messages)."""
+    path = ""
+    lines = {}
+
+    def where(self, key):
+        return self.path, self.lines.get(key, 0)
+
+
+# Units the writer and the decks carry: times in ns, loads in pF, volts, leakage in nW (energies
+# are then pJ, V x pF). Any other unit is an input error, not a silent conversion.
+CARRIED_UNITS = {"time_unit": ('"1ns"',), "voltage_unit": ('"1V"',), "leakage_power_unit": ('"1nW"',)}
+
+
+@dataclass(frozen=True)
+class Levels:
+    """Measurement levels of the kit header, as fractions of VDD, and the slew derate.
+
+    Delay: from the input at input_threshold_pct_<edge of the input> to the output at
+    output_threshold_pct_<edge of the output>. Slew: between slew_lower/upper_threshold_pct_<edge>.
+    A table slew s is a time between the slew thresholds of s x slew_derate_from_library, so an
+    input ramp of table slew s runs rail to rail in s x derate / (upper - lower), and a measured
+    time between the thresholds t is the table value t / derate.
+    """
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+    derate: float
+
+    def ramp(self, slew, edge):
+        """Rail-to-rail time of an input ramp of table slew `slew` on an edge."""
+        lo, hi = self.slew_band(edge)
+        return slew * self.derate / (hi - lo)
+
+    def slew_band(self, edge):
+        return ((self.slew_lower_rise, self.slew_upper_rise) if edge == "rise"
+                else (self.slew_lower_fall, self.slew_upper_fall))
+
+    def input(self, edge):
+        return self.input_rise if edge == "rise" else self.input_fall
+
+    def output(self, edge):
+        return self.output_rise if edge == "rise" else self.output_fall
+
+
+def levels(header):
+    """The measurement levels of a header; a unit or level the writer cannot carry is an input error."""
+    for key, ok in CARRIED_UNITS.items():
+        if header[key].replace(" ", "") not in ok:
+            raise InputError(*header.where(key), key, f"{header[key]}: the writer carries only {ok[0]}")
+    cap = [x.strip().strip('"').lower() for x in header["capacitive_load_unit"].split(",")]
+    if len(cap) != 2 or cap[1] != "pf" or _number(header, "capacitive_load_unit", cap[0]) != 1.0:
+        raise InputError(*header.where("capacitive_load_unit"), "capacitive_load_unit",
+                         f"({header['capacitive_load_unit']}): the writer carries only (1, pf)")
+    pct = {}
+    for key in HEADER_KEYS:
+        if "_pct_" in key:
+            v = _number(header, key, header[key])
+            if not 0.0 < v < 100.0:
+                raise InputError(*header.where(key), key, f"{v:g} is not a level between 0 and 100 %")
+            pct[key] = v / 100.0
+    for edge in ("rise", "fall"):
+        if pct[f"slew_lower_threshold_pct_{edge}"] >= pct[f"slew_upper_threshold_pct_{edge}"]:
+            raise InputError(*header.where(f"slew_upper_threshold_pct_{edge}"),
+                             f"slew_upper_threshold_pct_{edge}", "not above the lower slew threshold")
+    derate = _number(header, "slew_derate_from_library", header["slew_derate_from_library"])
+    if not 0.0 < derate <= 1.0:
+        raise InputError(*header.where("slew_derate_from_library"), "slew_derate_from_library",
+                         f"{derate:g} is outside (0, 1]")
+    return Levels(pct["input_threshold_pct_rise"], pct["input_threshold_pct_fall"],
+                  pct["output_threshold_pct_rise"], pct["output_threshold_pct_fall"],
+                  pct["slew_lower_threshold_pct_rise"], pct["slew_upper_threshold_pct_rise"],
+                  pct["slew_lower_threshold_pct_fall"], pct["slew_upper_threshold_pct_fall"], derate)
+
+
+def _number(header, key, text):
+    try:
+        v = float(str(text).strip().strip('"'))
+    except ValueError:
+        raise InputError(*header.where(key), key, f"not a number: {text!r}") from None
+    if v != v or v in (float("inf"), float("-inf")):
+        raise InputError(*header.where(key), key, f"not a finite number: {text!r}")
+    return v
 
 
 def _floats(s):

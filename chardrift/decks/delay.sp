@@ -1,6 +1,7 @@
 * chardrift delay, slew and energy deck: @{title}
-* Filled by chardrift.char. Input: a straight ramp whose 20-80% time is the table slew (full ramp
-* slew/0.6). Delay at 50% of VDD in and out; output slew 20-80%; supply charge over the window.
+* Filled by chardrift.char. Input: a straight ramp whose time between the header's slew thresholds
+* is the table slew times slew_derate_from_library. Delay between the header's input and output
+* thresholds; output slew between its slew thresholds; supply charge over the window.
 * One ngspice process sweeps its points with alter; one thread.
 @{models}
 .include "@{devices}"
