@@ -1,17 +1,18 @@
-"""Derived devices: dvt = 0 is the kit device; dvt = -0.05 raises the PMOS |Vth| by 50 mV."""
+"""Derived devices: dvt = 0 is the kit device; the calibrated dvt for 50 mV raises the PMOS
+constant-current threshold by 50 mV."""
 
 import subprocess
 
 import numpy as np
 
-from chardrift import devices, kit
+from chardrift import calib, devices, kit
 from conftest import need_tools
 
 
 def _sweep(tmp_path, devices_file, dvt):
     need_tools()
     deck = ["* derived device against the kit device, DC sweep"] + kit.model_lines("tt") + [
-        f'.include "{devices_file}"',
+        f'.include "{devices_file}"', ".temp 25",
         "VDK dk 0 -0.9", "VDA da 0 -0.9", "VG g 0 0",
         "XK dk g 0 0 sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15",
         f"XA da g 0 0 chardrift_pfet_01v8_hvt w=1 l=0.15 dvt={dvt}",
@@ -41,10 +42,17 @@ def test_dvt_zero_equals_kit_device(tmp_path, devices_file):
 
 
 def test_dvt_minus_50mV_raises_vth_by_50mV(tmp_path, devices_file):
-    vg, ik, ia = _sweep(tmp_path, devices_file, -0.05)
+    """The product's dvt for a 50 mV shift (chardrift.calib, tt, 25 C) against the kit device."""
+    need_tools()
+    dvt = calib.calibrate(50.0, 1.0, 0.15, "tt", 25.0, 1.8, folder=tmp_path / "calib",
+                          devices_path=devices_file)
     icrit = 1e-7 * 1.0 / 0.15          # 100 nA x W/L
+    vg, ik, ir = _sweep(tmp_path, devices_file, -0.05)
+    raw = _vt_cc(vg, ir, icrit) - _vt_cc(vg, ik, icrit)
+    vg, ik, ia = _sweep(tmp_path, devices_file, dvt)
     shift = _vt_cc(vg, ia, icrit) - _vt_cc(vg, ik, icrit)
-    print(f"constant-current threshold shift: {1000 * shift:.2f} mV")
+    print(f"constant-current threshold shift: {1000 * shift:.2f} mV with the calibrated dvt "
+          f"{1000 * dvt:.3f} mV; {1000 * raw:.2f} mV with dvt = -50 mV")
     assert abs(shift - 0.050) < 0.002
 
 
