@@ -21,7 +21,7 @@ from . import cells as cellmod
 from . import devices, kit, spice, stress
 from .errors import InputError, OptionError, RunFailed
 from .fileio import write_atomic
-from .limits import extrapolated
+from .limits import EXTRAPOLATION_NOTE, extrapolated
 
 CHUNK_POINTS = 250
 DELAY_T0_NS = 0.05         # input ramp starts here (ns)
@@ -158,15 +158,22 @@ def _expected(probe, cload):
     return max(e, 0.2 * e0, 1e-3)
 
 
-def delay_points(cell, arc, corner, points, probe, finer=1):
-    """Point lines of a delay deck: points are (key, slew_ns, cload_pF); finer divides the step."""
+def kit_levels():
+    """Measurement levels of the kit corner's Liberty header (kit.levels)."""
+    return kit.levels(kit.kit_header())
+
+
+def delay_points(cell, arc, corner, points, probe, finer=1, levels=None):
+    """Point lines of a delay deck: points are (key, slew_ns, cload_pF); finer divides the step.
+    Levels (delay and slew thresholds, slew derate) are the header's (kit.Levels)."""
+    lv = levels or kit_levels()
     vdd = corner.vdd
     v0, v1 = (0.0, vdd) if arc.in_edge == "rise" else (vdd, 0.0)
-    lo, hi = 0.2 * vdd, 0.8 * vdd
+    lo, hi = (x * vdd for x in lv.slew_band(arc.out_edge))
     vs_trig, vs_targ = (lo, hi) if arc.out_edge == "rise" else (hi, lo)
     lines = []
     for key, slew, cl in points:
-        ramp = slew / 0.6
+        ramp = lv.ramp(slew, arc.in_edge)
         est = _expected(probe, cl)
         t0 = DELAY_T0_NS
         window = ramp + est
@@ -176,28 +183,31 @@ def delay_points(cell, arc, corner, points, probe, finer=1):
             "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": f"{t0:.9g}", "t1": f"{t0 + ramp:.9g}",
             "cload": f"{cl:.8g}", "step": f"{step:.9g}", "tstop": f"{tstop:.9g}",
             "tend": f"{tstop - 2 * step:.9g}",
-            "pin": arc.pin, "out": arc.out, "vmid": f"{vdd / 2:g}",
+            "pin": arc.pin, "out": arc.out, "vin": f"{lv.input(arc.in_edge) * vdd:.9g}",
+            "vout": f"{lv.output(arc.out_edge) * vdd:.9g}",
             "in_edge": arc.in_edge, "out_edge": arc.out_edge,
-            "vs_trig": f"{vs_trig:g}", "vs_targ": f"{vs_targ:g}",
+            "vs_trig": f"{vs_trig:.9g}", "vs_targ": f"{vs_targ:.9g}",
             "key": key, "results": "results.txt"}))
     return "\n".join(lines)
 
 
-def delay_deck(cell, arc, view, corner, netlist, models_lines, devices_path, points, probe, finer=1):
+def delay_deck(cell, arc, view, corner, netlist, models_lines, devices_path, points, probe, finer=1,
+               levels=None):
     common = _common(cell, view, corner, netlist, models_lines, devices_path,
                      f"{cell.name} {view} {arc.pin} {arc.in_edge} -> {arc.out} {arc.out_edge} "
                      f"when {when_of(arc.state) or '-'}")
     return spice.fill(spice.template("delay.sp"), {
         **common, "sources": _sources(cell, corner.vdd, arc.pin, arc.state), "out": arc.out,
-        "points": delay_points(cell, arc, corner, points, probe, finer)})
+        "points": delay_points(cell, arc, corner, points, probe, finer, levels)})
 
 
-def cap_deck(cell, pin, state, view, corner, netlist, models_lines, devices_path, slew, cload):
+def cap_deck(cell, pin, state, view, corner, netlist, models_lines, devices_path, slew, cload, levels=None):
     common = _common(cell, view, corner, netlist, models_lines, devices_path, f"{cell.name} {view} {pin} cap")
+    lv = levels or kit_levels()
     pts = []
     vdd = corner.vdd
-    ramp = slew / 0.6
     for key, (v0, v1) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
+        ramp = lv.ramp(slew, key)
         pts.append(spice.fill(spice.template("cap_point.sp"), {
             "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": "0.05", "t1": f"{0.05 + ramp:.6g}",
             "step": f"{(ramp + 0.5) / STEPS_PER_WINDOW:.6g}", "tstop": f"{0.05 + ramp + 2.0:.6g}",
@@ -266,7 +276,7 @@ def leakage_states(cell, ops, vdd):
     return out
 
 
-# ---- shifts -----------------------------------------------------------------------------------
+# ---- shifts ----------------------------------------------------------------------------------
 
 def pmos_duties(cell, ops, vdd):
     """Per PMOS: the function mission duty -> its stress duty, as gate-low flags per vector."""
@@ -277,47 +287,88 @@ def pmos_duties(cell, ops, vdd):
     return flags
 
 
-def shift_for_duty_map(traps, mission, age_s, flags, seed, method="trap"):
-    """dVth (mV) of one PMOS whose stress duty in each phase follows its gate, by `method`
-    (trap: the switching-trap reference with the seed; ea, perm: the CET map), and its duty
-    (nan where the phases give it different duties)."""
-    from . import reference
-    phases = [dataclasses.replace(p, duty=stress.duty(flags, p.duty)) for p in mission.phases]
-    m = dataclasses.replace(mission, phases=phases)
+@dataclass
+class Shift:
+    """One PMOS of an aged view. The view's shift is the end of the last stress half before the
+    age (the peak of the last period); the value at the age is printed beside it."""
+    cell: str
+    device: str
+    gate: str
+    w: float             # um
+    l: float             # um
+    duty: float          # stress duty (nan where the phases give it different duties)
+    dvth_mV: float       # by the view's method, end of the last stress half: the view's shift
+    dvth_age_mV: float   # by the view's method, at the age
+    ref_mV: float        # trap reference, end of the last stress half (the 1 mV check's reference)
+    dvt_V: float = 0.0   # the calibrated dvt that carries dvth_mV (chardrift.calib)
+
+
+def device_size(cell, dev):
+    """(w, l) in um from the instance line of a device."""
+    vals = {}
+    for tok in dev.params.split():
+        k, _, v = tok.partition("=")
+        vals[k.lower()] = v
+    try:
+        return float(vals["w"]), float(vals["l"])
+    except (KeyError, ValueError):
+        raise InputError(cell.netlist, dev.line, dev.name, "needs numeric w= and l= (um)") from None
+
+
+def last_period_shift(traps, mission, age_s, seed, method="trap"):
+    """(end of the last stress half, value at the age) in mV, read from the trace that
+    `chardrift mission` writes for this mission at this age (same report points, same draws)."""
+    from . import missions, reference, transform
+    m = missions.with_age(mission, age_s) if age_s is not None else mission
+    tr = reference.trap_trace(traps, m, seed=seed) if method == "trap" else transform.cet_trace(traps, m, method)
+    stressed = np.nonzero(tr.stress == 1)[0]
+    if len(stressed) == 0:
+        raise RunFailed(f"mission {mission.name}: no stress half before the age")
+    return float(tr.dvth_mV[stressed[-1]]), float(tr.dvth_mV[-1])
+
+
+def duty_mission(mission, flags):
+    """The mission as one PMOS sees it: each phase's duty replaced by the PMOS's stress duty at it;
+    and that duty where all phases give the same one (`chardrift mission --duty D`), else nan."""
+    phases = tuple(dataclasses.replace(p, duty=stress.duty(flags, p.duty)) for p in mission.phases)
     duties = {p.duty for p in phases}
-    d = duties.pop() if len(duties) == 1 else None
-    if method == "trap":
-        dv = reference.trap_shift(traps, m, age_s, d, seed=seed)
-    else:
-        from . import transform
-        dv = transform.cet_shift(traps, m, age_s, d, method)
-    return dv, (d if d is not None else float("nan"))
+    return dataclasses.replace(mission, phases=phases), (duties.pop() if len(duties) == 1 else float("nan"))
 
 
-def aged_dvts(cell_list, fresh_ops, corner, traps, mission, age_s, seed, method="trap"):
-    """dvt (V) of every device of every cell for an aged view, and the report rows
-    (cell, device, gate, stress duty, dVth mV by the method, dVth mV of the trap reference).
-    Each PMOS: -dVth/1000 at its own stress duty; NMOS: 0."""
-    dvts, shifts, memo = {}, [], {}
+def aged_shifts(cell_list, fresh_ops, corner, traps, mission, age_s, seed, method="trap"):
+    """Shift rows of every PMOS of every cell (NMOS: none, no PBTI model), by the method and by the
+    trap reference, each at the PMOS's own stress duty; one trace per distinct duty."""
+    shifts, memo = [], {}
     for cell in cell_list:
         flags = pmos_duties(cell, fresh_ops[cell.name], corner.vdd)
-        dvts[cell.name] = {d.name: 0.0 for d in cell.devices}
         for dev in cell.pmos():
-            key = tuple(stress.duty(flags[dev.name], p.duty) for p in mission.phases)
+            m, duty = duty_mission(mission, flags[dev.name])
+            key = tuple(p.duty for p in m.phases)
             if key not in memo:
-                ref = shift_for_duty_map(traps, mission, age_s, flags[dev.name], seed, "trap")
-                got = ref if method == "trap" else shift_for_duty_map(traps, mission, age_s, flags[dev.name],
-                                                                      seed, method)
-                memo[key] = (got, ref[0])
-            (dv, duty), dv_ref = memo[key]
-            dvts[cell.name][dev.name] = -dv / 1000.0
-            shifts.append((cell.name, dev.name, dev.g, duty, dv, dv_ref))
-    return dvts, shifts
+                ref = last_period_shift(traps, m, age_s, seed, "trap")
+                got = ref if method == "trap" else last_period_shift(traps, m, age_s, seed, method)
+                memo[key] = (got, ref)
+            (peak, at_age), (ref_peak, _) = memo[key]
+            w, l = device_size(cell, dev)
+            shifts.append(Shift(cell.name, dev.name, dev.g, w, l, duty, peak, at_age, ref_peak))
+    return shifts
+
+
+def calibrate_shifts(shifts, corner, build, devices_path, models_lines, pool):
+    """Set each row's dvt to the calibrated value for its size and shift; {cell: {device: dvt}}."""
+    from . import calib
+    got = calib.calibrate_all({(s.w, s.l, s.dvth_mV) for s in shifts}, corner.process, corner.temp_c,
+                              corner.vdd, build, devices_path, models_lines, pool)
+    dvts = {}
+    for s in shifts:
+        s.dvt_V = got[(s.w, s.l, s.dvth_mV)]
+        dvts.setdefault(s.cell, {})[s.device] = s.dvt_V
+    return dvts
 
 
 def view_misses(shifts, limit_mV):
     """Rows of a CET-driven view whose shift is more than limit_mV off the trap reference."""
-    return [r for r in shifts if abs(r[4] - r[5]) > limit_mV]
+    return [r for r in shifts if abs(r.dvth_mV - r.ref_mV) > limit_mV]
 
 
 # ---- main -------------------------------------------------------------------------------------
@@ -328,14 +379,20 @@ def netlist_path(build, view, cell):
     return Path(build) / "netlists" / folder / f"{cell.name}.spice"
 
 
-def view_name(mission_name, method, corner):
+def view_name(mission_name, method, corner, age_tag="", traps_tag=""):
+    """<mission>[_<age>][_<method> unless trap][_<corner> unless the kit's][_<trap set> unless the
+    default]; age_tag is set only when the age differs from the mission's own `age`."""
     if mission_name is None:
         return f"fresh_{corner.name}"
     name = mission_name
+    if age_tag:
+        name += f"_{age_tag}"
     if method != "trap":
         name += f"_{method}"
     if corner.name != kit.KIT_CORNER:
         name += f"_{corner.name}"
+    if traps_tag:
+        name += f"_{traps_tag}"
     return name
 
 
@@ -350,14 +407,10 @@ def _resolve_mission(arg):
     return missions.load_mission(p)
 
 
-def _check_units(header):
-    if header["time_unit"] != '"1ns"' or not header["capacitive_load_unit"].endswith('"pf"') \
-            or header["voltage_unit"] != '"1V"':
-        raise InputError(kit.kit_liberty(), 0, "units", "decks assume 1ns, 1pF and 1V")
-
-
-def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devices_path, ops=None):
+def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devices_path, ops=None,
+                 levels=None):
     """Characterise one view; dvts maps cell -> {device: dvt volts}. Returns CellResults."""
+    levels = levels or kit_levels()
     netlists = {}
     for cell in cell_list:
         path = netlist_path(build, view, cell)
@@ -383,7 +436,7 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
             gs = [g for g in arc_groups(cell) if g.pin == pin]
             state = gs[0].states[0] if gs else {p: 0 for p in cell.inputs if p != pin}
             deck = cap_deck(cell, pin, state, view, corner, netlists[cell.name], models_lines, devices_path,
-                            slew=i1[len(i1) // 2], cload=i2[0])
+                            slew=i1[len(i1) // 2], cload=i2[0], levels=levels)
 
             def cap_task(folder, cell=cell, pin=pin, deck=deck):
                 rows = _run_deck(folder, f"cap_{view}_{cell.name}_{pin}", deck, "CAP")
@@ -393,7 +446,7 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                 if set(got) != {"rise", "fall"}:
                     raise RunFailed("capacitance deck gave no rise and fall", rows[0][1] if rows else None)
                 return ("cap", cell.name, pin, (got["rise"], got["fall"]))
-            tasks.append((2, cap_task))
+            tasks.append((2, cap_task, 0))
 
     # probes: expected response at the smallest and the largest load, fastest slew (one run per arc)
     probe_tasks = []
@@ -402,7 +455,8 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
         pts = [(f"p{j}", i1[0], c) for j, c in ((0, i2[0]), (1, i2[-1]))]
         # the probe's own window is generous: 2 ns, plus 400 ns a pF (a 40 kOhm driver) at the largest load
         coarse = ((i2[0], 2.0), (i2[-1], 2.0 + 400.0 * i2[-1]))
-        deck = delay_deck(cell, arc, view, corner, netlists[cell.name], models_lines, devices_path, pts, coarse)
+        deck = delay_deck(cell, arc, view, corner, netlists[cell.name], models_lines, devices_path, pts, coarse,
+                          levels=levels)
 
         def probe_task(folder, k=k, deck=deck, pts=pts):
             rows = _run_deck(folder, f"probe_{view}_{k}", deck, "POINT")
@@ -411,7 +465,7 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
             out = []
             for (f, d, log), (_, _, c) in zip(rows, pts):
                 dly = spice.parse_number(f[2], d, log) * 1e9
-                slw = spice.parse_number(f[3], d, log) * 1e9
+                slw = spice.parse_number(f[3], d, log) * 1e9 / levels.derate
                 out.append((c, max(dly, 0.0) + slw))
             return out
         probe_tasks.append(probe_task)
@@ -421,13 +475,13 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
         for c0 in range(0, len(grid_pts), CHUNK_POINTS):
             chunk = grid_pts[c0:c0 + CHUNK_POINTS]
             deck = delay_deck(cell, arc, view, corner, netlists[cell.name], models_lines, devices_path,
-                              chunk, probes[k])
+                              chunk, probes[k], levels=levels)
 
             def dtask(folder, k=k, c0=c0, deck=deck, n=len(chunk)):
                 return ("delay", k, run_delay_deck(folder, f"delay_{view}_{k}_{c0}", deck, n))
-            tasks.append((len(chunk), dtask))
+            tasks.append((len(chunk), dtask, len(chunk)))
     tasks.sort(key=lambda t: -t[0])     # longest first
-    outs = pool.map([t for _, t in tasks])
+    outs = pool.map([t for _, t, _ in tasks], label=f"char {view}", weights=[w for _, _, w in tasks])
 
     raw = {}
     for o in outs:
@@ -454,7 +508,7 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                         for j in range(n2):
                             dly, slw, qdd, ia, ib, tstop = raw[k][f"{i}_{j}"]
                             d[i, j] = dly * 1e9
-                            s[i, j] = slw * 1e9
+                            s[i, j] = slw * 1e9 / levels.derate
                             e[i, j] = _internal_energy(qdd, ia, ib, tstop * 1e-9, corner.vdd,
                                                        res.index_2[j], out_edge)
                     best = slowest(best, (d, s, e))
@@ -499,48 +553,96 @@ def _command(args):
         if args.age:
             cmd += f" --age {args.age}"
         cmd += f" --method {args.method} --corner {args.corner} --seed {args.seed}"
+        if args.traps:
+            cmd += f" --traps {args.traps}"
     return cmd
 
 
+def fresh_matches(path, cell_list):
+    """A fresh library for the derate of an --aged-only run: it must hold every cell of the run
+    with the grid that the run will use; otherwise an input error naming the file."""
+    from .liberty import library_grids
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(path, 0, "library", "--aged-only needs the fresh library of the same corner "
+                         "in the same out folder (run char without --aged-only first)")
+    grids = library_grids(path)
+    for cell in cell_list:
+        if cell.name not in grids:
+            raise InputError(path, 0, cell.name, "cell missing from the fresh library")
+        i1, i2 = grid_of(cell)
+        g1, g2 = grids[cell.name]
+        if len(g1) != len(i1) or len(g2) != len(i2) or \
+                max(abs(a - b) for a, b in zip(list(g1) + list(g2), i1 + i2)) > 1e-9:
+            raise InputError(path, 0, cell.name, "index grid differs from the run's (cells.yaml and the kit)")
+
+
+def traps_tag(path):
+    """'' for the default trap set, else the part of its file name after traps_sky130_pfet_ (or the
+    whole stem): the name a view from another set carries."""
+    from . import repo
+    p = Path(path)
+    if p.resolve() == repo.TRAPS.resolve():
+        return ""
+    stem = p.stem
+    return stem[len("traps_sky130_pfet_"):] if stem.startswith("traps_sky130_pfet_") else stem
+
+
 def cmd_char(args):
-    from .liberty import write_liberty, derate_rows, derate_csv, report_md, withheld_md
+    from . import missions
+    from .liberty import write_liberty, derate_rows, derate_csv, tables_from_liberty, TIMING_TABLES
+    from .report import report_md, withheld_md
+    from .limits import MV_LIMIT
     t_start = time.time()
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     only = args.cells.split(",") if args.cells else None
     cell_list = cellmod.load_cells(args.cells_dir, only)
     if args.method not in ("trap", "ea", "perm"):
-        raise InputError("--method", 0, "method", f"unknown method {args.method!r} (trap, ea or perm)")
-    if args.corner == "hot":
-        raise InputError("--corner", 0, "corner", "the hot corner is not built yet (signoff/pending)")
-    if args.corner != "kit":
-        raise InputError("--corner", 0, "corner", f"unknown corner {args.corner!r} (kit or hot)")
+        raise OptionError("--method", f"unknown method {args.method!r} (trap, ea or perm)")
+    if args.corner not in ("kit", kit.KIT_CORNER):
+        raise OptionError("--corner", f"{args.corner!r}: only the kit corner {kit.KIT_CORNER} is built "
+                          "(ss_100C_1v60 and ff_n40C_1v95 stand in signoff/pending)")
     corner = KIT_CORNER
     header = kit.kit_header()
-    _check_units(header)
+    levels = kit.levels(header)
     mission = traps = None
     age_s = None
+    age_tag = tag = ""
     if args.mission:
-        from . import missions, traps as trapmod
+        from . import traps as trapmod
         mission = _resolve_mission(args.mission)
         traps = trapmod.load_traps(args.traps or trapmod.default_traps_path())
+        tag = traps_tag(traps.path)
         missions.check_stress_voltage(mission, traps)
-        age_s = missions.parse_duration(args.age, "--age", 0, "age") if args.age else mission.age_s
-        missions.schedule(mission, age_s, field="--age" if args.age else "age")   # whole periods, before any run
+        if args.age:
+            try:
+                age_s = missions.parse_duration(args.age)
+            except ValueError as e:
+                raise OptionError("--age", str(e)) from None
+            if mission.age_s is None or abs(age_s - mission.age_s) > 1e-9 * age_s:
+                age_tag = missions.age_text(age_s)
+        else:
+            age_s = mission.age_s
         if age_s is None:
             age_s = sum(p.duration_s for p in mission.phases)                    # one pass
-    elif args.age:
-        raise InputError("--age", 0, "age", "--age needs --mission")
+        missions.schedule(mission, age_s, field="--age" if args.age else "age")   # whole periods, before any run
+    elif args.age or args.aged_only:
+        raise OptionError("--age" if args.age else "--aged-only", "needs --mission")
     build = Path(args.build)
     out = Path(args.out)
     jobs = args.jobs or os.cpu_count() or 1
-    pool = spice.Pool(build / "runs" / (view_name(mission.name if mission else None, args.method, corner)), jobs)
+    view = view_name(mission.name, args.method, corner, age_tag, tag) if mission else None
+    fresh_view = view_name(None, args.method, corner)
+    if mission and args.aged_only:
+        fresh_matches(out / f"{fresh_view}.lib", cell_list)                   # before any run
+    pool = spice.Pool(build / "runs" / (view or fresh_view), jobs)
     devices_path = devices.write_devices(build, corner.process)
     models_lines = kit.model_lines(corner.process)
-    fresh_view = view_name(None, args.method, corner)
     zero = {c.name: {d.name: 0.0 for d in c.devices} for c in cell_list}
     fresh, fresh_ops = None, None
     if not (mission and args.aged_only):
-        fresh, fresh_ops = characterise(cell_list, fresh_view, corner, zero, build, pool, models_lines, devices_path)
+        fresh, fresh_ops = characterise(cell_list, fresh_view, corner, zero, build, pool, models_lines,
+                                        devices_path, levels=levels)
     written = []
     lib_fresh_text = None
     if fresh is not None:
@@ -550,7 +652,6 @@ def cmd_char(args):
         write_atomic(out / f"{fresh_view}.lib", lib_fresh_text)
         written.append(out / f"{fresh_view}.lib")
     else:
-        view = view_name(mission.name, args.method, corner)
         if fresh_ops is None:
             fresh_netlists = {}
             for cell in cell_list:
@@ -559,9 +660,8 @@ def cmd_char(args):
                              + cellmod.view_netlist(cell, zero[cell.name]))
                 fresh_netlists[cell.name] = p
             fresh_ops = run_ops(pool, cell_list, fresh_view, corner, fresh_netlists, models_lines, devices_path)
-        dvts, shifts = aged_dvts(cell_list, fresh_ops, corner, traps, mission, age_s, args.seed, args.method)
+        shifts = aged_shifts(cell_list, fresh_ops, corner, traps, mission, age_s, args.seed, args.method)
         if args.method != "trap":
-            from .limits import MV_LIMIT
             misses = view_misses(shifts, MV_LIMIT)
             if misses:
                 if lib_fresh_text is not None:
@@ -574,31 +674,38 @@ def cmd_char(args):
                       f"{MV_LIMIT:g} mV of the trap reference; nothing written under its name "
                       f"(see {out / f'withheld_{view}.md'})")
                 return 1
-        aged, _ = characterise(cell_list, view, corner, dvts, build, pool, models_lines, devices_path)
+        dvts = calibrate_shifts(shifts, corner, build, devices_path, models_lines, pool)
+        aged, _ = characterise(cell_list, view, corner, dvts, build, pool, models_lines, devices_path,
+                               levels=levels)
         hot = extrapolated(mission)
         driven = ("the trap reference" if args.method == "trap" else
-                  f"the CET map ({args.method}), each within 1 mV of the trap reference")
-        comment = [f"aged view {view}: mission {mission.name}, age {age_s:g} s, method {args.method}",
+                  f"the CET map ({args.method}), each within {MV_LIMIT:g} mV of the trap reference")
+        comment = [f"aged view {view}: mission {mission.name}, age {age_s:g} s ({missions.age_text(age_s)}), "
+                   f"method {args.method}",
                    f"trap set {traps.path}, seed {args.seed}, corner {corner.name}",
-                   f"every PMOS carries delvto = -dVth of {driven} at its own stress duty",
-                   "generated by: " + _command(args)]
+                   f"every PMOS carries the shift of {driven} at its own stress duty, at the end of the",
+                   "last stress half before the age (the peak of the last period); its dvt is calibrated so",
+                   "that its constant-current threshold moves by that shift (chardrift.calib)",
+                   "cell device: stress duty, dVth at the end of the last stress half / at the age (mV), dvt (V)"]
+        comment += [f"  {r.cell} {r.device}: {r.duty:.6f}, {r.dvth_mV:.6f} / {r.dvth_age_mV:.6f}, {r.dvt_V:.6e}"
+                    for r in shifts]
+        if hot:
+            comment.append(EXTRAPOLATION_NOTE)
+        comment.append("generated by: " + _command(args))
         lib_aged = write_liberty(view, corner, header, aged, comment=comment)
         ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
         fresh_for_derate = fresh
-        if fresh is None and (out / f"{fresh_view}.lib").is_file():
-            from .checks import tables_from_liberty
-            from .liberty import TIMING_TABLES
+        if fresh is None:
             fresh_for_derate = tables_from_liberty(out / f"{fresh_view}.lib", aged, TIMING_TABLES)
-        rows = derate_rows(fresh_for_derate, aged) if fresh_for_derate is not None else []
+        rows = derate_rows(fresh_for_derate, aged)
         npts = sum(len(r.index_1) * len(r.index_2) * sum(2 * len(g.states) for g, _ in r.groups) for r in aged)
         rep = report_md(view, mission, args.method, age_s, corner, traps, args.seed, shifts,
                         hot, cpu, time.time() - t_start, npts * (2 if fresh is not None else 1))
         write_atomic(out / f"{view}.lib", lib_aged)
         written.append(out / f"{view}.lib")
-        if rows:
-            write_atomic(out / f"{view}_derate.csv", derate_csv(rows))
-            written.append(out / f"{view}_derate.csv")
+        write_atomic(out / f"{view}_derate.csv", derate_csv(rows))
+        written.append(out / f"{view}_derate.csv")
         write_atomic(out / f"{view}_report.md", rep)
         written.append(out / f"{view}_report.md")
         if lib_fresh_text is not None:

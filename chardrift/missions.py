@@ -252,6 +252,15 @@ def load_mission(path):
     return mission
 
 
+def age_text(seconds):
+    """An age as the largest whole unit (86400 -> '1d', 604800 -> '1w'), else seconds."""
+    for unit, s in (("y", 365 * 86400.0), ("mo", 30 * 86400.0), ("w", 7 * 86400.0), ("d", 86400.0),
+                    ("h", 3600.0), ("min", 60.0)):
+        if seconds >= s and abs(seconds / s - round(seconds / s)) < 1e-9:
+            return f"{round(seconds / s)}{unit}"
+    return f"{seconds:.12g}s"
+
+
 def with_duty(mission, duty):
     """A copy of the mission whose every phase has this duty (a PMOS's own stress duty)."""
     duty = float(duty)

@@ -8,10 +8,10 @@ names the trap set, seed, method and age, and says where the device models are e
 import sys
 from pathlib import Path
 
-from .errors import InputError
+from .errors import OptionError
 from .limits import EXTRAPOLATION_NOTE, extrapolated
 from .fileio import write_atomic
-from .missions import check_stress_voltage, load_mission, parse_duration, with_age
+from .missions import age_text, check_stress_voltage, load_mission, parse_duration, with_age, with_duty
 from .reference import FINE_LIMIT, trap_trace
 from .missions import total_periods
 from .cetmap import BINS_PER_DECADE, T_MAX_S, T_MIN_S
@@ -28,15 +28,7 @@ METHOD_TEXT = {
 }
 
 
-def _age_text(seconds):
-    for unit, s in (("y", 365 * 86400.0), ("mo", 30 * 86400.0), ("w", 7 * 86400.0), ("d", 86400.0),
-                    ("h", 3600.0), ("min", 60.0)):
-        if seconds >= s and abs(seconds / s - round(seconds / s)) < 1e-9:
-            return f"{round(seconds / s)}{unit}"
-    return f"{seconds:.12g}s"
-
-
-def render(mission, traps, trace, method, seed):
+def render(mission, traps, trace, method, seed, duty=None):
     age = mission.age_s if mission.age_s is not None else mission.cycle_s
     n = total_periods(mission)
     points = ("the end of every stress half and every recovery half" if n <= FINE_LIMIT else
@@ -48,10 +40,13 @@ def render(mission, traps, trace, method, seed):
         f"# trap set: {traps.path} ({len(traps)} traps, T0 {traps.T0:g} K, "
         f"stress voltage {traps.stress_voltage_V:g} V)",
         f"# seed: {seed}" + ("" if method == "trap" else " (not used: the CET map is deterministic)"),
-        f"# age: {age:.12g} s ({_age_text(age)}"
+        f"# age: {age:.12g} s ({age_text(age)}"
         + (", one pass of the phases)" if mission.age_s is None else ")"),
         f"# report points: {points} ({n} periods)",
     ]
+    if duty is not None:
+        lines.append(f"# duty: every phase's duty replaced by {duty:g} (--duty), as an aged view takes it "
+                     "for a PMOS of that stress duty")
     if method != "trap":
         ea_c, ea_e = mean_energies(traps)
         lines.append(f"# CET map: {BINS_PER_DECADE} bins a decade in log tau_c and log tau_e, "
@@ -68,17 +63,19 @@ def render(mission, traps, trace, method, seed):
 def cmd_mission(args):
     method = args.method
     if method not in METHODS:
-        print(f"chardrift mission: unknown method {method!r} (use one of {', '.join(METHODS)})",
-              file=sys.stderr)
-        return 2
-
+        raise OptionError("--method", f"unknown method {method!r} (use one of {', '.join(METHODS)})")
     mission = load_mission(args.mission_file)
     if args.age is not None:
         try:
             age = parse_duration(args.age)
         except ValueError as e:
-            raise InputError("command line", 0, "--age", str(e)) from None
+            raise OptionError("--age", str(e)) from None
         mission = with_age(mission, age, field="--age")
+    duty = getattr(args, "duty", None)
+    if duty is not None:
+        if not 0.0 <= duty <= 1.0:
+            raise OptionError("--duty", f"{duty:g} is outside 0 to 1")
+        mission = with_duty(mission, duty)
     traps = load_traps(args.traps if args.traps else default_traps_path())
     check_stress_voltage(mission, traps)
 
@@ -87,7 +84,7 @@ def cmd_mission(args):
     else:
         trace = cet_trace(traps, mission, method)
     out = Path(args.out) / f"{mission.name}_{method}.csv"
-    write_atomic(out, render(mission, traps, trace, method, args.seed))
+    write_atomic(out, render(mission, traps, trace, method, args.seed, duty))
     print(f"wrote {out}: {len(trace.time_s)} points, dVth {trace.dvth_mV[-1]:.3f} mV at "
           f"{trace.time_s[-1]:.12g} s")
     return 0

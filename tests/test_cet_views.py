@@ -1,6 +1,7 @@
 """CET-driven aged views (design review O1): written only when every shift is within 1 mV of the
 trap reference; otherwise nothing under the view's name, the misses listed, exit 1."""
 
+import shutil
 import subprocess
 import sys
 
@@ -9,16 +10,27 @@ import pytest
 
 from chardrift import char
 
-ROW = ("c", "XMP0", "A", 0.9)
-
-
 @pytest.mark.parametrize("dv,ref,miss", [(21.001, 20.0, True), (20.999, 20.0, False),
                                          (18.999, 20.0, True), (19.001, 20.0, False)])
 def test_view_misses_just_past_the_limit_both_orders(dv, ref, miss):
-    assert bool(char.view_misses([ROW + (dv, ref)], 1.0)) is miss
+    row = char.Shift("c", "XMP0", "A", 1.0, 0.15, 0.9, dv, dv - 5.0, ref)
+    assert bool(char.view_misses([row], 1.0)) is miss
 
 
-def _char(tmp_path, root, method, traps=None):
+@pytest.fixture(scope="module")
+def fresh_lib(tmp_path_factory, root):
+    """The fresh inv_1 library that an --aged-only run derates against."""
+    base = tmp_path_factory.mktemp("fresh")
+    r = subprocess.run([sys.executable, "-m", "chardrift", "char", "cells/", "--cells", "sky130_fd_sc_hd__inv_1",
+                        "--jobs", "4", "--out", str(base / "out"), "--build", str(base / "build")],
+                       cwd=root, capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return base / "out" / "fresh_tt_025C_1v80.lib"
+
+
+def _char(tmp_path, root, method, traps=None, fresh=None):
+    (tmp_path / "out").mkdir(exist_ok=True)
+    shutil.copy(fresh, tmp_path / "out")
     cmd = [sys.executable, "-m", "chardrift", "char", "cells/", "--cells", "sky130_fd_sc_hd__inv_1",
            "--mission", "hot_cycle", "--method", method, "--aged-only", "--jobs", "4",
            "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build")]
@@ -27,8 +39,9 @@ def _char(tmp_path, root, method, traps=None):
     return subprocess.run(cmd, cwd=root, capture_output=True, text=True)
 
 
-def test_a_missing_cet_view_writes_nothing_and_lists_the_miss(tmp_path, root):
-    # 40 traps with large steps: the sampled reference lies far from the map's expectation
+def test_a_missing_cet_view_writes_nothing_and_lists_the_miss(tmp_path, root, fresh_lib):
+    # 40 traps with large steps: the sampled reference lies far from the map's expectation; a view
+    # from another trap set than the default carries its name (here "traps", from traps.csv)
     rng = np.random.default_rng(5)
     head = [ln for ln in (root / "tests/cases/traps_sky130_pfet.csv").read_text().splitlines()
             if ln.startswith("#")]
@@ -37,19 +50,19 @@ def test_a_missing_cet_view_writes_nothing_and_lists_the_miss(tmp_path, root):
         rows.append(f"{10 ** rng.uniform(0, 5):.6g},{10 ** rng.uniform(1, 6):.6g},3,0.7,0.55")
     traps = tmp_path / "traps.csv"
     traps.write_text("\n".join(head + rows) + "\n")
-    r = _char(tmp_path, root, "ea", traps)
+    r = _char(tmp_path, root, "ea", traps, fresh_lib)
     assert r.returncode == 1, r.stdout + r.stderr
     out = tmp_path / "out"
-    assert not (out / "hot_cycle_ea.lib").exists()
-    assert not (out / "hot_cycle_ea_report.md").exists()
-    assert not (out / "hot_cycle_ea_derate.csv").exists()
-    listed = (out / "withheld_hot_cycle_ea.md").read_text()
+    assert not (out / "hot_cycle_ea_traps.lib").exists()
+    assert not (out / "hot_cycle_ea_traps_report.md").exists()
+    assert not (out / "hot_cycle_ea_traps_derate.csv").exists()
+    listed = (out / "withheld_hot_cycle_ea_traps.md").read_text()
     assert "XMP0" in listed and "mV" in listed
     assert "withheld" in r.stdout
 
 
-def test_a_passing_cet_view_is_written(tmp_path, root):
-    r = _char(tmp_path, root, "perm")
+def test_a_passing_cet_view_is_written(tmp_path, root, fresh_lib):
+    r = _char(tmp_path, root, "perm", fresh=fresh_lib)
     assert r.returncode == 0, r.stdout + r.stderr
     out = tmp_path / "out"
     assert (out / "hot_cycle_perm.lib").is_file()

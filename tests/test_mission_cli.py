@@ -123,11 +123,15 @@ def test_bad_input_exit_2_no_output(tmp_path, capsys, text, extra, field):
     out_dir = tmp_path / "out"
     rc, out, err = _run([m, "--out", out_dir, *extra], capsys)
     assert rc == 2
-    assert f": {field}: " in err, err
+    if field == "--age" and "7" in extra:
+        assert "option --age: " in err, err            # a command-line value names its option
+        assert "line" not in err
+    else:
+        assert f": {field}: " in err, err
     if field == "traps":
         assert "nokit_traps.csv" in err
     elif field == "--age" and "7" in extra:
-        assert "command line" in err
+        pass
     else:
         assert str(m) in err
     assert not out_dir.exists() or not list(out_dir.iterdir())

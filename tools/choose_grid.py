@@ -22,7 +22,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from chardrift import cells as cellmod                      # noqa: E402
-from chardrift import char, devices, kit, missions, spice  # noqa: E402
+from chardrift import char, devices, kit, missions, repo, spice  # noqa: E402
 from chardrift import traps as trapmod                      # noqa: E402
 from chardrift.interp import bilinear                       # noqa: E402
 
@@ -90,7 +90,7 @@ def main(argv=None):
     pool = spice.Pool(build / "runs", args.jobs)
     devices_path = devices.write_devices(build, corner.process)
     models_lines = kit.model_lines(corner.process)
-    mission = missions.load_mission(Path("missions") / f"{args.mission}.yaml")
+    mission = missions.load_mission(repo.MISSIONS / f"{args.mission}.yaml")
     traps = trapmod.load_traps(trapmod.default_traps_path())
     extras = {c.name: (list(c.extra_index_1), list(c.extra_index_2)) for c in cell_list}
     zero = {c.name: {d.name: 0.0 for d in c.devices} for c in cell_list}
@@ -106,7 +106,8 @@ def main(argv=None):
         fresh, ops = char.characterise(dense, f"grid_fresh_r{rnd}", corner, zero, build, pool,
                                        models_lines, devices_path)
         if dvts is None:
-            dvts, _ = char.aged_dvts(dense, ops, corner, traps, mission, mission.age_s, 11)
+            shifts = char.aged_shifts(dense, ops, corner, traps, mission, mission.age_s, 11)
+            dvts = char.calibrate_shifts(shifts, corner, build, devices_path, models_lines, pool)
         aged, _ = char.characterise(dense, f"grid_aged_r{rnd}", corner, dvts, build, pool,
                                     models_lines, devices_path)
         total = 0

@@ -230,14 +230,50 @@ Every deck includes that one file; the cell netlists only instantiate the derive
 `chardrift char` writes each view's netlists (`build/netlists/<view>/<cell>.spice`) with each
 device's `dvt`. NMOS devices carry `dvt = 0` (no PBTI model).
 
-Measured (run: `python3 -m pytest tests/test_devices.py -s`):
+Measured (run: `python3 -m pytest tests/test_devices.py -s`, at the commit that added
+`chardrift.calib`):
 - `dvt = 0` gives the kit device's drain current to better than 1e-6 relative over a DC sweep.
 - `dvt = -0.05` moves BSIM4's own threshold (operating-point `vth`) by 49.9 mV.
-- The same `dvt = -0.05` moves the constant-current threshold (100 nA x W/L, |Vds| = 0.9 V) by only
-  46.0 mV. In this model `delvto` is not a pure gate-voltage shift (the current's dependence on
-  the threshold beyond a shift: mobility and depletion terms). The issue asked for 50 mV within
-  2 mV by that criterion; the case stays in as a listed miss (signoff/pending), and an aged view
-  therefore carries about 92% of the trap reference's shift as a constant-current threshold shift.
+- The same `dvt = -0.05` moves the constant-current threshold (100 nA x W/L, |Vds| = 0.9 V, 25 C)
+  by only 46.0 mV. In this model `delvto` is not a pure gate-voltage shift (it also moves the
+  mobility and depletion terms that depend on the threshold). This is the measured reason for the
+  calibration below.
+
+### Calibrated dvt
+
+A trap's step moves the gate voltage at which the device carries a given current, as a rigid shift
+of the gate would. So each PMOS gets the dvt that moves its constant-current threshold (|Id| =
+100 nA x W/L at |Vds| = 0.9 V, at the corner's process, temperature and VDD) by exactly its dVth
+(`chardrift.calib`):
+
+- threshold: one DC sweep of |Vgs| in 1 mV steps on the derived device, source and body at VDD;
+  ngspice's `meas` finds the crossing of ln|Id|, so |Id| is interpolated log-linearly between
+  sweep points;
+- search: dvt in the bracket [-0.95, -1.25] x dVth/1000, checked to hold the target (a bracket
+  that does not hold it fails the run; it is never widened); then a fixed count of bisection steps,
+  the smallest n with (bracket width)/2^n <= 0.05 mV; the answer is the middle of the last
+  bracket. Each ngspice run holds every midpoint that 4 steps could need (15 instances of the
+  device, each with its own drain source), so 8 steps take two runs;
+- cache per (process, temperature, VDD, |Vds|, W, L, shift), in memory and in
+  `build/calib/<process>_<temp>C_<vdd>V.json` with a signature of the deck templates, the derived
+  devices and the model files.
+
+The report of every aged view lists dVth and dvt per transistor; the Liberty header lists them too.
+Figures (run: `python3 -m pytest tests/test_calib.py tests/test_devices.py -s`, tt, 25 C, 1.8 V):
+
+| W/L (um) | dVth | calibrated dvt | dVth / abs(dvt) |
+|---|---|---|---|
+| 1.0/0.15 | 23.5 mV | -25.5884 mV | 0.9184 |
+| 1.0/0.15 | 30.8 mV | -33.5010 mV | 0.9194 |
+| 0.79/0.15 | 23.5 mV | -25.6710 mV | 0.9154 |
+| 0.79/0.15 | 30.8 mV | -33.6093 mV | 0.9164 |
+| 1.0/0.15 | 50.0 mV | -54.312 mV | 0.9206 |
+
+Second simulation (tests/test_calib.py): a separate deck holds the plain derived device with a DC
+source of 23.5 mV in series with its gate (a rigid gate shift); its constant-current threshold
+moves by 23.5000 mV, and the calibrated dvt of -25.5884 mV moves the same threshold by 23.4979 mV
+(limit 0.1 mV). Plain `dvt = -23.5 mV` moves it by 21.5759 mV (91.8%). With the calibrated dvt
+for 50 mV the threshold moves by 50.01 mV (tests/test_devices.py, limit 50 +- 2 mV).
 
 ## Stress duty of each PMOS
 
@@ -249,19 +285,47 @@ inputs are taken as independent, each low with probability d. For each input vec
 
 So a PMOS driven by an input gets d, and one driven by an inverted input gets 1 - d (buf_1's
 output stage: 0.1 for a 90% mission). Source and body levels are not considered (a conservative
-simplification). Each PMOS's shift is the switching-trap reference at its own duty, phase by phase,
-with the mission's seed (common random numbers across duties).
+simplification).
+
+### Shift at the age
+
+The trace of a periodic stress rises in each stress half and falls in each recovery half. An aged
+view takes, for each PMOS, the value at the end of the last stress half before the age (the peak
+of the last period), so that it bounds the timing at that age; the report and the Liberty header
+print it beside the value at the age. The value is read from the trace that
+`chardrift mission <mission> --duty D --seed <seed>` writes for the PMOS's stress duty D (same
+report points, same draws), so the two commands agree to the digit (tests/test_shift_at_age.py:
+nand3_1 and buf_1 against `mission --duty`; tests/test_aged_views.py: inv_1's view against
+`mission --method trap --seed 11`). One trace is drawn per distinct duty. A PMOS whose stress duty
+differs from phase to phase takes the mission with each phase's duty replaced by its own.
+hot_cycle at 1 d, trap, seed 11, duty 0.9: 30.796 mV at the end of the last stress half and
+23.420 mV at the age, 0.1 s into the last recovery (run: `chardrift mission missions/hot_cycle.yaml
+--method trap --seed 11`); before this rule an aged view took the value at the age.
+
+The CET-driven views take the same point for their 1 mV check: the CET trace at the PMOS's duty,
+read at the end of the last stress half, against the trap trace at the same point.
 
 ## Characterisation
 
-- Header (units, 50% delay thresholds, 20/80% slew thresholds, `slew_derate_from_library`) from
-  the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib`, read at run time; each cell's index grids from
-  the kit cell named in cells.yaml, plus the extra points committed there (below).
+- Header (units, delay thresholds, slew thresholds, `slew_derate_from_library`) from the kit's
+  `sky130_fd_sc_hd__tt_025C_1v80.lib`, read at run time (`kit.levels`): the decks take their
+  levels from it, nothing is hard-coded. The writer carries times in 1ns, loads in (1, pf),
+  voltages in 1V and leakage in 1nW; another unit, a threshold outside (0, 100)%, a lower slew
+  threshold not below the upper one, or a derate outside (0, 1] is an input error (exit 2) with
+  file, line and field. Each cell's index grids come from the kit cell named in cells.yaml, plus
+  the extra points committed there (below).
+- The model section (`.lib tt` of `sky130.lib.spice`) is read line by line; a line other than
+  `.param`, `.include`, a comment or a blank line fails with file and line, so nothing the models
+  need is dropped.
 - Decks are templates in `chardrift/decks/`: `delay.sp` with `delay_point.sp` (delay, slew and
   supply charge), `op.sp` with `op_point.sp` (leakage and PMOS gate levels per vector), `cap.sp`
   with `cap_point.sp` (input capacitance).
-- Input: a straight ramp from rail to rail whose 20-80% time is the table slew (full ramp slew/0.6).
-  Delay from 50% in to 50% out; slew 20-80% of the output.
+- Input: a straight ramp from rail to rail whose time between the slew thresholds is the table
+  slew times `slew_derate_from_library` (with the kit's 20/80% and 1.0: full ramp slew/0.6). Delay
+  from the input threshold of the input's edge to the output threshold of the output's edge (50%
+  in the kit); slew between the output's slew thresholds, divided by the derate. On an ideal ramp a
+  10/90% header measures its own table slew back, and a 20/80% ramp read between 10/90% gives
+  0.8/0.6 of it (tests/test_levels.py).
 - Side inputs: every sensitising state of the other inputs is simulated, and each table entry is
   the slowest state's delay (with that state's slew and energy). Where one pin has states of both
   senses (a non-unate function), the Liberty carries one timing group per state with its `when`.
@@ -496,8 +560,13 @@ components 1.5 to 3.5 decades wide.
 
 ## Aged views and their checks
 
-- View names: `<mission>`, then `_<method>` unless `trap`, then `_<corner>` unless the kit's
-  tt_025C_1v80; the fresh library of a corner is `fresh_<corner>`.
+- View names: `<mission>`, then `_<age>` when the age differs from the mission's own `age`
+  (`hot_cycle_1w`), then `_<method>` unless `trap`, then `_<corner>` unless the kit's
+  tt_025C_1v80, then `_<trap set>` unless the default set (`hot_cycle_ea_barrier`); the file and
+  the `library` name alike. The fresh library of a corner is `fresh_<corner>`.
+- `--aged-only` characterises only the aged view and writes its derate against
+  `fresh_<corner>.lib` in the same out folder, which must hold every cell of the run with the grid
+  that the run uses; otherwise exit 2 naming the file (checked before any run).
 - `trap` views are driven by the switching-trap reference and always written. `ea` and `perm`
   views are driven by the CET map; each PMOS shift is compared with the trap reference at the same
   age and duty, and the view is written only when every one is within 1 mV. Otherwise nothing is
