@@ -354,15 +354,16 @@ def aged_shifts(cell_list, fresh_ops, corner, traps, mission, age_s, seed, metho
     return shifts
 
 
-def calibrate_shifts(shifts, corner, build, devices_path, models_lines, pool):
-    """Set each row's dvt to the calibrated value for its size and shift; {cell: {device: dvt}}."""
+def calibrate_shifts(cell_list, shifts, corner, build, devices_path, models_lines, pool):
+    """Set each row's dvt to the calibrated value for its size and shift. Returns {cell: {device:
+    dvt}} for every device of every cell: each PMOS its calibrated dvt, each NMOS 0."""
     from . import calib
     got = calib.calibrate_all({(s.w, s.l, s.dvth_mV) for s in shifts}, corner.process, corner.temp_c,
                               corner.vdd, build, devices_path, models_lines, pool)
-    dvts = {}
+    dvts = {c.name: {d.name: 0.0 for d in c.devices} for c in cell_list}
     for s in shifts:
         s.dvt_V = got[(s.w, s.l, s.dvth_mV)]
-        dvts.setdefault(s.cell, {})[s.device] = s.dvt_V
+        dvts[s.cell][s.device] = s.dvt_V
     return dvts
 
 
@@ -674,7 +675,7 @@ def cmd_char(args):
                       f"{MV_LIMIT:g} mV of the trap reference; nothing written under its name "
                       f"(see {out / f'withheld_{view}.md'})")
                 return 1
-        dvts = calibrate_shifts(shifts, corner, build, devices_path, models_lines, pool)
+        dvts = calibrate_shifts(cell_list, shifts, corner, build, devices_path, models_lines, pool)
         aged, _ = characterise(cell_list, view, corner, dvts, build, pool, models_lines, devices_path,
                                levels=levels)
         hot = extrapolated(mission)

@@ -107,7 +107,7 @@ def main(argv=None):
                                        models_lines, devices_path)
         if dvts is None:
             shifts = char.aged_shifts(dense, ops, corner, traps, mission, mission.age_s, 11)
-            dvts = char.calibrate_shifts(shifts, corner, build, devices_path, models_lines, pool)
+            dvts = char.calibrate_shifts(dense, shifts, corner, build, devices_path, models_lines, pool)
         aged, _ = char.characterise(dense, f"grid_aged_r{rnd}", corner, dvts, build, pool,
                                     models_lines, devices_path)
         total = 0

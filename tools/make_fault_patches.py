@@ -21,10 +21,10 @@ FAULTS = {
         "uses, so a hot phase slows capture and emission instead of speeding them up."),
     "shift_on_nmos": (
         "chardrift/char.py",
-        "            dvts[cell.name][dev.name] = -dv / 1000.0\n",
-        "            for other in cell.devices:\n"
-        "                if other.kind == \"n\" and other.g == dev.g:\n"
-        "                    dvts[cell.name][other.name] = -dv / 1000.0\n",
+        "        dvts[s.cell][s.device] = s.dvt_V\n",
+        "        for other in next(c for c in cell_list if c.name == s.cell).devices:\n"
+        "            if other.kind == \"n\" and other.g == s.gate:\n"
+        "                dvts[s.cell][other.name] = s.dvt_V\n",
         "It applies each PMOS's threshold shift to the NMOS devices that share its gate, and leaves\n"
         "the PMOS unshifted."),
     "duty_complement": (
