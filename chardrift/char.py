@@ -8,7 +8,6 @@ Liberty, derate table and report, each written whole under its final name.
 """
 
 import dataclasses
-import math
 import os
 import resource
 import time

@@ -5,7 +5,6 @@ stress half, 0: end of a recovery half), dvth_mV (PMOS |Vth| increase, positive)
 names the trap set, seed, method and age, and says where the device models are extrapolated.
 """
 
-import sys
 from pathlib import Path
 
 from .errors import OptionError

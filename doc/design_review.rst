@@ -1,11 +1,112 @@
-Second review of the plan: cases
-================================
+Design reviews: findings and what covers them
+=============================================
 
-The cases of the second review of the plan (issue 5), each in the project's own words, with what
-the project did about it. A case is entered here where it held for the plan.
+One entry per finding of the reviews of the plan ("chardrift: design review of the plan"), with the
+test or run that covers it and its result. "not built yet" marks a part that stands on
+signoff/pending under the named row.
+
+First review: ordinary operation, limits, budgets
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - finding
+     - test or run
+     - result
+   * - O1 1 mV gate empties the main library
+     - default method ``trap`` drives the view (always written); tests/test_cet_views.py: a perm view that passes is written, an ea view of a 40-trap set that misses writes nothing under its name and lists the miss in ``out/withheld_hot_cycle_ea_traps.md`` (exit 1)
+     - pass; both views are written (run: ``.ci/run`` at the last commit of the closing note; worst shifts in ``out/hot_cycle_ea_report.md`` and ``out/hot_cycle_perm_report.md``)
+   * - O2 ABC needs a buffer and a 2-input gate
+     - twins nand2_1 and buf_1 characterised in every view (cells/cells.yaml)
+     - built; the mapping run belongs to sheet, not built yet
+   * - O3 four libraries, two file names
+     - tests/test_views.py (six distinct view names; netlist folder per signoff corner)
+     - pass; the hot corner was dropped by the revised plan (past the models' 125 C, no kit table); corners ss_100C_1v60 and ff_n40C_1v95 are not built yet (plan:corner_ss, plan:corner_ff)
+   * - O4 hot corner has no kit Liberty
+     - header and grids always read from tt_025C_1v80 (``chardrift.kit``)
+     - used by every kit-corner view; the hot corner is dropped from the plan; each of the ss and ff corners will read its own kit Liberty (not built yet)
+   * - O5 ``netlist`` under ``[library]``
+     - ``signoff validate signoff/chardrift.toml``; ``signoff run`` in CI
+     - valid; CI's sign-off reads the netlists of every corner
+   * - L1 perm cannot bracket
+     - permanent flag fixed at T0 (``TrapSet.permanent``); tests/test_transform.py::test_perm_300_400_300_400_completes_with_equal_dvth_perm
+     - pass
+   * - L2 = O4
+     - as O4
+     - as O4
+   * - L3 Ea sign flip could not fail ``rebuilt``
+     - fault arrhenius_sign (tests/faults/), whose build re-characterises only the trap view hot_cycle
+     - caught by rebuilt in CI's ``signoff run`` (faults 4 of 4)
+   * - L4 disable arcs
+     - own disable definition
+     - not built yet (einvp)
+   * - L5 perm on long missions
+     - dVth_perm tabulated per phase kind and inverted by interpolation and 4 bisection steps; ``python3 bench/run_bench.py``
+     - a 1-year perm trace of hot_cycle in 70.4 s on one core (doc/bench.md)
+   * - B1 trap reference cost
+     - each trap's mission-cycle map raised to the repeat count (``reference.mission_map``)
+     - ``chardrift mission missions/hot_cycle.yaml --method trap`` in 2.2 s on one core; 1-month 10 Hz in 4.4 s (doc/bench.md)
+   * - B2 fault builds
+     - each fault builds only ``hot_cycle`` (``--aged-only``)
+     - fault builds re-characterise one view each; CI stage times in doc/bench.md
+   * - B3 one process per cell
+     - chunks of at most 250 points per (cell, arc, side state, input edge, view), longest first
+     - built
+
+Second review: after the first results
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - finding
+     - test or run
+     - result
+   * - R1 the CET result is decided by the trap population
+     - a barrier-correlated trap set beside the default one in ``compare``
+     - not built yet (plan:barrier)
+   * - R2 delvto carries 92% of the shift
+     - ``chardrift.calib``: dvt per size and shift so that the constant-current threshold moves by
+       dVth; tests/test_calib.py (the calibrated dvt against a series gate source of dVth, a second
+       simulation); tests/test_devices.py::test_dvt_minus_50mV_raises_vth_by_50mV through the
+       product's path
+     - pass: 23.4979 mV against 23.5000 mV (limit 0.1 mV); 50.01 mV for 50 mV (limit 2 mV); plain
+       delvto 21.5759 mV for 23.5 mV (91.8%) and 46.0 mV for 50 mV (run: ``python3 -m pytest
+       tests/test_calib.py tests/test_devices.py -s``)
+   * - R3 the aged view carries the relaxed shift
+     - the view takes the end of the last stress half from the trace that ``mission --duty`` writes;
+       tests/test_shift_at_age.py (nand3_1 at 0.9, buf_1 at 0.1 against ``mission --duty``),
+       tests/test_aged_views.py (inv_1's view against ``mission --method trap --seed 11``)
+     - pass: equal to the printed digits; hot_cycle at 1 d, duty 0.9: 30.796 mV at the end of the
+       last stress half, 23.420 mV at the age
+   * - R4 the gate-low rule mis-stresses stacks and pass gates
+     - stress by Vgs at the ``.op``, with the own cells
+     - not built yet (plan:cell_oai22, plan:cell_mux2t)
+   * - R5 a floating tri-state output decides the stress
+     - a bus source holds the disabled output; a test that no decision rests on a floating node
+     - not built yet (plan:cell_einvp)
+   * - R6 CI time with eight cells and more views
+     - CET-driven views on the five twins under a second configuration; stage times measured
+     - not built yet (plan:barrier, plan:cell_oai22); today's CI stage times in doc/bench.md
+   * - R7 perm can lose its target
+     - ``compare`` lists such a stop as a miss and goes on; the one-trap case as a test
+     - not built yet (plan:barrier)
+   * - R8 view names need the mission's age
+     - tests/test_aged_views.py: ``char --age 1d`` writes ``out/hot_cycle.lib``; ``--age 1w`` in the
+       same out folder writes ``out/hot_cycle_1w.lib``; tests/test_views.py
+     - pass
+
+Cases raised against the revised plan
+-------------------------------------
+
+Each case in the project's own words, with what the project did about it (raised in the second
+round of the first review, before the first results).
 
 1. Aging lost between netlist and table
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 If ``char`` wrote the aged netlists but simulated the aged tables from the fresh ones, every
 derate would be about 1.00, and no check of the plan would notice: signoff's ``arcs`` (5% or 2 ps)
@@ -22,7 +123,7 @@ that check. The same rule for the timed path belongs to the timed-paths gate, wh
 yet; it stands in its pending row.
 
 2. Missions without a length
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``mission`` and ``compare`` took no age, and the YAML had none, so a repeating mission such as
 hot_cycle (one minute at 300 K, one at 400 K) had no defined length: one pass, or the day of the
@@ -33,7 +134,7 @@ one pass; ``--age`` overrides it in ``mission`` and ``char``; hot_cycle and warm
 ``age: 1d``.
 
 3. The 10% RMS gate only at constant temperature
-------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan applied the 10% RMS limit to constant-temperature missions, all at 300 K (the trap set's
 reference temperature, where the CET map differs from the reference only by binning), so a

@@ -8,9 +8,8 @@ import pytest
 
 from chardrift import transform
 from chardrift.cetmap import as_trapset, bin_times, cet_map, grid_cells
-from chardrift.missions import load_mission
 from chardrift.reference import expected_shift, expected_trace
-from chardrift.traps import TAU_PERM, TrapSet, load_traps
+from chardrift.traps import load_traps
 
 from helpers import make_mission as _mission, make_traps as _traps  # noqa: E402
 

@@ -13,7 +13,7 @@ import pytest
 from chardrift.missions import load_mission, with_duty
 from chardrift.reference import (expected_shift, expected_trace, geometric_sum, occupancy,
                                  period_map, power_map, trap_shift, trap_trace)
-from chardrift.traps import K_B_EV, TAU_PERM, TrapSet, load_traps
+from chardrift.traps import K_B_EV, TrapSet, load_traps
 
 from helpers import make_mission as _mission, make_traps as _traps  # noqa: E402
 

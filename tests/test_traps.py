@@ -1,7 +1,6 @@
 """Trap set: the Arrhenius law, the committed trap set, the loader's input errors."""
 
 import importlib.util
-import math
 from pathlib import Path
 
 import numpy as np

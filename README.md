@@ -5,7 +5,8 @@ switching-trap reference gives each PMOS its threshold shift at its own stress d
 applied through BSIM4 `delvto` in ngspice, and chardrift writes fresh and aged NLDM Liberty, a
 derate table (aged/fresh per arc and table point) and a report of the shifts.
 
-Method and equations: doc/method.md. What is not built yet, and every unmet figure: signoff/pending.
+Method and equations: doc/method.md; the review findings and what covers them: doc/design_review.rst.
+What is not built yet, and every unmet figure: signoff/pending.
 
 ## Set-up and the main job
 
@@ -24,28 +25,43 @@ duty, age 1 day, trap reference with seed 11): `out/hot_cycle.lib`, `out/hot_cyc
 
 ## Commands
 
-    chardrift mission missions/hot_cycle.yaml --method trap|ea|perm [--seed 11] [--age 1d] [--out out/]
-    chardrift compare missions/ --ref trap --seed 11
-    chardrift char cells/ [--mission hot_cycle] [--age 1d] [--method trap|ea|perm] [--corner kit] [--jobs N] [--out out/]
+    chardrift mission missions/hot_cycle.yaml --method trap|ea|perm [--seed 11] [--age 1d] [--duty 0.9]
+                      [--traps FILE] [--out out/]
+    chardrift compare missions/ --ref trap --seed 11 [--traps FILE] [--jobs N]
+    chardrift char cells/ [--mission hot_cycle] [--age 1d] [--method trap|ea|perm] [--traps FILE]
+                      [--cells A,B] [--jobs N] [--out out/] [--build build/] [--aged-only]
     chardrift check aging cells/ [--fresh out/fresh_tt_025C_1v80.lib] [--aged out/hot_cycle.lib] [--view hot_cycle]
+
+`chardrift <command> --help` lists every option with its values, units and default.
 
 - `mission` writes the shift trace `out/<mission>_<method>.csv`: `trap` is the seeded
   switching-trap reference, `ea` and `perm` the CET map under the Ea and the permanent-shift
-  temperature transformations.
+  temperature transformations. `--duty D` replaces every phase's duty (a PMOS's own stress duty).
 - `compare` prints, per mission group, the CET map's RMS of relative error and underestimation
   beside the document's Tables 5.3 to 5.5 and 7.1, and per mission and method the 10% RMS gate and
   the 1 mV check against the reference; each miss is printed as a line for signoff/pending.
 - `char` writes `out/<view>.lib`, `out/<view>_derate.csv`, `out/<view>_report.md` and the fresh
-  library; `<view>` is the mission, then `_<method>` unless `trap`. A CET-driven view (`ea`,
-  `perm`) is written only when every PMOS shift in it is within 1 mV of the trap reference;
+  library `out/fresh_tt_025C_1v80.lib`. `<view>` is the mission, then the age where it differs from
+  the mission's own `age` (`hot_cycle_1w`), then `_<method>` unless `trap`, then the trap set's
+  name unless the default set. Each PMOS carries its shift at the end of the last stress half
+  before the age, at its own stress duty, through a dvt calibrated so that its constant-current
+  threshold moves by exactly that shift; the report lists both per transistor. A CET-driven view
+  (`ea`, `perm`) is written only when every PMOS shift in it is within 1 mV of the trap reference;
   otherwise nothing is written under its name, `out/withheld_<view>.md` lists each miss, and the
-  command exits 1.
+  command exits 1. `--aged-only` needs the fresh library of the same cells and grids in the same
+  out folder (exit 2 otherwise). Progress (points done of all, per view) goes to stderr.
 - `check aging` reads a rising arc of every cell from the fresh and an aged library and fails
   when the aged-minus-fresh delay is more than 20% off the same difference simulated again.
 
+Defaults come from the package's own repository (the folder that `pip install -e .` installed),
+so the commands run from any folder: the trap set `tests/cases/traps_sky130_pfet.csv`, the missions
+in `missions/` (`--mission hot_cycle`), and the document's figures `doc/thesis_tables.csv`.
+`--traps FILE` takes another trap set.
+
 Exit status: 0 done; 1 a check failed or a run missed; 2 bad input, with a message naming file,
-line and field. No output file is left half-written: each is written under a temporary name in
-its folder and renamed. `sheet` and the `hot` corner are not built yet (signoff/pending).
+line and field (a command-line value names its option); 130 interrupted (every ngspice child is
+stopped). No output file is left half-written: each is written under a temporary name in its
+folder and renamed. `sheet` and the ss and ff corners are not built yet (signoff/pending).
 
 ## Sign-off
 
@@ -58,12 +74,14 @@ that everything that failed stands on signoff/pending, which CI prints. `.ci/run
 
 ## Layout
 
-    chardrift/      package (cli, traps, reference, missions, cells, devices, stress, kit, spice,
-                    decks/, char, liberty)
+    chardrift/      package (cli, traps, reference, missions, cetmap, transform, compare, cells,
+                    devices, calib, stress, kit, spice, decks/, char, liberty, report, checks,
+                    limits, repo)
     cells/          own SPICE netlists and cells.yaml
     missions/       mission YAML
     libraries/      committed Liberty samples (generated by chardrift char; their header says so)
     signoff/        chardrift.toml, the locked limits, pending
-    tests/          pytest; tests/cases/ the trap set; tests/faults/ planted faults
+    tests/          pytest; tests/cases/ the trap set and fixtures; tests/faults/ planted faults
     tools/          generators
-    doc/           method.md, review.md
+    bench/          benchmarks
+    doc/            method.md, design_review.rst, bench.md, thesis_tables.csv

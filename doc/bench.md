@@ -6,7 +6,7 @@ whole compare under 3 minutes on 8 cores; memory under 4 GB. These are benchmark
 tests.
 
 Run: `python3 bench/run_bench.py` at commit 08e0ffb, on the development machine (8 cores, 2.0 GHz
-Xeon, Python 3.11.7, numpy 2.4.6); load average 1.95 at the start (another engineer's runs shared
+Xeon, Python 3.11.7, numpy 2.4.6); load average 1.95 at the start (other processes shared
 the machine), 2.30 at the end. Each row is one process started by the script from the repository
 root (`python3 -m chardrift` is the `chardrift` command). CPU is user plus system time of the
 run's processes; "largest process" is the peak resident memory of its largest process (wait4);
@@ -38,7 +38,7 @@ Notes:
 ## Batched decks against one ngspice process per point
 
 `python3 bench/peer_bench.py` (24 of inv_1's 169 fresh table points, output rise; run on the
-development machine while a CI run of the project used the other cores, so the wall times are
+development machine while other processes used the other cores, so the wall times are
 loaded):
 
 | run | CPU a point | wall |

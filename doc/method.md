@@ -230,8 +230,7 @@ Every deck includes that one file; the cell netlists only instantiate the derive
 `chardrift char` writes each view's netlists (`build/netlists/<view>/<cell>.spice`) with each
 device's `dvt`. NMOS devices carry `dvt = 0` (no PBTI model).
 
-Measured (run: `python3 -m pytest tests/test_devices.py -s`, at the commit that added
-`chardrift.calib`):
+Measured (run: `python3 -m pytest tests/test_devices.py -s`, at commit 5bd9a8f):
 - `dvt = 0` gives the kit device's drain current to better than 1e-6 relative over a DC sweep.
 - `dvt = -0.05` moves BSIM4's own threshold (operating-point `vth`) by 49.9 mV.
 - The same `dvt = -0.05` moves the constant-current threshold (100 nA x W/L, |Vds| = 0.9 V, 25 C)
@@ -259,7 +258,8 @@ of the gate would. So each PMOS gets the dvt that moves its constant-current thr
   devices and the model files.
 
 The report of every aged view lists dVth and dvt per transistor; the Liberty header lists them too.
-Figures (run: `python3 -m pytest tests/test_calib.py tests/test_devices.py -s`, tt, 25 C, 1.8 V):
+Figures (run: `python3 -m pytest tests/test_calib.py tests/test_devices.py -s` at commit 5bd9a8f,
+tt, 25 C, 1.8 V):
 
 | W/L (um) | dVth | calibrated dvt | dVth / abs(dvt) |
 |---|---|---|---|
@@ -569,18 +569,19 @@ components 1.5 to 3.5 decades wide.
   that the run uses; otherwise exit 2 naming the file (checked before any run).
 - `trap` views are driven by the switching-trap reference and always written. `ea` and `perm`
   views are driven by the CET map; each PMOS shift is compared with the trap reference at the same
-  age and duty, and the view is written only when every one is within 1 mV. Otherwise nothing is
+  point (the end of the last stress half), age and duty, and the view is written only when every one is within 1 mV. Otherwise nothing is
   written under the view's name, `out/withheld_<view>.md` lists each miss, and `char` exits 1.
-  In CI's runs hot_cycle_ea and hot_cycle_perm are written: worst shifts 0.122 mV and 0.131 mV off
-  the reference (buf_1's output PMOS at duty 0.1), from `out/hot_cycle_ea_report.md` and
-  `out/hot_cycle_perm_report.md` of `chardrift char cells/ --mission hot_cycle --method ea|perm
-  --aged-only`.
+  hot_cycle_ea and hot_cycle_perm are written: worst shifts 0.187 mV and 0.156 mV off the
+  reference (run: `chardrift char cells/ --mission hot_cycle --method ea|perm --aged-only` after
+  `chardrift char cells/ --mission hot_cycle`, at commit 03cb06f; `out/hot_cycle_ea_report.md`,
+  `out/hot_cycle_perm_report.md`).
 - Aging check (`chardrift check aging`): for one rising arc of every cell, at the middle point of
   the kit's grid, the aged-minus-fresh delay read from the two libraries must lie within 20% of the
   same difference from separate ngspice runs of the two views' netlists (one process per cell and
-  view, a ten times finer step). A simulated difference of zero or less fails. On hot_cycle the
-  libraries and the separate runs agree to 0.05% (rising delay 2.1 to 4.0 ps slower; run:
-  `chardrift check aging cells/` in CI).
+  view, a ten times finer step). A simulated difference of zero or less fails. Where the cell's
+  group has a `when`, the check reads that group and simulates its side states. On hot_cycle the
+  libraries and the separate runs agree to 0.02% (rising delay 3.6 to 5.8 ps slower; run:
+  `chardrift check aging cells/` after the build above).
 - Extra index points: `tools/choose_grid.py` characterised every cell on its grid plus every
   interval's midpoint, fresh and aged, and added the midpoint of each interval where bilinear
   reading from the grid missed the simulated midpoint by more than 4% or 1.5 ps; three rounds, the
