@@ -64,7 +64,11 @@ def test_aged_library_without_aging_is_caught(tmp_path, root):
     from chardrift import cells as cellmod, char
     cell = [c for c in cellmod.load_cells(root / "cells") if c.name == "sky130_fd_sc_hd__inv_1"][0]
     build = tmp_path / "build"
-    for view, dvt in (("fresh_tt_025C_1v80", 0.0), ("hot_cycle", -0.0235)):
+    # the committed aged sample names each PMOS's dvt in its header: "<cell> XMP0: duty, dVth / dVth, dvt"
+    head = (root / "libraries" / "hot_cycle.lib").read_text().split("*/")[0]
+    m = re.search(r"sky130_fd_sc_hd__inv_1 XMP0: [0-9.]+, [0-9.]+ / [0-9.]+, (\S+)", head)
+    assert m, "no dvt of inv_1 in the header of libraries/hot_cycle.lib"
+    for view, dvt in (("fresh_tt_025C_1v80", 0.0), ("hot_cycle", float(m.group(1)))):
         p = char.netlist_path(build, view, cell)
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(cellmod.view_netlist(cell, {"XMP0": dvt, "XMN0": 0.0}))
