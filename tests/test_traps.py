@@ -127,3 +127,205 @@ def test_missing_trap_file(tmp_path):
     with pytest.raises(InputError) as e:
         load_traps(tmp_path / "nokit_traps.csv")
     assert "nokit_traps.csv" in str(e.value) and "not found" in str(e.value)
+
+
+# ---- the barrier population ---------------------------------------------------------------------
+
+BARRIER = ROOT / "tests" / "cases" / "traps_sky130_pfet_barrier.csv"
+
+
+def _make_traps():
+    spec = importlib.util.spec_from_file_location("make_traps", ROOT / "tools" / "make_traps.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _rows(path):
+    """Column line number (1-based), column names and the data rows of a trap file, as text."""
+    lines = path.read_text().splitlines()
+    i = next(k for k, line in enumerate(lines) if not line.startswith("#"))
+    return i + 1, lines[i].split(","), [line.split(",") for line in lines[i + 1:]]
+
+
+@pytest.fixture(scope="module")
+def barrier_run(tmp_path_factory):
+    """The tool's main run once for the barrier population into a temporary file: (file, stdout)."""
+    import contextlib
+    import io as _io
+    out = tmp_path_factory.mktemp("barrier") / "traps_barrier.csv"
+    buf = _io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = _make_traps().main(["--population", "barrier", "--out", str(out)])
+    assert rc == 0
+    return out, buf.getvalue()
+
+
+def test_barrier_set_has_the_default_times_and_steps():
+    _, names_d, rows_d = _rows(TRAPS)
+    _, names_b, rows_b = _rows(BARRIER)
+    assert names_b == names_d == ["tau_c_s", "tau_e_s", "eta_mV", "ea_c_eV", "ea_e_eV"]
+    assert len(rows_b) == len(rows_d) == 25_000
+    # the six-digit strings of tau_c, tau_e and eta, row by row
+    for k, (d, b) in enumerate(zip(rows_d, rows_b)):
+        assert b[:3] == d[:3], f"row {k}"
+    default, bar = load_traps(TRAPS), load_traps(BARRIER)
+    assert np.array_equal(bar.permanent, default.permanent)
+    assert np.array_equal(bar.tau_c, default.tau_c) and np.array_equal(bar.tau_e, default.tau_e)
+    assert np.array_equal(bar.eta_mV, default.eta_mV)
+    # the energies are the barrier set's own
+    assert not np.array_equal(bar.ea_c, default.ea_c)
+    assert not np.array_equal(bar.ea_e, default.ea_e)
+
+
+def test_barrier_energy_on_hand_numbers():
+    mt = _make_traps()
+    # k_B T0 = 8.617333262e-5 * 300 = 0.025851999786 eV
+    # tau = 1e3 s, log10 tau0 = -12: ln(1e15) = 34.538776395; 0.025851999786 * 34.538776395 = 0.89289644
+    assert mt.barrier_energy(1e3, -12.0) == pytest.approx(0.89289644, rel=1e-7)
+    # tau = 1e-3 s, log10 tau0 = -11: ln(1e8) = 18.420680744; * 0.025851999786 = 0.47621143
+    # tau = 1e14 s, log10 tau0 = -14: ln(1e28) = 64.472382604; * 0.025851999786 = 1.66674002
+    got = mt.barrier_energy(np.array([1e-3, 1e14]), np.array([-11.0, -14.0]))
+    assert got == pytest.approx([0.47621143, 1.66674002], rel=1e-7)
+    # the energy gives the time back through the Arrhenius law's own form at T0
+    assert np.exp(got[0] / (K_B_EV * T0)) * 1e-11 == pytest.approx(1e-3, rel=1e-12)
+
+
+def test_barrier_energies_clip_just_past_each_limit():
+    mt = _make_traps()
+    assert mt.BARRIER_EA_RANGE_EV == (0.1, 2.0)
+    ea, n_lo, n_hi = mt.clip_energies([0.0999, 0.1, 1.0, 2.0, 2.0001])
+    assert ea.tolist() == [0.1, 0.1, 1.0, 2.0, 2.0]
+    assert (n_lo, n_hi) == (1, 1)
+    ea, n_lo, n_hi = mt.clip_energies([2.0001, 0.0999, 0.0999])
+    assert ea.tolist() == [2.0, 0.1, 0.1] and (n_lo, n_hi) == (2, 1)
+    ea, n_lo, n_hi = mt.clip_energies([0.1, 2.0])
+    assert (n_lo, n_hi) == (0, 0)
+    assert mt.clipped_text({"ea_c": (3, 1), "ea_e": (0, 2)}, 1000) == [
+        "ea_c clipped: 3 below 0.1 eV (0.300%), 1 above 2.0 eV (0.100%), of 1000 traps",
+        "ea_e clipped: 0 below 0.1 eV (0.000%), 2 above 2.0 eV (0.200%), of 1000 traps",
+    ]
+
+
+def test_barrier_tau0_draws_are_their_own_generator():
+    mt = _make_traps()
+    log_c, log_e = mt.tau0_draws(4, seed=5)
+    rng = np.random.Generator(np.random.PCG64(5))
+    assert np.array_equal(log_c, rng.normal(-12.0, 1.0, size=4))
+    assert np.array_equal(log_e, rng.normal(-12.0, 1.0, size=4))
+    # the times do not depend on the attempt-time seed
+    a, _ = mt.barrier(mt.scaled(200), tau0_seed=1)
+    b, _ = mt.barrier(mt.scaled(200), tau0_seed=2)
+    assert all(np.array_equal(x, y) for x, y in zip(a[:3], b[:3]))
+    assert not np.array_equal(a[3], b[3])
+
+
+def test_committed_barrier_set():
+    traps = load_traps(BARRIER)
+    assert len(traps) == 25_000
+    assert traps.T0 == 300.0 and traps.stress_voltage_V == -1.8
+    for ea in (traps.ea_c, traps.ea_e):
+        assert np.all((ea >= 0.1) & (ea <= 2.0))
+    # slow traps have the higher barriers: the energies rise with the times
+    assert np.corrcoef(np.log(traps.tau_c), traps.ea_c)[0, 1] > 0.9
+    assert np.corrcoef(np.log(traps.tau_e), traps.ea_e)[0, 1] > 0.9
+    text = BARRIER.read_text()
+    assert "generated by" in text and "tools/make_traps.py --population barrier" in text
+    assert "ASSUMED relation and distribution, not fitted to any measurement" in text
+    assert "as a thermal barrier does" in text
+    assert "ea_x = k_B T0 ln(tau_x(T0) / tau0_x)" in text
+    assert "log10 tau0_x normal (mean -12, sd 1 decade)" in text
+    assert "#     ea_c clipped: " in text and "#     ea_e clipped: " in text
+    for line in ("# T0_K: 300", "# stress_voltage_V: -1.8", "# tau_perm_s: 10000"):
+        assert line in text.splitlines()
+
+
+def test_barrier_tool_prints_the_clipped_share(barrier_run):
+    out, printed = barrier_run
+    lines = printed.splitlines()
+    clipped = [line for line in lines if " clipped: " in line]
+    assert clipped == [
+        "ea_c clipped: 0 below 0.1 eV (0.000%), 0 above 2.0 eV (0.000%), of 25000 traps",
+        "ea_e clipped: 0 below 0.1 eV (0.000%), 0 above 2.0 eV (0.000%), of 25000 traps",
+    ]
+    assert lines[-1] == f"wrote {out}: 25000 traps"
+    # the same lines stand in the file's header
+    head = out.read_text()
+    for line in clipped:
+        assert "#     " + line in head
+
+
+def test_committed_barrier_set_is_what_the_generator_makes(barrier_run):
+    out, _ = barrier_run
+    made, committed = out.read_text().splitlines(), BARRIER.read_text().splitlines()
+    head = [line for line in committed if line.startswith("#")]
+    assert [line for line in made if line.startswith("#")] == head
+    # numbers to 6 significant digits; allow one unit in the last digit across platforms
+    a = np.loadtxt(made[len(head) + 1:], delimiter=",")
+    b = np.loadtxt(committed[len(head) + 1:], delimiter=",")
+    assert a.shape == b.shape == (25_000, 5)
+    assert np.allclose(a, b, rtol=2e-5, atol=0)
+
+
+def test_default_population_option_writes_the_default_set(tmp_path):
+    mt = _make_traps()
+    plain, named = tmp_path / "plain.csv", tmp_path / "named.csv"
+    assert mt.main(["--out", str(plain)]) == 0
+    assert mt.main(["--population", "default", "--out", str(named)]) == 0
+    assert plain.read_bytes() == named.read_bytes()
+    assert "barrier" not in plain.read_text()
+
+
+def _barrier_copy_without(tmp_path, column):
+    column_line, names, rows = _rows(BARRIER)
+    lines = BARRIER.read_text().splitlines()[:column_line - 1]
+    k = names.index(column)
+    keep = lambda cells: ",".join(c for j, c in enumerate(cells) if j != k)  # noqa: E731
+    p = tmp_path / "barrier_missing.csv"
+    p.write_text("\n".join(lines + [keep(names)] + [keep(r) for r in rows]) + "\n")
+    return p, column_line
+
+
+def _barrier_copy_garbled(tmp_path, row, column, text):
+    column_line, names, rows = _rows(BARRIER)
+    lines = BARRIER.read_text().splitlines()
+    cells = rows[row][:]
+    cells[names.index(column)] = text
+    lines[column_line + row] = ",".join(cells)
+    p = tmp_path / "barrier_garbled.csv"
+    p.write_text("\n".join(lines) + "\n")
+    return p, column_line + row + 1
+
+
+@pytest.mark.parametrize("column", ["ea_c_eV", "tau_e_s"])
+def test_barrier_copy_with_a_column_missing(tmp_path, column):
+    p, column_line = _barrier_copy_without(tmp_path, column)
+    with pytest.raises(InputError) as e:
+        load_traps(p)
+    assert (e.value.file, e.value.line, e.value.field) == (str(p), column_line, column)
+
+
+@pytest.mark.parametrize("row, column, text", [(6, "ea_e_eV", "1.2.3"),
+                                               (24_999, "tau_c_s", "4.5e+0x")])
+def test_barrier_copy_with_a_garbled_number(tmp_path, row, column, text):
+    p, line = _barrier_copy_garbled(tmp_path, row, column, text)
+    with pytest.raises(InputError) as e:
+        load_traps(p)
+    assert (e.value.file, e.value.line, e.value.field) == (str(p), line, column)
+    assert text in str(e.value)
+
+
+def test_mission_command_exits_2_on_a_bad_barrier_copy(tmp_path):
+    import subprocess
+    import sys
+    missing, column_line = _barrier_copy_without(tmp_path, "ea_e_eV")
+    garbled, line = _barrier_copy_garbled(tmp_path, 6, "eta_mV", "x0.5")
+    for p, where in ((missing, f"{missing}:{column_line}: ea_e_eV"),
+                     (garbled, f"{garbled}:{line}: eta_mV")):
+        out = tmp_path / f"out_{p.stem}"
+        r = subprocess.run([sys.executable, "-m", "chardrift", "mission", "missions/hot_cycle.yaml",
+                            "--traps", str(p), "--out", str(out)],
+                           cwd=ROOT, capture_output=True, text=True)
+        assert r.returncode == 2, r.stderr
+        assert where in r.stderr
+        assert not out.exists() or not any(out.iterdir())
