@@ -58,7 +58,7 @@ def _parser():
     c.add_argument("--group", action="append", default=None,
                    help="only the missions of this group (a mission's `group` field); repeatable; "
                         "default every group")
-    c.add_argument("--traps", default=None, help=TRAPS)
+    c.add_argument("--traps", action="append", default=None, help=TRAPS + "; repeatable: sets side by side")
     c.add_argument("--tables", default=None,
                    help="the document's figures, a CSV; default doc/thesis_tables.csv of the "
                         "package's repository")

@@ -14,8 +14,15 @@ reference of at least 0.1 mV, or no points) is NaN, and NaN fails the gate; so d
 figure with no usable mission. A miss is a finding of the method: it is listed at the end in a
 form for signoff/pending, and the run still exits 0. The 1 mV check and the figures raise
 ValueError on input they cannot judge (no points for the 1 mV check, unequal lengths, a value
-that is not finite); the command lists such a mission and method as failed (exit 1). Exit 2:
-bad input; exit 1: a run or a comparison failed (named).
+that is not finite); the command lists such a mission and method as failed (exit 1). A perm run
+that stops because a target lies beyond what the new temperature can reach (transform's
+PermBeyondReach) is a finding too: listed as a miss with its message, exit 0. Exit 2: bad input;
+exit 1: a run or a comparison failed (named).
+
+Trap sets: `--traps` is repeatable; every table shows the sets side by side, each under its name:
+"default" for the repository's default set, else the file's stem after `traps_sky130_pfet_` (or
+the whole stem), as `char` names a view from another set. A miss key carries the set's name after
+the method, except for the default set, whose keys keep the form `mission:<name>:<method>:rms`.
 
 Group tables follow the layout of Tables 5.3 to 5.5 of "Mission Scenario Aware Analysis of
 Threshold Voltage Degradation", Section 5.2.5.3 (columns Ea, dVthPerm), and, for the constant
@@ -27,6 +34,7 @@ doc/thesis_tables.csv and are printed beside ours for comparison only.
 import csv
 import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -35,12 +43,12 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .errors import InputError, RunFailed
+from .errors import InputError, OptionError, RunFailed
 from .fileio import read_input
 from .missions import check_stress_voltage, load_mission, segments, total_periods
 from .reference import FINE_LIMIT, trap_trace
 from .traps import default_traps_path, load_traps
-from .transform import METHODS, cet_trace
+from .transform import METHODS, PermBeyondReach, cet_trace
 
 FLOOR_MV = 0.1
 from .limits import MV_LIMIT, RMS_LIMIT_PCT
@@ -136,25 +144,73 @@ def _digits(x, limit, decimals):
     return s
 
 
-def rms_miss_line(name, method, fig, limit=RMS_LIMIT_PCT):
+DEFAULT_SET = "default"
+SET_PREFIX = "traps_sky130_pfet_"
+_SET_NAME = re.compile(r"[A-Za-z0-9_.+-]+")  # no ':' or blank: the name goes into miss keys
+
+
+def set_name(path):
+    """A trap set's name in the tables and miss keys: 'default' for the repository's default
+    file, else the file's stem after traps_sky130_pfet_, or the whole stem."""
+    from . import repo
+    p = Path(path)
+    if p.resolve() == repo.TRAPS.resolve():
+        return DEFAULT_SET
+    stem = p.stem
+    return stem[len(SET_PREFIX):] if stem.startswith(SET_PREFIX) and stem != SET_PREFIX else stem
+
+
+def trap_sets(paths):
+    """[(name, path)] in the given order; OptionError (--traps) for a name that cannot go into a
+    miss key, a name given twice, or 'default' for a file other than the default one."""
+    out, seen = [], {}
+    for path in paths:
+        path = Path(path)
+        name = set_name(path)
+        if not _SET_NAME.fullmatch(name):
+            raise OptionError("--traps", f"{path}: its name {name!r} (from the file name) may hold "
+                                         "only letters, digits and _ . + -")
+        if name == DEFAULT_SET and path.resolve() != default_traps_path().resolve():
+            raise OptionError("--traps", f"{path}: named 'default' from its file name, the name of "
+                                         "the repository's default set; rename the file")
+        if name in seen:
+            raise OptionError("--traps", f"two trap sets named {name!r}: {seen[name]} and {path}")
+        seen[name] = path
+        out.append((name, path))
+    return out
+
+
+def miss_key(scope, name, method, what, trap_set=DEFAULT_SET):
+    """`scope:name:method[:set]:what`; the default set's keys carry no set name."""
+    mid = "" if trap_set == DEFAULT_SET else f":{trap_set}"
+    return f"{scope}:{name}:{method}{mid}:{what}"
+
+
+def rms_miss_line(name, method, fig, limit=RMS_LIMIT_PCT, trap_set=DEFAULT_SET):
+    key = miss_key("mission", name, method, "rms", trap_set)
     if fig.used == 0:
         count = f"{fig.below} of {fig.n} points below" if fig.n else "the trace has no points"
-        return f"mission:{name}:{method}:rms  {NO_POINT} ({count}), limit {limit:g} %"
-    return (f"mission:{name}:{method}:rms  {_digits(fig.rms_pct, limit, 2)} % over {fig.used} "
+        return f"{key}  {NO_POINT} ({count}), limit {limit:g} %"
+    return (f"{key}  {_digits(fig.rms_pct, limit, 2)} % over {fig.used} "
             f"points, limit {limit:g} %")
 
 
-def group_miss_line(group, method, fig, column=None, limit=RMS_LIMIT_PCT):
+def group_miss_line(group, method, fig, column=None, limit=RMS_LIMIT_PCT, trap_set=DEFAULT_SET):
     """The miss line of a group figure with no usable mission (a column of Table 7.1's layout
     is named)."""
     where = f"column {column}: " if column else ""
-    return (f"group:{group}:{method}:rms  {where}{NO_MISSION} ({fig.below} of {fig.n} missions "
-            f"below), limit {limit:g} %")
+    return (f"{miss_key('group', group, method, 'rms', trap_set)}  {where}{NO_MISSION} "
+            f"({fig.below} of {fig.n} missions below), limit {limit:g} %")
 
 
-def mv_miss_line(name, method, chk, limit=MV_LIMIT):
-    return (f"mission:{name}:{method}:1mV  {chk.beyond} of {chk.n} points beyond {limit:g} mV, "
-            f"worst {_digits(chk.worst_mV, limit, 3)} mV")
+def mv_miss_line(name, method, chk, limit=MV_LIMIT, trap_set=DEFAULT_SET):
+    return (f"{miss_key('mission', name, method, '1mV', trap_set)}  {chk.beyond} of {chk.n} points "
+            f"beyond {limit:g} mV, worst {_digits(chk.worst_mV, limit, 3)} mV")
+
+
+def stop_miss_line(name, method, message, trap_set=DEFAULT_SET):
+    """A perm run that stopped (a target beyond reach), with its message on the same line."""
+    return f"{miss_key('mission', name, method, 'stop', trap_set)}  {' '.join(str(message).split())}"
 
 
 # ---- inputs ----
@@ -221,28 +277,32 @@ def _parse_methods(text):
 
 # ---- runs ----
 
-_TRAPS = None
+_TRAPS = {}  # set name -> TrapSet, in each worker
 
 
-def _init_worker(traps_path):
+def _init_worker(sets):
     global _TRAPS
-    _TRAPS = load_traps(traps_path)
+    _TRAPS = {name: load_traps(path) for name, path in sets}
 
 
 def _run(job):
-    """One trace: ('trap' | 'ea' | 'perm', mission, seed) -> (key, dvth or None, error text)."""
-    method, mission, seed = job
-    key = (mission.name, method)
+    """One trace: ('trap' | 'ea' | 'perm', mission, seed, set name) -> (key, dvth or None, time or
+    None, error text or None, True if perm stopped beyond reach)."""
+    method, mission, seed, tset = job
+    key = (mission.name, method, tset)
+    traps = _TRAPS[tset]
     try:
         if method == "trap":
-            tr = trap_trace(_TRAPS, mission, seed=seed)
+            tr = trap_trace(traps, mission, seed=seed)
         else:
-            tr = cet_trace(_TRAPS, mission, method)
-        return key, tr.dvth_mV, tr.time_s, None
+            tr = cet_trace(traps, mission, method)
+        return key, tr.dvth_mV, tr.time_s, None, False
+    except PermBeyondReach as e:  # a finding of the method, listed as a miss
+        return key, None, None, str(e), True
     except (RunFailed, InputError) as e:
-        return key, None, None, str(e)
+        return key, None, None, str(e), False
     except Exception as e:  # a crash is a failed run, named, never a missing figure
-        return key, None, None, f"{type(e).__name__}: {e}"
+        return key, None, None, f"{type(e).__name__}: {e}", False
 
 
 def _points(mission):
@@ -253,30 +313,36 @@ def _points(mission):
     return 2 * sum(1 for _ in segments(mission))
 
 
-def run_all(missions, methods, traps_path, seed, jobs):
-    """{(mission, method): (dvth, time)} and {(mission, method): error}; 'trap' is the reference."""
+def run_all(missions, methods, sets, seed, jobs):
+    """Every trace of every trap set of `sets` ([(name, path)]): {(mission, method, set): (dvth,
+    time)}, {key: error} and {key: message} of perm runs stopped beyond reach; 'trap' is the
+    reference."""
     work = []
     for m in missions:
         pts = _points(m)
-        work.append((pts * 4.0, ("trap", m, seed)))
-        for x in methods:
-            work.append((pts * (1.0 if x == "ea" else 0.5), (x, m, seed)))
-    work.sort(key=lambda w: -w[0])
+        for name, _ in sets:
+            work.append((pts * 4.0, ("trap", m, seed, name)))
+            for x in methods:
+                work.append((pts * (1.0 if x == "ea" else 0.5), (x, m, seed, name)))
+    work.sort(key=lambda w: -w[0])  # stable: equal costs keep the order above
     jobs_list = [j for _, j in work]
-    results, errors = {}, {}
+    sets_arg = tuple((name, str(path)) for name, path in sets)
+    results, errors, stops = {}, {}, {}
     if jobs <= 1:
-        _init_worker(traps_path)
+        _init_worker(sets_arg)
         outs = list(map(_run, jobs_list))
     else:
         with ProcessPoolExecutor(max_workers=jobs, initializer=_init_worker,
-                                 initargs=(str(traps_path),)) as pool:
+                                 initargs=(sets_arg,)) as pool:
             outs = list(pool.map(_run, jobs_list, chunksize=1))
-    for key, dv, t, err in outs:
-        if err:
+    for key, dv, t, err, stopped in outs:
+        if stopped:
+            stops[key] = err
+        elif err:
             errors[key] = err
         else:
             results[key] = (dv, t)
-    return results, errors
+    return results, errors, stops
 
 
 # ---- printing ----
@@ -285,12 +351,15 @@ def _fmt(x, decimals=2):
     return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else f"{x:.{decimals}f}"
 
 
-def _group_figure(names, method, finals):
-    """Figures over the final values of the named missions that have both runs; None if none has."""
-    names = [x for x in names if (x, method) in finals and (x, "trap") in finals]
+def _group_figure(names, method, finals, trap_set=DEFAULT_SET):
+    """Figures over the final values of the named missions that have both runs on the trap set;
+    None if none has."""
+    names = [x for x in names
+             if (x, method, trap_set) in finals and (x, "trap", trap_set) in finals]
     if not names:
         return None
-    return figures([finals[(x, method)] for x in names], [finals[(x, "trap")] for x in names])
+    return figures([finals[(x, method, trap_set)] for x in names],
+                   [finals[(x, "trap", trap_set)] for x in names])
 
 
 def _cell(fig, qty):
@@ -305,6 +374,29 @@ def _cell(fig, qty):
 NONE_NOTE = f"none: {NO_MISSION}; listed at the end as a miss."
 
 
+def _labels(snames):
+    """Column names of the sets: 'ours' for the default set alone (the one-set layout), else each
+    set's name."""
+    return ["ours"] if list(snames) == [DEFAULT_SET] else list(snames)
+
+
+def _left_out_note(members, methods, snames, finals, stops):
+    """One line naming each mission and method (and set) of the group without a final value, so
+    that a figure over fewer missions says so; None when every one has its value."""
+    show = _labels(snames) != ["ours"]
+    out = []
+    for mm in members:
+        for s in snames:
+            for x in methods:
+                if (mm.name, x, s) in finals and (mm.name, "trap", s) in finals:
+                    continue
+                why = "perm stopped" if (mm.name, x, s) in stops else "run failed"
+                out.append(f"{mm.name} {METHOD_TITLE[x]}{' ' + s if show else ''} ({why})")
+    if not out:
+        return None
+    return "left out of the figures, no value (listed at the end): " + ", ".join(out)
+
+
 def _table_7_1_column(mission):
     """(duration, frequency, duty) column names of a constant mission, None where mixed."""
     age = mission.age_s if mission.age_s is not None else mission.cycle_s
@@ -316,33 +408,42 @@ def _table_7_1_column(mission):
     return dur, f, d
 
 
-def _group_table_5(group, members, methods, finals, doc):
-    """The group's table (lines) and the miss lines of its figures with no usable mission."""
+def _group_table_5(group, members, methods, snames, finals, doc, stops=None):
+    """The group's table (lines) and the miss lines of its figures with no usable mission; the
+    sets side by side under each method."""
     lines = []
-    figs = {x: _group_figure([mm.name for mm in members], x, finals) for x in methods}
-    misses = [group_miss_line(group, x, figs[x]) for x in methods
-              if figs[x] is not None and figs[x].used == 0]
+    names = [mm.name for mm in members]
+    figs = {(x, s): _group_figure(names, x, finals, s) for x in methods for s in snames}
+    misses = [group_miss_line(group, x, figs[(x, s)], trap_set=s) for x in methods for s in snames
+              if figs[(x, s)] is not None and figs[(x, s)].used == 0]
     tables = DOC_TABLES.get(group, ())
+    labels = _labels(snames)
+    widths = [max(8, len(lab)) for lab in labels]
     n = len(members)
     lines.append(f"Group {group}: {n} mission{'s' if n != 1 else ''}, each mission's final value "
                  "(layout of Tables 5.3 to 5.5, Section 5.2.5.3)")
     head1 = f"{'':30s}"
     head2 = f"{'':30s}"
     doc_cols = [(t, doc.get((t, 'CET', 'rms_rel_error_pct', 'Ea'))) for t in tables]
+    block = sum(w + 2 for w in widths) + 16 * len(tables)
     for x in methods:
-        head1 += f"| {METHOD_TITLE[x]:<{10 + 16 * len(tables)}s}"
-        head2 += f"| {'ours':>8s}  " + "".join(
+        head1 += f"| {METHOD_TITLE[x]:<{block}s}"
+        head2 += "| " + "".join(f"{lab:>{w}s}  " for lab, w in zip(labels, widths)) + "".join(
             f"{'T' + t + ' ' + (r['technology'] if r else ''):>14s}  " for t, r in doc_cols)
     lines += [head1.rstrip(), head2.rstrip()]
     for qty, title in (("rms_rel_error_pct", "CET RMS of rel. error [%]"),
                        ("underestimation_pct", "CET Underestimation [%]")):
         row = f"{title:30s}"
         for x in methods:
-            row += f"| {_cell(figs[x], qty):>8s}  "
+            row += "| " + "".join(f"{_cell(figs[(x, s)], qty):>{w}s}  "
+                                  for s, w in zip(snames, widths))
             for t, _ in doc_cols:
                 d = doc.get((t, "CET", qty, DOC_COLUMN[x]))
                 row += f"{(d['value'] if d else '-'):>14s}  "
         lines.append(row.rstrip())
+    left = _left_out_note(members, methods, snames, finals, stops or {})
+    if left:
+        lines.append(left)
     if misses:
         lines.append(NONE_NOTE)
     if tables:
@@ -352,40 +453,64 @@ def _group_table_5(group, members, methods, finals, doc):
     return lines, misses
 
 
-def _group_table_7_1(group, members, methods, finals, doc):
-    """The group's table (lines) and the miss lines of its columns with no usable mission."""
+def _group_table_7_1(group, members, methods, snames, finals, doc, stops=None):
+    """The group's table (lines) and the miss lines of its columns with no usable mission; each
+    column holds the sets side by side."""
     lines = []
     n = len(members)
+    labels = _labels(snames)
+    show = labels != ["ours"]
+    ws = max([7] + [len(lab) for lab in labels]) if show else 7
+    span = len(snames) * (ws + 1)  # one layout column: a sub-column per set
     lines.append(f"Group {group}: {n} missions, each mission's final value; a column gathers the "
                  "missions with that value (layout of Table 7.1, Section 7.1)")
-    head1 = f"{'':38s}" + "".join(f"| {title:<{8 * len(cs)}s}" for title, cs in LAYOUT_7_1)
-    head2 = f"{'':38s}" + "".join("| " + "".join(f"{c:>7s} " for c in cs) for _, cs in LAYOUT_7_1)
+    head1 = f"{'':38s}" + "".join(f"| {title:<{span * len(cs)}s}" for title, cs in LAYOUT_7_1)
+    head2 = f"{'':38s}" + "".join("| " + "".join(f"{c:>{span - 1}s} " for c in cs)
+                                  for _, cs in LAYOUT_7_1)
     lines += [head1.rstrip(), head2.rstrip()]
+    if show:
+        lines.append((f"{'':38s}" + "".join("| " + "".join(f"{lab:>{ws}s} " for _ in cs
+                                                             for lab in labels)
+                                             for _, cs in LAYOUT_7_1)).rstrip())
     member_cols = {mm.name: _table_7_1_column(mm) for mm in members}
-    figs = {(x, c): _group_figure([mm.name for mm in members if c in member_cols[mm.name]],
-                                  x, finals)
-            for x in methods for _, cs in LAYOUT_7_1 for c in cs}
-    misses = [group_miss_line(group, x, figs[(x, c)], column=c)
-              for x in methods for _, cs in LAYOUT_7_1 for c in cs
-              if figs[(x, c)] is not None and figs[(x, c)].used == 0]
+    figs = {(x, c, s): _group_figure([mm.name for mm in members if c in member_cols[mm.name]],
+                                     x, finals, s)
+            for x in methods for _, cs in LAYOUT_7_1 for c in cs for s in snames}
+    misses = [group_miss_line(group, x, figs[(x, c, s)], column=c, trap_set=s)
+              for x in methods for s in snames for _, cs in LAYOUT_7_1 for c in cs
+              if figs[(x, c, s)] is not None and figs[(x, c, s)].used == 0]
 
     for qty, title in (("rms_rel_error_pct", "RMS of rel. error [%]"),
                        ("underestimation_pct", "Underestimation [%]")):
         for x in methods:
             row = f"{'CET ' + METHOD_TITLE[x] + ' ' + title:38s}"
             for _, cs in LAYOUT_7_1:
-                row += "| " + "".join(f"{_cell(figs[(x, c)], qty):>7s} " for c in cs)
+                row += "| " + "".join(f"{_cell(figs[(x, c, s)], qty):>{ws}s} "
+                                      for c in cs for s in snames)
             lines.append(row.rstrip())
         row = f"{'T7.1 22 nm CET ' + title:38s}"
         for _, cs in LAYOUT_7_1:
             row += "| " + "".join(
-                f"{(doc.get(('7.1', 'CET', qty, c)) or {'value': '-'})['value']:>7s} " for c in cs)
+                f"{(doc.get(('7.1', 'CET', qty, c)) or {'value': '-'})['value']:>{span - 1}s} "
+                for c in cs)
         lines.append(row.rstrip())
     lines.append("      (at 300 K = T0 the two methods use the same map and coincide)")
+    left = _left_out_note(members, methods, snames, finals, stops or {})
+    if left:
+        lines.append(left)
     if misses:
         lines.append(NONE_NOTE)
     lines.append(NOTE)
     return lines, misses
+
+
+def _traps_paths(arg):
+    """--traps as given: None (the default set), one path, or a list of paths (repeatable)."""
+    if arg is None:
+        return [default_traps_path()]
+    if isinstance(arg, (str, Path)):
+        return [Path(arg)]
+    return [Path(x) for x in arg]
 
 
 def cmd_compare(args):
@@ -409,80 +534,106 @@ def cmd_compare(args):
                                  + ", ".join(sorted(groups)) + ")")
         groups = {g: groups[g] for g in args.group}
         missions = [m for g in groups.values() for m in g]
-    traps_path = Path(args.traps) if args.traps else default_traps_path()
-    traps = load_traps(traps_path)
-    for m in missions:
-        check_stress_voltage(m, traps)
+    sets = trap_sets(_traps_paths(args.traps))
+    snames = [name for name, _ in sets]
+    loaded = {}
+    for name, path in sets:
+        loaded[name] = load_traps(path)
+        for m in missions:
+            check_stress_voltage(m, loaded[name])
+    show_sets = _labels(snames) != ["ours"]
     jobs = args.jobs if args.jobs and args.jobs > 0 else len(os.sched_getaffinity(0))
 
     print(f"chardrift compare {args.missions_dir}: {len(missions)} missions in {len(groups)} groups; "
           f"reference: trap (switching-trap model, seed {args.seed}); CET map ({', '.join(methods)})")
-    print(f"trap set: {traps.path} ({len(traps)} traps); {jobs} worker{'s' if jobs != 1 else ''}")
+    workers = f"{jobs} worker{'s' if jobs != 1 else ''}"
+    if not show_sets:
+        t = loaded[DEFAULT_SET]
+        print(f"trap set: {t.path} ({len(t)} traps); {workers}")
+    else:
+        for name in snames:
+            t = loaded[name]
+            print(f"trap set {name}: {t.path} ({len(t)} traps)")
+        print(f"{len(sets)} trap set{'s' if len(sets) != 1 else ''} side by side; {workers}")
     print(f"figures over points with reference >= {FLOOR_MV:g} mV; gates per mission and method: "
           f"RMS <= {RMS_LIMIT_PCT:g} %, every point within {MV_LIMIT:g} mV")
     print()
     sys.stdout.flush()
 
-    results, errors = run_all(missions, methods, traps_path, args.seed, jobs)
+    results, errors, stops = run_all(missions, methods, sets, args.seed, jobs)
 
-    # per mission and method
+    # per mission, method and set
     finals = {}
     rms_misses, mv_misses = [], []
-    hdr = (f"{'mission':30s} {'method':6s} {'points':>6s} {'<0.1mV':>6s} {'RMS [%]':>8s} "
-           f"{'under [%]':>9s} {'ref [mV]':>9s} {'CET [mV]':>9s} {f'>{MV_LIMIT:g} mV':>6s} "
-           f"{'worst [mV]':>10s}  {f'{RMS_LIMIT_PCT:g}% gate':8s} {f'{MV_LIMIT:g} mV':4s}")
-    print("Per mission and method (report points)")
+    wset = max([3] + [len(s) for s in snames])
+    set_col = (lambda s: f" {s:{wset}s}") if show_sets else (lambda s: "")
+    hdr = (f"{'mission':30s} {'method':6s}{set_col('set')} {'points':>6s} {'<0.1mV':>6s} "
+           f"{'RMS [%]':>8s} {'under [%]':>9s} {'ref [mV]':>9s} {'CET [mV]':>9s} "
+           f"{f'>{MV_LIMIT:g} mV':>6s} {'worst [mV]':>10s}  {f'{RMS_LIMIT_PCT:g}% gate':8s} "
+           f"{f'{MV_LIMIT:g} mV':4s}")
+    print("Per mission and method (report points)" + (", each trap set" if show_sets else ""))
     print(hdr)
     for m in missions:
-        rkey = (m.name, "trap")
-        if rkey in results and len(results[rkey][0]):
-            finals[rkey] = float(results[rkey][0][-1])
+        for s in snames:
+            rkey = (m.name, "trap", s)
+            if rkey in results and len(results[rkey][0]):
+                finals[rkey] = float(results[rkey][0][-1])
         for x in methods:
-            key = (m.name, x)
-            if key not in results or rkey not in results:
-                why = errors.get(key) or errors.get(rkey)
-                print(f"{m.name:30s} {x:6s} run failed: {why}")
-                continue
-            mv, r = results[key][0], results[rkey][0]
-            try:
-                fig = figures(mv, r)
-                chk = mv_check(mv, r)
-            except ValueError as e:  # nothing to judge is a failed comparison, never a pass
-                errors[key] = f"comparison against the reference: {e}"
-                print(f"{m.name:30s} {x:6s} comparison failed: {e}")
-                continue
-            finals[key] = float(mv[-1])
-            ok_rms = rms_passes(fig)
-            ok_mv = chk.beyond == 0
-            why = f"  {NO_POINT}" if fig.used == 0 else ""
-            print(f"{m.name:30s} {x:6s} {fig.n:6d} {fig.below:6d} {_fmt(fig.rms_pct):>8s} "
-                  f"{_fmt(fig.under_pct, 1):>9s} {r[-1]:9.3f} {mv[-1]:9.3f} {chk.beyond:6d} "
-                  f"{chk.worst_mV:10.3f}  {'pass' if ok_rms else 'MISS':8s} "
-                  f"{'pass' if ok_mv else 'MISS'}{why}")
-            if not ok_rms:
-                rms_misses.append(rms_miss_line(m.name, x, fig))
-            if not ok_mv:
-                mv_misses.append(mv_miss_line(m.name, x, chk))
+            for s in snames:
+                key = (m.name, x, s)
+                rkey = (m.name, "trap", s)
+                head = f"{m.name:30s} {x:6s}{set_col(s)}"
+                if key in stops:
+                    print(f"{head} stopped (listed as a miss): {stops[key]}")
+                    continue
+                if key not in results or rkey not in results:
+                    why = errors.get(key) or errors.get(rkey)
+                    print(f"{head} run failed: {why}")
+                    continue
+                mv, r = results[key][0], results[rkey][0]
+                try:
+                    fig = figures(mv, r)
+                    chk = mv_check(mv, r)
+                except ValueError as e:  # nothing to judge is a failed comparison, never a pass
+                    errors[key] = f"comparison against the reference: {e}"
+                    print(f"{head} comparison failed: {e}")
+                    continue
+                finals[key] = float(mv[-1])
+                ok_rms = rms_passes(fig)
+                ok_mv = chk.beyond == 0
+                why = f"  {NO_POINT}" if fig.used == 0 else ""
+                print(f"{head} {fig.n:6d} {fig.below:6d} {_fmt(fig.rms_pct):>8s} "
+                      f"{_fmt(fig.under_pct, 1):>9s} {r[-1]:9.3f} {mv[-1]:9.3f} {chk.beyond:6d} "
+                      f"{chk.worst_mV:10.3f}  {'pass' if ok_rms else 'MISS':8s} "
+                      f"{'pass' if ok_mv else 'MISS'}{why}")
+                if not ok_rms:
+                    rms_misses.append(rms_miss_line(m.name, x, fig, trap_set=s))
+                if not ok_mv:
+                    mv_misses.append(mv_miss_line(m.name, x, chk, trap_set=s))
     print()
 
     group_misses = []
     for g in sorted(groups):
         members = groups[g]
-        if g in TABLE_7_1_GROUPS:
-            lines, misses = _group_table_7_1(g, members, methods, finals, doc)
-        else:
-            lines, misses = _group_table_5(g, members, methods, finals, doc)
+        table = _group_table_7_1 if g in TABLE_7_1_GROUPS else _group_table_5
+        lines, misses = table(g, members, methods, snames, finals, doc, stops)
         group_misses += misses
         print("\n".join(lines))
         print()
 
     rms_misses += group_misses
-    n_runs = len(missions) * (1 + len(methods))
-    print(f"runs: {n_runs - len(errors)} of {n_runs} done; {len(rms_misses)} misses of the "
-          f"{RMS_LIMIT_PCT:g} % gate and {len(mv_misses)} of the {MV_LIMIT:g} mV check "
-          f"(findings of the method, for signoff/pending); {time.perf_counter() - t_start:.1f} s")
+    stop_misses = [stop_miss_line(m.name, x, stops[(m.name, x, s)], trap_set=s)
+                   for m in missions for x in methods for s in snames if (m.name, x, s) in stops]
+    n_runs = len(missions) * (1 + len(methods)) * len(sets)
+    stopped = f", {len(stops)} stopped (perm: a target beyond reach)" if stops else ""
+    print(f"runs: {n_runs - len(errors) - len(stops)} of {n_runs} done{stopped}; "
+          f"{len(rms_misses)} misses of the {RMS_LIMIT_PCT:g} % gate and {len(mv_misses)} of the "
+          f"{MV_LIMIT:g} mV check (findings of the method, for signoff/pending)")
     for key, err in sorted(errors.items()):
-        print(f"run failed: mission {key[0]}, {key[1]}: {err}")
-    for line in rms_misses + mv_misses:
+        on = f", set {key[2]}" if show_sets else ""
+        print(f"run failed: mission {key[0]}, {key[1]}{on}: {err}")
+    for line in rms_misses + mv_misses + stop_misses:
         print(line)
+    sys.stdout.flush()
+    print(f"chardrift compare: {time.perf_counter() - t_start:.1f} s", file=sys.stderr)
     return 1 if errors else 0

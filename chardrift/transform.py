@@ -22,8 +22,8 @@ perm One CET map per phase temperature, binned from the trap set at that tempera
      dVth_perm(t) of each phase kind (temperature, frequency, duty) is tabulated once on a log
      time grid; t_eq is bracketed in the table, narrowed by BISECTION_STEPS bisection steps on the
      exact dVth_perm, and read by linear interpolation in the last bracket (`invert_table`).
-     dVth_perm 0: a fresh start. A target above the table's last value is a RunFailed naming
-     the mission, the phase and both values. perm steps every transition; at a phase change
+     dVth_perm 0: a fresh start. A target above the table's last value is a PermBeyondReach (a
+     RunFailed) naming the mission, the phase and both values. perm steps every transition; at a phase change
      without a temperature change the state carries over bin by bin (the same map).
 
 Public: cet_trace(traps, mission, method, age_s=None) -> reference.Trace, and
@@ -339,9 +339,15 @@ def _dvth_perm(state):
     return _wsum(state.map.eta_mV[perm], state.p[perm])
 
 
+class PermBeyondReach(RunFailed):
+    """perm stopped: at a temperature change the dVth_perm to carry over lies above the last value
+    of the new temperature's fresh-start table, so no equivalent time exists. A RunFailed (exit 1
+    for `mission` and `char`); `compare` lists it as a miss of the mission and method."""
+
+
 def _range_error(mission, k, T_from, kind, target):
     ph = mission.phases[k]
-    return RunFailed(
+    return PermBeyondReach(
         f"perm: mission {mission.name}, phases[{k}] (line {ph.line}) at the change "
         f"{T_from:g} K -> {kind.T_K:g} K: dVth_perm {target:.6f} mV exceeds {kind.table_v[-1]:.6f} mV, "
         f"the last value of the table of a fresh map at {kind.T_K:g} K, {kind.frequency_Hz:g} Hz, "

@@ -1,5 +1,6 @@
 """`chardrift compare`: the comparison figures against hand calculations, the gates at their limits,
-the miss lines, bad input, and small runs of the command."""
+the miss lines, bad input, small runs of the command, trap sets side by side and perm stops listed
+as misses (finding R7)."""
 
 import importlib.util
 import inspect
@@ -13,8 +14,11 @@ import pytest
 
 from chardrift import compare
 from chardrift.cli import main
+from chardrift.errors import OptionError, RunFailed
+from chardrift.traps import K_B_EV, load_traps
 
 ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_TRAPS = ROOT / "tests" / "cases" / "traps_sky130_pfet.csv"
 TITLE = "Mission Scenario Aware Analysis of Threshold Voltage Degradation"
 
 
@@ -361,13 +365,13 @@ def test_reference_below_the_floor_is_a_listed_miss(tmp_path, capsys, _root):
         for method in ("ea", "perm"):
             row = next(x for x in lines if x.startswith(f"{name} ") and f" {method} " in x)
             assert "MISS" in row and row.endswith("no point with a reference of at least 0.1 mV")
-            assert (f"mission:{name}:{method}:rms  no point with a reference of at least 0.1 mV "
-                    "(480 of 480 points below), limit 10 %") in lines
+            assert (f"mission:{name}:{method}:faint:rms  no point with a reference of at least "
+                    "0.1 mV (480 of 480 points below), limit 10 %") in lines
     for method in ("ea", "perm"):
-        assert (f"group:g:{method}:rms  no mission with a final reference of at least 0.1 mV "
+        assert (f"group:g:{method}:faint:rms  no mission with a final reference of at least 0.1 mV "
                 "(1 of 1 missions below), limit 10 %") in lines
         for col in ("1Hz", "90%"):
-            assert (f"group:const_300K:{method}:rms  column {col}: no mission with a final "
+            assert (f"group:const_300K:{method}:faint:rms  column {col}: no mission with a final "
                     "reference of at least 0.1 mV (1 of 1 missions below), limit 10 %") in lines
     assert not any(x.startswith("group:const_300K:") and "column 10Hz" in x for x in lines)
     assert "10 misses of the 10 % gate" in out
@@ -408,17 +412,21 @@ def test_misses_are_listed_and_exit_0(tmp_path, capsys, _root):
     mv = [x for x in lines if x.startswith("mission:tiny:") and ":1mV  " in x]
     assert {x.split(":")[2] for x in rms} == {"ea", "perm"}
     assert {x.split(":")[2] for x in mv} == {"ea", "perm"}
-    for x in rms:
-        assert re.fullmatch(r"mission:tiny:(ea|perm):rms  \d+\.\d{2,} % over \d+ points, limit 10 %", x), x
+    for x in rms:  # the set 'tiny' (its file's stem) after the method
+        assert re.fullmatch(r"mission:tiny:(ea|perm):tiny:rms  \d+\.\d{2,} % over \d+ points, "
+                            r"limit 10 %", x), x
     for x in mv:
-        m = re.fullmatch(r"mission:tiny:(ea|perm):1mV  (\d+) of 480 points beyond 1 mV, worst "
+        m = re.fullmatch(r"mission:tiny:(ea|perm):tiny:1mV  (\d+) of 480 points beyond 1 mV, worst "
                          r"(\d+\.\d{3,}) mV", x)
         assert m and int(m.group(2)) > 0 and float(m.group(3)) > 1.0, x
     assert lines[-4:] == rms + mv  # at the end, one line per miss
     assert "MISS" in out
 
 
-def test_a_failed_run_exit_1(tmp_path, capsys, _root):
+def _fill(tmp_path):
+    """One permanent trap whose capture is strongly activated, and a day at 400 K then 300 K:
+    dVth_perm 1.999869 mV at the change against 0.999998 mV that 300 K ever reaches (the hand
+    calculation is in tests/test_transform.py)."""
     traps = tmp_path / "one.csv"
     traps.write_text("# T0_K: 300\n# stress_voltage_V: -1.8\ntau_c_s,tau_e_s,eta_mV,ea_c_eV,ea_e_eV\n"
                      "1e5,1e5,2.0,1.0,0.0\n")
@@ -428,10 +436,224 @@ def test_a_failed_run_exit_1(tmp_path, capsys, _root):
         "name: fill\ngroup: g\nstress_voltage_V: -1.8\nphases:\n"
         "  - {temperature_K: 400, frequency_Hz: 1, duty: 0.5, duration: 1d}\n"
         "  - {temperature_K: 300, frequency_Hz: 1, duty: 0.5, duration: 1min}\n")
+    return traps, folder
+
+
+def test_a_perm_stop_is_a_listed_miss_exit_0(tmp_path, capsys, _root):
+    traps, folder = _fill(tmp_path)
     rc, out, err = _run(capsys, folder, "--traps", traps, "--jobs", "1")
-    assert rc == 1
-    assert "run failed: mission fill, perm" in out and "phases[1]" in out
-    assert "runs: 2 of 3 done" in out
-    ea_row = next(x for x in out.splitlines() if x.startswith("fill ") and " ea " in x)
+    assert rc == 0, (out, err)
+    lines = out.splitlines()
+    assert "runs: 2 of 3 done, 1 stopped (perm: a target beyond reach)" in out
+    assert not any(x.startswith("run failed") for x in lines)
+    stop = [x for x in lines if x.startswith("mission:fill:perm:one:stop  ")]
+    assert len(stop) == 1 and "phases[1]" in stop[0]
+    assert "dVth_perm 1.999869 mV exceeds 0.999998 mV" in stop[0]
+    assert lines[-1] == stop[0]
+    row = next(x for x in lines if x.startswith("fill ") and " perm " in x)
+    assert "stopped (listed as a miss): perm: mission fill" in row
+    ea_row = next(x for x in lines if x.startswith("fill ") and " ea " in x)
+    assert "run failed" not in ea_row and "stopped" not in ea_row
+    assert np.isfinite(float(ea_row.split()[5]))
+    assert "left out of the figures, no value (listed at the end): fill dVthPerm one (perm stopped)" \
+        in lines
+
+
+def test_a_failed_run_exit_1(tmp_path, capsys, _root, monkeypatch):
+    # any other RunFailed of a run is a failure of the run (exit 1, named), not a listed miss
+    real = compare.cet_trace
+
+    def fails(traps, mission, method):
+        if method == "perm":
+            raise RunFailed("perm: nokit failure")
+        return real(traps, mission, method)
+
+    monkeypatch.setattr(compare, "cet_trace", fails)
+    folder = _short(tmp_path / "m")
+    rc, out, err = _run(capsys, folder, "--jobs", "1")
+    assert rc == 1, (out, err)
+    assert "run failed: mission a, perm: perm: nokit failure" in out
+    assert "runs: 2 of 3 done;" in out
+    assert not any(x.startswith("mission:a:perm:") for x in out.splitlines())
+    ea_row = next(x for x in out.splitlines() if x.startswith("a ") and " ea " in x)
     assert "run failed" not in ea_row
     assert np.isfinite(float(ea_row.split()[4]))
+
+
+# ---- trap sets side by side ----
+
+def _barrier_like(path):
+    """The default set with each energy tied to its time, ea_x = k_B T0 ln(tau_x / 1e-12 s) kept
+    within 0.1 to 2.0 eV: a second population for these tests (times and steps as the default)."""
+    t = load_traps(DEFAULT_TRAPS)
+    ea_c = np.clip(K_B_EV * t.T0 * np.log(t.tau_c / 1e-12), 0.1, 2.0)
+    ea_e = np.clip(K_B_EV * t.T0 * np.log(t.tau_e / 1e-12), 0.1, 2.0)
+    rows = "".join(f"{a:.17g},{b:.17g},{c:.17g},{d:.17g},{e:.17g}\n"
+                   for a, b, c, d, e in zip(t.tau_c, t.tau_e, t.eta_mV, ea_c, ea_e))
+    path.write_text(f"# T0_K: {t.T0:g}\n# stress_voltage_V: {t.stress_voltage_V:g}\n"
+                    "tau_c_s,tau_e_s,eta_mV,ea_c_eV,ea_e_eV\n" + rows)
+    return path
+
+
+def test_set_names(tmp_path):
+    assert compare.set_name(DEFAULT_TRAPS) == "default"
+    assert compare.set_name(tmp_path / "traps_sky130_pfet_barrier.csv") == "barrier"
+    assert compare.set_name(tmp_path / "other.csv") == "other"
+    # a copy of the default file elsewhere is not the default set
+    assert compare.set_name(tmp_path / "traps_sky130_pfet.csv") == "traps_sky130_pfet"
+    assert compare.trap_sets([DEFAULT_TRAPS, tmp_path / "traps_sky130_pfet_barrier.csv"]) == [
+        ("default", DEFAULT_TRAPS), ("barrier", tmp_path / "traps_sky130_pfet_barrier.csv")]
+
+
+@pytest.mark.parametrize("case, words", [
+    ("twice", "two trap sets named 'default'"),
+    ("same_name", "two trap sets named 'barrier'"),
+    ("colon", "may hold only letters"),
+    ("blank", "may hold only letters"),
+    ("named_default", "named 'default' from its file name"),
+])
+def test_bad_trap_set_names_exit_2(tmp_path, capsys, _root, case, words):
+    folder = _short(tmp_path / "m")
+    a = _barrier_like(tmp_path / "traps_sky130_pfet_barrier.csv")
+    files = {"twice": [DEFAULT_TRAPS, DEFAULT_TRAPS],
+             "same_name": [a, tmp_path / "barrier.csv"],
+             "colon": [tmp_path / "a:b.csv"],
+             "blank": [tmp_path / "a b.csv"],
+             "named_default": [tmp_path / "default.csv"]}[case]
+    for f in files:
+        if not f.exists():
+            shutil.copy(DEFAULT_TRAPS, f)
+    args = [folder, "--jobs", "1"]
+    for f in files:
+        args += ["--traps", f]
+    rc, out, err = _run(capsys, *args)
+    assert rc == 2, (out, err)
+    assert err.startswith("chardrift: input error: option --traps: ") and words in err, err
+    assert "Per mission" not in out
+    with pytest.raises(OptionError):
+        compare.trap_sets(files)
+
+
+def test_miss_keys_carry_the_set_name_but_the_default_keeps_its_form():
+    f = compare.figures([110.01], [100.0])
+    chk = compare.mv_check([11.001], [10.0])
+    g = compare.figures([0.5], [0.05])
+    for tset, mid in (("default", ""), ("barrier", ":barrier")):
+        assert compare.rms_miss_line("hot_cycle", "ea", f, trap_set=tset) == \
+            f"mission:hot_cycle:ea{mid}:rms  10.01 % over 1 points, limit 10 %"
+        assert compare.mv_miss_line("hot_cycle", "perm", chk, trap_set=tset) == \
+            f"mission:hot_cycle:perm{mid}:1mV  1 of 1 points beyond 1 mV, worst 1.001 mV"
+        assert compare.group_miss_line("g", "ea", g, column="1w", trap_set=tset).startswith(
+            f"group:g:ea{mid}:rms  column 1w: no mission")
+        assert compare.stop_miss_line("hot_cycle", "perm", "perm: mission hot_cycle, x\ny",
+                                      trap_set=tset) == \
+            f"mission:hot_cycle:perm{mid}:stop  perm: mission hot_cycle, x y"
+
+
+def _rows(out, name, method):
+    return [x for x in out.splitlines() if x.startswith(f"{name} ") and f" {method} " in x]
+
+
+def test_two_sets_side_by_side(tmp_path, capsys, _root):
+    folder = _short(tmp_path / "m", "a", "g")
+    _short(folder, "flat", "const_300K", T=(300, 300))
+    barrier = _barrier_like(tmp_path / "traps_sky130_pfet_barrier.csv")
+    rc, one, err = _run(capsys, folder, "--jobs", "1")
+    assert rc == 0, err
+    rc, out, err = _run(capsys, folder, "--traps", DEFAULT_TRAPS, "--traps", barrier, "--jobs", "2")
+    assert rc == 0, err
+    lines = out.splitlines()
+    assert f"trap set default: {DEFAULT_TRAPS} (25000 traps)" in lines
+    assert f"trap set barrier: {barrier} (25000 traps)" in lines
+    assert "runs: 12 of 12 done;" in out
+    for name in ("a", "flat"):
+        for method in ("ea", "perm"):
+            rows = _rows(out, name, method)
+            assert [r.split()[2] for r in rows] == ["default", "barrier"]
+            assert all(r.split()[3] == "480" for r in rows)
+            # the default set's row holds the figures of the one-set run
+            assert rows[0].split()[3:] == _rows(one, name, method)[0].split()[2:]
+    # Table 5.3 to 5.5 layout: a column per set under each method
+    i = lines.index("Group g: 1 mission, each mission's final value (layout of Tables 5.3 to 5.5, "
+                    "Section 5.2.5.3)")
+    assert lines[i + 1].split() == ["|", "Ea", "|", "dVthPerm"]
+    assert lines[i + 2].split() == ["|", "default", "barrier", "|", "default", "barrier"]
+    j = one.splitlines().index(lines[i])
+    for k in (3, 4):  # RMS and underestimation rows: the default column as in the one-set run
+        ours = lines[i + k].split("|")
+        alone = one.splitlines()[j + k].split("|")
+        assert ours[0] == alone[0]
+        for col in (1, 2):
+            assert ours[col].split()[0] == alone[col].split()[0]
+    ea = lines[i + 3].split("|")[1].split()
+    assert ea[0] != ea[1]  # the two populations move differently with temperature
+    # Table 7.1 layout: each column holds the sets side by side; the document's figure once
+    i = next(k for k, x in enumerate(lines) if x.startswith("Group const_300K"))
+    assert lines[i + 3].split("|")[1].split() == ["default", "barrier"] * 3
+    row = next(x for x in lines[i:] if x.startswith("CET Ea RMS of rel. error [%]"))
+    assert row.split("|")[2].split() == ["0.00", "0.00", "-", "-"]  # 1Hz, 10Hz
+    doc = next(x for x in lines[i:] if x.startswith("T7.1 22 nm CET RMS"))
+    assert len(doc.split("|")[1].split()) == 3
+    assert out.count("never as a pass mark") == 1
+
+
+def r7_csv(path):
+    """The one-trap set of finding R7: tau_c = 1e7 s, tau_e = 1e6 s at 300 K, eta 1 mV, barrier
+    energies ea_x = k_B T0 ln(tau_x / 1e-12 s)."""
+    ea_c = K_B_EV * 300.0 * math.log(1e7 / 1e-12)
+    ea_e = K_B_EV * 300.0 * math.log(1e6 / 1e-12)
+    path.write_text("# T0_K: 300\n# stress_voltage_V: -1.8\ntau_c_s,tau_e_s,eta_mV,ea_c_eV,ea_e_eV\n"
+                    f"1e7,1e6,1.0,{ea_c!r},{ea_e!r}\n")
+    return path
+
+
+def test_r7_stop_is_a_miss_of_that_mission_method_and_set(tmp_path, capsys, _root):
+    # 20 minutes at 400 K fill the trap to p = 0.614446; 300 K at duty 0.9 never passes 0.473684
+    # (hand calculation in tests/test_transform.py): perm on the one-trap set stops at the change.
+    # The ordinary mission (300 K then 400 K) and every run on the default set finish.
+    onetrap = r7_csv(tmp_path / "traps_sky130_pfet_onetrap.csv")
+    folder = tmp_path / "m"
+    folder.mkdir()
+    (folder / "beyond.yaml").write_text(
+        "name: beyond\ngroup: g\nstress_voltage_V: -1.8\nage: 40min\nphases:\n"
+        "  - {temperature_K: 400, frequency_Hz: 1, duty: 0.9, duration: 20min}\n"
+        "  - {temperature_K: 300, frequency_Hz: 1, duty: 0.9, duration: 20min}\n")
+    _short(folder, "ordinary", "g", T=(300, 400), age="2min")
+    rc, out, err = _run(capsys, folder, "--traps", DEFAULT_TRAPS, "--traps", onetrap, "--jobs", "2")
+    assert rc == 0, (out, err)
+    lines = out.splitlines()
+    assert "runs: 11 of 12 done, 1 stopped (perm: a target beyond reach);" in out
+    assert not any(x.startswith("run failed") for x in lines)
+    stops = [x for x in lines if re.match(r"mission:\S*:stop  ", x)]
+    assert stops == [x for x in lines if x.startswith("mission:beyond:perm:onetrap:stop  ")]
+    assert len(stops) == 1
+    assert ("perm: mission beyond, phases[1] (line 7) at the change 400 K -> 300 K: dVth_perm "
+            "0.614446 mV exceeds 0.473684 mV") in stops[0]
+    for name, method, tset in [(n, x, s) for n in ("beyond", "ordinary") for x in ("ea", "perm")
+                               for s in ("default", "onetrap")]:
+        row = next(r for r in _rows(out, name, method) if r.split()[2] == tset)
+        if (name, method, tset) == ("beyond", "perm", "onetrap"):
+            assert "stopped (listed as a miss): perm: mission beyond" in row
+        else:
+            assert row.split()[3] == ("4800" if name == "beyond" else "240"), row
+            assert np.isfinite(float(row.split()[7])), row
+    assert ("left out of the figures, no value (listed at the end): beyond dVthPerm onetrap "
+            "(perm stopped)") in lines
+    # every miss line keeps the CI form: the key, two blanks, the reason
+    for x in lines:
+        if x.startswith(("mission:", "group:")):
+            key, _, why = x.partition("  ")
+            assert why and " " not in key, x
+
+
+def test_two_sets_same_text_for_a_seed(tmp_path, capsys, _root):
+    folder = _short(tmp_path / "m", "a", "g")
+    _short(folder, "flat", "const_300K", T=(300, 300))
+    barrier = _barrier_like(tmp_path / "traps_sky130_pfet_barrier.csv")
+    args = [folder, "--seed", "11", "--traps", DEFAULT_TRAPS, "--traps", barrier, "--jobs", "2"]
+    outs = [_run(capsys, *args) for _ in range(2)]
+    assert [rc for rc, _, _ in outs] == [0, 0]
+    assert outs[0][1] == outs[1][1]
+    # the seed is used: another gives another reference
+    rc, other, _ = _run(capsys, *[x if x != "11" else "12" for x in args])
+    assert rc == 0 and other != outs[0][1]

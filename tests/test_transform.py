@@ -12,9 +12,10 @@ from chardrift.cli import main
 from chardrift.errors import RunFailed
 from chardrift.missions import load_mission, with_duty
 from chardrift.reference import power_map
-from chardrift.traps import load_traps
+from chardrift.traps import K_B_EV, load_traps
 
 from helpers import make_mission as _mission  # noqa: E402
+from helpers import make_traps
 
 ROOT = Path(__file__).resolve().parent.parent
 TRAPS = ROOT / "tests" / "cases" / "traps_sky130_pfet.csv"
@@ -168,6 +169,58 @@ def test_perm_target_above_the_table_names_mission_phase_and_values(tmp_path):
     assert "dVth_perm 1.999869 mV exceeds 0.999998 mV" in text
 
 
+# ---- R7 of the design review: a target beyond what the new temperature reaches ----
+
+def r7_trap():
+    """One permanent trap, tau_c = 1e7 s, tau_e = 1e6 s at T0 = 300 K, eta 1 mV, barrier energies
+    ea_x = k_B T0 ln(tau_x / tau0), tau0 = 1e-12 s: ea_c = 1.1310022 eV, ea_e = 1.0714757 eV."""
+    ea_c = K_B_EV * 300.0 * math.log(1e7 / 1e-12)
+    ea_e = K_B_EV * 300.0 * math.log(1e6 / 1e-12)
+    return make_traps(1e7, 1e6, 1.0, ea_c, ea_e)
+
+
+def test_r7_one_trap_reaches_more_at_400K_than_300K_ever_gives():
+    # tau_x(T) = tau0 (tau_x(T0) / tau0)^(T0 / T): at 400 K tau_c = 10^(-12 + 19 * 0.75) = 10^2.25
+    # = 177.828 s, tau_e = 10^1.5 = 31.623 s. 1 Hz, duty 0.9: x_c = 0.9 / 177.828 = 0.00506107,
+    # x_e = 0.1 / 31.623 = 0.00316228; 1 - a = 1 - exp(-0.00822335) = 0.00818963,
+    # b = (1 - exp(-x_c)) exp(-x_e) = 0.00504829 * 0.99684272 = 0.00503235; limit b / (1 - a)
+    # = 0.614478; after 1200 periods (20 min) a^1200 = 5.18e-5: p = 0.614446.
+    # At 300 K the fresh limit is (1 - exp(-9e-8)) exp(-1e-7) / (1 - exp(-1.9e-7)) = 9 / 19
+    # = 0.473684: below 0.61, as R7 says (0.61 against 0.47).
+    traps = r7_trap()
+    assert bool(traps.permanent[0])
+    tc, te = traps.times_at(400.0)
+    assert tc[0] == pytest.approx(177.828, rel=1e-5) and te[0] == pytest.approx(31.6228, rel=1e-5)
+    mdl = transform.model(traps)
+    assert mdl.kind(400.0, 1.0, 0.9).dvth_perm(1200) == pytest.approx(0.614446, abs=1e-6)
+    assert mdl.kind(300.0, 1.0, 0.9).table_v[-1] == pytest.approx(0.473684, abs=1e-6)
+
+
+@pytest.mark.parametrize("hot, stops", [("170s", False), ("180s", True), ("20min", True)])
+def test_r7_perm_stops_just_past_the_reach_of_300K(tmp_path, hot, stops):
+    # p after n periods at 400 K: 0.614478 (1 - a^n). n = 170: a^170 = 0.247098, p = 0.462642,
+    # below 0.473684: the run goes on. n = 180: a^180 = 0.227591, p = 0.474628, beyond: it stops.
+    traps = r7_trap()
+    m = _mission(tmp_path, [(400, 1, 0.9, hot), (300, 1, 0.9, "20min")], name="r7")
+    if not stops:
+        tr = transform.perm_transitions(traps, m)
+        assert len(tr) == 1 and tr[0].dvth_perm_before_mV == pytest.approx(0.462642, abs=1e-6)
+        assert tr[0].dvth_perm_after_mV == pytest.approx(tr[0].dvth_perm_before_mV, rel=2e-6)
+        assert np.all(np.isfinite(transform.cet_trace(traps, m, "perm").dvth_mV))
+        return
+    before = {"180s": "0.474628", "20min": "0.614446"}[hot]
+    for run in (lambda: transform.cet_trace(traps, m, "perm"),
+                lambda: transform.cet_shift(traps, m, None, None, "perm")):
+        with pytest.raises(transform.PermBeyondReach) as e:
+            run()
+        assert isinstance(e.value, RunFailed)  # mission and char keep their exit 1
+        text = str(e.value)
+        assert "mission r7" in text and "phases[1]" in text and "400 K -> 300 K" in text
+        assert f"dVth_perm {before} mV exceeds 0.473684 mV" in text
+    # ea has no equivalent time to find: the same mission runs
+    assert np.all(np.isfinite(transform.cet_trace(traps, m, "ea").dvth_mV))
+
+
 # ---- cet_shift ----
 
 def test_cet_shift_matches_the_trace_and_rises_with_duty():
@@ -229,6 +282,24 @@ def test_mission_command_perm_range_error_exit_1(tmp_path, capsys, _root):
     _, err = capsys.readouterr()
     assert rc == 1
     assert "run failed" in err and "mission fill" in err and "phases[1]" in err
+    assert not (tmp_path / "out").exists()
+
+
+def test_mission_command_r7_stop_stays_exit_1(tmp_path, capsys, _root):
+    # compare lists the stop as a miss; mission keeps its run failure (exit 1, nothing written)
+    t = r7_trap()
+    traps = tmp_path / "r7.csv"
+    traps.write_text("# T0_K: 300\n# stress_voltage_V: -1.8\ntau_c_s,tau_e_s,eta_mV,ea_c_eV,ea_e_eV\n"
+                     f"1e7,1e6,1.0,{float(t.ea_c[0])!r},{float(t.ea_e[0])!r}\n")
+    m = tmp_path / "r7.yaml"
+    m.write_text("name: r7\ngroup: g\nstress_voltage_V: -1.8\nphases:\n"
+                 "  - {temperature_K: 400, frequency_Hz: 1, duty: 0.9, duration: 20min}\n"
+                 "  - {temperature_K: 300, frequency_Hz: 1, duty: 0.9, duration: 20min}\n")
+    rc = main(["mission", str(m), "--method", "perm", "--traps", str(traps),
+               "--out", str(tmp_path / "out")])
+    _, err = capsys.readouterr()
+    assert rc == 1
+    assert "run failed" in err and "dVth_perm 0.614446 mV exceeds 0.473684 mV" in err
     assert not (tmp_path / "out").exists()
 
 
