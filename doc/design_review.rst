@@ -66,8 +66,13 @@ Second review: after the first results
      - test or run
      - result
    * - R1 the CET result is decided by the trap population
-     - a barrier-correlated trap set beside the default one in ``compare``
-     - not built yet (plan:barrier)
+     - the barrier-correlated set ``tests/cases/traps_sky130_pfet_barrier.csv`` (same times, steps and
+       flags; tests/test_traps.py); ``compare --traps`` on both sets side by side in CI; views from
+       both sets; doc/method.md, "Which population decides the answer"
+     - built: on the barrier set ea misses the 10 % gate on 9 missions and the 1 mV check on 16
+       (worst 6.800 mV, hot_cycle), each listed; perm passes the 10 % gate everywhere and misses
+       1 mV only on hot_cycle (worst 1.243 mV, listed); hot_cycle_ea_barrier withheld (listed),
+       hot_cycle_perm_barrier written (run: ``.ci/run`` at commit 4fa9314)
    * - R2 delvto carries 92% of the shift
      - ``chardrift.calib``: dvt per size and shift so that the constant-current threshold moves by
        dVth; tests/test_calib.py (the calibrated dvt against a series gate source of dVth, a second
@@ -89,11 +94,16 @@ Second review: after the first results
      - a bus source holds the disabled output; a test that no decision rests on a floating node
      - not built yet (plan:cell_einvp)
    * - R6 CI time with eight cells and more views
-     - CET-driven views on the five twins under a second configuration; stage times measured
-     - not built yet (plan:barrier, plan:cell_oai22); today's CI stage times in doc/bench.md
+     - the CET-driven and barrier views carry the five twins and are signed off by
+       ``signoff/chardrift_cet.toml``; ``.ci/run`` prints the time of each stage
+     - built for the five twins; the eight-cell figure waits for the own cells (plan:cell_oai22);
+       stage times in doc/bench.md
    * - R7 perm can lose its target
-     - ``compare`` lists such a stop as a miss and goes on; the one-trap case as a test
-     - not built yet (plan:barrier)
+     - ``compare`` lists such a stop as a ``stop`` miss and goes on; tests/test_transform.py (the
+       one-trap case stops: p = 0.614446 after 20 min at 400 K, against 9/19 = 0.473684 at 300 K;
+       170 s at 400 K runs on, 180 s stops); tests/test_compare.py (a folder with that mission lists
+       the stop and finishes the others)
+     - pass; no stop on the committed suite with either set
    * - R8 view names need the mission's age
      - tests/test_aged_views.py: ``char --age 1d`` writes ``out/hot_cycle.lib``; ``--age 1w`` in the
        same out folder writes ``out/hot_cycle_1w.lib``; tests/test_views.py

@@ -27,7 +27,7 @@ duty, age 1 day, trap reference with seed 11): `out/hot_cycle.lib`, `out/hot_cyc
 
     chardrift mission missions/hot_cycle.yaml --method trap|ea|perm [--seed 11] [--age 1d] [--duty 0.9]
                       [--traps FILE] [--out out/]
-    chardrift compare missions/ --ref trap --seed 11 [--traps FILE] [--jobs N]
+    chardrift compare missions/ --ref trap --seed 11 [--traps FILE ...] [--jobs N]
     chardrift char cells/ [--mission hot_cycle] [--age 1d] [--method trap|ea|perm] [--traps FILE]
                       [--cells A,B] [--jobs N] [--out out/] [--build build/] [--aged-only]
     chardrift check aging cells/ [--fresh out/fresh_tt_025C_1v80.lib] [--aged out/hot_cycle.lib] [--view hot_cycle]
@@ -40,10 +40,12 @@ duty, age 1 day, trap reference with seed 11): `out/hot_cycle.lib`, `out/hot_cyc
 - `compare` prints, per mission group, the CET map's RMS of relative error and underestimation
   beside the document's Tables 5.3 to 5.5 and 7.1, and per mission and method the 10% RMS gate and
   the 1 mV check against the reference; each miss is printed as a line for signoff/pending.
+  `--traps` is repeatable: several trap sets side by side (CI compares the default set with the
+  barrier-correlated set `tests/cases/traps_sky130_pfet_barrier.csv`).
 - `char` writes `out/<view>.lib`, `out/<view>_derate.csv`, `out/<view>_report.md` and the fresh
   library `out/fresh_tt_025C_1v80.lib`. `<view>` is the mission, then the age where it differs from
   the mission's own `age` (`hot_cycle_1w`), then `_<method>` unless `trap`, then the trap set's
-  name unless the default set. Each PMOS carries its shift at the end of the last stress half
+  name unless the default set (`hot_cycle_perm_barrier`). Each PMOS carries its shift at the end of the last stress half
   before the age, at its own stress duty, through a dvt calibrated so that its constant-current
   threshold moves by exactly that shift; the report lists both per transistor. A CET-driven view
   (`ea`, `perm`) is written only when every PMOS shift in it is within 1 mV of the trap reference;
@@ -67,9 +69,10 @@ folder and renamed. `sheet` and the ss and ff corners are not built yet (signoff
 
 The project needs the sign-off command `signoff` (on the machine's PATH). CI runs
 
-    signoff run signoff/chardrift.toml
+    signoff run signoff/chardrift.toml        # fresh and trap-driven views, planted faults
+    signoff run signoff/chardrift_cet.toml    # CET-driven views and views of the barrier set
 
-after building both views. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+after building the views. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that everything that failed stands on signoff/pending, which CI prints. `.ci/run` is the whole CI.
 
 ## Layout

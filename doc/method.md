@@ -94,6 +94,45 @@ The trace of `chardrift mission missions/hot_cycle.yaml --method trap` (seed 11)
 before is 30.8 mV. The trace and `trap_shift` are separate draws of the same distribution at the
 age (see below).
 
+### The barrier-correlated set
+
+A second population, `tests/cases/traps_sky130_pfet_barrier.csv` (run: `python3 tools/make_traps.py
+--population barrier`, at commit 82a30c1), holds the same traps at T0: the same times, steps and
+permanent flags (the same generator and seed; a test compares the columns row by row). Only its
+activation energies differ. Each is tied to its time through an attempt time, as a thermal
+barrier does:
+
+    ea_x = k_B T0 ln(tau_x(T0) / tau0_x),   x in {c, e}
+
+with log10 tau0_x drawn normal, mean -12, standard deviation one decade (numpy
+`Generator(PCG64(20240917))`, one draw for capture and one for emission per trap), each ea kept
+within 0.1 to 2.0 eV. Both the relation and the distribution of tau0 are assumed, not fitted.
+Why it is physical: a capture or emission over a barrier of height ea happens at the rate
+(1/tau0) exp(-ea / k_B T); a trap that is slow at T0 is slow because its barrier is high, and the
+same high barrier makes it speed up more when the temperature rises. In the default set the
+energies are drawn independently of the times, so one mean energy moves the whole map almost
+correctly; in the barrier set slow traps are activated more strongly than fast ones. No energy was
+clipped (0 of 25,000 at either end, for capture and for emission): the times lie between 1e-6 s
+and 1e14 s, so a clip needs tau0 more than 4 decades from its mean.
+
+Expected DC shift (duty 1) after 1 day, and the eta-weighted mean energies that the `ea` method
+uses (`chardrift.transform.mean_energies`), for each set (run: `reference.expected_shift` with
+`tools/make_traps.py`'s DC mission, at commit 82a30c1):
+
+| | default set | barrier set |
+|---|---|---|
+| 1 d at 300 K | 21.864 mV | 21.864 mV |
+| 1 d at 350 K | 29.197 mV | 34.687 mV |
+| 1 d at 400 K | 35.000 mV | 45.045 mV |
+| mean ea_c, ea_e (eta-weighted) | 0.7004 eV, 0.5522 eV | 1.0370 eV, 1.1205 eV |
+| range of ea_c, ea_e | 0.215-1.164, 0.200-1.015 eV | 0.227-1.687, 0.199-1.682 eV |
+
+At 300 K (= T0) the two sets are one trap set. The barrier set's steps are the default set's,
+scaled for 35 mV at 400 K with the default energies, so the barrier set reaches 45.0 mV there; the
+file's header says so. Its largest analytic seed-to-seed standard deviation over hot_cycle's report
+points is 0.117 mV (default set 0.101 mV; run: `python3 tools/make_traps.py --population barrier
+--check`).
+
 ## Switching-trap reference
 
 `chardrift.reference`. Every trap is a two-state chain (empty, charged); dVth(t) = sum_i
@@ -493,8 +532,9 @@ an `age`.
 
 ## Comparison figures (`chardrift compare`)
 
-`chardrift compare missions/ --ref trap --seed 11 [--method ea,perm] [--group G] [--jobs N]`
-runs, for every mission, the switching-trap reference (`trap_trace`, seed 11) and the CET map
+`chardrift compare missions/ --ref trap --seed 11 [--traps FILE ...] [--method ea,perm] [--group G]
+[--jobs N]` runs, for every trap set (`--traps`, repeatable; default the default set) and every
+mission, the switching-trap reference (`trap_trace`, seed 11) and the CET map
 under each method at the same report points, on `--jobs` worker processes (default: the cores).
 For model m and reference r over a set of points:
 
@@ -518,14 +558,29 @@ the tests read the CSV). Under each table a note says that the document's figure
 22 nm and 130 nm technologies and ours for the sky130 trap set: compared only, never a pass
 mark.
 
-A miss is a finding of the method, printed at the end in a form for signoff/pending:
+With two or more sets, every table shows them side by side (a column per set under Ea and
+dVthPerm; in the Table 7.1 layout a sub-column per set), the document's figure beside them. A set
+is named "default" (the committed default set) or by its file name after `traps_sky130_pfet_`
+("barrier").
 
-    mission:<name>:<method>:rms  <RMS> % over <n> points, limit 10 %
-    mission:<name>:<method>:1mV  <count> of <n> points beyond 1 mV, worst <x> mV
+A miss is a finding of the method, printed at the end in a form for signoff/pending, one line per
+mission, method and set (the set's name is left out for the default set):
 
-Exit 0 when every run ran (misses included); 2 on bad input (a missing or garbled mission or
-folder, a group with no missions, an unknown reference or method, a missing trap set or tables
-file); 1 if a run failed (each named).
+    mission:<name>:<method>[:<set>]:rms   <RMS> % over <n> points, limit 10 %
+    mission:<name>:<method>[:<set>]:rms   no point with a reference of at least 0.1 mV (...)
+    mission:<name>:<method>[:<set>]:1mV   <count> of <n> points beyond 1 mV, worst <x> mV
+    mission:<name>:perm[:<set>]:stop      <message>  (perm could not reach its target)
+    group:<group>:<method>[:<set>]:rms    no mission with a final reference of at least 0.1 mV
+
+A mission and method with no usable point fails its gate (a NaN is never a pass). A perm run that
+stops because a target lies beyond what the new temperature can reach (the second review, R7: one
+permanent trap with tau_c = 1e7 s, tau_e = 1e6 s and barrier energies reaches p = 0.614 after 20
+minutes at 400 K, while a fresh stress at 300 K and duty 0.9 saturates at 9/19 = 0.474) is printed
+as a `stop` miss with its message, and compare goes on with the other runs; `mission` and `char`
+keep the error (exit 1). Exit 0 when every run ran or stopped so (misses included); 2 on bad input
+(a missing or garbled mission or folder, a group with no missions, an unknown reference or method,
+a missing trap set or tables file, a bad set name); 1 if a run failed otherwise or a comparison had
+nothing to compare (each named).
 
 **Results** (run: `python3 -m chardrift compare missions/ --ref trap --seed 11` at commit 08e0ffb,
 8 cores, 9.5 s wall). Groups, each mission's final value:
@@ -587,3 +642,93 @@ components 1.5 to 3.5 decades wide.
   reading from the grid missed the simulated midpoint by more than 4% or 1.5 ps; three rounds, the
   last with none beyond (run: `python3 tools/choose_grid.py cells/ --rounds 3`). The kit's points
   are kept; the extras are committed in cells.yaml.
+
+## The timing error of each method
+
+hot_cycle at 1 d on each trap set: the aged cell_rise of inv_1 (A to Y) and nand3_1 (A to Y, B and
+C high) at the middle point of the kit grid, with the shifts that an aged view takes under trap, ea
+and perm (each PMOS at its own stress duty, the end of the last stress half, calibrated dvt). The
+delays come from separate ngspice runs of the two cells at those shifts in a scratch folder, as the
+aging check simulates them (a ten times finer step), so the withheld view hot_cycle_ea_barrier has
+its row too. The delay error and the shift error are against the trap entry of the same set; the
+hand estimate is the trap view's delay change per mV, (d_trap - d_fresh) / dVth_trap, times the
+shift error (tests/test_method_timing.py compares the ea entry on the barrier set with it: within
+20%, same sign). Run: `python3 tools/method_timing.py --jobs 4` at commit 339195a.
+
+| cell | set | method | dVth (mV) | shift error (mV) | cell_rise (ps) | delay error (ps) | delay error (%) | hand estimate (ps) |
+|---|---|---|---|---|---|---|---|---|
+| inv_1 | default | trap | 30.796 | +0.000 | 142.733 | +0.000 | +0.000 |  |
+| inv_1 | default | ea | 30.975 | +0.178 | 142.768 | +0.035 | +0.025 | +0.033 |
+| inv_1 | default | perm | 30.845 | +0.049 | 142.743 | +0.010 | +0.007 | +0.009 |
+| inv_1 | barrier | trap | 40.261 | +0.000 | 144.613 | +0.000 | +0.000 |  |
+| inv_1 | barrier | ea | 36.221 | -4.040 | 143.809 | -0.804 | -0.556 | -0.768 |
+| inv_1 | barrier | perm | 40.447 | +0.186 | 144.650 | +0.037 | +0.026 | +0.035 |
+| nand3_1 | default | trap | 30.796 | +0.000 | 140.110 | +0.000 | +0.000 |  |
+| nand3_1 | default | ea | 30.975 | +0.178 | 140.144 | +0.034 | +0.024 | +0.032 |
+| nand3_1 | default | perm | 30.845 | +0.049 | 140.119 | +0.009 | +0.006 | +0.009 |
+| nand3_1 | barrier | trap | 40.261 | +0.000 | 141.938 | +0.000 | +0.000 |  |
+| nand3_1 | barrier | ea | 36.221 | -4.040 | 141.156 | -0.782 | -0.551 | -0.747 |
+| nand3_1 | barrier | perm | 40.447 | +0.186 | 141.975 | +0.037 | +0.026 | +0.034 |
+
+Point: slew 0.122474 ns and the middle load of each cell's kit grid; fresh cell_rise inv_1 136.959 ps, nand3_1 134.492 ps.
+
+On the default set both CET methods stay within 0.2 mV of the reference and 0.04 ps (0.03%) of its
+delay. On the barrier set perm stays as close, while ea is 4.0 mV low and its delay 0.8 ps (0.56%)
+fast: the view it would drive is optimistic, and it is withheld by the 1 mV rule.
+
+## Which population decides the answer
+
+The user's question: is a CET map with temperature transformations good enough to drive aged
+timing views? On our two assumed populations the answer depends on the population, and the
+figures below show how (run: `chardrift compare missions/ --ref trap --seed 11 --traps
+tests/cases/traps_sky130_pfet.csv --traps tests/cases/traps_sky130_pfet_barrier.csv` at commit
+4fa9314, 8 cores, 14 s wall). Groups, each mission's final value; the document's figures are for
+its 22 nm and 130 nm technologies, printed for comparison only:
+
+| group | Ea, default | Ea, barrier | Ea, document | dVthPerm, default | dVthPerm, barrier | dVthPerm, document |
+|---|---|---|---|---|---|---|
+| day_300_350K, RMS [%] | 0.85 | 10.99 | 16.94 (Table 5.3); 20.47 (Table 5.5) | 1.28 | 0.67 | 7.68; 15.06 |
+| day_300_350K, underestimation [%] | 100.00 | 100.00 | 100; 100 | 100.00 | 66.67 | 50; 100 |
+| day_300_400K, RMS [%] | 0.63 | 18.56 | 57.39 (Table 5.4) | 1.22 | 0.90 | 6.73 |
+| day_300_400K, underestimation [%] | 33.33 | 100.00 | 100 | 50.00 | 50.00 | 100 |
+| const_hot, RMS / underestimation [%] | 0.88 / 50.00 | 17.40 / 100.00 | no table | 0.74 / 50.00 | 0.19 / 50.00 | no table |
+| short_300_350K (warm_cycle), RMS / underestimation [%] | 0.09 / 100.00 | 14.15 / 100.00 | no table | 0.19 / 100.00 | 0.10 / 0.00 | no table |
+| short_300_400K (hot_cycle), RMS / underestimation [%] | 0.91 / 0.00 | 22.27 / 100.00 | no table | 0.55 / 0.00 | 0.65 / 0.00 | no table |
+
+At 300 K (const_300K, the Table 7.1 layout) the two sets are one set and give the same figures
+(CET RMS 0.39 % to 0.97 % per column, against 2.95 % to 4.72 % in the document).
+
+What drives the difference. The ea method scales every bin of one map by the Arrhenius factor of
+one eta-weighted mean energy of each kind: 0.70 eV (capture) and 0.55 eV (emission) on the default
+set, 1.04 eV and 1.12 eV on the barrier set. On the default set the energies are drawn
+independently of the times, so every bin holds about the same mix of energies and one mean moves
+the whole map almost as each trap would move. On the barrier set the energy rises with the time
+(0.2 to 1.7 eV across the map), so one mean moves the fast bins too far and the slow ones not far
+enough; over a hot day ea then lies below the reference in every group (underestimation 100 %),
+by 11 % to 22 % RMS of the final values. The perm method bins the trap set again at each phase
+temperature with each trap's own energies, so it carries the correlation: 0.19 % to 0.90 % on the
+barrier set. The barrier set's group figures for Ea (11.0 % and 18.6 %) lie between ours on the
+default set and the document's (16.9 % to 57.4 %); its dVthPerm figures stay below the document's.
+
+Which method holds the 1 mV promise on which set (per mission, every report point; the 10 % gate
+per mission):
+- default set: both methods, every one of the 34 missions passes both gates (worst point 0.38 mV
+  for ea, 0.67 mV for perm, as in "Results" above).
+- barrier set, ea: misses the 1 mV check on 16 missions (worst 6.800 mV on hot_cycle, 2,878 of
+  2,880 points beyond) and the 10 % gate on 9 (worst 17.28 % on hot_cycle). Each miss stands on
+  signoff/pending by name; the aged view hot_cycle_ea_barrier is withheld (every PMOS 1.2 to
+  4.0 mV off at the end of the last stress half).
+- barrier set, perm: passes the 10 % gate on every mission (largest 1.86 % RMS, hot_cycle) and the
+  1 mV check on every mission but hot_cycle, where 161 of 2,880 points lie beyond 1 mV (worst
+  1.243 mV; listed). At the point an aged view takes (the end of the last stress half at 1 d) it is
+  within 0.186 mV, so hot_cycle_perm_barrier is written.
+
+The plan quotes 21.1 % RMS (6.8 mV at the end) for mean-energy scaling on such a population,
+measured in review with exact expectations, no binning and its own draw of attempt times; ours on
+hot_cycle, against the sampled reference with the binned map, is 17.28 % RMS over its report points,
+worst 6.800 mV. The two constructions were not reconciled here.
+
+So on a population whose energies follow its times, the mean-energy transformation is not good
+enough to drive an aged view (0.8 ps, 0.56 %, optimistic on inv_1, "The timing error of each
+method"), and the permanent-shift transformation is, at the view's point, though not at every point
+of the trace. Our populations are assumed; which one stands for sky130 is not decided here.
