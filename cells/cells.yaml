@@ -4,7 +4,14 @@
 # macro of the same name (width x height in um). `extra_index_1` / `extra_index_2` (ns / pF) are
 # points added to the kit's grid where 5% between points needs them; the kit's points are kept.
 # The extra points were chosen once by `python3 tools/choose_grid.py cells/ --rounds 3` (fresh and
-# hot_cycle aged views; three rounds, the last with no midpoint beyond 4% and 1.5 ps).
+# hot_cycle aged views; three rounds, the last with no midpoint beyond 4% and 1.5 ps); the own cells'
+# by `python3 tools/choose_grid.py cells/ --cells chardrift__oai22_1,chardrift__mux2t_1,chardrift__einvp_1
+# --rounds 3 --write` (two rounds, the second with no midpoint beyond).
+# Own cells (chardrift__*) take the index grids of the kit cell named by `grid` and the area of
+# its LEF macro; `arc_when: true` gives every timing group its sensitising condition as `when`,
+# `three_state` is the condition under which the output is high impedance, and `disable` defines
+# the three_state_disable measurement (a pull of `pull_kohm` to the other rail; delay from the
+# enable at 50% to a `move_pct` % move of the output).
 cells:
   sky130_fd_sc_hd__inv_1:
     inputs: [A]
@@ -46,3 +53,30 @@ cells:
     area: 3.7536        # 1.38 x 2.72
     extra_index_1: [1.075371]
     extra_index_2: [0.000881605, 0.00222729]
+  chardrift__oai22_1:
+    inputs: [A1, A2, B1, B2]
+    outputs: {Y: "!((A1|A2)&(B1|B2))"}
+    three_state: false
+    grid: sky130_fd_sc_hd__o22ai_1
+    area: 6.256         # 2.30 x 2.72
+    extra_index_1: [0.466527, 1.075371]
+    extra_index_2: [0.000824005, 0.00189193, 0.0043439, 0.009973675, 0.0228997, 0.0525781]
+  chardrift__mux2t_1:
+    inputs: [A0, A1, S]
+    outputs: {X: "(A0&!S)|(A1&S)"}
+    three_state: false
+    grid: sky130_fd_sc_hd__mux2_1
+    area: 11.2608       # 4.14 x 2.72
+    arc_when: true
+    extra_index_1: [1.075371]
+    extra_index_2: [0.000912425, 0.002417665, 0.00640611]
+  chardrift__einvp_1:
+    inputs: [A, TE]
+    outputs: {Z: "!A"}
+    three_state: "!TE"
+    grid: sky130_fd_sc_hd__einvp_1
+    area: 6.256         # 2.30 x 2.72
+    arc_when: true
+    disable: {pull_kohm: 100, move_pct: 10}
+    extra_index_1: [0.466527, 1.075371]
+    extra_index_2: [0.00275429, 0.00384382, 0.00636582, 0.01220364, 0.0257168, 0.0569966]

@@ -12,7 +12,9 @@ from .errors import InputError
 PFET = "chardrift_pfet_01v8_hvt"
 NFET = "chardrift_nfet_01v8"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
-CELL_KEYS = {"inputs", "outputs", "three_state", "grid", "area", "extra_index_1", "extra_index_2"}
+CELL_KEYS = {"inputs", "outputs", "three_state", "grid", "area", "extra_index_1", "extra_index_2",
+             "arc_when", "disable"}
+DISABLE_KEYS = {"pull_kohm", "move_pct"}
 
 
 @dataclass
@@ -32,7 +34,7 @@ class Cell:
     name: str
     inputs: list
     outputs: dict      # output pin -> Liberty function
-    three_state: bool
+    three_state: str   # "" or the Liberty condition under which the (single) output is high impedance
     grid: str
     area: float
     netlist: Path
@@ -41,6 +43,8 @@ class Cell:
     subckt_text: str = ""
     extra_index_1: list = field(default_factory=list)
     extra_index_2: list = field(default_factory=list)
+    arc_when: bool = False      # every timing group carries its sensitising condition as `when`
+    disable: dict = field(default_factory=dict)   # three_state_disable definition: pull_kohm, move_pct
 
     def pmos(self):
         return [d for d in self.devices if d.kind == "p"]
@@ -206,10 +210,37 @@ def load_cells(cells_dir, only=None):
                     evaluate(fn, v)
             except ValueError as e:
                 raise InputError(path, 0, f"cells.{name}.outputs.{out_pin}", str(e))
-        out.append(Cell(name, list(spec["inputs"]), dict(spec["outputs"]), bool(spec.get("three_state", False)),
+        ts = spec.get("three_state", False)
+        if ts is False:
+            ts = ""
+        elif not isinstance(ts, str) or not ts.strip():
+            raise InputError(path, 0, f"cells.{name}.three_state", "false, or the condition under which the "
+                             "output is high impedance (a Liberty expression of the inputs)")
+        else:
+            if len(spec["outputs"]) != 1:
+                raise InputError(path, 0, f"cells.{name}.three_state", "a three-state cell has one output")
+            try:
+                for v in vectors(spec["inputs"]):
+                    evaluate(ts, v)
+            except ValueError as e:
+                raise InputError(path, 0, f"cells.{name}.three_state", str(e))
+        disable = spec.get("disable", {}) or {}
+        if ts:
+            if not isinstance(disable, dict) or set(disable) != DISABLE_KEYS:
+                raise InputError(path, 0, f"cells.{name}.disable", f"a three-state cell needs {sorted(DISABLE_KEYS)}")
+            try:
+                disable = {k: float(v) for k, v in disable.items()}
+            except (TypeError, ValueError):
+                raise InputError(path, 0, f"cells.{name}.disable", "numbers expected") from None
+            if disable["pull_kohm"] <= 0 or not 0 < disable["move_pct"] < 50:
+                raise InputError(path, 0, f"cells.{name}.disable", "pull_kohm > 0 and 0 < move_pct < 50")
+        elif disable:
+            raise InputError(path, 0, f"cells.{name}.disable", "only for a three-state cell")
+        out.append(Cell(name, list(spec["inputs"]), dict(spec["outputs"]), ts,
                         spec["grid"], float(spec["area"]), net, ports, devices, sub,
                         [float(x) for x in spec.get("extra_index_1", [])],
-                        [float(x) for x in spec.get("extra_index_2", [])]))
+                        [float(x) for x in spec.get("extra_index_2", [])],
+                        bool(spec.get("arc_when", False)), disable))
     if wanted is not None:
         missing = set(wanted) - {c.name for c in out}
         if missing:

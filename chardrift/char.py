@@ -1,10 +1,11 @@
 """chardrift char: fresh and aged NLDM characterisation of the cells in ngspice.
 
 Flow: cells.yaml and netlists -> derived devices (build/models) -> `.op` per input vector on the
-fresh netlists (leakage, PMOS gate levels) -> stress duty and trap-reference shift per PMOS ->
-view netlists (build/netlists/<view>/<cell>.spice) -> delay, slew, energy and capacitance decks in
-chunks of about 250 points, one ngspice process each, --jobs workers with one run folder each ->
-Liberty, derate table and report, each written whole under its final name.
+fresh netlists (leakage; every net, for the Vgs stress rule, a three-state output held by a bus
+source) -> stress duty and shift per PMOS, calibrated dvt -> view netlists
+(build/netlists/<view>/<cell>.spice) -> delay, slew, energy and capacitance decks in chunks of
+about 250 points, one ngspice process each, --jobs workers with one run folder each -> Liberty,
+derate table and report, each written whole under its final name.
 """
 
 import dataclasses
@@ -13,6 +14,7 @@ import resource
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -46,16 +48,19 @@ class Arc:
     state: dict        # side inputs
     in_edge: str       # "rise" or "fall" of the related pin
     out_edge: str
+    kind: str = "delay"   # "delay" (combinational), "enable" (output starts at the other rail),
+                          # "disable" (pull resistor to the other rail, delay to a move of the output)
 
 
 @dataclass
 class ArcGroup:
-    """One Liberty timing group: related pin, sense, optional when, and its side states."""
+    """One Liberty timing group: related pin, sense, optional when, its side states, timing_type."""
     out: str
     pin: str
     sense: str
     when: str
     states: list
+    timing_type: str = "combinational"   # or three_state_enable, three_state_disable
 
 
 @dataclass
@@ -74,28 +79,91 @@ def when_of(state):
     return "&".join((p if v else "!" + p) for p, v in state.items())
 
 
+def cube_or_sum(states):
+    """A Liberty condition that is true exactly in the given side states: their common literals where
+    the states are all the vectors of that cube, else the sum of the states."""
+    if not states:
+        raise ValueError("no states")
+    pins = list(states[0])
+    common = {p: states[0][p] for p in pins if all(st[p] == states[0][p] for st in states)}
+    if len(states) == 2 ** (len(pins) - len(common)):
+        return when_of(common) if common else ""
+    return "|".join(f"({when_of(st)})" for st in states)
+
+
+def enabled(cell, vec):
+    """Whether the (three-state) output is driven in this input vector."""
+    return not cell.three_state or not cellmod.evaluate(cell.three_state, vec)
+
+
 def arc_groups(cell):
-    """Timing groups: per output and related pin, the sensitising side states grouped by sense."""
+    """Timing groups: per output and related pin, the sensitising side states grouped by sense.
+
+    A pin with states of both senses gets one group per state with its `when`; a cell with
+    `arc_when` gives every group its sensitising condition as `when`. A three-state output: data
+    arcs only where the output is driven; a pin that switches the output between driven and high
+    impedance gets a three_state_enable group (each side state, the output starting at the other
+    rail) and a three_state_disable group (the project's own definition, section 8)."""
     groups = []
     for out, fn in cell.outputs.items():
         for pin in cell.inputs:
             others = [p for p in cell.inputs if p != pin]
-            by_sense = {}
+            by_sense, switching, edges = {}, [], set()
             for side in cellmod.vectors(others):
-                lo = cellmod.evaluate(fn, {**side, pin: 0})
-                hi = cellmod.evaluate(fn, {**side, pin: 1})
+                v0, v1 = {**side, pin: 0}, {**side, pin: 1}
+                e0, e1 = enabled(cell, v0), enabled(cell, v1)
+                if e0 != e1:
+                    switching.append(side)
+                    edges.add("rise" if e1 else "fall")      # the edge of pin that enables
+                    continue
+                if not e0:
+                    continue
+                lo = cellmod.evaluate(fn, v0)
+                hi = cellmod.evaluate(fn, v1)
                 if lo == hi:
                     continue
                 sense = "positive_unate" if hi > lo else "negative_unate"
                 by_sense.setdefault(sense, []).append(side)
             if len(by_sense) == 1:
                 sense, states = next(iter(by_sense.items()))
-                groups.append(ArcGroup(out, pin, sense, "", states))
+                groups.append(ArcGroup(out, pin, sense, cube_or_sum(states) if cell.arc_when else "", states))
             else:
                 for sense, states in by_sense.items():
-                    for s in states:
-                        groups.append(ArcGroup(out, pin, sense, when_of(s), [s]))
+                    for st in states:
+                        groups.append(ArcGroup(out, pin, sense, when_of(st), [st]))
+            if switching:
+                if len(edges) != 1:
+                    raise InputError(cell.netlist, 0, f"{cell.name}.{pin}",
+                                     "a pin that enables the output must enable with one edge in every state")
+                # enabled by a rising pin: enable positive_unate, disable negative_unate (as the kit's
+                # einvp); by a falling pin, the other way round
+                rise = edges.pop() == "rise"
+                groups.append(ArcGroup(out, pin, "positive_unate" if rise else "negative_unate", "",
+                                       switching, "three_state_enable"))
+                groups.append(ArcGroup(out, pin, "negative_unate" if rise else "positive_unate", "",
+                                       switching, "three_state_disable"))
     return groups
+
+
+def group_arcs(cell, g):
+    """The simulated arcs of one group: (state, in_edge, out_edge, kind)."""
+    fn = cell.outputs[g.out]
+    arcs = []
+    for st in g.states:
+        if g.timing_type == "combinational":
+            for in_edge in ("rise", "fall"):
+                out_edge = in_edge if g.sense == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
+                arcs.append((st, in_edge, out_edge, "delay"))
+        else:
+            en_edge = "rise" if ((g.sense == "positive_unate") == (g.timing_type == "three_state_enable")) else "fall"
+            level = cellmod.evaluate(fn, {**st, g.pin: 1 if en_edge == "rise" else 0})
+            if g.timing_type == "three_state_enable":
+                # the output starts at the other rail and is driven to its level
+                arcs.append((st, en_edge, "rise" if level else "fall", "enable"))
+            else:
+                # the output leaves its driven level; the pull resistor takes it to the other rail
+                arcs.append((st, "fall" if en_edge == "rise" else "rise", "fall" if level else "rise", "disable"))
+    return arcs
 
 
 def grid_of(cell):
@@ -131,18 +199,51 @@ def _sources(cell, vdd, driven_pin, state):
     return "\n".join(lines)
 
 
+BUS_OPEN_OHM = 1e15     # the bus source's resistor while the cell drives its output (open)
+BUS_HOLD_OHM = 1.0      # and while the output is disabled (the bus holds it)
+
+
+def cell_nets(cell):
+    """Every net of the cell's subcircuit: its ports, then the internal nets in device order."""
+    nets = list(cell.ports)
+    for d in cell.devices:
+        for n in (d.d, d.g, d.s, d.b):
+            if n not in nets:
+                nets.append(n)
+    return nets
+
+
+def op_vectors(cell):
+    """(key, vector, bus resistor) of the `.op` deck: the leakage vectors "L<k>" (inputs only; a
+    three-state output left open), and, for a three-state cell, the stress vectors "S<k>" with one
+    more bit, `bus`: the level of a source that holds the output through BUS_HOLD_OHM while it is
+    disabled (low with probability d, like an input; an assumption stated in the report), so that no
+    stress decision rests on a floating node. A cell without a three-state output takes its stress
+    decisions from the leakage vectors."""
+    out = [(f"L{k}", vec, BUS_OPEN_OHM) for k, vec in enumerate(cellmod.vectors(cell.inputs))]
+    if cell.three_state:
+        for k, vec in enumerate(cellmod.vectors(list(cell.inputs) + ["bus"])):
+            ins = {p: v for p, v in vec.items() if p != "bus"}
+            out.append((f"S{k}", vec, BUS_OPEN_OHM if enabled(cell, ins) else BUS_HOLD_OHM))
+    return out
+
+
 def op_deck(cell, view, corner, netlist, models_lines, devices_path):
     common = _common(cell, view, corner, netlist, models_lines, devices_path, f"{cell.name} {view} op")
     pts, order = [], []
-    pmos = cell.pmos()
-    for k, vec in enumerate(cellmod.vectors(cell.inputs)):
-        alters = "\n".join(f"alter V{p} {corner.vdd if v else 0:g}" for p, v in vec.items())
-        probes = " ".join(f"$&v({_node(cell, d.g)})" for d in pmos)
+    probes = " ".join(f"$&v({_node(cell, n)})" for n in cell_nets(cell))
+    for key, vec, r_bus in op_vectors(cell):
+        alters = [f"alter V{p} {corner.vdd if v else 0:g}" for p, v in vec.items() if p != "bus"]
+        if cell.three_state:
+            alters += [f"alter VBUS {corner.vdd if vec.get('bus') else 0:g}", f"alter RBUS {r_bus:g}"]
         pts.append(spice.fill(spice.template("op_point.sp"),
-                              {"alters": alters, "key": k, "probes": probes, "results": "results.txt"}))
-        order.append(vec)
-    deck = spice.fill(spice.template("op.sp"),
-                      {**common, "sources": _sources(cell, corner.vdd, None, {}), "points": "\n".join(pts)})
+                              {"alters": "\n".join(alters), "key": key, "probes": probes, "results": "results.txt"}))
+        order.append((key, vec))
+    sources = _sources(cell, corner.vdd, None, {})
+    if cell.three_state:
+        out = next(iter(cell.outputs))
+        sources += f"\nRBUS {out} zbus {BUS_OPEN_OHM:g}\nVBUS zbus 0 0"
+    deck = spice.fill(spice.template("op.sp"), {**common, "sources": sources, "points": "\n".join(pts)})
     return deck, order
 
 
@@ -150,9 +251,10 @@ def _node(cell, net):
     return net if net in cell.ports else f"xdut.{net}"
 
 
-def _expected(probe, cload):
-    """Expected response time (ns) at a load, interpolated between the probe's two loads."""
-    (c0, e0), (c1, e1) = probe
+def _expected(probe, cload, column=1):
+    """Expected response time (ns) at a load, interpolated between the probe's two loads: column 1
+    the whole response (delay plus slew), column 2 (where a probe gives it) the delay alone."""
+    (c0, e0), (c1, e1) = ((p[0], p[column]) for p in probe)
     e = e0 + (e1 - e0) * (cload - c0) / (c1 - c0)
     return max(e, 0.2 * e0, 1e-3)
 
@@ -164,21 +266,29 @@ def kit_levels():
 
 def delay_points(cell, arc, corner, points, probe, finer=1, levels=None):
     """Point lines of a delay deck: points are (key, slew_ns, cload_pF); finer divides the step.
-    Levels (delay and slew thresholds, slew derate) are the header's (kit.Levels)."""
+    Levels (delay and slew thresholds, slew derate) are the header's (kit.Levels). A disable arc
+    measures from the pin at its input threshold to a move of the output by the cell's move_pct of
+    VDD from its level at that moment, towards the pull resistor's rail."""
     lv = levels or kit_levels()
     vdd = corner.vdd
     v0, v1 = (0.0, vdd) if arc.in_edge == "rise" else (vdd, 0.0)
     lo, hi = (x * vdd for x in lv.slew_band(arc.out_edge))
     vs_trig, vs_targ = (lo, hi) if arc.out_edge == "rise" else (hi, lo)
+    template = "disable_point.sp" if arc.kind == "disable" else "delay_point.sp"
+    move = cell.disable.get("move_pct", 0.0) / 100.0 * vdd
     lines = []
     for key, slew, cl in points:
         ramp = lv.ramp(slew, arc.in_edge)
         est = _expected(probe, cl)
         t0 = DELAY_T0_NS
         window = ramp + est
-        step = min(window / STEPS_PER_WINDOW, est / STEPS_PER_RESPONSE) / finer
-        tstop = t0 + ramp + 4.0 * est + 0.05
-        lines.append(spice.fill(spice.template("delay_point.sp"), {
+        # a disable arc's output moves slowly under the pull resistor: its step follows the delay
+        resp = _expected(probe, cl, 2) if arc.kind == "disable" else est
+        step = min(window / STEPS_PER_WINDOW, resp / STEPS_PER_RESPONSE) / finer
+        # the window: four expected responses; a disable arc's output, a plain RC move under the pull
+        # resistor, ends its slew within 1.1 of its expected response, so 1.5 of it
+        tstop = t0 + ramp + (1.5 if arc.kind == "disable" else 4.0) * est + 0.05
+        lines.append(spice.fill(spice.template(template), {
             "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": f"{t0:.9g}", "t1": f"{t0 + ramp:.9g}",
             "cload": f"{cl:.8g}", "step": f"{step:.9g}", "tstop": f"{tstop:.9g}",
             "tend": f"{tstop - 2 * step:.9g}",
@@ -186,17 +296,30 @@ def delay_points(cell, arc, corner, points, probe, finer=1, levels=None):
             "vout": f"{lv.output(arc.out_edge) * vdd:.9g}",
             "in_edge": arc.in_edge, "out_edge": arc.out_edge,
             "vs_trig": f"{vs_trig:.9g}", "vs_targ": f"{vs_targ:.9g}",
+            "move": f"{'+' if arc.out_edge == 'rise' else '-'} {move:.9g}",
             "key": key, "results": "results.txt"}))
     return "\n".join(lines)
+
+
+def arc_fixture(cell, arc, vdd):
+    """Netlist lines around the cell for one arc: an enabled output starts at the other rail
+    (`.ic`); a disabled output has a pull resistor to the rail it moves to."""
+    if arc.kind == "enable":
+        return f".ic v({arc.out})={0.0 if arc.out_edge == 'rise' else vdd:g}"
+    if arc.kind == "disable":
+        rail = "VPWR" if arc.out_edge == "rise" else "VGND"
+        return f"RPULL {arc.out} {rail} {cell.disable['pull_kohm']:g}k"
+    return ""
 
 
 def delay_deck(cell, arc, view, corner, netlist, models_lines, devices_path, points, probe, finer=1,
                levels=None):
     common = _common(cell, view, corner, netlist, models_lines, devices_path,
                      f"{cell.name} {view} {arc.pin} {arc.in_edge} -> {arc.out} {arc.out_edge} "
-                     f"when {when_of(arc.state) or '-'}")
+                     f"when {when_of(arc.state) or '-'} ({arc.kind})")
     return spice.fill(spice.template("delay.sp"), {
         **common, "sources": _sources(cell, corner.vdd, arc.pin, arc.state), "out": arc.out,
+        "fixture": arc_fixture(cell, arc, corner.vdd),
         "points": delay_points(cell, arc, corner, points, probe, finer, levels)})
 
 
@@ -211,7 +334,7 @@ def cap_deck(cell, pin, state, view, corner, netlist, models_lines, devices_path
             "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": "0.05", "t1": f"{0.05 + ramp:.6g}",
             "step": f"{(ramp + 0.5) / STEPS_PER_WINDOW:.6g}", "tstop": f"{0.05 + ramp + 2.0:.6g}",
             "key": key, "results": "results.txt"}))
-    loads = "\n".join(f"CL{o} {o} 0 {cload:.8g}p" for o in cell.outputs)
+    loads = "\n".join(f"CL{o} {o} 0 {cload:.8g}p" for o in cell.outputs if o != pin)
     return spice.fill(spice.template("cap.sp"), {
         **common, "sources": _sources(cell, vdd, pin, state), "loads": loads, "points": "\n".join(pts)})
 
@@ -245,6 +368,11 @@ def run_delay_deck(folder, name, deck, n):
     return vals
 
 
+class Ops(NamedTuple):
+    leak: list      # [(input vector, i(VVPWR), i(VVPB))]: leakage, output open
+    points: list    # [stress.OpPoint]: the vectors that decide stress (with `bus` for three-state)
+
+
 def run_ops(pool, cell_list, view, corner, netlists, models_lines, devices_path):
     tasks = []
     for cell in cell_list:
@@ -254,36 +382,52 @@ def run_ops(pool, cell_list, view, corner, netlists, models_lines, devices_path)
             rows = _run_deck(folder, f"op_{view}_{cell.name}", deck, "VECTOR")
             if len(rows) != len(order):
                 raise RunFailed(f"{len(rows)} of {len(order)} vectors", rows[0][1] if rows else None)
-            result = []
-            for (f, d, log), vec in zip(rows, order):
-                pm = cell.pmos()
-                if len(f) != 4 + len(pm):
+            nets = cell_nets(cell)
+            leak, points = [], []
+            for (f, d, log), (key, vec) in zip(rows, order):
+                if len(f) != 4 + len(nets) or f[1] != key:
                     raise RunFailed(f"unparsed vector line {' '.join(f)!r}", d, log)
                 ivdd = spice.parse_number(f[2], d, log)
                 ivpb = spice.parse_number(f[3], d, log)
-                gates = {dev.name: spice.parse_number(v, d, log) for dev, v in zip(pm, f[4:])}
-                result.append((vec, ivdd, ivpb, gates))
-            return result
+                v = {n: spice.parse_number(x, d, log) for n, x in zip(nets, f[4:])}
+                point = stress.OpPoint(vec, ivdd, ivpb, v)
+                if key.startswith("L"):
+                    leak.append((vec, ivdd, ivpb))
+                    if not cell.three_state:
+                        points.append(point)
+                else:
+                    points.append(point)
+            return Ops(leak, points)
         tasks.append(task)
     return dict(zip([c.name for c in cell_list], pool.map(tasks)))
 
 
 def leakage_states(cell, ops, vdd):
-    out = []
-    for vec, ivdd, ivpb, _ in ops:
-        out.append((when_of(vec), -(ivdd + ivpb) * vdd * 1e9))   # nW
-    return out
+    return [(when_of(vec), -(ivdd + ivpb) * vdd * 1e9) for vec, ivdd, ivpb in ops.leak]   # nW
+
+
+def driven_nets(cell, vec):
+    """Nets held by a source in an op vector: the supplies, the inputs, and a disabled three-state
+    output (held by the bus source)."""
+    nets = set(cellmod.SUPPLIES) | set(cell.inputs)
+    if cell.three_state and not enabled(cell, {p: v for p, v in vec.items() if p != "bus"}):
+        nets |= set(cell.outputs)
+    return nets
 
 
 # ---- shifts ----------------------------------------------------------------------------------
 
 def pmos_duties(cell, ops, vdd):
-    """Per PMOS: the function mission duty -> its stress duty, as gate-low flags per vector."""
-    flags = {}
-    op_vectors = [(vec, gates) for vec, _, _, gates in ops]
-    for dev in cell.pmos():
-        flags[dev.name] = stress.gate_low(op_vectors, dev.name, vdd)
-    return flags
+    """Per PMOS: its stress flags per op vector (Vgs at most -VDD/2 at that vector's `.op`, the
+    source being the higher channel terminal). A vector where a net that decides a stress has no DC
+    path to a source fails the run."""
+    for point in ops.points:
+        bad = stress.undriven(cell, point, vdd, driven_nets(cell, point.vec))
+        if bad:
+            raise RunFailed(f"{cell.name}: in vector {when_of(point.vec)} the net(s) "
+                            + ", ".join(f"{n} of {dev}" for dev, n in bad)
+                            + " decide a stress with no DC path to a source")
+    return {dev.name: stress.stress_flags(ops.points, dev, vdd) for dev in cell.pmos()}
 
 
 @dataclass
@@ -425,16 +569,20 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
         res = CellResult(cell, i1, i2, leakage=leakage_states(cell, ops[cell.name], corner.vdd))
         results[cell.name] = res
         grid_pts = [(f"{i}_{j}", s, c) for i, s in enumerate(i1) for j, c in enumerate(i2)]
-        for g in arc_groups(cell):
-            for si, state in enumerate(g.states):
-                for in_edge in ("rise", "fall"):
-                    out_edge = in_edge if g.sense == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
-                    arc = Arc(g.out, g.pin, state, in_edge, out_edge)
-                    meta.append((cell, g, si, arc, grid_pts))
-        # capacitance: first sensitising state of the pin's first group, a middle slew, smallest load
+        groups = arc_groups(cell)
+        for gi, g in enumerate(groups):
+            for state, in_edge, out_edge, kind in group_arcs(cell, g):
+                meta.append((cell, gi, Arc(g.out, g.pin, state, in_edge, out_edge, kind), grid_pts))
+        # input capacitance: first sensitising state of the pin's first group, a middle slew, smallest load
+        caps = []
         for pin in cell.inputs:
-            gs = [g for g in arc_groups(cell) if g.pin == pin]
-            state = gs[0].states[0] if gs else {p: 0 for p in cell.inputs if p != pin}
+            gs = [g for g in groups if g.pin == pin]
+            caps.append((pin, gs[0].states[0] if gs else {p: 0 for p in cell.inputs if p != pin}))
+        # a three-state output: its capacitance with the driver off (every input at a disabling level)
+        if cell.three_state:
+            off = next(v for v in cellmod.vectors(cell.inputs) if not enabled(cell, v))
+            caps.append((next(iter(cell.outputs)), off))
+        for pin, state in caps:
             deck = cap_deck(cell, pin, state, view, corner, netlists[cell.name], models_lines, devices_path,
                             slew=i1[len(i1) // 2], cload=i2[0], levels=levels)
 
@@ -450,15 +598,18 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
 
     # probes: expected response at the smallest and the largest load, fastest slew (one run per arc)
     probe_tasks = []
-    for k, (cell, g, si, arc, grid_pts) in enumerate(meta):
+    for k, (cell, gi, arc, grid_pts) in enumerate(meta):
         i1, i2 = results[cell.name].index_1, results[cell.name].index_2
         pts = [(f"p{j}", i1[0], c) for j, c in ((0, i2[0]), (1, i2[-1]))]
-        # the probe's own window is generous: 2 ns, plus 400 ns a pF (a 40 kOhm driver) at the largest load
-        coarse = ((i2[0], 2.0), (i2[-1], 2.0 + 400.0 * i2[-1]))
+        # the probe's own window is generous: 2 ns, plus 400 ns a pF (ten time constants of a 40 kOhm
+        # driver) at the largest load, and for a disable arc five time constants of the pull resistor
+        # with that load (kOhm x pF = ns)
+        extra = 5.0 * cell.disable["pull_kohm"] * i2[-1] if arc.kind == "disable" else 0.0
+        coarse = ((i2[0], 2.0, 2.0), (i2[-1], 2.0 + 400.0 * i2[-1] + extra, 2.0 + 400.0 * i2[-1] + extra))
         deck = delay_deck(cell, arc, view, corner, netlists[cell.name], models_lines, devices_path, pts, coarse,
                           levels=levels)
 
-        def probe_task(folder, k=k, deck=deck, pts=pts):
+        def probe_task(folder, k=k, deck=deck, pts=pts, kind=arc.kind):
             rows = _run_deck(folder, f"probe_{view}_{k}", deck, "POINT")
             if len(rows) != 2:
                 raise RunFailed("probe gave no two points", rows[0][1] if rows else None)
@@ -466,12 +617,12 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
             for (f, d, log), (_, _, c) in zip(rows, pts):
                 dly = spice.parse_number(f[2], d, log) * 1e9
                 slw = spice.parse_number(f[3], d, log) * 1e9 / levels.derate
-                out.append((c, max(dly, 0.0) + slw))
+                out.append((c, max(dly, 0.0) + slw, max(dly, 1e-3)))
             return out
         probe_tasks.append(probe_task)
     probes = pool.map(probe_tasks)
 
-    for k, (cell, g, si, arc, grid_pts) in enumerate(meta):
+    for k, (cell, gi, arc, grid_pts) in enumerate(meta):
         for c0 in range(0, len(grid_pts), CHUNK_POINTS):
             chunk = grid_pts[c0:c0 + CHUNK_POINTS]
             deck = delay_deck(cell, arc, view, corner, netlists[cell.name], models_lines, devices_path,
@@ -493,13 +644,12 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
     for cell in cell_list:
         res = results[cell.name]
         n1, n2 = len(res.index_1), len(res.index_2)
-        for g in arc_groups(cell):
+        for gi, g in enumerate(arc_groups(cell)):
             tables = {}
             for out_edge in ("rise", "fall"):
                 best = None
-                for k, (c, gg, si, arc, _) in enumerate(meta):
-                    if c.name != cell.name or gg.out != g.out or gg.pin != g.pin or gg.when != g.when \
-                            or arc.out_edge != out_edge:
+                for k, (c, gj, arc, _) in enumerate(meta):
+                    if c.name != cell.name or gj != gi or arc.out_edge != out_edge:
                         continue
                     d = np.zeros((n1, n2))
                     s = np.zeros((n1, n2))
@@ -513,10 +663,11 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                                                        res.index_2[j], out_edge)
                     best = slowest(best, (d, s, e))
                 if best is None:
-                    raise RunFailed(f"{cell.name}: no {out_edge} arc from {g.pin}")
+                    raise RunFailed(f"{cell.name}: no {out_edge} arc from {g.pin} ({g.timing_type})")
                 tables[f"cell_{out_edge}"] = best[0]
                 tables[f"{out_edge}_transition"] = best[1]
-                tables[f"{out_edge}_power"] = best[2]
+                if g.timing_type == "combinational":
+                    tables[f"{out_edge}_power"] = best[2]
             res.groups.append((g, tables))
     return [results[c.name] for c in cell_list], ops
 
@@ -699,9 +850,11 @@ def cmd_char(args):
         if fresh is None:
             fresh_for_derate = tables_from_liberty(out / f"{fresh_view}.lib", aged, TIMING_TABLES)
         rows = derate_rows(fresh_for_derate, aged)
-        npts = sum(len(r.index_1) * len(r.index_2) * sum(2 * len(g.states) for g, _ in r.groups) for r in aged)
+        npts = sum(len(r.index_1) * len(r.index_2) * sum(len(group_arcs(r.cell, g)) for g, _ in r.groups)
+                   for r in aged)
         rep = report_md(view, mission, args.method, age_s, corner, traps, args.seed, shifts,
-                        hot, cpu, time.time() - t_start, npts * (2 if fresh is not None else 1))
+                        hot, cpu, time.time() - t_start, npts * (2 if fresh is not None else 1),
+                        [c.name for c in cell_list if c.three_state])
         write_atomic(out / f"{view}.lib", lib_aged)
         written.append(out / f"{view}.lib")
         write_atomic(out / f"{view}_derate.csv", derate_csv(rows))

@@ -72,13 +72,13 @@ def _sim_delay(cell, group, netlist, folder, name, slew, load, corner, models_li
     return worst
 
 
-def aging_check(cells_dir, fresh_lib, aged_lib, view, build="build", jobs=1):
+def aging_check(cells_dir, fresh_lib, aged_lib, view, build="build", jobs=1, only=None):
     """One AgingRow per cell: its first timing group's cell_rise at the kit grid's middle point,
     read from the timing group of that related pin and `when`, and simulated in that group's side
     states."""
     corner = char.KIT_CORNER
     build = Path(build)
-    cell_list = cellmod.load_cells(cells_dir)
+    cell_list = cellmod.load_cells(cells_dir, only)
     devices_path = devices.write_devices(build, corner.process)
     models_lines = kit.model_lines(corner.process)
     pool = spice.Pool(build / "runs" / f"aging_check_{view}", jobs)
@@ -129,7 +129,8 @@ def aging_report(rows, view):
 def cmd_check(args):
     if args.what != "aging":
         raise InputError("check", 0, "what", f"unknown check {args.what!r} (aging)")
-    rows = aging_check(args.cells_dir, args.fresh, args.aged, args.view, args.build, args.jobs or 1)
+    only = args.cells.split(",") if getattr(args, "cells", None) else None
+    rows = aging_check(args.cells_dir, args.fresh, args.aged, args.view, args.build, args.jobs or 1, only)
     print(aging_report(rows, args.view))
     failed = [r for r in rows if not r.passed]
     if failed:

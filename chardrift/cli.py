@@ -110,6 +110,8 @@ def _parser():
                    help="work folder of the char runs that wrote the views; default build")
     k.add_argument("--jobs", type=int, default=None,
                    help="ngspice workers, one ngspice process each, an integer >= 1; default 1")
+    k.add_argument("--cells", default=None,
+                   help="comma-separated subset of cells.yaml (the cells of the views); default every cell")
 
     s = sub.add_parser("sheet", help="Verilog, SDF and plots (not built yet)")
     s.add_argument("--lib", required=True, help="Liberty view the sheet is made from")

@@ -24,11 +24,17 @@ def _head(title, view, mission, method, age_s, traps, seed):
             "period); the value at the age is printed beside it"]
 
 
-def report_md(view, mission, method, age_s, corner, traps, seed, shifts, hot, cpu_s, wall_s, npoints):
+def report_md(view, mission, method, age_s, corner, traps, seed, shifts, hot, cpu_s, wall_s, npoints,
+              three_state=()):
     L = _head("Aged view", view, mission, method, age_s, traps, seed)
     L += [f"- corner: {corner.name} (process {corner.process}, {corner.vdd:g} V, {corner.temp_c:g} C)",
           "- dvt: calibrated per size and shift so that the constant-current threshold "
-          "(|Id| = 100 nA x W/L at |Vds| = 0.9 V) moves by dVth (chardrift.calib)"]
+          "(|Id| = 100 nA x W/L at |Vds| = 0.9 V) moves by dVth (chardrift.calib)",
+          "- stress duty: a PMOS is stressed in an input vector when Vgs (gate less the higher channel "
+          "terminal) is at most -VDD/2 at that vector's `.op`, every input low with probability d"]
+    if three_state:
+        L.append("- assumption: a disabled three-state output (" + ", ".join(three_state) + ") is held by a bus "
+                 "whose level is low with probability d, like an input")
     if hot:
         L.append(f"- {EXTRAPOLATION_NOTE}; the cells are simulated at the corner's temperature")
     if method == "trap":

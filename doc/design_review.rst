@@ -88,11 +88,18 @@ Second review: after the first results
      - pass: equal to the printed digits; hot_cycle at 1 d, duty 0.9: 30.796 mV at the end of the
        last stress half, 23.420 mV at the age
    * - R4 the gate-low rule mis-stresses stacks and pass gates
-     - stress by Vgs at the ``.op``, with the own cells
-     - not built yet (plan:cell_oai22, plan:cell_mux2t)
+     - stress by Vgs at the ``.op`` (``chardrift.stress.stressed``); tests/test_stress.py (oai22's
+       16 vectors at the switch level, a transmission-gate PMOS, the limit in both orders);
+       tests/test_own_cells.py (the duties from the product's ``.op`` of the oai22 and mux2t netlists)
+     - pass: oai22 at d = 0.9 gives 0.9, 0.8829, 0.9, 0.8829 (gate-low rule 0.9 for each); mux2t's
+       TG0 PMOS passing a low A0 is not stressed; the twins' duties are unchanged
    * - R5 a floating tri-state output decides the stress
-     - a bus source holds the disabled output; a test that no decision rests on a floating node
-     - not built yet (plan:cell_einvp)
+     - the disabled output is held by a bus source whose level is one more input bit (low with
+       probability d); every run checks at the switch level that each net deciding a stress has a DC
+       path to a source (``chardrift.stress.undriven``, fails the run otherwise); tests/test_stress.py,
+       tests/test_own_cells.py
+     - pass: einvp's 8 stress vectors carry ``bus``, no deciding net floats; data PMOS 0.9, enable
+       PMOS 0.09 at d = 0.9
    * - R6 CI time with eight cells and more views
      - the CET-driven and barrier views carry the five twins and are signed off by
        ``signoff/chardrift_cet.toml``; ``.ci/run`` prints the time of each stage

@@ -63,19 +63,20 @@ def test_writer_reads_back():
 
 
 def test_derate_ratio_hand_calculation():
-    c = cellmod.Cell("x_inv", ["A"], {"Y": "!A"}, False, "g", 1.0, Path("x"))
+    c = cellmod.Cell("x_inv", ["A"], {"Y": "!A"}, "", "g", 1.0, Path("x"))
     i1, i2 = [0.01, 0.1], [0.001, 0.01]
     fresh = _result(c, i1, i2, 1.0)
     aged = _result(c, i1, i2, 1.0)
     aged.groups[0][1]["cell_rise"][1, 0] = 1.12 * fresh.groups[0][1]["cell_rise"][1, 0]
     rows = liberty.derate_rows([fresh], [aged])
-    row = [r for r in rows if r[4] == "cell_rise" and r[5] == 1 and r[6] == 0][0]
+    row = [r for r in rows if r[5] == "cell_rise" and r[6] == 1 and r[7] == 0][0]
+    assert row[4] == "combinational"
     # fresh cell_rise[1][0] = 1.0 + 0 + 2/100 = 1.02 ns; aged 1.12 x 1.02 = 1.1424 ns; ratio 1.12
-    assert row[9] == pytest.approx(1.02)
-    assert row[10] == pytest.approx(1.1424)
-    assert row[11] == pytest.approx(1.12)
-    other = [r for r in rows if r[4] == "cell_fall"][0]
-    assert other[11] == pytest.approx(1.0)
+    assert row[10] == pytest.approx(1.02)
+    assert row[11] == pytest.approx(1.1424)
+    assert row[12] == pytest.approx(1.12)
+    other = [r for r in rows if r[5] == "cell_fall"][0]
+    assert other[12] == pytest.approx(1.0)
 
 
 def test_ratio_of_a_non_positive_fresh_value_is_nan():
@@ -85,25 +86,73 @@ def test_ratio_of_a_non_positive_fresh_value_is_nan():
     assert liberty.ratio(0.1, 0.2) == pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("name", ["fresh_tt_025C_1v80", "hot_cycle"])
-def test_committed_sample_has_every_pin_arc_sense_and_when(root, name):
-    lib = parse_liberty((root / "libraries" / f"{name}.lib").read_text())
-    cells = {c.name: c for c in cellmod.load_cells(root / "cells")}
-    got = {str(g.args[0]).strip('"'): g for g in lib.get_groups("cell")}
+def _q(v):
+    return str(v).strip('"') if v is not None else None
+
+
+def check_sample(lib_path, cells):
+    """A written library against cells.yaml (cells: name -> Cell): the same cells and pins, each
+    output's function, its three_state (present and equal to cells.yaml's for a three-state output,
+    absent otherwise), and its timing groups exactly as char.arc_groups gives them: related_pin,
+    timing_sense, timing_type and when, each with its four tables."""
+    lib = parse_liberty(Path(lib_path).read_text())
+    got = {_q(g.args[0]): g for g in lib.get_groups("cell")}
     assert set(got) == set(cells)
     for cname, cell in cells.items():
-        pins = {str(p.args[0]).strip('"'): p for p in got[cname].get_groups("pin")}
-        assert set(pins) == set(cell.inputs) | set(cell.outputs)
+        pins = {_q(p.args[0]): p for p in got[cname].get_groups("pin")}
+        assert set(pins) == set(cell.inputs) | set(cell.outputs), cname
         for out, fn in cell.outputs.items():
-            assert str(pins[out]["function"]).strip('"') == fn
-            want = sorted((g.pin, g.sense, g.when) for g in char.arc_groups(cell) if g.out == out)
-            have = sorted((str(t["related_pin"]).strip('"'), str(t["timing_sense"]).strip('"'),
-                           str(t["when"]).strip('"') if t["when"] is not None else "")
+            assert _q(pins[out]["function"]) == fn, cname
+            if cell.three_state:
+                assert _q(pins[out]["three_state"]) == cell.three_state, cname
+            else:
+                assert pins[out]["three_state"] is None, cname
+            want = sorted((g.pin, g.sense, g.timing_type, g.when) for g in char.arc_groups(cell) if g.out == out)
+            have = sorted((_q(t["related_pin"]), _q(t["timing_sense"]), _q(t["timing_type"]), _q(t["when"]) or "")
                           for t in pins[out].get_groups("timing"))
             assert have == want, cname
             for t in pins[out].get_groups("timing"):
                 for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    assert len(t.get_groups(table)) == 1
+                    assert len(t.get_groups(table)) == 1, (cname, _q(t["related_pin"]), _q(t["timing_type"]), table)
+
+
+@pytest.mark.parametrize("name", ["fresh_tt_025C_1v80", "hot_cycle"])
+def test_committed_sample_has_every_pin_arc_sense_and_when(root, name):
+    cells = {c.name: c for c in cellmod.load_cells(root / "cells")}
+    assert any(c.three_state for c in cells.values())      # the three_state check has a cell to look at
+    check_sample(root / "libraries" / f"{name}.lib", cells)
+
+
+def test_sample_check_fails_on_a_wrong_or_missing_three_state_or_timing_type(tmp_path, root):
+    """The committed-sample check on a library written from cells.yaml's einvp and inv_1: it passes
+    as written; it fails with three_state removed from the einvp, added to inv_1, or with another
+    condition, and with a three_state_disable group written as combinational or a when dropped."""
+    cells = {c.name: c for c in cellmod.load_cells(root / "cells", only=["chardrift__einvp_1",
+                                                                         "sky130_fd_sc_hd__inv_1"])}
+    i1, i2 = [0.01, 0.1], [0.001, 0.01]
+    results = []
+    for c in cells.values():
+        r = _result(c, i1, i2, 1.0)
+        r.pin_cap.update({o: (0.002, 0.002) for o in c.outputs})
+        results.append(r)
+    good = liberty.write_liberty("v", char.KIT_CORNER, HEADER, results, comment=["test"])
+    path = tmp_path / "v.lib"
+    path.write_text(good)
+    check_sample(path, cells)
+    a = good.index('cell ("sky130_fd_sc_hd__inv_1")')
+    b = good.find("    cell (", a + 1)
+    head, inv, tail = good[:a], good[a:b if b > 0 else len(good)], good[b if b > 0 else len(good):]
+    assert inv.count('function : "!A";') == 1
+    bad = [good.replace('three_state : "!TE";', ""),
+           good.replace('three_state : "!TE";', 'three_state : "TE";'),
+           head + inv.replace('function : "!A";', 'function : "!A";\n            three_state : "!A";') + tail,
+           good.replace('timing_type : "three_state_disable";', 'timing_type : "combinational";'),
+           good.replace('when : "TE";', "", 1)]
+    for k, text in enumerate(bad):
+        assert text != good, k
+        path.write_text(text)
+        with pytest.raises(AssertionError):
+            check_sample(path, cells)
 
 
 def test_committed_hot_cycle_inv_1_rises_slower_and_falls_as_fresh(root):

@@ -9,7 +9,7 @@ than four fifths of the relative bound or three quarters of the absolute one (4%
 on the grown grid until nothing misses or the round count is reached, and prints (or, with --write,
 writes) the extra points into cells.yaml. The kit's points are always kept.
 
-    python3 tools/choose_grid.py cells/ --mission hot_cycle [--rounds 3] [--jobs N] [--write]
+    python3 tools/choose_grid.py cells/ --mission hot_cycle [--rounds 3] [--jobs N] [--cells A,B] [--write]
 """
 
 import argparse
@@ -83,8 +83,9 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     ap.add_argument("--build", default="build/choose_grid")
     ap.add_argument("--write", action="store_true")
+    ap.add_argument("--cells", default=None, help="comma-separated subset of cells.yaml (default: every cell)")
     args = ap.parse_args(argv)
-    cell_list = cellmod.load_cells(args.cells_dir)
+    cell_list = cellmod.load_cells(args.cells_dir, args.cells.split(",") if args.cells else None)
     corner = char.KIT_CORNER
     build = Path(args.build)
     pool = spice.Pool(build / "runs", args.jobs)

@@ -1,7 +1,8 @@
 * chardrift delay, slew and energy deck: @{title}
 * Filled by chardrift.char. Input: a straight ramp whose time between the header's slew thresholds
 * is the table slew times slew_derate_from_library. Delay between the header's input and output
-* thresholds; output slew between its slew thresholds; supply charge over the window.
+* thresholds; output slew between its slew thresholds; supply charge over the window. The fixture
+* line: `.ic` for an enable arc (the output starts at the other rail), a pull resistor for a disable arc.
 * One ngspice process sweeps its points with alter; one thread.
 @{models}
 .include "@{devices}"
@@ -15,6 +16,7 @@ VVNB VNB 0 0
 @{sources}
 XDUT @{ports} @{cell}
 CLOAD @{out} 0 1f
+@{fixture}
 .control
 set num_threads=1
 @{points}

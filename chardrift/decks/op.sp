@@ -1,6 +1,6 @@
 * chardrift operating-point deck: @{title}
-* Filled by chardrift.char. For each input vector: supply currents (leakage) and the gate node of
-* every PMOS (stress duty: a gate below VDD/2 counts as low).
+* Filled by chardrift.char. For each input vector: supply currents (leakage) and the voltage of
+* every net of the cell (stress duty: a PMOS is stressed when its Vgs is at most -VDD/2).
 @{models}
 .include "@{devices}"
 .include "@{netlist}"

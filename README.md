@@ -5,6 +5,11 @@ switching-trap reference gives each PMOS its threshold shift at its own stress d
 applied through BSIM4 `delvto` in ngspice, and chardrift writes fresh and aged NLDM Liberty, a
 derate table (aged/fresh per arc and table point) and a report of the shifts.
 
+Cells (cells/cells.yaml, own netlists): five twins of kit cells (inv_1, inv_4, nand3_1, nand2_1,
+buf_1, under the kit's names) and three own cells, chardrift__oai22_1, chardrift__mux2t_1 (a
+transmission-gate mux2) and chardrift__einvp_1 (a tri-state inverter with three_state_enable and
+three_state_disable arcs; the disable arc by the project's own definition, doc/method.md).
+
 Method and equations: doc/method.md; the review findings and what covers them: doc/design_review.rst.
 What is not built yet, and every unmet figure: signoff/pending.
 

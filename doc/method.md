@@ -317,14 +317,59 @@ for 50 mV the threshold moves by 50.01 mV (tests/test_devices.py, limit 50 +- 2 
 ## Stress duty of each PMOS
 
 A mission phase's duty d is the share of each period that every primary input is low; the
-inputs are taken as independent, each low with probability d. For each input vector a ngspice
-`.op` gives every PMOS gate node; below VDD/2 counts as low. A PMOS's stress duty is
+inputs are taken as independent, each low with probability d. A PMOS is under stress in an input
+vector when its gate is low and its source (the higher of its two channel terminals) is high:
 
-    d_PMOS = sum over vectors v with the gate low of  prod_i (d if v_i = 0 else 1 - d)
+    Vgs = V(g) - max(V(d), V(s)) <= -VDD/2     at that vector's ngspice `.op`
 
-So a PMOS driven by an input gets d, and one driven by an inverted input gets 1 - d (buf_1's
-output stage: 0.1 for a 90% mission). Source and body levels are not considered (a conservative
-simplification).
+(`chardrift.stress.stressed`; exactly -VDD/2 counts as stressed). The `.op` deck
+(`chardrift/decks/op.sp`) prints every net of the cell for every vector. A PMOS's stress duty is
+
+    d_PMOS = sum over the vectors v in which it is stressed of  prod_i (d if v_i = 0 else 1 - d)
+
+For the twins every PMOS has its source at VPWR, so the rule is the gate-low rule of the first
+results: a PMOS driven by an input gets d, one driven by an inverted input 1 - d (buf_1's output
+stage: 0.1 for a 90% mission); the twins' duties and shifts are unchanged. It differs for the
+lower PMOS of a series pair (oai22), whose source is an internal node, and for a transmission-gate
+PMOS, which sees Vgs near 0 while it passes a low level.
+
+No decision rests on a floating node. A disabled three-state output is held at the `.op` by a
+source standing for the bus (1 Ohm to a source at 0 or VDD; open while the cell drives the output),
+whose level is one more input bit, `bus`, low with probability d: an assumption, stated in each
+report. Leakage is taken from separate vectors with the output open. In every vector the run checks
+at the switch level (an NMOS conducts with its gate above VDD/2, a PMOS below) that every net that
+decides a stress has a DC path to a source: a PMOS's gate always, its channel nets while its gate
+is low (with the gate above VDD/2 no channel level can make Vgs <= -VDD/2). A net that decides and
+floats fails the run (`chardrift.stress.undriven`).
+
+Hand calculation for chardrift__oai22_1 at d = 0.9 (PA1 at VPWR, then net pa, then PA2 at Y; PB1,
+pb, PB2 the same; at the switch level): each vector with its weight, the output, the two stack
+nets, the PMOS under stress, and those that the gate-low rule would count but the Vgs rule does not.
+
+| A1 A2 B1 B2 | weight | Y | pa | pb | stressed | gate low, not stressed |
+|---|---|---|---|---|---|---|
+| 0 0 0 0 | 0.6561 | VDD | VDD | VDD | PA1, PA2, PB1, PB2 |  |
+| 0 0 0 1 | 0.0729 | VDD | VDD | VDD | PA1, PA2, PB1 |  |
+| 0 0 1 0 | 0.0729 | VDD | VDD | VDD | PA1, PA2, PB2 |  |
+| 0 0 1 1 | 0.0081 | VDD | VDD | float | PA1, PA2 |  |
+| 0 1 0 0 | 0.0729 | VDD | VDD | VDD | PA1, PB1, PB2 |  |
+| 0 1 0 1 | 0.0081 | 0 | VDD | VDD | PA1, PB1 |  |
+| 0 1 1 0 | 0.0081 | 0 | VDD | 0 | PA1 | PB2 |
+| 0 1 1 1 | 0.0009 | 0 | VDD | float | PA1 |  |
+| 1 0 0 0 | 0.0729 | VDD | VDD | VDD | PA2, PB1, PB2 |  |
+| 1 0 0 1 | 0.0081 | 0 | 0 | VDD | PB1 | PA2 |
+| 1 0 1 0 | 0.0081 | 0 | 0 | 0 | - | PA2, PB2 |
+| 1 0 1 1 | 0.0009 | 0 | 0 | float | - | PA2 |
+| 1 1 0 0 | 0.0081 | VDD | float | VDD | PB1, PB2 |  |
+| 1 1 0 1 | 0.0009 | 0 | float | VDD | PB1 |  |
+| 1 1 1 0 | 0.0009 | 0 | float | 0 | - | PB2 |
+| 1 1 1 1 | 0.0001 | 0 | float | float | - |  |
+
+Summed: PA1 and PB1 0.9 (= d), PA2 and PB2 0.8829 (= d (d + (1 - d) d^2)), against 0.9 for each
+under the gate-low rule. Where pa floats (A1 and A2 high), both PMOS of that pair have their gates
+high and the node decides nothing. tests/test_stress.py holds this calculation at the switch
+level; tests/test_own_cells.py compares it with the duties that `chardrift char` takes from its
+ngspice `.op` of the netlist.
 
 ### Shift at the age
 
@@ -344,6 +389,110 @@ hot_cycle at 1 d, trap, seed 11, duty 0.9: 30.796 mV at the end of the last stre
 The CET-driven views take the same point for their 1 mV check: the CET trace at the PMOS's duty,
 read at the end of the last stress half, against the trap trace at the same point.
 
+## Own cells
+
+The three own cells use only the derived devices `chardrift_nfet_01v8` and
+`chardrift_pfet_01v8_hvt` (chardrift: architecture, section 7 "Cells"), all with l = 0.15 um, PMOS bodies on VPB
+and NMOS bodies on VNB. Port order is inputs, then VGND VNB VPB VPWR, then the output, as for the
+kit twins. Each cell takes its index grids from the kit cell named by `grid` in cells.yaml, and its
+area from that kit cell's LEF macro. Device terminals are listed as d g s b.
+
+### chardrift__oai22_1: Y = !((A1|A2)&(B1|B2))
+
+grid sky130_fd_sc_hd__o22ai_1; area 6.256 um^2 (2.30 x 2.72).
+
+| device | kind | w (um) | d | g | s | b |
+|---|---|---|---|---|---|---|
+| XMNA1 | nfet | 0.65 | Y | A1 | nab | VNB |
+| XMNA2 | nfet | 0.65 | Y | A2 | nab | VNB |
+| XMNB1 | nfet | 0.65 | nab | B1 | VGND | VNB |
+| XMNB2 | nfet | 0.65 | nab | B2 | VGND | VNB |
+| XMPA1 | pfet hvt | 1.0 | pa | A1 | VPWR | VPB |
+| XMPA2 | pfet hvt | 1.0 | Y | A2 | pa | VPB |
+| XMPB1 | pfet hvt | 1.0 | pb | B1 | VPWR | VPB |
+| XMPB2 | pfet hvt | 1.0 | Y | B2 | pb | VPB |
+
+Internal nets: nab (between the two parallel NMOS pairs), pa and pb (the midpoints of the two
+series PMOS pairs). The pull-down is A1 || A2 at the output in series with B1 || B2 at VGND; the
+pull-up is the series pair A1 (at VPWR) then A2 (at Y) in parallel with the series pair B1 then B2.
+Sizes are the plan's N 0.65 / P 1.0 for every device. The lower PMOS of each pair (XMPA2, XMPB2)
+has an internal node as its source, so its stress depends on the upper device's gate as well as
+its own; this is the case that chardrift: architecture, section 7 "Cells", names for the
+source-level stress rule.
+
+### chardrift__mux2t_1: X = S ? A1 : A0, Liberty function (A0&!S)|(A1&S)
+
+grid sky130_fd_sc_hd__mux2_1; area 11.2608 um^2 (4.14 x 2.72).
+
+| device | kind | w (um) | d | g | s | b | role |
+|---|---|---|---|---|---|---|---|
+| XMNS | nfet | 0.42 | sb | S | VGND | VNB | select inverter |
+| XMPS | pfet hvt | 0.64 | sb | S | VPWR | VPB | select inverter |
+| XMNT0 | nfet | 0.42 | m | sb | A0 | VNB | TG0, on at S = 0 |
+| XMPT0 | pfet hvt | 0.64 | m | S | A0 | VPB | TG0, on at S = 0 |
+| XMNT1 | nfet | 0.42 | m | S | A1 | VNB | TG1, on at S = 1 |
+| XMPT1 | pfet hvt | 0.64 | m | sb | A1 | VPB | TG1, on at S = 1 |
+| XMNM | nfet | 0.42 | mb | m | VGND | VNB | first output inverter |
+| XMPM | pfet hvt | 0.64 | mb | m | VPWR | VPB | first output inverter |
+| XMNX | nfet | 0.65 | X | mb | VGND | VNB | output inverter |
+| XMPX | pfet hvt | 1.0 | X | mb | VPWR | VPB | output inverter |
+
+Internal nets: sb (S inverted), m (the transmission-gate node), mb (m inverted). An inverter on S
+gives sb; TG0 passes A0 to m while S is low and TG1 passes A1 while S is high; two inverters
+(m -> mb -> X) restore the level so that X is driven by the cell and not through a transmission
+gate from an input. The select inverter, the transmission gates and the first output inverter
+use the small sizes N 0.42 / P 0.64, since each drives only internal gate load; the output
+inverter uses N 0.65 / P 1.0, the drive of the twins' inv_1. The transmission-gate PMOS (XMPT0,
+XMPT1) sees no stress while it passes a low level, the second case that section names.
+
+### chardrift__einvp_1: Z = !A while TE is high, else high impedance
+
+grid sky130_fd_sc_hd__einvp_1; area 6.256 um^2 (2.30 x 2.72). cells.yaml: three_state "!TE",
+disable {pull_kohm: 100, move_pct: 10} (the project's own disable definition: a 100 kOhm pull to
+the other rail, delay from TE at 50% to a 10% move of the output).
+
+| device | kind | w (um) | d | g | s | b | role |
+|---|---|---|---|---|---|---|---|
+| XMPA | pfet hvt | 1.0 | pz | A | VPWR | VPB | data, pull-up |
+| XMPE | pfet hvt | 1.0 | Z | teb | pz | VPB | enable, pull-up |
+| XMNE | nfet | 0.65 | Z | TE | nz | VNB | enable, pull-down |
+| XMNA | nfet | 0.65 | nz | A | VGND | VNB | data, pull-down |
+| XMNT | nfet | 0.42 | teb | TE | VGND | VNB | enable inverter |
+| XMPT | pfet hvt | 0.64 | teb | TE | VPWR | VPB | enable inverter |
+
+Internal nets: pz, nz (the stack midpoints) and teb (TE inverted). The output stack is VPWR - P(A)
+- pz - P(teb) - Z - N(TE) - nz - N(A) - VGND, with the enable devices next to Z so that a disabled
+cell leaves Z on two off devices; the stack uses N 0.65 / P 1.0 like the twins' inv_1 and the
+enable inverter, which drives only the gate of XMPE, N 0.42 / P 0.64.
+
+### DC check
+
+For every input vector an ngspice `.op` (ngspice 45, tt models, 25 C, VDD 1.8 V) puts each driven
+output within 10% of VDD of the rail its function gives; for einvp, with a 1 MOhm resistor from Z
+to VDD/2, the disabled output (TE low) stays within 5% of VDD/2 of VDD/2 (high impedance) and the
+enabled output follows !A. Run `python3 -m pytest -q tests/test_own_cells.py -s` gave: oai22 and
+mux2t at 0.0000 V or 1.8000 V in every vector, matching the truth table; einvp Z = 0.9000 V at
+TE = 0 (A = 0 and A = 1), 1.7925 V at A = 0, TE = 1 and 0.0025 V at A = 1, TE = 1 (each against
+the 1 MOhm pull to 0.9 V).
+
+### Aging of the own cells (hot_cycle at 1 d)
+
+Stress duties at d = 0.9 (`out/hot_cycle_report.md` of `chardrift char cells/ --mission hot_cycle`;
+Vgs rule): oai22 XMPA1 and XMPB1 0.9, XMPA2 and XMPB2 0.8829 (30.630 mV against 30.796 mV); mux2t
+XMPS 0.9, XMPT0 0.09, XMPT1 0.01, XMPM 0.9, XMPX 0.1; einvp XMPA 0.9, XMPE 0.09, XMPT 0.9 (XMPE's
+source is net pz, which is at 0 V whenever A is high, so it is stressed only with TE high and A
+low). The twins' tables are unchanged by the Vgs rule: every timing table of the five twins in the
+rebuilt samples equals the earlier ones to the last digit written.
+
+einvp's TE to Z enable arc whose output rises is slower aged than fresh at 105 of its 117 table
+entries (ratio up to 1.052) and faster at 12, the slowest TE ramps (1.075 and 1.5 ns) into the
+smallest loads (ratio down to 0.938). `python3 bench/einvp_enable_split.py` shows why: at a 1.5 ns
+ramp into 2.4 fF the enable rise takes 82.49 ps fresh, 77.30 ps with all three PMOS aged, 74.19 ps
+with only the TE inverter's PMOS (XMPT) aged and 85.53 ps with only the output stack aged. The aged
+inverter PMOS lets go of teb sooner while TE rises slowly, so teb falls and the enable device turns
+on earlier; that outweighs the slower output stack where the ramp is slow and the load small. At
+the middle of the kit grid the aged arc is slower (181.89 ps against 174.92 ps).
+
 ## Characterisation
 
 - Header (units, delay thresholds, slew thresholds, `slew_derate_from_library`) from the kit's
@@ -357,8 +506,9 @@ read at the end of the last stress half, against the trap trace at the same poin
   `.param`, `.include`, a comment or a blank line fails with file and line, so nothing the models
   need is dropped.
 - Decks are templates in `chardrift/decks/`: `delay.sp` with `delay_point.sp` (delay, slew and
-  supply charge), `op.sp` with `op_point.sp` (leakage and PMOS gate levels per vector), `cap.sp`
-  with `cap_point.sp` (input capacitance).
+  supply charge) or `disable_point.sp` (a three_state_disable arc), `op.sp` with `op_point.sp`
+  (leakage and every net per vector), `cap.sp` with `cap_point.sp` (pin capacitance), `calib.sp`
+  with `calib_point.sp` (the constant-current threshold of the calibration).
 - Input: a straight ramp from rail to rail whose time between the slew thresholds is the table
   slew times `slew_derate_from_library` (with the kit's 20/80% and 1.0: full ramp slew/0.6). Delay
   from the input threshold of the input's edge to the output threshold of the output's edge (50%
@@ -368,6 +518,21 @@ read at the end of the last stress half, against the trap trace at the same poin
 - Side inputs: every sensitising state of the other inputs is simulated, and each table entry is
   the slowest state's delay (with that state's slew and energy). Where one pin has states of both
   senses (a non-unate function), the Liberty carries one timing group per state with its `when`.
+  A cell with `arc_when: true` in cells.yaml (mux2t, einvp) gives every timing group its
+  sensitising condition as `when`: the common literals of its states where they are all the vectors
+  of that cube (mux2t's A0: `!S`; einvp's A: `TE`), else the sum of the states.
+- Three-state output (einvp: `three_state : "!TE"`): data arcs only where the output is driven
+  (A to Z `when "TE"`); from TE a `three_state_enable` group (TE rising; each state of A, the
+  output starting at the other rail by `.ic`, delay and slew measured as for a combinational arc;
+  cell_rise from A low, cell_fall from A high; no internal_power is written for TE) and a `three_state_disable`
+  group by the project's own definition (cells.yaml `disable`, and a comment in the Liberty group):
+  a pull resistor of 100 kOhm from the output to the other rail, delay from TE at its input
+  threshold to a move of the output by 10% of VDD from its level at that moment; the transition
+  tables of a disable group are the output's move between the slew thresholds under that resistor.
+  The output's `capacitance` is its charge over a full swing with the driver off (TE low) divided by
+  VDD. signoff does not re-simulate disable arcs; tests/test_disable.py checks one entry of each
+  edge against a second simulation from a different deck (waveform written by ngspice, crossing
+  found in numpy), within 2% or 1 ps.
 - Transient step by count: the step is the smaller of (ramp + expected response)/300 and
   (expected response)/100, where the expected response (delay plus slew at the fastest slew) comes
   from a probe run of each arc at its smallest and largest load, interpolated in load. A ten times
