@@ -32,6 +32,10 @@ def report_md(view, mission, method, age_s, corner, traps, seed, shifts, hot, cp
           "(|Id| = 100 nA x W/L at |Vds| = 0.9 V) moves by dVth (chardrift.calib)",
           "- stress duty: a PMOS is stressed in an input vector when Vgs (gate less the higher channel "
           "terminal) is at most -VDD/2 at that vector's `.op`, every input low with probability d"]
+    own = sorted({r.cell for r in shifts if not r.cell.startswith("sky130_fd_sc_hd__")})
+    if own:
+        L.append("- kit tables: the own cells (" + ", ".join(own) + ") have no kit table; signoff's reference "
+                 "compares the kit twins only")
     if three_state:
         L.append("- assumption: a disabled three-state output (" + ", ".join(three_state) + ") is held by a bus "
                  "whose level is low with probability d, like an input")

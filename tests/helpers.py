@@ -26,3 +26,19 @@ def make_mission(tmp_path, phases, age=None, name="m"):
     p = tmp_path / f"{name}.yaml"
     p.write_text(text)
     return load_mission(p)
+
+
+def fresh_ops(tmp, cell_names, devices_file):
+    """The cells' fresh netlists (dvt 0) in tmp and chardrift's `.op` of them: (cells, {name: Ops})."""
+    from pathlib import Path
+
+    from chardrift import cells, char, kit, spice
+    root = Path(__file__).resolve().parent.parent
+    cl = cells.load_cells(root / "cells", list(cell_names))
+    nets = {}
+    for c in cl:
+        nets[c.name] = tmp / f"{c.name}.spice"
+        nets[c.name].write_text(cells.view_netlist(c, {}))
+    ops = char.run_ops(spice.Pool(tmp / "runs", 2), cl, "t", char.KIT_CORNER, nets, kit.model_lines("tt"),
+                       devices_file)
+    return cl, ops

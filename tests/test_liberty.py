@@ -156,7 +156,7 @@ def test_sample_check_fails_on_a_wrong_or_missing_three_state_or_timing_type(tmp
 
 
 def test_committed_hot_cycle_inv_1_rises_slower_and_falls_as_fresh(root):
-    """Issue 2 acceptance: at the middle of the kit grid, the aged inv_1's cell_rise is slower than
+    """At the middle of the kit grid, the aged inv_1's cell_rise is slower than
     fresh (the PMOS carries the shift) and its cell_fall within 0.5% of fresh (the NMOS does not)."""
     from chardrift.interp import bilinear
     from chardrift.kit import kit_grid

@@ -172,17 +172,10 @@ def test_misses_limits(root):
 # ---- stress duties from the product's own .op of the netlists (Vgs rule, section 7) ----------
 
 @pytest.fixture(scope="module")
-def own_ops(tmp_path_factory, devices_file, root):
-    from chardrift import char, kit, spice
+def own_ops(tmp_path_factory, devices_file):
+    from helpers import fresh_ops
     need_tools()
-    tmp = tmp_path_factory.mktemp("own_ops")
-    cl = cells.load_cells(root / "cells", only=OWN)
-    nets = {}
-    for c in cl:
-        nets[c.name] = tmp / f"{c.name}.spice"
-        nets[c.name].write_text(cells.view_netlist(c, {}))
-    ops = char.run_ops(spice.Pool(tmp / "runs", 2), cl, "t", char.KIT_CORNER, nets, kit.model_lines("tt"),
-                       devices_file)
+    cl, ops = fresh_ops(tmp_path_factory.mktemp("own_ops"), OWN, devices_file)
     return {c.name: (c, ops[c.name]) for c in cl}
 
 

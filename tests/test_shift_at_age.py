@@ -7,8 +7,7 @@ import sys
 
 import pytest
 
-from chardrift import cells as cellmod
-from chardrift import char, kit, missions, repo, spice, traps
+from chardrift import char, missions, repo, traps
 from conftest import ROOT, need_tools
 
 
@@ -25,15 +24,10 @@ def _mission_csv(tmp_path, duty):
 
 @pytest.fixture(scope="module")
 def shifts(tmp_path_factory, devices_file):
+    from helpers import fresh_ops
     need_tools()
-    tmp = tmp_path_factory.mktemp("ops")
-    cl = cellmod.load_cells(ROOT / "cells", ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__buf_1"])
-    nets = {}
-    for c in cl:
-        nets[c.name] = tmp / f"{c.name}.spice"
-        nets[c.name].write_text(cellmod.view_netlist(c, {}))
-    ops = char.run_ops(spice.Pool(tmp / "runs", 2), cl, "t", char.KIT_CORNER, nets, kit.model_lines("tt"),
-                       devices_file)
+    cl, ops = fresh_ops(tmp_path_factory.mktemp("ops"), ["sky130_fd_sc_hd__nand3_1", "sky130_fd_sc_hd__buf_1"],
+                        devices_file)
     mission = missions.load_mission(repo.MISSIONS / "hot_cycle.yaml")
     ts = traps.load_traps(repo.TRAPS)
     return {(s.cell, s.device): s for s in char.aged_shifts(cl, ops, char.KIT_CORNER, ts, mission,

@@ -48,3 +48,24 @@ loaded):
 
 Ratio 8.35: starting the simulator and loading the models for every point costs about eight times
 the transient itself. Both give the same delays (largest difference 0.0000%).
+
+## CI stages
+
+`.ci/run` on a clean clone with an empty HOME at commit 20bf138, 8 cores (other processes shared
+the machine at times); each stage's wall time as `.ci/run` prints it (`CI stage: ...`):
+
+| stage | wall |
+|---|---|
+| install and tests (`python3 -m pytest -q -rx`, 501 tests) | 167 s |
+| fresh and hot_cycle views, eight cells (`chardrift char cells/ --mission hot_cycle`) | 134 s |
+| the twins' views for the CET configuration in out/cet: fresh and hot_cycle (66.0 s), hot_cycle_barrier (36.1 s), hot_cycle_ea (40.8 s), hot_cycle_perm (37.4 s), hot_cycle_ea_barrier (withheld, no tables), hot_cycle_perm_barrier (37.8 s) | 226 s |
+| aging checks of the six written aged views | 45 s |
+| compare on both trap sets | 8 s |
+| `signoff run signoff/chardrift.toml` (four fault builds: 264 s) | 271 s |
+| `signoff run signoff/chardrift_cet.toml` | 9 s |
+| whole | 860 s |
+
+CPU a table point, from the views' reports of that run (probes, operating points, calibration and
+capacitance included): 75.5 ms for the eight cells' fresh and hot_cycle views (13,268 points,
+1,002 s of CPU), 73.8 to 83.5 ms for the twins' views. The fault builds re-characterise the
+eight-cell hot_cycle view each; they are the largest stage with the tests.
