@@ -40,8 +40,10 @@ First review: ordinary operation, limits, budgets
      - fault arrhenius_sign (tests/faults/), whose build re-characterises only the trap view hot_cycle
      - caught by rebuilt in CI's ``signoff run`` (faults 4 of 4)
    * - L4 disable arcs
-     - own disable definition
-     - not built yet (einvp)
+     - own disable definition (cells.yaml ``disable``, a comment in each Liberty disable group);
+       tests/test_disable.py: one entry of each edge against a second simulation from a different
+       deck, and a deck whose output never moves fails with deck and log
+     - pass: 121.895 against 121.817 ps and 215.987 against 216.032 ps (limit 2% or 1 ps)
    * - L5 perm on long missions
      - dVth_perm tabulated per phase kind and inverted by interpolation and 4 bisection steps; ``python3 bench/run_bench.py``
      - a 1-year perm trace of hot_cycle in 70.4 s on one core (doc/bench.md)
@@ -103,8 +105,8 @@ Second review: after the first results
    * - R6 CI time with eight cells and more views
      - the CET-driven and barrier views carry the five twins and are signed off by
        ``signoff/chardrift_cet.toml``; ``.ci/run`` prints the time of each stage
-     - built for the five twins; the eight-cell figure waits for the own cells (plan:cell_oai22);
-       stage times in doc/bench.md
+     - built: with the eight cells in the main configuration and the twins' CET and barrier views in
+       ``out/cet``, ``.ci/run`` took 860 s on 8 cores (commit 20bf138; stage times in doc/bench.md)
    * - R7 perm can lose its target
      - ``compare`` lists such a stop as a ``stop`` miss and goes on; tests/test_transform.py (the
        one-trap case stops: p = 0.614446 after 20 min at 400 K, against 9/19 = 0.473684 at 300 K;
