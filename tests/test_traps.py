@@ -52,6 +52,17 @@ def test_committed_trap_set():
     assert np.array_equal(traps.permanent, traps.tau_e > TAU_PERM)
 
 
+def _same_trap_file(made, committed):
+    """The same header lines, and the numbers to 6 significant digits (one unit in the last digit
+    allowed across platforms)."""
+    head = [line for line in committed if line.startswith("#")]
+    assert [line for line in made if line.startswith("#")] == head
+    a = np.loadtxt(made[len(head) + 1:], delimiter=",")
+    b = np.loadtxt(committed[len(head) + 1:], delimiter=",")
+    assert a.shape == b.shape == (25_000, 5)
+    assert np.allclose(a, b, rtol=2e-5, atol=0)
+
+
 def test_committed_trap_set_is_what_the_generator_makes(tmp_path):
     spec = importlib.util.spec_from_file_location("make_traps", ROOT / "tools" / "make_traps.py")
     make_traps = importlib.util.module_from_spec(spec)
@@ -59,13 +70,7 @@ def test_committed_trap_set_is_what_the_generator_makes(tmp_path):
     out = tmp_path / "traps.csv"
     make_traps.write(out, make_traps.scaled(), make_traps.COUNT, make_traps.SEED)
     made, committed = out.read_text().splitlines(), TRAPS.read_text().splitlines()
-    head = [line for line in committed if line.startswith("#")]
-    assert [line for line in made if line.startswith("#")] == head
-    # numbers to 6 significant digits; allow one unit in the last digit across platforms
-    a = np.loadtxt(made[len(head) + 1:], delimiter=",")
-    b = np.loadtxt(committed[len(head) + 1:], delimiter=",")
-    assert a.shape == b.shape == (25_000, 5)
-    assert np.allclose(a, b, rtol=2e-5, atol=0)
+    _same_trap_file(made, committed)
 
 
 def test_default_path_is_found_from_the_package_repository():
@@ -258,13 +263,7 @@ def test_barrier_tool_prints_the_clipped_share(barrier_run):
 def test_committed_barrier_set_is_what_the_generator_makes(barrier_run):
     out, _ = barrier_run
     made, committed = out.read_text().splitlines(), BARRIER.read_text().splitlines()
-    head = [line for line in committed if line.startswith("#")]
-    assert [line for line in made if line.startswith("#")] == head
-    # numbers to 6 significant digits; allow one unit in the last digit across platforms
-    a = np.loadtxt(made[len(head) + 1:], delimiter=",")
-    b = np.loadtxt(committed[len(head) + 1:], delimiter=",")
-    assert a.shape == b.shape == (25_000, 5)
-    assert np.allclose(a, b, rtol=2e-5, atol=0)
+    _same_trap_file(made, committed)
 
 
 def test_default_population_option_writes_the_default_set(tmp_path):

@@ -132,6 +132,13 @@ def _g6(x):
     return f"{x:.6g}"
 
 
+def _components_text():
+    """Header lines of the time distribution, shared by both populations."""
+    lines = [f"#     {name}: weight {w}, mean ({mean[0]}, {mean[1]}), sd ({sd[0]}, {sd[1]}), correlation {rho}"
+             for name, w, mean, sd, rho in COMPONENTS]
+    return lines + [f"#   truncated to 1e{LOG_TAU_RANGE[0]:g} s .. 1e{LOG_TAU_RANGE[1]:g} s;"]
+
+
 def _write_file(path, head, arrays):
     """The header lines, then the lines the loader reads, the column line and one row per trap."""
     tau_c, tau_e, eta, ea_c, ea_e = arrays
@@ -155,12 +162,7 @@ def write(path, arrays, count, seed):
         f"# (numpy Generator(PCG64({seed})), {count} traps). Not to be edited: run the tool to write it again.",
         "# ASSUMED distribution, not fitted to any measurement (method description, Trap set):",
         "#   (log10 tau_c, log10 tau_e) at T0 from two bivariate normal components,",
-    ]
-    for name, w, mean, sd, rho in COMPONENTS:
-        lines.append(f"#     {name}: weight {w}, mean ({mean[0]}, {mean[1]}), sd ({sd[0]}, {sd[1]}), "
-                     f"correlation {rho}")
-    lines += [
-        f"#   truncated to 1e{LOG_TAU_RANGE[0]:g} s .. 1e{LOG_TAU_RANGE[1]:g} s;",
+    ] + _components_text() + [
         f"#   eta exponential, mean {eta.mean():.6g} mV (scaled: 1 d DC stress at 400 K expects "
         f"{DC_TARGET_MV:g} mV);",
         f"#   ea_c normal ({EA_C_EV[0]}, sd {EA_C_EV[1]}) eV, ea_e normal ({EA_E_EV[0]}, sd {EA_E_EV[1]}) eV,"
@@ -223,12 +225,7 @@ def write_barrier(path, arrays, clipped, count, seed, tau0_seed=TAU0_SEED):
         "# ASSUMED relation and distribution, not fitted to any measurement (method description, Trap set):",
         "#   tau_c, tau_e, eta at T0 as in the default set (same generator and seed, same permanent flags):",
         "#   (log10 tau_c, log10 tau_e) at T0 from two bivariate normal components,",
-    ]
-    for name, w, mean, sd, rho in COMPONENTS:
-        lines.append(f"#     {name}: weight {w}, mean ({mean[0]}, {mean[1]}), sd ({sd[0]}, {sd[1]}), "
-                     f"correlation {rho}")
-    lines += [
-        f"#   truncated to 1e{LOG_TAU_RANGE[0]:g} s .. 1e{LOG_TAU_RANGE[1]:g} s;",
+    ] + _components_text() + [
         f"#   eta exponential, mean {eta.mean():.6g} mV (scaled with the default set's energies: there "
         f"1 d DC stress at 400 K expects {DC_TARGET_MV:g} mV);",
         "#   energies tied to the times through an attempt time, as a thermal barrier does:",
