@@ -237,6 +237,18 @@ def _compute(folder, dvth_mV, w, l, process, temp_c, vdd, vds, devices_path, mod
             "vth0_V": vth0, "steps": steps, "runs": len(runs)}
 
 
+def _known(sig, process, temp_c, vdd, key, entries):
+    """A calibration already made: from memory, else from the disk cache's entries (a callable,
+    read only when memory does not hold it), kept in memory; None when neither holds it."""
+    mkey = (sig, process, float(temp_c), float(vdd), key)
+    if mkey not in _memory:
+        found = entries()
+        if key not in found:
+            return None
+        _memory[mkey] = found[key]
+    return _memory[mkey]
+
+
 def calibrate(dvth_mV, w, l, process="tt", temp_c=25.0, vdd=1.8, *, folder, devices_path,
               models_lines=None, build=None, vds=VDS):
     """dvt (V) of a chardrift_pfet_01v8_hvt of w x l (um) whose constant-current threshold is
@@ -244,19 +256,15 @@ def calibrate(dvth_mV, w, l, process="tt", temp_c=25.0, vdd=1.8, *, folder, devi
     cache under build/calib is read and written."""
     models_lines = kit.model_lines(process) if models_lines is None else models_lines
     sig = signature(devices_path, models_lines)
-    mkey = (sig, process, float(temp_c), float(vdd), _entry_key(w, l, vds, dvth_mV))
-    if mkey in _memory:
-        return _memory[mkey]["dvt"]
+    key = _entry_key(w, l, vds, dvth_mV)
     path = cache_path(build, process, temp_c, vdd) if build is not None else None
-    if path is not None:
-        entries = _load(path, sig)
-        if mkey[-1] in entries:
-            _memory[mkey] = entries[mkey[-1]]
-            return entries[mkey[-1]]["dvt"]
+    rec = _known(sig, process, temp_c, vdd, key, lambda: _load(path, sig) if path is not None else {})
+    if rec is not None:
+        return rec["dvt"]
     rec = _compute(folder, dvth_mV, w, l, process, temp_c, vdd, vds, devices_path, models_lines)
-    _memory[mkey] = rec
+    _memory[(sig, process, float(temp_c), float(vdd), key)] = rec
     if path is not None:
-        _save(path, sig, process, float(temp_c), float(vdd), {mkey[-1]: rec})
+        _save(path, sig, process, float(temp_c), float(vdd), {key: rec})
     return rec["dvt"]
 
 
@@ -272,11 +280,9 @@ def calibrate_all(requests, process, temp_c, vdd, build, devices_path, models_li
     found, missing = {}, {}
     for w, l, dv in requests:
         key = _entry_key(w, l, vds, dv)
-        mkey = (sig, process, float(temp_c), float(vdd), key)
-        if mkey in _memory:
-            found[key] = _memory[mkey]
-        elif key in entries:
-            found[key] = _memory[mkey] = entries[key]
+        rec = _known(sig, process, temp_c, vdd, key, lambda: entries)
+        if rec is not None:
+            found[key] = rec
         elif key not in missing:
             missing[key] = (w, l, dv)
 

@@ -92,7 +92,8 @@ def cube_or_sum(states):
 
 
 def enabled(cell, vec):
-    """Whether the (three-state) output is driven in this input vector."""
+    """Whether the (three-state) output is driven in this input vector (a `bus` bit is ignored:
+    the condition names inputs only)."""
     return not cell.three_state or not cellmod.evaluate(cell.three_state, vec)
 
 
@@ -223,8 +224,7 @@ def op_vectors(cell):
     out = [(f"L{k}", vec, BUS_OPEN_OHM) for k, vec in enumerate(cellmod.vectors(cell.inputs))]
     if cell.three_state:
         for k, vec in enumerate(cellmod.vectors(list(cell.inputs) + ["bus"])):
-            ins = {p: v for p, v in vec.items() if p != "bus"}
-            out.append((f"S{k}", vec, BUS_OPEN_OHM if enabled(cell, ins) else BUS_HOLD_OHM))
+            out.append((f"S{k}", vec, BUS_OPEN_OHM if enabled(cell, vec) else BUS_HOLD_OHM))
     return out
 
 
@@ -410,7 +410,7 @@ def driven_nets(cell, vec):
     """Nets held by a source in an op vector: the supplies, the inputs, and a disabled three-state
     output (held by the bus source)."""
     nets = set(cellmod.SUPPLIES) | set(cell.inputs)
-    if cell.three_state and not enabled(cell, {p: v for p, v in vec.items() if p != "bus"}):
+    if cell.three_state and not enabled(cell, vec):
         nets |= set(cell.outputs)
     return nets
 
@@ -563,13 +563,13 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
         netlists[cell.name] = path
     if ops is None:
         ops = run_ops(pool, cell_list, view, corner, netlists, models_lines, devices_path)
-    results, tasks, meta = {}, [], []
+    results, tasks, meta, cell_groups = {}, [], [], {}
     for cell in cell_list:
         i1, i2 = grid_of(cell)
         res = CellResult(cell, i1, i2, leakage=leakage_states(cell, ops[cell.name], corner.vdd))
         results[cell.name] = res
         grid_pts = [(f"{i}_{j}", s, c) for i, s in enumerate(i1) for j, c in enumerate(i2)]
-        groups = arc_groups(cell)
+        groups = cell_groups[cell.name] = arc_groups(cell)
         for gi, g in enumerate(groups):
             for state, in_edge, out_edge, kind in group_arcs(cell, g):
                 meta.append((cell, gi, Arc(g.out, g.pin, state, in_edge, out_edge, kind), grid_pts))
@@ -644,7 +644,7 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
     for cell in cell_list:
         res = results[cell.name]
         n1, n2 = len(res.index_1), len(res.index_2)
-        for gi, g in enumerate(arc_groups(cell)):
+        for gi, g in enumerate(cell_groups[cell.name]):
             tables = {}
             for out_edge in ("rise", "fall"):
                 best = None
@@ -729,14 +729,11 @@ def fresh_matches(path, cell_list):
 
 
 def traps_tag(path):
-    """'' for the default trap set, else the part of its file name after traps_sky130_pfet_ (or the
-    whole stem): the name a view from another set carries."""
-    from . import repo
-    p = Path(path)
-    if p.resolve() == repo.TRAPS.resolve():
-        return ""
-    stem = p.stem
-    return stem[len("traps_sky130_pfet_"):] if stem.startswith("traps_sky130_pfet_") else stem
+    """The name a view from a trap set other than the default carries (traps.set_name); '' for
+    the default set."""
+    from .traps import DEFAULT_SET, set_name
+    name = set_name(path)
+    return "" if name == DEFAULT_SET else name
 
 
 def cmd_char(args):

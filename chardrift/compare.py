@@ -47,7 +47,7 @@ from .errors import InputError, OptionError, RunFailed
 from .fileio import read_input
 from .missions import check_stress_voltage, load_mission, segments, total_periods
 from .reference import FINE_LIMIT, trap_trace
-from .traps import default_traps_path, load_traps
+from .traps import DEFAULT_SET, default_traps_path, load_traps, set_name
 from .transform import METHODS, PermBeyondReach, cet_trace
 
 FLOOR_MV = 0.1
@@ -144,20 +144,7 @@ def _digits(x, limit, decimals):
     return s
 
 
-DEFAULT_SET = "default"
-SET_PREFIX = "traps_sky130_pfet_"
 _SET_NAME = re.compile(r"[A-Za-z0-9_.+-]+")  # no ':' or blank: the name goes into miss keys
-
-
-def set_name(path):
-    """A trap set's name in the tables and miss keys: 'default' for the repository's default
-    file, else the file's stem after traps_sky130_pfet_, or the whole stem."""
-    from . import repo
-    p = Path(path)
-    if p.resolve() == repo.TRAPS.resolve():
-        return DEFAULT_SET
-    stem = p.stem
-    return stem[len(SET_PREFIX):] if stem.startswith(SET_PREFIX) and stem != SET_PREFIX else stem
 
 
 def trap_sets(paths):

@@ -224,6 +224,11 @@ def _library(path):
     return _parsed[key]
 
 
+def _indices(table):
+    """(index_1, index_2) of a parsed table group."""
+    return tuple([float(x) for x in _strip(table[k][0]).split(",")] for k in ("index_1", "index_2"))
+
+
 def read_table(lib_path, cell, related_pin, table, out_pin, when="", timing_type="combinational"):
     """(index_1, index_2, values) of one table of a written Liberty file (the timing group of that
     related pin, `when` ("" for a group without one) and timing_type)."""
@@ -245,10 +250,8 @@ def read_table(lib_path, cell, related_pin, table, out_pin, when="", timing_type
                 g = t.get_groups(table)
                 if len(g) != 1:
                     break
-                i1 = [float(x) for x in _strip(g[0]["index_1"][0]).split(",")]
-                i2 = [float(x) for x in _strip(g[0]["index_2"][0]).split(",")]
-                vals = g[0].get_array("values")
-                return i1, i2, vals.tolist()
+                i1, i2 = _indices(g[0])
+                return i1, i2, g[0].get_array("values").tolist()
     field = f"{cell}/{out_pin}/{related_pin}/{table}" + (f" when {when}" if when else "")
     raise InputError(path, 0, field, "no such table")
 
@@ -285,6 +288,5 @@ def library_grids(lib_path):
             for t in p.get_groups("timing"):
                 g = t.get_groups("cell_rise") or t.get_groups("cell_fall")
                 if g and _strip(c.args[0]) not in out:
-                    out[_strip(c.args[0])] = ([float(x) for x in _strip(g[0]["index_1"][0]).split(",")],
-                                              [float(x) for x in _strip(g[0]["index_2"][0]).split(",")])
+                    out[_strip(c.args[0])] = _indices(g[0])
     return out

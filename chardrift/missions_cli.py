@@ -10,9 +10,9 @@ from pathlib import Path
 from .errors import OptionError
 from .limits import EXTRAPOLATION_NOTE, extrapolated
 from .fileio import write_atomic
-from .missions import age_text, check_stress_voltage, load_mission, parse_duration, with_age, with_duty
+from .missions import (age_text, check_stress_voltage, load_mission, parse_duration, total_periods, with_age,
+                       with_duty)
 from .reference import FINE_LIMIT, trap_trace
-from .missions import total_periods
 from .cetmap import BINS_PER_DECADE, T_MAX_S, T_MIN_S
 from .traps import default_traps_path, load_traps
 from .transform import cet_trace, mean_energies

@@ -64,13 +64,8 @@ def _signal_group(proc, sig):
             pass
 
 
-def stop_all():
-    """Stop every running ngspice (SIGTERM, then SIGKILL after TERM_POLLS polls); no new run
-    starts until resume() is called. Returns the number of processes that were running."""
-    global _stopping
-    with _running_lock:
-        _stopping = True
-        procs = list(_running)
+def _terminate(procs):
+    """SIGTERM to each process group, up to TERM_POLLS polls 0.05 s apart, then SIGKILL; wait."""
     for proc in procs:
         _signal_group(proc, signal.SIGTERM)
     for _ in range(TERM_POLLS):
@@ -81,6 +76,16 @@ def stop_all():
         _signal_group(proc, signal.SIGKILL)
     for proc in procs:
         proc.wait()
+
+
+def stop_all():
+    """Stop every running ngspice (SIGTERM, then SIGKILL after TERM_POLLS polls); no new run
+    starts until resume() is called. Returns the number of processes that were running."""
+    global _stopping
+    with _running_lock:
+        _stopping = True
+        procs = list(_running)
+    _terminate(procs)
     return len(procs)
 
 
@@ -112,13 +117,7 @@ def run(deck_path, results_name):
         try:
             proc.wait()
         except BaseException:
-            _signal_group(proc, signal.SIGTERM)
-            for _ in range(TERM_POLLS):
-                if proc.poll() is not None:
-                    break
-                time.sleep(0.05)
-            _signal_group(proc, signal.SIGKILL)
-            proc.wait()
+            _terminate([proc])
             raise
         finally:
             with _running_lock:
@@ -217,7 +216,7 @@ class Pool:
                     raise failed[0].exception()
                 if label is not None:
                     for f in sorted(finished, key=index.get):
-                        if weights[index[f]]:          # a task of no points (a probe) prints nothing
+                        if weights[index[f]]:          # a task of no points (a capacitance deck) prints nothing
                             done_points += weights[index[f]]
                             print(f"{label}: {done_points} of {total} points", file=sys.stderr, flush=True)
             return [f.result() for f in futs]

@@ -58,6 +58,21 @@ class TrapSet:
                 self.tau_e * arrhenius(self.ea_e, T, self.T0))
 
 
+DEFAULT_SET = "default"
+SET_PREFIX = "traps_sky130_pfet_"
+
+
+def set_name(path):
+    """A trap set's name in views, tables and miss keys: 'default' for the repository's default
+    file, else the file's stem after traps_sky130_pfet_, or the whole stem."""
+    from . import repo
+    p = Path(path)
+    if p.resolve() == repo.TRAPS.resolve():
+        return DEFAULT_SET
+    stem = p.stem
+    return stem[len(SET_PREFIX):] if stem.startswith(SET_PREFIX) and stem != SET_PREFIX else stem
+
+
 def default_traps_path():
     """The committed trap set, found from the package's repository (any working folder)."""
     from . import repo

@@ -32,10 +32,6 @@ CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1")
 METHODS = ("trap", "ea", "perm")
 
 
-def set_name(path):
-    return char.traps_tag(path) or "default"
-
-
 def run(mission_name="hot_cycle", trap_paths=(repo.TRAPS,), jobs=2, build=ROOT / "build" / "method_timing",
         cells=CELLS):
     corner = char.KIT_CORNER
@@ -58,7 +54,7 @@ def run(mission_name="hot_cycle", trap_paths=(repo.TRAPS,), jobs=2, build=ROOT /
     for tp in trap_paths:
         ts = trapmod.load_traps(tp)
         for method in METHODS:
-            key = (set_name(tp), method)
+            key = (trapmod.set_name(tp), method)
             rows = char.aged_shifts(cell_list, ops, corner, ts, mission, age_s, 11, method)
             dvts = char.calibrate_shifts(cell_list, rows, corner, build, devices_path, models_lines, pool)
             shifts[key] = rows
@@ -88,7 +84,7 @@ def run(mission_name="hot_cycle", trap_paths=(repo.TRAPS,), jobs=2, build=ROOT /
         g, slew, load = points[c.name]
         fresh = delays[(("fresh", c.name), c.name)]
         for tp in trap_paths:
-            sname = set_name(tp)
+            sname = trapmod.set_name(tp)
             trap_rows = [r for r in shifts[(sname, "trap")] if r.cell == c.name and r.gate == g.pin]
             dv_trap = trap_rows[0].dvth_mV
             d_trap = delays[((sname, "trap", c.name), c.name)]
