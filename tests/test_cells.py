@@ -85,3 +85,43 @@ def test_view_netlist_sets_each_dvt(root):
     assert lines["XMP0"].endswith("dvt=-2.100000e-02")
     assert lines["XMP1"].endswith("dvt=-4.000000e-03")
     assert lines["XMN0"].endswith("dvt=0.000000e+00")
+
+
+NET2 = """.subckt c1 A B VGND VNB VPB VPWR Y
+XN Y A VGND VNB chardrift_nfet_01v8 w=0.65 l=0.15
+XP Y B VPWR VPB chardrift_pfet_01v8_hvt w=1 l=0.15
+.ends
+"""
+TRI = "cells:\n  c1: {inputs: [A, B], outputs: {Y: '!A'}, grid: g, area: 1, three_state: '!B', disable: %s}\n"
+
+
+@pytest.mark.parametrize("disable,ok", [
+    ("{pull_kohm: 100, move_pct: 49.9}", True), ("{pull_kohm: 100, move_pct: 50}", False),   # move_pct < 50
+    ("{pull_kohm: 0.001, move_pct: 10}", True), ("{pull_kohm: 0, move_pct: 10}", False),     # pull_kohm > 0
+    ("{pull_kohm: 100, move_pct: 0}", False),
+    ("{pull_kohm: lots, move_pct: 10}", False),                                              # garbled
+    ("{pull_kohm: 100}", False), ("{}", False),
+])
+def test_disable_definition_limits(tmp_path, disable, ok):
+    d = _cells_dir(tmp_path, TRI % disable, NET2)
+    if ok:
+        c = cells.load_cells(d)[0]
+        assert c.three_state == "!B" and set(c.disable) == {"pull_kohm", "move_pct"}
+    else:
+        with pytest.raises(InputError) as e:
+            cells.load_cells(d)
+        assert e.value.field == "cells.c1.disable"
+
+
+@pytest.mark.parametrize("spec,field", [
+    ("three_state: '!Q'", "cells.c1.three_state"),       # names no input
+    ("three_state: '!(B'", "cells.c1.three_state"),      # garbled
+    ("three_state: 1", "cells.c1.three_state"),          # not a condition
+    ("disable: {pull_kohm: 100, move_pct: 10}", "cells.c1.disable"),   # disable without three_state
+])
+def test_three_state_garbled_or_misplaced_fails(tmp_path, spec, field):
+    d = _cells_dir(tmp_path, "cells:\n  c1: {inputs: [A, B], outputs: {Y: '!A'}, grid: g, area: 1, %s}\n" % spec,
+                   NET2)
+    with pytest.raises(InputError) as e:
+        cells.load_cells(d)
+    assert e.value.field == field

@@ -5,11 +5,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from chardrift import cells as cellmod
 from chardrift import char, kit, spice, stress
-from chardrift.errors import RunFailed
+from chardrift.errors import InputError, RunFailed
 from conftest import need_tools
 
 
@@ -169,3 +170,71 @@ def test_slowest_side_state_both_orders():
         assert d.tolist() == [[2.0, 5.0]]
         assert s.tolist() == [[20.0, 50.0]]          # the slew of the state whose delay was kept
         assert e.tolist() == [[0.2, 0.5]]
+
+
+def test_when_is_the_cube_of_the_states_or_their_sum():
+    cube = [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    assert char.cube_or_sum(cube) == "!S"
+    assert char.cube_or_sum(list(reversed(cube))) == "!S"          # both orders
+    assert char.cube_or_sum([{"A": 1, "B": 0}]) == "A&!B"
+    assert char.cube_or_sum([{"A": 0}, {"A": 1}]) == ""            # every state: no condition
+    # three of the four states of two pins are no cube: the sum of the states
+    some = [{"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
+    assert char.cube_or_sum(some) == "(!A&B)|(A&!B)|(A&B)"
+    with pytest.raises(ValueError):
+        char.cube_or_sum([])
+
+
+def test_a_floating_net_that_decides_a_stress_fails_the_run():
+    """einvp-like: the disabled output Z is not held (no bus in the driven set), and the PMOS's
+    channel is joined only to Z: pmos_duties fails the run instead of deciding on it."""
+    from chardrift import stress
+    from chardrift.cells import Cell, Device
+    p = Device("XP", "p", "Z", "A", "VPWR", "VPB", "w=1 l=0.15", 1)
+    c = Cell("x", ["A"], {"Z": "!A"}, "", "g", 1.0, Path("x.spice"),
+             ["A", "VGND", "VNB", "VPB", "VPWR", "Z"], [p])
+    v = {"A": 0.0, "VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8, "Z": 1.8}
+    ops = char.Ops([], [stress.OpPoint({"A": 0}, 0.0, 0.0, v), stress.OpPoint({"A": 1}, 0.0, 0.0, {**v, "A": 1.8})])
+    assert char.pmos_duties(c, ops, 1.8)["XP"][0] == ({"A": 0}, True)    # Z driven through XP: fine
+    p_off = Device("XQ", "p", "Z", "A", "n1", "VPB", "w=1 l=0.15", 2)     # source on a net nothing drives
+    c2 = Cell("x", ["A"], {"Z": "!A"}, "", "g", 1.0, Path("x.spice"),
+              ["A", "VGND", "VNB", "VPB", "VPWR", "Z"], [p_off])
+    ops2 = char.Ops([], [stress.OpPoint({"A": 0}, 0.0, 0.0, {**v, "n1": 1.8}),
+                         stress.OpPoint({"A": 1}, 0.0, 0.0, {**v, "A": 1.8, "n1": 1.8})])
+    with pytest.raises(RunFailed) as e:
+        char.pmos_duties(c2, ops2, 1.8)
+    assert "XQ" in str(e.value) and "no DC path" in str(e.value)
+
+
+def _fresh_lib(tmp_path, cell, i1, i2):
+    from chardrift import liberty
+    res = char.CellResult(cell, i1, i2, pin_cap={"A": (0.001, 0.001)}, leakage=[("!A", 1.0), ("A", 1.0)])
+    z = np.ones((len(i1), len(i2)))
+    g = char.arc_groups(cell)[0]
+    res.groups.append((g, {"cell_rise": z, "cell_fall": z, "rise_transition": z, "fall_transition": z,
+                           "rise_power": z, "fall_power": z}))
+    p = tmp_path / "fresh_tt_025C_1v80.lib"
+    p.write_text(liberty.write_liberty("fresh_tt_025C_1v80", char.KIT_CORNER, kit.kit_header(), [res]))
+    return p
+
+
+@pytest.mark.parametrize("off,ok", [(0.5e-9, True), (2e-9, False), (-2e-9, False)])
+def test_aged_only_fresh_library_grid_just_past_the_limit(tmp_path, cellset, off, ok):
+    cell = cellset["sky130_fd_sc_hd__inv_1"]
+    i1, i2 = char.grid_of(cell)
+    path = _fresh_lib(tmp_path, cell, [i1[0] + off] + i1[1:], i2)
+    if ok:
+        char.fresh_matches(path, [cell])
+    else:
+        with pytest.raises(InputError) as e:
+            char.fresh_matches(path, [cell])
+        assert "grid" in e.value.message and e.value.file == str(path)
+
+
+def test_aged_only_fresh_library_garbled_fails(tmp_path, cellset):
+    cell = cellset["sky130_fd_sc_hd__inv_1"]
+    path = _fresh_lib(tmp_path, cell, *char.grid_of(cell))
+    path.write_text(path.read_text()[: len(path.read_text()) // 2])
+    with pytest.raises(InputError) as e:
+        char.fresh_matches(path, [cell])
+    assert e.value.file == str(path)

@@ -87,6 +87,8 @@ def _header_variant(tmp_path, old, new):
     ("slew_lower_threshold_pct_fall : 10.000000000", "slew_lower_threshold_pct_fall : 95", "slew_upper_threshold_pct_fall"),
     ("input_threshold_pct_rise : 50.000000000", "input_threshold_pct_rise : fifty", "input_threshold_pct_rise"),
     ("slew_derate_from_library : 1.0000000000", "slew_derate_from_library : 0", "slew_derate_from_library"),
+    ("slew_derate_from_library : 1.0000000000", "slew_derate_from_library : 1.000001", "slew_derate_from_library"),
+    ("input_threshold_pct_rise : 50.000000000", "input_threshold_pct_rise : 0", "input_threshold_pct_rise"),
 ])
 def test_a_unit_or_level_the_writer_cannot_carry_is_an_input_error(tmp_path, old, new, key):
     p = _header_variant(tmp_path, old, new)
@@ -135,3 +137,9 @@ def test_model_section_without_its_end_fails(tmp_path):
     assert e.value.field == ".endl"
     with pytest.raises(InputError):
         kit.model_section("nokit", p)
+
+
+@pytest.mark.parametrize("derate", ["1.0", "0.000001", "0.5"])
+def test_a_derate_inside_its_range_is_carried(tmp_path, derate):
+    p = _header_variant(tmp_path, "slew_derate_from_library : 1.0000000000", f"slew_derate_from_library : {derate}")
+    assert kit.levels(kit.kit_header(p)).derate == float(derate)
