@@ -1,29 +1,49 @@
-"""Listed misses: a test that fails its assertion while its node id stands in signoff/pending.
+"""Listed misses: a test that fails its recorded assertion while its row stands in signoff/pending.
 
-A row `test:<node id>  <reason with the measured figure>` in the pending file turns that test's
-failed assertion into an expected failure (xfailed) that names the row. Everything else about a
-listed test fails the run:
-- any other exception in the call phase (RunFailed, KeyError, FileNotFoundError, a missing tool
-  from `require`, pytest.fail), and any setup or teardown error: reported as failed or error, as
-  for any test;
-- a pass, or a skip: the row has to come off the list, or the test has to run;
+A row names the test, gives the reason with the measured figure, and ends with the start of the
+assertion message that the miss raises:
+
+    test:tests/test_vth.py::test_shift  threshold moves by 46.0 mV, limit 50 +- 2 mV (run: the test itself)  assert: threshold moves by 46.0 mV
+
+The first `assert:` standing alone after the reason starts the recorded message, so the reason must
+not hold one. The test counts as a listed miss (xfailed, naming the row) only when its call raises
+an AssertionError whose message begins with the recorded text, with every run of white space and
+line ends taken as one space. We match the message because a test whose subprocess crashes and
+which then asserts the exit code raises an AssertionError too, and that is not the miss of the row.
+
+Everything else about a listed test fails the run with a message that names the row:
+- an assertion with another message, any other exception in the call (RunFailed, KeyError, a
+  missing tool from `require`, pytest.fail), and any setup or teardown error;
+- a pass, so that the row comes off the list;
+- a skip in setup, call or teardown (a fixture calling pytest.skip, a skip or xfail marker);
 - a row that names no test of this run's collection (rule in `ListedMisses.check_rows`), and a
-  garbled row: the run stops after collection with a message naming the row.
+  garbled row, such as one without `assert: <message>`. These stop the run after collection.
 
-The conftest registers the plugin with the project's pending file; a temporary project registers it
-with its own (tests/test_listed_misses.py).
+The conftest registers the plugin with the project's pending file, and a temporary project in
+tests/test_listed_misses.py registers it with its own.
 """
 
 import os
+import re
 import shutil
 from pathlib import Path
+from typing import NamedTuple
 
 import pytest
+
+ASSERT_MARK = re.compile(r"(?:^|\s)assert:(?:\s|$)")
+SHOWN = 160
 
 
 class ToolMissing(RuntimeError):
     """A program or a setting a test needs is missing. Not an AssertionError, so that a listed test
     that cannot run is never taken for a listed miss."""
+
+
+class Row(NamedTuple):
+    line: int
+    reason: str
+    message: str
 
 
 def require(programs, variables):
@@ -36,11 +56,15 @@ def require(programs, variables):
             raise ToolMissing(f"{name} is not set")
 
 
-def read_rows(pending):
-    """The `test:` rows of the pending file: ({node id: (line, reason)}, [garbled row messages]).
+def flat(text):
+    return " ".join(str(text).split())
 
-    A missing file has no rows (then no failure is excused). A row is garbled when its node id has
-    no `::`, its reason is empty, or its node id stands on an earlier row too.
+
+def read_rows(pending):
+    """The `test:` rows of the pending file: ({node id: Row}, [garbled row messages]).
+
+    A missing file has no rows, and then no failure is excused. A row is garbled when its node id
+    has no `::`, it has no reason or no recorded message, or its node id stands on an earlier row.
     """
     rows, garbled = {}, []
     pending = Path(pending)
@@ -51,17 +75,38 @@ def read_rows(pending):
             continue
         fields = line[len("test:"):].split(None, 1)
         nodeid = fields[0] if fields else ""
-        reason = fields[1].strip() if len(fields) == 2 else ""
+        text = fields[1].strip() if len(fields) == 2 else ""
+        mark = ASSERT_MARK.search(text)
+        reason = text[:mark.start()].strip() if mark else text
+        message = flat(text[mark.end():]) if mark else ""
         where = f"line {number} row {line.strip()!r}"
         if "::" not in nodeid:
-            garbled.append(f"{where}: the node id has no '::' (expected test:<file>::<test>  <reason>)")
-        elif not reason:
+            garbled.append(f"{where}: the node id has no '::' "
+                           "(expected test:<file>::<test>  <reason>  assert: <message>)")
+        elif not text:
             garbled.append(f"{where}: no reason after the node id")
+        elif not mark:
+            garbled.append(f"{where}: no 'assert: <message>' after the reason")
+        elif not reason:
+            garbled.append(f"{where}: no reason before 'assert:'")
+        elif not message:
+            garbled.append(f"{where}: no message after 'assert:'")
         elif nodeid in rows:
-            garbled.append(f"{where}: the node id stands on line {rows[nodeid][0]} too")
+            garbled.append(f"{where}: the node id stands on line {rows[nodeid].line} too")
         else:
-            rows[nodeid] = (number, reason)
+            rows[nodeid] = Row(number, reason, message)
     return rows, garbled
+
+
+def shown(message):
+    return message if len(message) <= SHOWN else message[:SHOWN] + " ..."
+
+
+def fail(rep, text):
+    rep.outcome = "failed"
+    rep.longrepr = text
+    if hasattr(rep, "wasxfail"):
+        del rep.wasxfail
 
 
 class ListedMisses:
@@ -108,8 +153,8 @@ class ListedMisses:
         """
         in_run = {nodeid.split("::")[0] for nodeid in list(selected) + list(self.deselected)}
         problems = []
-        for nodeid, (number, _) in self.rows.items():
-            where = f"line {number} test:{nodeid}"
+        for nodeid, row in self.rows.items():
+            where = f"line {row.line} test:{nodeid}"
             parts = nodeid.split("::")
             if not (Path(rootpath) / parts[0]).is_file():
                 problems.append(f"{where}: no file {parts[0]}")
@@ -137,28 +182,37 @@ class ListedMisses:
     def pytest_runtest_makereport(self, item, call):
         outcome = yield
         rep = outcome.get_result()
-        if rep.when != "call" or item.nodeid not in self.rows:
+        row = self.rows.get(item.nodeid)
+        if row is None:
             return
-        reason = self.rows[item.nodeid][1]
-        if rep.failed and call.excinfo is not None and call.excinfo.errisinstance(AssertionError):
-            rep.outcome = "skipped"
-            rep.wasxfail = f"listed miss in {self.label}: {reason}"
-        elif rep.failed:
-            # Stays failed; the note says why the row does not cover it.
-            kind = call.excinfo.typename if call.excinfo is not None else "an error"
-            rep.sections.append(("listed miss", f"{item.nodeid} stands in {self.label}, but it "
-                                 f"raised {kind}, not an AssertionError: the row covers only a "
-                                 "failed assertion, so this fails the run"))
-        elif rep.passed:
-            rep.outcome = "failed"
-            rep.longrepr = (f"{item.nodeid} passes but stands in {self.label} as a listed miss: "
-                            "take its row off the list")
+        name = f"{self.label} line {row.line} test:{item.nodeid}"
+
+        # skips in any phase, xfail markers included
+        if rep.skipped:
+            fail(rep, f"{name}: skipped in {rep.when}, but a listed test must run and fail its "
+                 "recorded assertion")
+            return
+        if rep.when != "call":
+            return
+
+        if rep.passed:
+            fail(rep, f"{name}: the test passes, so its row comes off the list")
+            return
+
+        # failed call: only the recorded assertion is the listed miss
+        error = call.excinfo.value if call.excinfo is not None else None
+        if not isinstance(error, AssertionError):
+            kind = call.excinfo.typename if call.excinfo is not None else "no exception"
+            note = (f"{name}: the test raised {kind}, not an AssertionError, and the row covers "
+                    "only its recorded failed assertion")
+        elif not flat(error).startswith(row.message):
+            note = (f"{name}: the assertion message does not begin with the recorded one\n"
+                    f"  recorded: {row.message}\n  raised:   {shown(flat(error))}")
         else:
-            rep.outcome = "failed"
-            rep.longrepr = (f"{item.nodeid} stands in {self.label} as a listed miss but was "
-                            "skipped: a listed test must run and fail its assertion")
-            if hasattr(rep, "wasxfail"):
-                del rep.wasxfail
+            rep.outcome = "skipped"
+            rep.wasxfail = f"listed miss, {name}: {row.reason}"
+            return
+        rep.sections.append(("listed miss", note))
 
 
 def register(config, pending):
