@@ -1,6 +1,6 @@
 """The project's own checks on written views (product code, with tests).
 
-Aging check (second review of the plan, case 1): a rising arc of every cell, at a named table
+Aging check ("chardrift: design review of the plan", second round, case 1): a rising arc of every cell, at a named table
 point, must show in the written libraries the aging that separate ngspice runs show. The aged minus
 fresh delay read from the two Liberty files is compared with the same difference from a separate
 simulation of each view's own netlist (one ngspice process per cell and view, a transient step ten
@@ -130,7 +130,7 @@ def cmd_check(args):
     if args.what != "aging":
         raise InputError("check", 0, "what", f"unknown check {args.what!r} (aging)")
     only = args.cells.split(",") if getattr(args, "cells", None) else None
-    rows = aging_check(args.cells_dir, args.fresh, args.aged, args.view, args.build, args.jobs or 1, only)
+    rows = aging_check(args.cells_dir, args.fresh, args.aged, args.view, args.build, args.jobs or spice.default_jobs(), only)
     print(aging_report(rows, args.view))
     failed = [r for r in rows if not r.passed]
     if failed:

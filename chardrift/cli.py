@@ -1,19 +1,27 @@
 """Command line: chardrift mission | compare | char | check | sheet.
 
 Exit status: 0 done; 1 a check failed or a run missed (listed); 2 bad input (file, line, field,
-or the option); 130 interrupted (every ngspice child stopped first).
+or the option); 130 interrupted (Ctrl-C); 143 terminated (SIGTERM, as `timeout` sends it). On
+130 and 143 every ngspice child has been stopped first.
 """
 
 import argparse
+import contextlib
 import math
+import signal
 import sys
+import threading
 
-from .errors import InputError, OptionError, RunFailed
+from .errors import InputError, OptionError, RunFailed, Terminated
+from .spice import default_jobs
 
 AGE = ("a duration: a number and a unit, one of s, min, h, d, w, mo (30 d), y (365 d), "
        "e.g. 30s, 10min, 2h, 1d, 1w, 1mo, 1y")
 SEED = "seed of the switching-trap draws (numpy PCG64), an integer >= 0; default 11"
 TRAPS = "trap set CSV; default tests/cases/traps_sky130_pfet.csv of the package's repository"
+JOBS = ("an integer >= 1; default the CPUs this process may run on (its affinity, {} here), "
+        "not every core of the machine")
+NGSPICE_COMMANDS = ("char", "check")
 
 
 def _duty(text):
@@ -32,7 +40,9 @@ def _parser():
     sub = p.add_subparsers(dest="command", required=True)
 
     m = sub.add_parser("mission", help="trace of one mission's PMOS threshold shift")
-    m.add_argument("mission_file", help="mission YAML file (e.g. missions/hot_cycle.yaml)")
+    m.add_argument("mission",
+                   help="mission YAML file (e.g. missions/hot_cycle.yaml), or the name of one of the "
+                        "package's missions (missions/<name>.yaml of its repository, e.g. hot_cycle)")
     m.add_argument("--method", default="trap",
                    help="trap (the switching-trap reference), ea or perm (the CET map under the "
                         "activation-energy or the permanent-shift transformation); default trap")
@@ -49,7 +59,8 @@ def _parser():
 
     c = sub.add_parser("compare", help="CET map (ea, perm) against the trap reference, per mission "
                        "and per group beside the document's tables")
-    c.add_argument("missions_dir", help="folder of mission YAML files (e.g. missions/)")
+    c.add_argument("missions_dir", nargs="?", default=None,
+                   help="folder of mission YAML files; default missions/ of the package's repository")
     c.add_argument("--ref", default="trap",
                    help="the reference: trap (the switching-trap model), the only one; default trap")
     c.add_argument("--seed", type=int, default=11, help=SEED)
@@ -63,8 +74,7 @@ def _parser():
                    help="the document's figures, a CSV; default doc/thesis_tables.csv of the "
                         "package's repository")
     c.add_argument("--jobs", type=int, default=None,
-                   help="worker processes, an integer >= 1; default the machine's cores (those "
-                        "this process may run on)")
+                   help="worker processes, " + JOBS.format(default_jobs()))
 
     ch = sub.add_parser("char", help="characterise fresh and aged Liberty views")
     ch.add_argument("cells_dir", help="cell folder: cells.yaml and the cells' netlists (e.g. cells/)")
@@ -82,8 +92,7 @@ def _parser():
                          "ff_n40C_1v95 are not built yet (exit 2); default kit")
     ch.add_argument("--seed", type=int, default=11, help=SEED)
     ch.add_argument("--jobs", type=int, default=None,
-                    help="ngspice workers, one ngspice process each, an integer >= 1; default the "
-                         "machine's cores")
+                    help="ngspice workers, one ngspice process each, " + JOBS.format(default_jobs()))
     ch.add_argument("--cells", default=None,
                     help="comma-separated subset of the cells in cells.yaml (e.g. "
                          "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1); default every cell")
@@ -109,7 +118,7 @@ def _parser():
     k.add_argument("--build", default="build",
                    help="work folder of the char runs that wrote the views; default build")
     k.add_argument("--jobs", type=int, default=None,
-                   help="ngspice workers, one ngspice process each, an integer >= 1; default 1")
+                   help="ngspice workers, one ngspice process each, " + JOBS.format(default_jobs()))
     k.add_argument("--cells", default=None,
                    help="comma-separated subset of cells.yaml (the cells of the views); default every cell")
 
@@ -129,32 +138,61 @@ def _check_options(args):
         raise OptionError("--seed", f"{seed}: the seed is an integer >= 0")
 
 
+def _terminate(signum, frame):
+    # Ignore a second TERM: it would cut short the stopping of the ngspice children.
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    raise Terminated()
+
+
+@contextlib.contextmanager
+def _term_as_interrupt(active):
+    """SIGTERM raises Terminated, a KeyboardInterrupt, while the block runs; the handler before
+    is put back after it. The ngspice children sit in their own process groups, so a TERM sent
+    to our group (by `timeout`, say) would not reach them otherwise."""
+    if not active or threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    before = signal.signal(signal.SIGTERM, _terminate)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGTERM, signal.SIG_DFL if before is None else before)
+
+
+def _run(args):
+    if args.command == "mission":
+        from .missions_cli import cmd_mission
+        return cmd_mission(args)
+    if args.command == "compare":
+        from .compare import cmd_compare
+        return cmd_compare(args)
+    if args.command == "char":
+        from .char import cmd_char
+        return cmd_char(args)
+    if args.command == "check":
+        from .checks import cmd_check
+        return cmd_check(args)
+    print(f"chardrift {args.command}: not built yet (listed in signoff/pending)", file=sys.stderr)
+    return 2
+
+
 def main(argv=None):
     try:
         args = _parser().parse_args(argv)
         _check_options(args)
-        if args.command == "mission":
-            from .missions_cli import cmd_mission
-            return cmd_mission(args)
-        if args.command == "compare":
-            from .compare import cmd_compare
-            return cmd_compare(args)
-        if args.command == "char":
-            from .char import cmd_char
-            return cmd_char(args)
-        if args.command == "check":
-            from .checks import cmd_check
-            return cmd_check(args)
-        print(f"chardrift {args.command}: not built yet (listed in signoff/pending)", file=sys.stderr)
-        return 2
+        with _term_as_interrupt(args.command in NGSPICE_COMMANDS):
+            return _run(args)
     except InputError as e:
         print(f"chardrift: input error: {e}", file=sys.stderr)
         return 2
     except RunFailed as e:
         print(f"chardrift: run failed: {e}", file=sys.stderr)
         return 1
-    except KeyboardInterrupt:
+    except KeyboardInterrupt as e:
         # spice.Pool has stopped every ngspice child; outputs are only ever renamed into place whole
+        if isinstance(e, Terminated):
+            print("chardrift: terminated", file=sys.stderr)
+            return 143
         print("chardrift: interrupted", file=sys.stderr)
         return 130
 

@@ -17,7 +17,9 @@ ValueError on input they cannot judge (no points for the 1 mV check, unequal len
 that is not finite); the command lists such a mission and method as failed (exit 1). A perm run
 that stops because a target lies beyond what the new temperature can reach (transform's
 PermBeyondReach) is a finding too: listed as a miss with its message, exit 0. Exit 2: bad input;
-exit 1: a run or a comparison failed (named).
+exit 1: a run or a comparison failed (named). A mission with a phase above 398.15 K gets one
+note under the per-mission table: past 125 C the trap model's Arrhenius scaling stands in for
+device models that are not qualified there.
 
 Trap sets: `--traps` is repeatable; every table shows the sets side by side, each under its name:
 "default" for the repository's default set, else the file's stem after `traps_sky130_pfet_` (or
@@ -33,7 +35,6 @@ doc/thesis_tables.csv and are printed beside ours for comparison only.
 
 import csv
 import math
-import os
 import re
 import sys
 import time
@@ -43,17 +44,19 @@ from typing import NamedTuple
 
 import numpy as np
 
+from . import repo
 from .errors import InputError, OptionError, RunFailed
 from .fileio import read_input
+from .limits import EXTRAPOLATION_NOTE, MV_LIMIT, RMS_LIMIT_PCT, extrapolated
 from .missions import check_stress_voltage, load_mission, segments, total_periods
 from .reference import FINE_LIMIT, trap_trace
+from .repo import THESIS_TABLES as DEFAULT_TABLES
+from .spice import default_jobs
 from .traps import DEFAULT_SET, default_traps_path, load_traps, set_name
 from .transform import METHODS, PermBeyondReach, cet_trace
 
 FLOOR_MV = 0.1
-from .limits import MV_LIMIT, RMS_LIMIT_PCT
 REFERENCES = ("trap",)
-from .repo import THESIS_TABLES as DEFAULT_TABLES
 TABLE_COLUMNS = ("table", "section", "figure", "technology", "temperatures_K", "model",
                  "quantity", "column", "value")
 
@@ -96,7 +99,7 @@ def _pair(model, ref):
     for what, x in (("model", m), ("reference", r)):
         bad = np.flatnonzero(~np.isfinite(x))
         if bad.size:
-            raise ValueError(f"{what} point {int(bad[0])} is not a finite number: {x[bad[0]]!r}")
+            raise ValueError(f"{what} point {int(bad[0])} is not a finite number: {float(x[bad[0]])}")
     return m, r
 
 
@@ -254,11 +257,10 @@ def load_suite(folder):
 def _parse_methods(text):
     methods = [x.strip() for x in text.split(",") if x.strip()]
     if not methods:
-        raise InputError("command line", 0, "--method", "no method given (ea, perm)")
+        raise OptionError("--method", "no method given (ea, perm)")
     for x in methods:
         if x not in METHODS:
-            raise InputError("command line", 0, "--method",
-                             f"unknown method {x!r} (use ea, perm or both: ea,perm)")
+            raise OptionError("--method", f"unknown method {x!r} (use ea, perm or both: ea,perm)")
     return list(dict.fromkeys(methods))
 
 
@@ -293,7 +295,7 @@ def _run(job):
 
 
 def _points(mission):
-    """Number of report points of a mission's trace (plan section 4)."""
+    """Number of report points of a mission's trace ("chardrift: architecture", section 4)."""
     n = total_periods(mission)
     if n <= FINE_LIMIT:
         return 2 * n
@@ -504,21 +506,21 @@ def cmd_compare(args):
     t_start = time.perf_counter()
     ref = args.ref
     if ref not in REFERENCES:
-        raise InputError("command line", 0, "--ref",
-                         f"unknown reference {ref!r} (the one reference is trap, the "
-                         "switching-trap model)")
+        raise OptionError("--ref", f"unknown reference {ref!r} (the one reference is trap, the "
+                                   "switching-trap model)")
     methods = _parse_methods(args.method)
     doc = load_doc_tables(args.tables if args.tables else DEFAULT_TABLES)
-    missions = load_suite(args.missions_dir)
+    folder = (Path(args.missions_dir) if args.missions_dir
+              else repo.default(repo.MISSIONS, "missions_dir", "missions folder"))
+    missions = load_suite(folder)
     groups = {}
     for m in missions:
         groups.setdefault(m.group, []).append(m)
     if args.group:
         for g in args.group:
             if g not in groups:
-                raise InputError(args.missions_dir, 0, "--group",
-                                 f"group {g!r} has no missions in the folder (groups there: "
-                                 + ", ".join(sorted(groups)) + ")")
+                raise OptionError("--group", f"group {g!r} has no missions in {folder} (groups there: "
+                                             + ", ".join(sorted(groups)) + ")")
         groups = {g: groups[g] for g in args.group}
         missions = [m for g in groups.values() for m in g]
     sets = trap_sets(_traps_paths(args.traps))
@@ -529,9 +531,9 @@ def cmd_compare(args):
         for m in missions:
             check_stress_voltage(m, loaded[name])
     show_sets = _labels(snames) != ["ours"]
-    jobs = args.jobs if args.jobs and args.jobs > 0 else len(os.sched_getaffinity(0))
+    jobs = args.jobs if args.jobs and args.jobs > 0 else default_jobs()
 
-    print(f"chardrift compare {args.missions_dir}: {len(missions)} missions in {len(groups)} groups; "
+    print(f"chardrift compare {folder}: {len(missions)} missions in {len(groups)} groups; "
           f"reference: trap (switching-trap model, seed {args.seed}); CET map ({', '.join(methods)})")
     workers = f"{jobs} worker{'s' if jobs != 1 else ''}"
     if not show_sets:
@@ -597,6 +599,9 @@ def cmd_compare(args):
                     rms_misses.append(rms_miss_line(m.name, x, fig, trap_set=s))
                 if not ok_mv:
                     mv_misses.append(mv_miss_line(m.name, x, chk, trap_set=s))
+    for m in missions:
+        if extrapolated(m):
+            print(f"note for {m.name}: {EXTRAPOLATION_NOTE}")
     print()
 
     group_misses = []

@@ -1,8 +1,10 @@
 """Errors that the command line turns into exit codes.
 
-InputError: bad input (exit 2), always naming the file, the line (0 when the file as a whole is
-meant) and the field; OptionError, a bad command-line value, names its option instead. RunFailed: a simulation or a check that could not give a value (exit 1),
-naming the deck and the log where there is one.
+InputError: bad input (exit 2), naming the file, the line where one applies (0 when the file as a
+whole is meant, and then left out of the message) and the field. OptionError, a bad command-line
+value, names its option or argument instead. RunFailed: a simulation or a check that could not
+give a value (exit 1), naming the deck and the log where there is one. Terminated: SIGTERM, taken
+the way an interrupt is (exit 143).
 """
 
 
@@ -12,19 +14,22 @@ class InputError(Exception):
         self.line = int(line or 0)
         self.field = field
         self.message = message
-        super().__init__(f"{self.file}:{self.line}: {field}: {message}")
+        where = f"{self.file}:{self.line}" if self.line else self.file
+        super().__init__(f"{where}: {field}: {message}")
 
 
 class OptionError(InputError):
-    """A bad command-line value: names the option (`--age`), not a file and line."""
+    """A bad command-line value: names the option (`--age`) or the argument (`mission`), not a
+    file and line."""
 
     def __init__(self, option, message):
         super().__init__("command line", 0, option, message)
         self.option = option
-        self.args = (f"option {option}: {message}",)
+        self.args = (str(self),)
 
     def __str__(self):
-        return f"option {self.option}: {self.message}"
+        kind = "option" if self.option.startswith("-") else "argument"
+        return f"{kind} {self.option}: {self.message}"
 
 
 class RunFailed(Exception):
@@ -36,3 +41,8 @@ class RunFailed(Exception):
             where += f" (deck {deck}"
             where += f", log {log})" if log is not None else ")"
         super().__init__(message + where)
+
+
+class Terminated(KeyboardInterrupt):
+    """SIGTERM (as `timeout` sends it). A KeyboardInterrupt, so every handler that stops the
+    ngspice children on an interrupt stops them here too."""

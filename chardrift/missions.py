@@ -10,7 +10,8 @@
 
 Durations carry a unit: s, min, h, d, w, mo (30 d), y (365 d); a bare number is an input error.
 A phase is a whole number of periods of its frequency (relative tolerance 1e-9). Each period
-starts with its stress part (duty times the period, PMOS gate low), then recovers.
+starts with its stress part (duty times the period, PMOS gate low), then recovers. The duty runs
+from 0 (recovery only) to 1 (DC stress), both ends included, as `--duty` takes it.
 
 Age rule: the phases repeat in order until the age; if the age falls inside a phase, that phase
 is cut at the age, and the cut must be a whole number of its periods.
@@ -197,9 +198,9 @@ def _phase(loader, node, path, i):
         raise InputError(path, _line(items["frequency_Hz"][0]), f"{where}.frequency_Hz",
                          f"{f} Hz: a frequency must be positive")
     d = _number(loader, items["duty"][1], path, f"{where}.duty")
-    if not 0.0 < d < 1.0:
+    if not 0.0 <= d <= 1.0:
         raise InputError(path, _line(items["duty"][0]), f"{where}.duty",
-                         f"{d} is outside the open interval (0, 1)")
+                         f"{d:.12g} is outside 0 to 1 (0 recovery only, 1 DC stress)")
     dur = _duration(loader, items["duration"][1], path, f"{where}.duration")
     n = whole_periods(dur, f)
     if n is None:
@@ -291,7 +292,7 @@ def schedule(mission, age_s=None, field="age"):
     age_s = float(age_s)
     line = mission.lines.get("age", 0) if field == "age" else 0
     if not math.isfinite(age_s) or age_s <= 0:
-        raise InputError(mission.path, line, field, f"age {age_s!r}: must be positive")
+        raise InputError(mission.path, line, field, f"age {age_s:g} s: must be positive")
     tol = REL_TOL * age_s
     C = mission.cycle_s
     m = int(math.floor((age_s + tol) / C))

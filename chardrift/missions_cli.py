@@ -13,6 +13,7 @@ from .fileio import write_atomic
 from .missions import (age_text, check_stress_voltage, load_mission, parse_duration, total_periods, with_age,
                        with_duty)
 from .reference import FINE_LIMIT, trap_trace
+from .repo import mission_path
 from .cetmap import BINS_PER_DECADE, T_MAX_S, T_MIN_S
 from .traps import default_traps_path, load_traps
 from .transform import cet_trace, mean_energies
@@ -63,7 +64,7 @@ def cmd_mission(args):
     method = args.method
     if method not in METHODS:
         raise OptionError("--method", f"unknown method {method!r} (use one of {', '.join(METHODS)})")
-    mission = load_mission(args.mission_file)
+    mission = load_mission(mission_path(args.mission, "mission"))
     if args.age is not None:
         try:
             age = parse_duration(args.age)
@@ -73,7 +74,7 @@ def cmd_mission(args):
     duty = getattr(args, "duty", None)
     if duty is not None:
         if not 0.0 <= duty <= 1.0:
-            raise OptionError("--duty", f"{duty:g} is outside 0 to 1")
+            raise OptionError("--duty", f"{duty:.12g} is outside 0 to 1")
         mission = with_duty(mission, duty)
     traps = load_traps(args.traps if args.traps else default_traps_path())
     check_stress_voltage(mission, traps)

@@ -19,3 +19,18 @@ def default(path, option, what):
     if not path.exists():
         raise OptionError(option, f"no {what} at {path} (the package's repository); name one with {option}")
     return path
+
+
+def mission_path(text, option):
+    """A mission given as a file, or by name as missions/<name>.yaml of the repository (the
+    way `--mission hot_cycle` is written); neither: an input error naming the option or argument."""
+    path = Path(text)
+    if path.is_file():
+        return path
+    if len(path.parts) == 1 and path.suffix != ".yaml":
+        named = MISSIONS / f"{text}.yaml"
+        if named.is_file():
+            return named
+        raise OptionError(option, f"{text!r} is neither a mission file nor a mission of the package "
+                                  f"(no {named})")
+    raise OptionError(option, f"mission file not found: {path}")

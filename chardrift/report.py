@@ -1,6 +1,6 @@
 """The aged view's report (Markdown) and the note of a withheld CET-driven view."""
 
-from .limits import EXTRAPOLATION_NOTE, MV_LIMIT
+from .limits import EXTRAPOLATION_NOTE, MV_LIMIT, extrapolated
 from .missions import age_text
 
 
@@ -55,8 +55,13 @@ def report_md(view, mission, method, age_s, corner, traps, seed, shifts, hot, cp
     return "\n".join(L) + "\n"
 
 
-def withheld_md(view, mission, method, age_s, traps, seed, shifts, misses, limit_mV):
+def withheld_md(view, mission, method, age_s, traps, seed, shifts, misses, limit_mV, hot=None):
+    """hot: whether a phase lies above the models' 125 C; None takes it from the mission."""
     L = _head("Withheld view", view, mission, method, age_s, traps, seed)
+    if hot is None:
+        hot = extrapolated(mission)
+    if hot:
+        L.append(f"- {EXTRAPOLATION_NOTE}")
     L += ["", f"The {method} CET map gives {len(misses)} of {len(shifts)} PMOS shifts more than {limit_mV:g} mV "
           f"off the trap reference at the same point, age and duty, so nothing is written under the name "
           f"{view}.", "", "Misses:", ""]

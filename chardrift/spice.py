@@ -5,8 +5,9 @@ A run is `ngspice -b` in a worker's own run folder, one thread; a non-zero exit,
 or a result line that does not parse fails the run with the deck and log path.
 
 Every running ngspice is kept in one set, each in its own process group, so that an interrupt
-(KeyboardInterrupt in Pool.map, or in run itself) stops all of them: SIGTERM, then SIGKILL to
-those still running after a short wait. Once stopping has begun no new run starts.
+(KeyboardInterrupt in Pool.map, or in run itself, and errors.Terminated, which the command line
+raises on SIGTERM) stops all of them: SIGTERM, then SIGKILL to those still running after a short
+wait. Once stopping has begun no new run starts.
 """
 
 import numbers
@@ -38,6 +39,15 @@ def fill(text, values):
             raise KeyError(f"deck placeholder @{{{key}}} has no value")
         return str(values[key])
     return _PLACE.sub(sub, text)
+
+
+def default_jobs():
+    """Workers when --jobs is not given: the CPUs this process may run on (its affinity mask,
+    which a batch slot or `taskset` narrows), not every core of the machine."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:              # no affinity call on this platform
+        return os.cpu_count() or 1
 
 
 def ngspice():

@@ -153,7 +153,7 @@ def load_traps(path):
         bad = ~np.isfinite(v)
         if bad.any():
             i = int(np.argmax(bad))
-            raise InputError(path, linenos[i], name, f"not a finite number: {v[i]!r}")
+            raise InputError(path, linenos[i], name, f"not a finite number: {float(v[i])}")
     for name, rule, test in (("tau_c_s", "a time must be positive", lambda v: v <= 0),
                              ("tau_e_s", "a time must be positive", lambda v: v <= 0),
                              ("eta_mV", "a step must not be negative", lambda v: v < 0),
@@ -162,7 +162,7 @@ def load_traps(path):
         bad = test(cols[name])
         if bad.any():
             i = int(np.argmax(bad))
-            raise InputError(path, linenos[i], name, f"{rule}: {cols[name][i]!r}")
+            raise InputError(path, linenos[i], name, f"{rule}: {float(cols[name][i])}")
 
     T0_file, T0_line = header["T0_K"]
     if T0_file <= 0:

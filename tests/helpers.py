@@ -42,3 +42,11 @@ def fresh_ops(tmp, cell_names, devices_file):
     ops = char.run_ops(spice.Pool(tmp / "runs", 2), cl, "t", char.KIT_CORNER, nets, kit.model_lines("tt"),
                        devices_file)
     return cl, ops
+
+
+def default_sigint():
+    """preexec_fn of a child that a test interrupts. A shell that starts the tests in the background
+    without job control leaves SIGINT ignored, and a Python started that way never raises
+    KeyboardInterrupt; the child gets the default disposition back."""
+    import signal
+    signal.signal(signal.SIGINT, signal.SIG_DFL)

@@ -1,15 +1,19 @@
-"""The command line: help texts, option values, and the interrupt (exit 130, every ngspice child
-stopped, no output file left)."""
+"""The command line: help texts, option values, messages, and the interrupt and SIGTERM (exit 130
+and 143, every ngspice child stopped, no output file left)."""
 
 import argparse
+import os
 import re
 import signal
 import subprocess
 import sys
+import time
 
 import pytest
 
 from chardrift import cli, fileio
+from chardrift.errors import InputError, OptionError
+from helpers import default_sigint
 from conftest import need_tools
 from test_spice import LONG_DECK, end_leftovers, ngspice_in, wait_for_ngspice
 
@@ -65,8 +69,46 @@ def test_help_names_the_values_and_defaults():
     assert "trap" in char["method"] and "ea" in char["method"] and "perm" in char["method"]
     assert "kit" in char["corner"]
     assert "tests/cases/traps_sky130_pfet.csv" in char["traps"]
-    assert "default the machine's cores" in char["jobs"]
+    assert "default the CPUs this process may run on" in char["jobs"]
     assert "from 0 to 1" in {a.dest: a.help for a in _commands()["mission"]._actions}["duty"]
+
+
+@pytest.mark.parametrize("cpus", [{2}, {0, 3, 4}])
+def test_jobs_help_gives_the_default_of_this_process(monkeypatch, cpus):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(cpus))
+    for command in ("compare", "char", "check"):
+        jobs = {a.dest: a.help for a in _commands()[command]._actions}["jobs"]
+        assert f"(its affinity, {len(cpus)} here)" in jobs, (command, jobs)
+
+
+def test_mission_and_compare_take_a_name_or_nothing():
+    mission = {a.dest: a.help for a in _commands()["mission"]._actions}["mission"]
+    assert "missions/<name>.yaml" in mission and "hot_cycle" in mission
+    assert cli._parser().parse_args(["compare"]).missions_dir is None
+
+
+# ---- messages ---------------------------------------------------------------------------------------
+
+def test_an_input_error_names_its_line_only_where_one_applies():
+    assert str(InputError("m.yaml", 4, "phases[0].duty", "1.5 is outside 0 to 1")) == \
+        "m.yaml:4: phases[0].duty: 1.5 is outside 0 to 1"
+    assert str(InputError("m.yaml", 0, "mission", "empty file")) == "m.yaml: mission: empty file"
+    assert str(InputError("m.yaml", None, "mission", "empty file")) == "m.yaml: mission: empty file"
+
+
+def test_an_option_error_names_the_option_or_the_argument():
+    assert str(OptionError("--age", "7 has no unit")) == "option --age: 7 has no unit"
+    assert str(OptionError("mission", "not found")) == "argument mission: not found"
+
+
+def test_no_numpy_repr_in_messages():
+    """A numpy scalar printed with !r reads np.float64(...); the comparison says the number."""
+    import numpy as np
+
+    from chardrift import compare
+    with pytest.raises(ValueError) as e:
+        compare.figures(np.array([1.0, np.nan]), np.array([1.0, 1.0]))
+    assert str(e.value) == "model point 1 is not a finite number: nan"
 
 
 # ---- option values ----------------------------------------------------------------------------------
@@ -111,6 +153,20 @@ def test_seed_below_zero_is_exit_2_naming_seed(capsys, command):
     cli._check_options(args)
 
 
+def test_char_out_naming_a_file_is_exit_2_before_any_run(capsys, tmp_path, root, monkeypatch):
+    def no_run(*args, **kwargs):
+        raise AssertionError("a simulation started")
+    monkeypatch.setattr("chardrift.spice.run", no_run)
+    taken = tmp_path / "out"
+    taken.write_text("a file\n")
+    argv = ["char", str(root / "cells"), "--cells", "sky130_fd_sc_hd__inv_1", "--out", str(taken),
+            "--build", str(tmp_path / "build")]
+    assert cli.main(argv) == 2
+    assert capsys.readouterr().err.startswith("chardrift: input error: option --out: ")
+    assert taken.read_text() == "a file\n"
+    assert cli.main(argv + ["--mission", "hot_cycle"]) == 2
+
+
 @pytest.mark.parametrize("duty", ["x", "", "0.9x", "nan", "inf"])
 def test_duty_not_a_number_is_argparse_exit_2(capsys, duty):
     with pytest.raises(SystemExit) as e:
@@ -138,6 +194,36 @@ def test_interrupt_is_one_line_and_exit_130(capsys, monkeypatch):
     assert cli.main(["compare", "missions"]) == 130
     cap = capsys.readouterr()
     assert cap.err == "chardrift: interrupted\n" and cap.out == ""
+
+
+@pytest.mark.parametrize("command", ["char", "check"])
+def test_sigterm_is_exit_143_for_the_ngspice_commands(capsys, monkeypatch, command):
+    """The TERM is sent to this process only once the handler is seen in place (a missing handler
+    fails the test instead of ending it); afterwards the handler before is back."""
+    import importlib
+    module = importlib.import_module({"char": "chardrift.char", "check": "chardrift.checks"}[command])
+    before = signal.getsignal(signal.SIGTERM)
+
+    def terminated(args):
+        assert signal.getsignal(signal.SIGTERM) is cli._terminate
+        os.kill(os.getpid(), signal.SIGTERM)
+        time.sleep(30)
+        raise AssertionError("no Terminated within 30 s of the signal")
+
+    monkeypatch.setattr(module, f"cmd_{command}", terminated)
+    assert cli.main(_argv(command, _commands()[command])) == 143
+    cap = capsys.readouterr()
+    assert cap.err == "chardrift: terminated\n" and cap.out == ""
+    assert signal.getsignal(signal.SIGTERM) is before
+
+
+def test_no_sigterm_handler_for_commands_without_ngspice(monkeypatch):
+    from chardrift import missions_cli
+    before = signal.getsignal(signal.SIGTERM)
+    seen = []
+    monkeypatch.setattr(missions_cli, "cmd_mission", lambda args: seen.append(signal.getsignal(signal.SIGTERM)) or 0)
+    assert cli.main(["mission", "hot_cycle"]) == 0
+    assert seen == [before]
 
 
 def test_write_interrupted_before_the_rename_leaves_nothing(tmp_path, monkeypatch):
@@ -238,7 +324,8 @@ def test_interrupt_stops_the_pool_stand_in(tmp_path, root):
     long_deck = tmp_path / "long.txt"
     long_deck.write_text(LONG_DECK)
     proc = subprocess.Popen([sys.executable, "-c", POOL_SCRIPT, str(tmp_path), str(long_deck)],
-                            cwd=root, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+                            cwd=root, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True,
+                            preexec_fn=default_sigint)
     try:
         assert _read_until_progress(proc)[-1] == "standin: 1 of 301 points"
         wait_for_ngspice(tmp_path, proc)
@@ -260,24 +347,28 @@ def test_interrupt_stops_the_pool_stand_in(tmp_path, root):
         end_leftovers(tmp_path)
 
 
-def test_interrupt_stops_char(tmp_path, root):
-    """`chardrift char` of inv_1 on two workers, SIGINT at its first progress line: exit 130, the
-    one line, no ngspice left under the build folder, no file under the output folder.
-    Needs char.py to pass label= (and weights=) to spice.Pool.map."""
+@pytest.mark.parametrize("sig,code,word", [(signal.SIGINT, 130, "interrupted"), (signal.SIGTERM, 143, "terminated")],
+                         ids=["SIGINT", "SIGTERM"])
+def test_a_signal_stops_char(tmp_path, root, sig, code, word):
+    """`chardrift char` of inv_1 on two workers, SIGINT or SIGTERM (as `timeout` sends it) once an ngspice
+    runs: the signal's exit code, one line, no ngspice left running a deck under the build folder (each
+    sits in its own process group, so only chardrift can stop it), no file under the output folder."""
     need_tools()
     out, build = tmp_path / "out", tmp_path / "build"
     proc = subprocess.Popen([sys.executable, "-m", "chardrift", "char", "cells/",
                              "--cells", "sky130_fd_sc_hd__inv_1", "--jobs", "2",
                              "--out", str(out), "--build", str(build)],
-                            cwd=root, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+                            cwd=root, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True,
+                            preexec_fn=default_sigint)
     try:
         _read_until_progress(proc)
-        proc.send_signal(signal.SIGINT)
+        wait_for_ngspice(build, proc)
+        proc.send_signal(sig)
         err = proc.stderr.read()
         proc.wait()
-        assert proc.returncode == 130, err
-        assert err.splitlines()[-1] == "chardrift: interrupted", err
-        assert err.count("interrupted") == 1 and "Traceback" not in err, err
+        assert proc.returncode == code, err
+        assert err.splitlines()[-1] == f"chardrift: {word}", err
+        assert err.count(word) == 1 and "Traceback" not in err, err
         assert ngspice_in(build) == []
         assert [p for p in out.rglob("*") if p.is_file()] == []
     finally:

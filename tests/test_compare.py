@@ -5,6 +5,7 @@ as misses (finding R7)."""
 import importlib.util
 import inspect
 import math
+import os
 import re
 import shutil
 from pathlib import Path
@@ -15,6 +16,7 @@ import pytest
 from chardrift import compare
 from chardrift.cli import main
 from chardrift.errors import OptionError, RunFailed
+from chardrift.limits import EXTRAPOLATION_NOTE
 from chardrift.traps import K_B_EV, load_traps
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -277,10 +279,10 @@ GARBLED_TABLES = ("# x\ntable,section,figure,technology,temperatures_K,model,qua
     ("no_folder", "not a folder"),
     ("empty_folder", "no mission files"),
     ("garbled_mission", "yaml"),
-    ("empty_group", "group 'nokit_group' has no missions"),
-    ("unknown_reference", "unknown reference 'nokit'"),
+    ("empty_group", "option --group: group 'nokit_group' has no missions"),
+    ("unknown_reference", "option --ref: unknown reference 'nokit'"),
     ("missing_reference", "trap set file not found"),
-    ("unknown_method", "unknown method 'nokit'"),
+    ("unknown_method", "option --method: unknown method 'nokit'"),
     ("missing_tables", "tables file is missing"),
     ("garbled_tables", "not a number: 'sixteen'"),
     ("twice_the_name", "also in"),
@@ -330,6 +332,51 @@ def test_small_run_prints_every_table_and_gate(tmp_path, capsys, _root):
     assert "CET RMS of rel. error [%]" in out and "CET Underestimation [%]" in out
     assert "the document gives no table for this group" in out
     assert "runs: 6 of 6 done" in out
+    # a reaches 400 K, b only 350 K: one note, for a, under the per-mission table
+    assert out.count(EXTRAPOLATION_NOTE) == 1
+    lines = out.splitlines()
+    note = lines.index(f"note for a: {EXTRAPOLATION_NOTE}")
+    assert lines[note - 1].startswith("b ") and lines[note + 1] == ""
+
+
+def test_the_note_once_for_each_hot_mission(tmp_path, capsys, _root):
+    """Two trap sets side by side: still one note a mission; the boundary 398.15 K itself is not
+    above it, 398.16 K is."""
+    folder = _short(tmp_path / "m", "edge", "g", T=(300, 398.15))
+    _short(folder, "past", "g", T=(398.16, 300))
+    _short(folder, "hot", "g2", T=(400, 400))
+    copy = tmp_path / "traps_sky130_pfet_copy.csv"
+    shutil.copy(DEFAULT_TRAPS, copy)
+    rc, out, err = _run(capsys, folder, "--traps", DEFAULT_TRAPS, "--traps", copy, "--jobs", "1")
+    assert rc == 0, err
+    notes = [x for x in out.splitlines() if EXTRAPOLATION_NOTE in x]
+    assert notes == [f"note for hot: {EXTRAPOLATION_NOTE}", f"note for past: {EXTRAPOLATION_NOTE}"]
+    rc, out, err = _run(capsys, folder, "--group", "g", "--jobs", "1")
+    assert rc == 0, err
+    assert [x for x in out.splitlines() if EXTRAPOLATION_NOTE in x] == [f"note for past: {EXTRAPOLATION_NOTE}"]
+
+
+def test_no_folder_takes_the_package_missions(tmp_path, capsys, monkeypatch):
+    folder = _short(tmp_path / "suite", "a", "g")
+    monkeypatch.setattr(compare.repo, "MISSIONS", folder)
+    monkeypatch.chdir(tmp_path)
+    rc, out, err = _run(capsys, "--jobs", "1")
+    assert rc == 0, err
+    assert out.startswith(f"chardrift compare {folder}: 1 missions in 1 groups")
+    monkeypatch.setattr(compare.repo, "MISSIONS", tmp_path / "nokit_missions")
+    rc, out, err = _run(capsys, "--jobs", "1")
+    assert rc == 2 and out == ""
+    assert err.startswith("chardrift: input error: argument missions_dir: no missions folder at "), err
+
+
+@pytest.mark.parametrize("cpus", [{5}, {1, 6}])
+def test_jobs_default_to_the_cpus_this_process_may_use(tmp_path, capsys, _root, monkeypatch, cpus):
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(cpus))
+    rc, out, err = _run(capsys, _short(tmp_path / "m"))
+    assert rc == 0, err
+    n = len(cpus)
+    assert f"; {n} worker{'s' if n != 1 else ''}\n" in out
 
 
 def test_document_figures_beside_ours(tmp_path, capsys, _root):

@@ -1,12 +1,17 @@
-"""`chardrift mission`: output file, header, exit status 2 on bad input with no file left."""
+"""`chardrift mission`: output file, header, exit status 2 on bad input with no file left, a
+mission by name, and the 125 C note in the trace and in a withheld view's report."""
 
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from chardrift.limits import EXTRAPOLATION_NOTE
+from chardrift import repo
 from chardrift.cli import main
+from chardrift.limits import EXTRAPOLATION_NOTE
+from chardrift.missions import load_mission
+from chardrift.report import withheld_md
+from chardrift.traps import load_traps
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -104,7 +109,8 @@ def _replace(old, new):
 @pytest.mark.parametrize("text, extra, field", [
     ("name: short\n  phases: [1, 2\n", [], "yaml"),                                # garbled
     (SHORT + "colour: red\n", [], "colour"),                                       # unknown key
-    (_replace("duty: 0.9", "duty: 0"), [], "phases[0].duty"),
+    (_replace("duty: 0.9", "duty: -1e-9"), [], "phases[0].duty"),
+    (_replace("duty: 0.9", "duty: 1.000000001"), [], "phases[0].duty"),
     (_replace("duty: 0.9", "duty: 1.2"), [], "phases[0].duty"),
     (_replace("duration: 3s", "duration: 0s"), [], "phases[0].duration"),
     (_replace("duration: 2s", "duration: 2.2s"), [], "phases[1].duration"),          # 4.4 periods
@@ -140,7 +146,9 @@ def test_bad_input_exit_2_no_output(tmp_path, capsys, text, extra, field):
 @pytest.mark.parametrize("old, new", [("temperature_K: 300", "temperature_K: 200"),
                                       ("temperature_K: 400", "temperature_K: 450"),
                                       ("duty: 0.9", "duty: 0.001"),
-                                      ("duty: 0.9", "duty: 0.999")])
+                                      ("duty: 0.9", "duty: 0.999"),
+                                      ("duty: 0.9", "duty: 0"),
+                                      ("duty: 0.9", "duty: 1")])
 def test_temperature_limits_pass(tmp_path, capsys, old, new):
     m = tmp_path / "short.yaml"
     m.write_text(_replace(old, new))
@@ -149,3 +157,66 @@ def test_temperature_limits_pass(tmp_path, capsys, old, new):
     head, _, data = _read(tmp_path / "out" / "short_trap.csv")
     assert data.shape == (14, 5)
     assert "# " + EXTRAPOLATION_NOTE in head  # a phase at 400 K or 450 K
+
+
+@pytest.mark.parametrize("method", ["trap", "ea", "perm"])
+@pytest.mark.parametrize("duty", ["0", "1"])
+def test_duty_0_and_1_in_the_file(tmp_path, capsys, method, duty):
+    """Every phase at duty 0 gives 0 mV everywhere; at duty 1 the shift only grows."""
+    m = tmp_path / "short.yaml"
+    m.write_text(SHORT.replace("duty: 0.9", f"duty: {duty}").replace("duty: 0.5", f"duty: {duty}"))
+    rc, _, err = _run([m, "--method", method, "--out", tmp_path / "out"], capsys)
+    assert rc == 0, err
+    _, _, data = _read(tmp_path / "out" / f"short_{method}.csv")
+    assert np.isfinite(data).all() and data.shape == (14, 5)
+    if duty == "0":
+        assert not data[:, 4].any()
+    else:
+        assert data[-1, 4] > 0.0 and (np.diff(data[:, 4]) >= -1e-9).all()
+
+
+@pytest.mark.parametrize("duty", ["-1e-9", "1.000000001"])
+def test_duty_option_just_past_its_limits(tmp_path, capsys, duty):
+    # --duty=..., because argparse takes a lone -1e-9 for an option
+    rc, _, err = _run(["missions/warm_cycle.yaml", f"--duty={duty}", "--out", tmp_path], capsys)
+    assert rc == 2
+    assert err.startswith("chardrift: input error: option --duty: ") and duty.replace("e-9", "e-09") in err
+    assert not list(tmp_path.iterdir())
+
+
+def test_mission_by_name_from_another_folder(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    rc, out, err = _run(["warm_cycle", "--method", "ea", "--age", "2min", "--out", "here"], capsys)
+    assert rc == 0, err
+    head, _, data = _read(tmp_path / "here" / "warm_cycle_ea.csv")
+    assert f"(group short_300_350K, file {repo.MISSIONS / 'warm_cycle.yaml'})" in head[0]
+    assert data.shape == (240, 5)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("nokit_cycle", "'nokit_cycle' is neither a mission file nor a mission of the package"),
+    ("missions/nokit_cycle.yaml", "mission file not found: missions/nokit_cycle.yaml"),
+    ("nokit_cycle.yaml", "mission file not found: nokit_cycle.yaml"),
+])
+def test_unknown_mission_names_the_argument(tmp_path, capsys, monkeypatch, name, words):
+    monkeypatch.chdir(tmp_path)
+    rc, out, err = _run([name, "--out", "here"], capsys)
+    assert rc == 2
+    assert err == f"chardrift: input error: argument mission: {words}" + (
+        f" (no {repo.MISSIONS / 'nokit_cycle.yaml'})\n" if "neither" in words else "\n")
+    assert not (tmp_path / "here").exists()
+
+
+def test_withheld_report_carries_the_note_of_a_hot_mission():
+    traps = load_traps(repo.TRAPS)
+    hot = load_mission(repo.MISSIONS / "hot_cycle.yaml")
+    warm = load_mission(repo.MISSIONS / "warm_cycle.yaml")
+    args = ("hot_cycle_ea", "ea", 86400.0, traps, 11, [], [], 1.0)
+
+    def text(mission, **hot_flag):
+        return withheld_md(args[0], mission, *args[1:], **hot_flag)
+
+    assert text(hot).count(EXTRAPOLATION_NOTE) == 1            # from the mission
+    assert text(warm).count(EXTRAPOLATION_NOTE) == 0
+    assert text(warm, hot=True).count(EXTRAPOLATION_NOTE) == 1
+    assert text(hot, hot=False).count(EXTRAPOLATION_NOTE) == 0

@@ -1,12 +1,17 @@
-"""Mission files: units, every validation with file, line and field, the age rule, schedules."""
+"""Mission files: units, every validation with file, line and field, the age rule, schedules,
+and the models at duty 0 and 1."""
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from chardrift.cetmap import cet_map
 from chardrift.errors import InputError
 from chardrift.missions import (check_stress_voltage, load_mission, parse_duration, schedule,
                                 segments, total_periods, with_age, with_duty)
+from chardrift.reference import expected_shift, expected_trace, trap_shift, trap_trace
+from chardrift.transform import cet_shift, cet_trace, model
 from chardrift.traps import load_traps
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -95,9 +100,9 @@ def _replace(old, new):
     (_replace("group: g\n", ""), 1, "group"),                         # missing field
     (_replace("    duration: 30s\n", ""), 6, "phases[1].duration"),
     (_replace("stress_voltage_V: -1.8\n", ""), 1, "stress_voltage_V"),
-    (_replace("duty: 0.9", "duty: 0"), 5, "phases[0].duty"),          # duty outside (0, 1)
+    (_replace("duty: 0.9", "duty: -1e-9"), 5, "phases[0].duty"),      # duty outside 0 to 1
+    (_replace("duty: 0.9", "duty: 1.000000001"), 5, "phases[0].duty"),
     (_replace("duty: 0.9", "duty: 1.2"), 5, "phases[0].duty"),
-    (_replace("duty: 0.9", "duty: 1"), 5, "phases[0].duty"),
     (_replace("duration: 1min", "duration: 0s"), 5, "phases[0].duration"),   # zero
     (_replace("duration: 1min", "duration: -1min"), 5, "phases[0].duration"),
     (_replace("duration: 30s", "duration: 30.25s"), 9, "phases[1].duration"),  # 60.5 periods
@@ -122,6 +127,26 @@ def test_bad_missions(tmp_path, text, line, field):
         assert e.line == line, e
     else:
         assert e.line > 0
+
+
+def test_duty_just_past_its_limits_says_so(tmp_path):
+    e = _error(tmp_path, _replace("duty: 0.9", "duty: 1.000000001"))
+    assert "1.000000001 is outside 0 to 1" in str(e)
+    e = _error(tmp_path, _replace("duty: 0.9", "duty: -1e-9"))
+    assert "-1e-09 is outside 0 to 1" in str(e)
+
+
+@pytest.mark.parametrize("duty", ["0", "1", "0.0", "1.0"])
+def test_duty_limits_pass(tmp_path, duty):
+    """0 is recovery only and 1 DC stress, as --duty takes them."""
+    m, _ = _load(tmp_path, _replace("duty: 0.9", f"duty: {duty}"))
+    assert m.phases[0].duty == float(duty)
+
+
+def test_whole_file_errors_name_no_line(tmp_path):
+    e = _error(tmp_path, "")
+    assert e.line == 0 and str(e) == f"{tmp_path / 'm.yaml'}: mission: empty file"
+    assert ":0:" not in str(e)
 
 
 @pytest.mark.parametrize("T", [200, 450, 200.0, 450.0])
@@ -192,3 +217,82 @@ def test_parse_duration_as_input_error():
     with pytest.raises(InputError) as e:
         parse_duration("2", "command line", 0, "--age")
     assert e.value.field == "--age" and "bare number" in str(e.value)
+
+
+# ---- the models at duty 0 (recovery only) and 1 (DC stress) ------------------------------------
+
+TRAPS = load_traps(ROOT / "tests" / "cases" / "traps_sky130_pfet.csv")
+
+
+def _dc_shift(traps, stress):
+    """sum eta (1 - exp(-sum t / tau_c(T))) over (T, t) of unbroken stress, from empty."""
+    x = sum(t / traps.times_at(T)[0] for T, t in stress)
+    return float(np.sum(traps.eta_mV * -np.expm1(-x)))
+
+
+def _mission(tmp_path, T, duty, name):
+    """Phases of 1 min at 1 Hz at the temperatures T, this duty in the file, 4 min of age."""
+    p = tmp_path / f"{name}.yaml"
+    p.write_text(f"name: {name}\ngroup: g\nstress_voltage_V: -1.8\nphases:\n"
+                 + "".join(f"  - {{temperature_K: {t}, frequency_Hz: 1, duty: {duty}, duration: 1min}}\n"
+                           for t in T))
+    return with_age(load_mission(p), 240.0)
+
+
+def _traces(mission):
+    """Every trace and shift at the mission's age, with a division by zero or an invalid value
+    (NaN from 0/0 or inf - inf) raised, never passed on."""
+    with np.errstate(divide="raise", invalid="raise", over="raise"):
+        traces = {"trap": trap_trace(TRAPS, mission), "expected": expected_trace(TRAPS, mission),
+                  "ea": cet_trace(TRAPS, mission, "ea"), "perm": cet_trace(TRAPS, mission, "perm")}
+        shifts = {"trap": trap_shift(TRAPS, mission, None, None),
+                  "expected": expected_shift(TRAPS, mission),
+                  "ea": cet_shift(TRAPS, mission, None, None, "ea"),
+                  "perm": cet_shift(TRAPS, mission, None, None, "perm")}
+    for name, tr in traces.items():
+        assert np.isfinite(tr.dvth_mV).all(), name
+        assert len(tr.dvth_mV) == 480, name
+    return traces, shifts
+
+
+@pytest.mark.parametrize("T", [(300, 400), (350, 350)])
+def test_duty_0_gives_no_shift(tmp_path, T):
+    traces, shifts = _traces(_mission(tmp_path, T, 0, "rest"))
+    for name, tr in traces.items():
+        assert not tr.dvth_mV.any(), name
+    assert shifts == {"trap": 0.0, "expected": 0.0, "ea": 0.0, "perm": 0.0}
+
+
+def test_duty_1_gives_the_dc_stress_value(tmp_path):
+    """120 s at 300 K and 120 s at 400 K of unbroken stress. The reference and ea take it exactly
+    (ea on its map with the mean energies); the seeded draw is the DC occupancy drawn with the
+    same uniform numbers; the trace never falls, because nothing recovers."""
+    m = _mission(tmp_path, (300, 400), 1, "dc")
+    traces, shifts = _traces(m)
+    stress = [(300, 120.0), (400, 120.0)]
+    dc = _dc_shift(TRAPS, stress)
+    assert shifts["expected"] == pytest.approx(dc, rel=1e-9)
+    assert traces["expected"].dvth_mV[-1] == pytest.approx(dc, rel=1e-9)
+    assert 20.0 < dc < 30.0                               # 22.3 mV, far from zero
+
+    x = sum(t / TRAPS.times_at(T)[0] for T, t in stress)
+    u = np.random.Generator(np.random.PCG64(11)).random(len(TRAPS))
+    assert shifts["trap"] == pytest.approx(float(np.sum(TRAPS.eta_mV * (u < -np.expm1(-x)))), rel=1e-12)
+    assert (np.diff(traces["trap"].dvth_mV) >= 0).all()
+
+    ea = model(TRAPS).ea_trapset()
+    assert shifts["ea"] == pytest.approx(_dc_shift(ea, stress), rel=1e-9)
+    assert traces["ea"].dvth_mV[-1] == pytest.approx(_dc_shift(ea, stress), rel=1e-9)
+
+
+def test_duty_1_perm_at_one_temperature_is_the_dc_value_of_its_map(tmp_path):
+    """perm at one temperature has no change to step: the map at 350 K under DC stress."""
+    m = _mission(tmp_path, (350, 350), 1, "dc350")
+    traces, shifts = _traces(m)
+    cmap = cet_map(TRAPS, 350.0)
+    dc = float(np.sum(cmap.eta_mV * -np.expm1(-240.0 / cmap.tau_c)))
+    assert shifts["perm"] == pytest.approx(dc, rel=1e-9)
+    assert traces["perm"].dvth_mV[-1] == pytest.approx(dc, rel=1e-9)
+    stress_ends = traces["perm"].dvth_mV[0::2]
+    recovery_ends = traces["perm"].dvth_mV[1::2]
+    assert stress_ends == pytest.approx(recovery_ends, rel=1e-12)  # a recovery half of no length

@@ -14,6 +14,7 @@ import pytest
 
 from chardrift import spice
 from chardrift.errors import RunFailed
+from helpers import default_sigint
 from conftest import need_tools
 
 
@@ -50,6 +51,23 @@ def test_unparsed_or_infinite_value_fails(tok):
 
 def test_a_number_parses():
     assert spice.parse_number("1.25e-10", "d.sp", "d.log") == 1.25e-10
+
+
+# ---- workers --------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cpus", [{0}, {1, 5, 6}])
+def test_default_jobs_are_the_cpus_this_process_may_use(monkeypatch, cpus):
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(cpus))
+    assert spice.default_jobs() == len(cpus)
+
+
+def test_default_jobs_without_an_affinity_call(monkeypatch):
+    monkeypatch.delattr(os, "sched_getaffinity")
+    monkeypatch.setattr(os, "cpu_count", lambda: 3)
+    assert spice.default_jobs() == 3
+    monkeypatch.setattr(os, "cpu_count", lambda: None)
+    assert spice.default_jobs() == 1
 
 
 # ---- the pool: order, progress, failures ----------------------------------------------------------
@@ -244,7 +262,8 @@ def test_interrupt_stops_a_run_in_the_main_thread(tmp_path, root):
     deck = tmp_path / "long.sp"
     deck.write_text(LONG_DECK)
     proc = subprocess.Popen([sys.executable, "-c", RUN_SCRIPT, str(deck)], cwd=root,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                            preexec_fn=default_sigint)
     try:
         wait_for_ngspice(tmp_path, proc)
         proc.send_signal(signal.SIGINT)
