@@ -1,6 +1,6 @@
 """CPU time per table point: batched decks against one ngspice process per point (inv_1).
 
-The cost of a characteriser that starts the simulator for every point (plan section 11). The same
+The cost of a characteriser that starts the simulator for every point ("chardrift: architecture", section 11). The same
 sample of inv_1's fresh table points is simulated twice in one run: once as one deck that sweeps
 all of them with alter (as `chardrift char` does), once as one ngspice process per point with the
 same deck template, step and models. Prints both CPU times per point and their ratio, and checks

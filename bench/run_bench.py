@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Benchmarks of the CET map, the transformations and compare (plan section 11). Not a test.
+"""Benchmarks of the CET map, the transformations and compare ("chardrift: architecture", section 11). Not a test.
 
     python3 bench/run_bench.py [--only month|year|compare] [--out DIR]
 

@@ -10,8 +10,11 @@
 # Own cells (chardrift__*) take the index grids of the kit cell named by `grid` and the area of
 # its LEF macro; `arc_when: true` gives every timing group its sensitising condition as `when`,
 # `three_state` is the condition under which the output is high impedance, and `disable` defines
-# the three_state_disable measurement (a pull of `pull_kohm` to the other rail; delay from the
-# enable at 50% to a `move_pct` % move of the output).
+# the three_state_disable measurement, the driver's own turn-off: the output is held at `hold_vdd`
+# x VDD by an ideal source, and the delay runs from the enable at its input threshold to the moment
+# after which the current the cell drives into that source stays below `current_pct` % of its value
+# before the enable moved. The source fixes the output, so the delay does not depend on the load,
+# and the disable transitions are written as scalar 0, as in the kit.
 cells:
   sky130_fd_sc_hd__inv_1:
     inputs: [A]
@@ -77,6 +80,6 @@ cells:
     grid: sky130_fd_sc_hd__einvp_1
     area: 6.256         # 2.30 x 2.72
     arc_when: true
-    disable: {pull_kohm: 100, move_pct: 10}
+    disable: {hold_vdd: 0.5, current_pct: 10}
     extra_index_1: [0.466527, 1.075371]
     extra_index_2: [0.00275429, 0.00384382, 0.00636582, 0.01220364, 0.0257168, 0.0569966]

@@ -14,7 +14,7 @@ NFET = "chardrift_nfet_01v8"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 CELL_KEYS = {"inputs", "outputs", "three_state", "grid", "area", "extra_index_1", "extra_index_2",
              "arc_when", "disable"}
-DISABLE_KEYS = {"pull_kohm", "move_pct"}
+DISABLE_KEYS = {"hold_vdd", "current_pct"}
 
 
 @dataclass
@@ -44,7 +44,7 @@ class Cell:
     extra_index_1: list = field(default_factory=list)
     extra_index_2: list = field(default_factory=list)
     arc_when: bool = False      # every timing group carries its sensitising condition as `when`
-    disable: dict = field(default_factory=dict)   # three_state_disable definition: pull_kohm, move_pct
+    disable: dict = field(default_factory=dict)   # three_state_disable definition: hold_vdd, current_pct
 
     def pmos(self):
         return [d for d in self.devices if d.kind == "p"]
@@ -232,8 +232,8 @@ def load_cells(cells_dir, only=None):
                 disable = {k: float(v) for k, v in disable.items()}
             except (TypeError, ValueError):
                 raise InputError(path, 0, f"cells.{name}.disable", "numbers expected") from None
-            if disable["pull_kohm"] <= 0 or not 0 < disable["move_pct"] < 50:
-                raise InputError(path, 0, f"cells.{name}.disable", "pull_kohm > 0 and 0 < move_pct < 50")
+            if not 0 < disable["hold_vdd"] < 1 or not 0 < disable["current_pct"] < 100:
+                raise InputError(path, 0, f"cells.{name}.disable", "0 < hold_vdd < 1 and 0 < current_pct < 100")
         elif disable:
             raise InputError(path, 0, f"cells.{name}.disable", "only for a three-state cell")
         out.append(Cell(name, list(spec["inputs"]), dict(spec["outputs"]), ts,

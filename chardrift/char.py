@@ -49,7 +49,7 @@ class Arc:
     in_edge: str       # "rise" or "fall" of the related pin
     out_edge: str
     kind: str = "delay"   # "delay" (combinational), "enable" (output starts at the other rail),
-                          # "disable" (pull resistor to the other rail, delay to a move of the output)
+                          # "disable" (output held mid-rail, delay to the fall of the driven current)
 
 
 @dataclass
@@ -104,7 +104,7 @@ def arc_groups(cell):
     `arc_when` gives every group its sensitising condition as `when`. A three-state output: data
     arcs only where the output is driven; a pin that switches the output between driven and high
     impedance gets a three_state_enable group (each side state, the output starting at the other
-    rail) and a three_state_disable group (the project's own definition, section 8)."""
+    rail) and a three_state_disable group (the project's own definition, "chardrift: architecture", section 8)."""
     groups = []
     for out, fn in cell.outputs.items():
         for pin in cell.inputs:
@@ -162,7 +162,7 @@ def group_arcs(cell, g):
                 # the output starts at the other rail and is driven to its level
                 arcs.append((st, en_edge, "rise" if level else "fall", "enable"))
             else:
-                # the output leaves its driven level; the pull resistor takes it to the other rail
+                # cell_rise of a disable group is 0 -> Z, cell_fall 1 -> Z, as in the kit
                 arcs.append((st, "fall" if en_edge == "rise" else "rise", "fall" if level else "rise", "disable"))
     return arcs
 
@@ -172,6 +172,25 @@ def grid_of(cell):
     i1 = sorted(set(i1) | set(cell.extra_index_1))
     i2 = sorted(set(i2) | set(cell.extra_index_2))
     return i1, i2
+
+
+def arc_points(kind, index_1, index_2):
+    """(key, slew, load) of the points an arc simulates: the whole grid, or for a disable arc, whose
+    held output makes the delay independent of the load, every slew at the first load."""
+    loads = index_2[:1] if kind == "disable" else index_2
+    return [(f"{i}_{j}", s, c) for i, s in enumerate(index_1) for j, c in enumerate(loads)]
+
+
+MIN_DRIVE_A = 1e-6      # a driven output sources or sinks far more into the mid-rail source
+
+
+def check_drive(vals, deck):
+    """A disable point's current before the pin moved (the fourth value of its line) must show a
+    driven output; a smaller one means the cell never drove the holding source, and the run fails."""
+    for key, v in vals.items():
+        if not v[3] > MIN_DRIVE_A:
+            raise RunFailed(f"disable point {key}: {v[3]:.3e} A into the holding source before the pin "
+                            f"moved (at most {MIN_DRIVE_A:g} A): the output was not driven", deck)
 
 
 # ---- decks ------------------------------------------------------------------------------------
@@ -267,27 +286,23 @@ def kit_levels():
 def delay_points(cell, arc, corner, points, probe, finer=1, levels=None):
     """Point lines of a delay deck: points are (key, slew_ns, cload_pF); finer divides the step.
     Levels (delay and slew thresholds, slew derate) are the header's (kit.Levels). A disable arc
-    measures from the pin at its input threshold to a move of the output by the cell's move_pct of
-    VDD from its level at that moment, towards the pull resistor's rail."""
+    runs from the pin at its input threshold to the last moment the current that the cell drives
+    into the holding source falls through the cell's current_pct of its value before the pin moved."""
     lv = levels or kit_levels()
     vdd = corner.vdd
     v0, v1 = (0.0, vdd) if arc.in_edge == "rise" else (vdd, 0.0)
     lo, hi = (x * vdd for x in lv.slew_band(arc.out_edge))
     vs_trig, vs_targ = (lo, hi) if arc.out_edge == "rise" else (hi, lo)
     template = "disable_point.sp" if arc.kind == "disable" else "delay_point.sp"
-    move = cell.disable.get("move_pct", 0.0) / 100.0 * vdd
+    fraction = cell.disable.get("current_pct", 0.0) / 100.0
     lines = []
     for key, slew, cl in points:
         ramp = lv.ramp(slew, arc.in_edge)
         est = _expected(probe, cl)
         t0 = DELAY_T0_NS
         window = ramp + est
-        # a disable arc's output moves slowly under the pull resistor: its step follows the delay
-        resp = _expected(probe, cl, 2) if arc.kind == "disable" else est
-        step = min(window / STEPS_PER_WINDOW, resp / STEPS_PER_RESPONSE) / finer
-        # the window: four expected responses; a disable arc's output, a plain RC move under the pull
-        # resistor, ends its slew within 1.1 of its expected response, so 1.5 of it
-        tstop = t0 + ramp + (1.5 if arc.kind == "disable" else 4.0) * est + 0.05
+        step = min(window / STEPS_PER_WINDOW, est / STEPS_PER_RESPONSE) / finer
+        tstop = t0 + ramp + 4.0 * est + 0.05
         lines.append(spice.fill(spice.template(template), {
             "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": f"{t0:.9g}", "t1": f"{t0 + ramp:.9g}",
             "cload": f"{cl:.8g}", "step": f"{step:.9g}", "tstop": f"{tstop:.9g}",
@@ -296,19 +311,18 @@ def delay_points(cell, arc, corner, points, probe, finer=1, levels=None):
             "vout": f"{lv.output(arc.out_edge) * vdd:.9g}",
             "in_edge": arc.in_edge, "out_edge": arc.out_edge,
             "vs_trig": f"{vs_trig:.9g}", "vs_targ": f"{vs_targ:.9g}",
-            "move": f"{'+' if arc.out_edge == 'rise' else '-'} {move:.9g}",
+            "fraction": f"{fraction:.9g}",
             "key": key, "results": "results.txt"}))
     return "\n".join(lines)
 
 
 def arc_fixture(cell, arc, vdd):
     """Netlist lines around the cell for one arc: an enabled output starts at the other rail
-    (`.ic`); a disabled output has a pull resistor to the rail it moves to."""
+    (`.ic`); a disabled output is held by an ideal source at the cell's hold_vdd of VDD."""
     if arc.kind == "enable":
         return f".ic v({arc.out})={0.0 if arc.out_edge == 'rise' else vdd:g}"
     if arc.kind == "disable":
-        rail = "VPWR" if arc.out_edge == "rise" else "VGND"
-        return f"RPULL {arc.out} {rail} {cell.disable['pull_kohm']:g}k"
+        return f"VHOLD {arc.out} 0 {cell.disable['hold_vdd'] * vdd:.9g}"
     return ""
 
 
@@ -323,20 +337,44 @@ def delay_deck(cell, arc, view, corner, netlist, models_lines, devices_path, poi
         "points": delay_points(cell, arc, corner, points, probe, finer, levels)})
 
 
-def cap_deck(cell, pin, state, view, corner, netlist, models_lines, devices_path, slew, cload, levels=None):
+def cap_deck(cell, pin, states, view, corner, netlist, models_lines, devices_path, slew, cload, levels=None):
+    """One deck for a pin: a rising and a falling swing in each of its side states (dicts of the other
+    inputs), keyed rise_<k> and fall_<k> for the k-th state."""
     common = _common(cell, view, corner, netlist, models_lines, devices_path, f"{cell.name} {view} {pin} cap")
     lv = levels or kit_levels()
     pts = []
     vdd = corner.vdd
-    for key, (v0, v1) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
-        ramp = lv.ramp(slew, key)
-        pts.append(spice.fill(spice.template("cap_point.sp"), {
-            "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": "0.05", "t1": f"{0.05 + ramp:.6g}",
-            "step": f"{(ramp + 0.5) / STEPS_PER_WINDOW:.6g}", "tstop": f"{0.05 + ramp + 2.0:.6g}",
-            "key": key, "results": "results.txt"}))
+    for k, state in enumerate(states):
+        alters = "\n".join(f"alter V{p} {vdd if v else 0:g}" for p, v in state.items())
+        for edge, (v0, v1) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
+            ramp = lv.ramp(slew, edge)
+            pts.append(spice.fill(spice.template("cap_point.sp"), {
+                "alters": alters, "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": "0.05", "t1": f"{0.05 + ramp:.6g}",
+                "step": f"{(ramp + 0.5) / STEPS_PER_WINDOW:.6g}", "tstop": f"{0.05 + ramp + 2.0:.6g}",
+                "key": f"{edge}_{k}", "results": "results.txt"}))
     loads = "\n".join(f"CL{o} {o} 0 {cload:.8g}p" for o in cell.outputs if o != pin)
     return spice.fill(spice.template("cap.sp"), {
-        **common, "sources": _sources(cell, vdd, pin, state), "loads": loads, "points": "\n".join(pts)})
+        **common, "sources": _sources(cell, vdd, pin, states[0]), "loads": loads, "points": "\n".join(pts)})
+
+
+def cap_states(cell, pin):
+    """Side states of a pin's capacitance: every vector of the other inputs; for a three-state output,
+    every input vector that disables it."""
+    if pin in cell.outputs:
+        return [v for v in cellmod.vectors(cell.inputs) if not enabled(cell, v)]
+    return list(cellmod.vectors([p for p in cell.inputs if p != pin]))
+
+
+def largest_cap(caps):
+    """(rise, fall, state) of the side state with the largest capacitance, the mean of its rise and
+    fall; caps holds (state, rise, fall). The first such state wins a tie."""
+    if not caps:
+        raise ValueError("no side states")
+    state, rise, fall = caps[0]
+    for st, r, f in caps[1:]:
+        if r + f > rise + fall:
+            state, rise, fall = st, r, f
+    return rise, fall, state
 
 
 # ---- running ----------------------------------------------------------------------------------
@@ -511,8 +549,9 @@ def calibrate_shifts(cell_list, shifts, corner, build, devices_path, models_line
 
 
 def view_misses(shifts, limit_mV):
-    """Rows of a CET-driven view whose shift is more than limit_mV off the trap reference."""
-    return [r for r in shifts if abs(r.dvth_mV - r.ref_mV) > limit_mV]
+    """Rows of a CET-driven view whose shift is more than limit_mV off the trap reference; a shift
+    that is not a number is a miss too."""
+    return [r for r in shifts if not abs(r.dvth_mV - r.ref_mV) <= limit_mV]
 
 
 # ---- main -------------------------------------------------------------------------------------
@@ -543,12 +582,7 @@ def view_name(mission_name, method, corner, age_tag="", traps_tag=""):
 def _resolve_mission(arg):
     from . import missions
     from . import repo
-    p = Path(arg)
-    if not p.suffix and not p.is_file():
-        p = repo.MISSIONS / f"{arg}.yaml"
-    if not p.is_file():
-        raise OptionError("--mission", f"mission file not found: {p}")
-    return missions.load_mission(p)
+    return missions.load_mission(repo.mission_path(arg, "--mission"))
 
 
 def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devices_path, ops=None,
@@ -568,33 +602,33 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
         i1, i2 = grid_of(cell)
         res = CellResult(cell, i1, i2, leakage=leakage_states(cell, ops[cell.name], corner.vdd))
         results[cell.name] = res
-        grid_pts = [(f"{i}_{j}", s, c) for i, s in enumerate(i1) for j, c in enumerate(i2)]
         groups = cell_groups[cell.name] = arc_groups(cell)
         for gi, g in enumerate(groups):
             for state, in_edge, out_edge, kind in group_arcs(cell, g):
-                meta.append((cell, gi, Arc(g.out, g.pin, state, in_edge, out_edge, kind), grid_pts))
-        # input capacitance: first sensitising state of the pin's first group, a middle slew, smallest load
-        caps = []
-        for pin in cell.inputs:
-            gs = [g for g in groups if g.pin == pin]
-            caps.append((pin, gs[0].states[0] if gs else {p: 0 for p in cell.inputs if p != pin}))
-        # a three-state output: its capacitance with the driver off (every input at a disabling level)
-        if cell.three_state:
-            off = next(v for v in cellmod.vectors(cell.inputs) if not enabled(cell, v))
-            caps.append((next(iter(cell.outputs)), off))
-        for pin, state in caps:
-            deck = cap_deck(cell, pin, state, view, corner, netlists[cell.name], models_lines, devices_path,
+                meta.append((cell, gi, Arc(g.out, g.pin, state, in_edge, out_edge, kind),
+                             arc_points(kind, i1, i2)))
+        # pin capacitance: the largest over the pin's side states, middle slew, smallest load
+        cap_pins = list(cell.inputs) + (list(cell.outputs) if cell.three_state else [])
+        for pin in cap_pins:
+            states = cap_states(cell, pin)
+            deck = cap_deck(cell, pin, states, view, corner, netlists[cell.name], models_lines, devices_path,
                             slew=i1[len(i1) // 2], cload=i2[0], levels=levels)
 
-            def cap_task(folder, cell=cell, pin=pin, deck=deck):
+            def cap_task(folder, cell=cell, pin=pin, deck=deck, states=states):
                 rows = _run_deck(folder, f"cap_{view}_{cell.name}_{pin}", deck, "CAP")
                 got = {}
                 for f, d, log in rows:
+                    if len(f) != 3:
+                        raise RunFailed(f"unparsed capacitance line {' '.join(f)!r}", d, log)
                     got[f[1]] = abs(spice.parse_number(f[2], d, log)) / corner.vdd * 1e12   # pF
-                if set(got) != {"rise", "fall"}:
-                    raise RunFailed("capacitance deck gave no rise and fall", rows[0][1] if rows else None)
-                return ("cap", cell.name, pin, (got["rise"], got["fall"]))
-            tasks.append((2, cap_task, 0))
+                keys = {f"{e}_{k}" for e in ("rise", "fall") for k in range(len(states))}
+                if set(got) != keys:
+                    raise RunFailed(f"capacitance deck gave {sorted(got)}, not {sorted(keys)}",
+                                    rows[0][1] if rows else None)
+                caps = [(st, got[f"rise_{k}"], got[f"fall_{k}"]) for k, st in enumerate(states)]
+                rise, fall, _ = largest_cap(caps)
+                return ("cap", cell.name, pin, (rise, fall))
+            tasks.append((2 * len(states), cap_task, 0))
 
     # probes: expected response at the smallest and the largest load, fastest slew (one run per arc)
     probe_tasks = []
@@ -602,10 +636,8 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
         i1, i2 = results[cell.name].index_1, results[cell.name].index_2
         pts = [(f"p{j}", i1[0], c) for j, c in ((0, i2[0]), (1, i2[-1]))]
         # the probe's own window is generous: 2 ns, plus 400 ns a pF (ten time constants of a 40 kOhm
-        # driver) at the largest load, and for a disable arc five time constants of the pull resistor
-        # with that load (kOhm x pF = ns)
-        extra = 5.0 * cell.disable["pull_kohm"] * i2[-1] if arc.kind == "disable" else 0.0
-        coarse = ((i2[0], 2.0, 2.0), (i2[-1], 2.0 + 400.0 * i2[-1] + extra, 2.0 + 400.0 * i2[-1] + extra))
+        # driver) at the largest load
+        coarse = ((i2[0], 2.0, 2.0), (i2[-1], 2.0 + 400.0 * i2[-1], 2.0 + 400.0 * i2[-1]))
         deck = delay_deck(cell, arc, view, corner, netlists[cell.name], models_lines, devices_path, pts, coarse,
                           levels=levels)
 
@@ -628,8 +660,12 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
             deck = delay_deck(cell, arc, view, corner, netlists[cell.name], models_lines, devices_path,
                               chunk, probes[k], levels=levels)
 
-            def dtask(folder, k=k, c0=c0, deck=deck, n=len(chunk)):
-                return ("delay", k, run_delay_deck(folder, f"delay_{view}_{k}_{c0}", deck, n))
+            def dtask(folder, k=k, c0=c0, deck=deck, n=len(chunk), kind=arc.kind):
+                name = f"delay_{view}_{k}_{c0}"
+                vals = run_delay_deck(folder, name, deck, n)
+                if kind == "disable":
+                    check_drive(vals, Path(folder) / f"{name}.sp")
+                return ("delay", k, vals)
             tasks.append((len(chunk), dtask, len(chunk)))
     tasks.sort(key=lambda t: -t[0])     # longest first
     outs = pool.map([t for _, t, _ in tasks], label=f"char {view}", weights=[w for _, _, w in tasks])
@@ -656,7 +692,8 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                     e = np.zeros((n1, n2))
                     for i in range(n1):
                         for j in range(n2):
-                            dly, slw, qdd, ia, ib, tstop = raw[k][f"{i}_{j}"]
+                            # a disable delay is simulated at the first load and holds at every load
+                            dly, slw, qdd, ia, ib, tstop = raw[k][f"{i}_{0 if arc.kind == 'disable' else j}"]
                             d[i, j] = dly * 1e9
                             s[i, j] = slw * 1e9 / levels.derate
                             e[i, j] = _internal_energy(qdd, ia, ib, tstop * 1e-9, corner.vdd,
@@ -665,7 +702,8 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                 if best is None:
                     raise RunFailed(f"{cell.name}: no {out_edge} arc from {g.pin} ({g.timing_type})")
                 tables[f"cell_{out_edge}"] = best[0]
-                tables[f"{out_edge}_transition"] = best[1]
+                if g.timing_type != "three_state_disable":
+                    tables[f"{out_edge}_transition"] = best[1]
                 if g.timing_type == "combinational":
                     tables[f"{out_edge}_power"] = best[2]
             res.groups.append((g, tables))
@@ -778,7 +816,9 @@ def cmd_char(args):
         raise OptionError("--age" if args.age else "--aged-only", "needs --mission")
     build = Path(args.build)
     out = Path(args.out)
-    jobs = args.jobs or os.cpu_count() or 1
+    if out.exists() and not out.is_dir():
+        raise OptionError("--out", f"{out} is a file, not a folder")
+    jobs = args.jobs or spice.default_jobs()
     view = view_name(mission.name, args.method, corner, age_tag, tag) if mission else None
     fresh_view = view_name(None, args.method, corner)
     if mission and args.aged_only:
@@ -792,14 +832,12 @@ def cmd_char(args):
         fresh, fresh_ops = characterise(cell_list, fresh_view, corner, zero, build, pool, models_lines,
                                         devices_path, levels=levels)
     written = []
-    lib_fresh_text = None
     if fresh is not None:
-        lib_fresh_text = write_liberty(fresh_view, corner, header, fresh,
-                                       comment=[f"fresh view at {corner.name}", "generated by: " + _command(args)])
-    if mission is None:
-        write_atomic(out / f"{fresh_view}.lib", lib_fresh_text)
-        written.append(out / f"{fresh_view}.lib")
-    else:
+        write_atomic(out / f"{fresh_view}.lib",
+                     write_liberty(fresh_view, corner, header, fresh,
+                                   comment=[f"fresh view at {corner.name}", "generated by: " + _command(args)]))
+        print(f"wrote {out / f'{fresh_view}.lib'}", flush=True)
+    if mission is not None:
         if fresh_ops is None:
             fresh_netlists = {}
             for cell in cell_list:
@@ -812,10 +850,8 @@ def cmd_char(args):
         if args.method != "trap":
             misses = view_misses(shifts, MV_LIMIT)
             if misses:
-                if lib_fresh_text is not None:
-                    write_atomic(out / f"{fresh_view}.lib", lib_fresh_text)
-                    print(f"wrote {out / f'{fresh_view}.lib'}")
-                text = withheld_md(view, mission, args.method, age_s, traps, args.seed, shifts, misses, MV_LIMIT)
+                text = withheld_md(view, mission, args.method, age_s, traps, args.seed, shifts, misses, MV_LIMIT,
+                                   hot=extrapolated(mission))
                 write_atomic(out / f"withheld_{view}.md", text)
                 print(text, end="")
                 print(f"char: view {view} withheld: {len(misses)} of {len(shifts)} shifts beyond "
@@ -847,20 +883,17 @@ def cmd_char(args):
         if fresh is None:
             fresh_for_derate = tables_from_liberty(out / f"{fresh_view}.lib", aged, TIMING_TABLES)
         rows = derate_rows(fresh_for_derate, aged)
-        npts = sum(len(r.index_1) * len(r.index_2) * sum(len(group_arcs(r.cell, g)) for g, _ in r.groups)
-                   for r in aged)
+        npts = sum(len(arc_points(kind, r.index_1, r.index_2))
+                   for r in aged for g, _ in r.groups for _, _, _, kind in group_arcs(r.cell, g))
         rep = report_md(view, mission, args.method, age_s, corner, traps, args.seed, shifts,
                         hot, cpu, time.time() - t_start, npts * (2 if fresh is not None else 1),
                         [c.name for c in cell_list if c.three_state])
         write_atomic(out / f"{view}.lib", lib_aged)
         written.append(out / f"{view}.lib")
-        write_atomic(out / f"{view}_derate.csv", derate_csv(rows))
+        write_atomic(out / f"{view}_derate.csv", derate_csv(rows, [EXTRAPOLATION_NOTE] if hot else []))
         written.append(out / f"{view}_derate.csv")
         write_atomic(out / f"{view}_report.md", rep)
         written.append(out / f"{view}_report.md")
-        if lib_fresh_text is not None:
-            write_atomic(out / f"{fresh_view}.lib", lib_fresh_text)
-            written.append(out / f"{fresh_view}.lib")
     for w in written:
         print(f"wrote {w}")
     print(f"char: {time.time() - t_start:.1f} s wall, {jobs} workers")

@@ -96,17 +96,20 @@ TRI = "cells:\n  c1: {inputs: [A, B], outputs: {Y: '!A'}, grid: g, area: 1, thre
 
 
 @pytest.mark.parametrize("disable,ok", [
-    ("{pull_kohm: 100, move_pct: 49.9}", True), ("{pull_kohm: 100, move_pct: 50}", False),   # move_pct < 50
-    ("{pull_kohm: 0.001, move_pct: 10}", True), ("{pull_kohm: 0, move_pct: 10}", False),     # pull_kohm > 0
-    ("{pull_kohm: 100, move_pct: 0}", False),
-    ("{pull_kohm: lots, move_pct: 10}", False),                                              # garbled
-    ("{pull_kohm: 100}", False), ("{}", False),
+    ("{hold_vdd: 0.999, current_pct: 10}", True), ("{hold_vdd: 1, current_pct: 10}", False),    # hold_vdd < 1
+    ("{hold_vdd: 0.001, current_pct: 10}", True), ("{hold_vdd: 0, current_pct: 10}", False),    # hold_vdd > 0
+    ("{hold_vdd: 0.5, current_pct: 99.9}", True), ("{hold_vdd: 0.5, current_pct: 100}", False), # current_pct < 100
+    ("{hold_vdd: 0.5, current_pct: 0.01}", True), ("{hold_vdd: 0.5, current_pct: 0}", False),   # current_pct > 0
+    ("{hold_vdd: 0.5, current_pct: .nan}", False),
+    ("{hold_vdd: half, current_pct: 10}", False),                                               # garbled
+    ("{hold_vdd: 0.5}", False), ("{}", False),
+    ("{pull_kohm: 100, move_pct: 10}", False),                                                  # the old keys
 ])
 def test_disable_definition_limits(tmp_path, disable, ok):
     d = _cells_dir(tmp_path, TRI % disable, NET2)
     if ok:
         c = cells.load_cells(d)[0]
-        assert c.three_state == "!B" and set(c.disable) == {"pull_kohm", "move_pct"}
+        assert c.three_state == "!B" and set(c.disable) == {"hold_vdd", "current_pct"}
     else:
         with pytest.raises(InputError) as e:
             cells.load_cells(d)
@@ -117,7 +120,7 @@ def test_disable_definition_limits(tmp_path, disable, ok):
     ("three_state: '!Q'", "cells.c1.three_state"),       # names no input
     ("three_state: '!(B'", "cells.c1.three_state"),      # garbled
     ("three_state: 1", "cells.c1.three_state"),          # not a condition
-    ("disable: {pull_kohm: 100, move_pct: 10}", "cells.c1.disable"),   # disable without three_state
+    ("disable: {hold_vdd: 0.5, current_pct: 10}", "cells.c1.disable"),   # disable without three_state
 ])
 def test_three_state_garbled_or_misplaced_fails(tmp_path, spec, field):
     d = _cells_dir(tmp_path, "cells:\n  c1: {inputs: [A, B], outputs: {Y: '!A'}, grid: g, area: 1, %s}\n" % spec,

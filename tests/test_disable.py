@@ -1,11 +1,11 @@
-"""The einvp's three_state_disable arc (TE -> Z) against a second simulation built from another deck.
+"""The einvp's three_state_disable arc (TE -> Z): written entries against a second simulation from another deck.
 
-The project's disable definition (plan section 8, "Tri-state"): a pull resistor of `pull_kohm` from
-the output to the other rail; delay from TE at its input threshold (50% of VDD) to a move of the
-output by `move_pct` of VDD from its level at that moment. signoff does not re-simulate disable
-arcs, so one entry (both output edges, one point inside the kit grid) is simulated twice: by the
-product's deck (chardrift.char.delay_deck, run_delay_deck) and by a deck written here, whose
-waveforms are measured in numpy. The two agree within 2% or 1 ps.
+The project's disable definition (cells.yaml `disable`): the output is held at hold_vdd x VDD by an ideal
+source; the delay runs from TE at its input threshold to the moment after which the current that the cell
+drives into that source stays below current_pct % of its value before TE moved. signoff does not simulate
+disable arcs, so one written entry of each edge of the committed fresh sample (a grid point of its table)
+is simulated again by a deck written here, whose waveforms are measured in numpy. The two agree within 2%
+or 1 ps.
 """
 
 import math
@@ -16,25 +16,26 @@ import pytest
 
 from chardrift import cells, char, kit, spice
 from chardrift.errors import RunFailed
+from chardrift.liberty import read_table
 from conftest import need_tools
 
 CELL = "chardrift__einvp_1"
-SLEW_NS = 0.1          # inside the kit grid of sky130_fd_sc_hd__einvp_1 (0.01 .. 1.5 ns)
-LOAD_PF = 0.01         # inside its load grid (0.0024 .. 0.079 pF)
-# a probe as char builds one: (load pF, whole response ns, delay ns) at two loads; generous values
-PROBE = ((0.001, 3.0, 0.5), (0.1, 3.0, 0.5))
+SAMPLE = "libraries/fresh_tt_025C_1v80.lib"
+SLEW_INDEX = 3         # 0.122474 ns, a point of the kit's einvp_1 grid
+LOAD_INDEX = 4         # any load: the held output makes the entry the same at every load
+PROBE = ((0.001, 3.0, 0.5), (0.1, 3.0, 0.5))   # a probe as char builds one; generous values
 REL_LIMIT = 0.02       # agreement: within 2% of the second simulation's delay
 ABS_LIMIT_S = 1e-12    # or within 1 ps
 SECOND_STEP_NS = 0.0005    # the second simulation's maximum time step (0.5 ps)
 
 
-def agrees(product_s, second_s):
-    """Whether the product's disable delay agrees with the second simulation's: within 2% of the
-    second simulation's value or within 1 ps. A value that is not a finite positive delay fails."""
-    for v in (product_s, second_s):
+def agrees(written_s, second_s):
+    """Whether a written disable delay agrees with the second simulation's: within 2% of the second
+    simulation's value or within 1 ps. A value that is not a finite positive delay fails."""
+    for v in (written_s, second_s):
         if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
             return False
-    return abs(product_s - second_s) <= max(REL_LIMIT * second_s, ABS_LIMIT_S)
+    return abs(written_s - second_s) <= max(REL_LIMIT * second_s, ABS_LIMIT_S)
 
 
 def _einvp(root):
@@ -58,22 +59,13 @@ def _fresh_netlist(folder, c):
     return path
 
 
-def _product_delay(folder, c, arc, netlist, devices_file, name):
-    deck = char.delay_deck(c, arc, "fresh", char.KIT_CORNER, netlist, kit.model_lines("tt"), devices_file,
-                           [("x", SLEW_NS, LOAD_PF)], PROBE)
-    vals = char.run_delay_deck(folder, name, deck, 1)
-    return vals["x"][0]
-
-
-def _second_deck(c, state, out_edge, netlist, devices_file, vdd, ramp_ns):
-    """A deck of its own: DC on A, a PWL on TE falling over ramp_ns, the pull resistor to the rail the
-    output moves to, the load, one transient with a fine maximum step, and v(TE), v(Z) by wrdata."""
+def _second_deck(c, state, netlist, devices_file, vdd, ramp_ns, load_pf):
+    """A deck of its own: DC on A, a PWL on TE falling over ramp_ns, Z held by VZ at hold_vdd x VDD,
+    a load, one transient with a fine maximum step, and v(TE), i(VZ) written by wrdata."""
     t_start = 0.2                                      # ns, where TE starts to fall
     tstop = t_start + ramp_ns + 3.0
     assert c.ports == ["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"], c.ports    # the X1 line's order
-    rail = "VPWR" if out_edge == "rise" else "VGND"
-    kohm = c.disable["pull_kohm"]
-    lines = [f"* {c.name}: TE falls with A={state['A']}, Z pulled to {rail} through {kohm:g} kOhm"]
+    lines = [f"* {c.name}: TE falls with A={state['A']}, Z held at {c.disable['hold_vdd']:g} x VDD"]
     lines += kit.model_lines("tt")
     lines += [f'.include "{devices_file.resolve()}"', f'.include "{netlist.resolve()}"', ".temp 25",
               ".options nopage",
@@ -81,38 +73,39 @@ def _second_deck(c, state, out_edge, netlist, devices_file, vdd, ramp_ns):
               f"VAIN a_in 0 {vdd if state['A'] else 0:g}",
               f"VTE te_in 0 PWL(0 {vdd:g} {t_start:.9g}n {vdd:g} {t_start + ramp_ns:.9g}n 0)",
               f"X1 a_in te_in gnd_rail gnd_rail vdd_rail vdd_rail z_out {c.name}",
-              f"RPULL z_out {'vdd_rail' if rail == 'VPWR' else 'gnd_rail'} {kohm:g}k",
-              f"CL z_out 0 {LOAD_PF:g}p",
+              f"VZ z_out 0 {c.disable['hold_vdd'] * vdd:g}",
+              f"CL z_out 0 {load_pf:g}p",
               ".control", "set num_threads=1", "set wr_singlescale",
               f"tran {SECOND_STEP_NS:g}n {tstop:.9g}n 0 {SECOND_STEP_NS:g}n",
-              "wrdata wave.txt v(te_in) v(z_out)", ".endc", ".end"]
+              "wrdata wave.txt v(te_in) i(VZ)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def _crossing(t, v, level, start_index, direction):
-    """First time at or after t[start_index] that v crosses level going in direction (+1 up, -1
-    down), by linear interpolation between the two samples around it; None if it never does."""
-    s = direction * (v[start_index:] - level)
+def _crossing(t, v, level, direction, last=False):
+    """Time at which v crosses level going in direction (+1 up, -1 down), the first or the last such
+    crossing, by linear interpolation between the two samples around it; None if it never does."""
+    s = direction * (v - level)
     k = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
     if len(k) == 0:
         return None
-    i = start_index + int(k[0])
+    i = int(k[-1] if last else k[0])
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def second_delay(t, te, z, vdd, out_edge, move_pct, in_threshold):
-    """Disable delay (s) from waveforms: TE's first fall through in_threshold x VDD, the level of Z
-    at that time (interpolated), and Z's first move of move_pct % of VDD from it towards the pull."""
-    t_te = _crossing(t, te, in_threshold * vdd, 0, -1)
+def second_delay(t, te, current, vdd, current_pct, in_threshold):
+    """Disable delay (s) from waveforms: TE's first fall through in_threshold x VDD, and the last time
+    the magnitude of the held output's current falls through current_pct % of its first sample."""
+    t_te = _crossing(t, te, in_threshold * vdd, -1)
     if t_te is None:
         raise RunFailed("TE never crosses its input threshold")
-    z0 = float(np.interp(t_te, t, z))
-    up = 1 if out_edge == "rise" else -1
-    i0 = int(np.searchsorted(t, t_te))
-    t_z = _crossing(t, z, z0 + up * move_pct / 100.0 * vdd, max(i0 - 1, 0), up)
-    if t_z is None:
-        raise RunFailed(f"Z never moves {move_pct:g}% of VDD from {z0:.4g} V")
-    return t_z - t_te
+    magnitude = np.abs(current)
+    on = magnitude[0]
+    if not on > 0:
+        raise RunFailed("no current into the holding source before TE moved")
+    t_off = _crossing(t, magnitude, current_pct / 100.0 * on, -1, last=True)
+    if t_off is None:
+        raise RunFailed(f"the current never falls below {current_pct:g}% of {on:.4g} A")
+    return t_off - t_te
 
 
 def _run_second(folder, deck_text):
@@ -122,65 +115,110 @@ def _run_second(folder, deck_text):
     wave = folder / "wave.txt"
     if wave.exists():
         wave.unlink()
-    _, log = spice.run(deck, "wave.txt")
+    spice.run(deck, "wave.txt")
     data = np.loadtxt(wave)
     assert data.ndim == 2 and data.shape[1] == 3 and data.shape[0] > 1000, f"wave.txt of {deck}: {data.shape}"
-    t, te, z = data[:, 0], data[:, 1], data[:, 2]
+    t, te, current = data[:, 0], data[:, 1], data[:, 2]
     assert np.all(np.diff(t) > 0), f"time not increasing in {wave}"
-    return t, te, z
+    return t, te, current
 
 
-@pytest.mark.parametrize("a_level", [1, 0], ids=["A1_pulled_up", "A0_pulled_down"])
-def test_disable_entry_agrees_with_a_second_simulation(tmp_path, devices_file, root, a_level):
+@pytest.mark.parametrize("a_level", [1, 0], ids=["A1_zero_to_z", "A0_one_to_z"])
+def test_written_disable_entry_agrees_with_a_second_simulation(tmp_path, devices_file, root, a_level):
     need_tools()
     c = _einvp(root)
     arcs = {st["A"]: (st, i, o) for st, i, o in _disable_arcs(c)}
     assert set(arcs) == {0, 1}
     state, in_edge, out_edge = arcs[a_level]
-    # the output driven low (A=1) is pulled up, driven high (A=0) pulled down; TE falls to disable
+    # driven low (A=1) the output goes 0 -> Z, cell_rise; driven high (A=0) 1 -> Z, cell_fall, as in the kit
     assert in_edge == "fall" and out_edge == ("rise" if a_level else "fall")
-    netlist = _fresh_netlist(tmp_path, c)
-    arc = char.Arc("Z", "TE", state, in_edge, out_edge, "disable")
-    (tmp_path / "product").mkdir()
-    product = _product_delay(tmp_path / "product", c, arc, netlist, devices_file, "disable")
+    i1, i2, values = read_table(root / SAMPLE, CELL, "TE", f"cell_{out_edge}", "Z", timing_type="three_state_disable")
+    slew, load = i1[SLEW_INDEX], i2[LOAD_INDEX]
+    written = values[SLEW_INDEX][LOAD_INDEX] * 1e-9
 
     lv = char.kit_levels()
     vdd = char.KIT_CORNER.vdd
-    ramp_ns = SLEW_NS * lv.derate / (lv.slew_upper_fall - lv.slew_lower_fall)
-    t, te, z = _run_second(tmp_path / "second",
-                           _second_deck(c, state, out_edge, netlist, devices_file, vdd, ramp_ns))
+    ramp_ns = slew * lv.derate / (lv.slew_upper_fall - lv.slew_lower_fall)
+    netlist = _fresh_netlist(tmp_path, c)
+    t, te, current = _run_second(tmp_path / "second",
+                                 _second_deck(c, state, netlist, devices_file, vdd, ramp_ns, load))
     assert te[0] == pytest.approx(vdd) and te[-1] == pytest.approx(0.0, abs=1e-9)
-    second = second_delay(t, te, z, vdd, out_edge, c.disable["move_pct"], lv.input_fall)
-    print(f"A={a_level} Z {out_edge}: product {product * 1e12:.3f} ps, second simulation {second * 1e12:.3f} ps")
-    assert agrees(product, second), (product, second)
+    second = second_delay(t, te, current, vdd, c.disable["current_pct"], lv.input_fall)
+    print(f"A={a_level} cell_{out_edge} at {slew:g} ns, {load:g} pF: written {written * 1e12:.3f} ps, "
+          f"second simulation {second * 1e12:.3f} ps")
+    assert agrees(written, second), (written, second)
+
+
+def test_written_disable_tables_hold_at_every_load_and_have_no_transition(root):
+    """Each disable delay table of the sample is constant along the load axis, and its transitions are
+    the scalar 0 (the held output has no edge of its own)."""
+    for edge in ("rise", "fall"):
+        _, _, values = read_table(root / SAMPLE, CELL, "TE", f"cell_{edge}", "Z", timing_type="three_state_disable")
+        for row in values:
+            assert max(row) == min(row), row
+        assert read_table(root / SAMPLE, CELL, "TE", f"{edge}_transition", "Z",
+                          timing_type="three_state_disable") == ([], [], [[0.0]])
+
+
+def _product_deck(c, arc, netlist, devices_file):
+    return char.delay_deck(c, arc, "fresh", char.KIT_CORNER, netlist, kit.model_lines("tt"), devices_file,
+                           [("x", 0.122474, 0.005)], PROBE)
 
 
 @pytest.mark.parametrize("a_level", [1, 0])
-def test_disable_deck_whose_output_never_moves_fails(tmp_path, devices_file, root, a_level):
-    """The product's disable deck with the pull resistor moved to the rail the output is driven to:
-    the output never moves, the measure gives no value, and the run fails naming deck and log."""
+def test_disable_deck_whose_enable_never_moves_fails(tmp_path, devices_file, root, a_level):
+    """The product's disable deck with TE held high: the input never crosses its threshold, the measure
+    gives no value, and the run fails naming deck and log."""
     need_tools()
     c = _einvp(root)
     (state, in_edge, out_edge), = [a for a in _disable_arcs(c) if a[0]["A"] == a_level]
     arc = char.Arc("Z", "TE", state, in_edge, out_edge, "disable")
-    netlist = _fresh_netlist(tmp_path, c)
-    deck = char.delay_deck(c, arc, "fresh", char.KIT_CORNER, netlist, kit.model_lines("tt"), devices_file,
-                           [("x", SLEW_NS, LOAD_PF)], PROBE)
-    right = char.arc_fixture(c, arc, char.KIT_CORNER.vdd)
-    wrong = right.replace(" VPWR ", " VGND ") if out_edge == "rise" else right.replace(" VGND ", " VPWR ")
-    assert right.startswith("RPULL ") and wrong != right and deck.count(right) == 1
-    deck = deck.replace(right, wrong)
+    deck = _product_deck(c, arc, _fresh_netlist(tmp_path, c), devices_file)
+    ramp = re.search(r"alter @VIN\[pwl\] = \[ 0 1\.8 (\S+) 1\.8 (\S+) 0 \]", deck)
+    assert ramp, deck
+    deck = deck.replace(ramp.group(0), ramp.group(0)[:-3] + "1.8 ]")
     with pytest.raises(RunFailed) as e:
         char.run_delay_deck(tmp_path, "stuck", deck, 1)
     msg = str(e.value)
     assert str(tmp_path / "stuck.sp") in msg and str(tmp_path / "stuck.log") in msg, msg
-    # it fails for the reason given: the delay's measure found no move of the output
-    assert re.search(r"measure\s+dly\b.*out of interval", (tmp_path / "stuck.log").read_text()), msg
+
+
+def test_disable_deck_whose_output_is_not_driven_fails(tmp_path, devices_file, root):
+    """The product's disable deck for the output driven low (A=1) with the holding source at 0 V: the cell
+    drives no current into it, and the run fails naming the deck (in ngspice's measure, or in the drive
+    check where a crossing is found in the leakage)."""
+    need_tools()
+    c = _einvp(root)
+    (state, in_edge, out_edge), = [a for a in _disable_arcs(c) if a[0]["A"] == 1]
+    arc = char.Arc("Z", "TE", state, in_edge, out_edge, "disable")
+    deck = _product_deck(c, arc, _fresh_netlist(tmp_path, c), devices_file)
+    right = char.arc_fixture(c, arc, char.KIT_CORNER.vdd)
+    assert right.startswith("VHOLD Z 0 ") and deck.count(right) == 1
+    deck = deck.replace(right, "VHOLD Z 0 0")
+    with pytest.raises(RunFailed) as e:
+        vals = char.run_delay_deck(tmp_path, "undriven", deck, 1)
+        char.check_drive(vals, tmp_path / "undriven.sp")
+    assert str(tmp_path / "undriven.sp") in str(e.value), str(e.value)
+
+
+@pytest.mark.parametrize("current,ok", [(1.0001e-6, True), (1e-6, False), (float("nan"), False)])
+def test_drive_check_limit(current, ok):
+    vals = {"0_0": (1e-11, 0.0, 0.0, current, 0.0, 2.0)}
+    if ok:
+        char.check_drive(vals, "deck.sp")
+    else:
+        with pytest.raises(RunFailed):
+            char.check_drive(vals, "deck.sp")
+
+
+def test_disable_arc_simulates_one_load_a_slew():
+    assert char.arc_points("disable", [0.1, 0.2], [0.001, 0.002, 0.004]) == [("0_0", 0.1, 0.001), ("1_0", 0.2, 0.001)]
+    assert len(char.arc_points("delay", [0.1, 0.2], [0.001, 0.002, 0.004])) == 6
 
 
 # ---- the comparison's limits -------------------------------------------------------------------
 
-@pytest.mark.parametrize("product,second,ok", [
+@pytest.mark.parametrize("written,second,ok", [
     # 2% governs at 100 ps (2 ps > 1 ps): just inside and just past, product above and below
     (101.99e-12, 100e-12, True), (102.01e-12, 100e-12, False),
     (98.01e-12, 100e-12, True), (97.99e-12, 100e-12, False),
@@ -188,32 +226,36 @@ def test_disable_deck_whose_output_never_moves_fails(tmp_path, devices_file, roo
     (20.999e-12, 20e-12, True), (21.001e-12, 20e-12, False),
     (19.001e-12, 20e-12, True), (18.999e-12, 20e-12, False),
 ])
-def test_agreement_limit(product, second, ok):
-    assert agrees(product, second) is ok
+def test_agreement_limit(written, second, ok):
+    assert agrees(written, second) is ok
 
 
-@pytest.mark.parametrize("product,second", [
+@pytest.mark.parametrize("written,second", [
     (float("nan"), 100e-12), (100e-12, float("nan")), (float("inf"), 100e-12), (100e-12, None),
     (-1e-12, -1e-12), (0.0, 0.0), ("100e-12", 100e-12)])
-def test_agreement_fails_on_a_missing_or_garbled_value(product, second):
-    assert agrees(product, second) is False
+def test_agreement_fails_on_a_missing_or_garbled_value(written, second):
+    assert agrees(written, second) is False
 
 
 def test_second_delay_measures_a_piecewise_linear_waveform():
-    """TE falls through 0.9 V at 1.0 ns; Z sits at 0.1 V there and rises 0.18 V over 0.36 ns more
-    (0.5 V/ns): delay 0.36 ns. The same waveform mirrored (Z falling from 1.7 V) gives the same."""
+    """TE falls through 0.9 V at 1.0 ns. The current is -100 uA until 1.1 ns, dips to -5 uA at 1.15 ns
+    (a glitch through the threshold), comes back, and then falls linearly from -100 uA at 1.2 ns to 0 at
+    1.4 ns: it passes 10 uA for the last time at 1.38 ns, so the delay is 0.38 ns. The same waveform with
+    the other sign gives the same."""
     t = np.linspace(0.0, 3e-9, 3001)
     te = np.clip(1.8 - 1.8 * (t - 0.75e-9) / 0.5e-9, 0.0, 1.8)
-    z = np.where(t < 1e-9, 0.1, 0.1 + 0.5e9 * (t - 1e-9))
-    assert second_delay(t, te, z, 1.8, "rise", 10.0, 0.5) == pytest.approx(0.36e-9, rel=1e-9)
-    assert second_delay(t, te, 1.8 - z, 1.8, "fall", 10.0, 0.5) == pytest.approx(0.36e-9, rel=1e-9)
+    current = np.interp(t, [0, 1.1e-9, 1.15e-9, 1.2e-9, 1.4e-9, 3e-9], [-1e-4, -1e-4, -5e-6, -1e-4, 0.0, 0.0])
+    assert second_delay(t, te, current, 1.8, 10.0, 0.5) == pytest.approx(0.38e-9, rel=1e-6)
+    assert second_delay(t, te, -current, 1.8, 10.0, 0.5) == pytest.approx(0.38e-9, rel=1e-6)
 
 
-def test_second_delay_fails_when_the_output_never_moves():
+def test_second_delay_fails_when_the_current_never_falls():
     t = np.linspace(0.0, 3e-9, 3001)
     te = np.clip(1.8 - 1.8 * (t - 0.75e-9) / 0.5e-9, 0.0, 1.8)
-    z = np.full_like(t, 0.1)
-    with pytest.raises(RunFailed, match="never moves"):
-        second_delay(t, te, z, 1.8, "rise", 10.0, 0.5)
+    current = np.full_like(t, 1e-4)
+    with pytest.raises(RunFailed, match="never falls"):
+        second_delay(t, te, current, 1.8, 10.0, 0.5)
     with pytest.raises(RunFailed, match="never crosses"):
-        second_delay(t, np.full_like(t, 1.8), z, 1.8, "rise", 10.0, 0.5)
+        second_delay(t, np.full_like(t, 1.8), current, 1.8, 10.0, 0.5)
+    with pytest.raises(RunFailed, match="no current"):
+        second_delay(t, te, np.zeros_like(t), 1.8, 10.0, 0.5)

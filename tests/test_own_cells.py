@@ -63,7 +63,7 @@ def test_einvp_function_and_three_state(root):
         assert z == 1 - v["A"], v
     for v, hiz in _table(c, c.three_state):
         assert hiz == 1 - v["TE"], v
-    assert c.disable == {"pull_kohm": 100.0, "move_pct": 10.0}
+    assert c.disable == {"hold_vdd": 0.5, "current_pct": 10.0}
 
 
 # ---- DC check with ngspice --------------------------------------------------------------------

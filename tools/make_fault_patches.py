@@ -6,6 +6,7 @@ the project (never to the product). Run after a change to the lines a patch touc
     python3 tools/make_fault_patches.py
 """
 
+import argparse
 import difflib
 import sys
 from pathlib import Path
@@ -38,7 +39,8 @@ FAULTS = {
         "        netlists[cell.name] = path\n",
         "        netlists[cell.name] = netlist_path(build, f\"fresh_{corner.name}\", cell)\n",
         "It writes each aged view's netlists with their shifts but simulates the aged tables from the\n"
-        "fresh netlists (the second review of the plan, case 1): every derate is then 1.00."),
+        "fresh netlists (\"chardrift: design review of the plan\", second round, case 1): every\n"
+        "derate is then 1.00."),
 }
 
 CATCHES = {
@@ -47,11 +49,13 @@ CATCHES = {
 }
 
 
-def main():
+def render(root=ROOT):
+    """{patch name: patch text} from the sources under root."""
+    out = {}
     for name, (path, old, new, what) in FAULTS.items():
-        text = (ROOT / path).read_text()
+        text = (Path(root) / path).read_text()
         if text.count(old) != 1:
-            sys.exit(f"{name}: the line to change is not in {path} exactly once")
+            raise ValueError(f"{name}: the line to change is not in {path} exactly once")
         bad = text.replace(old, new)
         diff = difflib.unified_diff(text.splitlines(keepends=True), bad.splitlines(keepends=True),
                                     f"a/{path}", f"b/{path}")
@@ -59,8 +63,24 @@ def main():
                                   "signoff's rebuilt\ncheck fails on aged arcs.\n")
         head = ("This is a deliberate test bug, planted by signoff in a copy of the project (never in\n"
                 "the product); written by tools/make_fault_patches.py.\n" + what + "\n" + catch)
-        (ROOT / "tests" / "faults" / f"{name}.patch").write_text(head + "".join(diff))
-        print(f"wrote tests/faults/{name}.patch")
+        out[name] = head + "".join(diff)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default=str(ROOT / "tests" / "faults"),
+                        help="folder for the patches; default tests/faults of the repository")
+    args = parser.parse_args(argv)
+    try:
+        patches = render()
+    except ValueError as e:
+        sys.exit(str(e))
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, text in patches.items():
+        (out / f"{name}.patch").write_text(text)
+        print(f"wrote {out / f'{name}.patch'}")
 
 
 if __name__ == "__main__":

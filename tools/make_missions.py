@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the mission suite of missions/ (plan section 5), seeded and reproducible.
+"""Write the mission suite of missions/ ("chardrift: architecture", section 5), seeded and reproducible.
 
     python3 tools/make_missions.py [--out missions/] [--check]
 

@@ -1,6 +1,7 @@
 * chardrift input capacitance deck: @{title}
-* Filled by chardrift.char. The pin is ramped over the slew with the output loaded; capacitance is
-* the charge the input source delivers over the whole swing divided by VDD.
+* Filled by chardrift.char. The pin is ramped over the slew with the output loaded, once in each side
+* state of the other inputs; capacitance is the charge the pin's source delivers over the whole swing
+* divided by VDD.
 @{models}
 .include "@{devices}"
 .include "@{netlist}"
