@@ -17,7 +17,7 @@ First review: ordinary operation, limits, budgets
      - result
    * - O1 1 mV gate empties the main library
      - default method ``trap`` drives the view (always written); tests/test_cet_views.py: a perm view that passes is written, an ea view of a 40-trap set that misses writes nothing under its name and lists the miss in ``out/withheld_hot_cycle_ea_traps.md`` (exit 1)
-     - pass; both views are written (run: ``.ci/run`` at the last commit of the closing note; worst shifts in ``out/hot_cycle_ea_report.md`` and ``out/hot_cycle_perm_report.md``)
+     - pass; both views are written (run: ``.ci/run`` at commit 330edb5; worst shifts in ``out/hot_cycle_ea_report.md`` and ``out/hot_cycle_perm_report.md``)
    * - O2 ABC needs a buffer and a 2-input gate
      - twins nand2_1 and buf_1 characterised in every view (cells/cells.yaml)
      - built; the mapping run belongs to sheet, not built yet
@@ -117,6 +117,87 @@ Second review: after the first results
      - tests/test_aged_views.py: ``char --age 1d`` writes ``out/hot_cycle.lib``; ``--age 1w`` in the
        same out folder writes ``out/hot_cycle_1w.lib``; tests/test_views.py
      - pass
+
+Third review: after the own cells
+---------------------------------
+
+"planned" names the part that will cover a finding, and its row on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - finding
+     - test or run
+     - result
+   * - T1 disable transitions carry the test pull
+     - disable is the driver's own turn-off (output held at VDD/2 by an ideal source, delay to 10% of
+       the driven current; cells.yaml ``disable``, the Liberty comment, doc/method.md "Disable arcs"),
+       load-independent, transitions scalar 0; tests/test_disable.py (one written entry of each edge of
+       the committed fresh sample against a deck of its own, a deck whose TE never moves and one whose
+       output is not driven fail); tests/test_bus_slew.py (OpenSTA on two einvp driving one bus into an
+       inv_1)
+     - pass: 3.034 against 3.034 ps (0 -> Z) and 75.351 against 75.350 ps (1 -> Z) at 0.122474 ns
+       (limit 2% or 1 ps); bus slew 0.0959 ns fresh and 0.0996 ns aged, each equal to the largest
+       einvp enable or data transition at the bus load, against 0.499 ns with the old sample (run:
+       ``python3 -m pytest tests/test_disable.py tests/test_bus_slew.py -s`` at COMMIT12)
+   * - T2 TE capacitance from one side state
+     - the largest over the pin's side states, rise and fall from that state (``char.largest_cap``);
+       tests/test_pin_cap.py (unequal values in both orders, a tie, TE against a deck of its own)
+     - pass: TE 2.2280 / 2.1466 fF written, 2.228 / 2.147 fF from the second deck (limit 5%), 1.657 /
+       1.800 fF with A low; mux2t S 2.6625 fF, was 1.8127 fF (run: ``python3 -m pytest
+       tests/test_pin_cap.py -s`` at COMMIT12)
+   * - T3 calibrated dvt is not a rigid shift in strong inversion
+     - doc/method.md "Calibrated dvt" says where the match holds; ``tools/method_timing.py`` prints the
+       rigid-shift and raw-delvto band beside each CET method's error;
+       tests/test_method_timing.py::test_rigid_and_raw_shifts_against_the_calibrated_one_scaled_by_drive_current
+     - pass: inv_1 on the barrier set, aged minus fresh +7.654 ps calibrated, +6.559 ps rigid, +7.008 ps
+       raw; measured over estimated 1.10 and 0.99 (limit 0.8 to 1.25) (run: ``python3
+       tools/method_timing.py --jobs 2`` and ``python3 -m pytest tests/test_method_timing.py -s`` at
+       COMMIT12)
+   * - T4 CI passes when sign-off prints nothing
+     - ``.ci/run`` keeps each configuration's exit status and requires exactly one verdict line, its
+       last; tests/test_pending.py (the ``test_ci_`` cases run that stage with a stand-in signoff:
+       killed, silent, a blank last line, two verdicts, PASS with exit 1)
+     - pass (run: ``python3 -m pytest tests/test_pending.py`` at COMMIT12)
+   * - T5 pending rows checked one way
+     - ``python3 -m chardrift.pending`` in ``.ci/run`` after compare: every miss line has its row with the
+       same figures, every mission and group row its line, every view row its withheld file with the
+       same worst figure; tests/test_pending.py
+     - pass: 26 rows against 26 miss lines and one view row against its withheld file (run: ``.ci/run``
+       at COMMIT12)
+   * - T6 the listed-miss plugin forgives two failures
+     - tests/listed.py; tests/test_listed_misses.py (a listed test skipped in setup, a crash before the
+       recorded assertion, a message just different from the recorded one)
+     - pass (run: ``python3 -m pytest tests/test_listed_misses.py`` at COMMIT12)
+   * - T7 fault patches drift from the code
+     - ``tools/make_fault_patches.py --out``; tests/test_fault_patches.py regenerates the patches into a
+       temporary folder, compares them with the committed ones and applies each with ``git apply
+       --check``; a patch whose context moved fails
+     - pass; the four patches regenerated
+   * - T8 CI on a small machine
+     - planned: stage CPU times and the two-core estimate in ``.ci/run``, savings in the largest stages
+       (the corners' issue; plan:corner_ss, plan:corner_ff)
+     - not built yet
+   * - T9 not every library can carry the sheet
+     - planned: the corner sample inv_1, nand2_1, buf_1, einvp; adder8 mapped with every library, bus2
+       with those that hold its cells (plan:sheet, plan:corner_ss, plan:corner_ff)
+     - not built yet
+   * - T10 Icarus applies no SDF delay as planned
+     - planned: ``write_sdf -include_typ``, ``-ginterconnect`` and the sum of the SDF's typical values
+       along the path (plan:sheet)
+     - not built yet
+   * - T11 the longest path of adder8 is false
+     - planned: ranked paths walked to the first sensitised one, false ones listed (plan:sheet)
+     - not built yet
+   * - T12 the SDF drops the disable delays
+     - planned: a test reads TE -> Z of bus2.sdf against the Liberty's enable entries, and
+       ``sdf:bus2:disable`` stands on signoff/pending (plan:sheet)
+     - not built yet
+   * - T13 the CPU budget did not add up
+     - planned: measured stage CPU times, one perm trace a duty for the plots, savings from the largest
+       stages (plan:sheet, plan:corner_ss, plan:corner_ff)
+     - not built yet
 
 Cases raised against the revised plan
 -------------------------------------

@@ -8,7 +8,10 @@ derate table (aged/fresh per arc and table point) and a report of the shifts.
 Cells (cells/cells.yaml, own netlists): five twins of kit cells (inv_1, inv_4, nand3_1, nand2_1,
 buf_1, under the kit's names) and three own cells, chardrift__oai22_1, chardrift__mux2t_1 (a
 transmission-gate mux2) and chardrift__einvp_1 (a tri-state inverter with three_state_enable and
-three_state_disable arcs; the disable arc by the project's own definition, doc/method.md).
+three_state_disable arcs). A disable arc is the driver's own turn-off: the output is held at VDD/2,
+and the delay runs from TE at 50% to the fall of the driven current to 10%; it does not depend on
+the load and carries no transition (scalar 0, as in the kit). Each pin's capacitance is the largest
+over the side states of the other inputs.
 
 Method and equations: doc/method.md; the review findings and what covers them: doc/design_review.rst.
 What is not built yet, and every unmet figure: signoff/pending.
@@ -30,21 +33,29 @@ duty, age 1 day, trap reference with seed 11): `out/hot_cycle.lib`, `out/hot_cyc
 
 ## Commands
 
-    chardrift mission missions/hot_cycle.yaml --method trap|ea|perm [--seed 11] [--age 1d] [--duty 0.9]
-                      [--traps FILE] [--out out/]
-    chardrift compare missions/ --ref trap --seed 11 [--traps FILE ...] [--jobs N]
+    chardrift mission missions/hot_cycle.yaml|hot_cycle --method trap|ea|perm [--seed 11] [--age 1d]
+                      [--duty 0.9] [--traps FILE] [--out out/]
+    chardrift compare [missions/] --ref trap --seed 11 [--traps FILE ...] [--jobs N]
     chardrift char cells/ [--mission hot_cycle] [--age 1d] [--method trap|ea|perm] [--traps FILE]
                       [--cells A,B] [--jobs N] [--out out/] [--build build/] [--aged-only]
     chardrift check aging cells/ [--fresh out/fresh_tt_025C_1v80.lib] [--aged out/hot_cycle.lib] [--view hot_cycle]
 
-`chardrift <command> --help` lists every option with its values, units and default.
+`chardrift <command> --help` lists every option with its values, units and default. Where a
+command takes `--jobs`, the default is the number of CPUs the process may run on (its affinity
+mask, which `taskset` or a batch slot narrows), not every core of the machine.
 
 - `mission` writes the shift trace `out/<mission>_<method>.csv`: `trap` is the seeded
   switching-trap reference, `ea` and `perm` the CET map under the Ea and the permanent-shift
-  temperature transformations. `--duty D` replaces every phase's duty (a PMOS's own stress duty).
+  temperature transformations. The mission is a YAML file, or the name of one of the package's
+  missions (`chardrift mission hot_cycle` reads `missions/hot_cycle.yaml` of the repository).
+  `--duty D` replaces every phase's duty (a PMOS's own stress duty). A duty runs from 0 (recovery
+  only) to 1 (DC stress), in a mission file as on the command line.
 - `compare` prints, per mission group, the CET map's RMS of relative error and underestimation
   beside the document's Tables 5.3 to 5.5 and 7.1, and per mission and method the 10% RMS gate and
   the 1 mV check against the reference; each miss is printed as a line for signoff/pending.
+  Without a folder it compares the package's own `missions/`. A mission with a phase above
+  398.15 K gets a note under the per-mission table, because the trap model's Arrhenius scaling is
+  used past the device models' 125 C.
   `--traps` is repeatable: several trap sets side by side (CI compares the default set with the
   barrier-correlated set `tests/cases/traps_sky130_pfet_barrier.csv`).
 - `char` writes `out/<view>.lib`, `out/<view>_derate.csv`, `out/<view>_report.md` and the fresh
@@ -66,9 +77,38 @@ in `missions/` (`--mission hot_cycle`), and the document's figures `doc/thesis_t
 `--traps FILE` takes another trap set.
 
 Exit status: 0 done; 1 a check failed or a run missed; 2 bad input, with a message naming file,
-line and field (a command-line value names its option); 130 interrupted (every ngspice child is
-stopped). No output file is left half-written: each is written under a temporary name in its
-folder and renamed. `sheet` and the ss and ff corners are not built yet (signoff/pending).
+line and field (a command-line value names its option or argument); 130 interrupted by Ctrl-C;
+143 terminated by SIGTERM, which is what `timeout` sends. On 130 and 143 every ngspice child of
+`char` and `check` is stopped before the exit. No output file is left half-written: each is
+written under a temporary name in its folder and renamed. `sheet` and the ss and ff corners are
+not built yet (signoff/pending).
+
+## Using the views in OpenSTA
+
+The twins keep the kit's cell names (`sky130_fd_sc_hd__inv_1` and so on), so an aged view and the
+kit's library define the same cells. The simplest way is to read the aged view alone:
+
+    read_liberty out/hot_cycle.lib
+    read_verilog top.v
+    link_design top
+
+If the design also needs kit cells that the view does not have, read the kit's library first and
+the aged view after it. Note that OpenSTA links an instance to the first library that defines its
+cell, but each later `read_liberty` maps that cell to the same-named cell of the library just read,
+and the delay calculation uses the cell of the last library. `report_instance` and the heading of
+`report_dcalc` still name the first library. Reading the aged view first and the kit after it
+therefore times the design with the kit's fresh tables. The table below was measured with
+OpenSTA 3.1.0 (`sta -no_init -exit run.tcl`) on a netlist of one `sky130_fd_sc_hd__inv_1` between
+two ports, with a virtual clock, `set_input_transition 0.1`, `set_load 0.01` and
+`report_checks -path_delay max`, reading `libraries/hot_cycle.lib` and the kit's
+`sky130_fd_sc_hd__tt_025C_1v80.lib` at commit 330edb5 (working tree of 2026-12-20):
+
+| libraries read, in order       | library named by `report_instance` | arrival at the output (ns) |
+|--------------------------------|------------------------------------|----------------------------|
+| hot_cycle.lib                  | hot_cycle                          | 0.1359                     |
+| kit                            | sky130_fd_sc_hd__tt_025C_1v80      | 0.1139                     |
+| kit, then hot_cycle.lib        | sky130_fd_sc_hd__tt_025C_1v80      | 0.1359 (aged)              |
+| hot_cycle.lib, then kit        | hot_cycle                          | 0.1139 (fresh)             |
 
 ## Sign-off
 
@@ -78,13 +118,20 @@ The project needs the sign-off command `signoff` (on the machine's PATH). CI run
     signoff run signoff/chardrift_cet.toml    # CET-driven views and views of the barrier set
 
 after building the views. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
-that everything that failed stands on signoff/pending, which CI prints. `.ci/run` is the whole CI.
+that everything that failed stands on signoff/pending, which CI prints. CI keeps each
+configuration's exit status and fails on a missing or second verdict line. Before sign-off it
+holds signoff/pending against compare's miss lines and the withheld views, both ways and with
+their figures:
+
+    python3 -m chardrift.pending --pending signoff/pending --compare build/compare.txt --withheld out/cet
+
+`.ci/run` is the whole CI.
 
 ## Layout
 
     chardrift/      package (cli, traps, reference, missions, cetmap, transform, compare, cells,
                     devices, calib, stress, kit, spice, decks/, char, liberty, report, checks,
-                    limits, repo)
+                    pending, limits, repo)
     cells/          own SPICE netlists and cells.yaml
     missions/       mission YAML
     libraries/      committed Liberty samples (generated by chardrift char; their header says so)

@@ -1,6 +1,6 @@
 # Benchmarks: CET map, ea and perm, compare
 
-Budgets of the plan (section 11): a 1-month 10 Hz mission under 10 s on one core with each
+Budgets of "chardrift: architecture", section 11: a 1-month 10 Hz mission under 10 s on one core with each
 method; a 1-year perm trace of hot_cycle (525,600 transitions) under 2 minutes on one core; the
 whole compare under 3 minutes on 8 cores; memory under 4 GB. These are benchmarks, not timed
 tests.

@@ -279,10 +279,10 @@ Measured (run: `python3 -m pytest tests/test_devices.py -s`, at commit 5bd9a8f):
 
 ### Calibrated dvt
 
-A trap's step moves the gate voltage at which the device carries a given current, as a rigid shift
-of the gate would. So each PMOS gets the dvt that moves its constant-current threshold (|Id| =
-100 nA x W/L at |Vds| = 0.9 V, at the corner's process, temperature and VDD) by exactly its dVth
-(`chardrift.calib`):
+We treat a trap's step as a shift of the gate voltage at which the device carries a given current.
+Plain `delvto` falls short of that (above), so each PMOS gets the dvt that moves its
+constant-current threshold (|Id| = 100 nA x W/L at |Vds| = 0.9 V, at the corner's process,
+temperature and VDD) by exactly its dVth (`chardrift.calib`):
 
 - threshold: one DC sweep of |Vgs| in 1 mV steps on the derived device, source and body at VDD;
   ngspice's `meas` finds the crossing of ln|Id|, so |Id| is interpolated log-linearly between
@@ -313,6 +313,30 @@ source of 23.5 mV in series with its gate (a rigid gate shift); its constant-cur
 moves by 23.5000 mV, and the calibrated dvt of -25.5884 mV moves the same threshold by 23.4979 mV
 (limit 0.1 mV). Plain `dvt = -23.5 mV` moves it by 21.5759 mV (91.8%). With the calibrated dvt
 for 50 mV the threshold moves by 50.01 mV (tests/test_devices.py, limit 50 +- 2 mV).
+
+The calibrated dvt matches a rigid gate shift at the constant-current threshold, by construction,
+and only there. In strong inversion it also moves the mobility terms that BSIM4 ties to the
+threshold, so it costs the device more current than a rigid shift of the same dVth, and raw
+`delvto = -dVth` lands in between. For a 1.0/0.15 PMOS at 40.261 mV the effective drive current
+(the mean of |Id| at |Vgs| = VDD, |Vds| = VDD/2 and at |Vgs| = VDD/2, |Vds| = VDD) drops by
+4.644 uA with the calibrated dvt, 4.283 uA with raw delvto and 3.615 uA with a rigid shift (run:
+`python3 -m pytest -q tests/test_method_timing.py -s` at the working tree of 2026-12-20).
+
+On an edge that a PMOS drives, the aged-minus-fresh delay follows that current. With the
+trap-driven shifts of hot_cycle at 1 d, the rising A to Y delay at the middle point of the kit grid
+grows about 16% more with the calibrated dvt than with a rigid shift (15.8 to 16.7%), and 9% more
+than with raw delvto (run: `python3 tools/method_timing.py --jobs 2` at the working tree of 2026-12-20):
+
+| cell | trap set | dVth (mV) | aged minus fresh, calibrated dvt (ps) | rigid gate shift (ps) | raw delvto (ps) |
+|---|---|---|---|---|---|
+| inv_1 | default | 30.796 | +5.774 | +4.969 | +5.288 |
+| inv_1 | barrier | 40.261 | +7.654 | +6.559 | +7.008 |
+| nand3_1 | default | 30.796 | +5.618 | +4.852 | +5.145 |
+| nand3_1 | barrier | 40.261 | +7.446 | +6.404 | +6.819 |
+
+The aged delays themselves differ by less than 0.8% (1.095 ps of 144.6 ps on inv_1 with the
+barrier set). We have no measurement that says which mapping holds in strong inversion, so the
+timing study prints all three beside each method's error (see "The timing error of each method").
 
 ## Stress duty of each PMOS
 
@@ -415,7 +439,7 @@ grid sky130_fd_sc_hd__o22ai_1; area 6.256 um^2 (2.30 x 2.72).
 Internal nets: nab (between the two parallel NMOS pairs), pa and pb (the midpoints of the two
 series PMOS pairs). The pull-down is A1 || A2 at the output in series with B1 || B2 at VGND; the
 pull-up is the series pair A1 (at VPWR) then A2 (at Y) in parallel with the series pair B1 then B2.
-Sizes are the plan's N 0.65 / P 1.0 for every device. The lower PMOS of each pair (XMPA2, XMPB2)
+Sizes are N 0.65 / P 1.0 ("chardrift: architecture", section 7) for every device. The lower PMOS of each pair (XMPA2, XMPB2)
 has an internal node as its source, so its stress depends on the upper device's gate as well as
 its own; this is the case that chardrift: architecture, section 7 "Cells", names for the
 source-level stress rule.
@@ -448,8 +472,8 @@ XMPT1) sees no stress while it passes a low level, the second case that section 
 ### chardrift__einvp_1: Z = !A while TE is high, else high impedance
 
 grid sky130_fd_sc_hd__einvp_1; area 6.256 um^2 (2.30 x 2.72). cells.yaml: three_state "!TE",
-disable {pull_kohm: 100, move_pct: 10} (the project's own disable definition: a 100 kOhm pull to
-the other rail, delay from TE at 50% to a 10% move of the output).
+disable {hold_vdd: 0.5, current_pct: 10} (the project's own disable definition, "Disable arcs"
+below).
 
 | device | kind | w (um) | d | g | s | b | role |
 |---|---|---|---|---|---|---|---|
@@ -524,15 +548,10 @@ the middle of the kit grid the aged arc is slower (181.89 ps against 174.92 ps).
 - Three-state output (einvp: `three_state : "!TE"`): data arcs only where the output is driven
   (A to Z `when "TE"`); from TE a `three_state_enable` group (TE rising; each state of A, the
   output starting at the other rail by `.ic`, delay and slew measured as for a combinational arc;
-  cell_rise from A low, cell_fall from A high; no internal_power is written for TE) and a `three_state_disable`
-  group by the project's own definition (cells.yaml `disable`, and a comment in the Liberty group):
-  a pull resistor of 100 kOhm from the output to the other rail, delay from TE at its input
-  threshold to a move of the output by 10% of VDD from its level at that moment; the transition
-  tables of a disable group are the output's move between the slew thresholds under that resistor.
-  The output's `capacitance` is its charge over a full swing with the driver off (TE low) divided by
-  VDD. signoff does not re-simulate disable arcs; tests/test_disable.py checks one entry of each
-  edge against a second simulation from a different deck (waveform written by ngspice, crossing
-  found in numpy), within 2% or 1 ps.
+  cell_rise from A low, cell_fall from A high; no internal_power is written for TE) and a
+  `three_state_disable` group by the project's own definition (below). The output's `capacitance`
+  is its charge over a full swing with the driver off (TE low) divided by VDD, the larger of the two
+  states of A.
 - Transient step by count: the step is the smaller of (ramp + expected response)/300 and
   (expected response)/100, where the expected response (delay plus slew at the fastest slew) comes
   from a probe run of each arc at its smallest and largest load, interpolated in load. A ten times
@@ -545,11 +564,56 @@ the middle of the kit grid the aged arc is slower (181.89 ps against 174.92 ps).
 - Internal energy of a transition (Liberty `rise_power`, `fall_power`, pJ): the supply's energy
   over the window, less the static currents of the start and end states over their parts of the
   window, and, on a rising output, less the load's C*VDD^2.
-- Input capacitance: the charge that the input source delivers over a full swing (middle slew of
-  the grid, smallest load), divided by VDD; `rise_capacitance` from a rising input,
-  `fall_capacitance` from a falling one, `capacitance` their mean.
+- Pin capacitance: the charge that the pin's source delivers over a full swing (middle slew of
+  the grid, smallest load), divided by VDD, in every side state of the other inputs; the pin takes
+  the state with the largest mean of rise and fall, and `rise_capacitance`, `fall_capacitance` and
+  `capacitance` (their mean) all come from that state. One deck a pin sweeps its states with
+  `alter`. The side state matters where the pin's gate couples to a node that the other inputs
+  decide: einvp's TE is 2.1873 fF with A high and 1.7293 fF with A low (the first state alone, as
+  before, was 21% low), and mux2t's S 2.6625 fF against 1.8127 fF. A second deck
+  (tests/test_pin_cap.py) gives TE 2.2280 / 2.1466 fF rise / fall with A high, equal to the written
+  values to the printed digits (limit 5%), and 1.657 / 1.800 fF with A low. Run: `chardrift char
+  cells/ --mission hot_cycle` and `python3 -m pytest tests/test_pin_cap.py -s`, working tree of
+  2026-12-20.
 - Leakage: VDD times the current from VPWR and VPB at each input vector (`leakage_power` with its
   `when`); `cell_leakage_power` is the mean over the vectors.
+
+### Disable arcs
+
+A three_state_disable arc is the driver's own turn-off, as the kit's tables treat it. The output is
+held at VDD/2 by an ideal source (`VHOLD`, cells.yaml `hold_vdd: 0.5`), and the delay runs from TE
+at its input threshold (50%) to the last moment the current that the cell drives into that source
+falls through 10% of its value before TE moved (`current_pct: 10`; ngspice `meas ... when
+ihold=ioff fall=LAST`, so a dip of the current while TE still couples into the output does not end
+the arc early). The source fixes the output, so the delay does not depend on the load: each slew
+is simulated at the first load and the entry holds along the load axis. A disabled output has no
+edge of its own, so `rise_transition` and `fall_transition` of the group are the scalar 0, as in
+the kit, and OpenSTA takes the bus slew from the enable and data arcs only. cell_rise is 0 -> Z
+(A high, the output driven low), cell_fall 1 -> Z. A point whose current before TE moved is not
+above 1 uA fails the run, because the cell then did not drive the held output.
+
+The first definition used a 100 kOhm pull to the other rail and a 10% move of the output. It put
+the pull's RC into the disable tables: at 0.122474 ns and 4.6 fF the old sample gave 64.49 ps
+(0 -> Z) and 156.07 ps (1 -> Z), rising to 869 ps and 1018 ps at the largest load, with
+transitions of 0.708 ns. OpenSTA carries the largest slew of any arc into Z onto the gates that Z
+drives. The same point now gives 3.03 ps and 75.35 ps at every load (aged, hot_cycle: 3.16 ps and
+78.33 ps).
+
+| entry at 0.122474 ns | old definition, fresh | turn-off, fresh | turn-off, hot_cycle |
+|---|---|---|---|
+| cell_rise (0 -> Z), 4.6 fF | 64.49 ps | 3.03 ps | 3.16 ps |
+| cell_fall (1 -> Z), 4.6 fF | 156.07 ps | 75.35 ps | 78.33 ps |
+| rise/fall_transition | 0.708 ns | 0 (scalar) | 0 (scalar) |
+
+signoff does not simulate disable arcs. tests/test_disable.py simulates one written entry of each
+edge of the committed fresh sample (slew index 3, load index 4) again with a deck of its own, whose
+current waveform is measured in numpy: 3.034 against 3.034 ps and 75.351 against 75.350 ps (limit
+2% or 1 ps). tests/test_bus_slew.py runs OpenSTA on two einvp with complementary enables driving
+one bus net into an inv_1 (middle slew on every input): the bus slew is 0.0959 ns fresh and
+0.0996 ns aged, each equal to the largest einvp enable or data transition at the bus load of
+3.08 fF. With the old sample the same netlist gave 0.499 ns. Runs: `chardrift char cells/
+--mission hot_cycle` and `python3 -m pytest tests/test_disable.py tests/test_bus_slew.py -s`,
+working tree of 2026-12-20.
 
 ## CET map
 
@@ -815,31 +879,45 @@ C high) at the middle point of the kit grid, with the shifts that an aged view t
 and perm (each PMOS at its own stress duty, the end of the last stress half, calibrated dvt). The
 delays come from separate ngspice runs of the two cells at those shifts in a scratch folder, as the
 aging check simulates them (a ten times finer step), so the withheld view hot_cycle_ea_barrier has
-its row too. The delay error and the shift error are against the trap entry of the same set; the
+its row too. The delay error and the shift error are against the trap entry of the same set. The
 hand estimate is the trap view's delay change per mV, (d_trap - d_fresh) / dVth_trap, times the
-shift error (tests/test_method_timing.py compares the ea entry on the barrier set with it: within
-20%, same sign). Run: `python3 tools/method_timing.py --jobs 4` at commit 339195a.
+shift error, and tests/test_method_timing.py holds the ea entry on the barrier set to it (same
+sign, ratio between 0.8 and 1.25).
 
-| cell | set | method | dVth (mV) | shift error (mV) | cell_rise (ps) | delay error (ps) | delay error (%) | hand estimate (ps) |
-|---|---|---|---|---|---|---|---|---|
-| inv_1 | default | trap | 30.796 | +0.000 | 142.733 | +0.000 | +0.000 |  |
-| inv_1 | default | ea | 30.975 | +0.178 | 142.768 | +0.035 | +0.025 | +0.033 |
-| inv_1 | default | perm | 30.845 | +0.049 | 142.743 | +0.010 | +0.007 | +0.009 |
-| inv_1 | barrier | trap | 40.261 | +0.000 | 144.613 | +0.000 | +0.000 |  |
-| inv_1 | barrier | ea | 36.221 | -4.040 | 143.809 | -0.804 | -0.556 | -0.768 |
-| inv_1 | barrier | perm | 40.447 | +0.186 | 144.650 | +0.037 | +0.026 | +0.035 |
-| nand3_1 | default | trap | 30.796 | +0.000 | 140.110 | +0.000 | +0.000 |  |
-| nand3_1 | default | ea | 30.975 | +0.178 | 140.144 | +0.034 | +0.024 | +0.032 |
-| nand3_1 | default | perm | 30.845 | +0.049 | 140.119 | +0.009 | +0.006 | +0.009 |
-| nand3_1 | barrier | trap | 40.261 | +0.000 | 141.938 | +0.000 | +0.000 |  |
-| nand3_1 | barrier | ea | 36.221 | -4.040 | 141.156 | -0.782 | -0.551 | -0.747 |
-| nand3_1 | barrier | perm | 40.447 | +0.186 | 141.975 | +0.037 | +0.026 | +0.034 |
+The last four columns are the device mapping's band. Each row's arc is simulated again at the
+row's own shifts with a DC source of dVth in series with every PMOS gate on the plain device (rigid
+shift) and with `dvt = -dVth/1000` (raw delvto), and the band is the largest minus the smallest
+aged-minus-fresh delay of the three mappings (see "Calibrated dvt"). The rigid and raw netlists
+live only in the scratch folder. tests/test_method_timing.py checks the rigid and raw figures of
+the trap row of inv_1 on the barrier set against the calibrated one scaled by each mapping's loss
+of effective drive current (ratio between 0.8 and 1.25, measured 1.10 for rigid and 0.99 for raw).
 
-Point: slew 0.122474 ns and the middle load of each cell's kit grid; fresh cell_rise inv_1 136.959 ps, nand3_1 134.492 ps.
+Run: `python3 tools/method_timing.py --jobs 2` at the working tree of 2026-12-20.
+
+| cell | set | method | dVth (mV) | shift error (mV) | cell_rise (ps) | delay error (ps) | delay error (%) | hand estimate (ps) | aged minus fresh, calibrated (ps) | rigid shift (ps) | raw delvto (ps) | band (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | default | trap | 30.796 | +0.000 | 142.733 | +0.000 | +0.000 |  | +5.774 | +4.969 | +5.288 | 0.805 |
+| inv_1 | default | ea | 30.975 | +0.178 | 142.768 | +0.035 | +0.025 | +0.033 | +5.809 | +4.998 | +5.320 | 0.811 |
+| inv_1 | default | perm | 30.845 | +0.049 | 142.743 | +0.010 | +0.007 | +0.009 | +5.784 | +4.977 | +5.296 | 0.807 |
+| inv_1 | barrier | trap | 40.261 | +0.000 | 144.613 | +0.000 | +0.000 |  | +7.654 | +6.559 | +7.008 | 1.095 |
+| inv_1 | barrier | ea | 36.221 | -4.040 | 143.809 | -0.804 | -0.556 | -0.768 | +6.850 | +5.876 | +6.268 | 0.974 |
+| inv_1 | barrier | perm | 40.447 | +0.186 | 144.650 | +0.037 | +0.026 | +0.035 | +7.691 | +6.590 | +7.043 | 1.101 |
+| nand3_1 | default | trap | 30.796 | +0.000 | 140.110 | +0.000 | +0.000 |  | +5.618 | +4.852 | +5.145 | 0.766 |
+| nand3_1 | default | ea | 30.975 | +0.178 | 140.144 | +0.034 | +0.024 | +0.032 | +5.652 | +4.881 | +5.176 | 0.771 |
+| nand3_1 | default | perm | 30.845 | +0.049 | 140.119 | +0.009 | +0.006 | +0.009 | +5.627 | +4.860 | +5.153 | 0.767 |
+| nand3_1 | barrier | trap | 40.261 | +0.000 | 141.938 | +0.000 | +0.000 |  | +7.446 | +6.404 | +6.819 | 1.042 |
+| nand3_1 | barrier | ea | 36.221 | -4.040 | 141.156 | -0.782 | -0.551 | -0.747 | +6.664 | +5.738 | +6.099 | 0.926 |
+| nand3_1 | barrier | perm | 40.447 | +0.186 | 141.975 | +0.037 | +0.026 | +0.034 | +7.483 | +6.434 | +6.852 | 1.049 |
+
+Point: slew 0.122474 ns and the middle load of each cell's kit grid. Fresh cell_rise is 136.959 ps
+on inv_1 and 134.492 ps on nand3_1.
 
 On the default set both CET methods stay within 0.2 mV of the reference and 0.04 ps (0.03%) of its
-delay. On the barrier set perm stays as close, while ea is 4.0 mV low and its delay 0.8 ps (0.56%)
-fast: the view it would drive is optimistic, and it is withheld by the 1 mV rule.
+delay, under 5% of the 0.77 to 0.81 ps band. On the barrier set perm stays as close, while ea is
+4.0 mV low and its delay 0.8 ps (0.56%) fast. The view it would drive is optimistic, and the 1 mV
+rule withholds it. Note that this error is 83% of the band at its own shift (0.804 of 0.974 ps on
+inv_1, 0.782 of 0.926 ps on nand3_1), so the choice of device mapping alone moves the aged delay
+almost as far as ea's shift error does.
 
 ## Which population decides the answer
 
@@ -888,7 +966,7 @@ per mission):
   1.243 mV; listed). At the point an aged view takes (the end of the last stress half at 1 d) it is
   within 0.186 mV, so hot_cycle_perm_barrier is written.
 
-The plan quotes 21.1 % RMS (6.8 mV at the end) for mean-energy scaling on such a population,
+"chardrift: architecture", section 3, quotes 21.1 % RMS (6.8 mV at the end) for mean-energy scaling on such a population,
 measured in review with exact expectations, no binning and its own draw of attempt times; ours on
 hot_cycle, against the sampled reference with the binned map, is 17.28 % RMS over its report points,
 worst 6.800 mV. The two constructions were not reconciled here.
