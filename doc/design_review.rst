@@ -52,7 +52,11 @@ First review: ordinary operation, limits, budgets
      - ``chardrift mission missions/hot_cycle.yaml --method trap`` in 2.2 s on one core; 1-month 10 Hz in 4.4 s (doc/bench.md)
    * - B2 fault builds
      - each fault builds only ``hot_cycle`` (``--aged-only``)
-     - fault builds re-characterise one view each; CI stage times in doc/bench.md
+     - fault builds re-characterise one view each (371 s for the four, with sign-off); CI stage times in
+       doc/bench.md. ``.ci/run`` at commit 7c1c3c2 on a clean clone with an empty HOME: 1,272 s wall on 8
+       cores, 6,739 s of CPU (user plus system). Two-core estimate: 6,739 s / 2 = 56 minutes, more where
+       a stage runs fewer workers than cores (the tests, sign-off's own runs); over the hour, so the
+       corners' issue has to bring savings (T8, T13)
    * - B3 one process per cell
      - chunks of at most 250 points per (cell, arc, side state, input edge, view), longest first
      - built
@@ -140,13 +144,13 @@ Third review: after the own cells
      - pass: 3.034 against 3.034 ps (0 -> Z) and 75.351 against 75.350 ps (1 -> Z) at 0.122474 ns
        (limit 2% or 1 ps); bus slew 0.0959 ns fresh and 0.0996 ns aged, each equal to the largest
        einvp enable or data transition at the bus load, against 0.499 ns with the old sample (run:
-       ``python3 -m pytest tests/test_disable.py tests/test_bus_slew.py -s`` at COMMIT12)
+       ``python3 -m pytest tests/test_disable.py tests/test_bus_slew.py -s`` at commit 7c1c3c2)
    * - T2 TE capacitance from one side state
      - the largest over the pin's side states, rise and fall from that state (``char.largest_cap``);
        tests/test_pin_cap.py (unequal values in both orders, a tie, TE against a deck of its own)
      - pass: TE 2.2280 / 2.1466 fF written, 2.228 / 2.147 fF from the second deck (limit 5%), 1.657 /
        1.800 fF with A low; mux2t S 2.6625 fF, was 1.8127 fF (run: ``python3 -m pytest
-       tests/test_pin_cap.py -s`` at COMMIT12)
+       tests/test_pin_cap.py -s`` at commit 7c1c3c2)
    * - T3 calibrated dvt is not a rigid shift in strong inversion
      - doc/method.md "Calibrated dvt" says where the match holds; ``tools/method_timing.py`` prints the
        rigid-shift and raw-delvto band beside each CET method's error;
@@ -159,17 +163,17 @@ Third review: after the own cells
      - ``.ci/run`` keeps each configuration's exit status and requires exactly one verdict line, its
        last; tests/test_pending.py (the ``test_ci_`` cases run that stage with a stand-in signoff:
        killed, silent, a blank last line, two verdicts, PASS with exit 1)
-     - pass (run: ``python3 -m pytest tests/test_pending.py`` at COMMIT12)
+     - pass (run: ``python3 -m pytest tests/test_pending.py`` at commit 7c1c3c2)
    * - T5 pending rows checked one way
      - ``python3 -m chardrift.pending`` in ``.ci/run`` after compare: every miss line has its row with the
        same figures, every mission and group row its line, every view row its withheld file with the
        same worst figure; tests/test_pending.py
      - pass: 26 rows against 26 miss lines and one view row against its withheld file (run: ``.ci/run``
-       at COMMIT12)
+       at commit 7c1c3c2)
    * - T6 the listed-miss plugin forgives two failures
      - tests/listed.py; tests/test_listed_misses.py (a listed test skipped in setup, a crash before the
        recorded assertion, a message just different from the recorded one)
-     - pass (run: ``python3 -m pytest tests/test_listed_misses.py`` at COMMIT12)
+     - pass (run: ``python3 -m pytest tests/test_listed_misses.py`` at commit 7c1c3c2)
    * - T7 fault patches drift from the code
      - ``tools/make_fault_patches.py --out``; tests/test_fault_patches.py regenerates the patches into a
        temporary folder, compares them with the committed ones and applies each with ``git apply
