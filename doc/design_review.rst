@@ -158,7 +158,7 @@ Third review: after the own cells
      - pass: inv_1 on the barrier set, aged minus fresh +7.654 ps calibrated, +6.559 ps rigid, +7.008 ps
        raw; measured over estimated 1.10 and 0.99 (limit 0.8 to 1.25) (run: ``python3
        tools/method_timing.py --jobs 2`` and ``python3 -m pytest tests/test_method_timing.py -s`` at
-       COMMIT12)
+       commit 7c1c3c2)
    * - T4 CI passes when sign-off prints nothing
      - ``.ci/run`` keeps each configuration's exit status and requires exactly one verdict line, its
        last; tests/test_pending.py (the ``test_ci_`` cases run that stage with a stand-in signoff:
