@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from chardrift import cells, char, devices, kit  # noqa: E402
+from chardrift import arcs, cells, char, decks, devices, kit  # noqa: E402
 
 CELL = "chardrift__einvp_1"
 
@@ -38,10 +38,10 @@ def main(argv=None):
     cell = cells.load_cells(ROOT / "cells", [CELL])[0]
     dp = devices.write_devices(build, "tt")
     models = kit.model_lines("tt")
-    group = next(g for g in char.arc_groups(cell) if g.timing_type == "three_state_enable")
-    state, in_edge, out_edge, kind = next(a for a in char.group_arcs(cell, group) if a[2] == "rise")
-    arc = char.Arc(group.out, group.pin, state, in_edge, out_edge, kind)
-    i1, i2 = char.grid_of(cell)
+    group = next(g for g in arcs.arc_groups(cell) if g.timing_type == "three_state_enable")
+    state, in_edge, out_edge, kind = next(a for a in arcs.group_arcs(cell, group) if a[2] == "rise")
+    arc = arcs.Arc(group.out, group.pin, state, in_edge, out_edge, kind)
+    i1, i2 = arcs.grid_of(cell)
     k1, k2 = kit.kit_grid(cell.grid)
     points = [("slow", i1[-1], i2[0]), ("middle", k1[len(k1) // 2], k2[len(k2) // 2])]
     full = sample_dvts()
@@ -53,9 +53,9 @@ def main(argv=None):
     for k, (name, dvt) in enumerate(cases.items()):
         net = build / f"case{k}.spice"
         net.write_text(cells.view_netlist(cell, dvt))
-        deck = char.delay_deck(cell, arc, "split", char.KIT_CORNER, net, models, dp, points,
+        deck = decks.delay_deck(cell, arc, "split", char.KIT_CORNER, net, models, dp, points,
                                ((i2[0], 3.0, 1.0), (i2[-1], 3.0, 1.0)))
-        vals = char.run_delay_deck(build, f"case{k}", deck, len(points))
+        vals = decks.run_delay_deck(build, f"case{k}", deck, len(points))
         print(f"{name:34s} {vals['slow'][0] * 1e12:10.2f} | {vals['middle'][0] * 1e12:10.2f}")
     return 0
 

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from chardrift import cells as cellmod  # noqa: E402
-from chardrift import char, devices, kit  # noqa: E402
+from chardrift import arcs, char, decks, devices, kit  # noqa: E402
 
 
 def _cpu():
@@ -38,22 +38,22 @@ def main(argv=None):
     net = work / "inv_1.spice"
     net.write_text(cellmod.view_netlist(cell, {d.name: 0.0 for d in cell.devices}))
     models = kit.model_lines("tt")
-    i1, i2 = char.grid_of(cell)
+    i1, i2 = arcs.grid_of(cell)
     allpts = [(f"{i}_{j}", s, c) for i, s in enumerate(i1) for j, c in enumerate(i2)]
     step = max(1, len(allpts) // args.points)
     pts = allpts[::step][:args.points]
-    g = char.arc_groups(cell)[0]
-    arc = char.Arc(g.out, g.pin, g.states[0], "fall", "rise")
+    g = arcs.arc_groups(cell)[0]
+    arc = arcs.Arc(g.out, g.pin, g.states[0], "fall", "rise")
     probe = ((i2[0], 0.05), (i2[-1], 1.5))
 
     c0, t0 = _cpu(), time.time()
-    deck = char.delay_deck(cell, arc, "bench", char.KIT_CORNER, net, models, dev, pts, probe)
-    batched = char.run_delay_deck(work, "batched", deck, len(pts))
+    deck = decks.delay_deck(cell, arc, "bench", char.KIT_CORNER, net, models, dev, pts, probe)
+    batched = decks.run_delay_deck(work, "batched", deck, len(pts))
     c1, t1 = _cpu(), time.time()
     single = {}
     for k, p in enumerate(pts):
-        deck = char.delay_deck(cell, arc, "bench", char.KIT_CORNER, net, models, dev, [p], probe)
-        single.update(char.run_delay_deck(work, f"single_{k}", deck, 1))
+        deck = decks.delay_deck(cell, arc, "bench", char.KIT_CORNER, net, models, dev, [p], probe)
+        single.update(decks.run_delay_deck(work, f"single_{k}", deck, 1))
     c2, t2 = _cpu(), time.time()
 
     worst = max(abs(batched[k][0] - single[k][0]) / abs(single[k][0]) for k in batched if single[k][0] != 0)

@@ -9,7 +9,6 @@ derate table and report, each written whole under its final name.
 """
 
 import dataclasses
-import os
 import resource
 import time
 from dataclasses import dataclass, field
@@ -20,14 +19,14 @@ import numpy as np
 
 from . import cells as cellmod
 from . import devices, kit, spice, stress
+from .arcs import Arc, arc_groups, arc_points, cap_states, enabled, grid_of, group_arcs, when_of
+from .decks import (DELAY_T0_NS, cap_deck, cell_nets, check_drive, delay_deck, kit_levels, op_deck,
+                    run_deck, run_delay_deck)
 from .errors import InputError, OptionError, RunFailed
 from .fileio import write_atomic
 from .limits import EXTRAPOLATION_NOTE, extrapolated
 
 CHUNK_POINTS = 250
-DELAY_T0_NS = 0.05         # input ramp starts here (ns)
-STEPS_PER_WINDOW = 300      # transient step: at least this many steps across ramp plus expected
-STEPS_PER_RESPONSE = 100    # response, and at least this many across the expected response alone
 
 
 @dataclass
@@ -42,28 +41,6 @@ KIT_CORNER = Corner(kit.KIT_CORNER, "tt", 1.8, 25.0)
 
 
 @dataclass
-class Arc:
-    out: str
-    pin: str
-    state: dict        # side inputs
-    in_edge: str       # "rise" or "fall" of the related pin
-    out_edge: str
-    kind: str = "delay"   # "delay" (combinational), "enable" (output starts at the other rail),
-                          # "disable" (output held mid-rail, delay to the fall of the driven current)
-
-
-@dataclass
-class ArcGroup:
-    """One Liberty timing group: related pin, sense, optional when, its side states, timing_type."""
-    out: str
-    pin: str
-    sense: str
-    when: str
-    states: list
-    timing_type: str = "combinational"   # or three_state_enable, three_state_disable
-
-
-@dataclass
 class CellResult:
     cell: object
     index_1: list
@@ -73,338 +50,7 @@ class CellResult:
     groups: list = field(default_factory=list)          # (ArcGroup, tables dict name -> 2D array)
 
 
-# ---- arcs -------------------------------------------------------------------------------------
-
-def when_of(state):
-    return "&".join((p if v else "!" + p) for p, v in state.items())
-
-
-def cube_or_sum(states):
-    """A Liberty condition that is true exactly in the given side states: their common literals where
-    the states are all the vectors of that cube, else the sum of the states."""
-    if not states:
-        raise ValueError("no states")
-    pins = list(states[0])
-    common = {p: states[0][p] for p in pins if all(st[p] == states[0][p] for st in states)}
-    if len(states) == 2 ** (len(pins) - len(common)):
-        return when_of(common) if common else ""
-    return "|".join(f"({when_of(st)})" for st in states)
-
-
-def enabled(cell, vec):
-    """Whether the (three-state) output is driven in this input vector (a `bus` bit is ignored:
-    the condition names inputs only)."""
-    return not cell.three_state or not cellmod.evaluate(cell.three_state, vec)
-
-
-def arc_groups(cell):
-    """Timing groups: per output and related pin, the sensitising side states grouped by sense.
-
-    A pin with states of both senses gets one group per state with its `when`; a cell with
-    `arc_when` gives every group its sensitising condition as `when`. A three-state output: data
-    arcs only where the output is driven; a pin that switches the output between driven and high
-    impedance gets a three_state_enable group (each side state, the output starting at the other
-    rail) and a three_state_disable group (the project's own definition, "chardrift: architecture", section 8)."""
-    groups = []
-    for out, fn in cell.outputs.items():
-        for pin in cell.inputs:
-            others = [p for p in cell.inputs if p != pin]
-            by_sense, switching, edges = {}, [], set()
-            for side in cellmod.vectors(others):
-                v0, v1 = {**side, pin: 0}, {**side, pin: 1}
-                e0, e1 = enabled(cell, v0), enabled(cell, v1)
-                if e0 != e1:
-                    switching.append(side)
-                    edges.add("rise" if e1 else "fall")      # the edge of pin that enables
-                    continue
-                if not e0:
-                    continue
-                lo = cellmod.evaluate(fn, v0)
-                hi = cellmod.evaluate(fn, v1)
-                if lo == hi:
-                    continue
-                sense = "positive_unate" if hi > lo else "negative_unate"
-                by_sense.setdefault(sense, []).append(side)
-            if len(by_sense) == 1:
-                sense, states = next(iter(by_sense.items()))
-                groups.append(ArcGroup(out, pin, sense, cube_or_sum(states) if cell.arc_when else "", states))
-            else:
-                for sense, states in by_sense.items():
-                    for st in states:
-                        groups.append(ArcGroup(out, pin, sense, when_of(st), [st]))
-            if switching:
-                if len(edges) != 1:
-                    raise InputError(cell.netlist, 0, f"{cell.name}.{pin}",
-                                     "a pin that enables the output must enable with one edge in every state")
-                # enabled by a rising pin: enable positive_unate, disable negative_unate (as the kit's
-                # einvp); by a falling pin, the other way round
-                rise = edges.pop() == "rise"
-                groups.append(ArcGroup(out, pin, "positive_unate" if rise else "negative_unate", "",
-                                       switching, "three_state_enable"))
-                groups.append(ArcGroup(out, pin, "negative_unate" if rise else "positive_unate", "",
-                                       switching, "three_state_disable"))
-    return groups
-
-
-def group_arcs(cell, g):
-    """The simulated arcs of one group: (state, in_edge, out_edge, kind)."""
-    fn = cell.outputs[g.out]
-    arcs = []
-    for st in g.states:
-        if g.timing_type == "combinational":
-            for in_edge in ("rise", "fall"):
-                out_edge = in_edge if g.sense == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
-                arcs.append((st, in_edge, out_edge, "delay"))
-        else:
-            en_edge = "rise" if ((g.sense == "positive_unate") == (g.timing_type == "three_state_enable")) else "fall"
-            level = cellmod.evaluate(fn, {**st, g.pin: 1 if en_edge == "rise" else 0})
-            if g.timing_type == "three_state_enable":
-                # the output starts at the other rail and is driven to its level
-                arcs.append((st, en_edge, "rise" if level else "fall", "enable"))
-            else:
-                # cell_rise of a disable group is 0 -> Z, cell_fall 1 -> Z, as in the kit
-                arcs.append((st, "fall" if en_edge == "rise" else "rise", "fall" if level else "rise", "disable"))
-    return arcs
-
-
-def grid_of(cell):
-    i1, i2 = kit.kit_grid(cell.grid)
-    i1 = sorted(set(i1) | set(cell.extra_index_1))
-    i2 = sorted(set(i2) | set(cell.extra_index_2))
-    return i1, i2
-
-
-def arc_points(kind, index_1, index_2):
-    """(key, slew, load) of the points an arc simulates: the whole grid, or for a disable arc, whose
-    held output makes the delay independent of the load, every slew at the first load."""
-    loads = index_2[:1] if kind == "disable" else index_2
-    return [(f"{i}_{j}", s, c) for i, s in enumerate(index_1) for j, c in enumerate(loads)]
-
-
-MIN_DRIVE_A = 1e-6      # a driven output sources or sinks far more into the mid-rail source
-
-
-def check_drive(vals, deck):
-    """A disable point's current before the pin moved (the fourth value of its line) must show a
-    driven output; a smaller one means the cell never drove the holding source, and the run fails."""
-    for key, v in vals.items():
-        if not v[3] > MIN_DRIVE_A:
-            raise RunFailed(f"disable point {key}: {v[3]:.3e} A into the holding source before the pin "
-                            f"moved (at most {MIN_DRIVE_A:g} A): the output was not driven", deck)
-
-
-# ---- decks ------------------------------------------------------------------------------------
-
-def _common(cell, view, corner, netlist, models_lines, devices_path, title):
-    return {
-        "title": title,
-        "models": "\n".join(models_lines),
-        "devices": str(devices_path.resolve()),
-        "netlist": str(netlist.resolve()),
-        "temp": f"{corner.temp_c:g}",
-        "vdd": f"{corner.vdd:g}",
-        "ports": " ".join(cell.ports),
-        "cell": cell.name,
-    }
-
-
-def _sources(cell, vdd, driven_pin, state):
-    lines = []
-    for p in cell.inputs:
-        if p == driven_pin:
-            continue
-        lines.append(f"V{p} {p} 0 {vdd if state.get(p, 0) else 0:g}")
-    if driven_pin is not None:
-        lines.append(f"VIN {driven_pin} 0 PWL(0 0 1n 0 1.1n {vdd:g})")
-    return "\n".join(lines)
-
-
-BUS_OPEN_OHM = 1e15     # the bus source's resistor while the cell drives its output (open)
-BUS_HOLD_OHM = 1.0      # and while the output is disabled (the bus holds it)
-
-
-def cell_nets(cell):
-    """Every net of the cell's subcircuit: its ports, then the internal nets in device order."""
-    nets = list(cell.ports)
-    for d in cell.devices:
-        for n in (d.d, d.g, d.s, d.b):
-            if n not in nets:
-                nets.append(n)
-    return nets
-
-
-def op_vectors(cell):
-    """(key, vector, bus resistor) of the `.op` deck: the leakage vectors "L<k>" (inputs only; a
-    three-state output left open), and, for a three-state cell, the stress vectors "S<k>" with one
-    more bit, `bus`: the level of a source that holds the output through BUS_HOLD_OHM while it is
-    disabled (low with probability d, like an input; an assumption stated in the report), so that no
-    stress decision rests on a floating node. A cell without a three-state output takes its stress
-    decisions from the leakage vectors."""
-    out = [(f"L{k}", vec, BUS_OPEN_OHM) for k, vec in enumerate(cellmod.vectors(cell.inputs))]
-    if cell.three_state:
-        for k, vec in enumerate(cellmod.vectors(list(cell.inputs) + ["bus"])):
-            out.append((f"S{k}", vec, BUS_OPEN_OHM if enabled(cell, vec) else BUS_HOLD_OHM))
-    return out
-
-
-def op_deck(cell, view, corner, netlist, models_lines, devices_path):
-    common = _common(cell, view, corner, netlist, models_lines, devices_path, f"{cell.name} {view} op")
-    pts, order = [], []
-    probes = " ".join(f"$&v({_node(cell, n)})" for n in cell_nets(cell))
-    for key, vec, r_bus in op_vectors(cell):
-        alters = [f"alter V{p} {corner.vdd if v else 0:g}" for p, v in vec.items() if p != "bus"]
-        if cell.three_state:
-            alters += [f"alter VBUS {corner.vdd if vec.get('bus') else 0:g}", f"alter RBUS {r_bus:g}"]
-        pts.append(spice.fill(spice.template("op_point.sp"),
-                              {"alters": "\n".join(alters), "key": key, "probes": probes, "results": "results.txt"}))
-        order.append((key, vec))
-    sources = _sources(cell, corner.vdd, None, {})
-    if cell.three_state:
-        out = next(iter(cell.outputs))
-        sources += f"\nRBUS {out} zbus {BUS_OPEN_OHM:g}\nVBUS zbus 0 0"
-    deck = spice.fill(spice.template("op.sp"), {**common, "sources": sources, "points": "\n".join(pts)})
-    return deck, order
-
-
-def _node(cell, net):
-    return net if net in cell.ports else f"xdut.{net}"
-
-
-def _expected(probe, cload, column=1):
-    """Expected response time (ns) at a load, interpolated between the probe's two loads: column 1
-    the whole response (delay plus slew), column 2 (where a probe gives it) the delay alone."""
-    (c0, e0), (c1, e1) = ((p[0], p[column]) for p in probe)
-    e = e0 + (e1 - e0) * (cload - c0) / (c1 - c0)
-    return max(e, 0.2 * e0, 1e-3)
-
-
-def kit_levels():
-    """Measurement levels of the kit corner's Liberty header (kit.levels)."""
-    return kit.levels(kit.kit_header())
-
-
-def delay_points(cell, arc, corner, points, probe, finer=1, levels=None):
-    """Point lines of a delay deck: points are (key, slew_ns, cload_pF); finer divides the step.
-    Levels (delay and slew thresholds, slew derate) are the header's (kit.Levels). A disable arc
-    runs from the pin at its input threshold to the last moment the current that the cell drives
-    into the holding source falls through the cell's current_pct of its value before the pin moved."""
-    lv = levels or kit_levels()
-    vdd = corner.vdd
-    v0, v1 = (0.0, vdd) if arc.in_edge == "rise" else (vdd, 0.0)
-    lo, hi = (x * vdd for x in lv.slew_band(arc.out_edge))
-    vs_trig, vs_targ = (lo, hi) if arc.out_edge == "rise" else (hi, lo)
-    template = "disable_point.sp" if arc.kind == "disable" else "delay_point.sp"
-    fraction = cell.disable.get("current_pct", 0.0) / 100.0
-    lines = []
-    for key, slew, cl in points:
-        ramp = lv.ramp(slew, arc.in_edge)
-        est = _expected(probe, cl)
-        t0 = DELAY_T0_NS
-        window = ramp + est
-        step = min(window / STEPS_PER_WINDOW, est / STEPS_PER_RESPONSE) / finer
-        tstop = t0 + ramp + 4.0 * est + 0.05
-        lines.append(spice.fill(spice.template(template), {
-            "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": f"{t0:.9g}", "t1": f"{t0 + ramp:.9g}",
-            "cload": f"{cl:.8g}", "step": f"{step:.9g}", "tstop": f"{tstop:.9g}",
-            "tend": f"{tstop - 2 * step:.9g}",
-            "pin": arc.pin, "out": arc.out, "vin": f"{lv.input(arc.in_edge) * vdd:.9g}",
-            "vout": f"{lv.output(arc.out_edge) * vdd:.9g}",
-            "in_edge": arc.in_edge, "out_edge": arc.out_edge,
-            "vs_trig": f"{vs_trig:.9g}", "vs_targ": f"{vs_targ:.9g}",
-            "fraction": f"{fraction:.9g}",
-            "key": key, "results": "results.txt"}))
-    return "\n".join(lines)
-
-
-def arc_fixture(cell, arc, vdd):
-    """Netlist lines around the cell for one arc: an enabled output starts at the other rail
-    (`.ic`); a disabled output is held by an ideal source at the cell's hold_vdd of VDD."""
-    if arc.kind == "enable":
-        return f".ic v({arc.out})={0.0 if arc.out_edge == 'rise' else vdd:g}"
-    if arc.kind == "disable":
-        return f"VHOLD {arc.out} 0 {cell.disable['hold_vdd'] * vdd:.9g}"
-    return ""
-
-
-def delay_deck(cell, arc, view, corner, netlist, models_lines, devices_path, points, probe, finer=1,
-               levels=None):
-    common = _common(cell, view, corner, netlist, models_lines, devices_path,
-                     f"{cell.name} {view} {arc.pin} {arc.in_edge} -> {arc.out} {arc.out_edge} "
-                     f"when {when_of(arc.state) or '-'} ({arc.kind})")
-    return spice.fill(spice.template("delay.sp"), {
-        **common, "sources": _sources(cell, corner.vdd, arc.pin, arc.state), "out": arc.out,
-        "fixture": arc_fixture(cell, arc, corner.vdd),
-        "points": delay_points(cell, arc, corner, points, probe, finer, levels)})
-
-
-def cap_deck(cell, pin, states, view, corner, netlist, models_lines, devices_path, slew, cload, levels=None):
-    """One deck for a pin: a rising and a falling swing in each of its side states (dicts of the other
-    inputs), keyed rise_<k> and fall_<k> for the k-th state."""
-    common = _common(cell, view, corner, netlist, models_lines, devices_path, f"{cell.name} {view} {pin} cap")
-    lv = levels or kit_levels()
-    pts = []
-    vdd = corner.vdd
-    for k, state in enumerate(states):
-        alters = "\n".join(f"alter V{p} {vdd if v else 0:g}" for p, v in state.items())
-        for edge, (v0, v1) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
-            ramp = lv.ramp(slew, edge)
-            pts.append(spice.fill(spice.template("cap_point.sp"), {
-                "alters": alters, "v0": f"{v0:g}", "v1": f"{v1:g}", "t0": "0.05", "t1": f"{0.05 + ramp:.6g}",
-                "step": f"{(ramp + 0.5) / STEPS_PER_WINDOW:.6g}", "tstop": f"{0.05 + ramp + 2.0:.6g}",
-                "key": f"{edge}_{k}", "results": "results.txt"}))
-    loads = "\n".join(f"CL{o} {o} 0 {cload:.8g}p" for o in cell.outputs if o != pin)
-    return spice.fill(spice.template("cap.sp"), {
-        **common, "sources": _sources(cell, vdd, pin, states[0]), "loads": loads, "points": "\n".join(pts)})
-
-
-def cap_states(cell, pin):
-    """Side states of a pin's capacitance: every vector of the other inputs; for a three-state output,
-    every input vector that disables it."""
-    if pin in cell.outputs:
-        return [v for v in cellmod.vectors(cell.inputs) if not enabled(cell, v)]
-    return list(cellmod.vectors([p for p in cell.inputs if p != pin]))
-
-
-def largest_cap(caps):
-    """(rise, fall, state) of the side state with the largest capacitance, the mean of its rise and
-    fall; caps holds (state, rise, fall). The first such state wins a tie."""
-    if not caps:
-        raise ValueError("no side states")
-    state, rise, fall = caps[0]
-    for st, r, f in caps[1:]:
-        if r + f > rise + fall:
-            state, rise, fall = st, r, f
-    return rise, fall, state
-
-
 # ---- running ----------------------------------------------------------------------------------
-
-def _run_deck(folder, name, text, prefix):
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(text)
-    lines, log = spice.run(deck, "results.txt")
-    out = []
-    for ln in lines:
-        f = ln.split()
-        if not f or f[0] != prefix:
-            raise RunFailed(f"unparsed result line {ln!r}", deck, log)
-        out.append((f, deck, log))
-    return out
-
-
-def run_delay_deck(folder, name, deck, n):
-    """Run one delay deck of n points; {key: (delay s, slew s, supply charge C, i_start A, i_end A,
-    tstop ns)}. A point that gave no value, or a missing point, fails the run."""
-    rows = _run_deck(folder, name, deck, "POINT")
-    if len(rows) != n:
-        raise RunFailed(f"{len(rows)} of {n} points", *(rows[0][1:] if rows else (Path(folder) / f"{name}.sp",)))
-    vals = {}
-    for f, d, log in rows:
-        if len(f) != 8:
-            raise RunFailed(f"unparsed point line {' '.join(f)!r}", d, log)
-        vals[f[1]] = tuple(spice.parse_number(x, d, log) for x in f[2:8])
-    return vals
-
 
 class Ops(NamedTuple):
     leak: list      # [(input vector, i(VVPWR), i(VVPB))]: leakage, output open
@@ -417,7 +63,7 @@ def run_ops(pool, cell_list, view, corner, netlists, models_lines, devices_path)
         deck, order = op_deck(cell, view, corner, netlists[cell.name], models_lines, devices_path)
 
         def task(folder, cell=cell, deck=deck, order=order):
-            rows = _run_deck(folder, f"op_{view}_{cell.name}", deck, "VECTOR")
+            rows = run_deck(folder, f"op_{view}_{cell.name}", deck, "VECTOR")
             if len(rows) != len(order):
                 raise RunFailed(f"{len(rows)} of {len(order)} vectors", rows[0][1] if rows else None)
             nets = cell_nets(cell)
@@ -615,7 +261,7 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                             slew=i1[len(i1) // 2], cload=i2[0], levels=levels)
 
             def cap_task(folder, cell=cell, pin=pin, deck=deck, states=states):
-                rows = _run_deck(folder, f"cap_{view}_{cell.name}_{pin}", deck, "CAP")
+                rows = run_deck(folder, f"cap_{view}_{cell.name}_{pin}", deck, "CAP")
                 got = {}
                 for f, d, log in rows:
                     if len(f) != 3:
@@ -642,7 +288,7 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                           levels=levels)
 
         def probe_task(folder, k=k, deck=deck, pts=pts, kind=arc.kind):
-            rows = _run_deck(folder, f"probe_{view}_{k}", deck, "POINT")
+            rows = run_deck(folder, f"probe_{view}_{k}", deck, "POINT")
             if len(rows) != 2:
                 raise RunFailed("probe gave no two points", rows[0][1] if rows else None)
             out = []
@@ -708,6 +354,18 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                     tables[f"{out_edge}_power"] = best[2]
             res.groups.append((g, tables))
     return [results[c.name] for c in cell_list], ops
+
+
+def largest_cap(caps):
+    """(rise, fall, state) of the side state with the largest capacitance, the mean of its rise and
+    fall; caps holds (state, rise, fall). The first such state wins a tie."""
+    if not caps:
+        raise ValueError("no side states")
+    state, rise, fall = caps[0]
+    for st, r, f in caps[1:]:
+        if r + f > rise + fall:
+            state, rise, fall = st, r, f
+    return rise, fall, state
 
 
 def slowest(best, new):

@@ -13,7 +13,7 @@ import dataclasses
 from pathlib import Path
 
 from . import cells as cellmod
-from . import char, devices, kit, spice
+from . import arcs, char, decks, devices, kit, spice
 from .errors import InputError, RunFailed
 from .interp import bilinear
 from .liberty import read_table
@@ -60,11 +60,11 @@ def _sim_delay(cell, group, netlist, folder, name, slew, load, corner, models_li
     worst = None
     in_edge = "rise" if group.sense == "positive_unate" else "fall"
     for k, state in enumerate(group.states):
-        arc = char.Arc(group.out, group.pin, state, in_edge, "rise")
+        arc = arcs.Arc(group.out, group.pin, state, in_edge, "rise")
         probe = ((load * 0.5, 0.05), (load * 2.0, 1.0))
-        deck = char.delay_deck(cell, arc, name, corner, netlist, models_lines, devices_path,
+        deck = decks.delay_deck(cell, arc, name, corner, netlist, models_lines, devices_path,
                                [("0_0", slew, load)], probe, finer=FINER)
-        vals = char.run_delay_deck(folder, f"{name}_{k}", deck, 1)
+        vals = decks.run_delay_deck(folder, f"{name}_{k}", deck, 1)
         if set(vals) != {"0_0"}:
             raise RunFailed(f"point 0_0 missing from {sorted(vals)}", Path(folder) / f"{name}_{k}.sp")
         d = vals["0_0"][0] * 1e9
@@ -85,7 +85,7 @@ def aging_check(cells_dir, fresh_lib, aged_lib, view, build="build", jobs=1, onl
     fresh_view = f"fresh_{corner.name}"
     tasks, meta = [], []
     for cell in cell_list:
-        group = char.arc_groups(cell)[0]
+        group = arcs.arc_groups(cell)[0]
         k1, k2 = kit.kit_grid(cell.grid)
         slew, load = k1[len(k1) // 2], k2[len(k2) // 2]
         lib = {}
@@ -130,7 +130,9 @@ def cmd_check(args):
     if args.what != "aging":
         raise InputError("check", 0, "what", f"unknown check {args.what!r} (aging)")
     only = args.cells.split(",") if getattr(args, "cells", None) else None
-    rows = aging_check(args.cells_dir, args.fresh, args.aged, args.view, args.build, args.jobs or spice.default_jobs(), only)
+    from . import repo
+    rows = aging_check(args.cells_dir or repo.CELLS, args.fresh or "out/fresh_tt_025C_1v80.lib", args.aged,
+                       args.view, args.build, args.jobs or spice.default_jobs(), only)
     print(aging_report(rows, args.view))
     failed = [r for r in rows if not r.passed]
     if failed:

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from chardrift import arcs, char, decks, kit, spice, stress
 from chardrift import cells as cellmod
-from chardrift import char, kit, spice, stress
 from chardrift.errors import InputError, RunFailed
 from conftest import need_tools
 
@@ -26,7 +26,7 @@ def _netlist(tmp_path, cell, dvt=None):
 
 
 def test_arc_groups_nand3(cellset):
-    gs = char.arc_groups(cellset["sky130_fd_sc_hd__nand3_1"])
+    gs = arcs.arc_groups(cellset["sky130_fd_sc_hd__nand3_1"])
     assert [(g.pin, g.sense, g.when) for g in gs] == [("A", "negative_unate", ""), ("B", "negative_unate", ""),
                                                       ("C", "negative_unate", "")]
     assert gs[0].states == [{"B": 1, "C": 1}]
@@ -34,18 +34,18 @@ def test_arc_groups_nand3(cellset):
 
 def test_arc_groups_non_unate_gets_one_group_per_when():
     c = cellmod.Cell("x", ["A", "B"], {"Y": "A^B"}, False, "g", 1.0, Path("x"))
-    gs = char.arc_groups(c)
+    gs = arcs.arc_groups(c)
     a = [(g.sense, g.when) for g in gs if g.pin == "A"]
     assert a == [("positive_unate", "!B"), ("negative_unate", "B")]
 
 
 def test_expected_response_interpolation():
     probe = ((0.001, 0.05), (0.101, 1.05))          # two loads, all values differ
-    assert char._expected(probe, 0.051) == pytest.approx(0.55)      # off the points, inside
-    assert char._expected(probe, 0.101) == pytest.approx(1.05)      # last point
-    assert char._expected(probe, 0.091) == pytest.approx(0.95)      # last part of the interval
-    assert char._expected(probe, 0.201) == pytest.approx(2.05)      # past the last load: extrapolated
-    assert char._expected(probe, -1.0) == pytest.approx(0.2 * 0.05)  # floor
+    assert decks._expected(probe, 0.051) == pytest.approx(0.55)      # off the points, inside
+    assert decks._expected(probe, 0.101) == pytest.approx(1.05)      # last point
+    assert decks._expected(probe, 0.091) == pytest.approx(0.95)      # last part of the interval
+    assert decks._expected(probe, 0.201) == pytest.approx(2.05)      # past the last load: extrapolated
+    assert decks._expected(probe, -1.0) == pytest.approx(0.2 * 0.05)  # floor
 
 
 def test_internal_energy_hand_calculation():
@@ -59,7 +59,7 @@ def test_internal_energy_hand_calculation():
 
 
 def _points(cell):
-    i1, i2 = char.grid_of(cell)
+    i1, i2 = arcs.grid_of(cell)
     n1, n2 = len(i1) - 1, len(i2) - 1
     return [(f"{i}_{j}", i1[i], i2[j]) for i, j in ((0, n2), (n1, 0), (n1 // 2, n2 // 2))]
 
@@ -70,22 +70,22 @@ def test_ten_times_finer_step_moves_under_half_percent(tmp_path, cellset, device
     need_tools()
     cell = cellset[name]
     net = _netlist(tmp_path, cell)
-    g = [g for g in char.arc_groups(cell) if g.pin == pin][0]
+    g = [g for g in arcs.arc_groups(cell) if g.pin == pin][0]
     models = kit.model_lines("tt")
     pts = _points(cell)
-    i2 = char.grid_of(cell)[1]
-    decks = {}
+    i2 = arcs.grid_of(cell)[1]
+    texts = {}
     for in_edge in ("rise", "fall"):
         out_edge = in_edge if g.sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[in_edge]
-        arc = char.Arc(g.out, pin, g.states[0], in_edge, out_edge)
+        arc = arcs.Arc(g.out, pin, g.states[0], in_edge, out_edge)
         probe = ((i2[0], 0.05), (i2[-1], 2.0))
         for steps in (1, 10):
-            decks[in_edge, steps] = char.delay_deck(cell, arc, "t", char.KIT_CORNER, net, models, devices_file,
+            texts[in_edge, steps] = decks.delay_deck(cell, arc, "t", char.KIT_CORNER, net, models, devices_file,
                                                     pts, probe, finer=steps)
     # the four decks run at once, each in its own folder
-    keys = list(decks)
+    keys = list(texts)
     pool = spice.Pool(tmp_path / "runs", len(keys))
-    runs = pool.map([lambda folder, k=k: char.run_delay_deck(folder, f"d{k[1]}_{k[0]}", decks[k], len(pts))
+    runs = pool.map([lambda folder, k=k: decks.run_delay_deck(folder, f"d{k[1]}_{k[0]}", texts[k], len(pts))
                      for k in keys])
     got = dict(zip(keys, runs))
     for in_edge in ("rise", "fall"):
@@ -102,11 +102,11 @@ def test_failed_measure_stops_with_deck_and_log(tmp_path, cellset, devices_file)
     need_tools()
     cell = cellset["sky130_fd_sc_hd__nand3_1"]
     net = _netlist(tmp_path, cell)
-    arc = char.Arc("Y", "A", {"B": 0, "C": 1}, "rise", "fall")   # B low: the output never moves
-    deck = char.delay_deck(cell, arc, "t", char.KIT_CORNER, net, kit.model_lines("tt"), devices_file,
+    arc = arcs.Arc("Y", "A", {"B": 0, "C": 1}, "rise", "fall")   # B low: the output never moves
+    deck = decks.delay_deck(cell, arc, "t", char.KIT_CORNER, net, kit.model_lines("tt"), devices_file,
                            [("0_0", 0.01, 0.001)], ((0.001, 0.05), (0.1, 1.0)))
     with pytest.raises(RunFailed) as e:
-        char.run_delay_deck(tmp_path, "never", deck, 1)
+        decks.run_delay_deck(tmp_path, "never", deck, 1)
     msg = str(e.value)
     assert "never.sp" in msg and "never.log" in msg
 
@@ -174,15 +174,15 @@ def test_slowest_side_state_both_orders():
 
 def test_when_is_the_cube_of_the_states_or_their_sum():
     cube = [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
-    assert char.cube_or_sum(cube) == "!S"
-    assert char.cube_or_sum(list(reversed(cube))) == "!S"          # both orders
-    assert char.cube_or_sum([{"A": 1, "B": 0}]) == "A&!B"
-    assert char.cube_or_sum([{"A": 0}, {"A": 1}]) == ""            # every state: no condition
+    assert arcs.cube_or_sum(cube) == "!S"
+    assert arcs.cube_or_sum(list(reversed(cube))) == "!S"          # both orders
+    assert arcs.cube_or_sum([{"A": 1, "B": 0}]) == "A&!B"
+    assert arcs.cube_or_sum([{"A": 0}, {"A": 1}]) == ""            # every state: no condition
     # three of the four states of two pins are no cube: the sum of the states
     some = [{"A": 0, "B": 1}, {"A": 1, "B": 0}, {"A": 1, "B": 1}]
-    assert char.cube_or_sum(some) == "(!A&B)|(A&!B)|(A&B)"
+    assert arcs.cube_or_sum(some) == "(!A&B)|(A&!B)|(A&B)"
     with pytest.raises(ValueError):
-        char.cube_or_sum([])
+        arcs.cube_or_sum([])
 
 
 def test_a_floating_net_that_decides_a_stress_fails_the_run():
@@ -210,7 +210,7 @@ def _fresh_lib(tmp_path, cell, i1, i2):
     from chardrift import liberty
     res = char.CellResult(cell, i1, i2, pin_cap={"A": (0.001, 0.001)}, leakage=[("!A", 1.0), ("A", 1.0)])
     z = np.ones((len(i1), len(i2)))
-    g = char.arc_groups(cell)[0]
+    g = arcs.arc_groups(cell)[0]
     res.groups.append((g, {"cell_rise": z, "cell_fall": z, "rise_transition": z, "fall_transition": z,
                            "rise_power": z, "fall_power": z}))
     p = tmp_path / "fresh_tt_025C_1v80.lib"
@@ -221,7 +221,7 @@ def _fresh_lib(tmp_path, cell, i1, i2):
 @pytest.mark.parametrize("off,ok", [(0.5e-9, True), (2e-9, False), (-2e-9, False)])
 def test_aged_only_fresh_library_grid_just_past_the_limit(tmp_path, cellset, off, ok):
     cell = cellset["sky130_fd_sc_hd__inv_1"]
-    i1, i2 = char.grid_of(cell)
+    i1, i2 = arcs.grid_of(cell)
     path = _fresh_lib(tmp_path, cell, [i1[0] + off] + i1[1:], i2)
     if ok:
         char.fresh_matches(path, [cell])
@@ -233,7 +233,7 @@ def test_aged_only_fresh_library_grid_just_past_the_limit(tmp_path, cellset, off
 
 def test_aged_only_fresh_library_garbled_fails(tmp_path, cellset):
     cell = cellset["sky130_fd_sc_hd__inv_1"]
-    path = _fresh_lib(tmp_path, cell, *char.grid_of(cell))
+    path = _fresh_lib(tmp_path, cell, *arcs.grid_of(cell))
     path.write_text(path.read_text()[: len(path.read_text()) // 2])
     with pytest.raises(InputError) as e:
         char.fresh_matches(path, [cell])

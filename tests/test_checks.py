@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from chardrift import char, checks
+from chardrift import arcs, char, checks, decks
 from chardrift.errors import InputError, RunFailed
 from conftest import need_tools
 
@@ -150,7 +150,7 @@ def _stub_runs(monkeypatch, tmp_path, cell, delays):
     monkeypatch.setattr(checks.devices, "write_devices", lambda build, process: tmp_path / "devices.spice")
     monkeypatch.setattr(checks.kit, "model_lines", lambda process: ["* models: stubbed"])
     monkeypatch.setattr(checks.kit, "kit_grid", lambda name, path=None: GRID)
-    monkeypatch.setattr(char, "run_delay_deck", run)
+    monkeypatch.setattr(decks, "run_delay_deck", run)
     return ran
 
 
@@ -163,7 +163,7 @@ def test_check_reads_and_simulates_the_group_its_when_names(tmp_path, monkeypatc
     """x_xor2's first group is A->X when !B (state B=0). The libraries also carry A->X when B with
     other tables, before or after it; the check must read !B's cell_rise and simulate B=0 only."""
     cells_dir, build, cell = _stub_cell(tmp_path, "x_xor2", ["A", "B"], "X", "A^B")
-    assert char.arc_groups(cell)[0].when == "!B"
+    assert arcs.arc_groups(cell)[0].when == "!B"
     libs = {}
     for key, named, other in (("fresh", 0.100, 0.500), ("aged", 0.104, 0.600)):
         t = [_timing("A", "positive_unate", "!B", named), _timing("A", "negative_unate", "B", other)]
@@ -200,7 +200,7 @@ def test_check_simulates_the_slowest_side_state_both_orders(tmp_path, monkeypatc
     """x_ax3's A->Y group has two side states (B^C); the check's simulated delay is the larger of
     the two, whichever state gives it."""
     cells_dir, build, cell = _stub_cell(tmp_path, "x_ax3", ["A", "B", "C"], "Y", "!(A&(B^C))")
-    g = char.arc_groups(cell)[0]
+    g = arcs.arc_groups(cell)[0]
     assert (g.pin, g.when, len(g.states)) == ("A", "", 2)
     fl = _library(tmp_path / "fresh.lib", cell.name, "Y", [_timing("A", "negative_unate", "", 0.310)])
     al = _library(tmp_path / "aged.lib", cell.name, "Y", [_timing("A", "negative_unate", "", 0.314)])
@@ -217,6 +217,6 @@ def test_check_fails_on_a_run_without_its_point(tmp_path, monkeypatch):
     cells_dir, build, cell = _stub_cell(tmp_path, "x_ax3", ["A", "B", "C"], "Y", "!(A&(B^C))")
     lib = _library(tmp_path / "fresh.lib", cell.name, "Y", [_timing("A", "negative_unate", "", 0.3)])
     _stub_runs(monkeypatch, tmp_path, cell, {})
-    monkeypatch.setattr(char, "run_delay_deck", lambda folder, name, deck, n: {"p0": (3e-10,) * 6})
+    monkeypatch.setattr(decks, "run_delay_deck", lambda folder, name, deck, n: {"p0": (3e-10,) * 6})
     with pytest.raises(RunFailed, match="0_0"):
         checks.aging_check(cells_dir, lib, lib, "hot_cycle", build, jobs=1)

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import choose_grid  # noqa: E402
-from chardrift import char  # noqa: E402
+from chardrift import arcs, char  # noqa: E402
 from chardrift.cells import Cell  # noqa: E402
 
 G1, G2 = [0.1, 0.3], [0.01, 0.03]
@@ -23,7 +23,7 @@ def _result(center):
     t[1, 1] = center
     c = Cell("x", ["A"], {"Y": "!A"}, False, "g", 1.0, Path("x"))
     res = char.CellResult(c, R1, R2)
-    g = char.ArcGroup("Y", "A", "negative_unate", "", [{}])
+    g = arcs.ArcGroup("Y", "A", "negative_unate", "", [{}])
     res.groups.append((g, {name: t.copy() for name in choose_grid.TABLES}))
     return res
 

@@ -14,7 +14,7 @@ import re
 import numpy as np
 import pytest
 
-from chardrift import cells, char, kit, spice
+from chardrift import arcs, cells, char, decks, kit, spice
 from chardrift.errors import RunFailed
 from chardrift.liberty import read_table
 from conftest import need_tools
@@ -44,12 +44,12 @@ def _einvp(root):
 
 
 def _disable_arcs(c):
-    """(state, in_edge, out_edge) of the TE -> Z three_state_disable group, by char.group_arcs."""
-    (g,) = [g for g in char.arc_groups(c) if g.timing_type == "three_state_disable"]
+    """(state, in_edge, out_edge) of the TE -> Z three_state_disable group, by arcs.group_arcs."""
+    (g,) = [g for g in arcs.arc_groups(c) if g.timing_type == "three_state_disable"]
     assert (g.out, g.pin) == ("Z", "TE")
-    arcs = char.group_arcs(c, g)
-    assert all(kind == "disable" for _, _, _, kind in arcs)
-    return [(st, i, o) for st, i, o, _ in arcs]
+    simulated = arcs.group_arcs(c, g)
+    assert all(kind == "disable" for _, _, _, kind in simulated)
+    return [(st, i, o) for st, i, o, _ in simulated]
 
 
 def _fresh_netlist(folder, c):
@@ -127,16 +127,16 @@ def _run_second(folder, deck_text):
 def test_written_disable_entry_agrees_with_a_second_simulation(tmp_path, devices_file, root, a_level):
     need_tools()
     c = _einvp(root)
-    arcs = {st["A"]: (st, i, o) for st, i, o in _disable_arcs(c)}
-    assert set(arcs) == {0, 1}
-    state, in_edge, out_edge = arcs[a_level]
+    by_level = {st["A"]: (st, i, o) for st, i, o in _disable_arcs(c)}
+    assert set(by_level) == {0, 1}
+    state, in_edge, out_edge = by_level[a_level]
     # driven low (A=1) the output goes 0 -> Z, cell_rise; driven high (A=0) 1 -> Z, cell_fall, as in the kit
     assert in_edge == "fall" and out_edge == ("rise" if a_level else "fall")
     i1, i2, values = read_table(root / SAMPLE, CELL, "TE", f"cell_{out_edge}", "Z", timing_type="three_state_disable")
     slew, load = i1[SLEW_INDEX], i2[LOAD_INDEX]
     written = values[SLEW_INDEX][LOAD_INDEX] * 1e-9
 
-    lv = char.kit_levels()
+    lv = decks.kit_levels()
     vdd = char.KIT_CORNER.vdd
     ramp_ns = slew * lv.derate / (lv.slew_upper_fall - lv.slew_lower_fall)
     netlist = _fresh_netlist(tmp_path, c)
@@ -161,7 +161,7 @@ def test_written_disable_tables_hold_at_every_load_and_have_no_transition(root):
 
 
 def _product_deck(c, arc, netlist, devices_file):
-    return char.delay_deck(c, arc, "fresh", char.KIT_CORNER, netlist, kit.model_lines("tt"), devices_file,
+    return decks.delay_deck(c, arc, "fresh", char.KIT_CORNER, netlist, kit.model_lines("tt"), devices_file,
                            [("x", 0.122474, 0.005)], PROBE)
 
 
@@ -172,13 +172,13 @@ def test_disable_deck_whose_enable_never_moves_fails(tmp_path, devices_file, roo
     need_tools()
     c = _einvp(root)
     (state, in_edge, out_edge), = [a for a in _disable_arcs(c) if a[0]["A"] == a_level]
-    arc = char.Arc("Z", "TE", state, in_edge, out_edge, "disable")
+    arc = arcs.Arc("Z", "TE", state, in_edge, out_edge, "disable")
     deck = _product_deck(c, arc, _fresh_netlist(tmp_path, c), devices_file)
     ramp = re.search(r"alter @VIN\[pwl\] = \[ 0 1\.8 (\S+) 1\.8 (\S+) 0 \]", deck)
     assert ramp, deck
     deck = deck.replace(ramp.group(0), ramp.group(0)[:-3] + "1.8 ]")
     with pytest.raises(RunFailed) as e:
-        char.run_delay_deck(tmp_path, "stuck", deck, 1)
+        decks.run_delay_deck(tmp_path, "stuck", deck, 1)
     msg = str(e.value)
     assert str(tmp_path / "stuck.sp") in msg and str(tmp_path / "stuck.log") in msg, msg
 
@@ -190,14 +190,14 @@ def test_disable_deck_whose_output_is_not_driven_fails(tmp_path, devices_file, r
     need_tools()
     c = _einvp(root)
     (state, in_edge, out_edge), = [a for a in _disable_arcs(c) if a[0]["A"] == 1]
-    arc = char.Arc("Z", "TE", state, in_edge, out_edge, "disable")
+    arc = arcs.Arc("Z", "TE", state, in_edge, out_edge, "disable")
     deck = _product_deck(c, arc, _fresh_netlist(tmp_path, c), devices_file)
-    right = char.arc_fixture(c, arc, char.KIT_CORNER.vdd)
+    right = decks.arc_fixture(c, arc, char.KIT_CORNER.vdd)
     assert right.startswith("VHOLD Z 0 ") and deck.count(right) == 1
     deck = deck.replace(right, "VHOLD Z 0 0")
     with pytest.raises(RunFailed) as e:
-        vals = char.run_delay_deck(tmp_path, "undriven", deck, 1)
-        char.check_drive(vals, tmp_path / "undriven.sp")
+        vals = decks.run_delay_deck(tmp_path, "undriven", deck, 1)
+        decks.check_drive(vals, tmp_path / "undriven.sp")
     assert str(tmp_path / "undriven.sp") in str(e.value), str(e.value)
 
 
@@ -205,15 +205,15 @@ def test_disable_deck_whose_output_is_not_driven_fails(tmp_path, devices_file, r
 def test_drive_check_limit(current, ok):
     vals = {"0_0": (1e-11, 0.0, 0.0, current, 0.0, 2.0)}
     if ok:
-        char.check_drive(vals, "deck.sp")
+        decks.check_drive(vals, "deck.sp")
     else:
         with pytest.raises(RunFailed):
-            char.check_drive(vals, "deck.sp")
+            decks.check_drive(vals, "deck.sp")
 
 
 def test_disable_arc_simulates_one_load_a_slew():
-    assert char.arc_points("disable", [0.1, 0.2], [0.001, 0.002, 0.004]) == [("0_0", 0.1, 0.001), ("1_0", 0.2, 0.001)]
-    assert len(char.arc_points("delay", [0.1, 0.2], [0.001, 0.002, 0.004])) == 6
+    assert arcs.arc_points("disable", [0.1, 0.2], [0.001, 0.002, 0.004]) == [("0_0", 0.1, 0.001), ("1_0", 0.2, 0.001)]
+    assert len(arcs.arc_points("delay", [0.1, 0.2], [0.001, 0.002, 0.004])) == 6
 
 
 # ---- the comparison's limits -------------------------------------------------------------------

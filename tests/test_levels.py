@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from chardrift import char, kit
+from chardrift import arcs, char, decks, kit
 from chardrift.cells import Cell
 from chardrift.errors import InputError
 from conftest import need_tools
@@ -40,10 +40,10 @@ def _ideal_cell(tmp_path, inverting):
 def _measure(tmp_path, cell, net, levels, in_edge, out_edge, slew):
     devices = tmp_path / "none.spice"
     devices.write_text("* no devices\n")
-    arc = char.Arc("Y", "A", {}, in_edge, out_edge)
-    deck = char.delay_deck(cell, arc, "t", char.KIT_CORNER, net, [], devices, [("0_0", slew, 0.001)],
+    arc = arcs.Arc("Y", "A", {}, in_edge, out_edge)
+    deck = decks.delay_deck(cell, arc, "t", char.KIT_CORNER, net, [], devices, [("0_0", slew, 0.001)],
                            ((0.001, 0.5), (0.1, 0.5)), levels=levels)
-    vals = char.run_delay_deck(tmp_path, f"{net.stem}_{in_edge}", deck, 1)
+    vals = decks.run_delay_deck(tmp_path, f"{net.stem}_{in_edge}", deck, 1)
     dly, slw = vals["0_0"][:2]
     return dly * 1e9, slw * 1e9 / levels.derate, deck
 

@@ -6,15 +6,15 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from chardrift import arcs, char, kit, liberty
 from chardrift import cells as cellmod
-from chardrift import char, kit, liberty
 from chardrift.errors import InputError
 
 
 def _result(cell, i1, i2, base):
     res = char.CellResult(cell, i1, i2, leakage=[("!A", 1.5), ("A", 2.5)])
     res.pin_cap = {p: (0.0021, 0.0019) for p in cell.inputs}
-    for g in char.arc_groups(cell):
+    for g in arcs.arc_groups(cell):
         t = {}
         for k, name in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                   "rise_power", "fall_power")):
@@ -93,7 +93,7 @@ def _q(v):
 def check_sample(lib_path, cells):
     """A written library against cells.yaml (cells: name -> Cell): the same cells and pins, each
     output's function, its three_state (present and equal to cells.yaml's for a three-state output,
-    absent otherwise), and its timing groups exactly as char.arc_groups gives them: related_pin,
+    absent otherwise), and its timing groups exactly as arcs.arc_groups gives them: related_pin,
     timing_sense, timing_type and when, each with its four tables."""
     lib = parse_liberty(Path(lib_path).read_text())
     got = {_q(g.args[0]): g for g in lib.get_groups("cell")}
@@ -107,7 +107,7 @@ def check_sample(lib_path, cells):
                 assert _q(pins[out]["three_state"]) == cell.three_state, cname
             else:
                 assert pins[out]["three_state"] is None, cname
-            want = sorted((g.pin, g.sense, g.timing_type, g.when) for g in char.arc_groups(cell) if g.out == out)
+            want = sorted((g.pin, g.sense, g.timing_type, g.when) for g in arcs.arc_groups(cell) if g.out == out)
             have = sorted((_q(t["related_pin"]), _q(t["timing_sense"]), _q(t["timing_type"]), _q(t["when"]) or "")
                           for t in pins[out].get_groups("timing"))
             assert have == want, cname

@@ -4,7 +4,7 @@ against a second simulation from another deck."""
 import numpy as np
 import pytest
 
-from chardrift import cells, char, kit, spice
+from chardrift import arcs, cells, char, decks, kit, spice
 from chardrift.liberty import _library, _strip
 from conftest import need_tools
 
@@ -34,10 +34,10 @@ def test_largest_cap_of_nothing_fails():
 
 def test_cap_states_are_every_side_vector(root):
     oai, einvp = cells.load_cells(root / "cells", ["chardrift__oai22_1", "chardrift__einvp_1"])
-    assert len(char.cap_states(oai, "A1")) == 8
-    assert char.cap_states(einvp, "TE") == [{"A": 0}, {"A": 1}]
+    assert len(arcs.cap_states(oai, "A1")) == 8
+    assert arcs.cap_states(einvp, "TE") == [{"A": 0}, {"A": 1}]
     # the three-state output: every input vector that disables it
-    assert char.cap_states(einvp, "Z") == [{"A": 0, "TE": 0}, {"A": 1, "TE": 0}]
+    assert arcs.cap_states(einvp, "Z") == [{"A": 0, "TE": 0}, {"A": 1, "TE": 0}]
 
 
 def _pin_caps(lib, cell, pin):
@@ -53,7 +53,7 @@ def _pin_caps(lib, cell, pin):
 def _second_charge(folder, c, netlist, devices_file, a_level, slew, load, edge):
     """Charge (C) the TE source delivers over a full swing with A at a_level, Z loaded, by a deck of its
     own: waveform written by ngspice, integrated in numpy."""
-    lv = char.kit_levels()
+    lv = decks.kit_levels()
     vdd = char.KIT_CORNER.vdd
     ramp = lv.ramp(slew, edge)
     v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
@@ -83,7 +83,7 @@ def test_einvp_te_capacitance_against_a_second_simulation(tmp_path, devices_file
     (c,) = cells.load_cells(root / "cells", ["chardrift__einvp_1"])
     netlist = tmp_path / "einvp.spice"
     netlist.write_text(cells.view_netlist(c, {d.name: 0.0 for d in c.devices}))
-    i1, i2 = char.grid_of(c)
+    i1, i2 = arcs.grid_of(c)
     slew, load = i1[len(i1) // 2], i2[0]
     vdd = char.KIT_CORNER.vdd
     written = _pin_caps(root / SAMPLE, c.name, "TE")

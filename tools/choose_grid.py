@@ -22,7 +22,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from chardrift import cells as cellmod                      # noqa: E402
-from chardrift import char, devices, kit, missions, repo, spice  # noqa: E402
+from chardrift import arcs, char, devices, kit, missions, repo, spice  # noqa: E402
 from chardrift import traps as trapmod                      # noqa: E402
 from chardrift.interp import bilinear                       # noqa: E402
 
@@ -100,7 +100,7 @@ def main(argv=None):
         grids, dense = {}, []
         for c in cell_list:
             cc = dataclasses.replace(c, extra_index_1=extras[c.name][0], extra_index_2=extras[c.name][1])
-            g1, g2 = char.grid_of(cc)
+            g1, g2 = arcs.grid_of(cc)
             grids[c.name] = (g1, g2)
             dense.append(dataclasses.replace(c, extra_index_1=sorted(set(g1) | set(mids(g1))),
                                              extra_index_2=sorted(set(g2) | set(mids(g2)))))

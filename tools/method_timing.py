@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from chardrift import cells as cellmod  # noqa: E402
-from chardrift import char, checks, devices, kit, missions, repo, spice  # noqa: E402
+from chardrift import arcs, char, checks, devices, kit, missions, repo, spice  # noqa: E402
 from chardrift import traps as trapmod  # noqa: E402
 from chardrift.errors import InputError, OptionError, RunFailed  # noqa: E402
 from chardrift.fileio import write_atomic  # noqa: E402
@@ -109,7 +109,7 @@ def run(mission_name="hot_cycle", trap_paths=(repo.TRAPS,), jobs=2, build=ROOT /
     # one delay a netlist, as the aging check simulates it
     points = {}
     for c in cell_list:
-        group = char.arc_groups(c)[0]
+        group = arcs.arc_groups(c)[0]
         index_1, index_2 = kit.kit_grid(c.grid)
         points[c.name] = (group, index_1[len(index_1) // 2], index_2[len(index_2) // 2])
     tasks, keys = [], []
