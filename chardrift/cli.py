@@ -105,11 +105,17 @@ def _parser():
     ch.add_argument("--aged-only", action="store_true",
                     help="characterise only the aged view (the fresh view is not rewritten)")
 
-    k = sub.add_parser("check", help="own checks on written views (aging: aged minus fresh against ngspice)")
-    k.add_argument("what", help="the check: aging (the only one)")
-    k.add_argument("cells_dir", help="cell folder: cells.yaml and the cells' netlists (e.g. cells/)")
-    k.add_argument("--fresh", default="out/fresh_tt_025C_1v80.lib",
-                   help="fresh Liberty view; default out/fresh_tt_025C_1v80.lib")
+    k = sub.add_parser("check", help="own checks on written views (aging: aged minus fresh against ngspice; "
+                       "sheet: OpenSTA and Icarus on the sheet's SDF)")
+    k.add_argument("what", choices=("aging", "sheet"), help="the check: aging or sheet")
+    k.add_argument("cells_dir", nargs="?", default=None,
+                   help="cell folder: cells.yaml and the cells' netlists; default cells/ of the package's "
+                        "repository")
+    k.add_argument("--fresh", default=None,
+                   help="fresh Liberty view; aging: default out/fresh_tt_025C_1v80.lib; sheet: optional, its "
+                        "sheet is checked too and the aged-minus-fresh path delay printed")
+    k.add_argument("--lib", default=None, help="sheet: the Liberty view whose sheet is checked (required)")
+    k.add_argument("--out", default="out", help="sheet: the folder that holds sheet/<library>/; default out")
     k.add_argument("--aged", default="out/hot_cycle.lib",
                    help="aged Liberty view; default out/hot_cycle.lib")
     k.add_argument("--view", default="hot_cycle",
@@ -122,8 +128,13 @@ def _parser():
     k.add_argument("--cells", default=None,
                    help="comma-separated subset of cells.yaml (the cells of the views); default every cell")
 
-    s = sub.add_parser("sheet", help="Verilog, SDF and plots (not built yet)")
-    s.add_argument("--lib", required=True, help="Liberty view the sheet is made from")
+    s = sub.add_parser("sheet", help="Verilog models with specify, the designs mapped by Yosys, and their "
+                       "SDF from OpenSTA, under <out>/sheet/<library>/")
+    s.add_argument("--lib", required=True, help="a Liberty view that chardrift char wrote (e.g. out/hot_cycle.lib)")
+    s.add_argument("--out", default="out", help="output folder; the sheet goes to <out>/sheet/<library>/; default out")
+    s.add_argument("--cells-dir", default=None,
+                   help="cell folder whose cells.yaml gives each cell's function; default cells/ of the "
+                        "package's repository")
     return p
 
 
@@ -169,11 +180,14 @@ def _run(args):
     if args.command == "char":
         from .char import cmd_char
         return cmd_char(args)
+    if args.command == "check" and args.what == "sheet":
+        from .sheetcheck import cmd_check_sheet
+        return cmd_check_sheet(args)
     if args.command == "check":
         from .checks import cmd_check
         return cmd_check(args)
-    print(f"chardrift {args.command}: not built yet (listed in signoff/pending)", file=sys.stderr)
-    return 2
+    from .sheet import cmd_sheet
+    return cmd_sheet(args)
 
 
 def main(argv=None):

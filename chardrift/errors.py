@@ -34,12 +34,15 @@ class OptionError(InputError):
 
 class RunFailed(Exception):
     def __init__(self, message, deck=None, log=None):
+        self.message = message
         self.deck = deck
         self.log = log
         where = ""
         if deck is not None:
             where += f" (deck {deck}"
             where += f", log {log})" if log is not None else ")"
+        elif log is not None:
+            where = f" (log {log})"
         super().__init__(message + where)
 
 

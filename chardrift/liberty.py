@@ -302,3 +302,63 @@ def library_grids(lib_path):
                 if g and _strip(c.args[0]) not in out:
                     out[_strip(c.args[0])] = _indices(g[0])
     return out
+
+
+@dataclasses.dataclass
+class LibTiming:
+    out: str
+    pin: str
+    sense: str
+    timing_type: str
+    when: str
+    tables: dict        # name -> (index_1, index_2, values); a scalar table has empty indices
+
+
+@dataclasses.dataclass
+class LibCell:
+    name: str
+    inputs: dict        # pin -> capacitance (pF)
+    outputs: dict       # pin -> (function, three_state or "")
+    timings: list       # [LibTiming]
+
+
+def library_name(lib_path):
+    return _strip(_library(lib_path).args[0])
+
+
+def read_cells(lib_path):
+    """Every cell of a written Liberty file, with its pins and timing groups, in file order."""
+    path = Path(lib_path)
+    out = []
+    for c in _library(path).get_groups("cell"):
+        name = _strip(c.args[0])
+        inputs, outputs, timings = {}, {}, []
+        for p in c.get_groups("pin"):
+            pin = _strip(p.args[0])
+            direction = _strip(p["direction"]) if p["direction"] is not None else ""
+            if direction == "input":
+                if p["capacitance"] is None:
+                    raise InputError(path, 0, f"{name}/{pin}", "input pin without capacitance")
+                inputs[pin] = float(p["capacitance"])
+            elif direction == "output":
+                if p["function"] is None:
+                    raise InputError(path, 0, f"{name}/{pin}", "output pin without function")
+                outputs[pin] = (_strip(p["function"]), _strip(p["three_state"]) if p["three_state"] is not None else "")
+            else:
+                raise InputError(path, 0, f"{name}/{pin}", f"direction {direction!r} is not input or output")
+            for t in p.get_groups("timing"):
+                tables = {}
+                for g in t.groups:
+                    if g["index_1"] is None:
+                        tables[g.group_name] = ([], [], g.get_array("values").tolist())
+                    else:
+                        tables[g.group_name] = (*_indices(g), g.get_array("values").tolist())
+                timings.append(LibTiming(
+                    pin, _strip(t["related_pin"]),
+                    _strip(t["timing_sense"]) if t["timing_sense"] is not None else "",
+                    _strip(t["timing_type"]) if t["timing_type"] is not None else "combinational",
+                    _strip(t["when"]) if t["when"] is not None else "", tables))
+        out.append(LibCell(name, inputs, outputs, timings))
+    if not out:
+        raise InputError(path, 0, "library", "no cell")
+    return out

@@ -11,6 +11,9 @@ from .errors import OptionError
 ROOT = Path(__file__).resolve().parent.parent
 TRAPS = ROOT / "tests" / "cases" / "traps_sky130_pfet.csv"
 MISSIONS = ROOT / "missions"
+CELLS = ROOT / "cells"
+DESIGNS = ROOT / "designs"
+TCL = ROOT / "tcl"
 THESIS_TABLES = ROOT / "doc" / "thesis_tables.csv"
 
 

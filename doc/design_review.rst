@@ -184,20 +184,31 @@ Third review: after the own cells
        (the corners' issue; plan:corner_ss, plan:corner_ff)
      - not built yet
    * - T9 not every library can carry the sheet
-     - planned: the corner sample inv_1, nand2_1, buf_1, einvp; adder8 mapped with every library, bus2
-       with those that hold its cells (plan:sheet, plan:corner_ss, plan:corner_ff)
-     - not built yet
+     - adder8 is mapped with every library that holds buf_1 and nand2_1 (every library CI writes),
+       bus2 only with one that holds its cells; ``sheet.md`` of each sheet names the designs built and
+       why one was not; ``.ci/run`` writes the sheet of every library in ``out`` and ``out/cet``. The
+       corner sample (inv_1, nand2_1, buf_1, einvp) is planned with the corners (plan:corner_ss,
+       plan:corner_ff)
+     - built for the tt views: abc chose 26 inv_1, 45 nand2_1 and 13 nand3_1 with each library; bus2
+       built with the fresh and hot_cycle views, not with the twins' views (run: ``.ci/run``)
    * - T10 Icarus applies no SDF delay as planned
-     - planned: ``write_sdf -include_typ``, ``-ginterconnect`` and the sum of the SDF's typical values
-       along the path (plan:sheet)
-     - not built yet
+     - ``write_sdf -include_typ``; ``iverilog -gspecify -ginterconnect``; the SDF edited for Icarus
+       (zero-delay INTERCONNECT at bused ports dropped, VOLTAGE and TEMPERATURE given a typical value,
+       said in its header); ``chardrift check sheet`` holds the cin-to-cout delay against the sum along
+       its path, and fails on any SDF ERROR, SDF WARNING or VPI error line; tests/test_sheet.py
+     - pass: hot_cycle 1.168287 ns in Icarus against 1.168287 ns along the path, fresh 1.144768 against
+       1.144768 ns; on the specify delays 1.306310 against 1.306311 ns and 1.270162 against 1.270161 ns
+       (limit 1 ps) (run: ``chardrift check sheet --lib out/hot_cycle.lib --fresh
+       out/fresh_tt_025C_1v80.lib``)
    * - T11 the longest path of adder8 is false
      - planned: ranked paths walked to the first sensitised one, false ones listed (plan:sheet)
      - not built yet
    * - T12 the SDF drops the disable delays
-     - planned: a test reads TE -> Z of bus2.sdf against the Liberty's enable entries, and
-       ``sdf:bus2:disable`` stands on signoff/pending (plan:sheet)
-     - not built yet
+     - tests/test_sheet.py::test_bus2_enable_iopath_against_the_liberty_and_no_disable reads TE -> Z of
+       bus2.sdf against the Liberty's enable entries interpolated by hand; ``sdf:bus2:disable`` stands
+       on signoff/pending
+     - pass: 0.100696 and 0.055175 ns, equal to the hand interpolation within 0.002 ps; the disable
+       delays are missing from the SDF (listed)
    * - T13 the CPU budget did not add up
      - planned: measured stage CPU times, one perm trace a duty for the plots, savings from the largest
        stages (plan:sheet, plan:corner_ss, plan:corner_ff)

@@ -32,7 +32,7 @@ def _argv(name, parser, *extra):
     argv = [name]
     for a in parser._actions:
         if not a.option_strings:
-            argv.append("x")
+            argv.append(a.choices[0] if a.choices else "x")
         elif a.required:
             argv += [a.option_strings[0], "x"]
     return argv + list(extra)

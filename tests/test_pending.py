@@ -68,7 +68,9 @@ def project(tmp_path, rows=None, lines=None, withheld=None, rms=1, mv=1):
     tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / "pending").write_text("# pending\nplan:sheet  not built yet\n"
                                       "test:tests/test_a.py::test_b  1.5 %  assert: x\n"
-                                      + "".join(row + "\n" for row in rows))
+                                      + "".join(row + "\n" for row in rows)
+                                      + "sdf:bus2:disable  no disable delay in the SDF\n"
+                                      + "sheet:verilog_per_corner  tool: no {corner}\n")
     (tmp_path / "compare.txt").write_text(compare_output(lines, rms, mv))
     folder = tmp_path / "cet"
     folder.mkdir()
@@ -105,7 +107,7 @@ def test_a_matching_set_passes(tmp_path, capsys):
     assert code == 0, out
     assert out.splitlines() == [
         f"pending: 2 mission and group rows against 2 miss lines of {tmp_path / 'compare.txt'}, 1 view row "
-        f"against 1 withheld file in {tmp_path / 'cet'}, 2 plan and test rows not judged here; 0 mismatches, "
+        f"against 1 withheld file in {tmp_path / 'cet'}, 4 plan, test, sdf and sheet rows not judged here; 0 mismatches, "
         "0 garbled rows"]
 
 
@@ -305,6 +307,7 @@ def signoff_stage(tmp_path, modes):
     """The sign-off stage of .ci/run with a fake signoff on PATH: (exit status, output)."""
     text = (ROOT / ".ci" / "run").read_text()
     configs = re.search(r"^CONFIGS=\(.*\)$", text, re.M).group(0)
+    helpers = "\n".join(re.findall(r"^(?:cpu|begin|stage)\(\) .*$", text, re.M))
     stage = text[text.index('echo "== sign-off'):]
     tools = tmp_path / "bin"
     tools.mkdir()
@@ -313,7 +316,7 @@ def signoff_stage(tmp_path, modes):
     (tmp_path / "build").mkdir()
     env = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}",
                **{f"MODE_{config}": mode for config, mode in modes.items()})
-    script = "set -euo pipefail\nstart=$(date +%s)\n" + configs + "\n" + stage
+    script = "set -euo pipefail\nstart=$(date +%s)\n" + helpers + "\n" + configs + "\n" + stage
     done = subprocess.run(["bash", "-c", script], cwd=tmp_path, env=env, capture_output=True, text=True,
                           timeout=60)
     return done.returncode, done.stdout + done.stderr

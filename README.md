@@ -39,6 +39,8 @@ duty, age 1 day, trap reference with seed 11): `out/hot_cycle.lib`, `out/hot_cyc
     chardrift char cells/ [--mission hot_cycle] [--age 1d] [--method trap|ea|perm] [--traps FILE]
                       [--cells A,B] [--jobs N] [--out out/] [--build build/] [--aged-only]
     chardrift check aging cells/ [--fresh out/fresh_tt_025C_1v80.lib] [--aged out/hot_cycle.lib] [--view hot_cycle]
+    chardrift sheet --lib out/hot_cycle.lib [--out out/] [--cells-dir cells/]
+    chardrift check sheet --lib out/hot_cycle.lib [--fresh out/fresh_tt_025C_1v80.lib] [--out out/]
 
 `chardrift <command> --help` lists every option with its values, units and default. Where a
 command takes `--jobs`, the default is the number of CPUs the process may run on (its affinity
@@ -70,6 +72,29 @@ mask, which `taskset` or a batch slot narrows), not every core of the machine.
   out folder (exit 2 otherwise). Progress (points done of all, per view) goes to stderr.
 - `check aging` reads a rising arc of every cell from the fresh and an aged library and fails
   when the aged-minus-fresh delay is more than 20% off the same difference simulated again.
+- `sheet` writes what a flow needs beside a library that `char` wrote, under
+  `out/sheet/<library>/`: `verilog/<cell>.v` (one module a cell, the function of cells.yaml, a
+  `specify` path per arc whose delays are the library's entries at the first slew index and the
+  load nearest four times the cell's largest input capacitance), `adder8.v` and `bus2.v` (the
+  designs of `designs/` mapped by Yosys and abc; bus2 only with a library that holds its cells),
+  their SDF from OpenSTA, `sheet.md` (the designs built, the cells abc chose) and the tools' logs.
+  A failed tool leaves its work and logs in `out/sheet/<library>.failed/` and nothing under the
+  final name.
+- `check sheet` has OpenSTA read each design back with its SDF (any warning fails) and runs
+  adder8 in Icarus with a = 8'hff, b = 0 and a rising cin, on the SDF and on the specify delays
+  alone; each cin-to-cout delay must equal the sum of the delays along the path that carries it,
+  within 1 ps. With `--fresh` the fresh sheet is checked too and the aged-minus-fresh delay printed.
+
+To simulate a mapped design on the SDF in your own testbench, compile the models and the netlist
+with `iverilog -gspecify -ginterconnect` and annotate the instance:
+
+    $sdf_annotate("out/sheet/hot_cycle/adder8.sdf", dut);
+
+The SDF holds OpenSTA's typical values (`write_sdf -include_typ`), the only ones Icarus applies.
+Its first lines say what chardrift changed for Icarus: the zero-delay INTERCONNECT entries at
+bused ports are dropped, and VOLTAGE and TEMPERATURE get a typical value. OpenSTA 3.1.0 writes only
+the two enable delays on a three-state IOPATH, so bus2.sdf carries no disable delay
+(`sdf:bus2:disable` on signoff/pending).
 
 Defaults come from the package's own repository (the folder that `pip install -e .` installed),
 so the commands run from any folder: the trap set `tests/cases/traps_sky130_pfet.csv`, the missions
@@ -80,8 +105,8 @@ Exit status: 0 done; 1 a check failed or a run missed; 2 bad input, with a messa
 line and field (a command-line value names its option or argument); 130 interrupted by Ctrl-C;
 143 terminated by SIGTERM, which is what `timeout` sends. On 130 and 143 every ngspice child of
 `char` and `check` is stopped before the exit. No output file is left half-written: each is
-written under a temporary name in its folder and renamed. `sheet` and the ss and ff corners are
-not built yet (signoff/pending).
+written under a temporary name in its folder and renamed. The timed-path gate, the
+delay-versus-age plots and the ss and ff corners are not built yet (signoff/pending).
 
 ## Using the views in OpenSTA
 
@@ -117,7 +142,8 @@ The project needs the sign-off command `signoff` (on the machine's PATH). CI run
     signoff run signoff/chardrift.toml        # fresh and trap-driven views, planted faults
     signoff run signoff/chardrift_cet.toml    # CET-driven views and views of the barrier set
 
-after building the views. Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+after building the views and their sheets (each configuration names the hot_cycle sheet's Verilog
+models, whose logic and specify delays signoff judges). Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that everything that failed stands on signoff/pending, which CI prints. CI keeps each
 configuration's exit status and fails on a missing or second verdict line. Before sign-off it
 holds signoff/pending against compare's miss lines and the withheld views, both ways and with
@@ -130,9 +156,11 @@ their figures:
 ## Layout
 
     chardrift/      package (cli, traps, reference, missions, cetmap, transform, compare, cells,
-                    devices, calib, stress, kit, spice, decks/, char, liberty, report, checks,
-                    pending, limits, repo)
+                    devices, calib, stress, kit, spice, arcs, decks and decks/, char, liberty,
+                    report, checks, verilog, sheet, sheetcheck, pending, limits, repo)
     cells/          own SPICE netlists and cells.yaml
+    designs/        adder8.v and bus2.v, mapped by the sheet
+    tcl/            Yosys and OpenSTA scripts of the sheet
     missions/       mission YAML
     libraries/      committed Liberty samples (generated by chardrift char; their header says so)
     signoff/        chardrift.toml, the locked limits, pending

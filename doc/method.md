@@ -872,6 +872,71 @@ components 1.5 to 3.5 decades wide.
   last with none beyond (run: `python3 tools/choose_grid.py cells/ --rounds 3`). The kit's points
   are kept; the extras are committed in cells.yaml.
 
+## Sheet
+
+`chardrift sheet --lib out/hot_cycle.lib` turns a written library into what a gate-level flow
+needs. The library is read back (`liberty.read_cells`), each cell's function and three-state
+condition come from cells.yaml, and nothing is characterised again.
+
+Verilog models. One module a cell, `timescale 1ns/1fs`, the function as an `assign` (a three-state
+output as `bufif1`), and a `specify` path per timing group: `(A -=> Y) = (rise, fall)` with the
+group's `when` as an `if` condition, and on a three-state output one path from the enable pin with
+six delays (01, 10, 0z, z1, 1z, z0) = (enable rise, enable fall, disable rise, enable rise, disable
+fall, enable fall). Each delay is the table entry at a named point: the first slew index, and the
+load index nearest four times the cell's largest input capacitance (a tie takes the smaller load).
+For inv_1 of hot_cycle that is index_2[7] = 9.52 fF (4 x 2.04 fF), and the path reads
+`(A -=> Y) = (0.0912502, 0.0401408)`. A comment above each path names its entries. The precision
+is 1 fs, not 1 ps, because Icarus rounds every annotated delay to the precision and the check below
+sums 14 of them against a 1 ps bound.
+
+Designs. `designs/adder8.v` is `assign {cout, sum} = a + b + cin;`, mapped by `synth -flatten` and
+`abc -liberty` (tcl/map.tcl). abc needs a buffer and a NAND2 to map, so adder8 is built with every
+library that holds buf_1 and nand2_1, which is every library CI writes; with each of them abc chose
+26 inv_1, 45 nand2_1 and 13 nand3_1 (`sheet.md` lists them per library). `designs/bus2.v` is
+structural: an oai22 and a mux2t each drive one einvp, the two einvp share one bus net with
+complementary enables, and an inv_1 receives it, so every own cell is timed. It is built only with a
+library that holds all its cells (the main configuration's views); `sheet.md` says which designs
+were built and why one was not. OpenSTA (tcl/sdf.tcl) drives every input with the middle slew of the
+kit's inv_1 grid (0.122474 ns) and loads every output with its middle load (9.52 fF), and writes the
+SDF with `write_sdf -include_typ`, since Icarus applies only the typical value of a triple. Any
+warning or error in OpenSTA's log fails the run, as an ERROR line or a non-zero exit of Yosys does.
+
+Two edits make the SDF one that Icarus annotates without error, and its first lines say so. The 40
+zero-delay INTERCONNECT entries at adder8's bused ports are dropped, because Icarus cannot place an
+interconnect at a port bit ("VPI error: Could not insert intermodpath"); a non-zero one there would
+fail the run. VOLTAGE and TEMPERATURE come as `1.800::1.800`, which Icarus rejects ("SDF ERROR:
+Chosen value not defined"), so the equal minimum and maximum are written as the typical value too.
+
+Check. `chardrift check sheet` has OpenSTA read each design back with its SDF (tcl/read_sdf.tcl, any
+warning fails) and runs adder8 in Icarus (`iverilog -gspecify -ginterconnect`) with a = 8'hff, b = 0
+and a rising cin, once annotated with the SDF and once on the specify delays alone. Any `SDF ERROR`,
+`SDF WARNING` or `VPI error` line fails. The simulated cin-to-cout delay must equal, within 1 ps,
+the sum of the delays along the path that carries the edge. That path is found by an event
+simulation of the mapped netlist in Python with the same delays read from the SDF text (typical
+IOPATH per edge plus INTERCONNECT) or from the models, which follows cout's last change back to cin
+(14 gates here). Results (run: `chardrift sheet` and `chardrift check sheet --lib out/hot_cycle.lib
+--fresh out/fresh_tt_025C_1v80.lib`, working tree of 2026-12-20):
+
+| library | delays | Icarus (ns) | sum along the path (ns) |
+|---|---|---|---|
+| hot_cycle | SDF | 1.168287 | 1.168287 |
+| hot_cycle | specify | 1.306310 | 1.306311 |
+| fresh_tt_025C_1v80 | SDF | 1.144768 | 1.144768 |
+| fresh_tt_025C_1v80 | specify | 1.270162 | 1.270161 |
+
+Aged minus fresh on the SDF is +23.5 ps over the 14 gates. The specify run is slower because its
+delays are taken at the fastest slew and a load of four input capacitances, not at the design's own
+slews and loads.
+
+Limits of the formats. OpenSTA 3.1.0 writes one `IOPATH TE Z` per einvp with the two enable delays
+only (0.100696 and 0.055175 ns for u_drv0 of bus2 on hot_cycle, equal to the Liberty's enable
+entries interpolated at 0.122474 ns and the bus load, tests/test_sheet.py). In Icarus that two-value
+path replaces the six-delay specify path, so a simulation on bus2.sdf turns the driver off with the
+enable delays. The missing disable delays stand on signoff/pending as `sdf:bus2:disable`. signoff's
+`[library] verilog` takes `{cell}` but not `{corner}`, so each configuration names the hot_cycle
+sheet's models, and tests/test_sheet.py reads every model of the fresh and the aged sample back
+against the Liberty text in place of signoff for the fresh ones (`sheet:verilog_per_corner`).
+
 ## The timing error of each method
 
 hot_cycle at 1 d on each trap set: the aged cell_rise of inv_1 (A to Y) and nand3_1 (A to Y, B and
