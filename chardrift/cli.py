@@ -122,7 +122,8 @@ def _parser():
                    help="name of the aged view, whose netlists are in <build>/netlists/<view>; "
                         "default hot_cycle")
     k.add_argument("--build", default="build",
-                   help="work folder of the char runs that wrote the views; default build")
+                   help="work folder: of the char runs that wrote the views (aging), of the timed-path "
+                        "runs (sheet); default build")
     k.add_argument("--jobs", type=int, default=None,
                    help="ngspice workers, one ngspice process each, " + JOBS.format(default_jobs()))
     k.add_argument("--cells", default=None,

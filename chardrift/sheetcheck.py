@@ -303,6 +303,8 @@ def report(rows):
 
 
 def cmd_check_sheet(args):
+    from . import spice, timedpaths
+    from .fileio import write_atomic
     if not args.lib:
         raise OptionError("--lib", "check sheet needs the library whose sheet it checks")
     rows = check_sheet(args.lib, args.out)
@@ -314,9 +316,43 @@ def cmd_check_sheet(args):
         aged = next(r for r in rows if r.annotated)
         fresh = next(r for r in rows[2:] if r.annotated)
         print(f"aged minus fresh on the SDF: {1000 * (aged.simulated - fresh.simulated):+.3f} ps")
-    failed = [r for r in rows if not r.passed]
+    failed = [f"Icarus {r.library} {'SDF' if r.annotated else 'specify'}" for r in rows if not r.passed]
+
+    # timed paths against transistor-level ngspice (accuracy gates)
+    folder = Path(args.out) / "sheet" / liberty.library_name(args.lib)
+    fresh_folder = Path(args.out) / "sheet" / liberty.library_name(args.fresh) if args.fresh else None
+    timed, timed_fresh = [], []
+    for design in ("adder8", "bus2"):
+        if not (folder / f"{design}.sdf").is_file():
+            continue
+        if args.fresh and not (fresh_folder / f"{design}.sdf").is_file():
+            raise InputError(fresh_folder, 0, design, f"the fresh sheet has no {design}; write both sheets alike")
+        got, got_fresh = timedpaths.time_design(Path(args.lib), folder, design, args.build,
+                                                args.jobs or spice.default_jobs(), args.fresh and Path(args.fresh),
+                                                fresh_folder)
+        timed += got
+        timed_fresh += got_fresh or []
+    if not timed:
+        raise RunFailed(f"{folder}: no design to time (see sheet.md)")
+    command = f"chardrift check sheet --lib {args.lib}" + (f" --fresh {args.fresh}" if args.fresh else "")
+    write_atomic(folder / "timed_paths.md", timedpaths.report_md(timed, timed_fresh or None, command))
+    for r in timed + timed_fresh:
+        print(f"timed path {r.library} {r.design} {r.path.label()}: OpenSTA {r.sta:.6f} ns, ngspice "
+              f"{r.spice:.6f} ns, {100 * r.error:+.2f}% ({'pass' if r.passed else 'FAIL'})")
+        if not r.passed:
+            failed.append(f"timed path {r.library} {r.design} {r.path.label()}")
+    w = timedpaths.worst(timed + timed_fresh)
+    print(f"worst timed-path error: {100 * w.error:+.2f}% ({w.library} {w.design} {w.path.label()}), "
+          f"limit {100 * timedpaths.PATH_LIMIT:g}%")
+    for a, f in zip(timed, timed_fresh):
+        ok = timedpaths.delta_passed(a, f)
+        print(f"aged minus fresh {a.design} {a.path.label()}: OpenSTA {1000 * (a.sta - f.sta):+.3f} ps, "
+              f"ngspice {1000 * (a.spice - f.spice):+.3f} ps ({'pass' if ok else 'FAIL'})")
+        if not ok:
+            failed.append(f"aged minus fresh {a.design} {a.path.label()}")
+    print(f"wrote {folder / 'timed_paths.md'}")
     if failed:
-        print(f"check sheet: {len(failed)} of {len(rows)} runs miss")
+        print(f"check sheet: {len(failed)} miss: " + "; ".join(failed))
         return 1
-    print(f"check sheet: {len(rows)} of {len(rows)} runs pass")
+    print("check sheet: every run passes")
     return 0

@@ -201,8 +201,13 @@ Third review: after the own cells
        (limit 1 ps) (run: ``chardrift check sheet --lib out/hot_cycle.lib --fresh
        out/fresh_tt_025C_1v80.lib``)
    * - T11 the longest path of adder8 is false
-     - planned: ranked paths walked to the first sensitised one, false ones listed (plan:sheet)
-     - not built yet
+     - ``chardrift.timedpaths``: OpenSTA's paths walked from the longest down to the first one that a
+       logic run sensitises, the false ones listed in ``timed_paths.md``; tests/test_timed_paths.py (a
+       netlist whose longest path is false by construction, none among the first N fails)
+     - built: b[0] falling to cout rising and nine more are false; the first sensitised falling-start
+       path is b[0] falling to cout falling (a = 0, b[7:1] = 1, cin = 1), timed within 2.36% of ngspice
+       on hot_cycle (run: ``chardrift check sheet --lib out/hot_cycle.lib --fresh
+       out/fresh_tt_025C_1v80.lib``)
    * - T12 the SDF drops the disable delays
      - tests/test_sheet.py::test_bus2_enable_iopath_against_the_liberty_and_no_disable reads TE -> Z of
        bus2.sdf against the Liberty's enable entries interpolated by hand; ``sdf:bus2:disable`` stands

@@ -937,6 +937,62 @@ enable delays. The missing disable delays stand on signoff/pending as `sdf:bus2:
 sheet's models, and tests/test_sheet.py reads every model of the fresh and the aged sample back
 against the Liberty text in place of signoff for the fresh ones (`sheet:verilog_per_corner`).
 
+## Timed paths
+
+The accuracy promise covers whole timed paths: `chardrift check sheet` holds OpenSTA's path delays
+against transistor-level ngspice runs, fresh and aged, and writes `timed_paths.md` into the sheet.
+
+Path choice. OpenSTA reports up to 400 paths of a design (tcl/paths.tcl, the sheet's slew and
+load), and for a rising and for a falling start they are walked from the longest down. A path is
+sensitised when some vector of the other inputs makes the start's edge move every net of the path
+with the edge OpenSTA gives it. A logic run of the mapped netlist decides this for every vector at
+once (numpy arrays of 2^(n-1) vectors, the functions of the library's cells, a three-state net
+known only where exactly one driver is enabled), and the first vector in binary order is taken.
+The first sensitised path is timed, and the false ones skipped on the way are listed. A design with
+no sensitised path among its first 400 fails the check. On adder8 the longest falling-start path,
+b[0] falling to cout rising, is false, as the third review round found, and so are nine more (the
+a[0] twin and paths into sum[7] and sum[6]). The first sensitised one is b[0] falling to cout
+falling, with a = 0, b[7:1] = 1 and cin = 1, which ripples the carry through all eight bits. For a
+rising start the longest path, b[0] rising to cout rising, is sensitised by the same vector. The
+review expected cin to cout first; with these tables the b[0] paths are longer, and they carry the
+same ripple.
+
+Transistor-level run. One ngspice deck holds the whole mapped netlist, each instance its cell's
+own netlist with the dvt of every PMOS that the library's header lists (a fresh library lists
+none). The start is driven by the ramp that OpenSTA assumes (`set_input_transition` 0.122474 ns,
+the kit's 20/80% levels and slew derate), the other inputs are held at the vector, and every output
+carries OpenSTA's `set_load` (9.52 fF). The delay runs from the start at 50% to the end at 50%
+with the path's edges, on 4,000 steps across the ramp and twice OpenSTA's delay. The fresh library
+times the aged library's path and vector (`report_checks -through` every pin of it), so the two
+differ only by the aging.
+
+Gates. OpenSTA's delay must lie within 10% of ngspice's on every path (the specification's bound
+for whole timed paths), and OpenSTA's aged-minus-fresh path delay within 20% of ngspice's. Both are
+accuracy gates: a miss fails `check sheet` and CI, and they never stand on signoff/pending. Results
+(run: `chardrift check sheet --lib out/hot_cycle.lib --fresh out/fresh_tt_025C_1v80.lib`, working
+tree of 2026-12-20):
+
+| design | path | library | OpenSTA (ns) | ngspice (ns) | error |
+|---|---|---|---|---|---|
+| adder8 | b[0] rise -> cout rise | hot_cycle | 1.274447 | 1.251830 | +1.81% |
+| adder8 | b[0] fall -> cout fall | hot_cycle | 1.177666 | 1.150560 | +2.36% |
+| bus2 | s rise -> y fall | hot_cycle | 0.294934 | 0.280398 | +5.18% |
+| bus2 | s fall -> y fall | hot_cycle | 0.352842 | 0.338283 | +4.30% |
+| adder8 | b[0] rise -> cout rise | fresh | 1.246334 | 1.220380 | +2.13% |
+| adder8 | b[0] fall -> cout fall | fresh | 1.139476 | 1.114530 | +2.24% |
+| bus2 | s rise -> y fall | fresh | 0.286717 | 0.273142 | +4.97% |
+| bus2 | s fall -> y fall | fresh | 0.341360 | 0.327762 | +4.15% |
+
+| design | path | OpenSTA aged - fresh | ngspice aged - fresh | ratio |
+|---|---|---|---|---|
+| adder8 | b[0] rise -> cout rise | +28.11 ps | +31.45 ps | 0.894 |
+| adder8 | b[0] fall -> cout fall | +38.19 ps | +36.03 ps | 1.060 |
+| bus2 | s rise -> y fall | +8.22 ps | +7.26 ps | 1.132 |
+| bus2 | s fall -> y fall | +11.48 ps | +10.52 ps | 1.091 |
+
+bus2's paths run through the mux's select and one einvp's data arc to the bus and the receiving
+inverter; its enable and disable arcs are not on a timed path.
+
 ## The timing error of each method
 
 hot_cycle at 1 d on each trap set: the aged cell_rise of inv_1 (A to Y) and nand3_1 (A to Y, B and
