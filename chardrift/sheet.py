@@ -129,6 +129,8 @@ def write_sheet(lib, out="out", cells_dir=None):
     lib = Path(lib)
     lib_cells = liberty.read_cells(lib)
     name = liberty.library_name(lib)
+    if not re.fullmatch(r"[A-Za-z0-9_+-][A-Za-z0-9_.+-]*", name):
+        raise InputError(lib, 0, "library", f"the name {name!r} cannot name a folder of out/sheet")
     cells = {c.name: c for c in cellmod.load_cells(cells_dir or repo.CELLS)}
     for c in lib_cells:
         if c.name not in cells:

@@ -297,6 +297,14 @@ def test_a_missing_or_garbled_library_is_exit_2(root, tmp_path):
     assert not (tmp_path / "sheet" / "hot_cycle").exists()
 
 
+def test_a_library_name_that_cannot_name_a_folder_is_exit_2(root, tmp_path):
+    lib = tmp_path / "up.lib"
+    lib.write_text((root / AGED).read_text().replace('library ("hot_cycle")', 'library ("../up")', 1))
+    r = _chardrift(["sheet", "--lib", str(lib), "--out", str(tmp_path / "out")], root)
+    assert r.returncode == 2 and "cannot name a folder" in r.stderr, r.stderr
+    assert not (tmp_path / "up").exists()
+
+
 def test_a_cell_missing_from_cells_yaml_is_exit_2(root, tmp_path):
     cells_dir = tmp_path / "cells"
     shutil.copytree(root / "cells", cells_dir)
