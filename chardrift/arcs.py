@@ -121,10 +121,35 @@ def group_arcs(cell, g):
     return arcs
 
 
-def grid_of(cell):
-    i1, i2 = kit.kit_grid(cell.grid)
-    i1 = sorted(set(i1) | set(cell.extra_index_1))
-    i2 = sorted(set(i2) | set(cell.extra_index_2))
+def carried(extras, tt_index, index):
+    """Extra points chosen on the kit's tt grid, carried to another corner's grid of as many points: each
+    at the same fraction of the same interval."""
+    if len(tt_index) != len(index):
+        raise ValueError(f"the grids have {len(tt_index)} and {len(index)} points")
+    out = []
+    for x in extras:
+        k = next((k for k in range(len(tt_index) - 1) if tt_index[k] <= x <= tt_index[k + 1]), None)
+        if k is None:
+            raise ValueError(f"extra point {x:g} lies outside the kit's grid")
+        u = (x - tt_index[k]) / (tt_index[k + 1] - tt_index[k])
+        out.append(float(f"{index[k] + u * (index[k + 1] - index[k]):.7g}"))
+    return out
+
+
+def grid_of(cell, corner=None):
+    """(index_1, index_2) of a cell at a corner: the kit cell's grid of that corner's Liberty and the
+    extra points of cells.yaml, which are chosen at the kit's tt corner and carried to the others."""
+    name = corner or kit.KIT_CORNER
+    i1, i2 = kit.kit_grid(cell.grid, kit.kit_liberty(name))
+    e1, e2 = cell.extra_index_1, cell.extra_index_2
+    if name != kit.KIT_CORNER:
+        t1, t2 = kit.kit_grid(cell.grid, kit.kit_liberty(kit.KIT_CORNER))
+        try:
+            e1, e2 = carried(e1, t1, i1), carried(e2, t2, i2)
+        except ValueError as e:
+            raise InputError(cell.netlist.parent / "cells.yaml", 0, f"cells.{cell.name}.extra_index", str(e)) from None
+    i1 = sorted(set(i1) | set(e1))
+    i2 = sorted(set(i2) | set(e2))
     return i1, i2
 
 

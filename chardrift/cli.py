@@ -88,8 +88,8 @@ def _parser():
                          "perm (the CET map, written only if every shift is within 1 mV of the "
                          "reference); default trap")
     ch.add_argument("--corner", default="kit",
-                    help="kit or tt_025C_1v80 (the kit's corner, the one built); ss_100C_1v60 and "
-                         "ff_n40C_1v95 are not built yet (exit 2); default kit")
+                    help="the kit corner to characterise at: kit or tt_025C_1v80 (the kit's typical corner), "
+                         "ss_100C_1v60 or ff_n40C_1v95 (its sign-off corners); default kit")
     ch.add_argument("--seed", type=int, default=11, help=SEED)
     ch.add_argument("--jobs", type=int, default=None,
                     help="ngspice workers, one ngspice process each, " + JOBS.format(default_jobs()))
@@ -136,6 +136,13 @@ def _parser():
     s.add_argument("--cells-dir", default=None,
                    help="cell folder whose cells.yaml gives each cell's function; default cells/ of the "
                         "package's repository")
+    s.add_argument("--build", default="build",
+                   help="work folder: derived devices, calibration and shift caches, ngspice run folders of "
+                        "the plots; default build")
+    s.add_argument("--jobs", type=int, default=None,
+                   help="ngspice workers of the plots, one ngspice process each, " + JOBS.format(default_jobs()))
+    s.add_argument("--no-plots", action="store_true",
+                   help="write no delay-versus-age plots (the Verilog models, designs and SDF only)")
     return p
 
 

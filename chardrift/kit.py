@@ -12,6 +12,15 @@ from .errors import InputError
 
 KIT_LIB_NAME = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_CORNER = "tt_025C_1v80"
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")     # the corners chardrift characterises
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str          # tt_025C_1v80
+    process: str       # the section of the combined model file: tt, ss, ff
+    vdd: float
+    temp_c: float
 
 
 def pdk_root():
@@ -30,11 +39,31 @@ def combined_lib():
     return pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
-def kit_liberty():
-    p = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "lib" / KIT_LIB_NAME
+def kit_liberty(corner=KIT_CORNER):
+    p = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
     if not p.is_file():
         raise InputError(str(p), 0, "kit Liberty", "missing")
     return p
+
+
+def corner(name):
+    """A corner that chardrift characterises, with the supply and temperature of the kit's own Liberty of
+    that corner (nom_voltage, nom_temperature) and the model section its name begins with."""
+    from .errors import OptionError
+    if name not in CORNERS:
+        raise OptionError("--corner", f"{name!r} is not a corner chardrift characterises ({', '.join(CORNERS)})")
+    path = kit_liberty(name)
+    head = _text(path)[:_text(path).find("cell (")]
+    values = {}
+    for key in ("nom_voltage", "nom_temperature"):
+        m = re.search(r"^\s*" + key + r"\s*:\s*([-0-9.eE+]+)\s*;", head, re.M)
+        if not m:
+            raise InputError(path, 0, key, "missing from the kit Liberty header")
+        values[key] = float(m.group(1))
+    m = re.search(r'default_operating_conditions\s*:\s*"?([\w.]+)"?\s*;', head)
+    if not m or m.group(1) != name:
+        raise InputError(path, 0, "default_operating_conditions", f"not {name}")
+    return Corner(name, name.split("_")[0], values["nom_voltage"], values["nom_temperature"])
 
 
 def model_section(process="tt", path=None):

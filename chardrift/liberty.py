@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -38,9 +39,10 @@ def write_liberty(view, corner, header, results, comment=()):
     """The whole library text of one view."""
     out = ["/*"]
     out += [f" * {c}" for c in comment]
-    out += [f" * header units and thresholds from the kit's {kit.KIT_LIB_NAME}; index grids from",
-            " * the kit cell named in cells.yaml (plus its committed extra points); every table value",
-            " * from chardrift's own ngspice runs.",
+    source = Path(getattr(header, "path", "") or kit.KIT_LIB_NAME).name
+    out += [f" * header units and thresholds from the kit's {source}; index",
+            " * grids from the kit cell named in cells.yaml of that corner (plus the committed extra points);",
+            " * every table value from chardrift's own ngspice runs.",
             " */",
             f'library ("{view}") {{']
     a = out.append
@@ -326,6 +328,14 @@ def library_name(lib_path):
     return _strip(_library(lib_path).args[0])
 
 
+def library_corner(lib_path):
+    """The default_operating_conditions of a written library (the corner it was characterised at)."""
+    value = _library(lib_path)["default_operating_conditions"]
+    if value is None:
+        raise InputError(lib_path, 0, "default_operating_conditions", "missing")
+    return _strip(value)
+
+
 def read_cells(lib_path):
     """Every cell of a written Liberty file, with its pins and timing groups, in file order."""
     path = Path(lib_path)
@@ -362,3 +372,28 @@ def read_cells(lib_path):
     if not out:
         raise InputError(path, 0, "library", "no cell")
     return out
+
+
+def subset_text(text, keep, source):
+    """A written library's text with only the cells named in keep (in the library's order), and a line in
+    its header comment saying where they were taken from. A cell of keep that the library lacks fails."""
+    lines = text.splitlines()
+    out, inside, kept, names = [], None, set(), []
+    for line in lines:
+        m = re.match(r'    cell \("([^"]+)"\) \{$', line)
+        if m:
+            inside = m.group(1)
+            names.append(inside)
+        if inside is None or inside in keep:
+            out.append(line)
+            if inside is not None:
+                kept.add(inside)
+        if inside is not None and line == "    }":
+            inside = None
+    missing = [c for c in keep if c not in kept]
+    if missing:
+        raise InputError(source, 0, missing[0], "no such cell in the library")
+    if not out or out[0] != "/*":
+        raise InputError(source, 1, "header", "not a library that chardrift char wrote (no header comment)")
+    out.insert(1, f" * the cells {', '.join(c for c in names if c in keep)} taken unchanged from {source}")
+    return "\n".join(out) + "\n"

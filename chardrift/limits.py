@@ -14,3 +14,14 @@ EXTRAPOLATION_NOTE = ("the trap model's Arrhenius scaling is used past the devic
 def extrapolated(mission):
     """Whether a mission has a phase above the device models' 125 C."""
     return any(p.temperature_K > MODEL_LIMIT_K for p in mission.phases)
+
+
+def stress_note(stress_voltage_V, vdd):
+    """The note of an aged view whose corner supply differs from the mission's stress voltage; None
+    where they agree."""
+    stress = abs(stress_voltage_V)
+    if abs(vdd - stress) <= 1e-9:
+        return None
+    verb = "overstate" if vdd < stress else "understate"
+    return (f"the shifts are the mission's at its {stress:g} V stress; at this corner's {vdd:g} V supply they "
+            f"{verb} the stress, because the trap set has no voltage scaling")

@@ -262,6 +262,52 @@ def expected_trace(traps, mission, age_s=None):
     return _trace(traps, mission, age_s, None)
 
 
+# ---- the last period before an age, without a trace ----
+
+def last_period_maps(traps, mission, age_s=None):
+    """Maps from empty at time 0 to the end of the last stress half before the age, and of the
+    recovery half after it, with the whole passes but the last one by the closed-form power."""
+    ph = _Phases(traps, mission)
+    cycle, passes, tail = schedule(mission, age_s)
+    rest = list(tail)
+    if not rest:
+        passes -= 1
+        rest = list(cycle)
+    one = np.ones(len(traps))
+    M = (one, np.zeros(len(traps)))
+    for k, n in cycle:
+        M = compose(M, ph.periods(k, n))
+    M = power_map(*M, passes)
+    for k, n in rest[:-1]:
+        M = compose(M, ph.periods(k, n))
+    k, n = rest[-1]
+    return compose(M, ph.to_last_stress(k, n)), ph.recovery(k)
+
+
+def last_period_expectation(traps, mission, age_s=None):
+    """(end of the last stress half, value at the age) of sum eta*p in mV, as expected_trace
+    reports them at those two points."""
+    check_stress_voltage(mission, traps)
+    (_, peak), (keep, _) = last_period_maps(traps, mission, age_s)
+    return _wsum(traps.eta_mV, peak), _wsum(traps.eta_mV, keep * peak)
+
+
+def last_period_draw(traps, mission, age_s=None, seed=DEFAULT_SEED):
+    """(end of the last stress half, value at the age) in mV, each trap drawn once.
+
+    The first uniform number of each trap decides whether it is charged at the end of the stress
+    half (its exact occupancy there), the second whether a charged trap stays charged through
+    the recovery half, so the value at the age never exceeds the peak. Both sets of numbers
+    come from Generator(PCG64(seed)) and are the same at every age and duty.
+    """
+    check_stress_voltage(mission, traps)
+    (_, peak), (keep, _) = last_period_maps(traps, mission, age_s)
+    rng = np.random.Generator(np.random.PCG64(int(seed)))
+    charged = rng.random(len(traps)) < peak
+    held = charged & (rng.random(len(traps)) < keep)
+    return _wsum(traps.eta_mV, charged.astype(np.float64)), _wsum(traps.eta_mV, held.astype(np.float64))
+
+
 def trap_shift(traps, mission, age_s, duty, seed=DEFAULT_SEED):
     """Reference dVth (mV) at the age for a PMOS whose stress duty is `duty`.
 

@@ -25,7 +25,7 @@ def _head(title, view, mission, method, age_s, traps, seed):
 
 
 def report_md(view, mission, method, age_s, corner, traps, seed, shifts, hot, cpu_s, wall_s, npoints,
-              three_state=()):
+              three_state=(), notes=()):
     L = _head("Aged view", view, mission, method, age_s, traps, seed)
     L += [f"- corner: {corner.name} (process {corner.process}, {corner.vdd:g} V, {corner.temp_c:g} C)",
           "- dvt: calibrated per size and shift so that the constant-current threshold "
@@ -41,6 +41,7 @@ def report_md(view, mission, method, age_s, corner, traps, seed, shifts, hot, cp
                  "whose level is low with probability d, like an input")
     if hot:
         L.append(f"- {EXTRAPOLATION_NOTE}; the cells are simulated at the corner's temperature")
+    L += [f"- {n}" for n in notes]
     if method == "trap":
         L.append("- misses: none (the trap-driven view is the reference itself)")
     else:

@@ -70,12 +70,16 @@ def designs_for(lib_names):
 
 
 def reference_point(lib_cells, source):
-    """(slew ns, load pF): the middle index of each axis of the kit's grid of inv_1, whose twin the
-    library must hold."""
+    """(slew ns, load pF): the middle index of each axis of the kit's grid of inv_1 at the library's
+    corner; the library must hold inv_1's twin."""
     if REFERENCE_CELL not in {c.name for c in lib_cells}:
         raise InputError(source, 0, REFERENCE_CELL, "the library has no inv_1, whose kit grid sets the designs' "
                          "slew and load")
-    index_1, index_2 = kit.kit_grid(REFERENCE_CELL)
+    corner = liberty.library_corner(source)
+    if corner not in kit.CORNERS:
+        raise InputError(source, 0, "default_operating_conditions", f"{corner} is not a corner chardrift "
+                         "characterises")
+    index_1, index_2 = kit.kit_grid(REFERENCE_CELL, kit.kit_liberty(corner))
     return index_1[len(index_1) // 2], index_2[len(index_2) // 2]
 
 
@@ -123,7 +127,7 @@ def _sdf(design, lib, netlist, slew, load, work, logs):
     (work / f"{design}.sdf").write_text(icarus_sdf(raw.read_text()))
 
 
-def write_sheet(lib, out="out", cells_dir=None):
+def write_sheet(lib, out="out", cells_dir=None, build="build", jobs=None, plots=True):
     """Write out/sheet/<library>/ whole: a failed run leaves its work in out/sheet/<library>.failed/,
     whose logs the error names, and nothing under the final name."""
     lib = Path(lib)
@@ -153,10 +157,15 @@ def write_sheet(lib, out="out", cells_dir=None):
             if reason is None:
                 netlist, used[design] = _map(design, lib, work, logs)
                 _sdf(design, lib, netlist, slew, load, work, logs)
+        if plots:
+            from . import plots as plotmod
+            plotmod.write_plots(lib, work, build, jobs, lib_cells=lib_cells, cells_dir=cells_dir)
         lines = [f"# Sheet of {name}", "", f"Written by `chardrift sheet --lib {lib}`.", "",
                  f"Designs driven by {slew:g} ns ramps and loaded by {load:g} pF on every output (the middle "
-                 f"of the kit's grid of inv_1).", "", "| design | built |", "|---|---|"]
+                 f"of the kit's grid of inv_1 at {liberty.library_corner(lib)}).", "", "| design | built |", "|---|---|"]
         lines += [f"| {d} | {'yes' if r is None else 'no: ' + r} |" for d, r in built.items()]
+        lines += ["", "Delay-versus-age plots: " + ("delay_vs_age_<cell>.png with its CSV." if plots else
+                                                    "not written (--no-plots).")]
         if used.get("adder8"):
             names = {c.name for c in lib_cells}
             lines += ["", "Cells abc chose for adder8: "
@@ -180,7 +189,7 @@ def write_sheet(lib, out="out", cells_dir=None):
 
 
 def cmd_sheet(args):
-    final, built = write_sheet(args.lib, args.out, getattr(args, "cells_dir", None))
+    final, built = write_sheet(args.lib, args.out, args.cells_dir, args.build, args.jobs, not args.no_plots)
     for design, reason in built.items():
         print(f"{design}: " + ("mapped, SDF written" if reason is None else f"not built ({reason})"))
     print(f"wrote {final}")

@@ -299,7 +299,6 @@ def time_design(lib, folder, design, build, jobs, fresh=None, fresh_folder=None)
     """Each start edge's timed path of one design of a sheet: (rows of lib, rows of fresh or None). The
     fresh library times the aged library's path and vector, so the two differ only by the aging."""
     from .sheet import REFERENCE_CELL
-    from .decks import kit_levels
     lib_cells = liberty.read_cells(lib)
     lib_outputs = {c.name: c.outputs for c in lib_cells}
     cells = {c.name: c for c in cellmod.load_cells(repo.CELLS, [c.name for c in lib_cells])}
@@ -307,13 +306,16 @@ def time_design(lib, folder, design, build, jobs, fresh=None, fresh_folder=None)
     text = netlist.read_text()
     instances = parse_netlist(text, netlist)
     inputs, outputs = design_ports(text)
-    index_1, index_2 = kit.kit_grid(REFERENCE_CELL)
+    corner = kit.corner(liberty.library_corner(lib))
+    if fresh is not None and liberty.library_corner(fresh) != corner.name:
+        raise InputError(fresh, 0, "default_operating_conditions", f"not {corner.name}, the corner of {lib}")
+    index_1, index_2 = kit.kit_grid(REFERENCE_CELL, kit.kit_liberty(corner.name))
     slew, load = index_1[len(index_1) // 2], index_2[len(index_2) // 2]
     logs = folder / "check"
     logs.mkdir(exist_ok=True)
     paths = sta_report(lib, netlist, design, slew, load, logs / f"sta_paths_{design}.log")
-    levels = kit_levels()
-    process, vdd, temp = "tt", 1.8, 25.0
+    levels = kit.levels(kit.kit_header(kit.kit_liberty(corner.name)))
+    process, vdd, temp = corner.process, corner.vdd, corner.temp_c
     devices_path = devices.write_devices(Path(build), process)
     runs = Path(build) / "runs" / f"timed_{liberty.library_name(lib)}_{design}"
     chosen = [choose(instances, lib_outputs, inputs, paths, edge) for edge in ("rise", "fall")]

@@ -41,7 +41,7 @@ from .cetmap import BINS_PER_DECADE, T_MAX_S, T_MIN_S, as_trapset, cet_map
 from .errors import RunFailed
 from .missions import check_stress_voltage, schedule, segments, with_duty
 from .reference import (FINE_LIMIT, Trace, _plan, compose, expected_shift, expected_trace,
-                        period_map, power_map, recovery_half, stress_half)
+                        last_period_expectation, period_map, power_map, recovery_half, stress_half)
 
 METHODS = ("ea", "perm")
 
@@ -511,3 +511,10 @@ def cet_shift(traps, mission, age_s, duty, method, bins_per_decade=BINS_PER_DECA
         return expected_shift(mdl.ea_trapset(), mission, age_s)
     state, _, _ = _perm_run(mdl, mission, age_s, report=False)
     return _final_value(state)
+
+
+def ea_last_period(traps, mission, age_s=None, bins_per_decade=BINS_PER_DECADE):
+    """(end of the last stress half, value at the age) of the ea map in mV, by the closed form of
+    the mission cycle, with no report points in between."""
+    check_stress_voltage(mission, traps)
+    return last_period_expectation(model(traps, bins_per_decade).ea_trapset(), mission, age_s)

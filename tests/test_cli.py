@@ -114,10 +114,10 @@ def test_no_numpy_repr_in_messages():
 # ---- option values ----------------------------------------------------------------------------------
 
 def test_jobs_is_on_every_command_that_runs_workers():
-    assert set(_with_option("--jobs")) == {"compare", "char", "check"}
+    assert set(_with_option("--jobs")) == {"compare", "char", "check", "sheet"}
 
 
-@pytest.mark.parametrize("command", ["compare", "char", "check"])
+@pytest.mark.parametrize("command", ["compare", "char", "check", "sheet"])
 @pytest.mark.parametrize("jobs", ["0", "-1"])
 def test_jobs_below_one_is_exit_2_naming_jobs(capsys, command, jobs):
     argv = _argv(command, _commands()[command], "--jobs", jobs)

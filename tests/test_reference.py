@@ -1,5 +1,6 @@
 """Switching-trap reference: closed forms, hand calculations, sampling statistics, budgets."""
 
+import dataclasses
 import math
 import os
 import time
@@ -10,9 +11,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chardrift.missions import load_mission, with_duty
-from chardrift.reference import (expected_shift, expected_trace, geometric_sum, occupancy,
-                                 period_map, power_map, trap_shift, trap_trace)
+from chardrift import char
+from chardrift.errors import InputError
+from chardrift.missions import load_mission, parse_duration, with_duty
+from chardrift.reference import (expected_shift, expected_trace, geometric_sum, last_period_draw,
+                                 last_period_expectation, occupancy, period_map, power_map, trap_shift,
+                                 trap_trace)
 from chardrift.traps import K_B_EV, TrapSet, load_traps
 
 from helpers import make_mission as _mission, make_traps as _traps  # noqa: E402
@@ -201,3 +205,89 @@ def test_one_month_10Hz_constant_mission_is_closed_form(tmp_path):
     p = occupancy(traps, m)
     sigma = math.sqrt(float(np.sum(traps.eta_mV ** 2 * p * (1 - p))))
     assert abs(shift - expected_shift(traps, m)) < 4 * sigma
+
+
+# ---- the last period before an age, by the closed form ----
+
+def _at_last_stress(trace):
+    return float(trace.dvth_mV[np.nonzero(trace.stress == 1)[0][-1]]), float(trace.dvth_mV[-1])
+
+
+def test_last_period_expectation_at_one_day_is_the_trace_expectation():
+    traps = load_traps(TRAPS)
+    hot = with_duty(load_mission(HOT), 0.9)
+    day = parse_duration("1d")
+    got = last_period_expectation(traps, hot, day)
+    want = _at_last_stress(expected_trace(traps, hot, day))
+    print(f"1 d, duty 0.9: closed form {got} mV, expected_trace {want} mV")
+    assert got == pytest.approx(want, rel=1e-9)
+    assert got[1] == pytest.approx(expected_shift(traps, hot, day), rel=1e-9)
+
+
+@pytest.mark.parametrize("age", ["1s", "119s", "120s", "121s", "181s", "240s"])
+def test_last_period_expectation_inside_and_at_the_end_of_a_pass(tmp_path, age):
+    # hot_cycle's pass is 120 s, 60 periods at 300 K and 60 at 400 K: one period, the last but one
+    # of a pass, a whole pass, one period past it, a cut 400 K phase, two whole passes
+    traps = load_traps(TRAPS)
+    hot = with_duty(load_mission(HOT), 0.7)
+    seconds = parse_duration(age)
+    got = last_period_expectation(traps, hot, seconds)
+    assert got == pytest.approx(_at_last_stress(expected_trace(traps, hot, seconds)), rel=1e-9)
+
+
+def test_last_period_off_a_whole_period_or_at_another_voltage_fails(tmp_path):
+    traps = load_traps(TRAPS)
+    hot = load_mission(HOT)
+    for function in (last_period_expectation, last_period_draw):
+        with pytest.raises(InputError, match="whole period"):
+            function(traps, hot, 90.5)
+    other = _mission(tmp_path, [(300, 1, 0.9, "1min")])
+    other = dataclasses.replace(other, stress_voltage_V=-1.5)
+    with pytest.raises(InputError) as e:
+        last_period_draw(traps, other, 60.0)
+    assert e.value.field == "stress_voltage_V"
+
+
+def test_last_period_draw_at_one_day_against_the_trace_draw():
+    """One draw per trap from the closed-form occupancy against char's draw along the whole trace
+    (same seed, other numbers). Both are draws of the same chain, and the reference's seed-to-seed
+    spread is below 0.2 mV at every hot_cycle point (the test above), so 0.5 mV holds them."""
+    traps = load_traps(TRAPS)
+    hot = with_duty(load_mission(HOT), 0.9)
+    day = parse_duration("1d")
+    drawn = last_period_draw(traps, hot, day, seed=11)
+    traced = char.last_period_shift(traps, hot, day, 11, "trap")
+    print(f"1 d, duty 0.9, seed 11: closed-form draw {drawn} mV, trace draw {traced} mV")
+    for got, want in zip(drawn, traced):
+        assert abs(got - want) < 0.5, (got, want)
+    assert drawn[1] <= drawn[0]
+    assert last_period_draw(traps, hot, day, seed=11) == drawn
+    assert last_period_draw(traps, hot, day, seed=12) != drawn
+
+
+def test_last_period_draw_of_one_trap_hand_calculated(tmp_path):
+    # the trap of the seeded-runs test above: p1 = 0.7134952 at the end of stress, and a charged
+    # trap stays charged through recovery with exp(-50/80) = 0.5352614
+    traps = _traps(40.0, 80.0, 1.0)
+    mission = _mission(tmp_path, [(300, 0.01, 0.5, "100s")])
+    runs = np.array([last_period_draw(traps, mission, 100.0, seed=s) for s in range(1, 4001)])
+    p1, q = 0.7134952, 0.5352614
+    assert abs(runs[:, 0].mean() - p1) < 4.0 * math.sqrt(p1 * (1 - p1) / len(runs))
+    kept = runs[runs[:, 0] == 1.0, 1]
+    assert abs(kept.mean() - q) < 4.0 * math.sqrt(q * (1 - q) / len(kept))
+    assert not np.any((runs[:, 0] == 0.0) & (runs[:, 1] == 1.0))
+    # the first number of every seed is trap_shift's, which draws the occupancy at the age: at duty 1
+    # the age ends the stress half
+    full = with_duty(mission, 1.0)
+    for s in range(1, 50):
+        assert last_period_draw(traps, full, 100.0, seed=s)[0] == trap_shift(traps, full, 100.0, None, seed=s)
+
+
+def test_one_year_draw_costs_little_more_than_a_day():
+    traps = load_traps(TRAPS)
+    hot = with_duty(load_mission(HOT), 0.9)
+    start = time.process_time()
+    peak, at_age = last_period_draw(traps, hot, parse_duration("1y"), seed=11)
+    cpu = time.process_time() - start
+    print(f"trap, 1 y of hot_cycle at duty 0.9: {peak:.6f} / {at_age:.6f} mV in {cpu:.3f} s of CPU")
+    assert cpu < 30.0

@@ -27,7 +27,7 @@ def written(tmp_path_factory, root):
     need_flow()
     out = tmp_path_factory.mktemp("sheet")
     for lib in (AGED, FRESH):
-        sheet.write_sheet(root / lib, out)
+        sheet.write_sheet(root / lib, out, plots=False)
     return out
 
 
@@ -324,7 +324,7 @@ def test_sheet_without_a_tool_fails_and_leaves_no_sheet(root, tmp_path, missing)
     for name in ("yosys", "sta", "iverilog", "vvp", "yosys-abc"):
         if name != missing and shutil.which(name):
             (bin_dir / name).symlink_to(shutil.which(name))
-    r = _chardrift(["sheet", "--lib", str(root / AGED), "--out", str(tmp_path)], root,
+    r = _chardrift(["sheet", "--lib", str(root / AGED), "--out", str(tmp_path), "--no-plots"], root,
                    {"PATH": f"{bin_dir}:{os.path.dirname(sys.executable)}"})
     assert r.returncode == 1 and f"{missing} is not on PATH" in r.stderr, r.stderr
     assert not (tmp_path / "sheet" / "hot_cycle").exists()
@@ -358,7 +358,7 @@ def test_a_tool_error_names_its_log_and_leaves_no_sheet(root, tmp_path, broken):
             (bin_dir / name).chmod(0o755)
         elif shutil.which(name):
             (bin_dir / name).symlink_to(shutil.which(name))
-    r = _chardrift(["sheet", "--lib", str(root / AGED), "--out", str(tmp_path)], root,
+    r = _chardrift(["sheet", "--lib", str(root / AGED), "--out", str(tmp_path), "--no-plots"], root,
                    {"PATH": f"{bin_dir}:{os.path.dirname(sys.executable)}"})
     assert r.returncode == 1, r.stderr
     log = re.search(r"\(log (\S+)\)", r.stderr).group(1)

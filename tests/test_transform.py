@@ -2,12 +2,13 @@
 (finding L1), the range error, cet_shift, and `chardrift mission --method ea|perm`."""
 
 import math
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from chardrift import transform
+from chardrift import char, transform
 from chardrift.cli import main
 from chardrift.errors import RunFailed
 from chardrift.missions import load_mission, with_duty
@@ -316,3 +317,25 @@ def test_mission_command_bad_input_exit_2(tmp_path, capsys, _root, method, text,
     _, err = capsys.readouterr()
     assert rc == 2 and f": {field}: " in err and str(m) in err
     assert not (tmp_path / "out").exists()
+
+
+# ---- ea at the end of the last stress half, by the closed form ----
+
+def test_ea_closed_form_at_one_day_is_the_trace_value():
+    traps = load_traps(TRAPS)
+    hot = with_duty(load_mission(HOT), 0.9)
+    got = transform.ea_last_period(traps, hot, 86400.0)
+    want = char.last_period_shift(traps, hot, 86400.0, 11, "ea")
+    print(f"ea 1 d, duty 0.9: closed form {got} mV, trace {want} mV")
+    assert got == pytest.approx(want, rel=1e-6)
+
+
+def test_ea_one_year_costs_little_more_than_a_day():
+    # a trap set of its own, so that the ea map is built inside the measurement
+    traps = load_traps(TRAPS)
+    hot = with_duty(load_mission(HOT), 0.9)
+    start = time.process_time()
+    peak, at_age = transform.ea_last_period(traps, hot, 365 * 86400.0)
+    cpu = time.process_time() - start
+    print(f"ea, 1 y of hot_cycle at duty 0.9: {peak:.6f} / {at_age:.6f} mV in {cpu:.3f} s of CPU")
+    assert cpu < 30.0

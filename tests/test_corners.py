@@ -1,0 +1,129 @@
+"""The kit's sign-off corners ss_100C_1v60 and ff_n40C_1v95: header and grids from that corner's kit
+Liberty, the extra points carried over, calibration on that corner's models, the stress note, subsets."""
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from chardrift import arcs, calib, cells, devices, kit, liberty
+from chardrift.errors import InputError, OptionError
+from chardrift.limits import stress_note
+from conftest import need_tools
+
+SS = "libraries/fresh_ss_100C_1v60.lib"
+
+
+def test_corner_supply_and_temperature_from_its_kit_liberty():
+    assert kit.corner("ss_100C_1v60") == kit.Corner("ss_100C_1v60", "ss", 1.6, 100.0)
+    assert kit.corner("ff_n40C_1v95") == kit.Corner("ff_n40C_1v95", "ff", 1.95, -40.0)
+
+
+@pytest.mark.parametrize("name", ["nokit_025C_1v80", "ss_n40C_1v28", "tt_025C_1v8"])
+def test_a_corner_chardrift_does_not_characterise_is_an_option_error(name):
+    with pytest.raises(OptionError) as e:
+        kit.corner(name)
+    assert e.value.option == "--corner"
+
+
+def test_char_with_a_corner_the_kit_does_not_have_is_exit_2(root, tmp_path):
+    r = subprocess.run([sys.executable, "-m", "chardrift", "char", "cells/", "--corner", "nokit_025C_1v80",
+                        "--out", str(tmp_path)], cwd=root, capture_output=True, text=True)
+    assert r.returncode == 2 and "option --corner" in r.stderr, r.stderr
+
+
+def test_the_ss_grid_of_inv_1_with_the_extra_points_carried(root):
+    """Read by hand from sky130_fd_sc_hd__ss_100C_1v60.lib: inv_1's slews run from 0.01 to 5.0 ns. The tt
+    extra 0.08780345 ns is the middle of tt's 0.0531329 .. 0.122474, so at ss it is the middle of
+    0.0793701 .. 0.223607, 0.15148855 ns."""
+    (inv,) = cells.load_cells(root / "cells", ["sky130_fd_sc_hd__inv_1"])
+    i1, i2 = arcs.grid_of(inv, "ss_100C_1v60")
+    assert i1[0] == 0.01 and i1[-1] == 5.0
+    assert any(abs(x - 0.15148855) < 1e-6 for x in i1) and len(i1) == 13 and len(i2) == 13
+    written = liberty.library_grids(root / SS)["sky130_fd_sc_hd__inv_1"]
+    assert written[0] == pytest.approx(i1) and written[1] == pytest.approx(i2)
+
+
+def test_the_ss_sample_header_is_the_corners_own(root):
+    head = (root / SS).read_text().split("cell (")[0]
+    assert re.search(r"nom_voltage : 1.6;", head) and re.search(r"nom_temperature : 100;", head)
+    assert 'default_operating_conditions : "ss_100C_1v60";' in head
+    assert "from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib" in head
+
+
+def test_carried_points_keep_their_fraction_of_the_interval():
+    assert arcs.carried([0.15, 0.25], [0.1, 0.2, 0.4], [1.0, 2.0, 6.0]) == [1.5, 3.0]
+    assert arcs.carried([0.4], [0.1, 0.2, 0.4], [1.0, 2.0, 6.0]) == [6.0]          # the last interval's end
+    with pytest.raises(ValueError, match="outside"):
+        arcs.carried([0.5], [0.1, 0.2, 0.4], [1.0, 2.0, 6.0])
+    with pytest.raises(ValueError, match="points"):
+        arcs.carried([0.15], [0.1, 0.2, 0.4], [1.0, 2.0])
+
+
+@pytest.mark.parametrize("vdd,verb", [(1.6, "overstate"), (1.95, "understate"), (1.8000001, "understate"),
+                                      (1.7999999, "overstate")])
+def test_the_stress_note_at_a_corner_of_another_supply(vdd, verb):
+    assert f"they {verb} the stress" in stress_note(-1.8, vdd)
+
+
+def test_no_stress_note_at_the_stress_voltage():
+    assert stress_note(-1.8, 1.8) is None
+
+
+def test_the_aged_corner_samples_carry_their_notes(root):
+    ss = (root / "libraries/hot_cycle_ss_100C_1v60.lib").read_text().split("*/")[0]
+    ff = (root / "libraries/hot_cycle_ff_n40C_1v95.lib").read_text().split("*/")[0]
+    assert "at this corner's 1.6 V supply they overstate the stress" in ss
+    assert "at this corner's 1.95 V supply they understate the stress" in ff
+    assert "past the device models' 125 C" in ss and "past the device models' 125 C" in ff
+
+
+@pytest.fixture(scope="module")
+def calibrations(tmp_path_factory):
+    """The dvt of a 30.8 mV shift on a 1.0/0.15 PMOS at tt and at ss, computed in both orders, each order in
+    a build folder of its own (no cache shared)."""
+    need_tools()
+    out = {}
+    for order in (("tt", "ss"), ("ss", "tt")):
+        calib._memory.clear()
+        build = tmp_path_factory.mktemp("calib_" + "_".join(order))
+        dev = devices.write_devices(build, "tt")
+        for process in order:
+            c = kit.corner({"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}[process])
+            folder = build / "runs" / process
+            folder.mkdir(parents=True)
+            out[(order, process)] = calib.calibrate(30.8, 1.0, 0.15, c.process, c.temp_c, c.vdd, folder=folder,
+                                                    devices_path=dev, build=build)
+    return out
+
+
+def test_calibration_at_ss_differs_from_tt_in_both_orders(calibrations):
+    first, second = ("tt", "ss"), ("ss", "tt")
+    for process in ("tt", "ss"):
+        assert calibrations[(first, process)] == calibrations[(second, process)]
+    tt, ss = calibrations[(first, "tt")], calibrations[(first, "ss")]
+    print(f"dvt of 30.8 mV: tt {tt}, ss {ss}")
+    dvt = lambda v: v["dvt"] if isinstance(v, dict) else v
+    assert dvt(tt) != dvt(ss)
+
+
+# ---- subsets of a written library ---------------------------------------------------------------
+
+def test_a_subset_keeps_the_named_cells_and_their_tables(root):
+    text = (root / "libraries/hot_cycle.lib").read_text()
+    keep = ["chardrift__einvp_1", "sky130_fd_sc_hd__inv_1"]
+    sub = liberty.subset_text(text, keep, "libraries/hot_cycle.lib")
+    assert re.findall(r'^    cell \("([^"]+)"\)', sub, re.M) == ["sky130_fd_sc_hd__inv_1", "chardrift__einvp_1"]
+    block = lambda t, c: t[t.index(f'    cell ("{c}")'):].split("\n    }\n")[0]
+    for c in keep:
+        assert block(sub, c) == block(text, c)
+    assert "taken unchanged from libraries/hot_cycle.lib" in sub.split("*/")[0]
+
+
+def test_a_subset_naming_a_missing_cell_or_of_a_garbled_library_fails(root):
+    text = (root / "libraries/hot_cycle.lib").read_text()
+    with pytest.raises(InputError, match="no such cell"):
+        liberty.subset_text(text, ["sky130_fd_sc_hd__nor2_1"], "x.lib")
+    with pytest.raises(InputError, match="header"):
+        liberty.subset_text(text.split("*/", 1)[1], ["sky130_fd_sc_hd__inv_1"], "x.lib")

@@ -37,7 +37,8 @@ duty, age 1 day, trap reference with seed 11): `out/hot_cycle.lib`, `out/hot_cyc
                       [--duty 0.9] [--traps FILE] [--out out/]
     chardrift compare [missions/] --ref trap --seed 11 [--traps FILE ...] [--jobs N]
     chardrift char cells/ [--mission hot_cycle] [--age 1d] [--method trap|ea|perm] [--traps FILE]
-                      [--cells A,B] [--jobs N] [--out out/] [--build build/] [--aged-only]
+                      [--corner tt_025C_1v80|ss_100C_1v60|ff_n40C_1v95] [--cells A,B] [--jobs N]
+                      [--out out/] [--build build/] [--aged-only]
     chardrift check aging cells/ [--fresh out/fresh_tt_025C_1v80.lib] [--aged out/hot_cycle.lib] [--view hot_cycle]
     chardrift sheet --lib out/hot_cycle.lib [--out out/] [--cells-dir cells/]
     chardrift check sheet --lib out/hot_cycle.lib [--fresh out/fresh_tt_025C_1v80.lib] [--out out/]
@@ -61,9 +62,12 @@ mask, which `taskset` or a batch slot narrows), not every core of the machine.
   `--traps` is repeatable: several trap sets side by side (CI compares the default set with the
   barrier-correlated set `tests/cases/traps_sky130_pfet_barrier.csv`).
 - `char` writes `out/<view>.lib`, `out/<view>_derate.csv`, `out/<view>_report.md` and the fresh
-  library `out/fresh_tt_025C_1v80.lib`. `<view>` is the mission, then the age where it differs from
-  the mission's own `age` (`hot_cycle_1w`), then `_<method>` unless `trap`, then the trap set's
-  name unless the default set (`hot_cycle_perm_barrier`). Each PMOS carries its shift at the end of the last stress half
+  library `out/fresh_<corner>.lib`. `<view>` is the mission, then the age where it differs from
+  the mission's own `age` (`hot_cycle_1w`), then `_<method>` unless `trap`, then `_<corner>` unless
+  the kit's tt_025C_1v80 (`hot_cycle_ss_100C_1v60`), then the trap set's name unless the default set
+  (`hot_cycle_perm_barrier`). `--corner ss_100C_1v60` or `ff_n40C_1v95` takes the header, supply,
+  temperature and grids of the kit's Liberty of that corner and the models of its section; an aged
+  view there carries the mission's shifts at its own -1.8 V stress, which its header notes. Each PMOS carries its shift at the end of the last stress half
   before the age, at its own stress duty, through a dvt calibrated so that its constant-current
   threshold moves by exactly that shift; the report lists both per transistor. A CET-driven view
   (`ea`, `perm`) is written only when every PMOS shift in it is within 1 mV of the trap reference;
@@ -77,13 +81,18 @@ mask, which `taskset` or a batch slot narrows), not every core of the machine.
   `specify` path per arc whose delays are the library's entries at the first slew index and the
   load nearest four times the cell's largest input capacitance), `adder8.v` and `bus2.v` (the
   designs of `designs/` mapped by Yosys and abc; bus2 only with a library that holds its cells),
-  their SDF from OpenSTA, `sheet.md` (the designs built, the cells abc chose) and the tools' logs.
+  their SDF from OpenSTA, `delay_vs_age_<cell>.png` with its CSV (every arc's delay at the named
+  point against age, fresh to one year, for the trap reference, ea and perm; `--no-plots` leaves
+  them out), `sheet.md` (the designs built, the cells abc chose) and the tools' logs.
   A failed tool leaves its work and logs in `out/sheet/<library>.failed/` and nothing under the
   final name.
 - `check sheet` has OpenSTA read each design back with its SDF (any warning fails) and runs
   adder8 in Icarus with a = 8'hff, b = 0 and a rising cin, on the SDF and on the specify delays
   alone; each cin-to-cout delay must equal the sum of the delays along the path that carries it,
-  within 1 ps. With `--fresh` the fresh sheet is checked too and the aged-minus-fresh delay printed.
+  within 1 ps. It then times each design's first sensitised path, for a rising and a falling
+  start, by OpenSTA and by one transistor-level ngspice run of the whole netlist, and writes
+  `timed_paths.md`: OpenSTA must lie within 10% of ngspice, and with `--fresh` the aged-minus-fresh
+  path delay within 20% of ngspice's.
 
 To simulate a mapped design on the SDF in your own testbench, compile the models and the netlist
 with `iverilog -gspecify -ginterconnect` and annotate the instance:
@@ -105,8 +114,7 @@ Exit status: 0 done; 1 a check failed or a run missed; 2 bad input, with a messa
 line and field (a command-line value names its option or argument); 130 interrupted by Ctrl-C;
 143 terminated by SIGTERM, which is what `timeout` sends. On 130 and 143 every ngspice child of
 `char` and `check` is stopped before the exit. No output file is left half-written: each is
-written under a temporary name in its folder and renamed. The timed-path gate, the
-delay-versus-age plots and the ss and ff corners are not built yet (signoff/pending).
+written under a temporary name in its folder and renamed.
 
 ## Using the views in OpenSTA
 
@@ -141,6 +149,7 @@ The project needs the sign-off command `signoff` (on the machine's PATH). CI run
 
     signoff run signoff/chardrift.toml        # fresh and trap-driven views, planted faults
     signoff run signoff/chardrift_cet.toml    # CET-driven views and views of the barrier set
+    signoff run signoff/chardrift_corners.toml    # ss_100C_1v60 and ff_n40C_1v95 on a four-cell sample
 
 after building the views and their sheets (each configuration names the hot_cycle sheet's Verilog
 models, whose logic and specify delays signoff judges). Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means

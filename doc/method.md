@@ -872,6 +872,43 @@ components 1.5 to 3.5 decades wide.
   last with none beyond (run: `python3 tools/choose_grid.py cells/ --rounds 3`). The kit's points
   are kept; the extras are committed in cells.yaml.
 
+## Corners
+
+Beside the kit's tt_025C_1v80, chardrift characterises the kit's sign-off corners ss_100C_1v60 and
+ff_n40C_1v95 (`chardrift char cells/ --corner ss_100C_1v60`). Each corner takes from the kit's own
+Liberty of that corner its header (units, thresholds, slew derate), its supply and temperature
+(`nom_voltage`, `nom_temperature`: 1.6 V and 100 C, 1.95 V and -40 C) and each cell's index grid,
+and its models from the `ss` or `ff` section of `sky130.lib.spice`. The kit's grids differ between
+corners (inv_1's slews run to 1.5 ns at tt and ff, to 5.0 ns at ss), so the extra points of
+cells.yaml, chosen at tt, are carried to each corner at the same fraction of the same kit interval:
+tt's 0.08780345 ns, the middle of 0.0531329 .. 0.122474, becomes ss's 0.1514885 ns, the middle of
+0.0793701 .. 0.223607. The aged corner views carry the mission's shifts, computed at the mission's
+own temperatures and its -1.8 V stress, and each PMOS's dvt is calibrated on the corner's own models
+at its temperature and supply (30.8 mV on a 1.0/0.15 PMOS: -33.501 mV at tt, -33.465 mV at ss). At
+1.6 V the 1.8 V stress overstates the shift, and at 1.95 V it understates it, because the trap set
+has no voltage scaling; the header, the report and the derate table of such a view say so, beside
+the 125 C note.
+
+The corners are signed off by `signoff/chardrift_corners.toml` on a fixed sample: inv_1, nand2_1 and
+buf_1 (abc needs the buffer and the NAND2 to map adder8) and einvp (the three-state arcs). Its tt and
+hot_cycle corners are the main views' tables of those four cells, taken unchanged
+(`tools/lib_subset.py`), so CI does not characterise them twice; the twins' views of the CET
+configuration are taken the same way. Results (run: `.ci/run`'s corner stage, `chardrift char cells/
+--mission hot_cycle --corner ss_100C_1v60|ff_n40C_1v95 --cells <sample>` and `signoff run
+signoff/chardrift_corners.toml`, working tree of 2026-12-20):
+
+| corner | median error against the kit's tables (limit 25%) | inv_1 A->Y cell_rise at the middle of the kit grid, fresh / hot_cycle (ps) | aged minus fresh (ps) |
+|---|---|---|---|
+| tt_025C_1v80 | 8.80% | 136.958 / 142.733 (0.122474 ns, 9.52 fF) | +5.775 |
+| ss_100C_1v60 | 17.97% | 271.532 / 284.783 (0.223607 ns, 14.31 fF) | +13.251 |
+| ff_n40C_1v95 | 12.39% | 132.040 / 136.973 (0.122474 ns, 10.89 fF) | +4.933 |
+
+The falling output, driven by the NMOS, moves by under 0.04 ps at each corner. At ss the same shift
+costs more than twice the delay it costs at tt, because the gate overdrive at 1.6 V and 100 C is
+smaller. signoff's arcs (424 items) and reference checks pass at every corner of the sample; adder8
+maps with every corner library (37 inv_1 and 60 nand2_1, the sample having no nand3) and OpenSTA reads
+each with no warning.
+
 ## Sheet
 
 `chardrift sheet --lib out/hot_cycle.lib` turns a written library into what a gate-level flow
@@ -936,6 +973,46 @@ enable delays. The missing disable delays stand on signoff/pending as `sdf:bus2:
 `[library] verilog` takes `{cell}` but not `{corner}`, so each configuration names the hot_cycle
 sheet's models, and tests/test_sheet.py reads every model of the fresh and the aged sample back
 against the Liberty text in place of signoff for the fresh ones (`sheet:verilog_per_corner`).
+
+## Delay against age
+
+`chardrift sheet` draws, for each cell, every specify path's delay at its named point against age:
+fresh, 1 h, 1 d, 1 w, 1 mo and 1 y, for the trap reference, ea and perm
+(`delay_vs_age_<cell>.png`, with the plotted numbers in `delay_vs_age_<cell>.csv`). The mission, trap
+set and seed are those the library's header names (a fresh library takes hot_cycle, the default set
+and seed 11, and the CSV says so). Each PMOS carries its shift at its own stress duty at the end of
+the last stress half at or before each age, through its calibrated dvt, and every delay is an
+ngspice run of the cell with the slowest side state of each group. One deck a (cell, group, side
+state) holds all sixteen variants (fresh, and five ages for each method) as separate copies of the
+cell in one transient.
+
+The trap and ea values at each age come from the periodic closed form of "Switching-trap
+reference", with no trace: the occupancy of each trap (or bin) at that point from an empty start,
+by the power of the mission cycle and the remaining phases. The trap line then draws each trap once
+from that occupancy with numpy's `Generator(PCG64(11))`, so at 1 d it is a different draw from the
+one `chardrift char` takes over its whole trace (30.847 against 30.796 mV at duty 0.9, within the
+reference's seed spread). A one-year trap value costs 0.012 s of CPU this way; a trace with every
+report point cost 400 s a stress duty. perm steps every transition, so one perm trace a stress duty
+runs to a year and every age is read from it.
+
+inv_1, A->Y cell_rise at 0.01 ns and 9.52 fF on hot_cycle (run: `write_plots` on
+libraries/hot_cycle.lib, all eight cells, two workers, an empty build folder, working tree of
+2026-12-20; 344.5 s wall, 635.3 s of CPU, 308 s of it the five perm traces):
+
+| age | trap (ps) | ea (ps) | perm (ps) |
+|---|---|---|---|
+| fresh | 86.430 | 86.430 | 86.430 |
+| 1 h | 90.327 | 90.344 | 90.338 |
+| 1 d | 91.259 | 91.280 | 91.258 |
+| 1 w | 91.847 | 91.868 | 91.836 |
+| 1 mo | 92.224 | 92.278 | 92.238 |
+| 1 y | 92.812 | 92.857 | 92.834 |
+
+The falling output of inv_1, driven by the NMOS, gets 0.07 ps faster over the year: the aged PMOS
+opposes the pull-down less at the start of the edge. tests/test_plots.py reads the CSV back: the trap
+line of inv_1's rising output does not fall with age, and at 1 d its aged-minus-fresh delay lies
+within the aging check's 20% of the same difference from the committed samples (4.8201 ps in the
+libraries, 4.8291 ps simulated).
 
 ## Timed paths
 
