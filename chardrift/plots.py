@@ -19,7 +19,7 @@ from . import cells as cellmod
 from . import cetmap, char, devices, kit, liberty, missions, reference, repo, spice, transform, verilog
 from . import traps as trapmod
 from .arcs import arc_groups, group_arcs, when_of
-from .decks import DELAY_T0_NS, MIN_DRIVE_A, STEPS_PER_RESPONSE, STEPS_PER_WINDOW, kit_levels, run_deck
+from .decks import DELAY_T0_NS, MIN_DRIVE_A, STEPS_PER_RESPONSE, STEPS_PER_WINDOW, run_deck
 from .errors import InputError, RunFailed
 from .fileio import read_input, write_atomic
 from .limits import EXTRAPOLATION_NOTE, extrapolated
@@ -40,6 +40,7 @@ class Aging:
     seed: int
     method: str         # the library's own method, "" for a fresh library
     notes: list         # how mission, trap set and seed were found
+    corner: str = kit.KIT_CORNER
 
 
 _AGED = re.compile(r"aged view (\S+): mission ([^\s,]+), age .*, method (\S+)$")
@@ -72,7 +73,6 @@ def library_aging(lib):
     """Mission, trap set and seed named in the library's header; for a fresh library, the
     repository's hot_cycle with the default trap set and seed."""
     lines = header_lines(lib)
-    corner = char.KIT_CORNER.name
     line, aged = _first(lines, _AGED)
     if aged is not None:
         _, name, method = aged.groups()
@@ -86,8 +86,9 @@ def library_aging(lib):
             seed = int(seed_text)
         except ValueError:
             raise InputError(lib, traps_line, "seed", f"{seed_text!r} is not an integer") from None
-        if corner_text != corner:
-            raise InputError(lib, traps_line, "corner", f"{corner_text}: plots are made at the kit corner {corner} only")
+        if corner_text not in kit.CORNERS:
+            raise InputError(lib, traps_line, "corner", f"{corner_text} is not a corner chardrift characterises")
+        corner = corner_text
         traps_path = Path(traps_text)
         notes = [f"mission, trap set and seed as the library's header names them (its view's method {method})"]
         if not traps_path.is_file():
@@ -109,8 +110,9 @@ def library_aging(lib):
         if fresh is None:
             raise InputError(lib, 1, "header", "names neither an aged view ('aged view ...: mission ...') "
                              "nor a fresh one ('fresh view at ...')")
-        if fresh.group(1) != corner:
-            raise InputError(lib, line, "corner", f"{fresh.group(1)}: plots are made at the kit corner {corner} only")
+        corner = fresh.group(1)
+        if corner not in kit.CORNERS:
+            raise InputError(lib, line, "corner", f"{corner} is not a corner chardrift characterises")
         method, seed, traps_path = "", reference.DEFAULT_SEED, repo.TRAPS
         mission = missions.load_mission(repo.MISSIONS / f"{FRESH_MISSION}.yaml")
         notes = [f"the library is fresh and names no mission, so the repository's {FRESH_MISSION} "
@@ -118,7 +120,7 @@ def library_aging(lib):
                  f"seed {seed} are used"]
     traps = trapmod.load_traps(traps_path)
     missions.check_stress_voltage(mission, traps)
-    return Aging(mission, traps, seed, method, notes)
+    return Aging(mission, traps, seed, method, notes, corner)
 
 
 # ---- shifts at each age -------------------------------------------------------------------------
@@ -585,13 +587,13 @@ def write_plots(lib, folder, build="build", jobs=None, lib_cells=None, only=None
     plans = [cell_plan(lib, c, cells[c.name]) for c in lib_cells]
     cell_list = [p.cell for p in plans]
 
-    corner = char.KIT_CORNER
+    corner = kit.corner(aging.corner)
     build = Path(build)
     work = build / "plots" / name
     pool = spice.Pool(build / "runs" / f"plots_{name}", jobs)
     devices_path = devices.write_devices(build, corner.process)
     models_lines = kit.model_lines(corner.process)
-    levels = kit_levels()
+    levels = kit.levels(kit.kit_header(kit.kit_liberty(corner.name)))
 
     # stress duties from the fresh .op
     netlists = {}

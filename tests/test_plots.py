@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from chardrift import char, checks, liberty, missions, plots, reference, transform, traps, verilog
+from chardrift import char, checks, decks, liberty, missions, plots, reference, transform, traps, verilog
 from chardrift.errors import InputError
 from conftest import need_tools
 
@@ -211,7 +211,7 @@ def test_a_trap_set_of_another_checkout_is_found_in_the_repository(tmp_path, roo
 @pytest.mark.parametrize("old, new, field, line", [
     (", seed 11,", ", seed eleven,", "seed", 3),
     ("method trap\n", "method rigid\n", "method", 2),
-    ("corner tt_025C_1v80\n", "corner ss_100C_1v60\n", "corner", 3),
+    ("corner tt_025C_1v80\n", "corner nokit_025C_1v80\n", "corner", 3),
     ("mission hot_cycle,", "mission cold_cycle,", "mission", 2),
     ("aged view hot_cycle:", "view hot_cycle:", "header", 1),
 ])
@@ -257,7 +257,7 @@ def test_deck_holds_one_named_copy_per_age_and_method(tmp_path, root, devices_fi
     arc = plan.arcs[2]
     edges = [(i, o, k) for st, i, o, k in plots.group_arcs(cell, arc.group) if st == arc.group.states[0]]
     text = plots.age_deck(plan, arc, arc.group.states[0], edges, variants, tmp_path / "n.spice", [],
-                          devices_file, plots.kit_levels(), char.KIT_CORNER)
+                          devices_file, decks.kit_levels(), char.KIT_CORNER)
     assert "set num_threads=1" in text
     assert [ln.split()[-1] for ln in text.splitlines() if ln.startswith("X")] == \
         [f"{cell.name}_c{k}" for k in range(3)]
@@ -291,3 +291,10 @@ def _write(tmp_path, text):
     path = tmp_path / "plot.csv"
     path.write_text(text)
     return path
+
+
+def test_an_aged_corner_library_is_plotted_at_its_corner(root):
+    """The header's corner decides the models, supply and levels of the plot runs."""
+    aging = plots.library_aging(root / "libraries" / "hot_cycle_ss_100C_1v60.lib")
+    assert aging.corner == "ss_100C_1v60" and aging.mission.name == "hot_cycle"
+    assert plots.library_aging(root / "libraries" / "fresh_ff_n40C_1v95.lib").corner == "ff_n40C_1v95"
