@@ -27,9 +27,9 @@ rules:
     The row gives one 'worst <figure> mV', which must equal the difference of largest magnitude
     among the file's miss lines as printed there, sign included (-4.040). Two of opposite sign
     and the same magnitude leave the worst undecided, which fails.
-  plan:, test:, sdf: and sheet: rows
-    Not judged here (test rows have their own pytest plugin, sdf and sheet rows their tests).
-    Any other key fails.
+  plan:, test:, sdf:, sheet: and bench: rows
+    Not judged here (test rows have their own pytest plugin, sdf and sheet rows their tests, bench
+    rows the figures of doc/bench.md). Any other key fails.
 
 exit status: 0 every row and line matches, 1 a mismatch (one line each), 2 bad input (a missing,
 unreadable or empty file, a garbled row or line, or compare output that is cut short or holds a
@@ -40,7 +40,7 @@ NUMBER = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?(?!\w|\.\d)")
 MISS_KEY = re.compile(r"(mission:[\w.+-]+:\w+(?::[\w.+-]+)?:(?:rms|1mV|stop)"
                       r"|group:[\w.+-]+:\w+(?::[\w.+-]+)?:rms)")
 VIEW_KEY = re.compile(r"view:([\w.+-]+)")
-OTHER_KEY = re.compile(r"(plan|test|sdf|sheet):\S+")
+OTHER_KEY = re.compile(r"(plan|test|sdf|sheet|bench):\S+")
 WORST = re.compile(r"(?<!\w)worst ([-+]?\d+(?:\.\d+)?) mV\b")
 SUMMARY = re.compile(r"runs: (\d+) of (\d+) done(?:, (\d+) stopped[^;]*)?; (\d+) misses of the .+? gate "
                      r"and (\d+) of the .+? check")
@@ -100,7 +100,7 @@ def worst(differences):
 # ---- inputs ----
 
 def read_pending(path):
-    """(mission and group rows, {view: row}, plan, test, sdf and sheet rows counted, garbled-row messages)."""
+    """(mission and group rows, {view: row}, plan, test, sdf, sheet and bench rows counted, garbled-row messages)."""
     path = Path(path)
     text = read_input(path, "pending", "no pending file")
     misses, views, others, garbled = [], {}, 0, []
@@ -133,7 +133,7 @@ def read_pending(path):
         else:
             garbled.append(f"{where}: {key}: not a key of the form mission:<name>:<method>[:<set>]:"
                            "rms|1mV|stop, group:<group>:<method>[:<set>]:rms, view:<view>, plan:<part>, "
-                           "test:<node id>, sdf:<design>:<what> or sheet:<what>")
+                           "test:<node id>, sdf:<design>:<what>, sheet:<what> or bench:<figure>")
     return misses, views, others, garbled
 
 
@@ -299,7 +299,7 @@ def check(pending, compare, withheld_folder):
     summary = (f"pending: {_count(len(rows), 'mission and group row')} against "
                f"{_count(len(lines), 'miss line')} of {compare}, {_count(len(view_rows), 'view row')} against "
                f"{_count(len(withheld), 'withheld file')} in {withheld_folder}, "
-               f"{_count(others, 'plan, test, sdf and sheet row')} not judged here; {_count(len(problems), 'mismatch')}, "
+               f"{_count(others, 'plan, test, sdf, sheet and bench row')} not judged here; {_count(len(problems), 'mismatch')}, "
                f"{_count(len(garbled), 'garbled row')}")
     return Result(problems, garbled, summary)
 

@@ -20,13 +20,13 @@ First review: ordinary operation, limits, budgets
      - pass; both views are written (run: ``.ci/run`` at commit 330edb5; worst shifts in ``out/hot_cycle_ea_report.md`` and ``out/hot_cycle_perm_report.md``)
    * - O2 ABC needs a buffer and a 2-input gate
      - twins nand2_1 and buf_1 characterised in every view (cells/cells.yaml)
-     - built; the mapping run belongs to sheet, not built yet
+     - built; ``chardrift sheet`` maps adder8 with every library CI writes (T9)
    * - O3 four libraries, two file names
      - tests/test_views.py (six distinct view names; netlist folder per signoff corner)
-     - pass; the hot corner was dropped by the revised plan (past the models' 125 C, no kit table); corners ss_100C_1v60 and ff_n40C_1v95 are not built yet (plan:corner_ss, plan:corner_ff)
+     - pass; the hot corner was dropped by the revised plan (past the models' 125 C, no kit table); corners ss_100C_1v60 and ff_n40C_1v95 are built (``hot_cycle_ss_100C_1v60``, ``fresh_ss_100C_1v60`` and the ff pair)
    * - O4 hot corner has no kit Liberty
      - header and grids always read from tt_025C_1v80 (``chardrift.kit``)
-     - used by every kit-corner view; the hot corner is dropped from the plan; each of the ss and ff corners will read its own kit Liberty (not built yet)
+     - every view reads the kit Liberty of its own corner (tests/test_corners.py); the hot corner is dropped from the plan
    * - O5 ``netlist`` under ``[library]``
      - ``signoff validate signoff/chardrift.toml``; ``signoff run`` in CI
      - valid; CI's sign-off reads the netlists of every corner
@@ -180,17 +180,18 @@ Third review: after the own cells
        --check``; a patch whose context moved fails
      - pass; the four patches regenerated
    * - T8 CI on a small machine
-     - planned: stage CPU times and the two-core estimate in ``.ci/run``, savings in the largest stages
-       (the corners' issue; plan:corner_ss, plan:corner_ff)
-     - not built yet
+     - ``.ci/run`` prints each stage's wall and CPU time and the total with a two-core estimate;
+       doc/bench.md keeps the table; the twins' and the corner sample's tt views are taken from the
+       main views instead of characterised again
+     - not met, listed as ``bench:ci_cpu``: 8,564 s of CPU (143 minutes), two-core estimate 71 minutes,
+       the fault builds 3,507 s of it (run: ``.ci/run`` at commit 610e53e)
    * - T9 not every library can carry the sheet
-     - adder8 is mapped with every library that holds buf_1 and nand2_1 (every library CI writes),
-       bus2 only with one that holds its cells; ``sheet.md`` of each sheet names the designs built and
-       why one was not; ``.ci/run`` writes the sheet of every library in ``out`` and ``out/cet``. The
-       corner sample (inv_1, nand2_1, buf_1, einvp) is planned with the corners (plan:corner_ss,
-       plan:corner_ff)
-     - built for the tt views: abc chose 26 inv_1, 45 nand2_1 and 13 nand3_1 with each library; bus2
-       built with the fresh and hot_cycle views, not with the twins' views (run: ``.ci/run``)
+     - adder8 is mapped with every library that holds buf_1 and nand2_1 (every library CI writes,
+       the corner sample inv_1, nand2_1, buf_1 and einvp included), bus2 only with one that holds its
+       cells; ``sheet.md`` of each sheet names the designs built and why one was not
+     - built: abc chose 26 inv_1, 45 nand2_1 and 13 nand3_1 with each tt library and 37 inv_1 and 60
+       nand2_1 with each corner library; bus2 built with the fresh and hot_cycle views only (run:
+       ``.ci/run`` at commit 610e53e)
    * - T10 Icarus applies no SDF delay as planned
      - ``write_sdf -include_typ``; ``iverilog -gspecify -ginterconnect``; the SDF edited for Icarus
        (zero-delay INTERCONNECT at bused ports dropped, VOLTAGE and TEMPERATURE given a typical value,
@@ -215,9 +216,11 @@ Third review: after the own cells
      - pass: 0.100696 and 0.055175 ns, equal to the hand interpolation within 0.002 ps; the disable
        delays are missing from the SDF (listed)
    * - T13 the CPU budget did not add up
-     - planned: measured stage CPU times, one perm trace a duty for the plots, savings from the largest
-       stages (plan:sheet, plan:corner_ss, plan:corner_ff)
-     - not built yet
+     - measured stage CPU times in ``.ci/run`` and doc/bench.md; the plots take trap and ea from the
+       periodic closed form and one perm trace a stress duty; the corner sample is inv_1, nand2_1,
+       buf_1 and einvp
+     - measured: corners 779 s, sheets with the plots 668 s, check sheet with the timed paths 82 s of
+       CPU; the total misses its goal (``bench:ci_cpu``) (run: ``.ci/run`` at commit 610e53e)
 
 Cases raised against the revised plan
 -------------------------------------
@@ -239,8 +242,8 @@ same point again from each view's own netlist (a separate ngspice run, a ten tim
 and fails when the aged-minus-fresh delay of the library is more than 20% off the simulated one,
 or when the simulation shows no aging at all. CI runs it after building the views. The case is a
 planted fault in the sign-off configuration (``aged_from_fresh_netlists``), whose ``command`` is
-that check. The same rule for the timed path belongs to the timed-paths gate, which is not built
-yet; it stands in its pending row.
+that check. The same rule holds on whole timed paths: ``chardrift check sheet --fresh`` fails when
+OpenSTA's aged-minus-fresh path delay is more than 20% off that of a transistor-level ngspice run.
 
 2. Missions without a length
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -70,7 +70,8 @@ def project(tmp_path, rows=None, lines=None, withheld=None, rms=1, mv=1):
                                       "test:tests/test_a.py::test_b  1.5 %  assert: x\n"
                                       + "".join(row + "\n" for row in rows)
                                       + "sdf:bus2:disable  no disable delay in the SDF\n"
-                                      + "sheet:verilog_per_corner  tool: no {corner}\n")
+                                      + "sheet:verilog_per_corner  tool: no {corner}\n"
+                                      + "bench:ci_cpu  143 minutes against 100\n")
     (tmp_path / "compare.txt").write_text(compare_output(lines, rms, mv))
     folder = tmp_path / "cet"
     folder.mkdir()
@@ -107,7 +108,7 @@ def test_a_matching_set_passes(tmp_path, capsys):
     assert code == 0, out
     assert out.splitlines() == [
         f"pending: 2 mission and group rows against 2 miss lines of {tmp_path / 'compare.txt'}, 1 view row "
-        f"against 1 withheld file in {tmp_path / 'cet'}, 4 plan, test, sdf and sheet rows not judged here; 0 mismatches, "
+        f"against 1 withheld file in {tmp_path / 'cet'}, 5 plan, test, sdf, sheet and bench rows not judged here; 0 mismatches, "
         "0 garbled rows"]
 
 

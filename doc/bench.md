@@ -51,21 +51,39 @@ the transient itself. Both give the same delays (largest difference 0.0000%).
 
 ## CI stages
 
-`.ci/run` on a clean clone with an empty HOME at commit 20bf138, 8 cores (other processes shared
-the machine at times); each stage's wall time as `.ci/run` prints it (`CI stage: ...`):
+`.ci/run` prints each stage's wall time and the CPU time of its finished child processes (user plus
+system, from `/proc/<pid>/stat` of the CI shell), and at the end the total with an estimate for a
+machine of two cores (the total CPU time over two). Run: `.ci/run` on a clean clone with an empty
+HOME at commit 610e53e, 8 cores, beside other work on the machine (so the wall times are loaded):
 
-| stage | wall |
-|---|---|
-| install and tests (`python3 -m pytest -q -rx`, 501 tests) | 167 s |
-| fresh and hot_cycle views, eight cells (`chardrift char cells/ --mission hot_cycle`) | 134 s |
-| the twins' views for the CET configuration in out/cet: fresh and hot_cycle (66.0 s), hot_cycle_barrier (36.1 s), hot_cycle_ea (40.8 s), hot_cycle_perm (37.4 s), hot_cycle_ea_barrier (withheld, no tables), hot_cycle_perm_barrier (37.8 s) | 226 s |
-| aging checks of the six written aged views | 45 s |
-| compare on both trap sets | 8 s |
-| `signoff run signoff/chardrift.toml` (four fault builds: 264 s) | 271 s |
-| `signoff run signoff/chardrift_cet.toml` | 9 s |
-| whole | 860 s |
+| stage | wall | CPU |
+|---|---|---|
+| install and tests (`python3 -m pytest -q -rx`, 789 tests) | 360 s | 499 s |
+| fresh and hot_cycle views, eight cells | 223 s | 1,680 s |
+| the CET and barrier views of the twins (their fresh and hot_cycle views now taken from the main views) | 241 s | 1,031 s |
+| corners ss_100C_1v60 and ff_n40C_1v95, fresh and aged, four cells | 138 s | 779 s |
+| aging checks of the six written aged views | 21 s | 76 s |
+| compare on both trap sets | 16 s | 119 s |
+| sheets of every library, with the plots of hot_cycle | 148 s | 668 s |
+| check sheet: OpenSTA, Icarus and the timed paths | 26 s | 82 s |
+| `signoff run signoff/chardrift.toml` (four fault builds) | 497 s | 3,507 s |
+| `signoff run signoff/chardrift_cet.toml` | 18 s | 67 s |
+| `signoff run signoff/chardrift_corners.toml` | 19 s | 56 s |
+| whole (`/usr/bin/time`: 8,094 s user, 471 s system) | 1,707 s | 8,564 s |
 
-CPU a table point, from the views' reports of that run (probes, operating points, calibration and
-capacitance included): 75.5 ms for the eight cells' fresh and hot_cycle views (13,268 points,
-1,002 s of CPU), 73.8 to 83.5 ms for the twins' views. The fault builds re-characterise the
-eight-cell hot_cycle view each; they are the largest stage with the tests.
+The goal is 100 CPU minutes, so that CI ends within the hour on two cores; this run took 143 CPU
+minutes (two-core estimate 71 minutes), and the miss stands on signoff/pending (`bench:ci_cpu`).
+Savings taken: the twins' fresh and hot_cycle views of the CET configuration, which CI characterised
+a second time, are the main views' tables (`tools/lib_subset.py`: the CET stage went from 1,427 s
+to 1,031 s of CPU between commits a73e60d and 610e53e), and so are the corner sample's tt views;
+the plots' trap and ea lines use the periodic closed form (a first version that read them from
+one-year traces cost 2,849 s of CPU for the plots, this one 635 s). The four fault builds are the
+largest stage: each re-characterises the aged view of all eight cells, which rebuilt needs whole.
+A saving that was measured and not taken: half the transient steps a window (150 and 50 instead
+of 300 and 100) cut the fresh eight-cell view from about 800 s to 413 s of CPU, but moved mux2t's
+and inv_4's tables by up to 1.34% (7.7 ps) from the present step's. The step check (under 0.5%
+against a ten times finer step) covers inv_1, nand3_1 and buf_1 only, so the step count stays until
+a step check of every cell shows the halved step holds.
+
+CPU a table point of the eight-cell views (probes, operating points, calibration and capacitance
+included) is given in each view's report (`out/hot_cycle_report.md`).
