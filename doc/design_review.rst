@@ -211,9 +211,9 @@ Third review: after the own cells
        out/fresh_tt_025C_1v80.lib``)
    * - T12 the SDF drops the disable delays
      - tests/test_sheet.py::test_bus2_enable_iopath_against_the_liberty_and_no_disable reads TE -> Z of
-       bus2.sdf against the Liberty's enable entries interpolated by hand; ``sdf:bus2:disable`` stands
+       bus2.sdf against the Liberty's enable entries, interpolated by the test's own formula; ``sdf:bus2:disable`` stands
        on signoff/pending
-     - pass: 0.100696 and 0.055175 ns, equal to the hand interpolation within 0.002 ps; the disable
+     - pass: 0.100696 and 0.055175 ns, equal to that interpolation within 0.002 ps; the disable
        delays are missing from the SDF (listed)
    * - T13 the CPU budget did not add up
      - measured stage CPU times in ``.ci/run`` and doc/bench.md; the plots take trap and ea from the

@@ -34,7 +34,7 @@ def test_char_with_a_corner_the_kit_does_not_have_is_exit_2(root, tmp_path):
 
 
 def test_the_ss_grid_of_inv_1_with_the_extra_points_carried(root):
-    """Read by hand from sky130_fd_sc_hd__ss_100C_1v60.lib: inv_1's slews run from 0.01 to 5.0 ns. The tt
+    """As sky130_fd_sc_hd__ss_100C_1v60.lib writes them, inv_1's slews run from 0.01 to 5.0 ns. The tt
     extra 0.08780345 ns is the middle of tt's 0.0531329 .. 0.122474, so at ss it is the middle of
     0.0793701 .. 0.223607, 0.15148855 ns."""
     (inv,) = cells.load_cells(root / "cells", ["sky130_fd_sc_hd__inv_1"])

@@ -1,5 +1,5 @@
-"""chardrift sheet and check sheet: Verilog models against the Liberty text, SDF values against the Liberty by
-hand interpolation, the cin-to-cout path in Icarus, and the failures of a bad library, tool or SDF."""
+"""chardrift sheet and check sheet: Verilog models against the Liberty text, SDF values against the Liberty
+interpolated in the test, the cin-to-cout path in Icarus, and the failures of a bad library, tool or SDF."""
 
 import os
 import re
@@ -145,9 +145,9 @@ def test_a_module_whose_function_differs_from_cells_yaml_fails(root):
         verilog.module(cell, lib_cell, "hot_cycle", AGED)
 
 
-# ---- SDF values against the Liberty, by hand ---------------------------------------------------------
+# ---- SDF values against the Liberty, interpolated in the test ---------------------------------------------------------
 
-def _bilinear_by_hand(i1, i2, rows, x, y):
+def _bilinear_here(i1, i2, rows, x, y):
     a = next(k for k in range(len(i1) - 1) if i1[k] <= x <= i1[k + 1])
     b = next(k for k in range(len(i2) - 1) if i2[k] <= y <= i2[k + 1])
     u = (x - i1[a]) / (i1[a + 1] - i1[a])
@@ -169,7 +169,7 @@ def test_bus2_enable_iopath_against_the_liberty_and_no_disable(written, root):
         load = (_pin_cap(_cell_block(text, "sky130_fd_sc_hd__inv_1"), "A", f"{edge}_capacitance")
                 + 2 * _pin_cap(einvp, "Z", f"{edge}_capacitance"))
         i1, i2, rows = _table(einvp, "TE", f"cell_{edge}", "three_state_enable")
-        want.append(_bilinear_by_hand(i1, i2, rows, slew, load))
+        want.append(_bilinear_here(i1, i2, rows, slew, load))
     sdf_text = (written / "sheet" / "hot_cycle" / "bus2.sdf").read_text()
     line = re.search(r"\(INSTANCE u_drv0\).*?\(IOPATH TE Z ([^\n]*)\)\n", sdf_text, re.S).group(1)
     triples = re.findall(r"\(([^)]*)\)", line)
@@ -200,7 +200,7 @@ def test_adder8_iopath_of_an_input_inverter_against_the_liberty(written, root):
         load = sum(_pin_cap(_cell_block(lib_text, other.cell), pin, f"{edge}_capacitance")
                    for other in instances for pin, net in other.pins.items()
                    if net == inst.pins["Y"] and pin not in ("Y", "X"))
-        want.append(_bilinear_by_hand(*_table(block, "A", f"cell_{edge}"), 0.122474, load))
+        want.append(_bilinear_here(*_table(block, "A", f"cell_{edge}"), 0.122474, load))
     sdf = sheetcheck.parse_sdf((folder / "adder8.sdf").read_text())
     got = sdf.iopath[(inst.name, "A", "Y")]
     assert list(got) == [pytest.approx(w, abs=2e-6) for w in want], inst.name

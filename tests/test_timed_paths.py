@@ -50,7 +50,7 @@ def test_worst_is_the_largest_error_in_either_order():
 
 def _false_by_construction():
     """y1 = !(a & !a) is 1 whatever a does, so both paths from a to y1 are false; y2 = !a is the short,
-    true path. OpenSTA's ranking, by hand: a -> u1 -> u2 -> y1 (longest), a -> u2 -> y1, a -> u3 -> y2."""
+    true path. The ranking OpenSTA gives them: a -> u1 -> u2 -> y1 (longest), a -> u2 -> y1, a -> u3 -> y2."""
     instances = [Instance("inv", "u1", {"A": "a", "Y": "n1"}),
                  Instance("nand", "u2", {"A": "a", "B": "n1", "Y": "y1"}),
                  Instance("inv", "u3", {"A": "a", "Y": "y2"})]
