@@ -6,9 +6,12 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import cells as cellmod
 from . import liberty, repo, verilog
 from .errors import InputError, OptionError, RunFailed
+from .netlist import design_ports, evaluate, parse_netlist
 from .sheet import REFERENCE_CELL, run_tool, sta_problems, tool
 
 PATH_LIMIT_NS = 0.001      # the simulated delay within 1 ps of the sum along its path
@@ -79,63 +82,29 @@ def parse_sdf(text, source="SDF"):
     return sdf
 
 
-@dataclass
-class Instance:
-    cell: str
-    name: str
-    pins: dict          # pin -> net
-
-
-def parse_netlist(text, source="netlist"):
-    """Instances of a Yosys-written netlist (write_verilog -noexpr): one `cell name (.P(net), ...);` each."""
-    if re.search(r"^\s*assign\b", text, re.M):
-        raise InputError(source, 0, "assign", "the netlist has an assign; only instances are read")
-    out = []
-    for m in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s+(\\?\S+)\s*\((.*?)\);", text, re.M | re.S):
-        if m.group(1) in ("module", "input", "output", "wire", "reg"):
-            continue
-        pins = dict(re.findall(r"\.(\w+)\(([^()]*)\)", m.group(3)))
-        out.append(Instance(m.group(1), m.group(2).lstrip("\\"), {p: n.strip() for p, n in pins.items()}))
-    if not out:
-        raise InputError(source, 0, "netlist", "no instance")
-    return out
-
-
 # ---- the path that carries cin to cout --------------------------------------------------------------
 
-def _bits(inputs):
-    """Port values of a vector {"a": 0xff, "cin": 1} by bit name (a[0] ..., cin)."""
+def _bits(vector, inputs):
+    """Port bits of a vector {"a": 0xff, "cin": 1}: a[k] is bit k of a, a plain port its value."""
     out = {}
-    for name, value in inputs.items():
-        if name == "cin":
-            out[name] = value
-        else:
-            out.update({f"{name}[{k}]": (value >> k) & 1 for k in range(8)})
+    for port in inputs:
+        m = re.fullmatch(r"(\w+)\[(\d+)\]", port)
+        out[port] = (vector[m.group(1)] >> int(m.group(2))) & 1 if m else vector[port]
     return out
 
 
-def _settle(instances, functions, values):
-    """Every net's value in a vector: instances evaluated until nothing changes."""
-    values = dict(values)
-    for _ in range(len(instances) + 1):
-        changed = False
-        for inst in instances:
-            for out, fn in functions[inst.cell].items():
-                v = cellmod.evaluate(fn, {p: values.get(n, 0) for p, n in inst.pins.items()})
-                if values.get(inst.pins[out]) != v:
-                    values[inst.pins[out]] = v
-                    changed = True
-        if not changed:
-            return values
-    raise RunFailed("the netlist does not settle (a loop)")
-
-
-def path_delay(instances, functions, delay, interconnect, start, end, before, after):
+def path_delay(instances, lib_outputs, inputs, delay, interconnect, start, end, before, after):
     """Event simulation of the netlist with transport delays from the vector `before` to `after` (one
     port changes): (arrival of `end`'s last change, [steps]). delay(inst, pin, out, edge) gives a
     path delay, interconnect(driver, load) a net delay (driver "inst/pin" or a port, load "inst/pin").
     Each step is (instance, pin, output, edge, path delay, net delay); their sum is the arrival."""
-    initial = _settle(instances, functions, _bits(before))
+    functions = {cell: {o: fn for o, (fn, _) in outs.items()} for cell, outs in lib_outputs.items()}
+    bits_before, bits_after = _bits(before, inputs), _bits(after, inputs)
+    values, known = evaluate(instances, lib_outputs, {p: np.array([bool(v)]) for p, v in bits_before.items()})
+    unknown = sorted(n for n, k in known.items() if not k[0])
+    if unknown:
+        raise RunFailed(f"net {unknown[0]} has no known value in the vector before")
+    initial = {n: int(v[0]) for n, v in values.items()}
     pins = {inst.name: {p: initial.get(n, 0) for p, n in inst.pins.items()} for inst in instances}
     drivers = {inst.pins[o]: f"{inst.name}/{o}" for inst in instances for o in functions[inst.cell]}
     loads = {}
@@ -147,7 +116,7 @@ def path_delay(instances, functions, delay, interconnect, start, end, before, af
     scheduled = {}
     queue, order = [], 0
     cause = {}
-    (port, value), = [(k, v) for k, v in _bits(after).items() if _bits(before)[k] != v]
+    (port, value), = [(k, v) for k, v in bits_after.items() if bits_before[k] != v]
     if port != start:
         raise ValueError(f"the vectors change {port}, not {start}")
     heapq.heappush(queue, (0.0, order, "net", port, value, None))
@@ -240,8 +209,10 @@ def adder_paths(lib, folder):
     """(sum along the SDF path, steps), (sum along the specify path, steps) of adder8 under a = 8'hff,
     b = 0 and a rising cin."""
     lib_cells = liberty.read_cells(lib)
-    functions = {c.name: {o: fn for o, (fn, _) in c.outputs.items()} for c in lib_cells}
-    instances = parse_netlist((folder / f"{TOP}.v").read_text(), folder / f"{TOP}.v")
+    lib_outputs = {c.name: c.outputs for c in lib_cells}
+    text = (folder / f"{TOP}.v").read_text()
+    instances = parse_netlist(text, folder / f"{TOP}.v")
+    inputs, _ = design_ports(text)
     sdf = parse_sdf((folder / f"{TOP}.sdf").read_text(), folder / f"{TOP}.sdf")
     specify = _specify_delays(lib_cells)
 
@@ -255,9 +226,9 @@ def adder_paths(lib, folder):
         return specify[(inst.cell, pin, out)][0 if edge == "rise" else 1]
 
     vectors = ({"a": 0xFF, "b": 0, "cin": 0}, {"a": 0xFF, "b": 0, "cin": 1})
-    with_sdf = path_delay(instances, functions, from_sdf, lambda d, l: sdf.interconnect.get((d, l), 0.0),
+    with_sdf = path_delay(instances, lib_outputs, inputs, from_sdf, lambda d, l: sdf.interconnect.get((d, l), 0.0),
                           "cin", "cout", *vectors)
-    with_specify = path_delay(instances, functions, from_specify, lambda d, l: 0.0, "cin", "cout", *vectors)
+    with_specify = path_delay(instances, lib_outputs, inputs, from_specify, lambda d, l: 0.0, "cin", "cout", *vectors)
     return with_sdf, with_specify
 
 

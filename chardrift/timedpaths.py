@@ -11,8 +11,8 @@ from . import cells as cellmod
 from . import devices, kit, liberty, repo, spice
 from .decks import run_deck
 from .errors import InputError, RunFailed
-from .sheet import run_tool, sta_problems, tool
-from .sheetcheck import parse_netlist
+from .sheet import reference_point, run_tool, sta_problems, tool
+from .netlist import design_ports, evaluate, parse_netlist
 
 PATH_LIMIT = 0.10         # OpenSTA's path delay within 10% of ngspice's (whole timed paths)
 DELTA_LIMIT = 0.20        # aged minus fresh within 20% of ngspice's aged minus fresh
@@ -77,62 +77,6 @@ def ranked(paths, start_edge):
 
 
 # ---- logic --------------------------------------------------------------------------------------
-
-def design_ports(text):
-    """(inputs, outputs) of a Yosys-written netlist as bit names (a[0] ...), in declaration order."""
-    ports = {"input": [], "output": []}
-    for kind, hi, lo, name in re.findall(r"^\s*(input|output)\s+(?:\[(\d+):(\d+)\]\s+)?(\w+)\s*;", text, re.M):
-        if hi:
-            step = -1 if int(hi) >= int(lo) else 1
-            ports[kind] += [f"{name}[{k}]" for k in range(int(hi), int(lo) + step, step)]
-        else:
-            ports[kind].append(name)
-    return ports["input"], ports["output"]
-
-
-def _compile(expr):
-    """A Liberty function as a Python expression over numpy bool arrays."""
-    return compile(re.sub(r"!", "~", expr), "<function>", "eval")
-
-
-def evaluate(instances, lib_outputs, values):
-    """Every net over a batch of vectors: values maps each input port to a bool array. A three-state
-    net takes the value of its one enabled driver; with none or two it is unknown. Returns ({net:
-    array}, {net: known array})."""
-    size = len(next(iter(values.values())))
-    net_value = {n: v.copy() for n, v in values.items()}
-    known = {n: np.ones(size, bool) for n in values}
-    drivers = {}
-    for inst in instances:
-        for out, (fn, ts) in lib_outputs[inst.cell].items():
-            drivers.setdefault(inst.pins[out], []).append((inst, out, _compile(fn), _compile(ts) if ts else None))
-    for _ in range(len(instances) + 2):
-        changed = False
-        for net, drv in drivers.items():
-            value, ok, enabled_count = np.zeros(size, bool), np.ones(size, bool), np.zeros(size, int)
-            for inst, out, fn, ts in drv:
-                env = {p: net_value.get(n, np.zeros(size, bool)) for p, n in inst.pins.items()}
-                ok_in = np.ones(size, bool)
-                for p, n in inst.pins.items():
-                    if p != out:
-                        ok_in &= known.get(n, np.zeros(size, bool))
-                v = eval(fn, {}, env)
-                if ts is None:
-                    value, ok = v, ok_in
-                    enabled_count += 1
-                else:
-                    on = ~eval(ts, {}, env)
-                    value = np.where(on, v, value)
-                    ok &= ok_in
-                    enabled_count += on
-            ok &= enabled_count == 1
-            if net not in net_value or not (np.array_equal(net_value[net], value) and np.array_equal(known[net], ok)):
-                net_value[net], known[net] = value, ok
-                changed = True
-        if not changed:
-            return net_value, known
-    raise RunFailed("the netlist does not settle (a loop)")
-
 
 def sensitise(instances, lib_outputs, inputs, path):
     """The first vector of the other inputs (binary order, the first input most significant) under which
@@ -298,7 +242,6 @@ def choose(instances, lib_outputs, inputs, paths, edge, count=PATH_COUNT):
 def time_design(lib, folder, design, build, jobs, fresh=None, fresh_folder=None):
     """Each start edge's timed path of one design of a sheet: (rows of lib, rows of fresh or None). The
     fresh library times the aged library's path and vector, so the two differ only by the aging."""
-    from .sheet import REFERENCE_CELL
     lib_cells = liberty.read_cells(lib)
     lib_outputs = {c.name: c.outputs for c in lib_cells}
     cells = {c.name: c for c in cellmod.load_cells(repo.CELLS, [c.name for c in lib_cells])}
@@ -309,8 +252,7 @@ def time_design(lib, folder, design, build, jobs, fresh=None, fresh_folder=None)
     corner = kit.corner(liberty.library_corner(lib))
     if fresh is not None and liberty.library_corner(fresh) != corner.name:
         raise InputError(fresh, 0, "default_operating_conditions", f"not {corner.name}, the corner of {lib}")
-    index_1, index_2 = kit.kit_grid(REFERENCE_CELL, kit.kit_liberty(corner.name))
-    slew, load = index_1[len(index_1) // 2], index_2[len(index_2) // 2]
+    slew, load = reference_point(lib_cells, lib)
     logs = folder / "check"
     logs.mkdir(exist_ok=True)
     paths = sta_report(lib, netlist, design, slew, load, logs / f"sta_paths_{design}.log")

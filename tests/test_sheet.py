@@ -11,6 +11,7 @@ import pytest
 
 from chardrift import cells, liberty, sheet, sheetcheck, verilog
 from chardrift.errors import InputError, RunFailed
+from chardrift.netlist import Instance, parse_netlist
 from listed import require
 
 AGED = "libraries/hot_cycle.lib"
@@ -185,7 +186,7 @@ def test_adder8_iopath_of_an_input_inverter_against_the_liberty(written, root):
     inputs: its SDF IOPATH equals the Liberty's cell_rise and cell_fall at that slew and the summed input
     capacitance of its loads."""
     folder = written / "sheet" / "hot_cycle"
-    instances = sheetcheck.parse_netlist((folder / "adder8.v").read_text())
+    instances = parse_netlist((folder / "adder8.v").read_text())
     lib_text = (root / AGED).read_text()
     ports = re.compile(r"^(a|b)\[\d\]$|^cin$")
     outputs = {"cout"} | {f"sum[{k}]" for k in range(8)}
@@ -224,7 +225,7 @@ def test_a_swapped_rise_and_fall_in_one_specify_path_is_caught(written, root, tm
     shutil.copytree(written / "sheet" / "hot_cycle", copy)
     shutil.rmtree(copy / "check", ignore_errors=True)
     _, (_, steps) = sheetcheck.adder_paths(root / AGED, copy)
-    cell_of = {i.name: i.cell for i in sheetcheck.parse_netlist((copy / "adder8.v").read_text())}
+    cell_of = {i.name: i.cell for i in parse_netlist((copy / "adder8.v").read_text())}
     inst, pin, out = next((s[0], s[1], s[2]) for s in steps if cell_of[s[0]] == "sky130_fd_sc_hd__nand2_1")
     model = copy / "verilog" / "sky130_fd_sc_hd__nand2_1.v"
     text = model.read_text()
@@ -236,17 +237,16 @@ def test_a_swapped_rise_and_fall_in_one_specify_path_is_caught(written, root, tm
 
 
 def test_path_delay_on_a_hand_netlist():
-    """cin -> inverter u1 -> nand u2 (other input held high) -> cout: rising cin, falling n1 after 10 ps,
-    rising cout 30 ps later plus a 2 ps net; a second path through u3 (20 ps) reaches cout's other nand
-    input later, but the nand output has already risen."""
-    functions = {"inv": {"Y": "!A"}, "nand": {"Y": "!(A&B)"}}
-    nets = [sheetcheck.Instance("inv", "u1", {"A": "cin", "Y": "n1"}),
-            sheetcheck.Instance("nand", "u2", {"A": "n1", "B": "a[0]", "Y": "cout"})]
+    """cin -> inverter u1 -> nand u2 (its other input a[0] held high) -> cout: rising cin, n1 falls 10 ps
+    later, and cout rises 30 ps after that plus a 2 ps net into u2/A, 42 ps in all."""
+    outputs = {"inv": {"Y": ("!A", "")}, "nand": {"Y": ("!(A&B)", "")}}
+    nets = [Instance("inv", "u1", {"A": "cin", "Y": "n1"}),
+            Instance("nand", "u2", {"A": "n1", "B": "a[0]", "Y": "cout"})]
     delays = {("u1", "fall"): 0.010, ("u2", "rise"): 0.030}
     total, steps = sheetcheck.path_delay(
-        nets, functions, lambda inst, pin, out, edge: delays[(inst.name, edge)],
+        nets, outputs, ["a[0]", "cin"], lambda inst, pin, out, edge: delays[(inst.name, edge)],
         lambda driver, load: 0.002 if load == "u2/A" else 0.0, "cin", "cout",
-        {"a": 1, "b": 0, "cin": 0}, {"a": 1, "b": 0, "cin": 1})
+        {"a": 1, "cin": 0}, {"a": 1, "cin": 1})
     assert total == pytest.approx(0.042)
     assert [(s[0], s[3]) for s in steps] == [("u1", "fall"), ("u2", "rise")]
 

@@ -5,7 +5,7 @@ import pytest
 
 from chardrift import timedpaths as tp
 from chardrift.errors import InputError, RunFailed
-from chardrift.sheetcheck import Instance
+from chardrift.netlist import Instance, evaluate
 
 OUTPUTS = {"inv": {"Y": ("!A", "")}, "nand": {"Y": ("!(A&B)", "")}, "tri": {"Z": ("!A", "!TE")}}
 
@@ -90,7 +90,7 @@ def test_a_bus_with_one_enabled_driver_is_known_and_with_none_or_two_is_not():
                  Instance("tri", "d1", {"A": "b", "TE": "e1", "Z": "bus"})]
     values = {n: np.array(v, bool) for n, v in
               {"a": [0, 0, 1, 0], "b": [1, 1, 1, 1], "e0": [1, 0, 0, 1], "e1": [0, 1, 0, 1]}.items()}
-    net, known = tp.evaluate(instances, OUTPUTS, values)
+    net, known = evaluate(instances, OUTPUTS, values)
     assert list(known["bus"]) == [True, True, False, False]
     assert list(net["bus"][:2]) == [True, False]
 
@@ -164,7 +164,7 @@ def test_opensta_ranks_a_false_path_first_and_the_walk_skips_it(root, tmp_path):
     lib = root / "libraries" / "fresh_tt_025C_1v80.lib"
     paths = tp.sta_report(lib, netlist, "false1", 0.122474, 0.00952062, tmp_path / "sta.log")
     from chardrift import liberty
-    from chardrift.sheetcheck import parse_netlist
+    from chardrift.netlist import parse_netlist
     outputs = {c.name: c.outputs for c in liberty.read_cells(lib)}
     instances = parse_netlist(netlist.read_text())
     for edge in ("rise", "fall"):

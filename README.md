@@ -166,7 +166,8 @@ their figures:
 
     chardrift/      package (cli, traps, reference, missions, cetmap, transform, compare, cells,
                     devices, calib, stress, kit, spice, arcs, decks and decks/, char, liberty,
-                    report, checks, verilog, sheet, sheetcheck, pending, limits, repo)
+                    report, checks, verilog, netlist, sheet, sheetcheck, timedpaths, plots, pending,
+                    limits, repo)
     cells/          own SPICE netlists and cells.yaml
     designs/        adder8.v and bus2.v, mapped by the sheet
     tcl/            Yosys and OpenSTA scripts of the sheet
