@@ -106,28 +106,42 @@ def _parser():
                     help="characterise only the aged view (the fresh view is not rewritten)")
 
     k = sub.add_parser("check", help="own checks on written views (aging: aged minus fresh against ngspice; "
-                       "sheet: OpenSTA and Icarus on the sheet's SDF)")
-    k.add_argument("what", choices=("aging", "sheet"), help="the check: aging or sheet")
-    k.add_argument("cells_dir", nargs="?", default=None,
-                   help="cell folder: cells.yaml and the cells' netlists; default cells/ of the package's "
-                        "repository")
-    k.add_argument("--fresh", default=None,
-                   help="fresh Liberty view; aging: default out/fresh_tt_025C_1v80.lib; sheet: optional, its "
-                        "sheet is checked too and the aged-minus-fresh path delay printed")
-    k.add_argument("--lib", default=None, help="sheet: the Liberty view whose sheet is checked (required)")
-    k.add_argument("--out", default="out", help="sheet: the folder that holds sheet/<library>/; default out")
-    k.add_argument("--aged", default="out/hot_cycle.lib",
-                   help="aged Liberty view; default out/hot_cycle.lib")
-    k.add_argument("--view", default="hot_cycle",
-                   help="name of the aged view, whose netlists are in <build>/netlists/<view>; "
-                        "default hot_cycle")
-    k.add_argument("--build", default="build",
-                   help="work folder: of the char runs that wrote the views (aging), of the timed-path "
-                        "runs (sheet); default build")
-    k.add_argument("--jobs", type=int, default=None,
-                   help="ngspice workers, one ngspice process each, " + JOBS.format(default_jobs()))
-    k.add_argument("--cells", default=None,
-                   help="comma-separated subset of cells.yaml (the cells of the views); default every cell")
+                       "sheet: OpenSTA and Icarus on the sheet's SDF, and the timed paths)")
+    checks = k.add_subparsers(dest="what", required=True, metavar="{aging,sheet}")
+    ka = checks.add_parser("aging", help="aged minus fresh delay of a rising arc of every cell against a "
+                           "separate ngspice run (limit 20%%)")
+    ka.add_argument("cells_dir", nargs="?", default=None,
+                    help="cell folder: cells.yaml and the cells' netlists; default cells/ of the package's "
+                         "repository")
+    ka.add_argument("--fresh", default=None,
+                    help="fresh Liberty view; default out/fresh_tt_025C_1v80.lib")
+    ka.add_argument("--aged", default="out/hot_cycle.lib",
+                    help="aged Liberty view; default out/hot_cycle.lib")
+    ka.add_argument("--view", default="hot_cycle",
+                    help="name of the aged view, whose netlists are in <build>/netlists/<view>; "
+                         "default hot_cycle")
+    ka.add_argument("--cells", default=None,
+                    help="comma-separated subset of cells.yaml (the cells of the views); default every cell")
+    ka.add_argument("--build", default="build",
+                    help="work folder of the char runs that wrote the views; default build")
+    ka.add_argument("--jobs", type=int, default=None,
+                    help="ngspice workers, one ngspice process each, " + JOBS.format(default_jobs()))
+
+    ks = checks.add_parser("sheet", help="OpenSTA reads each design back with its SDF, Icarus runs adder8 on "
+                           "the SDF and on the specify delays, and each design's first sensitised path is "
+                           "timed against a transistor-level ngspice run")
+    ks.add_argument("--lib", required=True,
+                    help="the Liberty view whose sheet is checked (e.g. out/hot_cycle.lib); its sheet must "
+                         "have been written by chardrift sheet")
+    ks.add_argument("--fresh", default=None,
+                    help="the fresh Liberty view of the same cells; its sheet is checked too (write it "
+                         "first with chardrift sheet --lib <fresh>), and the aged-minus-fresh path delay is "
+                         "held against ngspice's")
+    ks.add_argument("--out", default="out", help="the folder that holds sheet/<library>/; default out")
+    ks.add_argument("--build", default="build",
+                    help="work folder of the timed-path ngspice runs; default build")
+    ks.add_argument("--jobs", type=int, default=None,
+                    help="ngspice workers, one ngspice process each, " + JOBS.format(default_jobs()))
 
     s = sub.add_parser("sheet", help="Verilog models with specify, the designs mapped by Yosys, and their "
                        "SDF from OpenSTA, under <out>/sheet/<library>/")

@@ -20,16 +20,26 @@ from test_spice import LONG_DECK, end_leftovers, ngspice_in, wait_for_ngspice
 PROGRESS = re.compile(r"^\S.*: \d+ of \d+ points$")
 
 
+def _subparsers(parser):
+    return next((a for a in parser._actions if isinstance(a, argparse._SubParsersAction)), None)
+
+
 def _commands():
-    """name -> subparser, from the parser itself (a new command is walked too)."""
-    p = cli._parser()
-    sub = next(a for a in p._actions if isinstance(a, argparse._SubParsersAction))
-    return dict(sub.choices)
+    """name -> subparser, from the parser itself (a new command is walked too); a command with
+    commands of its own (check) gives one entry each, named "check aging"."""
+    out = {}
+    for name, sp in _subparsers(cli._parser()).choices.items():
+        inner = _subparsers(sp)
+        if inner is None:
+            out[name] = sp
+        else:
+            out.update({f"{name} {what}": isp for what, isp in inner.choices.items()})
+    return out
 
 
 def _argv(name, parser, *extra):
     """A command line of `name` with a placeholder for each positional and required option."""
-    argv = [name]
+    argv = name.split()
     for a in parser._actions:
         if not a.option_strings:
             argv.append(a.choices[0] if a.choices else "x")
@@ -47,7 +57,7 @@ def _with_option(option):
 
 def test_every_option_of_every_command_has_help():
     commands = _commands()
-    assert {"mission", "compare", "char", "check", "sheet"} <= set(commands)
+    assert {"mission", "compare", "char", "check aging", "check sheet", "sheet"} <= set(commands)
     for name, sp in commands.items():
         for a in sp._actions:
             label = a.option_strings[0] if a.option_strings else a.dest
@@ -55,11 +65,31 @@ def test_every_option_of_every_command_has_help():
 
 
 def test_every_command_has_help():
-    p = cli._parser()
-    sub = next(a for a in p._actions if isinstance(a, argparse._SubParsersAction))
-    helps = {c.dest: c.help for c in sub._choices_actions}
-    assert set(helps) == set(_commands())
+    helps = {}
+    for name, sp in _subparsers(cli._parser()).choices.items():
+        outer = _subparsers(cli._parser())
+        helps[name] = next(c.help for c in outer._choices_actions if c.dest == name)
+        inner = _subparsers(sp)
+        if inner is not None:
+            helps.update({f"{name} {c.dest}": c.help for c in inner._choices_actions})
+    assert set(_commands()) <= set(helps)
     assert all(h and h.strip() for h in helps.values())
+
+
+def test_each_check_lists_only_its_own_options():
+    aging = {a.option_strings[0] if a.option_strings else a.dest for a in _commands()["check aging"]._actions}
+    sheet = {a.option_strings[0] if a.option_strings else a.dest for a in _commands()["check sheet"]._actions}
+    assert {"--aged", "--view", "--cells", "cells_dir"} <= aging and not {"--lib", "--out"} & aging
+    assert {"--lib", "--out"} <= sheet and not {"--aged", "--view", "--cells", "cells_dir"} & sheet
+    args = cli._parser().parse_args(["check", "sheet", "--lib", "x.lib"])
+    assert (args.what, args.lib) == ("sheet", "x.lib")
+
+
+def test_an_option_of_the_other_check_is_argparse_exit_2(capsys):
+    with pytest.raises(SystemExit) as e:
+        cli.main(["check", "sheet", "--lib", "x.lib", "--aged", "y.lib"])
+    assert e.value.code == 2
+    assert "unrecognized arguments: --aged y.lib" in capsys.readouterr().err
 
 
 def test_help_names_the_values_and_defaults():
@@ -76,7 +106,7 @@ def test_help_names_the_values_and_defaults():
 @pytest.mark.parametrize("cpus", [{2}, {0, 3, 4}])
 def test_jobs_help_gives_the_default_of_this_process(monkeypatch, cpus):
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(cpus))
-    for command in ("compare", "char", "check"):
+    for command in ("compare", "char", "check aging", "check sheet"):
         jobs = {a.dest: a.help for a in _commands()[command]._actions}["jobs"]
         assert f"(its affinity, {len(cpus)} here)" in jobs, (command, jobs)
 
@@ -114,10 +144,10 @@ def test_no_numpy_repr_in_messages():
 # ---- option values ----------------------------------------------------------------------------------
 
 def test_jobs_is_on_every_command_that_runs_workers():
-    assert set(_with_option("--jobs")) == {"compare", "char", "check", "sheet"}
+    assert set(_with_option("--jobs")) == {"compare", "char", "check aging", "check sheet", "sheet"}
 
 
-@pytest.mark.parametrize("command", ["compare", "char", "check", "sheet"])
+@pytest.mark.parametrize("command", ["compare", "char", "check aging", "check sheet", "sheet"])
 @pytest.mark.parametrize("jobs", ["0", "-1"])
 def test_jobs_below_one_is_exit_2_naming_jobs(capsys, command, jobs):
     argv = _argv(command, _commands()[command], "--jobs", jobs)
@@ -127,7 +157,7 @@ def test_jobs_below_one_is_exit_2_naming_jobs(capsys, command, jobs):
     assert len(err.splitlines()) == 1
 
 
-@pytest.mark.parametrize("command", ["compare", "char", "check"])
+@pytest.mark.parametrize("command", ["compare", "char", "check aging", "check sheet"])
 def test_one_job_and_no_jobs_pass_the_check(command):
     sp = _commands()[command]
     for extra in (["--jobs", "1"], []):
@@ -136,7 +166,7 @@ def test_one_job_and_no_jobs_pass_the_check(command):
     assert cli._parser().parse_args(_argv(command, sp)).jobs is None
 
 
-@pytest.mark.parametrize("command", ["compare", "char", "check"])
+@pytest.mark.parametrize("command", ["compare", "char", "check aging", "check sheet"])
 @pytest.mark.parametrize("jobs", ["x", "1.5", ""])
 def test_jobs_not_an_integer_is_argparse_exit_2(capsys, command, jobs):
     with pytest.raises(SystemExit) as e:
@@ -196,12 +226,12 @@ def test_interrupt_is_one_line_and_exit_130(capsys, monkeypatch):
     assert cap.err == "chardrift: interrupted\n" and cap.out == ""
 
 
-@pytest.mark.parametrize("command", ["char", "check"])
+@pytest.mark.parametrize("command", ["char", "check aging"])
 def test_sigterm_is_exit_143_for_the_ngspice_commands(capsys, monkeypatch, command):
     """The TERM is sent to this process only once the handler is seen in place (a missing handler
     fails the test instead of ending it); afterwards the handler before is back."""
     import importlib
-    module = importlib.import_module({"char": "chardrift.char", "check": "chardrift.checks"}[command])
+    module = importlib.import_module({"char": "chardrift.char", "check aging": "chardrift.checks"}[command])
     before = signal.getsignal(signal.SIGTERM)
 
     def terminated(args):
@@ -210,7 +240,7 @@ def test_sigterm_is_exit_143_for_the_ngspice_commands(capsys, monkeypatch, comma
         time.sleep(30)
         raise AssertionError("no Terminated within 30 s of the signal")
 
-    monkeypatch.setattr(module, f"cmd_{command}", terminated)
+    monkeypatch.setattr(module, f"cmd_{command.split()[0]}", terminated)
     assert cli.main(_argv(command, _commands()[command])) == 143
     cap = capsys.readouterr()
     assert cap.err == "chardrift: terminated\n" and cap.out == ""
