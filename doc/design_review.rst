@@ -222,6 +222,44 @@ Third review: after the own cells
      - measured: corners 779 s, sheets with the plots 668 s, check sheet with the timed paths 82 s of
        CPU; the total misses its goal (``bench:ci_cpu``) (run: ``.ci/run`` at commit 610e53e)
 
+Fourth review: the phase-space table and SG13G2
+-----------------------------------------------
+
+These findings are on the next release. Each row stays "open" until the issue that builds its part
+lands; the part stands on signoff/pending as ``plan:phase_space`` (P1, P2, P5) or ``plan:sg13g2``
+(P3, P4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - finding
+     - test or run
+     - result
+   * - P1 the table's budget did not add up
+     - planned: the projection solves delta and R' by a secant or Newton iteration with a fixed count;
+       entries computed on demand and kept in ``build/pslut/<trap set>.npz``; ``chardrift pslut build``
+       fills the grid, and both paths give the same entry; the full build's CPU time in doc/bench.md
+     - open (``plan:phase_space``)
+   * - P2 duties 0 and 1 fell outside the table
+     - planned: duty 1 a table duty, duty 0 stepped exactly in the family (R' = R + 600 s); tests at
+       duties 0, 0.005, 0.995 and 1; the usage example a 10-minute mission at T0
+     - open (``plan:phase_space``)
+   * - P3 every SG13G2 aged run would exit 2
+     - planned: the stress voltage belongs to the trap set; missions name none, and one that does
+       must equal its trap set's (exit 2 otherwise, tested)
+     - open (``plan:sg13g2``)
+   * - P4 the sky130 device derivation did not carry over
+     - planned: every PSP instance's delvto rewritten (a test counts the rewritten lines against the
+       instance lines), the include made absolute, a bare ``.ends`` read; the sign of dvt and the
+       calibration bracket per kit, with a per-kit test that a positive shift lowers abs(Id)
+     - open (``plan:sg13g2``)
+   * - P5 the Nelder-Mead objective was unbounded and unordered
+     - planned: the simplex works on k - 1 gap variables mapped to sorted duties strictly inside
+       (1%, 99%) by a softmax and a cumulative sum; a test that every evaluated set at k = 12 is sorted
+       and inside
+     - open (``plan:phase_space``)
+
 Cases raised against the revised plan
 -------------------------------------
 
