@@ -1,6 +1,8 @@
 """Cells: cells.yaml (pins, function, grid source, area) and each cell's own SPICE netlist."""
 
+import functools
 import itertools
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,6 +29,8 @@ class Device:
     b: str
     params: str
     line: int
+    w: float = None    # um, from params once parse_netlist has checked them
+    l: float = None
 
 
 @dataclass
@@ -50,65 +54,196 @@ class Cell:
         return [d for d in self.devices if d.kind == "p"]
 
 
-# ---- boolean functions in Liberty syntax: ! & | ^ ( ) and juxtaposition-free names ----------
+# ---- Liberty functions ------------------------------------------------------------------------
+
+PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+NESTING_LIMIT = 32
+
 
 def _tokens(expr):
-    return re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!&|^()']|\S", expr)
+    return re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[0-9]+|[!'&*|+^()]|\S", expr)
+
+
+class Function:
+    """A Liberty function parsed once. Call it with {pin: 0 or 1} or {pin: numpy bool array}; a
+    pin it names that the mapping lacks raises ValueError. The text is never run as code."""
+
+    def __init__(self, text):
+        self.text = text
+        self.pins = set()
+        tree = _Parser(text, self.pins).parse()
+        self._run = _compile(tree)
+        self._verilog = _verilog(tree)
+
+    def __call__(self, values):
+        missing = sorted(self.pins - set(values))
+        if missing:
+            raise ValueError(f"unknown pin {missing[0]!r} in {self.text!r}")
+        return self._run(values)
+
+    def verilog(self):
+        """The function as a Verilog expression, every operation in brackets (A&B^C is (A & (B ^ C)))."""
+        return self._verilog
+
+    def __repr__(self):
+        return f"Function({self.text!r})"
+
+
+class _Parser:
+    """Recursive descent over Liberty's operators into a tree of tuples: ("pin", name), ("constant",
+    bool), ("not", node), and ("and" | "or" | "xor", [node, ...]). Binding, tightest first: ! and the
+    postfix ', then ^, then AND (& * or a space between operands), then OR (| +). This is the order
+    OpenSTA reads (A&B^C is A&(B^C)), so a function means here what it means in timing."""
+
+    def __init__(self, text, pins):
+        self.text = text
+        self.tokens = _tokens(text)
+        self.pos = 0
+        self.pins = pins
+
+    def peek(self):
+        return self.tokens[self.pos] if self.pos < len(self.tokens) else None
+
+    def take(self):
+        token = self.peek()
+        self.pos += 1
+        return token
+
+    def fail(self, what):
+        return ValueError(f"{what} in {self.text!r}")
+
+    def parse(self):
+        node = self.disjunction(0)
+        if self.peek() is not None:
+            raise self.fail(f"unexpected {self.peek()!r}")
+        return node
+
+    def disjunction(self, depth):
+        terms = [self.conjunction(depth)]
+        while self.peek() in ("|", "+"):
+            self.take()
+            terms.append(self.conjunction(depth))
+        return _group("or", terms)
+
+    def conjunction(self, depth):
+        terms = [self.exclusive(depth)]
+        while True:
+            token = self.peek()
+            if token in ("&", "*"):
+                self.take()
+            elif not self.starts_operand(token):
+                break
+            terms.append(self.exclusive(depth))
+        return _group("and", terms)
+
+    def exclusive(self, depth):
+        terms = [self.operand(depth)]
+        while self.peek() == "^":
+            self.take()
+            terms.append(self.operand(depth))
+        return _group("xor", terms)
+
+    @staticmethod
+    def starts_operand(token):
+        return token is not None and (token in ("!", "(", "0", "1") or PIN_NAME.fullmatch(token) is not None)
+
+    def operand(self, depth):
+        # a hostile text could nest far enough to exhaust Python's stack, so the depth is capped
+        if depth > NESTING_LIMIT:
+            raise self.fail(f"nested deeper than {NESTING_LIMIT}")
+        token = self.take()
+        if token == "!":
+            node = ("not", self.operand(depth + 1))
+        elif token == "(":
+            node = self.disjunction(depth + 1)
+            if self.take() != ")":
+                raise self.fail("unbalanced parenthesis")
+        elif token in ("0", "1"):
+            node = ("constant", token == "1")
+        elif token is not None and PIN_NAME.fullmatch(token):
+            self.pins.add(token)
+            node = ("pin", token)
+        elif token is None:
+            raise self.fail("an operand is missing at the end")
+        else:
+            raise self.fail(f"unexpected {token!r}")
+        inversions = 0
+        while self.peek() == "'":
+            self.take()
+            inversions += 1
+        return ("not", node) if inversions % 2 else node
+
+
+def _group(kind, terms):
+    return terms[0] if len(terms) == 1 else (kind, terms)
+
+
+# evaluation and Verilog text of a tree
+
+OPERATORS = {"and": lambda a, b: a & b, "or": lambda a, b: a | b, "xor": lambda a, b: a ^ b}
+VERILOG_OPERATORS = {"and": " & ", "or": " | ", "xor": " ^ "}
+
+
+def _compile(node):
+    kind, body = node
+    if kind == "pin":
+        return lambda values: values[body]
+    if kind == "constant":
+        return lambda values: body
+    if kind == "not":
+        inner = _compile(body)
+        return lambda values: inner(values) ^ True
+    terms = [_compile(term) for term in body]
+    operator = OPERATORS[kind]
+
+    def run(values):
+        out = terms[0](values)
+        for term in terms[1:]:
+            out = operator(out, term(values))
+        return out
+    return run
+
+
+def _verilog(node):
+    kind, body = node
+    if kind == "pin":
+        return body
+    if kind == "constant":
+        return "1'b1" if body else "1'b0"
+    if kind == "not":
+        inner = _verilog(body)
+        # ~~A is not in the Verilog grammar (a unary operator takes a primary), so a double
+        # inversion keeps its brackets
+        return f"~({inner})" if body[0] == "not" else f"~{inner}"
+    return "(" + VERILOG_OPERATORS[kind].join(_verilog(term) for term in body) + ")"
+
+
+def function(text):
+    """The parsed Function of a Liberty function text; a garbled text raises ValueError."""
+    if not isinstance(text, str):
+        raise ValueError(f"expected a Liberty expression, not {text!r}")
+    return _parsed(text)
+
+
+@functools.lru_cache(maxsize=None)
+def _parsed(text):
+    return Function(text)
+
+
+def function_of(text, pins):
+    """function(text), which must name only the given pins."""
+    parsed = function(text)
+    unknown = sorted(parsed.pins - set(pins))
+    if unknown:
+        raise ValueError(f"{unknown[0]!r} is not a pin of the cell, in {text!r}")
+    return parsed
 
 
 def evaluate(expr, values):
-    """Value (0/1) of a Liberty function for a dict of pin values; raises ValueError if garbled."""
-    toks = _tokens(expr)
-    pos = [0]
-
-    def peek():
-        return toks[pos[0]] if pos[0] < len(toks) else None
-
-    def take():
-        t = peek()
-        pos[0] += 1
-        return t
-
-    def primary():
-        t = take()
-        if t == "!":
-            return 1 - primary()
-        if t == "(":
-            v = orx()
-            if take() != ")":
-                raise ValueError(f"unbalanced parenthesis in {expr!r}")
-            return v
-        if t is None or not re.match(r"[A-Za-z_]", t):
-            raise ValueError(f"unexpected {t!r} in {expr!r}")
-        if t not in values:
-            raise ValueError(f"unknown pin {t!r} in {expr!r}")
-        return int(values[t])
-
-    def andx():
-        v = primary()
-        while peek() == "&":
-            take()
-            v = v & primary()
-        return v
-
-    def xorx():
-        v = andx()
-        while peek() == "^":
-            take()
-            v = v ^ andx()
-        return v
-
-    def orx():
-        v = xorx()
-        while peek() == "|":
-            take()
-            v = v | xorx()
-        return v
-
-    v = orx()
-    if peek() is not None:
-        raise ValueError(f"trailing {peek()!r} in {expr!r}")
-    return v
+    """Value (0 or 1) of a Liberty function (text or Function) for a dict of pin values; raises
+    ValueError if the function is garbled or names a pin that values lacks."""
+    parsed = expr if isinstance(expr, Function) else function(expr)
+    return int(parsed({pin: 1 if value else 0 for pin, value in values.items()}))
 
 
 def vectors(inputs):
@@ -118,6 +253,66 @@ def vectors(inputs):
 
 
 # ---- netlists ------------------------------------------------------------------------------
+
+NUMBER = re.compile(r"[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?")
+
+# instance parameters of the derived devices (their kit subcircuits' own); ngspice ignores any
+# other name on a subcircuit instance without a word, so a misspelt one is refused here
+DEVICE_PARAMS = {"w", "l", "mult", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"}
+
+
+def device_params(path, line, fields):
+    """{name: value} of an instance line's name=number fields (names in lower case). Every device needs
+    exactly one positive w= and l= (um); a blank, garbled, repeated or unknown parameter fails."""
+    device = fields[0]
+    params = {}
+    for token in fields[1:]:
+        if "=" not in token:
+            continue
+        key, _, value = token.partition("=")
+        key = key.lower()
+        where = f"{device}.{key or token}"
+        if not key:
+            raise InputError(path, line, where, f"{token!r} is not name=number (no spaces around =)")
+        if key == "dvt":
+            raise InputError(path, line, where, "dvt is set by chardrift char, not in the netlist")
+        if key not in DEVICE_PARAMS:
+            raise InputError(path, line, where,
+                             f"not a parameter of the derived devices ({', '.join(sorted(DEVICE_PARAMS))})")
+        if key in params:
+            raise InputError(path, line, where, "given twice")
+        if not value:
+            raise InputError(path, line, where, "blank; a number is needed")
+        if not NUMBER.fullmatch(value):
+            raise InputError(path, line, where, f"{value!r} is not a number")
+        number = float(value)
+        if not math.isfinite(number):
+            raise InputError(path, line, where, f"{value!r} is not a finite number")
+        params[key] = number
+    for key in ("w", "l"):
+        if key not in params:
+            raise InputError(path, line, f"{device}.{key}", f"missing; every device needs {key}= (um)")
+        if not params[key] > 0:
+            raise InputError(path, line, f"{device}.{key}", f"{params[key]:g} um is not positive")
+    return params
+
+
+def _device(path, line, fields):
+    nodes = [t for t in fields[1:] if "=" not in t]
+    if len(nodes) != 5:
+        raise InputError(path, line, fields[0], "expected d g s b, a device name and name=number parameters "
+                         "(no spaces around =)")
+    d, g, s, b, model = nodes
+    if model == PFET:
+        kind = "p"
+    elif model == NFET:
+        kind = "n"
+    else:
+        raise InputError(path, line, fields[0], f"device {model} is not {PFET} or {NFET}")
+    params = device_params(path, line, fields)
+    return Device(fields[0], kind, d, g, s, b, " ".join(t for t in fields[1:] if "=" in t), line,
+                  params["w"], params["l"])
+
 
 def parse_netlist(path, name):
     text = Path(path).read_text()
@@ -148,20 +343,7 @@ def parse_netlist(path, name):
             raise InputError(path, n, "line", "continuation lines are not used in cell netlists")
         f = line.split()
         if f[0][0] in "Xx":
-            model = [t for t in f[1:] if "=" not in t]
-            if len(model) != 5:
-                raise InputError(path, n, f[0], "expected d g s b and a device name")
-            d, g, s, b, dev = model
-            if dev == PFET:
-                kind = "p"
-            elif dev == NFET:
-                kind = "n"
-            else:
-                raise InputError(path, n, f[0], f"device {dev} is not {PFET} or {NFET}")
-            params = " ".join(t for t in f[1:] if "=" in t)
-            if re.search(r"\bdvt\s*=", params):
-                raise InputError(path, n, f[0], "dvt is set by chardrift char, not in the netlist")
-            devices.append(Device(f[0], kind, d, g, s, b, params, n))
+            devices.append(_device(path, n, f))
         else:
             raise InputError(path, n, f[0], "only subcircuit instances of the derived devices")
     if ports is None:
@@ -206,8 +388,7 @@ def load_cells(cells_dir, only=None):
                 raise InputError(net, 0, f".subckt {name}", f"port {p} missing")
         for out_pin, fn in spec["outputs"].items():
             try:
-                for v in vectors(spec["inputs"]):
-                    evaluate(fn, v)
+                function_of(fn, spec["inputs"])
             except ValueError as e:
                 raise InputError(path, 0, f"cells.{name}.outputs.{out_pin}", str(e))
         ts = spec.get("three_state", False)
@@ -220,8 +401,7 @@ def load_cells(cells_dir, only=None):
             if len(spec["outputs"]) != 1:
                 raise InputError(path, 0, f"cells.{name}.three_state", "a three-state cell has one output")
             try:
-                for v in vectors(spec["inputs"]):
-                    evaluate(ts, v)
+                function_of(ts, spec["inputs"])
             except ValueError as e:
                 raise InputError(path, 0, f"cells.{name}.three_state", str(e))
         disable = spec.get("disable", {}) or {}

@@ -10,6 +10,8 @@ derate table and report, each written whole under its final name.
 
 import dataclasses
 import resource
+import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -45,6 +47,36 @@ class CellResult:
 
 # ---- running ----------------------------------------------------------------------------------
 
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def counted(tasks, label, what):
+    """The tasks, each printing `<label>: <what> <done> of <total>` to stderr when it finishes."""
+    tasks = list(tasks)
+    lock, done = threading.Lock(), [0]
+
+    def wrap(task):
+        def run(folder):
+            out = task(folder)
+            with lock:
+                done[0] += 1
+                progress(f"{label}: {what} {done[0]} of {len(tasks)}")
+            return out
+        return run
+    return [wrap(t) for t in tasks]
+
+
+class CountedPool:
+    """A pool whose map reports each finished task (for the calibration, whose tasks calib builds)."""
+
+    def __init__(self, pool, label, what):
+        self.pool, self.label, self.what = pool, label, what
+
+    def map(self, tasks, **options):
+        return self.pool.map(counted(tasks, self.label, self.what), **options)
+
+
 class Ops(NamedTuple):
     leak: list      # [(input vector, i(VVPWR), i(VVPB))]: leakage, output open
     points: list    # [stress.OpPoint]: the vectors that decide stress (with `bus` for three-state)
@@ -76,7 +108,7 @@ def run_ops(pool, cell_list, view, corner, netlists, models_lines, devices_path)
                     points.append(point)
             return Ops(leak, points)
         tasks.append(task)
-    return dict(zip([c.name for c in cell_list], pool.map(tasks)))
+    return dict(zip([c.name for c in cell_list], pool.map(counted(tasks, f"char {view}", "operating points, cell"))))
 
 
 def leakage_states(cell, ops, vdd):
@@ -124,15 +156,11 @@ class Shift:
 
 
 def device_size(cell, dev):
-    """(w, l) in um from the instance line of a device."""
-    vals = {}
-    for tok in dev.params.split():
-        k, _, v = tok.partition("=")
-        vals[k.lower()] = v
-    try:
-        return float(vals["w"]), float(vals["l"])
-    except (KeyError, ValueError):
-        raise InputError(cell.netlist, dev.line, dev.name, "needs numeric w= and l= (um)") from None
+    """(w, l) in um of a device, as cells.parse_netlist checked them."""
+    if dev.w is None or dev.l is None:
+        params = cellmod.device_params(cell.netlist, dev.line, [dev.name, *dev.params.split()])
+        return params["w"], params["l"]
+    return dev.w, dev.l
 
 
 def last_period_shift(traps, mission, age_s, seed, method="trap"):
@@ -141,10 +169,7 @@ def last_period_shift(traps, mission, age_s, seed, method="trap"):
     from . import missions, reference, transform
     m = missions.with_age(mission, age_s) if age_s is not None else mission
     tr = reference.trap_trace(traps, m, seed=seed) if method == "trap" else transform.cet_trace(traps, m, method)
-    stressed = np.nonzero(tr.stress == 1)[0]
-    if len(stressed) == 0:
-        raise RunFailed(f"mission {mission.name}: no stress half before the age")
-    return float(tr.dvth_mV[stressed[-1]]), float(tr.dvth_mV[-1])
+    return float(tr.dvth_mV[reference.last_stress_point(tr, mission.name)]), float(tr.dvth_mV[-1])
 
 
 def duty_mission(mission, flags):
@@ -228,6 +253,18 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                  levels=None):
     """Characterise one view; dvts maps cell -> {device: dvt volts}. Returns CellResults."""
     levels = levels or kit_levels()
+    grids, meta, cell_groups = {}, [], {}
+    for cell in cell_list:
+        i1, i2 = grids[cell.name] = grid_of(cell, corner.name)
+        groups = cell_groups[cell.name] = arc_groups(cell)
+        for gi, g in enumerate(groups):
+            for state, in_edge, out_edge, kind in group_arcs(cell, g):
+                meta.append((cell, gi, Arc(g.out, g.pin, state, in_edge, out_edge, kind),
+                             arc_points(kind, i1, i2)))
+    label = f"char {view}"
+    progress(f"{label}: 0 of {sum(len(m[3]) for m in meta)} points "
+             f"({'operating points and probes' if ops is None else 'probes'} first)")
+
     netlists = {}
     for cell in cell_list:
         path = netlist_path(build, view, cell)
@@ -236,16 +273,12 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
         netlists[cell.name] = path
     if ops is None:
         ops = run_ops(pool, cell_list, view, corner, netlists, models_lines, devices_path)
-    results, tasks, meta, cell_groups = {}, [], [], {}
+
+    results, tasks = {}, []
     for cell in cell_list:
-        i1, i2 = grid_of(cell, corner.name)
+        i1, i2 = grids[cell.name]
         res = CellResult(cell, i1, i2, leakage=leakage_states(cell, ops[cell.name], corner.vdd))
         results[cell.name] = res
-        groups = cell_groups[cell.name] = arc_groups(cell)
-        for gi, g in enumerate(groups):
-            for state, in_edge, out_edge, kind in group_arcs(cell, g):
-                meta.append((cell, gi, Arc(g.out, g.pin, state, in_edge, out_edge, kind),
-                             arc_points(kind, i1, i2)))
         # pin capacitance: the largest over the pin's side states, middle slew, smallest load
         cap_pins = list(cell.inputs) + (list(cell.outputs) if cell.three_state else [])
         for pin in cap_pins:
@@ -291,7 +324,7 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                 out.append((c, max(dly, 0.0) + slw, max(dly, 1e-3)))
             return out
         probe_tasks.append(probe_task)
-    probes = pool.map(probe_tasks)
+    probes = pool.map(counted(probe_tasks, label, "probes, arc"))
 
     for k, (cell, gi, arc, grid_pts) in enumerate(meta):
         for c0 in range(0, len(grid_pts), CHUNK_POINTS):
@@ -307,7 +340,7 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                 return ("delay", k, vals)
             tasks.append((len(chunk), dtask, len(chunk)))
     tasks.sort(key=lambda t: -t[0])     # longest first
-    outs = pool.map([t for _, t, _ in tasks], label=f"char {view}", weights=[w for _, _, w in tasks])
+    outs = pool.map([t for _, t, _ in tasks], label=label, weights=[w for _, _, w in tasks])
 
     raw = {}
     for o in outs:
@@ -384,18 +417,40 @@ def _internal_energy(qdd, ia, ib, tstop, vdd, cload, out_edge):
 
 
 def _command(args):
-    """The command that makes this view (worker count and --aged-only do not change it)."""
-    cmd = f"chardrift char {args.cells_dir}"
+    """The command that makes this view (worker count and --aged-only do not change it), its files
+    named relative to the repository."""
+    from .repo import repo_path
+    cmd = f"chardrift char {repo_path(args.cells_dir)}"
     if args.cells:
         cmd += f" --cells {args.cells}"
     if args.mission:
-        cmd += f" --mission {args.mission}"
+        mission = repo_path(args.mission) if Path(args.mission).is_file() else args.mission
+        cmd += f" --mission {mission}"
         if args.age:
             cmd += f" --age {args.age}"
         cmd += f" --method {args.method} --corner {args.corner} --seed {args.seed}"
         if args.traps:
-            cmd += f" --traps {args.traps}"
+            cmd += f" --traps {repo_path(args.traps)}"
     return cmd
+
+
+def aged_comment(view, mission, method, age_s, traps, seed, corner, shifts, notes, command):
+    """The header comment of an aged view."""
+    from . import missions
+    from .limits import MV_LIMIT
+    from .repo import repo_path
+    driven = ("the trap reference" if method == "trap" else
+              f"the CET map ({method}), each within {MV_LIMIT:g} mV of the trap reference")
+    lines = [f"aged view {view}: mission {mission.name}, age {age_s:g} s ({missions.age_text(age_s)}), "
+             f"method {method}",
+             f"trap set {repo_path(traps.path)}, seed {seed}, corner {corner.name}",
+             f"every PMOS carries the shift of {driven} at its own stress duty, at the end of the",
+             "last stress half before the age (the peak of the last period); its dvt is calibrated so",
+             "that its constant-current threshold moves by that shift (chardrift.calib)",
+             "cell device: stress duty, dVth at the end of the last stress half / at the age (mV), dvt (V)"]
+    lines += [f"  {r.cell} {r.device}: {r.duty:.6f}, {r.dvth_mV:.6f} / {r.dvth_age_mV:.6f}, {r.dvt_V:.6e}"
+              for r in shifts]
+    return lines + list(notes) + ["generated by: " + command]
 
 
 def fresh_matches(path, cell_list, corner=None):
@@ -427,7 +482,7 @@ def traps_tag(path):
 
 def cmd_char(args):
     from . import missions
-    from .liberty import write_liberty, derate_rows, derate_csv, tables_from_liberty, TIMING_TABLES
+    from .liberty import cell_limits, write_liberty, derate_rows, derate_csv, tables_from_liberty, TIMING_TABLES
     from .report import report_md, withheld_md
     from .limits import MV_LIMIT
     t_start = time.time()
@@ -439,6 +494,9 @@ def cmd_char(args):
     corner = KIT_CORNER if args.corner in ("kit", kit.KIT_CORNER) else kit.corner(args.corner)
     header = kit.kit_header(kit.kit_liberty(corner.name))
     levels = kit.levels(header)
+    limits = kit.kit_limits(cell_list, kit.kit_liberty(corner.name))
+    for cell in cell_list:
+        cell_limits(limits, cell, *grid_of(cell, corner.name))        # before any run
     mission = traps = None
     age_s = None
     age_tag = tag = ""
@@ -482,10 +540,12 @@ def cmd_char(args):
     written = []
     if fresh is not None:
         write_atomic(out / f"{fresh_view}.lib",
-                     write_liberty(fresh_view, corner, header, fresh,
+                     write_liberty(fresh_view, corner, header, fresh, limits,
                                    comment=[f"fresh view at {corner.name}", "generated by: " + _command(args)]))
         print(f"wrote {out / f'{fresh_view}.lib'}", flush=True)
     if mission is not None:
+        progress(f"char {view}: {'operating points of the fresh view, ' if fresh_ops is None else ''}"
+                 "stress duties, shifts and their calibration first")
         if fresh_ops is None:
             fresh_netlists = {}
             for cell in cell_list:
@@ -506,26 +566,16 @@ def cmd_char(args):
                       f"{MV_LIMIT:g} mV of the trap reference; nothing written under its name "
                       f"(see {out / f'withheld_{view}.md'})")
                 return 1
-        dvts = calibrate_shifts(cell_list, shifts, corner, build, devices_path, models_lines, pool)
+        dvts = calibrate_shifts(cell_list, shifts, corner, build, devices_path, models_lines,
+                                CountedPool(pool, f"char {view}", "calibration, size and shift"))
         aged, _ = characterise(cell_list, view, corner, dvts, build, pool, models_lines, devices_path,
                                levels=levels)
         hot = extrapolated(mission)
-        driven = ("the trap reference" if args.method == "trap" else
-                  f"the CET map ({args.method}), each within {MV_LIMIT:g} mV of the trap reference")
-        comment = [f"aged view {view}: mission {mission.name}, age {age_s:g} s ({missions.age_text(age_s)}), "
-                   f"method {args.method}",
-                   f"trap set {traps.path}, seed {args.seed}, corner {corner.name}",
-                   f"every PMOS carries the shift of {driven} at its own stress duty, at the end of the",
-                   "last stress half before the age (the peak of the last period); its dvt is calibrated so",
-                   "that its constant-current threshold moves by that shift (chardrift.calib)",
-                   "cell device: stress duty, dVth at the end of the last stress half / at the age (mV), dvt (V)"]
-        comment += [f"  {r.cell} {r.device}: {r.duty:.6f}, {r.dvth_mV:.6f} / {r.dvth_age_mV:.6f}, {r.dvt_V:.6e}"
-                    for r in shifts]
         notes = [n for n in (EXTRAPOLATION_NOTE if hot else None,
                              stress_note(mission.stress_voltage_V, corner.vdd)) if n]
-        comment += notes
-        comment.append("generated by: " + _command(args))
-        lib_aged = write_liberty(view, corner, header, aged, comment=comment)
+        comment = aged_comment(view, mission, args.method, age_s, traps, args.seed, corner, shifts, notes,
+                               _command(args))
+        lib_aged = write_liberty(view, corner, header, aged, limits, comment=comment)
         ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
         fresh_for_derate = fresh
@@ -535,7 +585,7 @@ def cmd_char(args):
         npts = sum(len(arc_points(kind, r.index_1, r.index_2))
                    for r in aged for g, _ in r.groups for _, _, _, kind in group_arcs(r.cell, g))
         rep = report_md(view, mission, args.method, age_s, corner, traps, args.seed, shifts,
-                        hot, cpu, time.time() - t_start, npts * (2 if fresh is not None else 1),
+                        hot, cpu, time.time() - t_start, npts * (2 if fresh is not None else 1), rows,
                         [c.name for c in cell_list if c.three_state], notes[1:] if hot else notes)
         write_atomic(out / f"{view}.lib", lib_aged)
         written.append(out / f"{view}.lib")

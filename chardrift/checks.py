@@ -54,16 +54,18 @@ class AgingRow:
         return e == e and abs(e) <= AGING_LIMIT
 
 
-def _sim_delay(cell, group, netlist, folder, name, slew, load, corner, models_lines, devices_path):
-    """50% delay (ns) of the group's rising output in the slowest of the group's side states (one
-    ngspice process a state), as char takes the slowest state at each point of cell_rise."""
+def _sim_delay(cell, group, netlist, folder, name, slew, load, corner, models_lines, devices_path,
+               out_edge="rise", levels=None):
+    """50% delay (ns) of the group's output edge in the slowest of the group's side states (one
+    ngspice process a state), as char takes the slowest state at each point of a table."""
     worst = None
-    in_edge = "rise" if group.sense == "positive_unate" else "fall"
+    other = {"rise": "fall", "fall": "rise"}[out_edge]
+    in_edge = out_edge if group.sense == "positive_unate" else other
     for k, state in enumerate(group.states):
-        arc = arcs.Arc(group.out, group.pin, state, in_edge, "rise")
+        arc = arcs.Arc(group.out, group.pin, state, in_edge, out_edge)
         probe = ((load * 0.5, 0.05), (load * 2.0, 1.0))
         deck = decks.delay_deck(cell, arc, name, corner, netlist, models_lines, devices_path,
-                               [("0_0", slew, load)], probe, finer=FINER)
+                               [("0_0", slew, load)], probe, finer=FINER, levels=levels)
         vals = decks.run_delay_deck(folder, f"{name}_{k}", deck, 1)
         if set(vals) != {"0_0"}:
             raise RunFailed(f"point 0_0 missing from {sorted(vals)}", Path(folder) / f"{name}_{k}.sp")

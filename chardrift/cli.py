@@ -127,9 +127,10 @@ def _parser():
     ka.add_argument("--jobs", type=int, default=None,
                     help="ngspice workers, one ngspice process each, " + JOBS.format(default_jobs()))
 
-    ks = checks.add_parser("sheet", help="OpenSTA reads each design back with its SDF, Icarus runs adder8 on "
-                           "the SDF and on the specify delays, and each design's first sensitised path is "
-                           "timed against a transistor-level ngspice run")
+    ks = checks.add_parser("sheet", help="OpenSTA reads each design back with its SDF; Icarus runs adder8 on "
+                           "the SDF's typical values and on the specify delays against the sum along the "
+                           "path, and with -Tmax against OpenSTA's arrival of the same path; each design's "
+                           "first sensitised path is timed against a transistor-level ngspice run")
     ks.add_argument("--lib", required=True,
                     help="the Liberty view whose sheet is checked (e.g. out/hot_cycle.lib); its sheet must "
                          "have been written by chardrift sheet")

@@ -1,4 +1,4 @@
-"""The process kit as read at run time: model section of a corner, cell Liberty header and grids.
+"""The process kit as read at run time: model section of a corner, cell Liberty header, grids and limits.
 
 Nothing here is copied into the repository: every value is read from $PDK_ROOT when a run starts.
 """
@@ -46,12 +46,18 @@ def kit_liberty(corner=KIT_CORNER):
     return p
 
 
+CORNER_OPTIONS = ("kit",) + CORNERS      # what --corner accepts; kit is the kit's typical corner
+
+
 def corner(name):
     """A corner that chardrift characterises, with the supply and temperature of the kit's own Liberty of
     that corner (nom_voltage, nom_temperature) and the model section its name begins with."""
     from .errors import OptionError
+    if name == "kit":
+        name = KIT_CORNER
     if name not in CORNERS:
-        raise OptionError("--corner", f"{name!r} is not a corner chardrift characterises ({', '.join(CORNERS)})")
+        raise OptionError("--corner", f"{name!r} is not a corner chardrift characterises; give one of "
+                                      f"{', '.join(CORNER_OPTIONS)}")
     path = kit_liberty(name)
     head = _text(path)[:_text(path).find("cell (")]
     values = {}
@@ -265,3 +271,116 @@ def kit_grid(cell, path=None):
     if not m:
         raise InputError(path, 0, cell, "no cell_rise table with index_1 and index_2")
     return _floats(m.group(1)), _floats(m.group(2))
+
+
+# ---- the kit's limits: default_max_transition and each output's max_capacitance ----------------
+
+@dataclass(frozen=True)
+class Limit:
+    """A limit as the kit writes it, with its file and line (for error messages)."""
+    value: float
+    path: str
+    line: int
+    field: str
+
+
+def _limit(path, text, start, m, field):
+    line = text.count("\n", 0, start + m.start()) + 1
+    try:
+        value = float(m.group(1))
+    except ValueError:
+        raise InputError(path, line, field, f"not a number: {m.group(1)!r}") from None
+    if not 0.0 < value < float("inf"):
+        raise InputError(path, line, field, f"{m.group(1)} is not a positive finite number")
+    return Limit(value, str(path), line, field)
+
+
+def kit_max_transition(path=None):
+    """default_max_transition of a kit Liberty's header."""
+    path = path or kit_liberty()
+    text = _text(path)
+    k = text.find("cell (")
+    head = text[:k if k >= 0 else len(text)]
+    m = re.search(r"^\s*default_max_transition\s*:\s*([^;\s]+)\s*;", head, re.M)
+    if not m:
+        raise InputError(path, 0, "default_max_transition", "missing from the kit Liberty header")
+    return _limit(path, text, 0, m, "default_max_transition")
+
+
+def _closing(text, brace, path, field):
+    """Index just past the brace that closes the one at `brace` (quoted text skipped)."""
+    depth, k = 0, brace
+    while k < len(text):
+        ch = text[k]
+        if ch == '"':
+            k = text.find('"', k + 1)
+            if k < 0:
+                break
+        elif ch == "{":
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+            if depth == 0:
+                return k + 1
+        k += 1
+    raise InputError(path, text.count("\n", 0, brace) + 1, field, "group is not closed")
+
+
+def _own_text(text, start, end, path, field):
+    """The part of a group body outside its nested groups, blanked elsewhere so that offsets hold."""
+    out, k = [], start
+    while k < end:
+        brace = text.find("{", k, end)
+        if brace < 0:
+            out.append(text[k:end])
+            break
+        out.append(text[k:brace + 1])
+        stop = _closing(text, brace, path, field) - 1
+        out.append(" " * (stop - brace - 1))
+        k = stop
+    return "".join(out)
+
+
+def kit_max_capacitance(cell, pin, path=None):
+    """max_capacitance of an output of a kit cell: the output of the same name, or the cell's only
+    output (an own cell takes the grid of a kit cell whose pins may be named otherwise)."""
+    path = path or kit_liberty()
+    text = _text(path)
+    m = re.search(r'cell\s*\(\s*"' + re.escape(cell) + r'"\s*\)\s*\{', text)
+    if not m:
+        raise InputError(path, 0, cell, "no such cell in the kit Liberty (cells.yaml grid)")
+    end = _closing(text, m.end() - 1, path, cell) - 1
+    body = _own_text(text, m.end(), end, path, cell)
+    outputs = {}
+    for p in re.finditer(r'\bpin\s*\(\s*"?([\w\[\]]+)"?\s*\)\s*\{', body):
+        start = m.end() + p.end()
+        own = _own_text(text, start, _closing(text, start - 1, path, f"{cell}/{p.group(1)}") - 1, path, cell)
+        if re.search(r'^\s*direction\s*:\s*"?output"?\s*;', own, re.M):
+            outputs[p.group(1)] = (start, own)
+    if pin in outputs:
+        name = pin
+    elif len(outputs) == 1:
+        name = next(iter(outputs))
+    else:
+        raise InputError(path, text.count("\n", 0, m.start()) + 1, cell,
+                         f"no output {pin} and not a single output to take max_capacitance from")
+    start, own = outputs[name]
+    field = f"{cell}/{name}/max_capacitance"
+    c = re.search(r"^\s*max_capacitance\s*:\s*([^;\s]+)\s*;", own, re.M)
+    if not c:
+        raise InputError(path, text.count("\n", 0, start) + 1, field, "missing")
+    return _limit(path, text, start, c, field)
+
+
+@dataclass(frozen=True)
+class Limits:
+    """The limits a view writes: the header's default_max_transition and, per cell, the max_capacitance
+    of each output, taken from the kit cell of its grid."""
+    max_transition: Limit
+    max_capacitance: dict       # cell name -> {output pin: Limit}
+
+
+def kit_limits(cells, path=None):
+    path = path or kit_liberty()
+    return Limits(kit_max_transition(path),
+                  {c.name: {pin: kit_max_capacitance(c.grid, pin, path) for pin in c.outputs} for c in cells})

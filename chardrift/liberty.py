@@ -35,14 +35,38 @@ def _table(ind, name, template, i1, i2, arr):
             f"{pad}}}"]
 
 
-def write_liberty(view, corner, header, results, comment=()):
-    """The whole library text of one view."""
+def cell_limits(limits, cell, index_1, index_2):
+    """(max_transition, {output: max_capacitance}) of a cell's pins, from the kit's limits (kit.Limits).
+
+    A kit limit above the last point of the cell's grid fails: STA would accept a slew or a load
+    past the written tables and extrapolate.
+    """
+    slew = limits.max_transition
+    if slew.value > index_1[-1]:
+        raise InputError(slew.path, slew.line, slew.field,
+                         f"{slew.value:g} ns is above the last slew {index_1[-1]:g} ns of the grid of {cell.name}; "
+                         "a limit must lie inside the written tables")
+    caps = {}
+    for pin in cell.outputs:
+        load = limits.max_capacitance[cell.name][pin]
+        if load.value > index_2[-1]:
+            raise InputError(load.path, load.line, load.field,
+                             f"{load.value:g} pF is above the last load {index_2[-1]:g} pF of the grid of "
+                             f"{cell.name}.{pin}; a limit must lie inside the written tables")
+        caps[pin] = load.value
+    return slew.value, caps
+
+
+def write_liberty(view, corner, header, results, limits, comment=()):
+    """The whole library text of one view; limits: kit.Limits of the corner and cells."""
+    pin_limits = {r.cell.name: cell_limits(limits, r.cell, r.index_1, r.index_2) for r in results}
     out = ["/*"]
     out += [f" * {c}" for c in comment]
     source = Path(getattr(header, "path", "") or kit.KIT_LIB_NAME).name
-    out += [f" * header units and thresholds from the kit's {source}; index",
-            " * grids from the kit cell named in cells.yaml of that corner (plus the committed extra points);",
-            " * every table value from chardrift's own ngspice runs.",
+    out += [f" * units, thresholds and default_max_transition (on every input too) from the kit's {source};",
+            " * index grids and each output's max_capacitance from the kit cell named in cells.yaml of that",
+            " * corner (plus the committed extra points of the grid); every table value from chardrift's own",
+            " * ngspice runs.",
             " */",
             f'library ("{view}") {{']
     a = out.append
@@ -65,7 +89,7 @@ def write_liberty(view, corner, header, results, comment=()):
     a(f"        voltage : {_f(corner.vdd)};")
     a('        tree_type : "balanced_tree";')
     a("    }")
-    a(f"    default_max_transition : {_f(max(r.index_1[-1] for r in results))};")
+    a(f"    default_max_transition : {_f(limits.max_transition.value)};")
     a("    default_fanout_load : 1.0;")
     a("    default_cell_leakage_power : 0.0;")
     a("    default_input_pin_cap : 0.0;")
@@ -95,12 +119,12 @@ def write_liberty(view, corner, header, results, comment=()):
         a(f"        {_index('index_2', i2)}")
         a("    }")
     for r in results:
-        out += _cell(r, grids[(tuple(r.index_1), tuple(r.index_2))], corner)
+        out += _cell(r, grids[(tuple(r.index_1), tuple(r.index_2))], corner, *pin_limits[r.cell.name])
     a("}")
     return "\n".join(out) + "\n"
 
 
-def _cell(r, tmpl, corner):
+def _cell(r, tmpl, corner, max_transition, max_capacitance):
     c = r.cell
     L = [f'    cell ("{c.name}") {{', f"        area : {_f(c.area)};"]
     if r.leakage:
@@ -118,7 +142,7 @@ def _cell(r, tmpl, corner):
               f"            capacitance : {(rise + fall) / 2:.7f};",
               f"            rise_capacitance : {rise:.7f};",
               f"            fall_capacitance : {fall:.7f};",
-              f"            max_transition : {_f(r.index_1[-1])};",
+              f"            max_transition : {_f(max_transition)};",
               '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
               "        }"]
     for out_pin, fn in c.outputs.items():
@@ -130,7 +154,7 @@ def _cell(r, tmpl, corner):
                   f"            capacitance : {(rise + fall) / 2:.7f};",
                   f"            rise_capacitance : {rise:.7f};",
                   f"            fall_capacitance : {fall:.7f};"]
-        L += [f"            max_capacitance : {_f(r.index_2[-1])};",
+        L += [f"            max_capacitance : {_f(max_capacitance[out_pin])};",
               '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
         for g, t in r.groups:
             if g.out != out_pin:
@@ -172,9 +196,19 @@ def _cell(r, tmpl, corner):
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
+# A ratio is written only where the fresh value lies above this floor (ns). A delay crosses zero at a
+# slow input and a small load, and there aged/fresh is no scale factor: it changes sign and grows
+# without bound (-11.34 on inv_4 cell_fall at a fresh 0.33 ps).
+RATIO_FLOOR_NS = 0.01
+
+RATIO_NOTE = (f"ratio = aged / fresh, written only where fresh is above {RATIO_FLOOR_NS:g} ns and empty "
+              "elsewhere, because near a delay's zero crossing (a slow input, a small load) the ratio is "
+              "no scale factor; aged_minus_fresh_ps is written on every row")
+
 
 def derate_rows(fresh, aged):
-    """Per cell, arc, table and index: fresh, aged and their ratio aged/fresh."""
+    """Per cell, arc, table and index: fresh, aged, their ratio aged/fresh (nan at or below the floor)
+    and aged minus fresh in ps."""
     rows = []
     by_name = {r.cell.name: r for r in fresh}
     for ra in aged:
@@ -189,27 +223,45 @@ def derate_rows(fresh, aged):
                     for j, c in enumerate(ra.index_2):
                         f, a = float(tf[name][i, j]), float(ta[name][i, j])
                         rows.append((ra.cell.name, g.out, g.pin, g.when, g.timing_type, name, i, j, s, c, f, a,
-                                     ratio(a, f)))
+                                     ratio(a, f), (a - f) * 1000.0))
     return rows
 
 
 def ratio(aged, fresh):
-    """aged / fresh; a fresh value of zero or below has no ratio (nan, written as such)."""
-    if fresh <= 0.0:
+    """aged / fresh; nan (written empty) where fresh is at or below RATIO_FLOOR_NS."""
+    if not fresh > RATIO_FLOOR_NS:
         return float("nan")
     return aged / fresh
 
 
 def derate_csv(rows, notes=()):
-    """The derate table's text; each note is one more comment line under the first."""
-    out = ["# derate table: aged/fresh per cell, arc, table and index; generated by chardrift char"]
+    """The derate table's text; each note is one more comment line under the floor's."""
+    out = ["# derate table: aged/fresh per cell, arc, table and index; generated by chardrift char",
+           f"# {RATIO_NOTE}"]
     out += [f"# {n}" for n in notes]
-    out.append("cell,pin,related_pin,when,timing_type,table,i,j,index_1_ns,index_2_pF,fresh,aged,ratio")
+    out.append("cell,pin,related_pin,when,timing_type,table,i,j,index_1_ns,index_2_pF,fresh,aged,ratio,"
+               "aged_minus_fresh_ps")
     for r in rows:
         out.append(",".join([r[0], r[1], r[2], r[3], r[4], r[5], str(r[6]), str(r[7]),
                              f"{r[8]:.7g}", f"{r[9]:.7g}", f"{r[10]:.7g}", f"{r[11]:.7g}",
-                             "nan" if math.isnan(r[12]) else f"{r[12]:.6f}"]))
+                             "" if math.isnan(r[12]) else f"{r[12]:.6f}", f"{r[13]:.4f}"]))
     return "\n".join(out) + "\n"
+
+
+def derate_worst(rows):
+    """Per cell, output, related pin, when, timing type and table, in the rows' order: (key, the row of
+    the largest ratio or None where no ratio is written, the row of the largest aged minus fresh).
+    The first row wins a tie."""
+    worst = {}
+    for r in rows:
+        key = r[:6]
+        best_ratio, best_diff = worst.get(key, (None, None))
+        if not math.isnan(r[12]) and (best_ratio is None or r[12] > best_ratio[12]):
+            best_ratio = r
+        if best_diff is None or r[13] > best_diff[13]:
+            best_diff = r
+        worst[key] = (best_ratio, best_diff)
+    return [(key, a, b) for key, (a, b) in worst.items()]
 
 
 # ---- reading written libraries ------------------------------------------------------------------
@@ -235,9 +287,18 @@ def _library(path):
     return _parsed[key]
 
 
-def _indices(table):
-    """(index_1, index_2) of a parsed table group."""
-    return tuple([float(x) for x in _strip(table[k][0]).split(",")] for k in ("index_1", "index_2"))
+def _indices(table, path, field):
+    """(index_1, index_2) of a parsed table group; a missing or garbled index fails naming the library
+    and the table (field: cell/pin/table)."""
+    out = []
+    for key in ("index_1", "index_2"):
+        if table[key] is None:
+            raise InputError(path, 0, f"{field}/{table.group_name}", f"{key} missing")
+        try:
+            out.append([float(x) for x in _strip(table[key][0]).split(",")])
+        except (ValueError, IndexError):
+            raise InputError(path, 0, f"{field}/{table.group_name}", f"{key} is not a list of numbers") from None
+    return tuple(out)
 
 
 def read_table(lib_path, cell, related_pin, table, out_pin, when="", timing_type="combinational"):
@@ -262,9 +323,9 @@ def read_table(lib_path, cell, related_pin, table, out_pin, when="", timing_type
                 g = t.get_groups(table)
                 if len(g) != 1:
                     break
-                if g[0]["index_1"] is None:           # a scalar table (a disable transition)
+                if g[0]["index_1"] is None and g[0]["index_2"] is None:     # a scalar table (a disable transition)
                     return [], [], g[0].get_array("values").tolist()
-                i1, i2 = _indices(g[0])
+                i1, i2 = _indices(g[0], path, f"{cell}/{out_pin}/{related_pin}")
                 return i1, i2, g[0].get_array("values").tolist()
     field = f"{cell}/{out_pin}/{related_pin}/{table}" + (f" when {when}" if when else "")
     raise InputError(path, 0, field, "no such table")
@@ -302,7 +363,7 @@ def library_grids(lib_path):
             for t in p.get_groups("timing"):
                 g = t.get_groups("cell_rise") or t.get_groups("cell_fall")
                 if g and _strip(c.args[0]) not in out:
-                    out[_strip(c.args[0])] = _indices(g[0])
+                    out[_strip(c.args[0])] = _indices(g[0], path, f"{_strip(c.args[0])}/{_strip(p.args[0])}")
     return out
 
 
@@ -359,10 +420,11 @@ def read_cells(lib_path):
             for t in p.get_groups("timing"):
                 tables = {}
                 for g in t.groups:
-                    if g["index_1"] is None:
+                    if g["index_1"] is None and g["index_2"] is None:
                         tables[g.group_name] = ([], [], g.get_array("values").tolist())
                     else:
-                        tables[g.group_name] = (*_indices(g), g.get_array("values").tolist())
+                        tables[g.group_name] = (*_indices(g, path, f"{name}/{pin}/{_strip(t['related_pin'])}"),
+                                                g.get_array("values").tolist())
                 timings.append(LibTiming(
                     pin, _strip(t["related_pin"]),
                     _strip(t["timing_sense"]) if t["timing_sense"] is not None else "",

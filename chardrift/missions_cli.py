@@ -1,4 +1,5 @@
-"""`chardrift mission`: the PMOS threshold shift trace of one mission, as out/<mission>_<method>.csv.
+"""`chardrift mission`: the PMOS threshold shift trace of one mission, as out/<mission>_<method>.csv
+(out/<mission>_<method>_d<duty>.csv with --duty).
 
 Columns: time_s, phase (index into the mission's phases), temperature_K, stress (1: end of a
 stress half, 0: end of a recovery half), dvth_mV (PMOS |Vth| increase, positive). The header
@@ -7,12 +8,14 @@ names the trap set, seed, method and age, and says where the device models are e
 
 from pathlib import Path
 
+import numpy as np
+
 from .errors import OptionError
 from .limits import EXTRAPOLATION_NOTE, extrapolated
 from .fileio import write_atomic
 from .missions import (age_text, check_stress_voltage, load_mission, parse_duration, total_periods, with_age,
                        with_duty)
-from .reference import FINE_LIMIT, trap_trace
+from .reference import FINE_LIMIT, last_stress_point, trap_trace
 from .repo import mission_path
 from .cetmap import BINS_PER_DECADE, T_MAX_S, T_MIN_S
 from .traps import default_traps_path, load_traps
@@ -26,6 +29,25 @@ METHOD_TEXT = {
     "perm": " (CET map; permanent-shift transformation: one map per phase temperature, "
             "equal dVth_perm at each change)",
 }
+DUTY_CHARS = 32
+
+
+def duty_text(duty):
+    """The duty as a file name and the header carry it: the shortest digits that read back as the
+    same number, always with a decimal point.
+
+    The point is kept on 0 and 1 (0.0, 1.0) so that byte order sorts the names by duty (a name
+    _d0.csv would sort after _d0.5.csv). Very small duties would need hundreds of zeros, so a duty
+    longer than DUTY_CHARS characters is refused."""
+    text = np.format_float_positional(float(duty) + 0.0, trim="0")
+    if len(text) > DUTY_CHARS:
+        raise OptionError("--duty", f"{duty:.12g} takes {len(text)} characters in the file name, more than "
+                                    f"{DUTY_CHARS}; round it or give 0")
+    return text
+
+
+def trace_name(mission_name, method, duty=None):
+    return f"{mission_name}_{method}" + ("" if duty is None else f"_d{duty_text(duty)}") + ".csv"
 
 
 def render(mission, traps, trace, method, seed, duty=None):
@@ -45,7 +67,7 @@ def render(mission, traps, trace, method, seed, duty=None):
         f"# report points: {points} ({n} periods)",
     ]
     if duty is not None:
-        lines.append(f"# duty: every phase's duty replaced by {duty:g} (--duty), as an aged view takes it "
+        lines.append(f"# duty: every phase's duty replaced by {duty_text(duty)} (--duty), as an aged view takes it "
                      "for a PMOS of that stress duty")
     if method != "trap":
         ea_c, ea_e = mean_energies(traps)
@@ -76,6 +98,7 @@ def cmd_mission(args):
         if not 0.0 <= duty <= 1.0:
             raise OptionError("--duty", f"{duty:.12g} is outside 0 to 1")
         mission = with_duty(mission, duty)
+    out = Path(args.out) / trace_name(mission.name, method, duty)
     traps = load_traps(args.traps if args.traps else default_traps_path())
     check_stress_voltage(mission, traps)
 
@@ -83,8 +106,10 @@ def cmd_mission(args):
         trace = trap_trace(traps, mission, seed=args.seed)
     else:
         trace = cet_trace(traps, mission, method)
-    out = Path(args.out) / f"{mission.name}_{method}.csv"
+    peak = last_stress_point(trace, mission.name)
     write_atomic(out, render(mission, traps, trace, method, args.seed, duty))
-    print(f"wrote {out}: {len(trace.time_s)} points, dVth {trace.dvth_mV[-1]:.3f} mV at "
-          f"{trace.time_s[-1]:.12g} s")
+    print(f"wrote {out}: {len(trace.time_s)} points")
+    print(f"dVth {trace.dvth_mV[peak]:.3f} mV at the end of the last stress half ({trace.time_s[peak]:.12g} s), "
+          "the shift an aged view takes")
+    print(f"dVth {trace.dvth_mV[-1]:.3f} mV at the age ({trace.time_s[-1]:.12g} s)")
     return 0

@@ -23,6 +23,7 @@ from .decks import DELAY_T0_NS, MIN_DRIVE_A, STEPS_PER_RESPONSE, STEPS_PER_WINDO
 from .errors import InputError, RunFailed
 from .fileio import read_input, write_atomic
 from .limits import EXTRAPOLATION_NOTE, extrapolated
+from .repo import repo_path
 
 AGES = ("1h", "1d", "1w", "1mo", "1y")
 METHODS = ("trap", "ea", "perm")
@@ -89,14 +90,17 @@ def library_aging(lib):
         if corner_text not in kit.CORNERS:
             raise InputError(lib, traps_line, "corner", f"{corner_text} is not a corner chardrift characterises")
         corner = corner_text
+        # a relative trap set is named from the repository's root
         traps_path = Path(traps_text)
+        if not traps_path.is_absolute():
+            traps_path = repo.ROOT / traps_path
         notes = [f"mission, trap set and seed as the library's header names them (its view's method {method})"]
         if not traps_path.is_file():
             # a library built in another checkout names that checkout's file
             local = repo.TRAPS.parent / traps_path.name
             if not local.is_file():
-                raise InputError(lib, traps_line, "trap set", f"{traps_path}: no such file, nor {local}")
-            notes.append(f"{traps_path} is not on this machine, so the repository's {local} is used")
+                raise InputError(lib, traps_line, "trap set", f"{traps_text}: no such file, nor {repo_path(local)}")
+            notes.append(f"{traps_text} is not on this machine, so the repository's {repo_path(local)} is used")
             traps_path = local
         mission_path = repo.MISSIONS / f"{name}.yaml"
         if not mission_path.is_file():
@@ -116,8 +120,8 @@ def library_aging(lib):
         method, seed, traps_path = "", reference.DEFAULT_SEED, repo.TRAPS
         mission = missions.load_mission(repo.MISSIONS / f"{FRESH_MISSION}.yaml")
         notes = [f"the library is fresh and names no mission, so the repository's {FRESH_MISSION} "
-                 f"({repo.MISSIONS / (FRESH_MISSION + '.yaml')}), the default trap set {traps_path} and "
-                 f"seed {seed} are used"]
+                 f"({repo_path(repo.MISSIONS / (FRESH_MISSION + '.yaml'))}), the default trap set "
+                 f"{repo_path(traps_path)} and seed {seed} are used"]
     traps = trapmod.load_traps(traps_path)
     missions.check_stress_voltage(mission, traps)
     return Aging(mission, traps, seed, method, notes, corner)
@@ -505,34 +509,93 @@ def read_plot_csv(path):
     return comments, rows
 
 
-def write_png(path, plan, arcs_delays, ages, ages_s, title):
-    """One panel per arc and edge: the three methods against age on a log axis, fresh as a dotted line."""
-    from matplotlib.backends.backend_agg import FigureCanvasAgg
-    from matplotlib.figure import Figure
+# ---- figures ----------------------------------------------------------------------------------------
+
+METHOD_LABELS = {"trap": "trap reference", "ea": "CET map, Ea scaling", "perm": "CET map, permanent shift"}
+MIN_SPAN = 0.02
+
+
+def delay_limits(values_ps, fresh_ps):
+    """(low, high) of a panel's delay axis, or None to leave it to matplotlib.
+
+    A panel spans at least MIN_SPAN of the fresh delay, centred on the data. Without this floor a
+    change of a few femtoseconds would fill the panel and read like a large one."""
+    values = [*values_ps, fresh_ps]
+    if not values_ps or not all(math.isfinite(v) for v in values):
+        raise ValueError(f"delays {values} are not all numbers")
+    low, high = min(values_ps), max(values_ps)
+    span = MIN_SPAN * abs(fresh_ps)
+    if high - low >= span:
+        return None
+    middle = (low + high) / 2
+    return middle - span / 2, middle + span / 2
+
+
+def _delay_lines(ax, delays, ages, ages_s):
+    fresh = 1000 * delays["fresh"]
+    ax.axhline(fresh, color="0.45", linestyle=":", label="fresh (dotted line)")
+    values = [fresh]
+    for method in METHODS:
+        color, line, marker = STYLE[method]
+        aged = [1000 * delays[(age, method)] for age in ages]
+        ax.plot(ages_s, aged, color=color, linestyle=line, marker=marker, label=METHOD_LABELS[method])
+        values += aged
+    limits = delay_limits(values, fresh)
+    if limits is not None:
+        ax.set_ylim(*limits)
+    ax.ticklabel_format(axis="y", style="plain", useOffset=False)
+
+
+def _age_axis(ax, ages, ages_s):
     from matplotlib.ticker import NullLocator
 
-    figure = Figure(figsize=(11, 1.2 + 2.6 * len(plan.arcs)), layout="constrained")
+    ax.set_xscale("log")
+    ax.set_xticks(ages_s)
+    ax.set_xticklabels(ages)
+    ax.xaxis.set_minor_locator(NullLocator())
+    ax.set_xlabel("age")
+    ax.set_ylabel("delay (ps)")
+    ax.grid(True, alpha=0.3)
+
+
+def delay_panel(ax, arc, edge, delays, ages, ages_s, slew):
+    """A combinational or enable arc at the cell's named slew and load."""
+    _delay_lines(ax, delays, ages, ages_s)
+    _age_axis(ax, ages, ages_s)
+    ax.set_title(f"{arc.label()}, cell_{edge}\ninput slew {slew:g} ns, load {1000 * arc.load:.3g} fF", fontsize=9)
+
+
+def disable_panel(ax, arc, edge, delays, ages, ages_s, slew):
+    """A disable arc. Its output is held by a source while it turns off, so the load plays no part
+    and the title names none."""
+    _delay_lines(ax, delays, ages, ages_s)
+    _age_axis(ax, ages, ages_s)
+    ax.set_title(f"{arc.label()}, cell_{edge}\ninput slew {slew:g} ns, the disable delay does not depend "
+                 "on the load", fontsize=9)
+
+
+PANELS = {"three_state_disable": disable_panel}
+
+
+def delay_figure(plan, arcs_delays, ages, ages_s, title):
+    """One row of panels per arc (rising and falling output), the three methods against age."""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(11, 1.5 + 3.0 * len(plan.arcs)), layout="constrained")
     FigureCanvasAgg(figure)
     axes = figure.subplots(len(plan.arcs), 2, squeeze=False)
     for row, arc in enumerate(plan.arcs):
+        panel = PANELS.get(arc.timing_type, delay_panel)
         for column, edge in enumerate(("rise", "fall")):
-            ax = axes[row][column]
-            delays = arcs_delays[row][edge]
-            ax.axhline(1000 * delays["fresh"], color="0.45", linestyle=":", label="fresh")
-            for method in METHODS:
-                color, line, marker = STYLE[method]
-                ax.plot(ages_s, [1000 * delays[(age, method)] for age in ages], color=color, linestyle=line,
-                        marker=marker, label=method)
-            ax.set_xscale("log")
-            ax.set_xticks(ages_s)
-            ax.set_xticklabels(ages)
-            ax.xaxis.set_minor_locator(NullLocator())
-            where = f" at {1000 * arc.load:g} fF" if arc.load != plan.load else ""
-            ax.set_title(f"{arc.label()}, cell_{edge}{where}", fontsize=9)
-            ax.set_ylabel("delay (ps)")
-            ax.grid(True, alpha=0.3)
-    axes[0][0].legend(fontsize=8, title="fresh: dotted line", title_fontsize=8)
+            panel(axes[row][column], arc, edge, arcs_delays[row][edge], ages, ages_s, plan.slew)
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="outside lower center", ncols=len(labels), fontsize=8)
     figure.suptitle(title, fontsize=9)
+    return figure
+
+
+def save_png(path, figure):
     path = Path(path)
     temporary = path.parent / f".{path.name}.{os.getpid()}.tmp"
     try:
@@ -555,6 +618,175 @@ class PlotRun:
     shifts: dict            # (cell, device) -> {(age, method): (dVth mV, dvt V)}
 
 
+@dataclasses.dataclass
+class Bench:
+    """What every ngspice run of one plot run shares."""
+    name: str               # the library's
+    corner: object          # kit.Corner
+    pool: object            # spice.Pool
+    work: Path              # build/plots/<library>
+    devices_path: Path
+    models_lines: list
+    levels: object
+
+
+@dataclasses.dataclass
+class Stressed:
+    """One PMOS of a plotted cell at its own stress duty."""
+    cell: object
+    device: object
+    key: tuple              # the duty of each phase, the key of its shift set
+    duty: float             # that duty where all phases agree, else nan
+
+
+def stress_duties(bench, cell_list, mission):
+    """Each PMOS's stress duties from the fresh .op, and the mission as each distinct set of them sees it."""
+    netlists = {}
+    for cell in cell_list:
+        netlists[cell.name] = write_atomic(bench.work / "fresh" / f"{cell.name}.spice",
+                                           f"* {cell.name} fresh: written by chardrift sheet\n"
+                                           + cellmod.view_netlist(cell, {}))
+    ops = char.run_ops(bench.pool, cell_list, f"plots_{bench.name}", bench.corner, netlists, bench.models_lines,
+                       bench.devices_path)
+    duty_missions, stressed = {}, []
+    for cell in cell_list:
+        flags = char.pmos_duties(cell, ops[cell.name], bench.corner.vdd)
+        for device in cell.pmos():
+            duty_mission, duty = char.duty_mission(mission, flags[device.name])
+            key = tuple(p.duty for p in duty_mission.phases)
+            duty_missions[key] = duty_mission
+            stressed.append(Stressed(cell, device, key, duty))
+    return duty_missions, stressed
+
+
+def shift_sets(aging, duty_missions, ages_s, build, jobs, label):
+    """{(method, key): {age_s: (peak, at_age, source)}} of every method and stress duty, and how many
+    sets were computed here. Sets are kept in build/plots/shifts.json; perm goes first because its
+    traces take longest."""
+    cache = build / "plots" / "shifts.json"
+    signature = shift_signature(aging.traps.path)
+    known = cached_shifts(cache, signature)
+    task_keys = [(method, key) for method in ("perm", "trap", "ea") for key in duty_missions]
+    keys = {tk: shift_key(duty_missions[tk[1]], tk[0], aging.seed, ages_s) for tk in task_keys}
+    missing = [tk for tk in task_keys if keys[tk] not in known]
+    tasks = [(aging.traps, duty_missions[key], method, aging.seed, ages_s) for method, key in missing]
+    answers = run_shift_tasks(tasks, jobs, label)
+    new = {keys[tk]: [[age, *answer[age]] for age in ages_s] for tk, answer in zip(missing, answers)}
+    if new:
+        save_shifts(cache, signature, new)
+    known.update(new)
+    shifts = {tk: {age: (peak, at_age, source) for age, peak, at_age, source in known[keys[tk]]}
+              for tk in task_keys}
+    return shifts, len(missing)
+
+
+def calibrated_dvts(bench, build, cell_list, stressed, shifts, variants):
+    """char.Shift rows of every PMOS at every aged variant, with their calibrated dvt, and each
+    cell's {device: dvt} for every variant (fresh first, all zero)."""
+    rows = {}
+    for variant in variants[1:]:
+        for item in stressed:
+            peak, at_age, _ = shifts[(variant.method, item.key)][variant.age_s]
+            reference_peak = shifts[("trap", item.key)][variant.age_s][0]
+            w, l = char.device_size(item.cell, item.device)
+            rows[(variant, item.cell.name, item.device.name)] = char.Shift(
+                item.cell.name, item.device.name, item.device.g, w, l, item.duty, peak, at_age, reference_peak)
+    char.calibrate_shifts(cell_list, list(rows.values()), bench.corner, build, bench.devices_path,
+                          bench.models_lines, bench.pool)
+    dvts = {c.name: [{d.name: 0.0 for d in c.devices} for _ in variants] for c in cell_list}
+    for (variant, cell_name, device_name), row in rows.items():
+        dvts[cell_name][variants.index(variant)][device_name] = row.dvt_V
+    return rows, dvts
+
+
+def run_decks(bench, plans, dvts, variants):
+    """{(cell, arc index, side state index): {out_edge: [delay ns per copy]}}: one deck per cell,
+    timing group and side state, every variant a copy in it."""
+    deck_tasks, meta = [], []
+    for plan in plans:
+        cell = plan.cell
+        netlist = write_atomic(bench.work / f"{cell.name}_copies.spice",
+                               f"* {cell.name}: one subcircuit per age and method, written by chardrift sheet\n"
+                               + copies_netlist(cell, dvts[cell.name]))
+        for a, arc in enumerate(plan.arcs):
+            for s, state in enumerate(arc.group.states):
+                edges = [(i, o, k) for st, i, o, k in group_arcs(cell, arc.group) if st == state]
+                text = age_deck(plan, arc, state, edges, variants, netlist, bench.models_lines, bench.devices_path,
+                                bench.levels, bench.corner)
+                deck_name = f"age_{cell.name}_{a}_{s}"
+
+                def task(run_folder, deck_name=deck_name, text=text, edges=edges):
+                    return run_age_deck(run_folder, deck_name, text, edges, len(variants), edges[0][2])
+                weight = len(edges) * len(variants)
+                deck_tasks.append((weight * len(cell.devices), task, weight))
+                meta.append((cell.name, a, s))
+    order = sorted(range(len(deck_tasks)), key=lambda n: -deck_tasks[n][0])
+    outs = bench.pool.map([deck_tasks[n][1] for n in order], label=f"plots {bench.name}",
+                          weights=[deck_tasks[n][2] for n in order])
+    return {meta[n]: out for n, out in zip(order, outs)}
+
+
+def cell_delays(plan, results, variants):
+    """Per arc, {edge: {"fresh" or (age, method): delay ns}} of the slowest side state, and the CSV rows."""
+    cell = plan.cell
+    arcs_delays, table = [], []
+    for a, arc in enumerate(plan.arcs):
+        per_edge = {}
+        for edge in ("rise", "fall"):
+            per_state = [results[(cell.name, a, s)][edge] for s in range(len(arc.group.states))
+                         if edge in results[(cell.name, a, s)]]
+            if not per_state:
+                raise RunFailed(f"{cell.name} {arc.label()}: no {edge} edge in any side state")
+            worst = slowest_states(per_state)
+            delays = {"fresh": worst[0]}
+            delays.update({(v.age, v.method): worst[k] for k, v in enumerate(variants) if k})
+            per_edge[edge] = delays
+            for method in METHODS:
+                table.append((cell.name, arc.pin, arc.out, arc.when, arc.timing_type, edge, "fresh", 0.0,
+                              method, delays["fresh"]))
+            for v in variants[1:]:
+                table.append((cell.name, arc.pin, arc.out, arc.when, arc.timing_type, edge, v.age, v.age_s,
+                              v.method, delays[(v.age, v.method)]))
+        arcs_delays.append(per_edge)
+    return arcs_delays, table
+
+
+def plot_comments(plan, name, lib, aging, ages, last_age, own_traces, stressed, shift_table):
+    cell = plan.cell
+    mission = aging.mission
+    i, j = plan.indices
+    disable = any(a.timing_type == "three_state_disable" for a in plan.arcs)
+    comments = [f"delay versus age of {cell.name} in the library {name} ({repo_path(lib)}); generated by chardrift "
+                "sheet",
+                f"point: index_1[{i}] = {plan.slew:g} ns, index_2[{j}] = {plan.load:g} pF (the load index nearest "
+                f"{verilog.LOAD_FACTOR:g} x the largest input capacitance, {plan.largest_cap:g} pF)"
+                + ("; a disable arc at the first load, as char simulates it" if disable else ""),
+                f"mission {mission.name} ({repo_path(mission.path)}), trap set {repo_path(aging.traps.path)}, "
+                f"seed {aging.seed}"]
+    comments += aging.notes
+    comments += ["each PMOS carries its shift at its own stress duty at the end of the last stress half at or "
+                 "before the age, by its calibrated dvt (chardrift.calib); the slowest side state of each "
+                 "timing group; delays from chardrift's own ngspice runs",
+                 "the fresh rows of the three methods are one simulation",
+                 f"trap: each trap drawn once from its exact occupancy at that point, with Generator(PCG64("
+                 f"{aging.seed})), the occupancy by the closed-form power of the mission cycle and the "
+                 "remaining phases from an empty start (no trace)",
+                 "ea: the expectation of the ea CET map at the same point by the same closed form (no trace)",
+                 f"perm: read from one perm trace a stress duty, run to {last_age}"
+                 + (f", except {', '.join(own_traces)}, each from its own perm trace" if own_traces else "")]
+    for item in stressed:
+        if item.cell is not cell:
+            continue
+        values = shift_table[(cell.name, item.device.name)]
+        for method in METHODS:
+            comments.append(f"{item.device.name} duty {item.duty:.6f} {method}: dVth mV / dvt V "
+                            + ", ".join(f"{age} {values[(age, method)][0]:.6f} / {values[(age, method)][1]:.6e}"
+                                        for age in ages))
+    if extrapolated(mission):
+        comments.append(EXTRAPOLATION_NOTE)
+    return comments
+
+
 def write_plots(lib, folder, build="build", jobs=None, lib_cells=None, only=None, ages=AGES, cells_dir=None):
     """delay_vs_age_<cell>.png and .csv for every cell of the library (or those named in `only`) in
     folder. lib_cells: the library as liberty.read_cells gave it, if already read."""
@@ -567,8 +799,10 @@ def write_plots(lib, folder, build="build", jobs=None, lib_cells=None, only=None
         stages[name] = (now[0] - mark[0][0], now[1] - mark[0][1])
         mark[0] = now
 
+    # library, mission and cells
     lib = Path(lib)
     folder = Path(folder)
+    build = Path(build)
     jobs = jobs or spice.default_jobs()
     lib_cells = liberty.read_cells(lib) if lib_cells is None else lib_cells
     if only is not None:
@@ -588,151 +822,40 @@ def write_plots(lib, folder, build="build", jobs=None, lib_cells=None, only=None
     cell_list = [p.cell for p in plans]
 
     corner = kit.corner(aging.corner)
-    build = Path(build)
-    work = build / "plots" / name
-    pool = spice.Pool(build / "runs" / f"plots_{name}", jobs)
-    devices_path = devices.write_devices(build, corner.process)
-    models_lines = kit.model_lines(corner.process)
-    levels = kit.levels(kit.kit_header(kit.kit_liberty(corner.name)))
+    bench = Bench(name, corner, spice.Pool(build / "runs" / f"plots_{name}", jobs), build / "plots" / name,
+                  devices.write_devices(build, corner.process), kit.model_lines(corner.process),
+                  kit.levels(kit.kit_header(kit.kit_liberty(corner.name))))
 
-    # stress duties from the fresh .op
-    netlists = {}
-    for cell in cell_list:
-        netlists[cell.name] = write_atomic(work / "fresh" / f"{cell.name}.spice",
-                                           f"* {cell.name} fresh: written by chardrift sheet\n"
-                                           + cellmod.view_netlist(cell, {}))
-    ops = char.run_ops(pool, cell_list, f"plots_{name}", corner, netlists, models_lines, devices_path)
-    duty_missions, devices_of = {}, []
-    for cell in cell_list:
-        flags = char.pmos_duties(cell, ops[cell.name], corner.vdd)
-        for device in cell.pmos():
-            duty_mission, duty = char.duty_mission(mission, flags[device.name])
-            key = tuple(p.duty for p in duty_mission.phases)
-            duty_missions[key] = duty_mission
-            devices_of.append((cell, device, key, duty))
+    duty_missions, stressed = stress_duties(bench, cell_list, mission)
     stage("fresh .op")
-
-    # shifts of every stress duty and method, kept in build/plots; perm first, its traces take longest
-    cache = build / "plots" / "shifts.json"
-    signature = shift_signature(aging.traps.path)
-    known = cached_shifts(cache, signature)
-    task_keys = [(method, key) for method in ("perm", "trap", "ea") for key in duty_missions]
-    keys = {tk: shift_key(duty_missions[tk[1]], tk[0], aging.seed, ages_s) for tk in task_keys}
-    missing = [tk for tk in task_keys if keys[tk] not in known]
-    tasks = [(aging.traps, duty_missions[key], method, aging.seed, ages_s) for method, key in missing]
-    answers = run_shift_tasks(tasks, jobs, f"plots {name}")
-    new = {keys[tk]: [[age, *answer[age]] for age in ages_s] for tk, answer in zip(missing, answers)}
-    if new:
-        save_shifts(cache, signature, new)
-    known.update(new)
-    shifts = {tk: {age: (peak, at_age, source) for age, peak, at_age, source in known[keys[tk]]}
-              for tk in task_keys}
+    shifts, computed = shift_sets(aging, duty_missions, ages_s, build, jobs, f"plots {name}")
     stage("shifts")
-
-    # calibrated dvt of every PMOS at every age and method
     variants = [Variant("fresh", 0.0, "")] + [Variant(a, s, m) for a, s in zip(ages, ages_s) for m in METHODS]
-    rows = {}
-    for variant in variants[1:]:
-        for cell, device, key, duty in devices_of:
-            peak, at_age, _ = shifts[(variant.method, key)][variant.age_s]
-            reference_peak = shifts[("trap", key)][variant.age_s][0]
-            w, l = char.device_size(cell, device)
-            rows[(variant, cell.name, device.name)] = char.Shift(cell.name, device.name, device.g, w, l, duty,
-                                                                 peak, at_age, reference_peak)
-    char.calibrate_shifts(cell_list, list(rows.values()), corner, build, devices_path, models_lines, pool)
-    dvts = {c.name: [{d.name: 0.0 for d in c.devices} for _ in variants] for c in cell_list}
-    for (variant, cell_name, device_name), row in rows.items():
-        dvts[cell_name][variants.index(variant)][device_name] = row.dvt_V
+    rows, dvts = calibrated_dvts(bench, build, cell_list, stressed, shifts, variants)
     stage("calibration")
-
-    # decks: one per (cell, group, side state), every copy in it
-    deck_tasks, meta = [], []
-    for plan in plans:
-        cell = plan.cell
-        netlist = write_atomic(work / f"{cell.name}_copies.spice",
-                               f"* {cell.name}: one subcircuit per age and method, written by chardrift sheet\n"
-                               + copies_netlist(cell, dvts[cell.name]))
-        for a, arc in enumerate(plan.arcs):
-            for s, state in enumerate(arc.group.states):
-                edges = [(i, o, k) for st, i, o, k in group_arcs(cell, arc.group) if st == state]
-                text = age_deck(plan, arc, state, edges, variants, netlist, models_lines, devices_path, levels, corner)
-                deck_name = f"age_{cell.name}_{a}_{s}"
-
-                def task(run_folder, deck_name=deck_name, text=text, edges=edges):
-                    return run_age_deck(run_folder, deck_name, text, edges, len(variants), edges[0][2])
-                weight = len(edges) * len(variants)
-                deck_tasks.append((weight * len(cell.devices), task, weight))
-                meta.append((plan.cell.name, a, s))
-    order = sorted(range(len(deck_tasks)), key=lambda n: -deck_tasks[n][0])
-    outs = pool.map([deck_tasks[n][1] for n in order], label=f"plots {name}",
-                    weights=[deck_tasks[n][2] for n in order])
-    results = {meta[n]: out for n, out in zip(order, outs)}
+    results = run_decks(bench, plans, dvts, variants)
     stage("ngspice")
 
-    files, shift_table = [], {}
-    folder.mkdir(parents=True, exist_ok=True)
-    for cell, device, key, duty in devices_of:
-        shift_table[(cell.name, device.name)] = {
-            (v.age, v.method): (rows[(v, cell.name, device.name)].dvth_mV, rows[(v, cell.name, device.name)].dvt_V)
-            for v in variants[1:]}
+    # one CSV and one PNG a cell
+    shift_table = {}
+    for item in stressed:
+        key = (item.cell.name, item.device.name)
+        shift_table[key] = {(v.age, v.method): (rows[(v, *key)].dvth_mV, rows[(v, *key)].dvt_V) for v in variants[1:]}
     last_age = ages[ages_s.index(max(ages_s))]
-    own_traces = [a for a, s in zip(ages, ages_s) if any(answer[s][2] == "own" for (m, _), answer in shifts.items()
-                                                          if m == "perm")]
+    own_traces = [a for a, s in zip(ages, ages_s)
+                  if any(answer[s][2] == "own" for (method, _), answer in shifts.items() if method == "perm")]
+    files = []
+    folder.mkdir(parents=True, exist_ok=True)
     for plan in plans:
         cell = plan.cell
-        arcs_delays, table = [], []
-        for a, arc in enumerate(plan.arcs):
-            per_edge = {}
-            for edge in ("rise", "fall"):
-                per_state = [results[(cell.name, a, s)][edge] for s in range(len(arc.group.states))
-                             if edge in results[(cell.name, a, s)]]
-                if not per_state:
-                    raise RunFailed(f"{cell.name} {arc.label()}: no {edge} edge in any side state")
-                worst = slowest_states(per_state)
-                delays = {"fresh": worst[0]}
-                delays.update({(v.age, v.method): worst[k] for k, v in enumerate(variants) if k})
-                per_edge[edge] = delays
-                for method in METHODS:
-                    table.append((cell.name, arc.pin, arc.out, arc.when, arc.timing_type, edge, "fresh", 0.0,
-                                  method, delays["fresh"]))
-                for age, seconds in zip(ages, ages_s):
-                    for method in METHODS:
-                        table.append((cell.name, arc.pin, arc.out, arc.when, arc.timing_type, edge, age, seconds,
-                                      method, delays[(age, method)]))
-            arcs_delays.append(per_edge)
-        i, j = plan.indices
-        comments = [f"delay versus age of {cell.name} in the library {name} ({lib}); generated by chardrift sheet",
-                    f"point: index_1[{i}] = {plan.slew:g} ns, index_2[{j}] = {plan.load:g} pF (the load index nearest "
-                    f"{verilog.LOAD_FACTOR:g} x the largest input capacitance, {plan.largest_cap:g} pF)"
-                    + ("; a disable arc at the first load, as char simulates it"
-                       if any(a.timing_type == "three_state_disable" for a in plan.arcs) else ""),
-                    f"mission {mission.name} ({mission.path}), trap set {aging.traps.path}, seed {aging.seed}"]
-        comments += aging.notes
-        comments += ["each PMOS carries its shift at its own stress duty at the end of the last stress half at or "
-                     "before the age, by its calibrated dvt (chardrift.calib); the slowest side state of each "
-                     "timing group; delays from chardrift's own ngspice runs",
-                     "the fresh rows of the three methods are one simulation"]
-        comments += [f"trap: each trap drawn once from its exact occupancy at that point, with Generator(PCG64("
-                     f"{aging.seed})), the occupancy by the closed-form power of the mission cycle and the "
-                     "remaining phases from an empty start (no trace)",
-                     "ea: the expectation of the ea CET map at the same point by the same closed form (no trace)",
-                     f"perm: read from one perm trace a stress duty, run to {last_age}"
-                     + (f", except {', '.join(own_traces)}, each from its own perm trace" if own_traces else "")]
-        for device in cell.pmos():
-            values = shift_table[(cell.name, device.name)]
-            duty = next(d for c, dev, _, d in devices_of if c is cell and dev is device)
-            for method in METHODS:
-                comments.append(f"{device.name} duty {duty:.6f} {method}: dVth mV / dvt V "
-                                + ", ".join(f"{age} {values[(age, method)][0]:.6f} / {values[(age, method)][1]:.6e}"
-                                            for age in ages))
-        if extrapolated(mission):
-            comments.append(EXTRAPOLATION_NOTE)
+        arcs_delays, table = cell_delays(plan, results, variants)
+        comments = plot_comments(plan, name, lib, aging, ages, last_age, own_traces, stressed, shift_table)
         csv_path = write_atomic(folder / f"delay_vs_age_{cell.name}.csv", csv_text(table, comments))
-        title = (f"{cell.name} in {name}: delay at {plan.slew:g} ns and {1000 * plan.load:g} fF against age\n"
+        title = (f"{cell.name} in {name}: delay against age\n"
                  f"mission {mission.name}, trap set {trapmod.set_name(aging.traps.path)}, seed {aging.seed}")
         png_path = folder / f"delay_vs_age_{cell.name}.png"
-        write_png(png_path, plan, arcs_delays, ages, ages_s, title)
+        save_png(png_path, delay_figure(plan, arcs_delays, ages, ages_s, title))
         files += [png_path, csv_path]
     stage("writing")
     end = _clock()
-    return PlotRun(files, end[0] - start[0], end[1] - start[1], stages, len(missing), shift_table)
+    return PlotRun(files, end[0] - start[0], end[1] - start[1], stages, computed, shift_table)

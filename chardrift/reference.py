@@ -24,6 +24,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from .errors import RunFailed
 from .missions import check_stress_voltage, schedule, with_duty
 
 DEFAULT_SEED = 11
@@ -37,6 +38,14 @@ class Trace(NamedTuple):
     temperature_K: np.ndarray
     stress: np.ndarray  # 1: end of a stress half, 0: end of a recovery half
     dvth_mV: np.ndarray
+
+
+def last_stress_point(trace, mission_name):
+    """Index of the end of the last stress half, the point whose shift an aged view takes."""
+    stressed = np.nonzero(trace.stress == 1)[0]
+    if len(stressed) == 0:
+        raise RunFailed(f"mission {mission_name}: the trace has no stress half before the age")
+    return int(stressed[-1])
 
 
 def _wsum(w, x):

@@ -17,6 +17,17 @@ TCL = ROOT / "tcl"
 THESIS_TABLES = ROOT / "doc" / "thesis_tables.csv"
 
 
+def repo_path(path):
+    """A file as headers, reports and CSV comments name it: from the repository's root when it lies
+    inside it (so a committed sample does not carry the checkout that built it), otherwise as given."""
+    text = str(path)
+    try:
+        inside = Path(text).resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return text
+    return inside + "/" if text.endswith("/") and inside != "." else inside
+
+
 def default(path, option, what):
     """A default file of the repository; missing: an input error that names the option to use."""
     if not path.exists():

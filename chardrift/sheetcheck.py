@@ -1,5 +1,6 @@
 """chardrift check sheet: OpenSTA reads the sheet back, and Icarus runs adder8 on its SDF and on its specify
-delays; the simulated cin-to-cout delay must equal the sum of the delays along the path that carries it."""
+delays; the simulated cin-to-cout delay must equal the sum of the delays along the path that carries it, and
+on the SDF's maximum values OpenSTA's arrival of that path."""
 
 import heapq
 import re
@@ -11,10 +12,10 @@ import numpy as np
 from . import cells as cellmod
 from . import liberty, repo, verilog
 from .errors import InputError, OptionError, RunFailed
-from .netlist import design_ports, evaluate, parse_netlist
-from .sheet import REFERENCE_CELL, run_tool, sta_problems, tool
+from .netlist import design_ports, evaluate, library_functions, parse_netlist
+from .sheet import built_designs, reference_point, require_char_library, run_tool, sta_problems, tool
 
-PATH_LIMIT_NS = 0.001      # the simulated delay within 1 ps of the sum along its path
+PATH_LIMIT_NS = 0.001      # the simulated delay within 1 ps of the sum along its path, and of OpenSTA's arrival
 TOP = "adder8"
 TB = """`timescale 1ns/1fs
 module tb;
@@ -28,11 +29,14 @@ module tb;
 @{annotate}
     #10 cin = 1'b1;
     t_in = $realtime;
-    @(posedge cout) $display("DELAY %0.9f", $realtime - t_in);
+    @(posedge cout) $display("DELAY rise %0.9f", $realtime - t_in);
+    #10 cin = 1'b0;
+    t_in = $realtime;
+    @(negedge cout) $display("DELAY fall %0.9f", $realtime - t_in);
     #10 $finish;
   end
   initial #100 begin
-    $display("TIMEOUT: cout never rose");
+    $display("TIMEOUT: cout did not follow cin");
     $finish;
   end
 endmodule
@@ -41,14 +45,18 @@ endmodule
 
 # ---- SDF and netlist text -------------------------------------------------------------------------
 
-def _typ(triple):
-    """The typical value of an SDF triple "min:typ:max" (or of a single value)."""
+TRIPLE = {"min": (0, "minimum"), "typ": (1, "typical"), "max": (2, "maximum")}
+
+
+def _value(triple, which="typ"):
+    """One value of an SDF triple "min:typ:max"; a single value stands for all three."""
     parts = triple.split(":")
     if len(parts) == 1:
         return float(parts[0])
-    if len(parts) != 3 or parts[1] == "":
-        raise ValueError(f"no typical value in ({triple})")
-    return float(parts[1])
+    position, word = TRIPLE[which]
+    if len(parts) != 3 or parts[position] == "":
+        raise ValueError(f"no {word} value in ({triple})")
+    return float(parts[position])
 
 
 @dataclass
@@ -57,7 +65,7 @@ class Sdf:
     interconnect: dict = field(default_factory=dict)   # (driver "inst/pin" or port, load) -> ns
 
 
-def parse_sdf(text, source="SDF"):
+def parse_sdf(text, source="SDF", which="typ"):
     sdf, instance = Sdf(), None
     for number, line in enumerate(text.splitlines(), 1):
         try:
@@ -67,13 +75,13 @@ def parse_sdf(text, source="SDF"):
                 continue
             m = re.match(r"\s*\(IOPATH (\S+) (\S+) \(([^)]*)\)(?: \(([^)]*)\))?", line)
             if m:
-                rise = _typ(m.group(3))
-                fall = _typ(m.group(4)) if m.group(4) is not None else rise
+                rise = _value(m.group(3), which)
+                fall = _value(m.group(4), which) if m.group(4) is not None else rise
                 sdf.iopath[(instance, m.group(1), m.group(2))] = (rise, fall)
                 continue
             m = re.match(r"\s*\(INTERCONNECT (\S+) (\S+) \(([^)]*)\)(?: \(([^)]*)\))?", line)
             if m:
-                values = [_typ(m.group(3))] + ([_typ(m.group(4))] if m.group(4) is not None else [])
+                values = [_value(m.group(3), which)] + ([_value(m.group(4), which)] if m.group(4) is not None else [])
                 sdf.interconnect[(m.group(1), m.group(2))] = max(values)
         except ValueError as e:
             raise InputError(source, number, "SDF", str(e)) from None
@@ -175,24 +183,35 @@ def icarus_problems(text):
     return [ln for ln in text.splitlines() if re.search(r"SDF ERROR|SDF WARNING|VPI error", ln)]
 
 
-def icarus_delay(folder, run, annotate):
-    """The cin-to-cout delay (ns) of adder8 in Icarus, with the SDF or on the specify delays alone."""
+def icarus_delays(folder, run, annotate, which="typ"):
+    """{"rise": ns, "fall": ns}: the cin-to-cout delays of adder8 in Icarus for a rising and a falling
+    cin, with the SDF (its minimum, typical or maximum values) or on the specify delays alone."""
+    run = Path(run)
     run.mkdir(parents=True, exist_ok=True)
     tb = run / "tb.v"
-    sdf = (folder / f"{TOP}.sdf").resolve()
+    sdf = (Path(folder) / f"{TOP}.sdf").resolve()
     tb.write_text(TB.replace("@{annotate}", f'    $sdf_annotate("{sdf}", dut);' if annotate else ""))
-    models = sorted((folder / "verilog").glob("*.v"))
+    models = sorted((Path(folder) / "verilog").glob("*.v"))
     exe = run / "tb.vvp"
-    run_tool([tool("iverilog"), "-gspecify", "-ginterconnect", "-o", str(exe), str(tb),
-              str(folder / f"{TOP}.v"), *map(str, models)], run / "iverilog.log")
+    run_tool([tool("iverilog"), f"-T{which}", "-gspecify", "-ginterconnect", "-o", str(exe), str(tb),
+              str(Path(folder) / f"{TOP}.v"), *map(str, models)], run / "iverilog.log")
     text = run_tool([tool("vvp"), "-n", str(exe)], run / "vvp.log")
     bad = icarus_problems(text)
     if bad:
         raise RunFailed(f"Icarus: {bad[0]}", log=run / "vvp.log")
-    m = re.findall(r"^DELAY ([0-9.eE+-]+)$", text, re.M)
-    if len(m) != 1:
-        raise RunFailed("Icarus printed no cin-to-cout delay", log=run / "vvp.log")
-    return float(m[0])
+    out = {}
+    for edge in ("rise", "fall"):
+        m = re.findall(rf"^DELAY {edge} ([0-9.eE+-]+)$", text, re.M)
+        if len(m) != 1:
+            raise RunFailed(f"Icarus printed no cin-to-cout delay for a {edge} of cin", log=run / "vvp.log")
+        out[edge] = float(m[0])
+    return out
+
+
+def icarus_delay(folder, run, annotate):
+    """The cin-to-cout delay (ns) of adder8 in Icarus for a rising cin, on the SDF's typical values or on
+    the specify delays alone."""
+    return icarus_delays(folder, run, annotate)["rise"]
 
 
 def _specify_delays(lib_cells):
@@ -205,15 +224,19 @@ def _specify_delays(lib_cells):
     return out
 
 
-def adder_paths(lib, folder):
+VECTORS = {"rise": ({"a": 0xFF, "b": 0, "cin": 0}, {"a": 0xFF, "b": 0, "cin": 1}),
+           "fall": ({"a": 0xFF, "b": 0, "cin": 1}, {"a": 0xFF, "b": 0, "cin": 0})}
+
+
+def adder_paths(lib, folder, which="typ", cin_edge="rise"):
     """(sum along the SDF path, steps), (sum along the specify path, steps) of adder8 under a = 8'hff,
-    b = 0 and a rising cin."""
+    b = 0 and a rising or falling cin, on the SDF's typical, minimum or maximum values."""
     lib_cells = liberty.read_cells(lib)
-    lib_outputs = {c.name: c.outputs for c in lib_cells}
+    lib_outputs = library_functions(lib_cells, lib)
     text = (folder / f"{TOP}.v").read_text()
     instances = parse_netlist(text, folder / f"{TOP}.v")
     inputs, _ = design_ports(text)
-    sdf = parse_sdf((folder / f"{TOP}.sdf").read_text(), folder / f"{TOP}.sdf")
+    sdf = parse_sdf((folder / f"{TOP}.sdf").read_text(), folder / f"{TOP}.sdf", which)
     specify = _specify_delays(lib_cells)
 
     def from_sdf(inst, pin, out, edge):
@@ -225,7 +248,7 @@ def adder_paths(lib, folder):
     def from_specify(inst, pin, out, edge):
         return specify[(inst.cell, pin, out)][0 if edge == "rise" else 1]
 
-    vectors = ({"a": 0xFF, "b": 0, "cin": 0}, {"a": 0xFF, "b": 0, "cin": 1})
+    vectors = VECTORS[cin_edge]
     with_sdf = path_delay(instances, lib_outputs, inputs, from_sdf, lambda d, l: sdf.interconnect.get((d, l), 0.0),
                           "cin", "cout", *vectors)
     with_specify = path_delay(instances, lib_outputs, inputs, from_specify, lambda d, l: 0.0, "cin", "cout", *vectors)
@@ -245,24 +268,156 @@ class SheetRow:
         return abs(self.simulated - self.path_sum) <= PATH_LIMIT_NS
 
 
-def check_sheet(lib, out="out"):
-    """The rows of one library's sheet: adder8 with its SDF and on its specify delays."""
-    lib = Path(lib)
+def sheet_folder(lib, out="out"):
+    """(library name, sheet folder, [designs built]) of a library whose sheet holds adder8."""
+    require_char_library(lib)
     name = liberty.library_name(lib)
     folder = Path(out) / "sheet" / name
     if not (folder / "sheet.md").is_file():
         raise InputError(folder, 0, "sheet", f"no sheet of {name}: run chardrift sheet --lib {lib} first")
+    built = built_designs(folder)
+    if built[TOP] is not None:
+        raise RunFailed(f"{name}: adder8 was not built, {built[TOP]} (see {folder / 'sheet.md'})")
+    (folder / "check").mkdir(exist_ok=True)
+    return name, folder, [d for d, reason in built.items() if reason is None]
+
+
+def check_sheet(lib, out="out"):
+    """The rows of one library's sheet: adder8 with its SDF and on its specify delays."""
+    lib = Path(lib)
+    name, folder, built = sheet_folder(lib, out)
     logs = folder / "check"
-    logs.mkdir(exist_ok=True)
-    built = [d for d in ("adder8", "bus2") if (folder / f"{d}.sdf").is_file()]
     for design in built:
         read_back(lib, folder, design, logs / f"sta_read_{design}.log")
-    if TOP not in built:
-        raise RunFailed(f"{name}: adder8 was not built (see {folder / 'sheet.md'})")
     (sdf_sum, sdf_steps), (spec_sum, spec_steps) = adder_paths(lib, folder)
     rows = [SheetRow(name, True, icarus_delay(folder, logs / "icarus_sdf", True), sdf_sum, len(sdf_steps)),
             SheetRow(name, False, icarus_delay(folder, logs / "icarus_specify", False), spec_sum, len(spec_steps))]
     return rows
+
+
+@dataclass
+class ArrivalRow:
+    library: str
+    edge: str               # of cin
+    simulated: float        # Icarus on the SDF's maximum values, ns
+    arrival: float          # OpenSTA, ns
+    stages: int
+
+    @property
+    def passed(self):
+        return abs(self.simulated - self.arrival) <= PATH_LIMIT_NS
+
+
+EDGES = {"^": "rise", "v": "fall"}
+NUMBER = r"-?\d+\.\d+"
+REPORT_LINES = {
+    "start": re.compile(r"Startpoint: (\S+) \(input port\)"),
+    "end": re.compile(r"Endpoint: (\S+) \(output port\)"),
+    "group": re.compile(r"Path Group: unconstrained"),
+    "type": re.compile(r"Path Type: max"),
+    "columns": re.compile(r"\s*Cap\s+Slew\s+Delay\s+Time\s+Description"),
+    "rule": re.compile(r"-+"),
+    "blank": re.compile(r"\s*"),
+    "external": re.compile(rf"\s+{NUMBER}\s+({NUMBER}) [\^v] input external delay"),
+    "pin": re.compile(rf"((?:\s+{NUMBER}){{3,4}}) ([\^v]) (\S+) \((\w+)\)"),
+    "arrival": re.compile(rf"\s+({NUMBER})\s+data arrival time"),
+    "unconstrained": re.compile(r"\(Path is unconstrained\)"),
+}
+
+
+def parse_arrival(text, source="OpenSTA report"):
+    """(arrival ns, [(pin, edge)]) of a report_checks -format full text that holds one path. A line of
+    any other kind, a second path, a missing start, end, path type, pin or arrival, or a time that is not
+    the one before plus the delay fails."""
+    found, pins, times = {}, [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        kind = next((k for k, pattern in REPORT_LINES.items() if pattern.fullmatch(line)), None)
+        if kind is None:
+            raise RunFailed(f"{source}:{number}: a line OpenSTA's path report does not hold: {line.strip()!r}")
+        if kind in ("start", "end", "type", "external", "arrival") and kind in found:
+            raise RunFailed(f"{source}:{number}: a second path in a report of one path")
+        m = REPORT_LINES[kind].fullmatch(line)
+        if kind == "external":
+            times.append(float(m.group(1)))
+        if kind == "pin":
+            *_, delay, time = (float(v) for v in m.group(1).split())
+            # each column is rounded to the report's 6 digits on its own
+            if not times or abs(times[-1] + delay - time) > 2e-6:
+                raise RunFailed(f"{source}:{number}: the time at {m.group(3)} is not the time before plus its delay")
+            pins.append((m.group(3), EDGES[m.group(2)]))
+            times.append(time)
+        found.setdefault(kind, m)
+    for kind, what in (("start", "Startpoint"), ("end", "Endpoint"), ("type", "Path Type: max"),
+                       ("arrival", "data arrival time")):
+        if kind not in found:
+            raise RunFailed(f"{source}: OpenSTA's path report has no {what} line")
+    if len(pins) < 2 or pins[0][0] != found["start"].group(1) or pins[-1][0] != found["end"].group(1):
+        raise RunFailed(f"{source}: the pins of OpenSTA's path report do not run from its start to its end")
+    middle = [p for p, _ in pins[1:-1]]
+    if len(middle) % 2 or any("/" not in a or a.rsplit("/", 1)[0] != b.rsplit("/", 1)[0]
+                              for a, b in zip(middle[::2], middle[1::2])):
+        raise RunFailed(f"{source}: the path in OpenSTA's report does not pass each cell in and out")
+    arrival = float(found["arrival"].group(1))
+    if arrival != times[-1]:
+        raise RunFailed(f"{source}: the data arrival time {arrival} is not the time at {pins[-1][0]}, {times[-1]}")
+    return arrival, pins
+
+
+def path_pins(steps, cin_edge):
+    """[(pin, edge)] of a path from cin through the steps of path_delay to cout, as OpenSTA names them."""
+    pins, edge = [("cin", cin_edge)], cin_edge
+    for inst, pin, out, out_edge, _, _ in steps:
+        pins += [(f"{inst}/{pin}", edge), (f"{inst}/{out}", out_edge)]
+        edge = out_edge
+    return pins + [("cout", edge)]
+
+
+def sta_arrival(lib, folder, pins, slew, load, logs):
+    """OpenSTA's arrival (ns) at the end of exactly the path `pins`, under the slew and load of the SDF."""
+    (start, start_edge), (end, end_edge) = pins[0], pins[-1]
+    report = Path(logs) / f"sta_arrival_{start_edge}.txt"
+    log = Path(logs) / f"sta_arrival_{start_edge}.log"
+    if report.exists():
+        report.unlink()
+    env = {"LIB": str(Path(lib).resolve()), "NETLIST": str((Path(folder) / f"{TOP}.v").resolve()), "TOP": TOP,
+           "SLEW": f"{slew:.10g}", "LOAD": f"{load:.10g}", "FROM": start, "EDGE": start_edge, "TO": end,
+           "END_EDGE": end_edge, "THROUGH": " ".join(f"{p} {e}" for p, e in pins[1:-1]),
+           "REPORT": str(report.resolve())}
+    text = run_tool([tool("sta"), "-no_init", "-exit", str(repo.TCL / "arrival.tcl")], log, env)
+    bad = sta_problems(text)
+    if bad:
+        raise RunFailed(f"OpenSTA: {bad[0]}", log=log)
+    if not report.is_file():
+        raise RunFailed(f"OpenSTA wrote no report of the {start}-to-{end} path", log=log)
+    arrival, got = parse_arrival(report.read_text(errors="replace"), report)
+    if got != pins:
+        raise RunFailed(f"OpenSTA reported another {start}-to-{end} path than the one Icarus runs", log=report)
+    return arrival
+
+
+def check_arrivals(lib, out="out"):
+    """Icarus on the SDF's maximum values against OpenSTA's arrival of the same cin-to-cout path, for a
+    rising and a falling cin."""
+    lib = Path(lib)
+    name, folder, _ = sheet_folder(lib, out)
+    logs = folder / "check"
+    slew, load = reference_point(liberty.read_cells(lib), lib)
+    simulated = icarus_delays(folder, logs / "icarus_sdf_max", True, "max")
+    rows = []
+    for edge in ("rise", "fall"):
+        (_, steps), _ = adder_paths(lib, folder, "max", edge)
+        arrival = sta_arrival(lib, folder, path_pins(steps, edge), slew, load, logs)
+        rows.append(ArrivalRow(name, edge, simulated[edge], arrival, len(steps)))
+    return rows
+
+
+def report_arrivals(rows):
+    lines = [f"{'library':24s} {'cin':4s} {'Icarus -Tmax ns':>15s} {'OpenSTA ns':>11s} {'difference ps':>13s} "
+             f"{'stages':>6s}  result"]
+    for r in rows:
+        lines.append(f"{r.library:24s} {r.edge:4s} {r.simulated:15.6f} {r.arrival:11.6f} "
+                     f"{1000 * (r.simulated - r.arrival):+13.3f} {r.stages:6d}  {'pass' if r.passed else 'FAIL'}")
+    return "\n".join(lines)
 
 
 def report(rows):
@@ -289,14 +444,23 @@ def cmd_check_sheet(args):
         print(f"aged minus fresh on the SDF: {1000 * (aged.simulated - fresh.simulated):+.3f} ps")
     failed = [f"Icarus {r.library} {'SDF' if r.annotated else 'specify'}" for r in rows if not r.passed]
 
+    # Icarus on the SDF's maximum values against OpenSTA's arrival
+    arrivals = check_arrivals(args.lib, args.out) + (check_arrivals(args.fresh, args.out) if args.fresh else [])
+    print(f"check sheet: adder8 cin to cout, Icarus on the SDF's maximum values against OpenSTA's arrival of the "
+          f"same path (limit {PATH_LIMIT_NS * 1000:g} ps)")
+    print(report_arrivals(arrivals))
+    failed += [f"Icarus -Tmax against OpenSTA {r.library} cin {r.edge}" for r in arrivals if not r.passed]
+
     # timed paths against transistor-level ngspice (accuracy gates)
     folder = Path(args.out) / "sheet" / liberty.library_name(args.lib)
     fresh_folder = Path(args.out) / "sheet" / liberty.library_name(args.fresh) if args.fresh else None
+    built = built_designs(folder)
+    fresh_built = built_designs(fresh_folder) if args.fresh else {}
     timed, timed_fresh = [], []
     for design in ("adder8", "bus2"):
-        if not (folder / f"{design}.sdf").is_file():
+        if built[design] is not None:
             continue
-        if args.fresh and not (fresh_folder / f"{design}.sdf").is_file():
+        if args.fresh and fresh_built[design] is not None:
             raise InputError(fresh_folder, 0, design, f"the fresh sheet has no {design}; write both sheets alike")
         got, got_fresh = timedpaths.time_design(Path(args.lib), folder, design, args.build,
                                                 args.jobs or spice.default_jobs(), args.fresh and Path(args.fresh),

@@ -57,7 +57,13 @@ def ngspice():
     return exe
 
 
-_ERR = re.compile(r"^\s*(error|fatal)\b|measure.*failed|no such vector|syntax error", re.I | re.M)
+# A bad instance parameter shows in ngspice 45 logs as "unknown parameter", "15 formal but 14 actual
+# params", "Undefined parameter" or "no such parameter" (the last one from alter, after which it runs
+# on and exits 0). A blank value followed by another parameter, or an unknown name, on a subcircuit
+# instance passes without a word (l falls back to 1 um), so cells.parse_netlist checks every device line.
+_ERR = re.compile(r"^\s*(error|fatal)\b|measure.*failed|no such vector|syntax error"
+                  r"|unknown parameter|\d+ formal but \d+ actual param|undefined parameter|no such parameter",
+                  re.I | re.M)
 
 
 _running = set()           # Popen objects of the ngspice processes now running
@@ -137,7 +143,8 @@ def run(deck_path, results_name):
         raise RunFailed(f"ngspice exited {proc.returncode}", deck_path, log)
     m = _ERR.search(text)
     if m:
-        raise RunFailed(f"ngspice reported: {m.group(0).strip()}", deck_path, log)
+        start, end = text.rfind("\n", 0, m.start()) + 1, text.find("\n", m.end())
+        raise RunFailed(f"ngspice reported: {text[start:end if end >= 0 else None].strip()}", deck_path, log)
     if not res.is_file():
         raise RunFailed("ngspice wrote no results", deck_path, log)
     return res.read_text().splitlines(), log

@@ -12,7 +12,7 @@ from . import devices, kit, liberty, repo, spice
 from .decks import run_deck
 from .errors import InputError, RunFailed
 from .sheet import reference_point, run_tool, sta_problems, tool
-from .netlist import design_ports, evaluate, parse_netlist
+from .netlist import design_ports, evaluate, library_functions, parse_netlist
 
 PATH_LIMIT = 0.10         # OpenSTA's path delay within 10% of ngspice's (whole timed paths)
 DELTA_LIMIT = 0.20        # aged minus fresh within 20% of ngspice's aged minus fresh
@@ -243,7 +243,7 @@ def time_design(lib, folder, design, build, jobs, fresh=None, fresh_folder=None)
     """Each start edge's timed path of one design of a sheet: (rows of lib, rows of fresh or None). The
     fresh library times the aged library's path and vector, so the two differ only by the aging."""
     lib_cells = liberty.read_cells(lib)
-    lib_outputs = {c.name: c.outputs for c in lib_cells}
+    lib_outputs = library_functions(lib_cells, lib)
     cells = {c.name: c for c in cellmod.load_cells(repo.CELLS, [c.name for c in lib_cells])}
     netlist = folder / f"{design}.v"
     text = netlist.read_text()

@@ -1,8 +1,8 @@
 """Verilog models of a written library's cells: the function of cells.yaml and a specify path per arc."""
 
-import re
 from dataclasses import dataclass
 
+from . import cells
 from .errors import InputError
 
 LOAD_FACTOR = 4.0       # the named load: nearest index to this many times the largest input capacitance
@@ -22,10 +22,20 @@ class Entry:
 
 
 def verilog_expr(function):
-    """A Liberty function (! & | ^ and names) as a Verilog expression."""
-    if not re.fullmatch(r"[A-Za-z0-9_!&|^() ]+", function):
-        raise ValueError(f"function {function!r} has a token Verilog is not given here")
-    return function.replace("!", "~")
+    """A Liberty function (text) as a Verilog expression with every operation in brackets, so that it
+    binds as in OpenSTA whatever Verilog's own precedence; a garbled text raises ValueError."""
+    return cells.function(function).verilog()
+
+
+def same_function(library_text, own_text, inputs, source, field):
+    """Whether a library's function equals cells.yaml's on every input vector. Texts are compared by
+    value, because a space is an AND in Liberty and "A B" is not "AB"."""
+    try:
+        library_function = cells.function_of(library_text, inputs)
+    except ValueError as e:
+        raise InputError(source, 0, field, str(e)) from None
+    own = cells.function(own_text)
+    return all(library_function(v) == own(v) for v in cells.vectors(inputs))
 
 
 def named_point(lib_cell):
@@ -76,11 +86,13 @@ def specify_paths(lib_cell):
 def module(cell, lib_cell, library, source):
     """The Verilog text of one cell: cell from cells.yaml (pins, function, three_state), lib_cell its
     entry in the written library `library` (read from the file `source`)."""
-    for out, function in cell.outputs.items():
-        if out not in lib_cell.outputs or lib_cell.outputs[out][0].replace(" ", "") != function.replace(" ", ""):
-            raise InputError(source, 0, f"{cell.name}/{out}", "function differs from cells.yaml")
     if set(lib_cell.inputs) != set(cell.inputs):
         raise InputError(source, 0, cell.name, "input pins differ from cells.yaml")
+    for out, function in cell.outputs.items():
+        if out not in lib_cell.outputs:
+            raise InputError(source, 0, f"{cell.name}/{out}", "output pin missing")
+        if not same_function(lib_cell.outputs[out][0], function, cell.inputs, source, f"{cell.name}/{out}"):
+            raise InputError(source, 0, f"{cell.name}/{out}", "function differs from cells.yaml")
     try:
         i, j = named_point(lib_cell)
         paths = specify_paths(lib_cell)
@@ -107,7 +119,10 @@ def module(cell, lib_cell, library, source):
     L += ["", "  specify"]
     for when, pin, polarity, out, entries in paths:
         L.append("    // " + ", ".join(e.label() for e in entries))
-        condition = f"if ({verilog_expr(when)}) " if when else ""
+        try:
+            condition = f"if ({verilog_expr(when)}) " if when else ""
+        except ValueError as e:
+            raise InputError(source, 0, f"{cell.name}/{out}/{pin}", f"when: {e}") from None
         L.append(f"    {condition}({pin} {polarity} {out}) = ({', '.join(f'{e.value:.7f}' for e in entries)});")
     L += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(L)

@@ -113,3 +113,36 @@ def test_mission_duty_option_range(tmp_path):
                         "--duty", "1.5", "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 2 and "--duty" in r.stderr
     assert not any(tmp_path.iterdir())
+
+
+def test_the_run_names_files_relative_to_the_repository_and_derates_above_the_floor(inv1):
+    base, r1, _ = inv1
+    assert r1.returncode == 0, r1.stderr
+    out = base / "out"
+    lib = (out / "hot_cycle.lib").read_text()
+    assert " * trap set tests/cases/traps_sky130_pfet.csv, seed 11, corner tt_025C_1v80" in lib.split("*/")[0]
+    report = (out / "hot_cycle_report.md").read_text()
+    derate = (out / "hot_cycle_derate.csv").read_text()
+    for text in (lib, report, derate, (out / "fresh_tt_025C_1v80.lib").read_text()):
+        assert str(ROOT) not in text and str(base) not in text
+    lines = derate.splitlines()
+    assert lines[1].startswith("# ratio = aged / fresh, written only where fresh is above 0.01 ns")
+    columns = next(ln for ln in lines if not ln.startswith("#")).split(",")
+    rows = [dict(zip(columns, ln.split(","))) for ln in lines if ln and not ln.startswith("#")][1:]
+    for row in rows:
+        assert (row["ratio"] != "") == (float(row["fresh"]) > 0.01), row
+        assert float(row["aged_minus_fresh_ps"]) == pytest.approx(
+            1000 * (float(row["aged"]) - float(row["fresh"])), abs=2e-4 + 1e-6 * abs(float(row["aged"])) * 1000)
+    assert "## Largest change per arc" in report
+    assert "| sky130_fd_sc_hd__inv_1 | Y | A | - | combinational | cell_rise |" in report
+
+
+def test_char_reports_each_view_before_its_first_run(inv1):
+    _, r1, r2 = inv1
+    assert r1.returncode == 0 and r2.returncode == 0
+    first = r1.stderr.splitlines()[0]
+    assert first.startswith("char fresh_tt_025C_1v80: 0 of ") and first.endswith(
+        " points (operating points and probes first)"), r1.stderr
+    assert ("char hot_cycle: stress duties, shifts and their calibration first" in r1.stderr.splitlines())
+    assert r2.stderr.splitlines()[0] == ("char hot_cycle_1w: operating points of the fresh view, stress duties, "
+                                         "shifts and their calibration first"), r2.stderr

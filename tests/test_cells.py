@@ -14,7 +14,7 @@ def test_evaluate_functions():
     assert cells.evaluate("!A", {"A": 0}) == 1
 
 
-@pytest.mark.parametrize("expr", ["!(A&B", "A&", "A B", "A&Q", ""])
+@pytest.mark.parametrize("expr", ["!(A&B", "A&", "A $ B", "A&Q", ""])
 def test_garbled_function_fails(expr):
     with pytest.raises(ValueError):
         cells.evaluate(expr, {"A": 1, "B": 0})

@@ -214,7 +214,8 @@ def _fresh_lib(tmp_path, cell, i1, i2):
     res.groups.append((g, {"cell_rise": z, "cell_fall": z, "rise_transition": z, "fall_transition": z,
                            "rise_power": z, "fall_power": z}))
     p = tmp_path / "fresh_tt_025C_1v80.lib"
-    p.write_text(liberty.write_liberty("fresh_tt_025C_1v80", char.KIT_CORNER, kit.kit_header(), [res]))
+    p.write_text(liberty.write_liberty("fresh_tt_025C_1v80", char.KIT_CORNER, kit.kit_header(), [res],
+                                       kit.kit_limits([cell])))
     return p
 
 
@@ -238,3 +239,47 @@ def test_aged_only_fresh_library_garbled_fails(tmp_path, cellset):
     with pytest.raises(InputError) as e:
         char.fresh_matches(path, [cell])
     assert e.value.file == str(path)
+
+
+# ---- progress on stderr from the start of each view ---------------------------------------------
+
+def _char_in_process(root, tmp_path, monkeypatch, capsys, *extra):
+    """chardrift char on inv_1 with an ngspice that says on stderr that it ran, then fails."""
+    from chardrift import cli
+
+    def failing_run(deck_path, results_name):
+        print(f"ngspice ran {Path(deck_path).name}", file=sys.stderr, flush=True)
+        raise RunFailed("no ngspice in this test", deck_path)
+    monkeypatch.setattr(spice, "run", failing_run)
+    code = cli.main(["char", str(root / "cells"), "--cells", "sky130_fd_sc_hd__inv_1", "--out", str(tmp_path),
+                     "--build", str(tmp_path / "build"), "--jobs", "1", *extra])
+    return code, capsys.readouterr().err.splitlines()
+
+
+def test_the_first_progress_line_comes_before_any_ngspice_run(root, tmp_path, monkeypatch, capsys, cellset):
+    code, err = _char_in_process(root, tmp_path, monkeypatch, capsys)
+    assert code == 1
+    i1, i2 = arcs.grid_of(cellset["sky130_fd_sc_hd__inv_1"])
+    points = 2 * len(i1) * len(i2)                   # A to Y, rising and falling
+    assert err[0] == f"char fresh_tt_025C_1v80: 0 of {points} points (operating points and probes first)", err
+    assert err[1].startswith("ngspice ran op_fresh_tt_025C_1v80_"), err
+
+
+def test_an_aged_only_run_reports_before_its_first_ngspice_run(root, tmp_path, monkeypatch, capsys, cellset):
+    cell = cellset["sky130_fd_sc_hd__inv_1"]
+    _fresh_lib(tmp_path, cell, *arcs.grid_of(cell))
+    code, err = _char_in_process(root, tmp_path, monkeypatch, capsys, "--mission", "hot_cycle", "--aged-only")
+    assert code == 1
+    assert err[0] == ("char hot_cycle: operating points of the fresh view, stress duties, shifts and their "
+                      "calibration first"), err
+    assert err[1].startswith("ngspice ran op_fresh_tt_025C_1v80_"), err
+
+
+def test_counted_tasks_report_each_finished_task(capsys):
+    class Sequential:
+        def map(self, tasks, **options):
+            return [t("folder") for t in tasks]
+    pool = char.CountedPool(Sequential(), "char v", "calibration, size and shift")
+    assert pool.map([lambda f: 1, lambda f: 2]) == [1, 2]
+    assert capsys.readouterr().err.splitlines() == ["char v: calibration, size and shift 1 of 2",
+                                                    "char v: calibration, size and shift 2 of 2"]

@@ -1,5 +1,6 @@
 """The kit's sign-off corners ss_100C_1v60 and ff_n40C_1v95: header and grids from that corner's kit
-Liberty, the extra points carried over, calibration on that corner's models, the stress note, subsets."""
+Liberty, the extra points carried over, calibration on that corner's models, the stress note, subsets, the
+--corner values."""
 
 import re
 import subprocess
@@ -127,3 +128,41 @@ def test_a_subset_naming_a_missing_cell_or_of_a_garbled_library_fails(root):
         liberty.subset_text(text, ["sky130_fd_sc_hd__nor2_1"], "x.lib")
     with pytest.raises(InputError, match="header"):
         liberty.subset_text(text.split("*/", 1)[1], ["sky130_fd_sc_hd__inv_1"], "x.lib")
+
+
+# ---- the --corner values ------------------------------------------------------------------------
+
+def test_the_corner_error_lists_every_value_that_help_accepts(root, tmp_path):
+    r = subprocess.run([sys.executable, "-m", "chardrift", "char", "cells/", "--corner", "nokit",
+                        "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build")],
+                       cwd=root, capture_output=True, text=True)
+    assert r.returncode == 2 and "option --corner" in r.stderr, r.stderr
+    listed = r.stderr.split("give one of", 1)[1].strip()
+    assert listed == "kit, tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95", r.stderr
+    h = subprocess.run([sys.executable, "-m", "chardrift", "char", "--help"], cwd=root, capture_output=True,
+                       text=True)
+    assert h.returncode == 0
+    accepted = " ".join(h.stdout.rsplit("--corner CORNER", 1)[1].split("--seed SEED", 1)[0].split())
+    for value in listed.split(", "):
+        assert re.search(r"\b" + value + r"\b", accepted), (value, accepted)
+    assert not (tmp_path / "out").exists() and not (tmp_path / "build").exists()
+
+
+def test_kit_is_the_kits_typical_corner():
+    assert kit.corner("kit") == kit.corner("tt_025C_1v80") == kit.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+
+
+
+def test_the_header_comment_names_the_corners_kit_liberty():
+    """The written comment keeps the kit Liberty's name on one line with "from the kit's"."""
+    import numpy as np
+    from chardrift import char
+    cell = cells.Cell("x_inv", ["A"], {"Y": "!A"}, False, "g", 1.0, None)
+    r = char.CellResult(cell, [0.01, 5.0], [0.001, 0.4], pin_cap={"A": (0.002, 0.002)})
+    r.groups.append((arcs.arc_groups(cell)[0], {name: np.ones((2, 2)) for name in
+                                                ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                                 "rise_power", "fall_power")}))
+    path = kit.kit_liberty("ss_100C_1v60")
+    limits = kit.Limits(kit.kit_max_transition(path), {"x_inv": {"Y": kit.Limit(0.1, str(path), 1, "g/Y")}})
+    head = liberty.write_liberty("v", kit.corner("ss_100C_1v60"), kit.kit_header(path), [r], limits).split("*/")[0]
+    assert "from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib" in head

@@ -1,12 +1,4 @@
-"""The einvp's three_state_disable arc (TE -> Z): written entries against a second simulation from another deck.
-
-The project's disable definition (cells.yaml `disable`): the output is held at hold_vdd x VDD by an ideal
-source; the delay runs from TE at its input threshold to the moment after which the current that the cell
-drives into that source stays below current_pct % of its value before TE moved. signoff does not simulate
-disable arcs, so one written entry of each edge of the committed fresh sample (a grid point of its table)
-is simulated again by a deck written here, whose waveforms are measured in numpy. The two agree within 2%
-or 1 ps.
-"""
+"""einvp's three_state_disable arc (TE -> Z): the written tables against a second deck of the test's own."""
 
 import math
 import re
@@ -17,16 +9,27 @@ import pytest
 from chardrift import arcs, cells, char, decks, kit, spice
 from chardrift.errors import RunFailed
 from chardrift.liberty import read_table
+from chardrift.timedpaths import library_dvts
 from conftest import need_tools
 
 CELL = "chardrift__einvp_1"
-SAMPLE = "libraries/fresh_tt_025C_1v80.lib"
-SLEW_INDEX = 3         # 0.122474 ns, a point of the kit's einvp_1 grid
+SAMPLES = {"fresh": "libraries/fresh_tt_025C_1v80.lib", "hot_cycle": "libraries/hot_cycle.lib"}
+SLEW_INDICES = (0, 3, -1)    # first, 0.122474 ns and last
 LOAD_INDEX = 4         # any load: the held output makes the entry the same at every load
 PROBE = ((0.001, 3.0, 0.5), (0.1, 3.0, 0.5))   # a probe as char builds one; generous values
 REL_LIMIT = 0.02       # agreement: within 2% of the second simulation's delay
 ABS_LIMIT_S = 1e-12    # or within 1 ps
 SECOND_STEP_NS = 0.0005    # the second simulation's maximum time step (0.5 ps)
+
+# coupling at the fastest slew, channel against source
+LATE_SOURCE_S = 5e-12      # the source's crossing at least this long after the channel's at 0.01 ns
+CLOSE_S = 1e-12            # and within this of it at 1.5 ns
+
+# The kit transistor inside each derived device is written out here, not taken from the product,
+# so that the channel currents below stay the test's own.
+KIT_TRANSISTOR = {"p": "msky130_fd_pr__pfet_01v8_hvt", "n": "msky130_fd_pr__nfet_01v8"}
+TEST_NETS = {"A": "a_in", "TE": "te_in", "VGND": "gnd_rail", "VNB": "gnd_rail", "VPB": "vdd_rail",
+             "VPWR": "vdd_rail", "Z": "z_out"}     # the second deck's X1 line
 
 
 def agrees(written_s, second_s):
@@ -52,19 +55,52 @@ def _disable_arcs(c):
     return [(st, i, o) for st, i, o, _ in simulated]
 
 
-def _fresh_netlist(folder, c):
-    """The cell's fresh view netlist: every device with dvt 0, as char writes it."""
+def _view_netlist(folder, c, dvt):
+    """The cell's view netlist with dvt (device: V) on the devices it names and 0 on the others."""
     path = folder / f"{c.name}.spice"
-    path.write_text(cells.view_netlist(c, {d.name: 0.0 for d in c.devices}))
+    path.write_text(cells.view_netlist(c, {d.name: dvt.get(d.name, 0.0) for d in c.devices}))
     return path
 
 
-def _second_deck(c, state, netlist, devices_file, vdd, ramp_ns, load_pf):
+def _fresh_netlist(folder, c):
+    return _view_netlist(folder, c, {})
+
+
+def _sample_dvt(root, view, c):
+    """The dvt of each aged device as the sample's header gives it; none for the fresh sample."""
+    if view == "fresh":
+        return {}
+    dvt = library_dvts(root / SAMPLES[view]).get(c.name, {})
+    assert dvt and set(dvt) <= {d.name for d in c.devices}, f"{SAMPLES[view]}: header dvt of {c.name}: {dvt}"
+    return dvt
+
+
+def _ramp_ns(slew):
+    lv = decks.kit_levels()
+    return slew * lv.derate / (lv.slew_upper_fall - lv.slew_lower_fall)
+
+
+def _output_channels(c, out="Z"):
+    """(node, vector) of each device with one terminal on the output: the voltage of its other
+    terminal and its drain current."""
+    found = []
+    for d in c.devices:
+        if (d.d == out) == (d.s == out):
+            continue
+        other = d.s if d.d == out else d.d
+        found.append((f"v({TEST_NETS[other]})" if other in TEST_NETS else f"v(x1.{other})",
+                      f"@m.x1.{d.name.lower()}.{KIT_TRANSISTOR[d.kind]}[id]"))
+    return found
+
+
+def _second_deck(c, state, netlist, devices_file, vdd, ramp_ns, load_pf, extra=()):
     """A deck of its own: DC on A, a PWL on TE falling over ramp_ns, Z held by VZ at hold_vdd x VDD,
-    a load, one transient with a fine maximum step, and v(TE), i(VZ) written by wrdata."""
+    a load, one transient with a fine maximum step, and v(TE), i(VZ) and the extra vectors written
+    by wrdata."""
     t_start = 0.2                                      # ns, where TE starts to fall
     tstop = t_start + ramp_ns + 3.0
     assert c.ports == ["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"], c.ports    # the X1 line's order
+    saved = " ".join(v for v in extra if v.startswith("@"))
     lines = [f"* {c.name}: TE falls with A={state['A']}, Z held at {c.disable['hold_vdd']:g} x VDD"]
     lines += kit.model_lines("tt")
     lines += [f'.include "{devices_file.resolve()}"', f'.include "{netlist.resolve()}"', ".temp 25",
@@ -75,10 +111,27 @@ def _second_deck(c, state, netlist, devices_file, vdd, ramp_ns, load_pf):
               f"X1 a_in te_in gnd_rail gnd_rail vdd_rail vdd_rail z_out {c.name}",
               f"VZ z_out 0 {c.disable['hold_vdd'] * vdd:g}",
               f"CL z_out 0 {load_pf:g}p",
-              ".control", "set num_threads=1", "set wr_singlescale",
+              ".control", "set num_threads=1", "set wr_singlescale", f"save all {saved}".rstrip(),
               f"tran {SECOND_STEP_NS:g}n {tstop:.9g}n 0 {SECOND_STEP_NS:g}n",
-              "wrdata wave.txt v(te_in) i(VZ)", ".endc", ".end"]
+              f"wrdata wave.txt v(te_in) i(VZ) {' '.join(extra)}".rstrip(), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _run_second(folder, deck_text, extra=0):
+    """t, v(TE), i(VZ) and the columns of the extra vectors, from the second deck's wave.txt."""
+    deck = folder / "second.sp"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck.write_text(deck_text)
+    wave = folder / "wave.txt"
+    if wave.exists():
+        wave.unlink()
+    spice.run(deck, "wave.txt")
+    data = np.loadtxt(wave)
+    assert data.ndim == 2 and data.shape[1] == 3 + extra and data.shape[0] > 1000, \
+        f"wave.txt of {deck}: {data.shape}"
+    t = data[:, 0]
+    assert np.all(np.diff(t) > 0), f"time not increasing in {wave}"
+    return t, data[:, 1], data[:, 2], data[:, 3:]
 
 
 def _crossing(t, v, level, direction, last=False):
@@ -92,39 +145,45 @@ def _crossing(t, v, level, direction, last=False):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def second_delay(t, te, current, vdd, current_pct, in_threshold):
-    """Disable delay (s) from waveforms: TE's first fall through in_threshold x VDD, and the last time
-    the magnitude of the held output's current falls through current_pct % of its first sample."""
+def _fall_delay(t, te, along, vdd, current_pct, in_threshold):
     t_te = _crossing(t, te, in_threshold * vdd, -1)
     if t_te is None:
         raise RunFailed("TE never crosses its input threshold")
-    magnitude = np.abs(current)
-    on = magnitude[0]
+    on = along[0]
     if not on > 0:
-        raise RunFailed("no current into the holding source before TE moved")
-    t_off = _crossing(t, magnitude, current_pct / 100.0 * on, -1, last=True)
+        raise RunFailed("no current before TE moved")
+    t_off = _crossing(t, along, current_pct / 100.0 * on, -1, last=True)
     if t_off is None:
         raise RunFailed(f"the current never falls below {current_pct:g}% of {on:.4g} A")
     return t_off - t_te
 
 
-def _run_second(folder, deck_text):
-    deck = folder / "second.sp"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck.write_text(deck_text)
-    wave = folder / "wave.txt"
-    if wave.exists():
-        wave.unlink()
-    spice.run(deck, "wave.txt")
-    data = np.loadtxt(wave)
-    assert data.ndim == 2 and data.shape[1] == 3 and data.shape[0] > 1000, f"wave.txt of {deck}: {data.shape}"
-    t, te, current = data[:, 0], data[:, 1], data[:, 2]
-    assert np.all(np.diff(t) > 0), f"time not increasing in {wave}"
-    return t, te, current
+def second_delay(t, te, current, vdd, current_pct, in_threshold):
+    """Disable delay (s) from waveforms: TE's first fall through in_threshold x VDD, and the last time
+    the magnitude of the holding source's current falls through current_pct % of its first sample."""
+    return _fall_delay(t, te, np.abs(current), vdd, current_pct, in_threshold)
 
 
+def channel_delay(t, te, channel, vdd, current_pct, in_threshold):
+    """The same measure on the output devices' channel current, counted in the direction of its first
+    sample, so that a current of the other sign counts as off."""
+    return _fall_delay(t, te, channel * np.sign(channel[0]), vdd, current_pct, in_threshold)
+
+
+def _channel_current(z_volts, rest, channels):
+    """The summed channel current from Z into the cell. ngspice gives each drain current as a
+    magnitude, in either direction, so it is signed by whether Z is above or below the device's other
+    terminal."""
+    return sum(np.sign(z_volts - rest[:, 2 * k]) * rest[:, 2 * k + 1] for k in range(len(channels)))
+
+
+# ---- written entries against the second deck --------------------------------------------------
+
+@pytest.mark.parametrize("slew_index", SLEW_INDICES, ids=["first_slew", "middle_slew", "last_slew"])
 @pytest.mark.parametrize("a_level", [1, 0], ids=["A1_zero_to_z", "A0_one_to_z"])
-def test_written_disable_entry_agrees_with_a_second_simulation(tmp_path, devices_file, root, a_level):
+@pytest.mark.parametrize("view", sorted(SAMPLES))
+def test_written_disable_entry_agrees_with_a_second_simulation(tmp_path, devices_file, root, view, a_level,
+                                                               slew_index):
     need_tools()
     c = _einvp(root)
     by_level = {st["A"]: (st, i, o) for st, i, o in _disable_arcs(c)}
@@ -132,37 +191,88 @@ def test_written_disable_entry_agrees_with_a_second_simulation(tmp_path, devices
     state, in_edge, out_edge = by_level[a_level]
     # driven low (A=1) the output goes 0 -> Z, cell_rise; driven high (A=0) 1 -> Z, cell_fall, as in the kit
     assert in_edge == "fall" and out_edge == ("rise" if a_level else "fall")
-    i1, i2, values = read_table(root / SAMPLE, CELL, "TE", f"cell_{out_edge}", "Z", timing_type="three_state_disable")
-    slew, load = i1[SLEW_INDEX], i2[LOAD_INDEX]
-    written = values[SLEW_INDEX][LOAD_INDEX] * 1e-9
+    i1, i2, values = read_table(root / SAMPLES[view], CELL, "TE", f"cell_{out_edge}", "Z",
+                                timing_type="three_state_disable")
+    slew, load = i1[slew_index], i2[LOAD_INDEX]
+    written = values[slew_index][LOAD_INDEX] * 1e-9
 
     lv = decks.kit_levels()
     vdd = char.KIT_CORNER.vdd
-    ramp_ns = slew * lv.derate / (lv.slew_upper_fall - lv.slew_lower_fall)
-    netlist = _fresh_netlist(tmp_path, c)
-    t, te, current = _run_second(tmp_path / "second",
-                                 _second_deck(c, state, netlist, devices_file, vdd, ramp_ns, load))
+    netlist = _view_netlist(tmp_path, c, _sample_dvt(root, view, c))
+    t, te, current, _ = _run_second(tmp_path / "second",
+                                    _second_deck(c, state, netlist, devices_file, vdd, _ramp_ns(slew), load))
     assert te[0] == pytest.approx(vdd) and te[-1] == pytest.approx(0.0, abs=1e-9)
     second = second_delay(t, te, current, vdd, c.disable["current_pct"], lv.input_fall)
-    print(f"A={a_level} cell_{out_edge} at {slew:g} ns, {load:g} pF: written {written * 1e12:.3f} ps, "
+    print(f"{view} A={a_level} cell_{out_edge} at {slew:g} ns, {load:g} pF: written {written * 1e12:.3f} ps, "
           f"second simulation {second * 1e12:.3f} ps")
     assert agrees(written, second), (written, second)
 
 
-def test_written_disable_tables_hold_at_every_load_and_have_no_transition(root):
-    """Each disable delay table of the sample is constant along the load axis, and its transitions are
-    the scalar 0 (the held output has no edge of its own)."""
+def test_fastest_enable_times_the_coupling_and_the_slowest_the_channel(tmp_path, devices_file, root):
+    """0 -> Z, fresh. At 0.01 ns the output devices' channel current is below 10% within a picosecond
+    of TE's threshold, but TE and teb couple into Z through the gates of XMNE and XMPE, and the holding
+    source's current last falls through 10% on a pulse of the other sign, well after the channel. At
+    1.5 ns the coupling current is small and the two crossings lie within a picosecond. So the fall of
+    the cell_rise row from 0.01 ns to its middle slews is the coupling's, and its rise after them is the
+    channel's, which turns off later behind a slower TE."""
+    need_tools()
+    c = _einvp(root)
+    (state, _, _), = [a for a in _disable_arcs(c) if a[0]["A"] == 1]
+    i1, i2, _ = read_table(root / SAMPLES["fresh"], CELL, "TE", "cell_rise", "Z", timing_type="three_state_disable")
+    lv = decks.kit_levels()
+    vdd = char.KIT_CORNER.vdd
+    pct = c.disable["current_pct"]
+    channels = _output_channels(c)
+    assert len(channels) == 2, channels
+    extra = [v for pair in channels for v in pair]
+    netlist = _fresh_netlist(tmp_path, c)
+
+    found = {}
+    for slew in (i1[0], i1[-1]):
+        deck = _second_deck(c, state, netlist, devices_file, vdd, _ramp_ns(slew), i2[LOAD_INDEX], extra)
+        t, te, held, rest = _run_second(tmp_path / f"slew_{slew:g}", deck, len(extra))
+        assert np.all(rest[:, 1::2] >= 0), "a drain current of negative sign: the channel sum needs another sign rule"
+        channel = _channel_current(c.disable["hold_vdd"] * vdd, rest, channels)
+
+        # before TE moves the channels carry what the holding source takes
+        assert channel[0] == pytest.approx(-held[0], rel=1e-3), (channel[0], held[0])
+        by_source = second_delay(t, te, held, vdd, pct, lv.input_fall)
+        by_channel = channel_delay(t, te, channel, vdd, pct, lv.input_fall)
+        t_te = _crossing(t, te, lv.input_fall * vdd, -1)
+        opposite = held * -np.sign(held[0])
+        peak = int(np.argmax(opposite))
+        at_source = int(np.searchsorted(t, t_te + by_source))
+        at_channel = int(np.searchsorted(t, t_te + by_channel))
+        found[slew] = by_source, by_channel, opposite[at_source - 1] > 0
+        print(f"0 -> Z at {slew:g} ns: on {abs(held[0]) * 1e6:.1f} uA; after TE's threshold the channel "
+              f"current falls through {pct:g}% at {by_channel * 1e12:.3f} ps (source current "
+              f"{held[at_channel] * 1e6:+.2f} uA then), the source current at {by_source * 1e12:.3f} ps "
+              f"({'other' if found[slew][2] else 'same'} sign as before TE moved); largest source current of "
+              f"the other sign {opposite[peak] * 1e6:.3f} uA at {(t[peak] - t_te) * 1e12:.2f} ps")
+
+    fast, slow = found[i1[0]], found[i1[-1]]
+    assert fast[0] - fast[1] >= LATE_SOURCE_S and fast[2], fast
+    assert abs(slow[0] - slow[1]) <= CLOSE_S and not slow[2], slow
+
+
+@pytest.mark.parametrize("view", sorted(SAMPLES))
+def test_written_disable_tables_hold_at_every_load_and_have_no_transition(root, view):
+    """Each disable delay table is constant along the load axis, and its transitions are the scalar 0
+    (the held output has no edge of its own)."""
     for edge in ("rise", "fall"):
-        _, _, values = read_table(root / SAMPLE, CELL, "TE", f"cell_{edge}", "Z", timing_type="three_state_disable")
+        _, _, values = read_table(root / SAMPLES[view], CELL, "TE", f"cell_{edge}", "Z",
+                                  timing_type="three_state_disable")
         for row in values:
             assert max(row) == min(row), row
-        assert read_table(root / SAMPLE, CELL, "TE", f"{edge}_transition", "Z",
+        assert read_table(root / SAMPLES[view], CELL, "TE", f"{edge}_transition", "Z",
                           timing_type="three_state_disable") == ([], [], [[0.0]])
 
 
+# ---- the product's disable deck ----------------------------------------------------------------
+
 def _product_deck(c, arc, netlist, devices_file):
     return decks.delay_deck(c, arc, "fresh", char.KIT_CORNER, netlist, kit.model_lines("tt"), devices_file,
-                           [("x", 0.122474, 0.005)], PROBE)
+                            [("x", 0.122474, 0.005)], PROBE)
 
 
 @pytest.mark.parametrize("a_level", [1, 0])
@@ -237,25 +347,51 @@ def test_agreement_fails_on_a_missing_or_garbled_value(written, second):
     assert agrees(written, second) is False
 
 
+# ---- the second deck's measures ----------------------------------------------------------------
+
+def _te_ramp(t):
+    """TE falls from 1.8 V at 0.75 ns to 0 at 1.25 ns, through 0.9 V at 1.0 ns."""
+    return np.clip(1.8 - 1.8 * (t - 0.75e-9) / 0.5e-9, 0.0, 1.8)
+
+
 def test_second_delay_measures_a_piecewise_linear_waveform():
-    """TE falls through 0.9 V at 1.0 ns. The current is -100 uA until 1.1 ns, dips to -5 uA at 1.15 ns
-    (a glitch through the threshold), comes back, and then falls linearly from -100 uA at 1.2 ns to 0 at
-    1.4 ns: it passes 10 uA for the last time at 1.38 ns, so the delay is 0.38 ns. The same waveform with
-    the other sign gives the same."""
+    """The current is -100 uA until 1.1 ns, dips to -5 uA at 1.15 ns (a glitch through the threshold),
+    comes back, and then falls linearly from -100 uA at 1.2 ns to 0 at 1.4 ns: it passes 10 uA for the
+    last time at 1.38 ns, so the delay is 0.38 ns. The same waveform with the other sign gives the same."""
     t = np.linspace(0.0, 3e-9, 3001)
-    te = np.clip(1.8 - 1.8 * (t - 0.75e-9) / 0.5e-9, 0.0, 1.8)
     current = np.interp(t, [0, 1.1e-9, 1.15e-9, 1.2e-9, 1.4e-9, 3e-9], [-1e-4, -1e-4, -5e-6, -1e-4, 0.0, 0.0])
-    assert second_delay(t, te, current, 1.8, 10.0, 0.5) == pytest.approx(0.38e-9, rel=1e-6)
-    assert second_delay(t, te, -current, 1.8, 10.0, 0.5) == pytest.approx(0.38e-9, rel=1e-6)
+    assert second_delay(t, _te_ramp(t), current, 1.8, 10.0, 0.5) == pytest.approx(0.38e-9, rel=1e-6)
+    assert second_delay(t, _te_ramp(t), -current, 1.8, 10.0, 0.5) == pytest.approx(0.38e-9, rel=1e-6)
 
 
-def test_second_delay_fails_when_the_current_never_falls():
+def test_a_pulse_of_the_other_sign_counts_for_the_source_and_not_for_the_channel():
+    """The current falls linearly from -100 uA at 1.0 ns to 0 at 1.2 ns (through 10 uA at 1.18 ns), then
+    a pulse of the other sign rises to +50 uA at 1.25 ns and dies away by 1.5 ns. Its magnitude last
+    passes 10 uA at 1.45 ns, so the source measure gives 0.45 ns and the channel measure 0.18 ns; in
+    either sign of the waveform."""
     t = np.linspace(0.0, 3e-9, 3001)
-    te = np.clip(1.8 - 1.8 * (t - 0.75e-9) / 0.5e-9, 0.0, 1.8)
+    current = np.interp(t, [0, 1.0e-9, 1.2e-9, 1.25e-9, 1.5e-9, 3e-9], [-1e-4, -1e-4, 0.0, 5e-5, 0.0, 0.0])
+    for sign in (1, -1):
+        assert second_delay(t, _te_ramp(t), sign * current, 1.8, 10.0, 0.5) == pytest.approx(0.45e-9, rel=1e-6)
+        assert channel_delay(t, _te_ramp(t), sign * current, 1.8, 10.0, 0.5) == pytest.approx(0.18e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("measure", [second_delay, channel_delay])
+def test_second_delay_fails_when_the_current_never_falls(measure):
+    t = np.linspace(0.0, 3e-9, 3001)
     current = np.full_like(t, 1e-4)
     with pytest.raises(RunFailed, match="never falls"):
-        second_delay(t, te, current, 1.8, 10.0, 0.5)
+        measure(t, _te_ramp(t), current, 1.8, 10.0, 0.5)
     with pytest.raises(RunFailed, match="never crosses"):
-        second_delay(t, np.full_like(t, 1.8), current, 1.8, 10.0, 0.5)
+        measure(t, np.full_like(t, 1.8), current, 1.8, 10.0, 0.5)
     with pytest.raises(RunFailed, match="no current"):
-        second_delay(t, te, np.zeros_like(t), 1.8, 10.0, 0.5)
+        measure(t, _te_ramp(t), np.zeros_like(t), 1.8, 10.0, 0.5)
+
+
+def test_channel_current_signs_each_device_by_its_other_terminal():
+    """Z at 0.9 V: 30 uA through a device whose other terminal is below Z flows from Z into the cell,
+    20 uA through one whose other terminal is above Z flows out to Z, and a device whose other terminal
+    sits at Z counts nothing."""
+    rest = np.array([[0.0, 3e-5, 1.8, 2e-5], [1.8, 3e-5, 0.0, 2e-5], [0.9, 3e-5, 1.8, 2e-5]])
+    got = _channel_current(0.9, rest, [("v(gnd_rail)", "a"), ("v(x1.pz)", "b")])
+    assert got == pytest.approx([1e-5, -1e-5, -2e-5])

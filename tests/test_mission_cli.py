@@ -3,13 +3,19 @@ mission by name, and the 125 C note in the trace and in a withheld view's report
 
 from pathlib import Path
 
+import re
+
 import numpy as np
 import pytest
 
-from chardrift import repo
+from chardrift import char, repo
 from chardrift.cli import main
+from chardrift.errors import OptionError, RunFailed
+from chardrift.missions_cli import DUTY_CHARS, duty_text, trace_name
+from chardrift.reference import last_stress_point
+from chardrift.reference import trap_trace
 from chardrift.limits import EXTRAPOLATION_NOTE
-from chardrift.missions import load_mission
+from chardrift.missions import load_mission, with_duty
 from chardrift.report import withheld_md
 from chardrift.traps import load_traps
 
@@ -182,6 +188,86 @@ def test_duty_option_just_past_its_limits(tmp_path, capsys, duty):
     assert rc == 2
     assert err.startswith("chardrift: input error: option --duty: ") and duty.replace("e-9", "e-09") in err
     assert not list(tmp_path.iterdir())
+
+
+# ---- file names of an overridden duty ------------------------------------------------------------
+
+def test_two_duties_give_two_files_and_equal_duties_one(tmp_path, capsys):
+    for duty in ("0.123", "0.1234", "0.5", "0.50"):
+        rc, out, err = _run(["missions/warm_cycle.yaml", "--age", "2min", "--duty", duty, "--out", tmp_path],
+                            capsys)
+        assert rc == 0, err
+    assert sorted(p.name for p in tmp_path.iterdir()) == [
+        "warm_cycle_trap_d0.123.csv", "warm_cycle_trap_d0.1234.csv", "warm_cycle_trap_d0.5.csv"]
+    assert "# duty: every phase's duty replaced by 0.1234 (--duty)" in \
+        (tmp_path / "warm_cycle_trap_d0.1234.csv").read_text()
+    rc, _, err = _run(["missions/warm_cycle.yaml", "--age", "2min", "--out", tmp_path], capsys)
+    assert rc == 0, err
+    assert (tmp_path / "warm_cycle_trap.csv").is_file() and len(list(tmp_path.iterdir())) == 4
+
+
+def test_duty_names_sort_by_duty_and_never_share_a_name():
+    duties = [0.0, 1e-30, 0.0001, 0.05, 0.1, 0.1 + 2 ** -56, 0.123, 0.1234, 0.5, 0.55, 0.9, 1.0]
+    names = [trace_name("hot_cycle", "trap", d) for d in duties]
+    assert sorted(names) == names and sorted(reversed(names)) == names
+    assert len(set(names)) == len(duties)
+    assert names[0] == "hot_cycle_trap_d0.0.csv" and names[-1] == "hot_cycle_trap_d1.0.csv"
+    assert [float(duty_text(d)) for d in duties] == duties
+    assert duty_text(-0.0) == duty_text(0.0) and duty_text(0.50) == duty_text(0.5)
+    assert trace_name("hot_cycle", "trap") == "hot_cycle_trap.csv"
+
+
+def test_a_duty_just_past_the_name_length_fails(tmp_path, capsys):
+    assert len(duty_text(1e-30)) == DUTY_CHARS
+    with pytest.raises(OptionError) as e:
+        duty_text(1e-31)
+    assert e.value.option == "--duty" and f"{DUTY_CHARS + 1} characters" in e.value.message
+    rc, _, err = _run(["missions/warm_cycle.yaml", "--age", "2min", "--duty", "1e-31", "--out", tmp_path], capsys)
+    assert rc == 2 and "option --duty: 1e-31 takes 33 characters" in err
+    assert not list(tmp_path.iterdir())
+
+
+def _printed_shifts(out):
+    peak = re.search(r"^dVth (\S+) mV at the end of the last stress half \((\S+) s\), the shift an aged view takes$",
+                     out, re.M)
+    at_age = re.search(r"^dVth (\S+) mV at the age \((\S+) s\)$", out, re.M)
+    assert peak and at_age, out
+    return float(peak[1]), float(at_age[1]), float(peak[2]), float(at_age[2])
+
+
+def test_printed_peak_of_hot_cycle_is_the_shift_char_takes(tmp_path, capsys):
+    rc, out, err = _run(["hot_cycle", "--method", "trap", "--seed", "11", "--out", tmp_path], capsys)
+    assert rc == 0, err
+    peak, at_age, peak_time, age = _printed_shifts(out)
+    print(out)
+    want = char.last_period_shift(load_traps(repo.TRAPS), load_mission(repo.MISSIONS / "hot_cycle.yaml"),
+                                  None, 11, "trap")
+    assert (peak, at_age) == (round(want[0], 3), round(want[1], 3))
+    assert abs(peak - 30.796) <= 0.001 and abs(at_age - 23.420) <= 0.001
+    assert (peak_time, age) == (86399.9, 86400.0)
+    _, _, data = _read(tmp_path / "hot_cycle_trap.csv")
+    assert data[data[:, 3] == 1][-1, 4] == round(want[0], 6)
+
+
+@pytest.mark.parametrize("method", ["trap", "ea", "perm"])
+def test_printed_peak_at_a_duty_is_the_shift_char_takes(tmp_path, capsys, method):
+    rc, out, err = _run(["missions/warm_cycle.yaml", "--method", method, "--age", "4min", "--duty", "0.3",
+                         "--out", tmp_path], capsys)
+    assert rc == 0, err
+    assert f"wrote {tmp_path / f'warm_cycle_{method}_d0.3.csv'}: 480 points" in out
+    peak, at_age, _, _ = _printed_shifts(out)
+    mission = with_duty(load_mission(repo.MISSIONS / "warm_cycle.yaml"), 0.3)
+    want = char.last_period_shift(load_traps(repo.TRAPS), mission, 240.0, 11, method)
+    assert want[0] > want[1]
+    assert (peak, at_age) == (round(want[0], 3), round(want[1], 3))
+
+
+def test_a_trace_without_a_stress_half_fails():
+    trace = trap_trace(load_traps(repo.TRAPS), load_mission(repo.MISSIONS / "warm_cycle.yaml"), seed=11)
+    assert trace.stress[last_stress_point(trace, "warm_cycle")] == 1
+    trace.stress[:] = 0
+    with pytest.raises(RunFailed, match="warm_cycle: the trace has no stress half"):
+        last_stress_point(trace, "warm_cycle")
 
 
 def test_mission_by_name_from_another_folder(tmp_path, capsys, monkeypatch):

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from chardrift import cells, liberty, sheet, sheetcheck, verilog
+from chardrift import cells, kit, liberty, sheet, sheetcheck, verilog
 from chardrift.errors import InputError, RunFailed
 from chardrift.netlist import Instance, parse_netlist
 from listed import require
@@ -38,12 +38,21 @@ def _cell_block(text, cell):
     return text[start:end if end > 0 else len(text)]
 
 
+def _same_condition(first, second):
+    """Whether two Liberty conditions ("" for none) agree on every vector of their pins."""
+    if not first or not second:
+        return first == second
+    first, second = cells.function(first), cells.function(second)
+    pins = sorted(first.pins | second.pins)
+    return all(cells.evaluate(first, v) == cells.evaluate(second, v) for v in cells.vectors(pins))
+
+
 def _table(block, pin_related, table, timing_type="combinational", when=None):
     """(index_1, index_2, rows) of a table in a cell's Liberty text, by plain text search; when=None takes
-    the first group of that pin and type, a string the group with that `when` ("" for none)."""
+    the first group of that pin and type, a string the group whose `when` means the same ("" for none)."""
     for group in re.findall(r"timing \(\) \{(.*?)\n            \}", block, re.S):
         has = re.search(r'when : "([^"]*)";', group)
-        if when is not None and (has.group(1) if has else "") != when:
+        if when is not None and not _same_condition(has.group(1) if has else "", when):
             continue
         if f'related_pin : "{pin_related}";' in group and f'timing_type : "{timing_type}";' in group:
             m = re.search(rf'{table} \("[^"]*"\) \{{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);\s*'
@@ -114,7 +123,11 @@ def test_every_model_of_both_samples_against_the_liberty_text(written, root, lib
                            model.read_text(), re.M)
         assert caps and paths, model
         for condition, pin, out, values in paths:
-            when = condition.replace("~", "!")
+            # the model brackets every operation, so its condition is read back as Liberty and matched by meaning
+            # the model brackets every operation ("(~A0 & A1)"), the Liberty writes "!A0&A1"
+            when = re.sub(r"\s", "", condition.replace("~", "!"))
+            if when.startswith("(") and when.endswith(")"):
+                when = when[1:-1]
             got = [float(v) for v in values.split(",")]
             i2 = _table(block, pin, "cell_rise", "three_state_enable" if len(got) == 6 else "combinational")[1]
             j = min(range(len(i2)), key=lambda k: abs(i2[k] - 4 * max(caps)))
@@ -142,6 +155,7 @@ def test_a_module_whose_function_differs_from_cells_yaml_fails(root):
     (lib_cell,) = [c for c in liberty.read_cells(root / AGED) if c.name == "sky130_fd_sc_hd__inv_1"]
     (cell,) = cells.load_cells(root / "cells", ["sky130_fd_sc_hd__buf_1"])
     cell.name = lib_cell.name
+    cell.outputs = {"Y": cell.outputs["X"]}         # buf_1's function on inv_1's output pin
     with pytest.raises(InputError, match="function differs"):
         verilog.module(cell, lib_cell, "hot_cycle", AGED)
 
@@ -263,6 +277,14 @@ def test_icarus_sdf_drops_zero_bus_interconnects_and_fails_on_others():
         sheet.icarus_sdf(raw.replace("a[7] _075_/A (0.000000:0.000000:0.000000)", "a[7] _075_/A (0.001:0.001:0.001)"))
 
 
+def test_parse_sdf_takes_the_value_asked_for_and_fails_without_it():
+    text = " (INSTANCE u1)\n    (IOPATH A Y (0.1:0.2:0.3) (0.4:0.5:0.6))\n"
+    assert sheetcheck.parse_sdf(text, which="max").iopath[("u1", "A", "Y")] == (0.3, 0.6)
+    assert sheetcheck.parse_sdf(text).iopath[("u1", "A", "Y")] == (0.2, 0.5)
+    with pytest.raises(InputError, match="no maximum value"):
+        sheetcheck.parse_sdf(" (INSTANCE u1)\n    (IOPATH A Y (0.1:0.2:) (0.4:0.5:0.6))\n", which="max")
+
+
 def test_parse_sdf_without_a_typical_value_fails():
     with pytest.raises(InputError, match="no typical value"):
         sheetcheck.parse_sdf(" (INSTANCE u1)\n    (IOPATH A Y (0.1::0.1) (0.2::0.2))\n")
@@ -278,6 +300,112 @@ def test_an_sdf_that_icarus_rejects_fails(written, root, tmp_path):
     shutil.copy(copy / "logs" / "adder8.opensta.sdf", copy / "adder8.sdf")
     with pytest.raises(RunFailed, match="VPI error|SDF ERROR"):
         sheetcheck.icarus_delay(copy, tmp_path / "run", True)
+
+
+# ---- Icarus on the SDF's maximum values against OpenSTA's arrival ------------------------------------
+
+def test_icarus_on_maximum_values_meets_the_opensta_arrival(written, root):
+    """Both samples, rising and falling cin: Icarus -Tmax within 1 ps of OpenSTA's arrival of the same path,
+    and the typical values (the midpoint of min and max) more than 1 ps short of it, so the check tells
+    the two apart."""
+    for lib in (AGED, FRESH):
+        rows = sheetcheck.check_arrivals(root / lib, written)
+        print("\n" + sheetcheck.report_arrivals(rows))
+        assert [(r.edge, r.passed) for r in rows] == [("rise", True), ("fall", True)]
+        assert all(r.stages >= 9 for r in rows)
+        folder = written / "sheet" / liberty.library_name(root / lib)
+        typical = sheetcheck.icarus_delays(folder, folder / "check" / "icarus_sdf_typ", True)
+        for r in rows:
+            assert r.arrival - typical[r.edge] > sheetcheck.PATH_LIMIT_NS, (lib, r.edge, typical)
+
+
+def _arrival_row(simulated, arrival=1.0):
+    return sheetcheck.ArrivalRow("lib", "rise", simulated, arrival, 14)
+
+
+@pytest.mark.parametrize("difference,ok", [(0.00099, True), (0.00101, False), (-0.00099, True), (-0.00101, False)])
+def test_arrival_limit_just_past_one_ps_either_side(difference, ok):
+    assert _arrival_row(1.0 + difference).passed is ok
+    assert _arrival_row(1.0, 1.0 - difference).passed is ok
+
+
+def test_an_arrival_without_a_value_fails():
+    assert not _arrival_row(float("nan")).passed
+    assert not _arrival_row(1.0, float("nan")).passed
+
+
+ARRIVAL = """Startpoint: cin (input port)
+Endpoint: cout (output port)
+Path Group: unconstrained
+Path Type: max
+
+        Cap        Slew       Delay        Time   Description
+---------------------------------------------------------------------------------------
+                           0.000000    0.000000 v input external delay
+   0.004085    0.122474    0.000000    0.000000 v cin (in)
+               0.122474    0.000000    0.000000 v _107_/A (sky130_fd_sc_hd__nand3_1)
+   0.006058    0.093257    0.120153    0.120153 ^ _107_/Y (sky130_fd_sc_hd__nand3_1)
+               0.093257    0.000000    0.120153 ^ _108_/B (sky130_fd_sc_hd__nand2_1)
+   0.009521    0.035805    0.047913    0.168066 v _108_/Y (sky130_fd_sc_hd__nand2_1)
+               0.035805    0.000000    0.168066 v cout (out)
+                                       0.168066   data arrival time
+---------------------------------------------------------------------------------------
+(Path is unconstrained)
+
+"""
+ARRIVAL_PINS = [("cin", "fall"), ("_107_/A", "fall"), ("_107_/Y", "rise"), ("_108_/B", "rise"), ("_108_/Y", "fall"),
+                ("cout", "fall")]
+
+
+def test_an_arrival_report_is_read_with_its_pins_and_edges():
+    assert sheetcheck.parse_arrival(ARRIVAL) == (0.168066, ARRIVAL_PINS)
+    steps = [("_107_", "A", "Y", "rise", 0.120153, 0.0), ("_108_", "B", "Y", "fall", 0.047913, 0.0)]
+    assert sheetcheck.path_pins(steps, "fall") == ARRIVAL_PINS
+
+
+@pytest.mark.parametrize("cut", ["Startpoint:", "Endpoint:", "Path Type:", "data arrival time", "_108_/Y (sky130",
+                                 "cout (out)", "cin (in)"])
+def test_an_arrival_report_without_a_section_fails(cut):
+    text = "\n".join(ln for ln in ARRIVAL.splitlines() if cut not in ln)
+    with pytest.raises(RunFailed):
+        sheetcheck.parse_arrival(text)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda t: "",
+    lambda t: "No paths found.\n",
+    lambda t: t + t,
+    lambda t: t.replace("(Path is unconstrained)", "(Path is unconstrained)\nWarning: cout has no load"),
+    lambda t: t.replace("0.168066   data arrival", "0.168067   data arrival"),
+    lambda t: t.replace("0.047913    0.168066 v _108_/Y", "0.047913    0.16806x v _108_/Y"),
+    lambda t: t.replace("Path Type: max", "Path Type: min"),
+])
+def test_a_garbled_arrival_report_fails(garble):
+    with pytest.raises(RunFailed):
+        sheetcheck.parse_arrival(garble(ARRIVAL))
+
+
+def test_opensta_writing_no_arrival_report_fails(tmp_path, monkeypatch):
+    """A stand-in sta that exits 0 and writes no report file."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "sta").write_text("#!/bin/sh\nexit 0\n")
+    (bin_dir / "sta").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    with pytest.raises(RunFailed, match="wrote no report"):
+        sheetcheck.sta_arrival(AGED, tmp_path, ARRIVAL_PINS, 0.122474, 0.00952062, tmp_path)
+
+
+def test_an_arrival_of_another_path_fails(written, root):
+    """The path Icarus runs with the edge at one pin turned over: OpenSTA has no such path, and the check
+    fails rather than take the report's longest path."""
+    folder = written / "sheet" / "hot_cycle"
+    (_, steps), _ = sheetcheck.adder_paths(root / AGED, folder, "max", "rise")
+    pins = sheetcheck.path_pins(steps, "rise")
+    pin, edge = pins[2]
+    pins[2] = (pin, "rise" if edge == "fall" else "fall")
+    with pytest.raises(RunFailed):
+        sheetcheck.sta_arrival(root / AGED, folder, pins, 0.122474, 0.00952062, folder / "check")
 
 
 # ---- bad input and missing tools --------------------------------------------------------------------
@@ -365,3 +493,65 @@ def test_a_tool_error_names_its_log_and_leaves_no_sheet(root, tmp_path, broken):
     assert "hot_cycle.failed" in log and os.path.isfile(log), r.stderr
     assert ("ERROR: Parser error" if broken == "yosys" else "unknown attribute") in open(log).read()
     assert not (tmp_path / "sheet" / "hot_cycle").exists()
+
+
+def test_a_library_that_char_did_not_write_is_exit_2(root, tmp_path):
+    """Without the header comment, or with one that has no 'generated by: chardrift char' line: exit 2
+    naming the file and the header, before the library is parsed."""
+    text = (root / AGED).read_text()
+    bare = tmp_path / "bare.lib"
+    bare.write_text(text[text.index("*/") + 3:])
+    other = tmp_path / "other.lib"
+    other.write_text(text.replace(" * generated by: chardrift char", " * generated by: another tool"))
+    for lib in (bare, other):
+        for command in (["sheet"], ["check", "sheet"]):
+            r = _chardrift([*command, "--lib", str(lib), "--out", str(tmp_path / "out")], root)
+            assert r.returncode == 2 and f"{lib}" in r.stderr and "header" in r.stderr, r.stderr
+            assert "not a library that chardrift char wrote" in r.stderr, r.stderr
+    assert not (tmp_path / "out" / "sheet").exists()
+
+
+def test_the_kit_library_is_exit_2_at_once(root, tmp_path):
+    """The kit's own tt Liberty (12.8 MB) is turned away from its first line, long before a parse would end."""
+    lib = kit.kit_liberty("tt_025C_1v80")
+    for command in (["sheet", "--no-plots"], ["check", "sheet"]):
+        r = subprocess.run([sys.executable, "-m", "chardrift", *command, "--lib", str(lib), "--out",
+                            str(tmp_path / "out")], cwd=root, capture_output=True, text=True, timeout=20)
+        assert r.returncode == 2 and f"{lib}:1: header" in r.stderr, r.stderr
+        assert "Traceback" not in r.stderr
+    assert not (tmp_path / "out" / "sheet").exists()
+
+
+@pytest.mark.parametrize("design,kind", [("adder8", "sdf"), ("bus2", "sdf"), ("adder8", "v")])
+def test_check_sheet_names_a_missing_file_of_a_built_design(written, root, tmp_path, design, kind):
+    """sheet.md says the design was built: the check names the missing file and the sheet.md line."""
+    copy = tmp_path / "sheet" / "hot_cycle"
+    shutil.copytree(written / "sheet" / "hot_cycle", copy)
+    (copy / f"{design}.{kind}").unlink()
+    with pytest.raises(InputError) as e:
+        sheetcheck.check_sheet(root / AGED, tmp_path)
+    assert e.value.file == str(copy / f"{design}.{kind}") and e.value.field == design
+    assert "sheet.md line" in str(e.value) and "was built" in str(e.value)
+    r = _chardrift(["check", "sheet", "--lib", str(root / AGED), "--out", str(tmp_path)], root)
+    assert r.returncode == 2 and f"{copy / f'{design}.{kind}'}" in r.stderr, r.stderr
+    assert "not built" not in r.stderr
+
+
+def test_check_sheet_on_a_sheet_md_without_its_table_fails(written, root, tmp_path):
+    copy = tmp_path / "sheet" / "hot_cycle"
+    shutil.copytree(written / "sheet" / "hot_cycle", copy)
+    text = (copy / "sheet.md").read_text()
+    (copy / "sheet.md").write_text(text.replace("| bus2 | yes |\n", ""))
+    with pytest.raises(InputError, match="bus2: no row"):
+        sheetcheck.check_sheet(root / AGED, tmp_path)
+
+
+def test_check_sheet_says_why_adder8_was_not_built(written, root, tmp_path):
+    copy = tmp_path / "sheet" / "hot_cycle"
+    shutil.copytree(written / "sheet" / "hot_cycle", copy)
+    text = (copy / "sheet.md").read_text()
+    (copy / "sheet.md").write_text(text.replace("| adder8 | yes |", "| adder8 | no: the library has no "
+                                                                    "sky130_fd_sc_hd__buf_1 |"))
+    (copy / "adder8.sdf").unlink()
+    with pytest.raises(RunFailed, match="adder8 was not built, the library has no sky130_fd_sc_hd__buf_1"):
+        sheetcheck.check_sheet(root / AGED, tmp_path)

@@ -8,6 +8,7 @@ import sys
 import pytest
 
 from chardrift import char, missions, repo, traps
+from chardrift.missions_cli import trace_name
 from conftest import ROOT, need_tools
 
 
@@ -16,7 +17,7 @@ def _mission_csv(tmp_path, duty):
                         "--seed", "11", "--duty", f"{duty:.17g}", "--out", str(tmp_path)],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    rows = [ln.split(",") for ln in (tmp_path / "hot_cycle_trap.csv").read_text().splitlines()
+    rows = [ln.split(",") for ln in (tmp_path / trace_name("hot_cycle", "trap", duty)).read_text().splitlines()
             if ln and not ln.startswith("#")][1:]
     stressed = [r for r in rows if r[3] == "1"]
     return float(stressed[-1][4]), float(rows[-1][4])

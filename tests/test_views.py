@@ -40,3 +40,46 @@ def test_traps_tag_of_the_default_and_another_set(tmp_path):
     assert char.traps_tag(repo.TRAPS) == ""
     assert char.traps_tag(tmp_path / "traps_sky130_pfet_barrier.csv") == "barrier"
     assert char.traps_tag(tmp_path / "mine.csv") == "mine"
+
+
+# ---- files named relative to the repository -----------------------------------------------------
+
+def _aged_header_and_report():
+    from chardrift import missions, repo, report, traps
+    mission = missions.load_mission(repo.mission_path("hot_cycle", "--mission"))
+    trap_set = traps.load_traps(traps.default_traps_path())
+    shifts = [char.Shift("sky130_fd_sc_hd__inv_1", "XMP0", "A", 1.0, 0.15, 0.9, 30.8, 23.4, 30.8, -0.03)]
+    comment = char.aged_comment("hot_cycle", mission, "trap", 86400.0, trap_set, 11, char.KIT_CORNER, shifts,
+                                [], "chardrift char cells/")
+    rows = [("sky130_fd_sc_hd__inv_1", "Y", "A", "", "combinational", "cell_rise", 0, 0, 0.01, 0.0005, 0.02,
+             0.021, 1.05, 1.0)]
+    text = report.report_md("hot_cycle", mission, "trap", 86400.0, char.KIT_CORNER, trap_set, 11, shifts,
+                            False, 1.0, 2.0, 4, rows)
+    return comment, text
+
+
+def test_the_aged_header_and_report_name_the_default_trap_set_and_mission_in_the_repository():
+    from chardrift import repo
+    comment, text = _aged_header_and_report()
+    assert "trap set tests/cases/traps_sky130_pfet.csv, seed 11, corner tt_025C_1v80" in comment
+    assert "- mission: hot_cycle (missions/hot_cycle.yaml)" in text
+    assert "trap set tests/cases/traps_sky130_pfet.csv;" in text
+    assert str(repo.ROOT) not in "\n".join(comment) + text
+
+
+def test_a_file_outside_the_repository_keeps_its_path_as_given(tmp_path):
+    from chardrift import repo
+    from chardrift.repo import repo_path
+    outside = tmp_path / "traps_mine.csv"
+    assert repo_path(outside) == str(outside)
+    assert repo_path(repo.TRAPS) == "tests/cases/traps_sky130_pfet.csv"
+    assert repo_path(str(repo.CELLS) + "/") == "cells/"
+
+
+def test_the_generated_by_command_names_its_files_relative_to_the_repository():
+    import argparse
+    from chardrift import repo
+    args = argparse.Namespace(cells_dir=str(repo.CELLS) + "/", cells=None, mission=str(repo.MISSIONS / "hot_cycle.yaml"),
+                              age=None, method="trap", corner="kit", seed=11, traps=str(repo.TRAPS))
+    assert char._command(args) == ("chardrift char cells/ --mission missions/hot_cycle.yaml --method trap "
+                                   "--corner kit --seed 11 --traps tests/cases/traps_sky130_pfet.csv")
