@@ -41,9 +41,9 @@ First review: ordinary operation, limits, budgets
      - caught by rebuilt in CI's ``signoff run`` (faults 4 of 4)
    * - L4 disable arcs
      - own disable definition (cells.yaml ``disable``, a comment in each Liberty disable group);
-       tests/test_disable.py: one entry of each edge against a second simulation from a different
-       deck, and a deck whose output never moves fails with deck and log
-     - pass: 121.895 against 121.817 ps and 215.987 against 216.032 ps (limit 2% or 1 ps)
+       tests/test_disable.py: the entries of both edges at three slews of one row against a second
+       simulation from a different deck, and a deck whose output never moves fails with deck and log
+     - pass under the third round's definition (T1); the figures are in T1
    * - L5 perm on long missions
      - dVth_perm tabulated per phase kind and inverted by interpolation and 4 bisection steps; ``python3 bench/run_bench.py``
      - a 1-year perm trace of hot_cycle in 70.4 s on one core (doc/bench.md)
@@ -137,12 +137,16 @@ Third review: after the own cells
    * - T1 disable transitions carry the test pull
      - disable is the driver's own turn-off (output held at VDD/2 by an ideal source, delay to 10% of
        the driven current; cells.yaml ``disable``, the Liberty comment, doc/method.md "Disable arcs"),
-       load-independent, transitions scalar 0; tests/test_disable.py (one written entry of each edge of
-       the committed fresh sample against a deck of its own, a deck whose TE never moves and one whose
-       output is not driven fail); tests/test_bus_slew.py (OpenSTA on two einvp driving one bus into an
-       inv_1)
-     - pass: 3.034 against 3.034 ps (0 -> Z) and 75.351 against 75.350 ps (1 -> Z) at 0.122474 ns
-       (limit 2% or 1 ps); bus slew 0.0959 ns fresh and 0.0996 ns aged, each equal to the largest
+       load-independent, transitions scalar 0; tests/test_disable.py (the written entries of both edges
+       at the first, middle and last slew of one row, fresh and hot_cycle samples, against a deck of its
+       own; a test of the fastest slew's coupling; a deck whose TE never moves and one whose output is
+       not driven fail); tests/test_bus_slew.py (OpenSTA on two einvp driving one bus into an inv_1)
+     - pass: fresh 0 -> Z 12.591/12.572, 3.034/3.034, 4.898/4.896 ps and 1 -> Z 32.544/32.529,
+       75.351/75.350, 269.825/269.866 ps at 0.01, 0.122474 and 1.5 ns; hot_cycle 0 -> Z
+       12.524/12.474, 3.162/3.160, 5.509/5.508 ps and 1 -> Z 33.715/33.702, 78.329/78.321,
+       293.672/293.715 ps (limit 2% or 1 ps); at 0.01 ns the channel current is through 10% at
+       0.370 ps and the source current at 12.572 ps, at 1.5 ns at 4.082 and 4.896 ps (run:
+       ``python3 -m pytest tests/test_disable.py -s``, working tree of 2026-12-20); bus slew 0.0959 ns fresh and 0.0996 ns aged, each equal to the largest
        einvp enable or data transition at the bus load, against 0.499 ns with the old sample (run:
        ``python3 -m pytest tests/test_disable.py tests/test_bus_slew.py -s`` at commit 7c1c3c2)
    * - T2 TE capacitance from one side state

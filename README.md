@@ -13,23 +13,47 @@ and the delay runs from TE at 50% to the fall of the driven current to 10%; it d
 the load and carries no transition (scalar 0, as in the kit). Each pin's capacitance is the largest
 over the side states of the other inputs.
 
+Each device line of a cell netlist instantiates `chardrift_pfet_01v8_hvt` or `chardrift_nfet_01v8`
+with exactly one `w=` and one `l=` in um, both positive numbers. Other parameters are written
+`name=number` and must be parameters of the derived devices (mult, nf, ad, as, pd, ps, nrd, nrs,
+sa, sb, sd). `chardrift char` checks every line when it loads the cells, before any ngspice run,
+because ngspice drops an unknown parameter on a subcircuit instance without a word and gives a blank
+`l=` its default of 1 um. Functions in cells.yaml and in the Liberty files that chardrift reads use
+Liberty's operators, parsed by chardrift and never run as code, with the binding OpenSTA reads:
+`!` and the postfix `'` first, then `^`, then AND (`&`, `*` or a space), then OR (`|`, `+`).
+
 Method and equations: doc/method.md; the review findings and what covers them: doc/design_review.rst.
 What is not built yet, and every unmet figure: signoff/pending.
 
 ## Set-up and the main job
 
-On a machine with Python 3.11, ngspice and the sky130A kit under `$PDK_ROOT`:
+chardrift needs Python 3.11, the sky130A kit under `$PDK_ROOT`, and these tools on the PATH:
+
+| tool | used by | how it is installed | version run here |
+|---|---|---|---|
+| ngspice (`ngspice`) | `char`, `check`, the plots, the tests | Debian `apt-get install ngspice` | 45 |
+| Yosys (`yosys`, with `yosys-abc`) | `sheet` (maps adder8 and bus2) | Debian `apt-get install yosys`, or a build from its sources | 0.69 |
+| OpenSTA (`sta`) | `sheet` (SDF), `check sheet`, the tests | a build from its sources (it also comes with OpenROAD); Debian's `opensta` package is a 2019 snapshot and was not run here | 3.1.0 |
+| Icarus Verilog (`iverilog`, `vvp`) | `check sheet` | Debian `apt-get install iverilog` | 13.0 |
+| `signoff` | CI only | the machine's sign-off command | |
+
+`.ci/run` installs ngspice and Icarus through apt where they are missing and stops with a message
+naming any other tool it does not find. The main job needs only Python, ngspice and the kit:
 
     pip install -e . && chardrift char cells/ --mission hot_cycle
 
 This characterises the cells of `cells/` fresh (`out/fresh_tt_025C_1v80.lib`) and aged by the
 embedded default mission `missions/hot_cycle.yaml` (300 K / 400 K on 1-minute intervals, 1 Hz, 90%
 duty, age 1 day, trap reference with seed 11): `out/hot_cycle.lib`, `out/hot_cycle_derate.csv`,
-`out/hot_cycle_report.md`.
+`out/hot_cycle_report.md`. It took 186 s on 8 cores (1,418 s of CPU, so about 12 minutes on two
+cores) in the CI stage "fresh and hot_cycle views" of `.ci/run` at commit 11d2dbd.
 
 ## Tests
 
     pip install -e ".[test]" && python3 -m pytest -q
+
+The tests run ngspice, OpenSTA, Yosys and Icarus. They run one at a time, but a test may start up to
+four ngspice processes at once (`--jobs 4`). The whole suite took 360 s on 8 cores in the same CI run.
 
 ## Commands
 
@@ -51,8 +75,11 @@ mask, which `taskset` or a batch slot narrows), not every core of the machine.
   switching-trap reference, `ea` and `perm` the CET map under the Ea and the permanent-shift
   temperature transformations. The mission is a YAML file, or the name of one of the package's
   missions (`chardrift mission hot_cycle` reads `missions/hot_cycle.yaml` of the repository).
-  `--duty D` replaces every phase's duty (a PMOS's own stress duty). A duty runs from 0 (recovery
-  only) to 1 (DC stress), in a mission file as on the command line.
+  `--duty D` replaces every phase's duty (a PMOS's own stress duty) and adds the duty to the file
+  name (`out/hot_cycle_trap_d0.5.csv`), so traces at different duties sit side by side. A duty runs
+  from 0 (recovery only) to 1 (DC stress), in a mission file as on the command line. The command
+  prints the shift at the end of the last stress half, which the aged views take, beside the value
+  at the age (30.796 and 23.420 mV for hot_cycle at 1 d).
 - `compare` prints, per mission group, the CET map's RMS of relative error and underestimation
   beside the document's Tables 5.3 to 5.5 and 7.1, and per mission and method the 10% RMS gate and
   the 1 mV check against the reference; each miss is printed as a line for signoff/pending.
@@ -73,7 +100,10 @@ mask, which `taskset` or a batch slot narrows), not every core of the machine.
   (`ea`, `perm`) is written only when every PMOS shift in it is within 1 mV of the trap reference;
   otherwise nothing is written under its name, `out/withheld_<view>.md` lists each miss, and the
   command exits 1. `--aged-only` needs the fresh library of the same cells and grids in the same
-  out folder (exit 2 otherwise). Progress (points done of all, per view) goes to stderr.
+  out folder (exit 2 otherwise). Progress goes to stderr from the start of each view: first the
+  view's number of table points, then the operating points, probes and (for an aged view) the
+  calibration as each finishes, then the points done of all. Each output's `max_capacitance` and
+  the `max_transition` limits are the kit's of the corner, never above the last point of the grid.
 - `check aging` reads a rising arc of every cell from the fresh and an aged library and fails
   when the aged-minus-fresh delay is more than 20% off the same difference simulated again.
 - `sheet` writes what a flow needs beside a library that `char` wrote, under
@@ -87,19 +117,30 @@ mask, which `taskset` or a batch slot narrows), not every core of the machine.
   A failed tool leaves its work and logs in `out/sheet/<library>.failed/` and nothing under the
   final name.
 - `check sheet` has OpenSTA read each design back with its SDF (any warning fails) and runs
-  adder8 in Icarus with a = 8'hff, b = 0 and a rising cin, on the SDF and on the specify delays
-  alone; each cin-to-cout delay must equal the sum of the delays along the path that carries it,
-  within 1 ps. It then times each design's first sensitised path, for a rising and a falling
+  adder8 in Icarus with a = 8'hff and b = 0. On the SDF's typical values and on the specify delays
+  alone, the delay from a rising cin to cout must equal the sum of the delays along the path that
+  carries it, within 1 ps. Compiled with `iverilog -Tmax`, so that Icarus takes the SDF's maximum
+  values, the delay for a rising and for a falling cin must equal OpenSTA's arrival of the same
+  path, within 1 ps. It then times each design's first sensitised path, for a rising and a falling
   start, by OpenSTA and by one transistor-level ngspice run of the whole netlist, and writes
   `timed_paths.md`: OpenSTA must lie within 10% of ngspice, and with `--fresh` the aged-minus-fresh
-  path delay within 20% of ngspice's.
+  path delay within 20% of ngspice's. `--fresh` checks the fresh library's sheet as well, so write
+  that sheet first:
+
+      chardrift sheet --lib out/fresh_tt_025C_1v80.lib
+      chardrift sheet --lib out/hot_cycle.lib
+      chardrift check sheet --lib out/hot_cycle.lib --fresh out/fresh_tt_025C_1v80.lib
 
 To simulate a mapped design on the SDF in your own testbench, compile the models and the netlist
 with `iverilog -gspecify -ginterconnect` and annotate the instance:
 
     $sdf_annotate("out/sheet/hot_cycle/adder8.sdf", dut);
 
-The SDF holds OpenSTA's typical values (`write_sdf -include_typ`), the only ones Icarus applies.
+OpenSTA writes the SDF with `write_sdf -include_typ`, and each typical value is the midpoint of the
+minimum and the maximum. Icarus applies the typical value by default, and the minimum or the maximum
+when compiled with `-Tmin` or `-Tmax`. OpenSTA times with the maximum, so compile with `-Tmax` to
+match OpenSTA's path delays. On hot_cycle's adder8 the typical values make cin to cout 14.5 ps
+(rising cin) and 19.7 ps (falling cin) shorter than OpenSTA's arrival (`chardrift check sheet`).
 Its first lines say what chardrift changed for Icarus: the zero-delay INTERCONNECT entries at
 bused ports are dropped, and VOLTAGE and TEMPERATURE get a typical value. OpenSTA 3.1.0 writes only
 the two enable delays on a three-state IOPATH, so bus2.sdf carries no disable delay
@@ -115,6 +156,19 @@ line and field (a command-line value names its option or argument); 130 interrup
 143 terminated by SIGTERM, which is what `timeout` sends. On 130 and 143 every ngspice child of
 `char` and `check` is stopped before the exit. No output file is left half-written: each is
 written under a temporary name in its folder and renamed.
+
+## Using the derate table
+
+The aged view itself is the main product: a flow reads `out/hot_cycle.lib` in place of the fresh
+view, and nothing needs scaling. The derate table serves a flow that keeps the fresh library and
+adjusts it. Each row is one entry of one table (cell, pin, related pin, when, timing type, table,
+indices i and j with their slew and load). To age a fresh entry, multiply it by `ratio`, or add
+`aged_minus_fresh_ps` (in ps, so divide by 1000 for the library's ns). Either gives the aged view's
+entry within the CSV's rounding. The ratio is left empty where the fresh value is at or below
+0.01 ns, because near a delay's zero crossing (a slow input into a small load) a ratio is no scale
+factor, so use the difference there. For one figure per arc, the report's table "Largest change per
+arc" gives each table's largest ratio and largest aged minus fresh with the slew and load where
+they occur.
 
 ## Using the views in OpenSTA
 
@@ -142,6 +196,22 @@ two ports, with a virtual clock, `set_input_transition 0.1`, `set_load 0.01` and
 | kit                            | sky130_fd_sc_hd__tt_025C_1v80      | 0.1139                     |
 | kit, then hot_cycle.lib        | sky130_fd_sc_hd__tt_025C_1v80      | 0.1359 (aged)              |
 | hot_cycle.lib, then kit        | hot_cycle                          | 0.1139 (fresh)             |
+
+An aged view pairs with chardrift's own fresh view of the same corner, never with the kit's library.
+Both of chardrift's views come from the same netlists and decks and differ only in the shifts, so
+their difference is the aging. The kit's tables come from other netlists and another
+characteriser, and on a path they differ from our fresh view by several times the aging. On adder8
+as the sheet maps it, from b[0] to cout (slew 0.1 ns, load 10 fF, `bench/pairing.tcl` with OpenSTA
+3.1.0 on `out/sheet/hot_cycle/adder8.v` and the committed samples at commit c46bbbe):
+
+| library | arrival at cout (ns) |
+|---|---|
+| the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` | 1.4297 |
+| `fresh_tt_025C_1v80.lib` | 1.2855 |
+| `hot_cycle.lib` | 1.3169 |
+
+The aging is +31.4 ps (2.4%) against our fresh view. Against the kit's library the aged view would
+seem 112.8 ps faster than fresh.
 
 ## Sign-off
 

@@ -251,7 +251,12 @@ out/]`): `out/<mission>_trap.csv`, written whole or not at all, with header line
 mission, method, trap set file, seed, age and report-point rule, and `# device models
 extrapolated past 125 C` where any phase is above 398.15 K; columns `time_s, phase` (index into
 the phases), `temperature_K, stress` (1 at the end of a stress half, 0 at the end of a recovery
-half), `dvth_mV` (PMOS |Vth| increase, positive).
+half), `dvth_mV` (PMOS |Vth| increase, positive). With `--duty D` the file is
+`out/<mission>_trap_d<D>.csv`, where D is written with the fewest digits that read back as the same
+number and always with a decimal point (`hot_cycle_trap_d0.5.csv`), so traces at different duties
+sit side by side and sort by duty. The command prints the shift at the end of the last stress half,
+which the aged views take, beside the value at the age (hot_cycle at 1 d: 30.796 and 23.420 mV; run:
+`chardrift mission hot_cycle`).
 
 ## Derived devices and the threshold shift
 
@@ -592,6 +597,30 @@ the kit, and OpenSTA takes the bus slew from the enable and data arcs only. cell
 (A high, the output driven low), cell_fall 1 -> Z. A point whose current before TE moved is not
 above 1 uA fails the run, because the cell then did not drive the held output.
 
+The cell_rise row (0 -> Z) is not monotonic in the enable slew. In the fresh sample it falls from
+12.59 ps at 0.01 ns to 2.80 ps at 0.282 ns and rises again to 4.90 ps at 1.5 ns. The delay is timed
+on the current in the holding source, and that current carries more than the channel current of the
+output devices XMNE and XMPE. TE and the enable inverter's output (teb) couple into Z through the
+gates of XMNE and XMPE, and the source takes that charge as well. At 0.01 ns the channel current is
+through 10% only 0.37 ps after TE's threshold, while the source still carries 53.9 uA. The rise of
+teb then drives a current of the other sign into the source (41.4 uA at 10.6 ps), and the magnitude
+of the source current last falls through 10% on that pulse, at 12.57 ps. A slower TE couples less,
+so the delay first falls with the slew. At 1.5 ns the source current keeps its sign and crosses
+0.81 ps after the channel current (4.90 against 4.08 ps). From the middle slews on, the delay grows
+because the channel itself turns off later behind a slower TE. The 1 -> Z row grows with the slew
+throughout. We keep the source current as the measure, because it is the current that the cell
+drives into the held output, coupling included. Timed on the channel current alone, the fresh
+0 -> Z row would run from 0.37 ps at 0.01 ns through 0.69 ps at 0.122474 ns to 4.08 ps at 1.5 ns,
+and 1 -> Z from 22.16 through 63.13 to 262.49 ps.
+
+At ss_100C_1v60 the 0 -> Z row turns negative from the third slew on (fresh: 18.39 ps at 0.01 ns,
+1.53 ps at 0.0794 ns, -7.40 ps at 0.2236 ns, -269.23 ps at 5 ns; `libraries/fresh_ss_100C_1v60.lib`).
+The current into the holding source has fallen through 10% of its starting value while TE is still
+above its 50% level of 0.8 V, and on a slow ramp that moment comes long before TE's threshold. We
+have not traced which device sets it at this corner. A negative entry says that the driver has let
+go before the enable crosses its threshold, and OpenSTA and signoff's liberty check read it. At ff
+the row stays positive (3.48 to 83.04 ps).
+
 The first definition used a 100 kOhm pull to the other rail and a 10% move of the output. It put
 the pull's RC into the disable tables: at 0.122474 ns and 4.6 fF the old sample gave 64.49 ps
 (0 -> Z) and 156.07 ps (1 -> Z), rising to 869 ps and 1018 ps at the largest load, with
@@ -605,15 +634,26 @@ drives. The same point now gives 3.03 ps and 75.35 ps at every load (aged, hot_c
 | cell_fall (1 -> Z), 4.6 fF | 156.07 ps | 75.35 ps | 78.33 ps |
 | rise/fall_transition | 0.708 ns | 0 (scalar) | 0 (scalar) |
 
-signoff does not simulate disable arcs. tests/test_disable.py simulates one written entry of each
-edge of the committed fresh sample (slew index 3, load index 4) again with a deck of its own, whose
-current waveform is measured in numpy: 3.034 against 3.034 ps and 75.351 against 75.350 ps (limit
-2% or 1 ps). tests/test_bus_slew.py runs OpenSTA on two einvp with complementary enables driving
-one bus net into an inv_1 (middle slew on every input): the bus slew is 0.0959 ns fresh and
+signoff does not simulate disable arcs. tests/test_disable.py simulates the written entries of both
+edges at the first, middle and last slew of one row (load index 4) again, for the committed fresh
+and hot_cycle samples, with a deck of its own whose source current is measured in numpy (limit 2% or
+1 ps). The same file pins the explanation above: at 0.01 ns the source's last crossing must come at
+least 5 ps after the channel's and fall on a current of the other sign, and at 1.5 ns the two must
+lie within 1 ps. tests/test_bus_slew.py runs OpenSTA on two einvp with complementary enables driving
+one bus net into an inv_1 (middle slew on every input). The bus slew is 0.0959 ns fresh and
 0.0996 ns aged, each equal to the largest einvp enable or data transition at the bus load of
-3.08 fF. With the old sample the same netlist gave 0.499 ns. Runs: `chardrift char cells/
---mission hot_cycle` and `python3 -m pytest tests/test_disable.py tests/test_bus_slew.py -s`,
-working tree of 2026-12-20.
+3.08 fF. With the old sample the same netlist gave 0.499 ns. Runs: `chardrift char cells/ --mission
+hot_cycle` and `python3 -m pytest tests/test_disable.py tests/test_bus_slew.py -s`, working tree of
+2026-12-20.
+
+| entry, 4.6 fF | slew | fresh, written | fresh, second deck | hot_cycle, written | hot_cycle, second deck |
+|---|---|---|---|---|---|
+| cell_rise (0 -> Z) | 0.01 ns | 12.591 ps | 12.572 ps | 12.524 ps | 12.474 ps |
+| cell_rise (0 -> Z) | 0.122474 ns | 3.034 ps | 3.034 ps | 3.162 ps | 3.160 ps |
+| cell_rise (0 -> Z) | 1.5 ns | 4.898 ps | 4.896 ps | 5.509 ps | 5.508 ps |
+| cell_fall (1 -> Z) | 0.01 ns | 32.544 ps | 32.529 ps | 33.715 ps | 33.702 ps |
+| cell_fall (1 -> Z) | 0.122474 ns | 75.351 ps | 75.350 ps | 78.329 ps | 78.321 ps |
+| cell_fall (1 -> Z) | 1.5 ns | 269.825 ps | 269.866 ps | 293.672 ps | 293.715 ps |
 
 ## CET map
 
@@ -851,6 +891,16 @@ components 1.5 to 3.5 decades wide.
 - `--aged-only` characterises only the aged view and writes its derate against
   `fresh_<corner>.lib` in the same out folder, which must hold every cell of the run with the grid
   that the run uses; otherwise exit 2 naming the file (checked before any run).
+- Derate table (`out/<view>_derate.csv`): one row per entry of every delay and transition table,
+  with the fresh and aged values, `ratio` (aged over fresh) and `aged_minus_fresh_ps`. The ratio is
+  written only where the fresh value is above 0.01 ns and left empty elsewhere, and the file's header
+  says so. Near a delay's zero crossing (a slow input into a small load) a ratio is no scale factor:
+  in `out/hot_cycle_derate.csv` 180 of 8,650 entries lie at or below the floor, 36 of them at or
+  below zero, where the old table wrote `nan` or ratios down to -11.34; the written ratios run from
+  0.283 to 1.108 and aged minus fresh from -11.30 to +106.83 ps (run: `chardrift char cells/
+  --mission hot_cycle`, working tree of 2026-12-20). The report lists, for each
+  arc and table, its largest ratio and its largest aged-minus-fresh with the slew and load where they
+  occur.
 - `trap` views are driven by the switching-trap reference and always written. `ea` and `perm`
   views are driven by the CET map; each PMOS shift is compared with the trap reference at the same
   point (the end of the last stress half), age and duty, and the view is written only when every one is within 1 mV. Otherwise nothing is
@@ -878,7 +928,16 @@ Beside the kit's tt_025C_1v80, chardrift characterises the kit's sign-off corner
 ff_n40C_1v95 (`chardrift char cells/ --corner ss_100C_1v60`). Each corner takes from the kit's own
 Liberty of that corner its header (units, thresholds, slew derate), its supply and temperature
 (`nom_voltage`, `nom_temperature`: 1.6 V and 100 C, 1.95 V and -40 C) and each cell's index grid,
-and its models from the `ss` or `ff` section of `sky130.lib.spice`. The kit's grids differ between
+and its models from the `ss` or `ff` section of `sky130.lib.spice`. The limits come from the kit
+too. `default_max_transition` is the header's of that corner (1.5 ns at all three), and every input
+carries the same value as its `max_transition`, as the kit's own input pins do. Each output's
+`max_capacitance` is that of the same output of the kit cell whose grid the cell uses (inv_1's Y:
+0.181284 pF at tt, 0.115366 pF at ss, 0.237131 pF at ff). At ss the grid runs on to 5 ns and
+0.409708 pF on inv_1, past what the kit accepts. The tables keep those points and the limits do
+not, so STA flags what the kit flags. A kit limit above the last point of a cell's grid is an input
+error naming the kit file, line and cell, because STA would then read past the tables. At tt two
+limits are lower than the last written load, as in the kit: einvp's Z (0.076914 against 0.0788399
+pF) and oai22's Y (0.073252 against 0.0732522 pF). The kit's grids differ between
 corners (inv_1's slews run to 1.5 ns at tt and ff, to 5.0 ns at ss), so the extra points of
 cells.yaml, chosen at tt, are carried to each corner at the same fraction of the same kit interval:
 tt's 0.08780345 ns, the middle of 0.0531329 .. 0.122474, becomes ss's 0.1514885 ns, the middle of
@@ -903,9 +962,39 @@ signoff/chardrift_corners.toml`, working tree of 2026-12-20):
 | ss_100C_1v60 | 17.97% | 271.532 / 284.783 (0.223607 ns, 14.31 fF) | +13.251 |
 | ff_n40C_1v95 | 12.39% | 132.040 / 136.973 (0.122474 ns, 10.89 fF) | +4.933 |
 
-The falling output, driven by the NMOS, moves by under 0.04 ps at each corner. At ss the same shift
-costs more than twice the delay it costs at tt, because the gate overdrive at 1.6 V and 100 C is
-smaller. signoff's arcs (424 items) and reference checks pass at every corner of the sample; adder8
+The middle points of the table above differ between corners, so its last column does not compare
+them. At one point (0.122474 ns, 9.52 fF) separate ngspice runs per corner, fresh and with the dvt of
+that corner's aged sample, give the shifts below (run: `python3 tools/corner_aging.py --build /tmp/corner_aging --jobs 2`,
+working tree of 2026-12-20, 25 s):
+
+| cell, arc | tt (ps) | ss (ps) | ff (ps) | ss/tt | ff/tt |
+|---|---|---|---|---|---|
+| inv_1 A->Y rise | +5.774 | +8.835 | +4.479 | 1.53 | 0.78 |
+| nand2_1 A->Y rise | +5.914 | +9.090 | +4.575 | 1.54 | 0.77 |
+| buf_1 A->X rise | +4.224 | +7.034 | +2.926 | 1.67 | 0.69 |
+| buf_1 A->X fall | +3.319 | +4.148 | +2.899 | 1.25 | 0.87 |
+| einvp A->Z (when TE) rise | +11.848 | +18.519 | +9.294 | 1.56 | 0.78 |
+| inv_1 A->Y fall | -0.027 | -0.034 | -0.038 | | |
+| nand2_1 A->Y fall | -0.031 | -0.062 | -0.038 | | |
+| einvp A->Z (when TE) fall | -0.199 | -0.394 | -0.129 | | |
+
+The falling outputs of inv_1, nand2_1 and einvp, which the NMOS drives, move by under 0.4 ps. buf_1
+moves on both edges because one of its two stages switches through a PMOS on either edge. At the same
+point, aging at ss costs 1.25 to 1.67 times what it costs at tt (inv_1 1.53), not more than twice as
+an earlier version of this section said from two different points. Two factors multiply. The fresh
+delay is longer at ss (inv_1 rise 172.2 against 137.0 ps), and a shift takes its share of it. That
+share is larger too, because the same shift is a larger part of a smaller gate overdrive:
+
+| corner | inv_1 PMOS threshold, fresh / aged (V) | overdrive (V) | shift over overdrive | rise delay change |
+|---|---|---|---|---|
+| tt | 0.8126 / 0.8433 | 0.9874 | 3.12% | 4.22% |
+| ss | 0.7430 / 0.7738 | 0.8570 | 3.59% | 5.13% |
+| ff | 0.8569 / 0.8877 | 1.0931 | 2.82% | 3.65% |
+
+The threshold is the constant-current one of "Calibrated dvt", which the temperature lowers at ss.
+The committed samples, interpolated at the same point, agree with these runs within 0.04 ps, except
+buf_1's fall at ss (4.48 against 4.15 ps), where ss's grid has no slew point at 0.122474 ns.
+signoff's arcs (424 items) and reference checks pass at every corner of the sample; adder8
 maps with every corner library (37 inv_1 and 60 nand2_1, the sample having no nand3) and OpenSTA reads
 each with no warning.
 
@@ -935,7 +1024,11 @@ complementary enables, and an inv_1 receives it, so every own cell is timed. It 
 library that holds all its cells (the main configuration's views); `sheet.md` says which designs
 were built and why one was not. OpenSTA (tcl/sdf.tcl) drives every input with the middle slew of the
 kit's inv_1 grid (0.122474 ns) and loads every output with its middle load (9.52 fF), and writes the
-SDF with `write_sdf -include_typ`, since Icarus applies only the typical value of a triple. Any
+SDF with `write_sdf -include_typ`. OpenSTA writes the typical value as the midpoint of the minimum and
+the maximum, which differ where a pin's slew differs between the fastest and the slowest path into it
+(nand3 `_107_` B to Y of adder8 on hot_cycle rises in 0.104800:0.105703:0.106606 ns). Icarus applies
+the typical value by default and the minimum or the maximum with `iverilog -Tmin` or `-Tmax`, while
+OpenSTA times with the maximum. Any
 warning or error in OpenSTA's log fails the run, as an ERROR line or a non-zero exit of Yosys does.
 
 Two edits make the SDF one that Icarus annotates without error, and its first lines say so. The 40
@@ -965,6 +1058,26 @@ Aged minus fresh on the SDF is +23.5 ps over the 14 gates. The specify run is sl
 delays are taken at the fastest slew and a load of four input capacitances, not at the design's own
 slews and loads.
 
+Because OpenSTA times with the maximum, the run on typical values falls short of OpenSTA's arrival.
+The check therefore runs adder8 again, compiled with `iverilog -Tmax`, for a rising and a falling
+cin. OpenSTA reports the arrival of exactly the path that the event simulation follows on the
+maximum values (tcl/arrival.tcl), with the SDF's input slew and output load and `-rise_through` or
+`-fall_through` at every pin. A line of any other kind, a missing section, a time that is not the
+time before plus the delay, or another path fails the check. Icarus must equal the arrival within
+1 ps (run: `chardrift check sheet --lib out/hot_cycle.lib --fresh out/fresh_tt_025C_1v80.lib`,
+working tree of 2026-12-20; the typical falling-cin delays come from the same testbench without
+`-T`):
+
+| library | cin | Icarus typical (ns) | Icarus -Tmax (ns) | OpenSTA arrival (ns) | -Tmax minus OpenSTA (ps) |
+|---|---|---|---|---|---|
+| hot_cycle | rise | 1.168287 | 1.182774 | 1.182775 | -0.001 |
+| hot_cycle | fall | 1.053514 | 1.073195 | 1.073197 | -0.002 |
+| fresh_tt_025C_1v80 | rise | 1.144768 | 1.158034 | 1.158034 | +0.000 |
+| fresh_tt_025C_1v80 | fall | 1.020148 | 1.038356 | 1.038358 | -0.002 |
+
+On the typical values the aged path is 14.5 ps (rising cin) and 19.7 ps (falling cin) short of
+OpenSTA.
+
 Limits of the formats. OpenSTA 3.1.0 writes one `IOPATH TE Z` per einvp with the two enable delays
 only (0.100696 and 0.055175 ns for u_drv0 of bus2 on hot_cycle, equal to the Liberty's enable
 entries interpolated at 0.122474 ns and the bus load, tests/test_sheet.py). In Icarus that two-value
@@ -985,6 +1098,16 @@ the last stress half at or before each age, through its calibrated dvt, and ever
 ngspice run of the cell with the slowest side state of each group. One deck a (cell, group, side
 state) holds all sixteen variants (fresh, and five ages for each method) as separate copies of the
 cell in one transient.
+
+Each panel shows one arc and output edge against age on a log axis ("age"), in ps ("delay (ps)"),
+with the fresh delay as a dotted line and one line each for the trap reference, the CET map with Ea
+scaling and the CET map with the permanent shift. Its title names the input slew and the load of the
+point. A disable panel names no load, because its output is held by a source while the driver turns
+off and the delay does not depend on the load. The delay axis spans at least 2% of the fresh delay,
+centred on the data, so a change of a few femtoseconds stays a nearly flat line instead of filling
+the panel (einvp TE to Z enable fall moves from 51.762 ps at 1 h to 51.770 ps at 1 y, 0.015%). The
+CSV's comments name files inside the repository from its root, and any other file by the path it
+was given.
 
 The trap and ea values at each age come from the periodic closed form of "Switching-trap
 reference", with no trace: the occupancy of each trap (or bin) at that point from an empty start,
