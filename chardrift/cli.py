@@ -13,6 +13,8 @@ import sys
 import threading
 
 from .errors import InputError, OptionError, RunFailed, Terminated
+from .fileio import check_folder
+from .lock import BuildLock
 from .spice import default_jobs
 
 AGE = ("a duration: a number and a unit, one of s, min, h, d, w, mo (30 d), y (365 d), "
@@ -139,6 +141,9 @@ def _parser():
                          "first with chardrift sheet --lib <fresh>), and the aged-minus-fresh path delay is "
                          "held against ngspice's")
     ks.add_argument("--out", default="out", help="the folder that holds sheet/<library>/; default out")
+    ks.add_argument("--cells-dir", default=None,
+                    help="cell folder whose cells.yaml and netlists the timed paths' ngspice runs use; "
+                         "default cells/ of the package's repository")
     ks.add_argument("--build", default="build",
                     help="work folder of the timed-path ngspice runs; default build")
     ks.add_argument("--jobs", type=int, default=None,
@@ -158,6 +163,7 @@ def _parser():
                    help="ngspice workers of the plots, one ngspice process each, " + JOBS.format(default_jobs()))
     s.add_argument("--no-plots", action="store_true",
                    help="write no delay-versus-age plots (the Verilog models, designs and SDF only)")
+
     return p
 
 
@@ -193,6 +199,21 @@ def _term_as_interrupt(active):
         signal.signal(signal.SIGTERM, signal.SIG_DFL if before is None else before)
 
 
+@contextlib.contextmanager
+def _folders(args):
+    """--out and --build checked for writing before any work, and the build folder locked for
+    the run (exit 2 on a folder that another run holds)."""
+    out, build = getattr(args, "out", None), getattr(args, "build", None)
+    if out is not None:
+        check_folder(out, "--out")
+    if build is None:
+        yield
+        return
+    check_folder(build, "--build")
+    with BuildLock(build):
+        yield
+
+
 def _run(args):
     if args.command == "mission":
         from .missions_cli import cmd_mission
@@ -217,7 +238,7 @@ def main(argv=None):
     try:
         args = _parser().parse_args(argv)
         _check_options(args)
-        with _term_as_interrupt(args.command in NGSPICE_COMMANDS):
+        with _folders(args), _term_as_interrupt(args.command in NGSPICE_COMMANDS):
             return _run(args)
     except InputError as e:
         print(f"chardrift: input error: {e}", file=sys.stderr)

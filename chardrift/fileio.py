@@ -23,6 +23,9 @@ def write_atomic(path, text):
             except FileExistsError:
                 tmp = None
                 continue
+            except BaseException:
+                tmp = None
+                raise
             break
         with os.fdopen(fd, "w") as fh:
             fh.write(text)
@@ -35,10 +38,37 @@ def write_atomic(path, text):
 
 
 def _remove(tmp):
+    # An error here (EROFS, EIO) is dropped so that the error being cleaned up after is the one raised.
     try:
         os.unlink(tmp)
-    except FileNotFoundError:
+    except OSError:
         pass
+
+
+def check_folder(folder, option):
+    """Exit 2 (OptionError naming the option) unless folder is, or can be made, a folder we can
+    write in. Nothing is created: a missing folder is tried in its nearest existing parent."""
+    from .errors import OptionError
+    folder = Path(folder)
+    whole = place = Path(os.path.abspath(folder))
+    while not os.path.lexists(place) and place != place.parent:
+        place = place.parent
+    if not place.is_dir():
+        what = "a file, not a folder" if place.is_file() else "not a folder"
+        if place == whole:
+            raise OptionError(option, f"{folder} is {what}")
+        raise OptionError(option, f"{folder} cannot be made: {place} is {what}")
+
+    # We create a trial file because root passes os.access and ignores permission bits. Only a
+    # read-only mount or an immutable folder stops root.
+    trial = place / f".chardrift-trial.{secrets.token_hex(6)}"
+    try:
+        fd = os.open(trial, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o600)
+    except OSError as e:
+        where = "" if place == whole else f" (in {place}, its nearest existing parent)"
+        raise OptionError(option, f"{folder} cannot be written{where}: {e.strerror}") from None
+    os.close(fd)
+    _remove(trial)
 
 
 def read_input(path, field, missing):

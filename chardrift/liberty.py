@@ -287,18 +287,75 @@ def _library(path):
     return _parsed[key]
 
 
-def _indices(table, path, field):
-    """(index_1, index_2) of a parsed table group; a missing or garbled index fails naming the library
-    and the table (field: cell/pin/table)."""
+def _axis(text, path, field, key):
+    """The values of one index attribute; a value that is not a number, or one that does not rise
+    above the value before it, fails naming the library and the field."""
+    try:
+        values = [float(x) for x in _strip(text).split(",")]
+    except ValueError:
+        raise InputError(path, 0, field, f"{key} is not a list of numbers") from None
+    if not all(math.isfinite(v) for v in values):
+        raise InputError(path, 0, field, f"{key} is not a list of numbers")
+    for before, after in zip(values, values[1:]):
+        if after == before:
+            raise InputError(path, 0, field, f"{key} repeats the value {before}")
+        if after < before:
+            raise InputError(path, 0, field, f"{key} is not increasing: {after} follows {before}")
+    return values
+
+
+def _indices(table, path, field, when=""):
+    """(index_1, index_2) of a parsed table group; a missing, garbled, non-increasing or repeated index
+    fails naming the library and the table (field: cell/pin/related_pin, then the table and any when)."""
+    name = f"{field}/{table.group_name}" + (f" when {when}" if when else "")
     out = []
     for key in ("index_1", "index_2"):
         if table[key] is None:
-            raise InputError(path, 0, f"{field}/{table.group_name}", f"{key} missing")
+            raise InputError(path, 0, name, f"{key} missing")
         try:
-            out.append([float(x) for x in _strip(table[key][0]).split(",")])
-        except (ValueError, IndexError):
-            raise InputError(path, 0, f"{field}/{table.group_name}", f"{key} is not a list of numbers") from None
+            text = table[key][0]
+        except IndexError:
+            raise InputError(path, 0, name, f"{key} is not a list of numbers") from None
+        out.append(_axis(text, path, name, key))
     return tuple(out)
+
+
+def _cell_line(path, name, occurrence):
+    """The line of the given occurrence (1 for the first) of a cell group in the library text; 0 if
+    the text does not show it that many times."""
+    pattern = re.compile(rf'\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)')
+    seen = 0
+    for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
+        if pattern.match(line):
+            seen += 1
+            if seen == occurrence:
+                return number
+    return 0
+
+
+def _cells(path):
+    """The cell groups of a written library, in file order. A cell defined twice fails at its second
+    definition, ahead of Yosys, whose abc stops on an assertion over it."""
+    seen = set()
+    groups = _library(path).get_groups("cell")
+    for c in groups:
+        name = _strip(c.args[0])
+        if name in seen:
+            raise InputError(path, _cell_line(path, name, 2), name, "the cell is defined twice in the library")
+        seen.add(name)
+    return groups
+
+
+def _check_templates(path):
+    """The indices of a library's table templates, read after the cells' own tables so that a bad
+    grid is named by a cell's table where it shows in one."""
+    for template in _library(path).groups:
+        if not template.group_name.endswith("_template"):
+            continue
+        field = f"{template.group_name}/{_strip(template.args[0]) if template.args else ''}"
+        for key in ("index_1", "index_2", "index_3"):
+            if template[key] is not None:
+                _axis(template[key][0] if len(template[key]) else "", path, field, key)
 
 
 def read_table(lib_path, cell, related_pin, table, out_pin, when="", timing_type="combinational"):
@@ -306,8 +363,7 @@ def read_table(lib_path, cell, related_pin, table, out_pin, when="", timing_type
     related pin, `when` ("" for a group without one) and timing_type); a scalar table has empty
     indices and one value."""
     path = Path(lib_path)
-    lib = _library(path)
-    for c in lib.get_groups("cell"):
+    for c in _cells(path):
         if _strip(c.args[0]) != cell:
             continue
         for p in c.get_groups("pin"):
@@ -325,7 +381,7 @@ def read_table(lib_path, cell, related_pin, table, out_pin, when="", timing_type
                     break
                 if g[0]["index_1"] is None and g[0]["index_2"] is None:     # a scalar table (a disable transition)
                     return [], [], g[0].get_array("values").tolist()
-                i1, i2 = _indices(g[0], path, f"{cell}/{out_pin}/{related_pin}")
+                i1, i2 = _indices(g[0], path, f"{cell}/{out_pin}/{related_pin}", when)
                 return i1, i2, g[0].get_array("values").tolist()
     field = f"{cell}/{out_pin}/{related_pin}/{table}" + (f" when {when}" if when else "")
     raise InputError(path, 0, field, "no such table")
@@ -355,15 +411,22 @@ def tables_from_liberty(lib_path, results, tables):
 
 
 def library_grids(lib_path):
-    """{cell: (index_1, index_2)} of the first timing table of each cell of a written Liberty file."""
+    """{cell: (index_1, index_2)} of the first delay table of each cell of a written Liberty file. Every
+    table's index is read, so that a bad one fails here and not after the runs that need the library."""
     path = Path(lib_path)
     out = {}
-    for c in _library(path).get_groups("cell"):
+    for c in _cells(path):
+        name = _strip(c.args[0])
         for p in c.get_groups("pin"):
             for t in p.get_groups("timing"):
-                g = t.get_groups("cell_rise") or t.get_groups("cell_fall")
-                if g and _strip(c.args[0]) not in out:
-                    out[_strip(c.args[0])] = _indices(g[0], path, f"{_strip(c.args[0])}/{_strip(p.args[0])}")
+                field = f"{name}/{_strip(p.args[0])}/{_strip(t['related_pin'])}"
+                when = _strip(t["when"]) if t["when"] is not None else ""
+                grids = {g.group_name: _indices(g, path, field, when) for g in t.groups
+                         if g["index_1"] is not None or g["index_2"] is not None}
+                first = grids.get("cell_rise") or grids.get("cell_fall")
+                if first is not None and name not in out:
+                    out[name] = first
+    _check_templates(path)
     return out
 
 
@@ -401,7 +464,7 @@ def read_cells(lib_path):
     """Every cell of a written Liberty file, with its pins and timing groups, in file order."""
     path = Path(lib_path)
     out = []
-    for c in _library(path).get_groups("cell"):
+    for c in _cells(path):
         name = _strip(c.args[0])
         inputs, outputs, timings = {}, {}, []
         for p in c.get_groups("pin"):
@@ -418,21 +481,23 @@ def read_cells(lib_path):
             else:
                 raise InputError(path, 0, f"{name}/{pin}", f"direction {direction!r} is not input or output")
             for t in p.get_groups("timing"):
+                when = _strip(t["when"]) if t["when"] is not None else ""
                 tables = {}
                 for g in t.groups:
                     if g["index_1"] is None and g["index_2"] is None:
                         tables[g.group_name] = ([], [], g.get_array("values").tolist())
                     else:
-                        tables[g.group_name] = (*_indices(g, path, f"{name}/{pin}/{_strip(t['related_pin'])}"),
+                        tables[g.group_name] = (*_indices(g, path, f"{name}/{pin}/{_strip(t['related_pin'])}", when),
                                                 g.get_array("values").tolist())
                 timings.append(LibTiming(
                     pin, _strip(t["related_pin"]),
                     _strip(t["timing_sense"]) if t["timing_sense"] is not None else "",
                     _strip(t["timing_type"]) if t["timing_type"] is not None else "combinational",
-                    _strip(t["when"]) if t["when"] is not None else "", tables))
+                    when, tables))
         out.append(LibCell(name, inputs, outputs, timings))
     if not out:
         raise InputError(path, 0, "library", "no cell")
+    _check_templates(path)
     return out
 
 

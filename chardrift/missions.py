@@ -23,10 +23,17 @@ Every fault is an InputError naming the file, the line (from the YAML node marks
 import dataclasses
 import math
 import re
+from array import array
 from dataclasses import dataclass, field
+from itertools import islice
 from pathlib import Path
+from typing import NamedTuple
 
+import numpy as np
 import yaml
+from yaml.composer import Composer
+from yaml.constructor import SafeConstructor
+from yaml.resolver import Resolver
 
 from .errors import InputError
 from .fileio import read_input
@@ -59,19 +66,143 @@ class Phase:
         return 1.0 / self.frequency_Hz
 
 
+ROW_FIELDS = ("temperature_K", "frequency_Hz", "duty", "duration_s", "n_periods")
+_CHUNK = 4096  # phases expanded at a time
+
+
+class Phases:
+    """The phases of a mission, read as a tuple of Phase.
+
+    A year of one-minute phases lists a few kinds of phase half a million times, so the phases
+    are held as a table of distinct rows (the Phase fields but the line) with a row number and a
+    line per phase, and a Phase is made only when one is asked for.
+    """
+
+    __slots__ = ("rows", "row", "line", "_duration_s", "_hash")
+
+    def __init__(self, rows, row, line):
+        self.rows = tuple(tuple(r) for r in rows)
+        self.row = np.asarray(row, dtype=np.int64)
+        self.line = np.asarray(line, dtype=np.int64)
+        self._duration_s = None
+        self._hash = None
+
+    @classmethod
+    def of(cls, phases):
+        if isinstance(phases, cls):
+            return phases
+        table = _Table()
+        for p in phases:
+            table.append(table.row_of(p), p.line)
+        return table.phases()
+
+    def __reduce__(self):
+        return Phases, (self.rows, self.row, self.line)
+
+    def __len__(self):
+        return int(self.row.size)
+
+    def __getitem__(self, k):
+        if isinstance(k, slice):
+            return Phases(self.rows, self.row[k], self.line[k])
+        return Phase(*self.rows[self.row[k]], line=int(self.line[k]))
+
+    def __iter__(self):
+        rows = self.rows
+        for start in range(0, len(self), _CHUNK):
+            stop = start + _CHUNK
+            for r, line in zip(self.row[start:stop].tolist(), self.line[start:stop].tolist()):
+                yield Phase(*rows[r], line=line)
+
+    def __eq__(self, other):
+        if not isinstance(other, Phases):
+            return NotImplemented
+        if len(self) != len(other):
+            return False
+        if self.rows == other.rows:
+            return bool(np.array_equal(self.row, other.row) and np.array_equal(self.line, other.line))
+        return all(a == b for a, b in zip(self, other))
+
+    def __hash__(self):
+        if self._hash is None:
+            self._hash = hash(tuple(hash(p) for p in self))
+        return self._hash
+
+    def __repr__(self):
+        return f"Phases({len(self)} phases in {len(self.rows)} rows)"
+
+    def rows_in_order(self):
+        """The row number of every phase, in order, as Python ints."""
+        for start in range(0, len(self), _CHUNK):
+            yield from self.row[start:start + _CHUNK].tolist()
+
+    def column(self, name):
+        """One field of every phase as an array (float64; int64 for n_periods)."""
+        i = ROW_FIELDS.index(name)
+        dtype = np.int64 if name == "n_periods" else np.float64
+        return np.array([r[i] for r in self.rows], dtype=dtype)[self.row]
+
+    @property
+    def duration_s(self):
+        """One pass: the durations summed in order."""
+        if self._duration_s is None:
+            durations = [r[3] for r in self.rows]
+            self._duration_s = sum(durations[r] for r in self.rows_in_order())
+        return self._duration_s
+
+    def map_rows(self, change):
+        """A copy whose every row is change(row as a Phase of line 0), made once per row."""
+        table = _Table()
+        new = np.array([table.row_of(change(Phase(*r, line=0))) for r in self.rows], dtype=np.int64)
+        return table.phases(new[self.row], self.line)
+
+
+class _Table:
+    """Distinct rows as they come, and a row number and a line per phase."""
+
+    def __init__(self):
+        self.ids = {}
+        self.rows = []
+        self.row = array("q")
+        self.line = array("q")
+
+    def row_of(self, phase):
+        values = tuple(getattr(phase, f) for f in ROW_FIELDS)
+        # repr keeps 0.0 and -0.0, and 300 and 300.0, in rows of their own, as separate Phases keep them
+        key = tuple(map(repr, values))
+        r = self.ids.get(key)
+        if r is None:
+            r = self.ids[key] = len(self.rows)
+            self.rows.append(values)
+        return r
+
+    def append(self, row, line):
+        self.row.append(row)
+        self.line.append(line)
+
+    def phases(self, row=None, line=None):
+        if row is None:
+            row = np.frombuffer(self.row, dtype=np.int64).copy() if len(self.row) else []
+            line = np.frombuffer(self.line, dtype=np.int64).copy() if len(self.line) else []
+        return Phases(self.rows, row, line)
+
+
 @dataclass(frozen=True)
 class Mission:
     name: str
     group: str
     stress_voltage_V: float
-    phases: tuple
+    phases: Phases  # a tuple of Phase is taken too
     age_s: float | None  # None: one pass of the phases
     path: str
     lines: dict = field(default_factory=dict, compare=False)  # field name -> line
 
+    def __post_init__(self):
+        object.__setattr__(self, "phases", Phases.of(self.phases))
+
     @property
     def cycle_s(self):
-        return sum(p.duration_s for p in self.phases)
+        return self.phases.duration_s
 
 
 def parse_duration(text, file=None, line=0, field="duration"):
@@ -211,15 +342,166 @@ def _phase(loader, node, path, i):
                  line=_line(node))
 
 
+try:
+    from yaml.cyaml import CParser
+except ImportError:  # PyYAML without libyaml
+    LOADER = yaml.SafeLoader
+else:
+    class _CLoader(Composer, CParser, SafeConstructor, Resolver):
+        """libyaml's parser under PyYAML's own composer, so that a node can be composed on its own."""
+
+        def __init__(self, stream):
+            CParser.__init__(self, stream)
+            Composer.__init__(self)
+            SafeConstructor.__init__(self)
+            Resolver.__init__(self)
+
+    LOADER = _CLoader
+
+KNOWN_LIMIT = 4096  # phase texts remembered with their row
+
+
+def _scalar_node(loader, event):
+    tag = event.tag
+    if tag is None or tag == "!":
+        tag = loader.resolve(yaml.ScalarNode, event.value, event.implicit)
+    return yaml.ScalarNode(tag, event.value, event.start_mark, event.end_mark, style=event.style)
+
+
+class _PhaseReader:
+    """The items of the phases list, read one at a time as the parser reaches them.
+
+    A year of listed phases would compose to some gigabytes of nodes, so each item is validated
+    and dropped. An item whose text repeats an earlier valid one takes that one's row without
+    being composed. The first fault is kept and raised once the whole file has parsed, so that a
+    YAML fault further down is still reported first.
+    """
+
+    def __init__(self, path):
+        self.path = path
+        self.node = None  # the list, without its items
+        self.count = 0
+        self.error = None
+        self.table = _Table()
+        self.known = {}
+
+    def read(self, loader):
+        start = loader.get_event()
+        tag = start.tag
+        if tag is None or tag == "!":
+            tag = loader.resolve(yaml.SequenceNode, None, start.implicit)
+        self.node = yaml.SequenceNode(tag, [], start.start_mark, None, flow_style=start.flow_style)
+        while not loader.check_event(yaml.SequenceEndEvent):
+            if self.error is not None:
+                loader.compose_node(self.node, self.count)  # for its syntax only
+                self.count += 1
+                continue
+            event = loader.peek_event()
+            if isinstance(event, yaml.MappingStartEvent) and event.anchor is None and event.tag is None:
+                self._flat(loader)
+            else:
+                self.add(loader, loader.compose_node(self.node, self.count))
+        self.node.end_mark = loader.get_event().end_mark
+        return self.node
+
+    def _flat(self, loader):
+        """An item that opens as a plain mapping: its scalars, and any other node composed."""
+        start = loader.get_event()
+        line = start.start_mark.line + 1
+        parts = []
+        plain = True
+        while not loader.check_event(yaml.MappingEndEvent):
+            event = loader.peek_event()
+            if isinstance(event, yaml.ScalarEvent) and event.anchor is None and event.tag is None:
+                parts.append(loader.get_event())
+            else:
+                plain = False
+                parts.append(loader.compose_node(None, None))
+        end = loader.get_event()
+        signature = tuple((e.value, e.implicit) for e in parts) if plain else None
+        row = self.known.get(signature) if plain else None
+        if row is not None:
+            self.table.append(row, line)
+            self.count += 1
+            return
+        children = [_scalar_node(loader, x) if isinstance(x, yaml.ScalarEvent) else x for x in parts]
+        tag = loader.resolve(yaml.MappingNode, None, start.implicit)
+        node = yaml.MappingNode(tag, list(zip(children[0::2], children[1::2])), start.start_mark,
+                                end.end_mark, flow_style=start.flow_style)
+        row = self.add(loader, node)
+        if plain and row is not None and len(self.known) < KNOWN_LIMIT:
+            self.known[signature] = row
+
+    def add(self, loader, node):
+        """Validate one item's node; its row, or None after a fault."""
+        i = self.count
+        self.count += 1
+        if self.error is not None:
+            return None
+        try:
+            phase = _phase(loader, node, self.path, i)
+        except Exception as e:
+            self.error = e
+            return None
+        finally:
+            loader.constructed_objects.clear()
+        row = self.table.row_of(phase)
+        self.table.append(row, phase.line)
+        return row
+
+
+def _compose(loader, reader):
+    """The document's root node as Composer.get_single_node makes it, but with the items of the
+    top-level phases list passed to `reader` instead of kept in the node."""
+    loader.get_event()  # stream start
+    root = None
+    if not loader.check_event(yaml.StreamEndEvent):
+        loader.get_event()  # document start
+        event = loader.peek_event()
+        if isinstance(event, yaml.MappingStartEvent) and event.anchor is None:
+            root = _compose_top(loader, reader)
+        else:
+            root = loader.compose_node(None, None)
+        loader.get_event()  # document end
+        loader.anchors = {}
+    if not loader.check_event(yaml.StreamEndEvent):
+        event = loader.get_event()
+        raise yaml.composer.ComposerError("expected a single document in the stream",
+                                          root.start_mark, "but found another document",
+                                          event.start_mark)
+    loader.get_event()
+    return root
+
+
+def _compose_top(loader, reader):
+    start = loader.get_event()
+    tag = start.tag
+    if tag is None or tag == "!":
+        tag = loader.resolve(yaml.MappingNode, None, start.implicit)
+    node = yaml.MappingNode(tag, [], start.start_mark, None, flow_style=start.flow_style)
+    while not loader.check_event(yaml.MappingEndEvent):
+        key = loader.compose_node(node, None)
+        event = loader.peek_event()
+        if (reader.node is None and isinstance(key, yaml.ScalarNode) and key.value == "phases"
+                and isinstance(event, yaml.SequenceStartEvent) and event.anchor is None):
+            value = reader.read(loader)
+        else:
+            value = loader.compose_node(node, key)
+        node.value.append((key, value))
+    node.end_mark = loader.get_event().end_mark
+    return node
+
+
 def load_mission(path):
     """Read and validate one mission file; InputError (file, line, field) on any fault."""
     path = Path(path)
     text = read_input(path, "mission", "mission file not found")
 
-    loader = yaml.SafeLoader(text)
+    loader = LOADER(text)
+    reader = _PhaseReader(path)
     try:
         try:
-            root = loader.get_single_node()
+            root = _compose(loader, reader)
         except yaml.YAMLError as e:
             mark = getattr(e, "problem_mark", None) or getattr(e, "context_mark", None)
             reason = getattr(e, "problem", None) or str(e).splitlines()[0]
@@ -235,11 +517,19 @@ def load_mission(path):
         name = _text(loader, items["name"][1], path, "name")
         group = _text(loader, items["group"][1], path, "group")
         volt = _number(loader, items["stress_voltage_V"][1], path, "stress_voltage_V")
+
+        # a list that an alias or an anchored root brought in whole
         pnode = items["phases"][1]
-        if not isinstance(pnode, yaml.SequenceNode) or not pnode.value:
+        if pnode is not reader.node and isinstance(pnode, yaml.SequenceNode):
+            for item in pnode.value:
+                reader.add(loader, item)
+            reader.node = pnode
+        if pnode is not reader.node or reader.count == 0:
             raise InputError(path, _line(items["phases"][0]), "phases",
                              "expected a list of one or more phases")
-        phases = tuple(_phase(loader, n, path, i) for i, n in enumerate(pnode.value))
+        if reader.error is not None:
+            raise reader.error
+        phases = reader.table.phases()
         age = None
         if "age" in items:
             age = _duration(loader, items["age"][1], path, "age")
@@ -249,7 +539,7 @@ def load_mission(path):
     mission = Mission(name=name, group=group, stress_voltage_V=volt, phases=phases,
                       age_s=age, path=str(path), lines=lines)
     if age is not None:
-        schedule(mission, age, field="age")  # the age must end on a whole period
+        schedule_parts(mission, age, field="age")  # the age must end on a whole period
     return mission
 
 
@@ -267,28 +557,36 @@ def with_duty(mission, duty):
     duty = float(duty)
     if not 0.0 <= duty <= 1.0:
         raise ValueError(f"duty {duty} is outside 0 to 1")
-    phases = tuple(dataclasses.replace(p, duty=duty) for p in mission.phases)
+    return with_duties(mission, lambda _: duty)
+
+
+def with_duties(mission, duty_of):
+    """A copy of the mission whose phases take the duty duty_of(their duty), called once per
+    distinct phase row."""
+    phases = mission.phases.map_rows(lambda p: dataclasses.replace(p, duty=duty_of(p.duty)))
     return dataclasses.replace(mission, phases=phases)
 
 
 def with_age(mission, age_s, field="--age"):
     """A copy of the mission with another age; the age must end on a whole period."""
-    schedule(mission, age_s, field=field)
+    schedule_parts(mission, age_s, field=field)
     return dataclasses.replace(mission, age_s=float(age_s))
 
 
-def schedule(mission, age_s=None, field="age"):
-    """The mission as (cycle, n_cycles, tail).
+class Schedule(NamedTuple):
+    passes: int  # whole passes of the phases
+    whole: int  # then phases[:whole], each whole
+    cut: int  # then phases[whole] for this many periods (0: none)
 
-    cycle: [(phase index, n_periods)] for each phase of one pass; n_cycles: number of whole
-    passes; tail: [(phase index, n_periods)] after them, the last segment possibly a phase cut at
-    the age. age_s None: the mission's own age; no age at all: one pass.
-    """
-    cycle = [(k, p.n_periods) for k, p in enumerate(mission.phases)]
+
+def schedule_parts(mission, age_s=None, field="age"):
+    """The mission up to the age as a Schedule, without a list per phase. age_s None: the mission's
+    own age; no age at all: one pass."""
+    count = len(mission.phases)
     if age_s is None:
         age_s = mission.age_s
     if age_s is None:
-        return cycle, 1, []
+        return Schedule(1, 0, 0)
     age_s = float(age_s)
     line = mission.lines.get("age", 0) if field == "age" else 0
     if not math.isfinite(age_s) or age_s <= 0:
@@ -298,15 +596,13 @@ def schedule(mission, age_s=None, field="age"):
     m = int(math.floor((age_s + tol) / C))
     r = age_s - m * C
     if r <= tol:
-        return cycle, m, []
-    tail = []
+        return Schedule(m, 0, 0)
     start = 0.0
     for k, p in enumerate(mission.phases):
         end = start + p.duration_s
         if r >= end - tol:
-            tail.append((k, p.n_periods))
             if abs(r - end) <= tol:
-                break
+                return Schedule(m, k + 1, 0)
             start = end
             continue
         n = whole_periods(r - start, p.frequency_Hz, abs_tol_s=tol)
@@ -315,22 +611,61 @@ def schedule(mission, age_s=None, field="age"):
             raise InputError(mission.path, line or p.line, field,
                              f"age {age_s:.12g} s ends inside phases[{k}] after {x:.12g} periods "
                              f"of {p.frequency_Hz:g} Hz: the age must end on a whole period")
-        tail.append((k, n))
-        break
-    return cycle, m, tail
+        return Schedule(m, k, n)
+    return Schedule(m, count, 0)
+
+
+def pass_segments(mission, stop=None):
+    """(phase index, n_periods) of the phases of one pass, up to phases[stop] (None: all)."""
+    periods = [r[4] for r in mission.phases.rows]
+    rows = mission.phases.rows_in_order()
+    if stop is not None:
+        rows = islice(rows, stop)
+    for k, r in enumerate(rows):
+        yield k, periods[r]
+
+
+def tail_segments(mission, parts):
+    """The segments after the whole passes of a Schedule."""
+    yield from pass_segments(mission, parts.whole)
+    if parts.cut:
+        yield parts.whole, parts.cut
+
+
+def schedule(mission, age_s=None, field="age"):
+    """The mission as (cycle, n_cycles, tail).
+
+    cycle: [(phase index, n_periods)] for each phase of one pass; n_cycles: number of whole
+    passes; tail: [(phase index, n_periods)] after them, the last segment possibly a phase cut at
+    the age. age_s None: the mission's own age; no age at all: one pass. A long mission is better
+    walked with schedule_parts and segments, which make no list per phase.
+    """
+    parts = schedule_parts(mission, age_s, field)
+    return list(pass_segments(mission)), parts.passes, list(tail_segments(mission, parts))
 
 
 def segments(mission, age_s=None):
     """Every phase instance in order, as (phase index, n_periods)."""
-    cycle, m, tail = schedule(mission, age_s)
-    for _ in range(m):
-        yield from cycle
-    yield from tail
+    parts = schedule_parts(mission, age_s)
+    for _ in range(parts.passes):
+        yield from pass_segments(mission)
+    yield from tail_segments(mission, parts)
+
+
+def segment_count(mission, age_s=None):
+    """Number of phase instances up to the age."""
+    parts = schedule_parts(mission, age_s)
+    return parts.passes * len(mission.phases) + parts.whole + (1 if parts.cut else 0)
 
 
 def total_periods(mission, age_s=None):
-    cycle, m, tail = schedule(mission, age_s)
-    return m * sum(n for _, n in cycle) + sum(n for _, n in tail)
+    parts = schedule_parts(mission, age_s)
+    phases = mission.phases
+    counts = np.bincount(phases.row, minlength=len(phases.rows)).tolist()
+    first = np.bincount(phases.row[:parts.whole], minlength=len(phases.rows)).tolist()
+    periods = [r[4] for r in phases.rows]
+    one_pass = sum(n * c for n, c in zip(periods, counts))
+    return parts.passes * one_pass + sum(n * c for n, c in zip(periods, first)) + parts.cut
 
 
 def check_stress_voltage(mission, traps):

@@ -30,6 +30,7 @@ METHOD_TEXT = {
             "equal dVth_perm at each change)",
 }
 DUTY_CHARS = 32
+ROWS_PER_BLOCK = 65536
 
 
 def duty_text(duty):
@@ -77,9 +78,16 @@ def render(mission, traps, trace, method, seed, duty=None):
     if extrapolated(mission):
         lines.append("# " + EXTRAPOLATION_NOTE)
     lines.append("time_s,phase,temperature_K,stress,dvth_mV")
-    rows = [f"{t:.12g},{k},{T:g},{s},{v:.6f}" for t, k, T, s, v in
-            zip(trace.time_s, trace.phase, trace.temperature_K, trace.stress, trace.dvth_mV)]
-    return "\n".join(lines + rows) + "\n"
+
+    # rows in blocks, so that a long trace never has a string object per row at once
+    blocks = ["\n".join(lines) + "\n"]
+    for start in range(0, len(trace.time_s), ROWS_PER_BLOCK):
+        part = slice(start, start + ROWS_PER_BLOCK)
+        blocks.append("".join(
+            f"{t:.12g},{k},{T:g},{s},{v:.6f}\n" for t, k, T, s, v in
+            zip(trace.time_s[part], trace.phase[part], trace.temperature_K[part], trace.stress[part],
+                trace.dvth_mV[part])))
+    return "".join(blocks)
 
 
 def cmd_mission(args):

@@ -653,7 +653,7 @@ def stress_duties(bench, cell_list, mission):
         flags = char.pmos_duties(cell, ops[cell.name], bench.corner.vdd)
         for device in cell.pmos():
             duty_mission, duty = char.duty_mission(mission, flags[device.name])
-            key = tuple(p.duty for p in duty_mission.phases)
+            key = duty_mission.phases.column("duty").tobytes()
             duty_missions[key] = duty_mission
             stressed.append(Stressed(cell, device, key, duty))
     return duty_missions, stressed

@@ -20,12 +20,14 @@ recovery half; otherwise the end of the stress half and of the recovery half of 
 of every phase instance.
 """
 
+from collections import OrderedDict
 from typing import NamedTuple
 
 import numpy as np
 
 from .errors import RunFailed
-from .missions import check_stress_voltage, schedule, with_duty
+from .missions import (check_stress_voltage, pass_segments, schedule_parts, segment_count, segments,
+                       tail_segments, total_periods, with_duty)
 
 DEFAULT_SEED = 11
 FINE_LIMIT = 10_000  # periods: up to this, every half period is reported
@@ -119,65 +121,98 @@ def recovery_half(tau_e, duty, period):
 
 # ---- missions ----
 
-class _Phases:
-    """Per phase: the trap times at its temperature and its maps, computed once."""
+MAP_BUDGET_BYTES = 64 << 20  # maps kept between steps
+MAPS_KEPT_MIN = 4
 
-    def __init__(self, traps, mission):
+
+class PhaseMaps:
+    """The maps of each phase kind (temperature, frequency, duty), made when first asked for.
+
+    Maps are kept per kind, never per listed phase, up to MAP_BUDGET_BYTES (at least
+    MAPS_KEPT_MIN of them), the least recently used dropped first; a dropped map is made again
+    to the same bits.
+    """
+
+    def __init__(self, traps, budget=None):
         self.traps = traps
-        self.mission = mission
-        self._times = {}
-        self._maps = {}
+        self.budget = MAP_BUDGET_BYTES if budget is None else budget
+        self._kept = OrderedDict()
+        self._bytes = 0
 
-    def times(self, k):
-        T = self.mission.phases[k].temperature_K
-        if T not in self._times:
-            self._times[T] = self.traps.times_at(T)
-        return self._times[T]
+    def _get(self, key, make):
+        hit = self._kept.get(key)
+        if hit is not None:
+            self._kept.move_to_end(key)
+            return hit
+        value = make()
+        self._kept[key] = value
+        self._bytes += sum(x.nbytes for x in value)
+        while self._bytes > self.budget and len(self._kept) > MAPS_KEPT_MIN:
+            _, old = self._kept.popitem(last=False)
+            self._bytes -= sum(x.nbytes for x in old)
+        return value
 
-    def period(self, k):
-        if ("p", k) not in self._maps:
-            ph = self.mission.phases[k]
-            tc, te = self.times(k)
-            self._maps[("p", k)] = period_map(tc, te, ph.duty, ph.period_s)
-        return self._maps[("p", k)]
+    def times(self, T):
+        return self._get(("t", T), lambda: self.traps.times_at(T))
 
-    def periods(self, k, n):
-        key = ("n", k, n)
-        if key not in self._maps:
-            self._maps[key] = power_map(*self.period(k), n)
-        return self._maps[key]
+    def period(self, kind):
+        T, f, duty = kind
+        return self._get(("p", kind), lambda: period_map(*self.times(T), duty, 1.0 / f))
 
-    def stress(self, k):
-        if ("s", k) not in self._maps:
-            ph = self.mission.phases[k]
-            self._maps[("s", k)] = stress_half(self.times(k)[0], ph.duty, ph.period_s)
-        return self._maps[("s", k)]
+    def periods(self, kind, n):
+        return self._get(("n", kind, n), lambda: power_map(*self.period(kind), n))
 
-    def recovery(self, k):
-        if ("r", k) not in self._maps:
-            ph = self.mission.phases[k]
-            self._maps[("r", k)] = recovery_half(self.times(k)[1], ph.duty, ph.period_s)
-        return self._maps[("r", k)]
+    def stress(self, kind):
+        T, f, duty = kind
+        return self._get(("s", kind), lambda: stress_half(self.times(T)[0], duty, 1.0 / f))
 
-    def to_last_stress(self, k, n):
+    def recovery(self, kind):
+        T, f, duty = kind
+        return self._get(("r", kind), lambda: recovery_half(self.times(T)[1], duty, 1.0 / f))
+
+    def to_last_stress(self, kind, n):
         """n - 1 whole periods, then the stress half of the last one."""
-        key = ("ls", k, n)
-        if key not in self._maps:
-            self._maps[key] = compose(self.periods(k, n - 1), self.stress(k))
-        return self._maps[key]
+        return self._get(("ls", kind, n),
+                         lambda: compose(self.periods(kind, n - 1), self.stress(kind)))
+
+    def step(self, key):
+        """The map of a report step's key: ("s", kind), ("r", kind) or ("ls", kind, n)."""
+        if key[0] == "s":
+            return self.stress(key[1])
+        if key[0] == "r":
+            return self.recovery(key[1])
+        return self.to_last_stress(key[1], key[2])
+
+    def draw(self, key):
+        """The step's transition probabilities as (B, min(A + B, 1) - B): from empty the first,
+        from full the sum of the two."""
+        def make():
+            a, b = self.step(key)
+            return b, np.minimum(a + b, 1.0) - b
+        return self._get(("q",) + key, make)
+
+
+def phase_kinds(mission):
+    """(temperature_K, frequency_Hz, duty) of each row of the mission's phase table."""
+    return [(r[0], r[1], r[2]) for r in mission.phases.rows]
+
+
+def _identity(n):
+    return np.ones(n), np.zeros(n)
 
 
 def mission_map(traps, mission, age_s=None):
     """The whole mission up to the age as one map per trap, with one pass raised to its power."""
-    ph = _Phases(traps, mission)
-    cycle, m, tail = schedule(mission, age_s)
-    one = np.ones(len(traps))
-    M = (one, np.zeros(len(traps)))
-    for k, n in cycle:
-        M = compose(M, ph.periods(k, n))
-    M = power_map(*M, m)
-    for k, n in tail:
-        M = compose(M, ph.periods(k, n))
+    maps = PhaseMaps(traps)
+    kinds = phase_kinds(mission)
+    rows = mission.phases.row
+    parts = schedule_parts(mission, age_s)
+    M = _identity(len(traps))
+    for k, n in pass_segments(mission):
+        M = compose(M, maps.periods(kinds[rows[k]], n))
+    M = power_map(*M, parts.passes)
+    for k, n in tail_segments(mission, parts):
+        M = compose(M, maps.periods(kinds[rows[k]], n))
     return M
 
 
@@ -186,79 +221,111 @@ def occupancy(traps, mission, age_s=None):
     return mission_map(traps, mission, age_s)[1]
 
 
-def _plan(mission, age_s):
-    """Report points: (time_s, phase, stress, map key) in order."""
-    cycle, m, tail = schedule(mission, age_s)
-    total = m * sum(n for _, n in cycle) + sum(n for _, n in tail)
-    fine = total <= FINE_LIMIT
-    instances = [seg for _ in range(m) for seg in cycle] + list(tail)
-    times, phases, stress, keys = [], [], [], []
+def report_count(mission, age_s=None):
+    """(fine, number of report points): fine when every half period is reported."""
+    total = total_periods(mission, age_s)
+    if total <= FINE_LIMIT:
+        return True, 2 * total
+    return False, 2 * segment_count(mission, age_s)
+
+
+def report_steps(mission, age_s=None):
+    """Report points in order, as (time_s, phase, stress, key) with the key of the step's map."""
+    fine, _ = report_count(mission, age_s)
+    kinds = phase_kinds(mission)
+    rows = mission.phases.row
     t = 0.0
-    for k, n in instances:
-        p = mission.phases[k]
-        P = p.period_s
+    for k, n in segments(mission, age_s):
+        kind = kinds[rows[k]]
+        duty = kind[2]
+        P = 1.0 / kind[1]
         if fine:
             for i in range(n):
-                times += [t + (i + p.duty) * P, t + (i + 1) * P]
-                phases += [k, k]
-                stress += [1, 0]
-                keys += [("s", k), ("r", k)]
+                yield t + (i + duty) * P, k, 1, ("s", kind)
+                yield t + (i + 1) * P, k, 0, ("r", kind)
         else:
-            times += [t + (n - 1 + p.duty) * P, t + n * P]
-            phases += [k, k]
-            stress += [1, 0]
-            keys += [("ls", k, n), ("r", k)]
+            yield t + (n - 1 + duty) * P, k, 1, ("ls", kind, n)
+            yield t + n * P, k, 0, ("r", kind)
         t += n * P
-    return (np.array(times), np.array(phases, dtype=np.int64), np.array(stress, dtype=np.int8),
-            keys)
 
 
-def _step_maps(ph, keys):
-    maps = {}
-    for key in keys:
-        if key in maps:
-            continue
-        if key[0] == "s":
-            maps[key] = ph.stress(key[1])
-        elif key[0] == "r":
-            maps[key] = ph.recovery(key[1])
-        else:
-            maps[key] = ph.to_last_stress(key[1], key[2])
-    return maps
+def report_points(mission, age_s=None):
+    """time_s, phase and stress of every report point, as arrays."""
+    _, count = report_count(mission, age_s)
+    times = np.empty(count)
+    phases = np.empty(count, dtype=np.int64)
+    stress = np.empty(count, dtype=np.int8)
+    steps = report_steps(mission, age_s)
+    j = -1
+    for j, (t, k, s, _) in zip(range(count), steps):
+        times[j] = t
+        phases[j] = k
+        stress[j] = s
+    _check_count(mission, count, j, steps)
+    return times, phases, stress
+
+
+def _check_count(mission, count, last, steps):
+    """The walk must end exactly at the counted number of points."""
+    if last + 1 != count or next(steps, None) is not None:
+        raise RunFailed(f"mission {mission.name}: the report points differ from the {count} counted")
+
+
+def point_temperatures(mission, phases):
+    """The temperature of each report point's phase."""
+    return mission.phases.column("temperature_K")[phases]
 
 
 def _trace(traps, mission, age_s, seed):
     check_stress_voltage(mission, traps)
-    times, phases, stress, keys = _plan(mission, age_s)
-    ph = _Phases(traps, mission)
-    maps = _step_maps(ph, keys)
-    temps = np.array([p.temperature_K for p in mission.phases])[phases]
+    _, count = report_count(mission, age_s)
+    times = np.empty(count)
+    phases = np.empty(count, dtype=np.int64)
+    stress = np.empty(count, dtype=np.int8)
+    dv = np.empty(count)
+    maps = PhaseMaps(traps)
     eta = traps.eta_mV
-    dv = np.empty(len(keys))
+    n = len(traps)
+    steps = report_steps(mission, age_s)
+    j = -1
     if seed is None:  # expectation
-        p = np.zeros(len(traps))
-        for j, key in enumerate(keys):
-            a, b = maps[key]
+        p = np.zeros(n)
+        for j, (t, k, s, key) in zip(range(count), steps):
+            a, b = maps.step(key)
             p = a * p + b
+            times[j], phases[j], stress[j] = t, k, s
             dv[j] = _wsum(eta, p)
     else:
-        # transition probabilities: from empty B, from full A + B
-        probs = {key: (b, np.minimum(a + b, 1.0) - b) for key, (a, b) in maps.items()}
         rng = np.random.Generator(np.random.PCG64(seed))
-        n = len(traps)
         full = np.zeros(n, dtype=bool)
         state = np.zeros(n)  # 1.0 charged, 0.0 empty
         u = np.empty(n)
         q = np.empty(n)
-        for j, key in enumerate(keys):
-            q0, dq = probs[key]
+        for j, (t, k, s, key) in zip(range(count), steps):
+            q0, dq = maps.draw(key)
             np.multiply(state, dq, out=q)
             np.add(q, q0, out=q)  # B, or A + B where charged
             rng.random(out=u)
             np.less(u, q, out=full)
             np.copyto(state, full)
+            times[j], phases[j], stress[j] = t, k, s
             dv[j] = _wsum(eta, state)
-    return Trace(times, phases, temps, stress, dv)
+    _check_count(mission, count, j, steps)
+    return Trace(times, phases, point_temperatures(mission, phases), stress, dv)
+
+
+# tools/make_traps.py reads a short mission's steps through these three
+def _plan(mission, age_s):
+    times, phases, stress = report_points(mission, age_s)
+    return times, phases, stress, [key for *_, key in report_steps(mission, age_s)]
+
+
+def _Phases(traps, mission):
+    return PhaseMaps(traps)
+
+
+def _step_maps(maps, keys):
+    return {key: maps.step(key) for key in keys}
 
 
 def trap_trace(traps, mission, age_s=None, seed=DEFAULT_SEED):
@@ -276,21 +343,25 @@ def expected_trace(traps, mission, age_s=None):
 def last_period_maps(traps, mission, age_s=None):
     """Maps from empty at time 0 to the end of the last stress half before the age, and of the
     recovery half after it, with the whole passes but the last one by the closed-form power."""
-    ph = _Phases(traps, mission)
-    cycle, passes, tail = schedule(mission, age_s)
-    rest = list(tail)
-    if not rest:
+    maps = PhaseMaps(traps)
+    kinds = phase_kinds(mission)
+    rows = mission.phases.row
+    parts = schedule_parts(mission, age_s)
+    passes = parts.passes
+    rest = tail_segments(mission, parts)
+    if not parts.whole and not parts.cut:
         passes -= 1
-        rest = list(cycle)
-    one = np.ones(len(traps))
-    M = (one, np.zeros(len(traps)))
-    for k, n in cycle:
-        M = compose(M, ph.periods(k, n))
+        rest = pass_segments(mission)
+    M = _identity(len(traps))
+    for k, n in pass_segments(mission):
+        M = compose(M, maps.periods(kinds[rows[k]], n))
     M = power_map(*M, passes)
-    for k, n in rest[:-1]:
-        M = compose(M, ph.periods(k, n))
-    k, n = rest[-1]
-    return compose(M, ph.to_last_stress(k, n)), ph.recovery(k)
+    last = next(rest)
+    for k, n in rest:
+        M = compose(M, maps.periods(kinds[rows[last[0]]], last[1]))
+        last = (k, n)
+    k, n = last
+    return compose(M, maps.to_last_stress(kinds[rows[k]], n)), maps.recovery(kinds[rows[k]])
 
 
 def last_period_expectation(traps, mission, age_s=None):

@@ -2,12 +2,13 @@
 
 import os
 import re
+import shlex
 import shutil
 import subprocess
 from pathlib import Path
 
 from . import cells as cellmod
-from . import kit, liberty, repo, verilog
+from . import kit, liberty, repo, spice, verilog
 from .errors import InputError, RunFailed
 from .fileio import write_atomic
 
@@ -33,7 +34,8 @@ def run_tool(cmd, log, env=None, cwd=None):
     log = Path(log)
     with open(log, "w") as fh:
         proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                              env={**os.environ, "TMPDIR": "/tmp", **(env or {})}, cwd=cwd)
+                              env={**os.environ, "TMPDIR": "/tmp", **(env or {})}, cwd=cwd,
+                              preexec_fn=spice.dies_with_us())
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise RunFailed(f"{Path(cmd[0]).name} exited {proc.returncode}", log=log)
@@ -180,10 +182,7 @@ def write_sheet(lib, out="out", cells_dir=None, build="build", jobs=None, plots=
     name = liberty.library_name(lib)
     if not re.fullmatch(r"[A-Za-z0-9_+-][A-Za-z0-9_.+-]*", name):
         raise InputError(lib, 0, "library", f"the name {name!r} cannot name a folder of out/sheet")
-    cells = {c.name: c for c in cellmod.load_cells(cells_dir or repo.CELLS)}
-    for c in lib_cells:
-        if c.name not in cells:
-            raise InputError(lib, 0, c.name, "cell missing from cells.yaml")
+    cells = {c.name: c for c in cellmod.load_cells(cells_dir or repo.CELLS, [c.name for c in lib_cells])}
     slew, load = reference_point(lib_cells, lib)
     root = Path(out) / "sheet"
     final, work, failed = root / name, root / f".{name}.work", root / f"{name}.failed"
@@ -205,7 +204,8 @@ def write_sheet(lib, out="out", cells_dir=None, build="build", jobs=None, plots=
         if plots:
             from . import plots as plotmod
             plotmod.write_plots(lib, work, build, jobs, lib_cells=lib_cells, cells_dir=cells_dir)
-        lines = [f"# Sheet of {name}", "", f"Written by `chardrift sheet --lib {lib}`.", "",
+        command = ["chardrift", "sheet", "--lib", str(lib)] + (["--cells-dir", str(cells_dir)] if cells_dir else [])
+        lines = [f"# Sheet of {name}", "", f"Written by `{shlex.join(command)}`.", "",
                  f"Designs driven by {slew:g} ns ramps and loaded by {load:g} pF on every output (the middle "
                  f"of the kit's grid of inv_1 at {liberty.library_corner(lib)}).", "", "| design | built |", "|---|---|"]
         lines += [f"| {d} | {'yes' if r is None else 'no: ' + r} |" for d, r in built.items()]

@@ -4,6 +4,7 @@ on the SDF's maximum values OpenSTA's arrival of that path."""
 
 import heapq
 import re
+import shlex
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -433,6 +434,13 @@ def cmd_check_sheet(args):
     from .fileio import write_atomic
     if not args.lib:
         raise OptionError("--lib", "check sheet needs the library whose sheet it checks")
+    cells_dir = args.cells_dir
+
+    # the cell folder of the timed paths, checked before the Icarus runs
+    for lib in filter(None, (args.lib, args.fresh)):
+        require_char_library(lib)
+        timedpaths.netlist_cells(Path(lib), cells_dir)
+
     rows = check_sheet(args.lib, args.out)
     if args.fresh:
         rows += check_sheet(args.fresh, args.out)
@@ -464,13 +472,16 @@ def cmd_check_sheet(args):
             raise InputError(fresh_folder, 0, design, f"the fresh sheet has no {design}; write both sheets alike")
         got, got_fresh = timedpaths.time_design(Path(args.lib), folder, design, args.build,
                                                 args.jobs or spice.default_jobs(), args.fresh and Path(args.fresh),
-                                                fresh_folder)
+                                                fresh_folder, cells_dir)
         timed += got
         timed_fresh += got_fresh or []
     if not timed:
         raise RunFailed(f"{folder}: no design to time (see sheet.md)")
-    command = f"chardrift check sheet --lib {args.lib}" + (f" --fresh {args.fresh}" if args.fresh else "")
-    write_atomic(folder / "timed_paths.md", timedpaths.report_md(timed, timed_fresh or None, command))
+    command = ["chardrift", "check", "sheet", "--lib", str(args.lib)]
+    command += ["--fresh", str(args.fresh)] if args.fresh else []
+    command += ["--cells-dir", str(cells_dir)] if cells_dir else []
+    write_atomic(folder / "timed_paths.md", timedpaths.report_md(timed, timed_fresh or None,
+                                                                 shlex.join(command)))
     for r in timed + timed_fresh:
         print(f"timed path {r.library} {r.design} {r.path.label()}: OpenSTA {r.sta:.6f} ns, ngspice "
               f"{r.spice:.6f} ns, {100 * r.error:+.2f}% ({'pass' if r.passed else 'FAIL'})")

@@ -7,9 +7,12 @@ or a result line that does not parse fails the run with the deck and log path.
 Every running ngspice is kept in one set, each in its own process group, so that an interrupt
 (KeyboardInterrupt in Pool.map, or in run itself, and errors.Terminated, which the command line
 raises on SIGTERM) stops all of them: SIGTERM, then SIGKILL to those still running after a short
-wait. Once stopping has begun no new run starts.
+wait. Once stopping has begun no new run starts. Each child also carries a parent-death signal
+(SIGKILL), so a chardrift killed outright (kill -9) leaves no ngspice running.
 """
 
+import ctypes
+import functools
 import numbers
 import os
 import re
@@ -66,6 +69,36 @@ _ERR = re.compile(r"^\s*(error|fatal)\b|measure.*failed|no such vector|syntax er
                   re.I | re.M)
 
 
+PR_SET_PDEATHSIG = 1
+
+
+@functools.cache
+def _prctl():
+    try:
+        call = ctypes.CDLL(None, use_errno=True).prctl
+    except AttributeError:
+        raise RunFailed("no prctl in the C library: ngspice children need Linux's parent-death "
+                        "signal") from None
+    call.argtypes = [ctypes.c_int, ctypes.c_ulong, ctypes.c_ulong, ctypes.c_ulong, ctypes.c_ulong]
+    call.restype = ctypes.c_int
+    return call
+
+
+def _die_with(parent, prctl):
+    """preexec_fn of an ngspice child: SIGKILL when the thread that started it ends. That thread
+    waits for the child in run(), so only the death of the whole process can end it first."""
+    if prctl(PR_SET_PDEATHSIG, signal.SIGKILL, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+    # the parent may have died between the fork and the prctl
+    if os.getppid() != parent:
+        os.kill(os.getpid(), signal.SIGKILL)
+
+
+def dies_with_us():
+    """preexec_fn for a child that must end when this process ends (kill -9 included)."""
+    return functools.partial(_die_with, os.getpid(), _prctl())
+
+
 _running = set()           # Popen objects of the ngspice processes now running
 _running_lock = threading.Lock()
 _stopping = False          # set while an interrupt stops the runs: no new run starts
@@ -120,15 +153,19 @@ def run(deck_path, results_name):
     if res.exists():
         res.unlink()
     exe = ngspice()
+    die_with_us = dies_with_us()
     with open(log, "w") as fh:
         # start and register under one lock, so that stop_all sees every process it must stop;
         # the absolute deck path names the run folder in the process list
         with _running_lock:
             if _stopping:
                 raise RunFailed("stopped: interrupted before the run started", deck_path)
-            proc = subprocess.Popen([exe, "-b", str(deck_path.resolve())], cwd=deck_path.parent,
-                                    stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                    process_group=0)
+            try:
+                proc = subprocess.Popen([exe, "-b", str(deck_path.resolve())], cwd=deck_path.parent,
+                                        stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                        process_group=0, preexec_fn=die_with_us)
+            except subprocess.SubprocessError as e:
+                raise RunFailed(f"ngspice did not start: {e}", deck_path, log) from None
             _running.add(proc)
         try:
             proc.wait()

@@ -13,6 +13,7 @@ from .decks import run_deck
 from .errors import InputError, RunFailed
 from .sheet import reference_point, run_tool, sta_problems, tool
 from .netlist import design_ports, evaluate, library_functions, parse_netlist
+from .verilog import same_function
 
 PATH_LIMIT = 0.10         # OpenSTA's path delay within 10% of ngspice's (whole timed paths)
 DELTA_LIMIT = 0.20        # aged minus fresh within 20% of ngspice's aged minus fresh
@@ -239,12 +240,33 @@ def choose(instances, lib_outputs, inputs, paths, edge, count=PATH_COUNT):
     raise RunFailed(f"no sensitisable path with a {edge} start among the first {min(count, len(false))} paths")
 
 
-def time_design(lib, folder, design, build, jobs, fresh=None, fresh_folder=None):
+def netlist_cells(lib, cells_dir=None, lib_cells=None):
+    """{name: cells.Cell} of every cell of a library, taken from the cell folder whose netlists the
+    path runs use (default cells/ of the package's repository). A cell the folder lacks, or one whose
+    pins or functions differ from the library's, fails before any run."""
+    folder = Path(cells_dir or repo.CELLS)
+    lib_cells = lib_cells if lib_cells is not None else liberty.read_cells(lib)
+    cells = {c.name: c for c in cellmod.load_cells(folder, [c.name for c in lib_cells])}
+    yaml_path = folder / "cells.yaml"
+    for lib_cell in lib_cells:
+        cell = cells[lib_cell.name]
+        if set(cell.inputs) != set(lib_cell.inputs) or set(cell.outputs) != set(lib_cell.outputs):
+            raise InputError(yaml_path, 0, f"cells.{cell.name}", f"pins differ from the cell in {lib}")
+        for out, function in cell.outputs.items():
+            if not same_function(lib_cell.outputs[out][0], function, cell.inputs, lib, f"{cell.name}/{out}"):
+                raise InputError(yaml_path, 0, f"cells.{cell.name}.outputs.{out}",
+                                 f"function differs from the cell in {lib}")
+    return cells
+
+
+def time_design(lib, folder, design, build, jobs, fresh=None, fresh_folder=None, cells_dir=None):
     """Each start edge's timed path of one design of a sheet: (rows of lib, rows of fresh or None). The
-    fresh library times the aged library's path and vector, so the two differ only by the aging."""
+    fresh library times the aged library's path and vector, so the two differ only by the aging. Every
+    transistor-level run takes its cells' netlists from cells_dir (default cells/ of the package's
+    repository)."""
     lib_cells = liberty.read_cells(lib)
     lib_outputs = library_functions(lib_cells, lib)
-    cells = {c.name: c for c in cellmod.load_cells(repo.CELLS, [c.name for c in lib_cells])}
+    cells = netlist_cells(lib, cells_dir, lib_cells)
     netlist = folder / f"{design}.v"
     text = netlist.read_text()
     instances = parse_netlist(text, netlist)

@@ -39,9 +39,10 @@ import numpy as np
 
 from .cetmap import BINS_PER_DECADE, T_MAX_S, T_MIN_S, as_trapset, cet_map
 from .errors import RunFailed
-from .missions import check_stress_voltage, schedule, segments, with_duty
-from .reference import (FINE_LIMIT, Trace, _plan, compose, expected_shift, expected_trace,
-                        last_period_expectation, period_map, power_map, recovery_half, stress_half)
+from .missions import check_stress_voltage, segments, with_duty
+from .reference import (Trace, compose, expected_shift, expected_trace, last_period_expectation,
+                        period_map, phase_kinds, point_temperatures, power_map, recovery_half,
+                        report_count, report_points, stress_half)
 
 METHODS = ("ea", "perm")
 
@@ -264,10 +265,15 @@ class _Model:
         self._ea = None
 
     def map_at(self, T_K):
+        """The CET map at a temperature; the last KINDS_KEPT maps are kept."""
         T = float(T_K)
-        if T not in self._maps:
-            self._maps[T] = cet_map(self.traps, T, self.bins_per_decade)
-        return self._maps[T]
+        m = self._maps.pop(T, None)
+        if m is None:
+            m = cet_map(self.traps, T, self.bins_per_decade)
+        self._maps[T] = m  # most recent last
+        while len(self._maps) > KINDS_KEPT:
+            self._maps.pop(next(iter(self._maps)))
+        return m
 
     def ea_trapset(self):
         if self._ea is None:
@@ -354,29 +360,39 @@ def _range_error(mission, k, T_from, kind, target):
         f"duty {kind.duty:g} (t up to {kind.table_t[-1]:g} s)")
 
 
+class _Points:
+    """What perm leaves at each report point: the fresh-start sum to take (kind number and m), or
+    the value itself where the state was stepped bin by bin."""
+
+    def __init__(self, count):
+        self.kind = np.full(count, -1, dtype=np.int32)
+        self.m = np.zeros(count)
+        self.value = np.full(count, np.nan)
+        self.kinds = {}  # (T, f, duty) -> kind number
+
+
 def _perm_run(mdl, mission, age_s, report, record=False):
     """Step the mission under perm.
 
-    Returns (state, transitions, points). With `report`, points is (requests, explicit, count):
-    requests per kind [point indices, m, is-stress] for the fresh-start sums, explicit a dict of
-    values of points stepped bin by bin, count the number of report points. With `record`,
-    transitions lists every temperature change.
+    Returns (state, transitions, points). With `report`, points is a _Points with a slot per
+    report point, in the order of `reference.report_steps`. With `record`, transitions lists
+    every temperature change.
     """
-    cycle, npass, tail = schedule(mission, age_s)
-    total = npass * sum(n for _, n in cycle) + sum(n for _, n in tail)
-    fine = total <= FINE_LIMIT
+    fine, count = report_count(mission, age_s)
+    rows = mission.phases.row
+    kinds = phase_kinds(mission)
     state = None
     T_cur = None
     transitions = []
-    requests = {}  # kind -> ([indices], [m], [is stress]) of scalars, and of arrays (fine)
-    explicit = {}  # index -> value
+    points = _Points(count) if report else None
     pos = 0
     for inst, (k, n) in enumerate(segments(mission, age_s)):
-        ph = mission.phases[k]
-        kind = mdl.kind(ph.temperature_K, ph.frequency_Hz, ph.duty)
+        key = kinds[rows[k]]
+        T, f, duty = key
+        kind = mdl.kind(T, f, duty)
         if state is None:
             state = _Lazy(kind, 0.0)
-        elif ph.temperature_K != T_cur:
+        elif T != T_cur:
             before = _dvth_perm(state)
             if before <= 0.0:
                 t_eq = 0.0
@@ -387,30 +403,27 @@ def _perm_run(mdl, mission, age_s, report, record=False):
                     raise _range_error(mission, k, T_cur, kind, before) from None
             state = _Lazy(kind, t_eq * kind.frequency_Hz)
             if record:
-                transitions.append(Transition(inst, k, T_cur, ph.temperature_K, before,
-                                              kind.dvth_perm(state.m), t_eq))
+                transitions.append(Transition(inst, k, T_cur, T, before, kind.dvth_perm(state.m), t_eq))
         elif isinstance(state, _Lazy) and state.kind is not kind:
             # same temperature, another stress: the state carries over bin by bin
             state = _Vector(kind.map, state.kind.fresh(state.m))
-        T_cur = ph.temperature_K
+        T_cur = T
+        if report and pos + (2 * n if fine else 2) > count:
+            raise RunFailed(f"perm: mission {mission.name} has more report points than the {count} counted")
 
         if isinstance(state, _Lazy):
             m0 = state.m
             if report:
-                req = requests.get(kind)
-                if req is None:
-                    req = requests[kind] = ([], [], [], [])
+                number = points.kinds.setdefault(key, len(points.kinds))
                 if fine:
                     j = np.arange(n, dtype=np.float64)
-                    req[3].append((pos + 2 * np.arange(n), m0 + j, True))
-                    req[3].append((pos + 2 * np.arange(n) + 1, m0 + j + 1.0, False))
+                    points.kind[pos:pos + 2 * n] = number
+                    points.m[pos:pos + 2 * n:2] = m0 + j
+                    points.m[pos + 1:pos + 2 * n:2] = m0 + j + 1.0
                 else:
-                    req[0].append(pos)
-                    req[1].append(m0 + n - 1.0)
-                    req[2].append(True)
-                    req[0].append(pos + 1)
-                    req[1].append(m0 + n)
-                    req[2].append(False)
+                    points.kind[pos:pos + 2] = number
+                    points.m[pos] = m0 + n - 1.0
+                    points.m[pos + 1] = m0 + n
             state.m = m0 + n
         else:
             p = state.p
@@ -421,21 +434,23 @@ def _perm_run(mdl, mission, age_s, report, record=False):
                 for i in range(n):
                     p = smap[0] * p + smap[1]
                     if report:
-                        explicit[pos + 2 * i] = _wsum(A, p)
+                        points.value[pos + 2 * i] = _wsum(A, p)
                     p = rmap[0] * p
                     if report:
-                        explicit[pos + 2 * i + 1] = _wsum(A, p)
+                        points.value[pos + 2 * i + 1] = _wsum(A, p)
             else:
                 a, b = compose(power_map(kind.a, kind.b, n - 1), smap)
                 p = a * p + b
                 if report:
-                    explicit[pos] = _wsum(A, p)
+                    points.value[pos] = _wsum(A, p)
                 p = rmap[0] * p
                 if report:
-                    explicit[pos + 1] = _wsum(A, p)
+                    points.value[pos + 1] = _wsum(A, p)
             state.p = p
         pos += 2 * n if fine else 2
-    return state, transitions, (requests, explicit, pos)
+    if report and pos != count:
+        raise RunFailed(f"perm: mission {mission.name} has {pos} report points, not the {count} counted")
+    return state, transitions, points
 
 
 def _final_value(state):
@@ -454,30 +469,24 @@ def perm_transitions(traps, mission, age_s=None, bins_per_decade=BINS_PER_DECADE
 
 def _perm_trace(traps, mission, age_s, bins_per_decade):
     mdl = model(traps, bins_per_decade)
-    times, phases, stress, _ = _plan(mission, age_s)
-    _, _, (requests, explicit, npts) = _perm_run(mdl, mission, age_s, report=True)
-    if npts != len(times):
-        raise RunFailed(f"perm: {npts} report points against {len(times)} of the plan "
-                        f"(mission {mission.name})")
-    dv = np.full(len(times), np.nan)
-    for kind, (idx, ms, is_s, arrays) in requests.items():
-        idx = np.array(idx, dtype=np.int64)
-        ms = np.array(ms, dtype=np.float64)
-        is_s = np.array(is_s, dtype=bool)
-        if arrays:
-            idx = np.concatenate([idx] + [a[0] for a in arrays])
-            ms = np.concatenate([ms] + [a[1] for a in arrays])
-            is_s = np.concatenate([is_s] + [np.full(a[0].size, a[2]) for a in arrays])
+    times, phases, stress = report_points(mission, age_s)
+    _, _, points = _perm_run(mdl, mission, age_s, report=True)
+    dv = points.value
+
+    # fresh-start sums of each kind in one call, the points in their order
+    order = np.argsort(points.kind, kind="stable")
+    bounds = np.searchsorted(points.kind[order], np.arange(len(points.kinds) + 1))
+    for (T, f, duty), number in points.kinds.items():
+        kind = mdl.kind(T, f, duty)
+        idx = order[bounds[number]:bounds[number + 1]]
+        is_s = stress[idx] == 1
         if is_s.any():
-            dv[idx[is_s]] = kind.stress_const + kind.stress_sum.many(ms[is_s])
+            dv[idx[is_s]] = kind.stress_const + kind.stress_sum.many(points.m[idx[is_s]])
         if (~is_s).any():
-            dv[idx[~is_s]] = kind.end_sum.many(ms[~is_s])
-    for i, v in explicit.items():
-        dv[i] = v
+            dv[idx[~is_s]] = kind.end_sum.many(points.m[idx[~is_s]])
     if np.isnan(dv).any():
         raise RunFailed(f"perm: a report point of mission {mission.name} was not computed")
-    temps = np.array([p.temperature_K for p in mission.phases])[phases]
-    return Trace(times, phases, temps, stress, dv)
+    return Trace(times, phases, point_temperatures(mission, phases), stress, dv)
 
 
 def _check_method(method):

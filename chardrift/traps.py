@@ -11,11 +11,12 @@ Header lines of the form `# key: value` carry `T0_K` and `stress_voltage_V`; bot
 A trap is permanent when its emission time at T0 exceeds TAU_PERM: a fixed flag of the trap, the
 same at every temperature.
 
+The file is read in blocks of rows, never as a whole, so its memory stays near the arrays' size.
+
 `arrhenius` is the one Arrhenius function of the project: every method (the switching-trap
 reference, the CET map and both temperature transformations) scales its time constants with it.
 """
 
-import io
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,7 +24,6 @@ from pathlib import Path
 import numpy as np
 
 from .errors import InputError
-from .fileio import read_input
 
 K_B_EV = 8.617333262e-5  # Boltzmann constant, eV/K
 T0 = 300.0  # reference temperature of the trap set, K
@@ -89,86 +89,188 @@ def _header_number(path, lineno, key, text):
     return value
 
 
-def load_traps(path):
-    """Read a trap set CSV; every fault is an InputError naming file, line and field."""
-    path = Path(path)
-    text = read_input(path, "traps", "trap set file not found")
+HEADER_KEYS = ("T0_K", "stress_voltage_V")
+BLOCK_CHARS = 1 << 17  # characters read and parsed at a time
+# checks of a row, in the order a row's fault is named
+CHECKS = tuple((name, "not a finite number", lambda v: ~np.isfinite(v)) for name in COLUMNS) + (
+    ("tau_c_s", "a time must be positive", lambda v: v <= 0),
+    ("tau_e_s", "a time must be positive", lambda v: v <= 0),
+    ("eta_mV", "a step must not be negative", lambda v: v < 0),
+    ("ea_c_eV", "an activation energy must not be negative", lambda v: v < 0),
+    ("ea_e_eV", "an activation energy must not be negative", lambda v: v < 0))
 
-    header = {}
-    columns = None
-    column_line = 0
-    data_lines = []  # (line number, text)
-    for lineno, line in enumerate(text.splitlines(), start=1):
+
+def _comment(path, lineno, stripped, header):
+    m = re.match(r"#\s*([A-Za-z0-9_]+)\s*:\s*(\S+)\s*$", stripped)
+    if m and m.group(1) in HEADER_KEYS:
+        header[m.group(1)] = (_header_number(path, lineno, m.group(1), m.group(2)), lineno)
+
+
+def _number(cell):
+    # numpy's reader refuses the digit separators that float() takes
+    if "_" in cell:
+        return False
+    try:
+        float(cell)
+    except ValueError:
+        return False
+    return True
+
+
+def _fault(path, columns, rows):
+    """Raise the InputError for the first row of (line number, text) that numpy cannot read."""
+    for lineno, text in rows:
+        cells = text.split("#", 1)[0].split(",")
+        if len(cells) != len(columns):
+            raise InputError(path, lineno, "columns", f"{len(cells)} fields, expected {len(columns)}")
+        for name, cell in zip(columns, cells):
+            if not _number(cell):
+                raise InputError(path, lineno, name, f"not a number: {cell.strip()!r}")
+        try:
+            np.loadtxt([text], delimiter=",", dtype=np.float64, ndmin=2)
+        except ValueError:
+            raise InputError(path, lineno, "columns", f"row could not be read: {text!r}") from None
+    raise InputError(path, rows[0][0], "traps", "rows could not be read")
+
+
+def _slow_block(path, first, lines, columns, header):
+    """Rows of a block that holds comment or blank lines, or a fault: (table, line numbers)."""
+    rows = []
+    for lineno, line in enumerate(lines, start=first):
         stripped = line.strip()
         if not stripped:
             continue
         if stripped.startswith("#"):
-            m = re.match(r"#\s*([A-Za-z0-9_]+)\s*:\s*(\S+)\s*$", stripped)
-            if m and m.group(1) in ("T0_K", "stress_voltage_V"):
-                header[m.group(1)] = (_header_number(path, lineno, m.group(1), m.group(2)), lineno)
+            _comment(path, lineno, stripped, header)
             continue
-        if columns is None:
+        rows.append((lineno, stripped))
+    if not rows:
+        return None, None
+    try:
+        table = np.loadtxt([text for _, text in rows], delimiter=",", dtype=np.float64, ndmin=2)
+    except ValueError:
+        table = None
+    if table is None or table.shape != (len(rows), len(columns)):
+        _fault(path, columns, rows)
+    return table, np.array([lineno for lineno, _ in rows])
+
+
+def _check_block(path, table, where, lines):
+    """Every value finite and within its rule; the first row at fault is named."""
+    worst = None
+    for name, rule, test in CHECKS:
+        bad = test(table[:, where[name]])
+        if bad.any():
+            i = int(np.argmax(bad))
+            if worst is None or i < worst[0]:
+                worst = (i, name, rule)
+    if worst is not None:
+        i, name, rule = worst
+        raise InputError(path, lines(i), name, f"{rule}: {float(table[i, where[name]])}")
+
+
+def _read(path, fh):
+    header = {}
+    lineno = 0
+    columns = None
+    seen_text = False
+
+    # header comments up to the column line
+    while columns is None:
+        line = fh.readline()
+        if not line:
+            break
+        lineno += 1
+        stripped = line.strip()
+        if not stripped:
+            continue
+        seen_text = True
+        if stripped.startswith("#"):
+            _comment(path, lineno, stripped, header)
+        else:
             columns = [c.strip() for c in stripped.split(",")]
             column_line = lineno
-            continue
-        data_lines.append((lineno, stripped))
 
-    for key in ("T0_K", "stress_voltage_V"):
-        if key not in header:
-            raise InputError(path, 0, key, f"header line '# {key}: <value>' missing")
     if columns is None:
-        raise InputError(path, 0, "columns", "no column line (" + ",".join(COLUMNS) + ")")
+        if not seen_text:
+            raise InputError(path, 0, "traps", "the file is empty")
+        raise InputError(path, 0, "traps", "the file is empty: comment lines only, no column line "
+                         "and no trap rows (" + ",".join(COLUMNS) + ")")
     for name in COLUMNS:
         if name not in columns:
             raise InputError(path, column_line, name, "column missing")
     if len(set(columns)) != len(columns):
         raise InputError(path, column_line, "columns", "a column name appears twice")
-    if not data_lines:
-        raise InputError(path, column_line, "traps", "no trap rows")
+    where = {name: columns.index(name) for name in COLUMNS}
 
-    ncol = len(columns)
-    table = None
-    try:
-        table = np.loadtxt(io.StringIO("\n".join(t for _, t in data_lines)), delimiter=",",
-                           dtype=np.float64, ndmin=2)
-    except ValueError:
+    # The columns grow by an eighth at a time and are cut to length at the end, so the peak
+    # stays near the arrays' own size. Doubling would allow twice that.
+    store = [np.empty(0) for _ in COLUMNS]
+    count = 0
+    while True:
+        block = fh.read(BLOCK_CHARS)
+        if not block:
+            break
+        if not block.endswith("\n"):
+            block += fh.readline()
+        lines = block.split("\n")
+        if not lines[-1]:
+            lines.pop()
+        first = lineno + 1
+        lineno += len(lines)
+        if block.isspace():
+            continue
+
         table = None
-    if table is None or table.shape != (len(data_lines), ncol):
-        # slow path only to name the offending line and field
-        for lineno, t in data_lines:
-            cells = t.split(",")
-            if len(cells) != ncol:
-                raise InputError(path, lineno, "columns", f"{len(cells)} fields, expected {ncol}")
-            for name, cell in zip(columns, cells):
-                try:
-                    float(cell)
-                except ValueError:
-                    raise InputError(path, lineno, name, f"not a number: {cell.strip()!r}") from None
-        raise InputError(path, column_line, "traps", "table could not be read")
+        if "#" not in block:
+            try:
+                table = np.loadtxt(lines, delimiter=",", dtype=np.float64, ndmin=2)
+            except ValueError:
+                table = None
+            if table is not None and table.shape != (len(lines), len(columns)):
+                table = None
+        if table is not None:
+            _check_block(path, table, where, lambda i: first + i)
+        else:
+            table, numbers = _slow_block(path, first, lines, columns, header)
+            if table is None:
+                continue
+            _check_block(path, table, where, lambda i: int(numbers[i]))
+        del block, lines
 
-    cols = {name: table[:, columns.index(name)] for name in COLUMNS}
-    linenos = np.array([n for n, _ in data_lines])
-    for name in COLUMNS:
-        v = cols[name]
-        bad = ~np.isfinite(v)
-        if bad.any():
-            i = int(np.argmax(bad))
-            raise InputError(path, linenos[i], name, f"not a finite number: {float(v[i])}")
-    for name, rule, test in (("tau_c_s", "a time must be positive", lambda v: v <= 0),
-                             ("tau_e_s", "a time must be positive", lambda v: v <= 0),
-                             ("eta_mV", "a step must not be negative", lambda v: v < 0),
-                             ("ea_c_eV", "an activation energy must not be negative", lambda v: v < 0),
-                             ("ea_e_eV", "an activation energy must not be negative", lambda v: v < 0)):
-        bad = test(cols[name])
-        if bad.any():
-            i = int(np.argmax(bad))
-            raise InputError(path, linenos[i], name, f"{rule}: {float(cols[name][i])}")
+        rows = table.shape[0]
+        if count + rows > store[0].size:
+            size = max(count + rows, store[0].size + store[0].size // 8)
+            for column in store:
+                column.resize(size, refcheck=False)
+        for name, column in zip(COLUMNS, store):
+            column[count:count + rows] = table[:, where[name]]
+        count += rows
 
+    if count == 0:
+        raise InputError(path, 0, "traps", "the file is empty: a column line and no trap rows")
+    for key in HEADER_KEYS:
+        if key not in header:
+            raise InputError(path, 0, key, f"header line '# {key}: <value>' missing")
     T0_file, T0_line = header["T0_K"]
     if T0_file <= 0:
         raise InputError(path, T0_line, "T0_K", f"a temperature must be positive: {T0_file}")
-    tau_e = cols["tau_e_s"].copy()
-    return TrapSet(tau_c=cols["tau_c_s"].copy(), tau_e=tau_e, eta_mV=cols["eta_mV"].copy(),
-                   ea_c=cols["ea_c_eV"].copy(), ea_e=cols["ea_e_eV"].copy(),
+
+    for column in store:
+        column.resize(count, refcheck=False)
+    tau_c, tau_e, eta_mV, ea_c, ea_e = store
+    return TrapSet(tau_c=tau_c, tau_e=tau_e, eta_mV=eta_mV, ea_c=ea_c, ea_e=ea_e,
                    permanent=tau_e > TAU_PERM, path=str(path), T0=T0_file,
                    stress_voltage_V=header["stress_voltage_V"][0])
+
+
+def load_traps(path):
+    """Read a trap set CSV; every fault is an InputError naming file, line and field."""
+    path = Path(path)
+    try:
+        with open(path, encoding="utf-8") as fh:
+            return _read(path, fh)
+    except FileNotFoundError:
+        raise InputError(path, 0, "traps", "trap set file not found") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise InputError(path, 0, "traps", f"cannot read: {e}") from None

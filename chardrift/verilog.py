@@ -44,10 +44,10 @@ def named_point(lib_cell):
     grids = [(t.tables[n][0], t.tables[n][1]) for t in lib_cell.timings for n in ("cell_rise", "cell_fall")
              if n in t.tables]
     if not grids:
-        raise ValueError(f"{lib_cell.name}: no delay table")
+        raise ValueError("no delay table")
     index_1, index_2 = grids[0]
     if any(g != (index_1, index_2) for g in grids):
-        raise ValueError(f"{lib_cell.name}: the delay tables do not share one grid")
+        raise ValueError("the delay tables do not share one grid")
     target = LOAD_FACTOR * max(lib_cell.inputs.values())
     j = min(range(len(index_2)), key=lambda k: (abs(index_2[k] - target), k))
     return 0, j

@@ -1,5 +1,5 @@
-"""The command line: help texts, option values, messages, and the interrupt and SIGTERM (exit 130
-and 143, every ngspice child stopped, no output file left)."""
+"""The command line: help texts, option values, messages, the interrupt and SIGTERM (exit 130
+and 143, every ngspice child stopped, no output file left), the output and build folders."""
 
 import argparse
 import os
@@ -11,11 +11,12 @@ import time
 
 import pytest
 
-from chardrift import cli, fileio
-from chardrift.errors import InputError, OptionError
+from chardrift import cli, fileio, lock
+from chardrift.errors import InputError, OptionError, RunFailed
 from helpers import default_sigint
 from conftest import need_tools
-from test_spice import LONG_DECK, end_leftovers, ngspice_in, wait_for_ngspice
+from test_folders import hold, let_go, run_read_only
+from test_spice import KILL_POLLS, LONG_DECK, end_leftovers, ngspice_in, no_ngspice_within, wait_for_ngspice
 
 PROGRESS = re.compile(r"^\S.*: \d+ of \d+ points$")
 
@@ -227,7 +228,7 @@ def test_interrupt_is_one_line_and_exit_130(capsys, monkeypatch):
 
 
 @pytest.mark.parametrize("command", ["char", "check aging"])
-def test_sigterm_is_exit_143_for_the_ngspice_commands(capsys, monkeypatch, command):
+def test_sigterm_is_exit_143_for_the_ngspice_commands(capsys, monkeypatch, tmp_path, command):
     """The TERM is sent to this process only once the handler is seen in place (a missing handler
     fails the test instead of ending it); afterwards the handler before is back."""
     import importlib
@@ -241,18 +242,19 @@ def test_sigterm_is_exit_143_for_the_ngspice_commands(capsys, monkeypatch, comma
         raise AssertionError("no Terminated within 30 s of the signal")
 
     monkeypatch.setattr(module, f"cmd_{command.split()[0]}", terminated)
-    assert cli.main(_argv(command, _commands()[command])) == 143
+    assert cli.main(_argv(command, _commands()[command], "--build", str(tmp_path / "build"))) == 143
     cap = capsys.readouterr()
     assert cap.err == "chardrift: terminated\n" and cap.out == ""
     assert signal.getsignal(signal.SIGTERM) is before
+    assert not (tmp_path / "build").exists()                # the lock went with the run
 
 
-def test_no_sigterm_handler_for_commands_without_ngspice(monkeypatch):
+def test_no_sigterm_handler_for_commands_without_ngspice(monkeypatch, tmp_path):
     from chardrift import missions_cli
     before = signal.getsignal(signal.SIGTERM)
     seen = []
     monkeypatch.setattr(missions_cli, "cmd_mission", lambda args: seen.append(signal.getsignal(signal.SIGTERM)) or 0)
-    assert cli.main(["mission", "hot_cycle"]) == 0
+    assert cli.main(["mission", "hot_cycle", "--out", str(tmp_path)]) == 0
     assert seen == [before]
 
 
@@ -405,4 +407,178 @@ def test_a_signal_stops_char(tmp_path, root, sig, code, word):
         if proc.poll() is None:
             proc.kill()
             proc.wait()
+        end_leftovers(build)
+
+
+def test_kill_9_of_char_leaves_no_ngspice(tmp_path, root):
+    """`chardrift char` of inv_1 on two workers, kill -9 once an ngspice runs: no handler of ours
+    runs, and every ngspice under the build folder is gone within KILL_POLLS polls."""
+    need_tools()
+    build = tmp_path / "build"
+    proc = subprocess.Popen([sys.executable, "-m", "chardrift", "char", "cells/",
+                             "--cells", "sky130_fd_sc_hd__inv_1", "--jobs", "2",
+                             "--out", str(tmp_path / "out"), "--build", str(build)],
+                            cwd=root, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    try:
+        _read_until_progress(proc)
+        wait_for_ngspice(build, proc)
+        proc.kill()
+        proc.wait()
+        assert no_ngspice_within(build, KILL_POLLS), ngspice_in(build)
+    finally:
+        if proc.poll() is None:
+            proc.kill()
+            proc.wait()
+        end_leftovers(build)
+
+
+# ---- output and build folders ----------------------------------------------------------------------
+
+def _folder_argv(command, tmp_path, **given):
+    """A command line of `command` with --out and --build (those it has) in tmp_path, or as given."""
+    options = {a.option_strings[0] for a in _commands()[command]._actions if a.option_strings}
+    extra = []
+    for option in ("--out", "--build"):
+        if option in options:
+            extra += [option, str(given.get(option[2:], tmp_path / option[2:]))]
+    return _argv(command, _commands()[command], *extra)
+
+
+def _no_work(monkeypatch):
+    def work(args):
+        raise AssertionError("the command started")
+    monkeypatch.setattr(cli, "_run", work)
+
+
+def test_the_commands_with_folders():
+    assert set(_with_option("--out")) == {"mission", "char", "check sheet", "sheet"}
+    assert set(_with_option("--build")) == {"char", "check aging", "check sheet", "sheet"}
+
+
+@pytest.mark.parametrize("command,option", [(c, o) for o in ("--out", "--build")
+                                            for c in ("mission", "char", "check aging", "check sheet", "sheet")
+                                            if (c, o) not in {("check aging", "--out"), ("mission", "--build")}])
+def test_an_unwritable_folder_is_exit_2_before_any_work(capsys, monkeypatch, tmp_path, command, option):
+    """A folder under a regular file cannot be made, by root either."""
+    _no_work(monkeypatch)
+    (tmp_path / "file").write_text("a file\n")
+    bad = tmp_path / "file" / "folder"
+    assert cli.main(_folder_argv(command, tmp_path, **{option[2:]: bad})) == 2
+    assert capsys.readouterr().err == (f"chardrift: input error: option {option}: {bad} cannot be made: "
+                                       f"{tmp_path / 'file'} is a file, not a folder\n")
+    assert [p.name for p in tmp_path.iterdir()] == ["file"]
+
+
+@pytest.mark.parametrize("command", ["char", "check aging", "check sheet", "sheet"])
+def test_a_build_folder_in_use_is_exit_2_before_any_work(capsys, monkeypatch, tmp_path, command):
+    _no_work(monkeypatch)
+    build = tmp_path / "build"
+    build.mkdir()
+    holder = hold(build / lock.NAME)
+    try:
+        assert cli.main(_folder_argv(command, tmp_path)) == 2
+    finally:
+        let_go(holder)
+    assert capsys.readouterr().err == (f"chardrift: input error: option --build: {build} is in use by another "
+                                       f"chardrift run (process {holder.pid}); a build folder holds one run "
+                                       "at a time\n")
+
+
+@pytest.mark.parametrize("command", ["mission", "compare"])
+def test_commands_without_a_build_folder_take_no_lock(monkeypatch, tmp_path, command):
+    def no_lock(folder):
+        raise AssertionError(f"{command} locked {folder}")
+    monkeypatch.setattr(cli, "BuildLock", no_lock)
+    monkeypatch.setattr(cli, "_run", lambda args: 0)
+    assert cli.main(_folder_argv(command, tmp_path)) == 0
+
+
+@pytest.mark.parametrize("end", [0, 1, InputError("m.yaml", 3, "age", "bad"), RunFailed("ngspice exited 1"),
+                                 KeyboardInterrupt()], ids=["exit 0", "exit 1", "input error", "run failed",
+                                                            "interrupt"])
+def test_the_build_lock_goes_with_every_end_of_a_run(capsys, monkeypatch, tmp_path, end):
+    build = tmp_path / "build"
+    build.mkdir()
+    seen = []
+
+    def run(args):
+        seen.append((build / lock.NAME).read_text())
+        if isinstance(end, BaseException):
+            raise end
+        return end
+
+    monkeypatch.setattr(cli, "_run", run)
+    cli.main(_folder_argv("char", tmp_path))
+    assert seen == [f"{os.getpid()}\n"]
+    assert list(build.iterdir()) == []
+    with lock.BuildLock(build):
+        pass
+
+
+READ_ONLY_CASES = {
+    "char, read-only --out": ["char", "cells/", "--cells", "sky130_fd_sc_hd__inv_1", "--jobs", "1",
+                              "--out", "{ro}", "--build", "{tmp}/build"],
+    "char, --out under a read-only folder": ["char", "cells/", "--cells", "sky130_fd_sc_hd__inv_1", "--jobs", "1",
+                                             "--out", "{ro}/out", "--build", "{tmp}/build"],
+    "char, read-only --build": ["char", "cells/", "--cells", "sky130_fd_sc_hd__inv_1", "--jobs", "1",
+                                "--out", "{tmp}/out", "--build", "{ro}"],
+    "mission, read-only --out": ["mission", "hot_cycle", "--out", "{ro}"],
+    "mission, --out under a read-only folder": ["mission", "hot_cycle", "--out", "{ro}/out"],
+}
+
+
+@pytest.mark.parametrize("case", list(READ_ONLY_CASES))
+def test_a_read_only_folder_is_exit_2_before_any_work(tmp_path, root, case):
+    """The folder is a read-only bind mount (see test_folders), which root cannot write either. One
+    line naming the option and the folder, no traceback, and nothing made for the run."""
+    ro = tmp_path / "ro"
+    ro.mkdir()
+    argv = [a.format(ro=ro, tmp=tmp_path) for a in READ_ONLY_CASES[case]]
+    option = next(a for a, value in zip(argv, argv[1:]) if value.startswith(str(ro)))
+    folder = argv[argv.index(option) + 1]
+    r = run_read_only(ro, [sys.executable, "-m", "chardrift", *argv], root)
+    assert r.returncode == 2, r.stderr
+    assert r.stderr.startswith(f"chardrift: input error: option {option}: {folder} cannot be written")
+    assert r.stderr.endswith(": Read-only file system\n") and len(r.stderr.splitlines()) == 1, r.stderr
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["ro"]
+
+
+def _lib(folder):
+    return (folder / "fresh_tt_025C_1v80.lib").read_text()
+
+
+def test_two_chars_on_one_build_folder(tmp_path, root):
+    """Two runs of inv_1's fresh view started together on one build folder: one exits 2 while the
+    other still runs, naming the folder and the other's pid, and the other's library equals that of
+    a run alone on its own build folder."""
+    need_tools()
+    char = [sys.executable, "-m", "chardrift", "char", "cells/", "--cells", "sky130_fd_sc_hd__inv_1", "--jobs", "2"]
+    alone = subprocess.run(char + ["--out", str(tmp_path / "alone"), "--build", str(tmp_path / "alone_build")],
+                           cwd=root, capture_output=True, text=True)
+    assert alone.returncode == 0, alone.stderr
+
+    build = tmp_path / "build"
+    runs = [subprocess.Popen(char + ["--out", str(tmp_path / f"out{k}"), "--build", str(build)], cwd=root,
+                             stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True) for k in range(2)]
+    try:
+        while all(r.poll() is None for r in runs):
+            time.sleep(0.025)
+        second = next(k for k, r in enumerate(runs) if r.poll() is not None)
+        first = 1 - second
+        assert runs[first].poll() is None, "the first run ended as early as the second"
+        err = runs[second].stderr.read()
+        assert runs[second].returncode == 2, err
+        assert err == (f"chardrift: input error: option --build: {build} is in use by another chardrift run "
+                       f"(process {runs[first].pid}); a build folder holds one run at a time\n")
+        assert not (tmp_path / f"out{second}").exists()
+
+        err = runs[first].stderr.read()
+        runs[first].wait()
+        assert runs[first].returncode == 0, err
+        assert _lib(tmp_path / f"out{first}") == _lib(tmp_path / "alone")
+    finally:
+        for r in runs:
+            if r.poll() is None:
+                r.kill()
+                r.wait()
         end_leftovers(build)

@@ -30,7 +30,8 @@ def test_a_corner_chardrift_does_not_characterise_is_an_option_error(name):
 
 def test_char_with_a_corner_the_kit_does_not_have_is_exit_2(root, tmp_path):
     r = subprocess.run([sys.executable, "-m", "chardrift", "char", "cells/", "--corner", "nokit_025C_1v80",
-                        "--out", str(tmp_path)], cwd=root, capture_output=True, text=True)
+                        "--out", str(tmp_path / "out"), "--build", str(tmp_path / "build")],
+                       cwd=root, capture_output=True, text=True)
     assert r.returncode == 2 and "option --corner" in r.stderr, r.stderr
 
 

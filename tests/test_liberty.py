@@ -554,3 +554,77 @@ def test_a_missing_or_garbled_index_names_the_library_and_table(tmp_path, index_
 def test_a_whole_index_reads_back(tmp_path):
     path = _one_table_library(tmp_path, '          index_1("0.01, 0.1");\n          index_2("0.001, 0.01");\n')
     assert liberty.library_grids(path) == {"c": ([0.01, 0.1], [0.001, 0.01])}
+
+
+@pytest.mark.parametrize("index_1,message", [
+    ("0.01, 0.1, 0.1", "index_1 repeats the value 0.1"),
+    ("0.01, 0.1, 0.05", "index_1 is not increasing: 0.05 follows 0.1"),
+    ("0.01, 0.1, 0.0999999999", "index_1 is not increasing: 0.0999999999 follows 0.1"),
+    ("0.01, 0.1, nan", "index_1 is not a list of numbers"),
+])
+def test_a_non_increasing_or_repeated_index_names_the_library_and_table(tmp_path, index_1, message):
+    path = _one_table_library(tmp_path, f'          index_1("{index_1}");\n          index_2("0.001, 0.01");\n')
+    for read in (liberty.read_cells, liberty.library_grids):
+        with pytest.raises(InputError) as e:
+            read(path)
+        assert (e.value.file, e.value.field, e.value.message) == (str(path), "c/Y/A/cell_rise", message)
+    with pytest.raises(InputError) as e:
+        liberty.read_table(path, "c", "A", "cell_rise", "Y")
+    assert (e.value.file, e.value.field, e.value.message) == (str(path), "c/Y/A/cell_rise", message)
+
+
+def test_an_index_just_above_the_value_before_reads_back(tmp_path):
+    path = _one_table_library(tmp_path, '          index_1("0.01, 0.1, 0.1000000001");\n'
+                                        '          index_2("0.001, 0.0010000000001");\n')
+    assert liberty.library_grids(path) == {"c": ([0.01, 0.1, 0.1000000001], [0.001, 0.0010000000001])}
+
+
+def test_a_bad_index_in_a_group_with_when_names_the_condition(root, tmp_path):
+    """mux2t's first timing group is A0 to X when !S; its cell_rise gets index_2 with the first two loads
+    swapped."""
+    text = (root / "libraries" / "hot_cycle.lib").read_text()
+    group = text.index('when : "!S";', text.index('cell ("chardrift__mux2t_1")'))
+    at = text.index('index_2("', group) + len('index_2("')
+    first, second = text[at:].split(", ")[:2]
+    path = tmp_path / "mux.lib"
+    path.write_text(text[:at] + text[at:].replace(f"{first}, {second}", f"{second}, {first}", 1))
+    with pytest.raises(InputError) as e:
+        liberty.read_cells(path)
+    assert e.value.field == "chardrift__mux2t_1/X/A0/cell_rise when !S"
+    assert e.value.message == f"index_2 is not increasing: {first} follows {second}"
+
+
+def test_a_non_increasing_template_index_fails(root, tmp_path):
+    text = (root / "libraries" / "fresh_tt_025C_1v80.lib").read_text()
+    template = text.index('lu_table_template ("del_13x13_1")')
+    at = text.index('index_1("0.01, 0.0230506, 0.0531329,', template)
+    assert at < text.index("cell (")
+    path = tmp_path / "template.lib"
+    path.write_text(text[:at] + text[at:].replace("0.0230506, 0.0531329,", "0.0531329, 0.0230506,", 1))
+    for read in (liberty.read_cells, liberty.library_grids):
+        with pytest.raises(InputError) as e:
+            read(path)
+        assert (e.value.file, e.value.field) == (str(path), "lu_table_template/del_13x13_1")
+        assert e.value.message == "index_1 is not increasing: 0.0230506 follows 0.0531329"
+
+
+def _duplicated(root, tmp_path, cell):
+    text = (root / "libraries" / "hot_cycle.lib").read_text()
+    start = text.index(f'    cell ("{cell}")')
+    end = text.index('\n    cell ("', start + 1) + 1
+    doubled = text[:end] + text[start:end] + text[end:]
+    path = tmp_path / "doubled.lib"
+    path.write_text(doubled)
+    return path, doubled[:end].count("\n") + 1
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__inv_1", "chardrift__mux2t_1"])
+def test_a_cell_defined_twice_fails_at_its_second_definition(root, tmp_path, cell):
+    path, line = _duplicated(root, tmp_path, cell)
+    for read in (liberty.read_cells, liberty.library_grids):
+        with pytest.raises(InputError) as e:
+            read(path)
+        assert (e.value.file, e.value.line, e.value.field) == (str(path), line, cell)
+        assert e.value.message == "the cell is defined twice in the library"
+    with pytest.raises(InputError, match="defined twice"):
+        liberty.read_table(path, "sky130_fd_sc_hd__buf_1", "A", "cell_rise", "X")

@@ -555,3 +555,81 @@ def test_check_sheet_says_why_adder8_was_not_built(written, root, tmp_path):
     (copy / "adder8.sdf").unlink()
     with pytest.raises(RunFailed, match="adder8 was not built, the library has no sky130_fd_sc_hd__buf_1"):
         sheetcheck.check_sheet(root / AGED, tmp_path)
+
+
+# ---- a library with a cell twice or a bad index, and the cell folder of check sheet -------------------
+
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def _bad_library(root, tmp_path, kind):
+    """The aged sample with inv_1 twice, or with inv_1's index_1 swapped or repeated at its second and
+    third slews in every table; the line where inv_1 begins again."""
+    text = (root / AGED).read_text()
+    start = text.index(f'    cell ("{INV}")')
+    end = text.index('\n    cell ("', start + 1) + 1
+    block = text[start:end]
+    if kind == "twice":
+        text = text[:end] + block + text[end:]
+    else:
+        new = "0.0531329, 0.0230506," if kind == "swapped" else "0.0230506, 0.0230506,"
+        text = text[:start] + block.replace("0.0230506, 0.0531329,", new) + text[end:]
+    lib = tmp_path / f"{kind}.lib"
+    lib.write_text(text)
+    return lib, text[:end].count("\n") + 1
+
+
+def _marking_tools(tmp_path):
+    """A PATH whose yosys and sta only leave a marker file, so a test sees whether either was started."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    for name in ("yosys", "sta", "iverilog", "vvp"):
+        (bin_dir / name).write_text(f"#!/bin/sh\ntouch {tmp_path / 'marker'}\nexit 1\n")
+        (bin_dir / name).chmod(0o755)
+    return {"PATH": f"{bin_dir}:{os.path.dirname(sys.executable)}"}
+
+
+@pytest.mark.parametrize("kind,field,message", [
+    ("twice", INV, "the cell is defined twice in the library"),
+    ("swapped", f"{INV}/Y/A/cell_rise", "index_1 is not increasing: 0.0230506 follows 0.0531329"),
+    ("repeated", f"{INV}/Y/A/cell_rise", "index_1 repeats the value 0.0230506"),
+])
+def test_a_cell_twice_or_a_bad_index_is_exit_2_before_any_tool(root, tmp_path, kind, field, message):
+    lib, line = _bad_library(root, tmp_path, kind)
+    where = f"{lib}:{line}" if kind == "twice" else f"{lib}"
+    env = _marking_tools(tmp_path)
+    for command in (["sheet", "--no-plots"], ["check", "sheet"]):
+        r = _chardrift([*command, "--lib", str(lib), "--out", str(tmp_path / "out"), "--build",
+                        str(tmp_path / "build")], root, env)
+        assert r.returncode == 2, r.stderr
+        assert r.stderr == f"chardrift: input error: {where}: {field}: {message}\n"
+    assert not (tmp_path / "marker").exists()
+    assert not (tmp_path / "out" / "sheet").exists()
+
+
+def test_check_sheet_fails_on_a_cell_folder_without_a_library_cell_before_icarus(written, root, tmp_path,
+                                                                                 monkeypatch, capsys):
+    from chardrift import cli
+
+    def not_reached(*args, **kwargs):
+        raise AssertionError("a tool was started")
+    cells_dir = tmp_path / "my cells"
+    shutil.copytree(root / "cells", cells_dir)
+    text = (cells_dir / "cells.yaml").read_text()
+    (cells_dir / "cells.yaml").write_text(text[:text.index("  chardrift__einvp_1:")])
+    monkeypatch.setattr(sheetcheck, "read_back", not_reached)
+    monkeypatch.setattr(sheetcheck, "icarus_delays", not_reached)
+    code = cli.main(["check", "sheet", "--lib", str(root / AGED), "--out", str(written), "--cells-dir",
+                     str(cells_dir), "--build", str(tmp_path / "build"), "--jobs", "1"])
+    assert code == 2
+    assert capsys.readouterr().err == (f"chardrift: input error: {cells_dir / 'cells.yaml'}: cells: not in "
+                                       "cells.yaml: chardrift__einvp_1\n")
+
+
+def test_the_sheet_names_the_cell_folder_it_was_written_with(root, tmp_path):
+    need_flow()
+    cells_dir = tmp_path / "my cells"
+    shutil.copytree(root / "cells", cells_dir)
+    final, _ = sheet.write_sheet(root / FRESH, tmp_path / "out", cells_dir, plots=False)
+    line = (final / "sheet.md").read_text().splitlines()[2]
+    assert line == f"Written by `chardrift sheet --lib {root / FRESH} --cells-dir '{cells_dir}'`."

@@ -277,3 +277,91 @@ def test_interrupt_stops_a_run_in_the_main_thread(tmp_path, root):
             proc.kill()
             proc.wait()
         end_leftovers(tmp_path)
+
+
+# ---- a killed parent -------------------------------------------------------------------------------
+
+KILL_POLLS = 200           # polls 0.025 s apart after the kill -9, before the test fails
+
+KILLED_SCRIPT = """
+import sys
+from pathlib import Path
+from chardrift import spice
+
+root, where = Path(sys.argv[1]), sys.argv[2]
+text = Path(sys.argv[3]).read_text()
+
+
+def task(folder):
+    deck = folder / "long.sp"
+    deck.write_text(text)
+    return spice.run(deck, "res.txt")
+
+
+if where == "main thread":
+    (root / "main").mkdir()
+    task(root / "main")
+else:
+    spice.Pool(root / "runs", 2).map([task, task])
+"""
+
+
+def no_ngspice_within(folder, polls):
+    for _ in range(polls):
+        if not ngspice_in(folder):
+            return True
+        time.sleep(0.025)
+    return False
+
+
+@pytest.mark.parametrize("where", ["main thread", "pool"])
+def test_kill_9_of_the_parent_ends_its_ngspice(tmp_path, root, where):
+    """ngspice started from the main thread, and from two pool workers: after a kill -9 of the
+    Python process (no handler runs), none is left within KILL_POLLS polls."""
+    need_tools()
+    deck = tmp_path / "long.txt"
+    deck.write_text(LONG_DECK)
+    proc = subprocess.Popen([sys.executable, "-c", KILLED_SCRIPT, str(tmp_path), where, str(deck)], cwd=root,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    try:
+        wait_for_ngspice(tmp_path, proc)
+        if where == "pool":
+            for _ in range(1200):
+                if len(ngspice_in(tmp_path)) == 2:
+                    break
+                time.sleep(0.025)
+            assert len(ngspice_in(tmp_path)) == 2
+        proc.kill()
+        proc.wait()
+        assert no_ngspice_within(tmp_path, KILL_POLLS), ngspice_in(tmp_path)
+    finally:
+        if proc.poll() is None:
+            proc.kill()
+            proc.wait()
+        end_leftovers(tmp_path)
+
+
+def test_a_child_whose_parent_is_gone_ends_before_ngspice(tmp_path):
+    """The parent died between the fork and the prctl (here: a parent pid that is not ours):
+    the child kills itself, and ngspice never runs."""
+    need_tools()
+    deck = tmp_path / "long.sp"
+    deck.write_text(LONG_DECK)
+    import functools
+    proc = subprocess.Popen([spice.ngspice(), "-b", str(deck)], cwd=tmp_path, stdout=subprocess.DEVNULL,
+                            stderr=subprocess.DEVNULL, process_group=0,
+                            preexec_fn=functools.partial(spice._die_with, -1, spice._prctl()))
+    assert proc.wait(60) == -signal.SIGKILL
+    assert ngspice_in(tmp_path) == []
+
+
+def test_a_failed_prctl_fails_the_run(tmp_path, monkeypatch):
+    need_tools()
+    deck = tmp_path / "long.sp"
+    deck.write_text(LONG_DECK)
+    monkeypatch.setattr(spice, "_prctl", lambda: lambda *args: -1)
+    with pytest.raises(RunFailed) as e:
+        spice.run(deck, "res.txt")
+    assert str(e.value).startswith("ngspice did not start: ") and "long.sp" in str(e.value)
+    assert ngspice_in(tmp_path) == []
+    assert spice._running == set()

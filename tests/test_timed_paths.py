@@ -1,8 +1,11 @@
 """Timed paths: the walk to the first sensitised path, its limits, and a missing or garbled report or measure."""
 
+import shutil
+
 import numpy as np
 import pytest
 
+from chardrift import liberty
 from chardrift import timedpaths as tp
 from chardrift.errors import InputError, RunFailed
 from chardrift.netlist import Instance, evaluate
@@ -172,3 +175,92 @@ def test_opensta_ranks_a_false_path_first_and_the_walk_skips_it(root, tmp_path):
         assert first.end == "y1" and [p for p, _ in first.pins][1:3] == ["u1/A", "u1/Y"]
         path, vector, false = tp.choose(instances, outputs, ["a", "b"], paths, edge)
         assert path.end == "y2" and false and all(p.end == "y1" for p in false)
+
+
+# ---- the cell folder of the path runs -------------------------------------------------------------
+
+CHAIN = ("module chain (a, y);\n  input a;\n  output y;\n  wire n1;\n"
+         "  sky130_fd_sc_hd__inv_1 u1 (.A(a), .Y(n1));\n  sky130_fd_sc_hd__inv_1 u2 (.A(n1), .Y(y));\nendmodule\n")
+NARROW = {"chardrift_nfet_01v8 w=0.65 l=0.15": "chardrift_nfet_01v8 w=0.42 l=0.15",
+          "chardrift_pfet_01v8_hvt w=1.0 l=0.15": "chardrift_pfet_01v8_hvt w=0.5 l=0.15"}
+
+
+def _cells_copy(root, tmp_path, replace, name="sky130_fd_sc_hd__inv_1.spice"):
+    folder = tmp_path / "my cells"
+    shutil.copytree(root / "cells", folder)
+    text = (folder / name).read_text()
+    for old, new in replace.items():
+        assert old in text
+        text = text.replace(old, new)
+    (folder / name).write_text(text)
+    return folder
+
+
+def test_a_cell_folder_whose_inv_1_is_narrower_times_a_slower_path(root, tmp_path):
+    """Two inv_1 in a row, timed once with the package's cells and once with a copy whose inv_1 has both
+    widths cut (nfet 0.65 to 0.42 um, pfet 1.0 to 0.5 um). OpenSTA reads the same library both times, so
+    its path and delay stay; the ngspice runs take the copy's netlist and come out slower on both edges
+    (by 54% rising and 19% falling when this test was written; 10% is asked for)."""
+    from conftest import need_tools
+    from listed import require
+    need_tools()
+    require(("sta",), ())
+    lib = root / "libraries" / "fresh_tt_025C_1v80.lib"
+    folder = tmp_path / "sheet"
+    folder.mkdir()
+    (folder / "chain.v").write_text(CHAIN)
+    narrow = _cells_copy(root, tmp_path, NARROW)
+
+    package, _ = tp.time_design(lib, folder, "chain", tmp_path / "package", 2)
+    copied, _ = tp.time_design(lib, folder, "chain", tmp_path / "copied", 2, cells_dir=narrow)
+    assert [r.path.label() for r in package] == [r.path.label() for r in copied] == ["a rise -> y rise",
+                                                                                     "a fall -> y fall"]
+    for p, c in zip(package, copied):
+        assert p.sta == c.sta
+        assert c.spice > 1.1 * p.spice, (p.path.label(), p.spice, c.spice)
+
+    for build, sizes in (("package", NARROW.keys()), ("copied", NARROW.values())):
+        decks = sorted((tmp_path / build).rglob("chain_*.sp"))
+        assert [d.name for d in decks] == ["chain_fall_0.sp", "chain_rise_0.sp"]
+        for deck in decks:
+            text = deck.read_text()
+            assert all(size in text for size in sizes) and text.count(".subckt sky130_fd_sc_hd__inv_1 ") == 1
+
+
+def test_a_cell_folder_whose_function_differs_from_the_library_fails(root, tmp_path):
+    lib = root / "libraries" / "fresh_tt_025C_1v80.lib"
+    folder = _cells_copy(root, tmp_path, {'    outputs: {Y: "!A"}\n    three_state: false\n    grid: '
+                                          'sky130_fd_sc_hd__inv_1\n': '    outputs: {Y: "A"}\n    three_state: false\n'
+                                          '    grid: sky130_fd_sc_hd__inv_1\n'}, "cells.yaml")
+    with pytest.raises(InputError) as e:
+        tp.netlist_cells(lib, folder)
+    assert (e.value.file, e.value.field) == (str(folder / "cells.yaml"), "cells.sky130_fd_sc_hd__inv_1.outputs.Y")
+    assert e.value.message == f"function differs from the cell in {lib}"
+    assert set(tp.netlist_cells(lib, root / "cells")) == {c.name for c in liberty.read_cells(lib)}
+
+
+def test_a_library_cell_whose_pins_differ_from_the_cell_folder_fails(root, tmp_path):
+    text = (root / "libraries" / "fresh_tt_025C_1v80.lib").read_text()
+    start = text.index('    cell ("sky130_fd_sc_hd__inv_1")')
+    end = text.index('\n    cell ("', start + 1)
+    block = text[start:end].replace('pin ("A")', 'pin ("B")').replace('related_pin : "A"', 'related_pin : "B"')
+    lib = tmp_path / "renamed.lib"
+    lib.write_text(text[:start] + block.replace('function : "!A"', 'function : "!B"') + text[end:])
+    with pytest.raises(InputError) as e:
+        tp.netlist_cells(lib, root / "cells")
+    assert (e.value.file, e.value.field) == (str(root / "cells" / "cells.yaml"), "cells.sky130_fd_sc_hd__inv_1")
+    assert e.value.message == f"pins differ from the cell in {lib}"
+
+
+def test_a_cell_folder_without_a_library_cell_or_its_netlist_fails(root, tmp_path):
+    lib = root / "libraries" / "fresh_tt_025C_1v80.lib"
+    folder = _cells_copy(root, tmp_path, {})
+    (folder / "chardrift__einvp_1.spice").unlink()
+    with pytest.raises(InputError) as e:
+        tp.netlist_cells(lib, folder)
+    assert e.value.file == str(folder / "chardrift__einvp_1.spice")
+    text = (folder / "cells.yaml").read_text()
+    (folder / "cells.yaml").write_text(text[:text.index("  chardrift__einvp_1:")])
+    with pytest.raises(InputError, match="not in cells.yaml: chardrift__einvp_1") as e:
+        tp.netlist_cells(lib, folder)
+    assert e.value.file == str(folder / "cells.yaml")

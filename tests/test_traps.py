@@ -1,11 +1,14 @@
 """Trap set: the Arrhenius law, the committed trap set, the loader's input errors."""
 
 import importlib.util
+import tracemalloc
+import warnings
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from chardrift import traps as traps_module
 from chardrift.errors import InputError
 from chardrift.traps import (K_B_EV, T0, TAU_PERM, arrhenius, default_traps_path, load_traps)
 
@@ -132,6 +135,231 @@ def test_missing_trap_file(tmp_path):
     with pytest.raises(InputError) as e:
         load_traps(tmp_path / "nokit_traps.csv")
     assert "nokit_traps.csv" in str(e.value) and "not found" in str(e.value)
+
+
+COLUMN_LINE = "tau_c_s,tau_e_s,eta_mV,ea_c_eV,ea_e_eV\n"
+
+
+@pytest.mark.parametrize("text, what", [
+    ("", "the file is empty"),
+    ("\n   \n\n", "the file is empty"),
+    (HEADER + "# tau_perm_s: 10000\n", "comment lines only"),
+    (HEADER + COLUMN_LINE, "a column line and no trap rows"),
+    (HEADER + COLUMN_LINE + "\n# a comment\n\n", "a column line and no trap rows"),
+])
+def test_empty_trap_files(tmp_path, text, what):
+    p = _write(tmp_path, text)
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        with pytest.raises(InputError) as e:
+            load_traps(p)
+    assert (e.value.file, e.value.line, e.value.field) == (str(p), 0, "traps")
+    assert str(e.value).startswith(f"{p}: traps: the file is empty")
+    assert what in str(e.value)
+
+
+def test_mission_command_says_an_empty_trap_file_is_empty(tmp_path):
+    import subprocess
+    import sys
+    for name, text in (("zero.csv", ""), ("header.csv", HEADER + COLUMN_LINE)):
+        p = tmp_path / name
+        p.write_text(text)
+        out = tmp_path / f"out_{p.stem}"
+        r = subprocess.run([sys.executable, "-m", "chardrift", "mission", "missions/hot_cycle.yaml",
+                            "--traps", str(p), "--out", str(out)],
+                           cwd=ROOT, capture_output=True, text=True)
+        assert r.returncode == 2, r.stderr
+        assert f"{p}: traps: the file is empty" in r.stderr
+        assert "Traceback" not in r.stderr and "Warning" not in r.stderr
+        assert not out.exists() or not any(out.iterdir())
+
+
+@pytest.mark.parametrize("text", [b"\xff\xfe\x00", b"# T0_K: 300\n\xc3("])
+def test_trap_file_that_is_not_text(tmp_path, text):
+    p = tmp_path / "traps.csv"
+    p.write_bytes(text)
+    with pytest.raises(InputError) as e:
+        load_traps(p)
+    assert (e.value.file, e.value.field) == (str(p), "traps") and "cannot read" in str(e.value)
+
+
+def test_trap_file_that_is_a_folder(tmp_path):
+    with pytest.raises(InputError) as e:
+        load_traps(tmp_path)
+    assert (e.value.file, e.value.field) == (str(tmp_path), "traps") and "cannot read" in str(e.value)
+
+
+@pytest.mark.parametrize("row, good", [
+    ("5e-324,2,0.5,0.6,0.5", True),
+    ("0,2,0.5,0.6,0.5", False),
+    ("1,5e-324,0.5,0.6,0.5", True),
+    ("1,0,0.5,0.6,0.5", False),
+    ("1,2,0,0.6,0.5", True),
+    ("1,2,-5e-324,0.6,0.5", False),
+    ("1,2,0.5,0,0", True),
+    ("1,2,0.5,-5e-324,0.5", False),
+    ("1,2,0.5,0.6,-5e-324", False),
+    ("1,2,0.5,0.6,1e308", True),
+    ("1,2,0.5,0.6,1e309", False),
+])
+def test_row_limits(tmp_path, row, good):
+    p = _write(tmp_path, HEADER + COLUMN_LINE + row + "\n")
+    if good:
+        assert len(load_traps(p)) == 1
+        return
+    with pytest.raises(InputError) as e:
+        load_traps(p)
+    assert e.value.line == 4
+
+
+def test_permanent_flag_just_past_the_limit(tmp_path):
+    above = float(np.nextafter(TAU_PERM, np.inf))
+    p = _write(tmp_path, HEADER + COLUMN_LINE + f"1,{TAU_PERM!r},0.5,0.6,0.5\n1,{above!r},0.5,0.6,0.5\n")
+    assert load_traps(p).permanent.tolist() == [False, True]
+
+
+@pytest.mark.parametrize("value, good", [("1e-300", True), ("0", False), ("-300", False)])
+def test_reference_temperature_must_be_positive(tmp_path, value, good):
+    p = _write(tmp_path, f"# T0_K: {value}\n# stress_voltage_V: -1.8\n" + COLUMN_LINE + GOOD_ROWS)
+    if good:
+        assert load_traps(p).T0 == float(value)
+        return
+    with pytest.raises(InputError) as e:
+        load_traps(p)
+    assert (e.value.line, e.value.field) == (1, "T0_K")
+
+
+def test_digit_separators_are_not_numbers(tmp_path):
+    # float() takes 1_000, numpy does not: the loader names the cell either way
+    p = _write(tmp_path, HEADER + COLUMN_LINE + "1,2,0.5,0.6,0.5\n1,1_000,0.5,0.6,0.5\n")
+    with pytest.raises(InputError) as e:
+        load_traps(p)
+    assert (e.value.line, e.value.field) == (5, "tau_e_s") and "1_000" in str(e.value)
+
+
+def test_line_ends_and_a_last_line_without_one(tmp_path):
+    text = HEADER + COLUMN_LINE + GOOD_ROWS
+    p = tmp_path / "crlf.csv"
+    p.write_bytes(text.replace("\n", "\r\n").encode())
+    q = _write(tmp_path, text.rstrip("\n"))
+    for path in (p, q):
+        traps = load_traps(path)
+        assert traps.tau_e.tolist() == [2.0, 2e5] and traps.permanent.tolist() == [False, True]
+
+
+# ---- blocks of rows -----------------------------------------------------------------------------
+
+def _interleaved(tmp_path):
+    """The committed set's first 300 rows with blank lines, comments and the stress voltage line
+    among them, and the row texts as numbers."""
+    lines = TRAPS.read_text().splitlines()
+    column_line = next(k for k, line in enumerate(lines) if not line.startswith("#"))
+    rows = lines[column_line + 1:column_line + 301]
+    head = [line for line in lines[:column_line + 1] if not line.startswith("# stress_voltage_V")]
+    body = []
+    for k, row in enumerate(rows):
+        body.append(row)
+        if k % 37 == 5:
+            body.append("")
+        if k % 53 == 7:
+            body.append("# a remark between rows")
+    body.insert(150, "# stress_voltage_V: -1.8")
+    p = tmp_path / "interleaved.csv"
+    p.write_text("\n".join(head + body) + "\n")
+    return p, np.array([[float(c) for c in row.split(",")] for row in rows])
+
+
+@pytest.mark.parametrize("block", [16, 100, 4096, 1 << 17])
+def test_blocks_of_any_size_give_the_same_set(tmp_path, monkeypatch, block):
+    p, numbers = _interleaved(tmp_path)
+    monkeypatch.setattr(traps_module, "BLOCK_CHARS", block)
+    traps = load_traps(p)
+    got = np.column_stack([traps.tau_c, traps.tau_e, traps.eta_mV, traps.ea_c, traps.ea_e])
+    assert np.array_equal(got, numbers)
+    assert traps.stress_voltage_V == -1.8
+    assert traps.tau_c.dtype == np.float64 and traps.tau_c.flags.owndata
+
+
+def test_committed_set_in_small_blocks(monkeypatch):
+    whole = load_traps(TRAPS)
+    monkeypatch.setattr(traps_module, "BLOCK_CHARS", 1000)
+    small = load_traps(TRAPS)
+    assert all(np.array_equal(getattr(whole, name), getattr(small, name))
+               for name in ("tau_c", "tau_e", "eta_mV", "ea_c", "ea_e", "permanent"))
+
+
+def _garble(path, line, column, text):
+    """A copy of a trap file with one cell of a file line (1-based) replaced."""
+    lines = path.read_text().splitlines()
+    names = next(line for line in lines if not line.startswith("#")).split(",")
+    cells = lines[line - 1].split(",")
+    cells[names.index(column)] = text
+    lines[line - 1] = ",".join(cells)
+    out = path.with_name(f"garbled_{line}.csv")
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+@pytest.mark.parametrize("block", [64, 1 << 17])
+def test_a_fault_is_named_in_any_block(tmp_path, monkeypatch, block):
+    p, _ = _interleaved(tmp_path)
+    lines = p.read_text().splitlines()
+    last = len(lines)
+    after_comment = next(k + 2 for k, line in enumerate(lines) if line == "# a remark between rows")
+    monkeypatch.setattr(traps_module, "BLOCK_CHARS", block)
+    for line, column, text, message in ((last, "tau_c_s", "x1", "not a number: 'x1'"),
+                                        (last, "ea_e_eV", "-0.5", "must not be negative: -0.5"),
+                                        (after_comment, "eta_mV", "inf", "not a finite number: inf"),
+                                        (after_comment, "tau_e_s", "0", "must be positive: 0.0")):
+        bad = _garble(p, line, column, text)
+        with pytest.raises(InputError) as e:
+            load_traps(bad)
+        assert (e.value.file, e.value.line, e.value.field) == (str(bad), line, column)
+        assert message in str(e.value)
+
+
+@pytest.mark.parametrize("block", [16, 1 << 17])
+@pytest.mark.parametrize("first, second", [(("tau_c_s", "0"), ("eta_mV", "-1")),
+                                           (("eta_mV", "-1"), ("tau_c_s", "0"))])
+def test_the_first_faulty_line_is_named(tmp_path, monkeypatch, block, first, second):
+    p = _write(tmp_path, HEADER + COLUMN_LINE + "1,2,0.5,0.6,0.5\n" * 6)
+    p = _garble(_garble(p, 5, *first), 8, *second)
+    monkeypatch.setattr(traps_module, "BLOCK_CHARS", block)
+    with pytest.raises(InputError) as e:
+        load_traps(p)
+    assert (e.value.line, e.value.field) == (5, first[0])
+
+
+# ---- memory -------------------------------------------------------------------------------------
+
+def _large_set(path, count):
+    """count rows cycled from the committed set, under its header."""
+    lines = TRAPS.read_text().splitlines(keepends=True)
+    column_line = next(k for k, line in enumerate(lines) if not line.startswith("#"))
+    rows = lines[column_line + 1:]
+    with open(path, "w") as fh:
+        fh.writelines(lines[:column_line + 1])
+        for start in range(0, count, len(rows)):
+            fh.writelines(rows[:count - start])
+    return path
+
+
+@pytest.mark.parametrize("count", [50_000, 200_000])
+def test_peak_memory_stays_near_the_arrays(tmp_path, count):
+    # six float64 columns of the trap count, and one MiB for a block of text and its table
+    bound = 6 * 8 * count + (1 << 20)
+    path = _large_set(tmp_path / "large.csv", count)
+    # a copy of the text beside the arrays would not fit
+    assert path.stat().st_size + 5 * 8 * count > bound
+    load_traps(TRAPS)
+    tracemalloc.start()
+    try:
+        traps = load_traps(path)
+        peak = tracemalloc.get_traced_memory()[1]
+    finally:
+        tracemalloc.stop()
+    assert len(traps) == count
+    assert peak < bound, f"peak {peak} B for {count} traps, bound {bound} B"
 
 
 # ---- the barrier population ---------------------------------------------------------------------

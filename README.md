@@ -66,6 +66,7 @@ four ngspice processes at once (`--jobs 4`). The whole suite took 360 s on 8 cor
     chardrift check aging cells/ [--fresh out/fresh_tt_025C_1v80.lib] [--aged out/hot_cycle.lib] [--view hot_cycle]
     chardrift sheet --lib out/hot_cycle.lib [--out out/] [--cells-dir cells/]
     chardrift check sheet --lib out/hot_cycle.lib [--fresh out/fresh_tt_025C_1v80.lib] [--out out/]
+                      [--cells-dir cells/] [--build build/] [--jobs N]
 
 `chardrift <command> --help` lists every option with its values, units and default. Where a
 command takes `--jobs`, the default is the number of CPUs the process may run on (its affinity
@@ -131,6 +132,11 @@ mask, which `taskset` or a batch slot narrows), not every core of the machine.
       chardrift sheet --lib out/hot_cycle.lib
       chardrift check sheet --lib out/hot_cycle.lib --fresh out/fresh_tt_025C_1v80.lib
 
+  `check sheet` takes the cells' netlists for its ngspice runs from `--cells-dir` (default `cells/`
+  of the package's repository), the same folder that `sheet --cells-dir` took the cells' functions
+  from. A library cell that the folder lacks, or whose pins or function differ from the library's,
+  is exit 2 before any tool runs.
+
 To simulate a mapped design on the SDF in your own testbench, compile the models and the netlist
 with `iverilog -gspecify -ginterconnect` and annotate the instance:
 
@@ -156,6 +162,13 @@ line and field (a command-line value names its option or argument); 130 interrup
 143 terminated by SIGTERM, which is what `timeout` sends. On 130 and 143 every ngspice child of
 `char` and `check` is stopped before the exit. No output file is left half-written: each is
 written under a temporary name in its folder and renamed.
+
+The output and build folders are checked before any work starts. A folder that cannot be made or
+written is exit 2, and the message names its option. A build folder holds one run at a time: a run
+locks `<build>/chardrift.lock` (an `flock`, which the kernel releases however the run ends, `kill -9`
+included), and a second run on the same folder exits 2 at once with the first run's process id.
+Give runs that go side by side a `--build` each. Every ngspice, Yosys, OpenSTA and Icarus child
+carries a parent-death signal, so a `kill -9` of chardrift ends them too.
 
 ## Using the derate table
 

@@ -30,10 +30,67 @@ Notes:
   the 1,051,200-row CSV. An earlier run of the same command at load average 22 (commit 1a52ff6)
   took 63.6 s: the one-core figure varies by about 10% with the machine's state.
 - Peak memory of compare: 391 MB in its largest process and 2.9 GB summed over the 8 workers and
-  the parent, within 4 GB. Most of a worker's peak is the switching-trap reference on the 1-day
-  missions of 144 phases: `reference._Phases` keeps its maps per phase index (about 2 MB for each
-  of the 144 phases on 25,000 traps), not per (temperature, frequency, duty). perm keeps its last
-  32 phase kinds (about 6 MB each).
+  the parent, within 4 GB. At this commit most of a worker's peak was the switching-trap reference on
+  the 1-day missions of 144 phases, whose maps were kept per phase index (about 2 MB for each of the
+  144 phases on 25,000 traps). The maps are now kept per (temperature, frequency, duty), see "A year
+  of listed phases" below; this table was not run again.
+
+## A year of listed phases
+
+A reliability group writes a mission profile as it was logged, one phase a line. We generated a year
+of 525,600 listed one-minute phases, 300 K and 350 K alternating at 10 Hz and duty 0.5, `age: 1y`
+(`python3 tools/make_year_mission.py --out /tmp/year/year_1min.yaml`; the file is not committed), and
+ran it with `/usr/bin/time -v python3 -m chardrift mission <file> --method M`, 25,000 traps, on the
+working tree of 2026-12-20 with the machine's load average about 24 on 8 cores and a 6 GiB cap
+(`ulimit -v`):
+
+| run on the year | wall time | peak memory |
+|---|---|---|
+| load only (`load_mission`), earlier loader (commit c46bbbe) | 5 min 15 s | 3.41 GB |
+| load only, phase table | 18.6 s | 123 MB |
+| `mission --method trap` | 8 min 01 s | 155 MB |
+| `mission --method ea` | 1 min 21 s | 155 MB |
+| `mission --method perm` | 1 min 40 s | 187 MB |
+| `compare <folder> --jobs 2` | 7 min 43 s | 159 MB largest process, 346 MB whole tree |
+| `char.last_period_shift(..., "trap")` | 7 min 45 s | 128 MB |
+| `char.last_period_shift(..., "perm")` | 1 min 33 s | 133 MB |
+
+The earlier code took 24.2 GB for trap (killed), over 8 GB for ea and 3.43 GB for perm on this year,
+because it kept the step maps of every listed phase and composed the whole YAML file before checking
+it. Now the phases are held as a table of distinct rows with a row number for each phase, the maps are
+kept per distinct (temperature, frequency, duty) in a cache of 64 MB, and the trace fills arrays
+sized to its report points as it is made. The same year written as two repeated phases took, with
+the earlier code, 7 min 33 s and 236 MB (trap), 47 s and 233 MB (ea), 1 min 18 s and 274 MB (perm).
+The traces of the listed year equal those of the repeated one in every one of the 1,051,200 rows.
+The trap reference's time is its arithmetic (about 180 us of random draws a report point), not
+per-phase work. Smaller generated missions, before and after:
+
+| phases, method | before | after |
+|---|---|---|
+| 2,000, trap | 20.9 s, 4.74 GB | 2.7 s, 48 MB |
+| 20,000, trap | killed at 24.1 GB | 17.9 s, 53 MB |
+| 2,000, ea | 8.0 s, 1.42 GB | 0.97 s, 43 MB |
+| 20,000, ea | 80 s, 13.8 GB | 2.4 s, 48 MB |
+| 2,000, perm | 3.1 s, 66 MB | 1.2 s, 65 MB |
+| 20,000, perm | 20 s, 168 MB | 4.4 s, 66 MB |
+
+## Large trap set
+
+We timed the loading of a generated set of ten million traps (500 MB, made with
+`python3 tools/make_traps.py --count 10000000`) with `/usr/bin/time -v`, before and after the trap
+loader was changed to read its file in blocks (working tree of 2026-12-20, load average 7 to 10 from
+other work on the machine):
+
+| run | wall time | maximum resident set size |
+|---|---|---|
+| `load_traps`, 10 million rows, earlier loader (commit c46bbbe) | 34.9 s (40.3 s in a first run) | 5,023,716 kB |
+| `load_traps`, 10 million rows, block reader | 18.4 s (16.0 s in a first run) | 452,316 kB |
+| `python3 -m chardrift mission hot_cycle --traps traps_10M.csv --method trap` | 9 min 28 s | 2,873,560 kB |
+
+The block reader holds little more than the five float64 columns (400 MB for ten million traps),
+against the plan's 2 GB. Both loaders gave identical arrays for this file. The whole mission run
+stays within the 4 GB that the plan allows for any run; its peak comes from the trap reference after
+loading, not from the loader.
 
 ## Batched decks against one ngspice process per point
 
