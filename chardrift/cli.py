@@ -1,4 +1,4 @@
-"""Command line: chardrift mission | compare | char | check | sheet.
+"""Command line: chardrift mission | compare | char | check | sheet | pslut.
 
 Exit status: 0 done; 1 a check failed or a run missed (listed); 2 bad input (file, line, field,
 or the option); 130 interrupted (Ctrl-C); 143 terminated (SIGTERM, as `timeout` sends it). On
@@ -164,6 +164,19 @@ def _parser():
     s.add_argument("--no-plots", action="store_true",
                    help="write no delay-versus-age plots (the Verilog models, designs and SDF only)")
 
+    ps = sub.add_parser("pslut", help="phase-space table: the duty study that picks its distinctive duties")
+    pslut = ps.add_subparsers(dest="what", required=True, metavar="{study}")
+    st = pslut.add_parser("study", help="two 10-minute intervals at 35 duties from 1%% to 99%% (1,225 "
+                          "scenarios) and the Nelder-Mead fit of k = 3 to 12 distinctive duties; writes "
+                          "<out>/pslut/duties.txt, duty_study.csv, .md and .png")
+    st.add_argument("--traps", default=None, help=TRAPS)
+    st.add_argument("--frequency", type=float, default=10.0,
+                    help="stress frequency of both intervals in Hz, above 0 and a whole number of periods "
+                         "in 10 minutes; default 10")
+    st.add_argument("--temperature", type=float, default=300.0,
+                    help="temperature of both intervals in K, from 200 to 450 (the missions' range); "
+                         "default 300")
+    st.add_argument("--out", default="out", help="output folder; the study goes to <out>/pslut/; default out")
     return p
 
 
@@ -230,6 +243,9 @@ def _run(args):
     if args.command == "check":
         from .checks import cmd_check
         return cmd_check(args)
+    if args.command == "pslut":
+        from .pslut import cmd_pslut
+        return cmd_pslut(args)
     from .sheet import cmd_sheet
     return cmd_sheet(args)
 

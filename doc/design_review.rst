@@ -230,8 +230,8 @@ Fourth review: the phase-space table and SG13G2
 -----------------------------------------------
 
 These findings are on the next release. Each row stays "open" until the issue that builds its part
-lands; the part stands on signoff/pending as ``plan:phase_space`` (P1, P2, P5) or ``plan:sg13g2``
-(P3, P4).
+lands; the part stands on signoff/pending as ``plan:pslut_table`` (P1, P2) or ``plan:sg13g2`` (P3,
+P4).
 
 .. list-table::
    :header-rows: 1
@@ -244,11 +244,11 @@ lands; the part stands on signoff/pending as ``plan:phase_space`` (P1, P2, P5) o
      - planned: the projection solves delta and R' by a secant or Newton iteration with a fixed count;
        entries computed on demand and kept in ``build/pslut/<trap set>.npz``; ``chardrift pslut build``
        fills the grid, and both paths give the same entry; the full build's CPU time in doc/bench.md
-     - open (``plan:phase_space``)
+     - open (``plan:pslut_table``)
    * - P2 duties 0 and 1 fell outside the table
      - planned: duty 1 a table duty, duty 0 stepped exactly in the family (R' = R + 600 s); tests at
        duties 0, 0.005, 0.995 and 1; the usage example a 10-minute mission at T0
-     - open (``plan:phase_space``)
+     - open (``plan:pslut_table``)
    * - P3 every SG13G2 aged run would exit 2
      - planned: the stress voltage belongs to the trap set; missions name none, and one that does
        must equal its trap set's (exit 2 otherwise, tested)
@@ -259,10 +259,13 @@ lands; the part stands on signoff/pending as ``plan:phase_space`` (P1, P2, P5) o
        calibration bracket per kit, with a per-kit test that a positive shift lowers abs(Id)
      - open (``plan:sg13g2``)
    * - P5 the Nelder-Mead objective was unbounded and unordered
-     - planned: the simplex works on k - 1 gap variables mapped to sorted duties strictly inside
-       (1%, 99%) by a softmax and a cumulative sum; a test that every evaluated set at k = 12 is sorted
-       and inside
-     - open (``plan:phase_space``)
+     - ``chardrift pslut study``: the simplex works on k - 1 gap variables mapped to sorted duties
+       strictly inside (1%, 99%) by a softmax and a cumulative sum, clipped to +-15;
+       tests/test_pslut_study.py::test_every_duty_set_of_the_objective_at_k_12_is_sorted_and_inside
+       records every duty set the objective is called with, and the piecewise-linear interpolation
+       refuses knots out of order or a point outside them
+     - pass: every one of the more than 1,100 evaluated sets at k = 12 is sorted and inside (run:
+       ``python3 -m pytest tests/test_pslut_study.py``, working tree of 2026-12-20)
 
 Cases raised against the revised plan
 -------------------------------------

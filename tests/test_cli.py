@@ -451,13 +451,15 @@ def _no_work(monkeypatch):
 
 
 def test_the_commands_with_folders():
-    assert set(_with_option("--out")) == {"mission", "char", "check sheet", "sheet"}
+    assert set(_with_option("--out")) == {"mission", "char", "check sheet", "sheet", "pslut study"}
     assert set(_with_option("--build")) == {"char", "check aging", "check sheet", "sheet"}
 
 
 @pytest.mark.parametrize("command,option", [(c, o) for o in ("--out", "--build")
-                                            for c in ("mission", "char", "check aging", "check sheet", "sheet")
-                                            if (c, o) not in {("check aging", "--out"), ("mission", "--build")}])
+                                            for c in ("mission", "char", "check aging", "check sheet", "sheet",
+                                                      "pslut study")
+                                            if (c, o) not in {("check aging", "--out"), ("mission", "--build"),
+                                                              ("pslut study", "--build")}])
 def test_an_unwritable_folder_is_exit_2_before_any_work(capsys, monkeypatch, tmp_path, command, option):
     """A folder under a regular file cannot be made, by root either."""
     _no_work(monkeypatch)

@@ -67,6 +67,7 @@ four ngspice processes at once (`--jobs 4`). The whole suite took 360 s on 8 cor
     chardrift sheet --lib out/hot_cycle.lib [--out out/] [--cells-dir cells/]
     chardrift check sheet --lib out/hot_cycle.lib [--fresh out/fresh_tt_025C_1v80.lib] [--out out/]
                       [--cells-dir cells/] [--build build/] [--jobs N]
+    chardrift pslut study [--traps FILE] [--frequency 10] [--temperature 300] [--out out/]
 
 `chardrift <command> --help` lists every option with its values, units and default. Where a
 command takes `--jobs`, the default is the number of CPUs the process may run on (its affinity
@@ -136,6 +137,14 @@ mask, which `taskset` or a batch slot narrows), not every core of the machine.
   of the package's repository), the same folder that `sheet --cells-dir` took the cells' functions
   from. A library cell that the folder lacks, or whose pins or function differ from the library's,
   is exit 2 before any tool runs.
+
+- `pslut study` chooses the distinctive duties of the phase-space table of the next release, as
+  the reference document's Section 7.1 does: two 10-minute intervals at 35 duties from 1% to 99%
+  (1,225 scenarios) from the trap expectation, and a Nelder-Mead fit of k = 3 to 12 duties, the
+  smallest k within 0.1 percentage point of k = 12 chosen. It writes `out/pslut/duties.txt` (which
+  the table's build will read), `duty_study.csv`, `duty_study.md` and `duty_study.png`, and prints
+  the chosen duties (k = 11 at 10 Hz and 300 K on the default set, doc/method.md "Duty study of the
+  phase-space table"). It takes about 25 s on one core.
 
 To simulate a mapped design on the SDF in your own testbench, compile the models and the netlist
 with `iverilog -gspecify -ginterconnect` and annotate the instance:

@@ -144,3 +144,18 @@ a step check of every cell shows the halved step holds.
 
 CPU a table point of the eight-cell views (probes, operating points, calibration and capacitance
 included) is given in each view's report (`out/hot_cycle_report.md`).
+
+## Duty study
+
+The duty study (`chardrift pslut study`, 1,225 scenarios and ten Nelder-Mead fits) runs on one core.
+Its CPU time was measured with `/usr/bin/time` on the shared machine (working tree of 2026-12-20),
+against a budget of 2 CPU minutes:
+
+| run (10 Hz) | CPU time (s) | wall (s) | peak memory (MB) |
+|---|---|---|---|
+| default set, 300 K | 23.2 | 22.5 | 162 |
+| default set, 400 K | 22.9 | 22.8 | 162 |
+| barrier set, 300 K | 20.5 | 20.5 | 163 |
+| barrier set, 400 K | 22.5 | 22.2 | 162 |
+
+About two thirds of the time is the simplex, and 5 s is the spline table of 981 duties.

@@ -1296,3 +1296,68 @@ So on a population whose energies follow its times, the mean-energy transformati
 enough to drive an aged view (0.8 ps, 0.56 %, optimistic on inv_1, "The timing error of each
 method"), and the permanent-shift transformation is, at the view's point, though not at every point
 of the trace. Our populations are assumed; which one stands for sky130 is not decided here.
+
+## Duty study of the phase-space table
+
+The phase-space table of the next release holds entries at a few distinctive duties and interpolates
+linearly between them. `chardrift pslut study` chooses these duties as the reference document does
+("Mission Scenario Aware Analysis of Threshold Voltage Degradation", Section 7.1, Figure 7.1). A
+scenario is two 10-minute intervals of square stress at 10 Hz, the first at duty d1 and the second at
+d2. Each is one of 35 duties evenly spaced from 1% to 99% (1 + 98 j/34 percent, because our copy of
+the document gives no spacing). The 1,225 shifts after 20 minutes are the trap expectation from
+empty traps, with each trap's own activation energies and the closed-form power of the period map,
+so there is no time step.
+
+For k = 3 to 12, the duties 1% and 99% are kept and k - 2 inner duties are placed by
+`scipy.optimize.minimize(method="Nelder-Mead")`. The simplex works on k - 1 gap variables. A softmax
+turns them into positive gaps that fill the range from 1% to 99%, and their cumulative sum gives the
+knots, so every evaluation sees sorted knots strictly inside the range (fourth review round, P5). The
+gap variables are clipped to +-15 so that two knots cannot round onto one duty. The start is evenly
+spaced, the first simplex steps each variable by 1, and the count is fixed at maxiter = maxfev =
+400 (k - 1) with xatol = fatol = 0. The objective is the RMS relative error of piecewise-linear
+interpolation in d2 through the knots, over all 35 x 35 points. The chosen k is the smallest whose
+RMS is within 0.1 percentage point of the RMS at k = 12.
+
+During the simplex, the shift at a knot is read from a cubic spline through exact shifts at 981
+duties 0.1 point apart, because the exact sum over 25,000 traps costs a few milliseconds a knot. At
+400 random duties the spline was within 4.7e-7 (relative) of the exact shift at both 300 K and
+400 K. Every RMS that the study reports is computed again from exact shifts, and the run fails if
+the two differ by more than 0.001 point (3.2e-9 measured).
+
+Runs: `chardrift pslut study --traps <set> --frequency 10 --temperature <T>`, working tree of
+2026-12-20:
+
+| run (10 Hz) | k | RMS (%) | duties (%) |
+|---|---|---|---|
+| default set, 300 K | 11 | 0.195 | 1, 3.89, 7.19, 12.47, 20.29, 31.98, 69.49, 82.44, 90.80, 95.98, 99 |
+| default set, 400 K | 10 | 0.220 | 1, 3.93, 8.41, 16.21, 29.29, 70.34, 83.31, 91.26, 96.03, 99 |
+| barrier set, 300 K | 11 | 0.195 | as the default set at 300 K (the sets are equal at T0) |
+| barrier set, 400 K | 11 | 0.229 | 1, 3.95, 8.51, 16.34, 29.47, 67.20, 79.07, 87.25, 92.73, 96.11, 99 |
+
+| k | default 300 K | default 400 K | barrier 300 K | barrier 400 K |
+|---|---|---|---|---|
+| 3 | 6.663 | 6.485 | 6.663 | 7.496 |
+| 4 | 2.145 | 1.845 | 2.145 | 2.229 |
+| 5 | 1.448 | 1.412 | 1.448 | 1.757 |
+| 6 | 0.918 | 0.788 | 0.918 | 0.955 |
+| 7 | 0.630 | 0.600 | 0.630 | 0.742 |
+| 8 | 0.456 | 0.390 | 0.456 | 0.476 |
+| 9 | 0.336 | 0.310 | 0.336 | 0.402 |
+| 10 | 0.258 | 0.220 | 0.258 | 0.269 |
+| 11 | 0.195 | 0.177 | 0.195 | 0.229 |
+| 12 | 0.157 | 0.133 | 0.157 | 0.163 |
+
+Our eight-duty placement at 300 K (1, 4.12, 10.84, 24.52, 75.08, 88.42, 95.67, 99%) is close to the
+document's 1, 4, 9, 24, 82, 93, 97 and 99% on the low side. The document's duties are for its 22 nm
+set and are printed for comparison only; on our 300 K curves they give 0.649%. Our curves are fitted
+to better than 1% from k = 6 on, so the 0.1-point rule picks a larger k than the document's 8.
+
+The T0 table will use the duties of the default set at 300 K (k = 11). The 400 K studies agree with
+it in placement: at each k their duties lie within 0.4 point of the 300 K ones. The difference in k
+comes from the 300 K RMS at k = 10 (0.258%), which misses the margin (0.2565%) by 0.0014 point. The
+300 K duties give 0.178% on the default set's 400 K curves and 0.219% on the barrier set's, below the
+0.229% of the barrier 400 K study's own k = 11, whose simplex stopped in a local minimum. A study at
+400 K is therefore not used to pick a T0 table's duties, and it would not change them. The choice of
+k rests on small margins, and at k = 3 the single inner knot lands at 4.4% at 300 K and at 96% at
+400 K (two near-equal minima); that is what the fixed start and count give, and the study adds no
+restarts.
