@@ -137,13 +137,15 @@ def carried(extras, tt_index, index):
 
 
 def grid_of(cell, corner=None):
-    """(index_1, index_2) of a cell at a corner: the kit cell's grid of that corner's Liberty and the
-    extra points of cells.yaml, which are chosen at the kit's tt corner and carried to the others."""
-    name = corner or kit.KIT_CORNER
+    """(index_1, index_2) of a cell at a corner of the selected kit: the kit cell's grid of that
+    corner's Liberty and the extra points of cells.yaml, which are chosen at the kit's typical corner
+    and carried to the others."""
+    typical = kit.active().typical
+    name = corner or typical
     i1, i2 = kit.kit_grid(cell.grid, kit.kit_liberty(name))
     e1, e2 = cell.extra_index_1, cell.extra_index_2
-    if name != kit.KIT_CORNER:
-        t1, t2 = kit.kit_grid(cell.grid, kit.kit_liberty(kit.KIT_CORNER))
+    if name != typical:
+        t1, t2 = kit.kit_grid(cell.grid, kit.kit_liberty(typical))
         try:
             e1, e2 = carried(e1, t1, i1), carried(e2, t2, i2)
         except ValueError as e:

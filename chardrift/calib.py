@@ -2,29 +2,34 @@
 
 What is calibrated. A trap's step moves the gate voltage at which the device carries a given
 current, as a rigid shift of the gate would. BSIM4's delvto also moves the mobility terms that
-depend on Vth, so in this kit dvt = -dVth/1000 on `chardrift_pfet_01v8_hvt` moves the
+depend on Vth, so at sky130 dvt = -dVth/1000 on `chardrift_pfet_01v8_hvt` moves the
 constant-current threshold by only about 92% of dVth (chardrift: architecture, section 7,
 "Calibrated delvto": 91.8% at 23.5 mV, measured in review with a separate deck; the test
-test_calibrated_dvt_equals_rigid_gate_shift prints the same figure). Each PMOS therefore gets
-the dvt that moves its own threshold by exactly dVth.
+test_calibrated_dvt_equals_rigid_gate_shift prints the same figure). PSP's delvto (sg13g2) has
+the opposite sign on a PMOS and moves the threshold by slightly more than itself (100.4% at 30 mV,
+tests/test_sg13g2.py prints it). Each PMOS therefore gets the dvt that moves its own threshold by
+exactly dVth; the sign and the bracket are the selected kit's (kit.Kit).
 
 Criterion. The constant-current threshold is the |Vgs| at which |Id| = 100 nA x W/L at
-|Vds| = 0.9 V (a parameter), source and body at VDD, at the corner's process section and
-temperature; it comes from one ngspice DC sweep of |Vgs| in 1 mV steps, measured on ln|Id| so that
-|Id| is interpolated log-linearly between sweep points (deck template decks/calib.sp).
+|Vds| = 0.9 V at sky130, 0.6 V at sg13g2 (half the typical supply), source and body at VDD, at the
+corner's process section and temperature; it comes from one ngspice DC sweep of |Vgs| in 1 mV
+steps, measured on ln|Id| so that |Id| is interpolated log-linearly between sweep points (deck
+template decks/calib.sp).
 
-Bracket and steps. The dvt lies in [-1.25, -0.95] x dVth/1000; the first run checks that the
-threshold shifts at the two ends hold dVth between them (else RunFailed). Bisection then takes a
-fixed count of steps, the least n with width / 2^n <= 0.05 mV. Each ngspice run holds one
-instance per dvt (each with its own drain source) and evaluates every midpoint that the next
-STEPS_PER_RUN steps could need (2^s - 1 values), so one run decides s steps; the first run also
-holds dvt = 0 and the two ends (23.5 mV: a 7.05 mV bracket, 8 steps, two runs of 18 and 15
-instances). The result is the middle of the last bracket. dVth = 0 gives 0 without a run.
+Bracket and steps. The dvt lies in [-1.25, -0.95] x dVth/1000 at sky130 and in [0.9, 1.1] x
+dVth/1000 at sg13g2; the first run checks that the threshold shifts at the two ends hold dVth
+between them (else RunFailed). Bisection then takes a fixed count of steps, the least n with
+width / 2^n <= 0.05 mV. Each ngspice run holds one instance per dvt (each with its own drain
+source) and evaluates every midpoint that the next STEPS_PER_RUN steps could need (2^s - 1
+values), so one run decides s steps; the first run also holds dvt = 0 and the two ends (sky130 at
+23.5 mV: a 7.05 mV bracket, 8 steps, two runs of 18 and 15 instances). The result is the middle of
+the last bracket. dVth = 0 gives 0 without a run.
 
-Cache. Results are kept per (process, temperature, vdd, |Vds|, w, l, dVth rounded to 1e-6 mV), in
-memory and on disk in build/calib/<process>_<temp>C_<vdd>V.json, written whole. The file also
-holds a signature of the deck templates, the derived devices file and the model includes
-(path, size, time); a file with another signature is not used, its entries are computed again.
+Cache. Results are kept per (process, temperature, vdd, |Vds|, w, l, ng where it is not 1, dVth
+rounded to 1e-6 mV), in memory and on disk in build/calib/<process>_<temp>C_<vdd>V.json, written
+whole. The file also holds a signature of the deck templates, the derived devices file and the
+model includes (path, size, time); a file with another signature is not used, its entries are
+computed again.
 """
 
 import hashlib
@@ -37,11 +42,9 @@ from . import kit, spice
 from .errors import InputError, RunFailed
 from .fileio import write_atomic
 
-DEVICE = "chardrift_pfet_01v8_hvt"
 I_PER_SQUARE = 100e-9       # A: criterion current per square, |Id| = I_PER_SQUARE x W/L
-VDS = 0.9                   # V: |Vds| of the criterion
+VDS = 0.9                   # V: |Vds| of the criterion at sky130 (every kit's: kit.Kit.calib_vds)
 SWEEP_STEP = 0.001          # V: |Vgs| step of the DC sweep
-BRACKET = (-0.95, -1.25)    # dvt bracket ends, in units of dVth/1000
 TOLERANCE_MV = 0.05         # width of the last dvt bracket (mV)
 STEPS_PER_RUN = 4           # bisection steps decided by one ngspice run (2^4 - 1 midpoints)
 
@@ -73,19 +76,23 @@ def _include_paths(models_lines):
     return out
 
 
-def thresholds(folder, name, dvts, w, l, process="tt", temp_c=25.0, vdd=1.8, vds=VDS, *,
-               devices_path, models_lines=None):
-    """Constant-current thresholds |Vgs| (V) of the derived PMOS, one per dvt, from one ngspice run
-    in folder (deck <name>.sp, results <name>.txt)."""
+def thresholds(folder, name, dvts, w, l, process="tt", temp_c=25.0, vdd=1.8, vds=None, *,
+               devices_path, models_lines=None, ng=1):
+    """Constant-current thresholds |Vgs| (V) of the selected kit's derived PMOS (w, l in um, ng
+    gates), one per dvt, from one ngspice run in folder (deck <name>.sp, results <name>.txt)."""
+    k = kit.active()
+    vds = k.calib_vds if vds is None else vds
     models_lines = kit.model_lines(process) if models_lines is None else models_lines
     point = spice.template("calib_point.sp")
     icrit = I_PER_SQUARE * w / l
-    instances = [spice.fill(point, {"k": k, "vds": f"{vds:.9g}", "w": f"{w:.9g}", "l": f"{l:.9g}",
+    shape = "" if ng == 1 else f" ng={ng:d}"
+    instances = [spice.fill(point, {"k": j, "vds": f"{vds:.9g}", "device": k.pmos,
+                                    "w": f"{w:.9g}{k.size_unit}", "l": f"{l:.9g}{k.size_unit}{shape}",
                                     "dvt": f"{dvt:.12e}"}).rstrip("\n")
-                 for k, dvt in enumerate(dvts)]
+                 for j, dvt in enumerate(dvts)]
     results = f"{name}.txt"
     deck = spice.fill(spice.template("calib.sp"), {
-        "title": f"{DEVICE} w={w:g} l={l:g} {process} {temp_c:g} C {vdd:g} V, {len(dvts)} dvt values",
+        "title": f"{k.pmos} w={w:g} l={l:g}{shape} {process} {temp_c:g} C {vdd:g} V, {len(dvts)} dvt values",
         "models": "\n".join(models_lines),
         "devices": str(Path(devices_path).resolve()),
         "temp": f"{temp_c:g}", "vdd": f"{vdd:.9g}", "vds": f"{vds:.9g}", "step": f"{SWEEP_STEP:g}",
@@ -112,26 +119,28 @@ def thresholds(folder, name, dvts, w, l, process="tt", temp_c=25.0, vdd=1.8, vds
     return out
 
 
-def vth_cc(w, l, dvt, process="tt", temp_c=25.0, vdd=1.8, vds=VDS, *, folder, devices_path,
-           models_lines=None, name="vth_cc"):
+def vth_cc(w, l, dvt, process="tt", temp_c=25.0, vdd=1.8, vds=None, *, folder, devices_path,
+           models_lines=None, name="vth_cc", ng=1):
     """Constant-current threshold |Vgs| (V) of the derived PMOS at w, l (um) and dvt (V):
     |Id| = 100 nA x W/L at |Vds| = vds, source and body at vdd."""
     return thresholds(folder, name, [dvt], w, l, process, temp_c, vdd, vds,
-                      devices_path=devices_path, models_lines=models_lines)[0]
+                      devices_path=devices_path, models_lines=models_lines, ng=ng)[0]
 
 
 # ---- the search -------------------------------------------------------------------------------------
 
-def search(vth_of, dvth_mV, steps_per_run=STEPS_PER_RUN, where=None):
-    """dvt (V) whose threshold shift from dvt = 0 is dvth_mV, by bisection on [BRACKET] x dVth.
+def search(vth_of, dvth_mV, steps_per_run=STEPS_PER_RUN, where=None, bracket=None):
+    """dvt (V) whose threshold shift from dvt = 0 is dvth_mV, by bisection on [bracket] x dVth
+    (the selected kit's bracket by default).
 
     vth_of(list of dvt) returns their thresholds (V), one run per call. Returns
     (dvt, steps, vth0): the middle of the last bracket, the bisection steps taken (always
     step_count of the bracket width) and the threshold at dvt = 0."""
     if dvth_mV == 0:
         return 0.0, 0, None
+    bracket = kit.active().bracket if bracket is None else bracket
     target = dvth_mV / 1000.0
-    a, b = BRACKET[0] * target, BRACKET[1] * target
+    a, b = bracket[0] * target, bracket[1] * target
     steps = step_count(abs(b - a) * 1000.0)
 
     def grid(a, b, s):
@@ -179,7 +188,7 @@ def signature(devices_path, models_lines):
     for p in _include_paths(models_lines):
         st = p.stat()
         h.update(f"{p} {st.st_size} {st.st_mtime_ns}\n".encode())
-    h.update(f"{I_PER_SQUARE!r} {SWEEP_STEP!r} {BRACKET!r} {TOLERANCE_MV!r}".encode())
+    h.update(f"{I_PER_SQUARE!r} {SWEEP_STEP!r} {kit.active().bracket!r} {TOLERANCE_MV!r}".encode())
     return h.hexdigest()
 
 
@@ -187,8 +196,9 @@ def cache_path(build, process, temp_c, vdd):
     return Path(build) / "calib" / f"{process}_{temp_c:g}C_{vdd:g}V.json"
 
 
-def _entry_key(w, l, vds, dvth_mV):
-    return f"w={w:.6g} l={l:.6g} vds={vds:.6g} dvth_mV={shift_key(dvth_mV):.6f}"
+def _entry_key(w, l, vds, dvth_mV, ng=1):
+    shape = "" if ng == 1 else f" ng={ng:d}"
+    return f"w={w:.6g} l={l:.6g}{shape} vds={vds:.6g} dvth_mV={shift_key(dvth_mV):.6f}"
 
 
 def _load(path, sig):
@@ -218,23 +228,27 @@ def _save(path, sig, process, temp_c, vdd, new):
     write_atomic(path, json.dumps(data, indent=1) + "\n")
 
 
-def _compute(folder, dvth_mV, w, l, process, temp_c, vdd, vds, devices_path, models_lines):
-    tag = f"calib_{process}_{temp_c:g}C_w{w:g}_l{l:g}_{shift_key(dvth_mV):.6f}mV"
+def _compute(folder, dvth_mV, w, l, process, temp_c, vdd, vds, devices_path, models_lines, ng=1):
+    shape = "" if ng == 1 else f"_ng{ng:d}"
+    tag = f"calib_{process}_{temp_c:g}C_w{w:g}_l{l:g}{shape}_{shift_key(dvth_mV):.6f}mV"
     runs = []
 
     def vth_of(dvts):
         name = f"{tag}_r{len(runs)}"
         runs.append(Path(folder) / f"{name}.sp")
         return thresholds(folder, name, dvts, w, l, process, temp_c, vdd, vds,
-                          devices_path=devices_path, models_lines=models_lines)
+                          devices_path=devices_path, models_lines=models_lines, ng=ng)
 
     where = None
     if dvth_mV != 0:
         first = Path(folder) / f"{tag}_r0.sp"
         where = (first, first.with_suffix(".log"))
     dvt, steps, vth0 = search(vth_of, dvth_mV, where=where)
-    return {"w": w, "l": l, "vds": vds, "dvth_mV": shift_key(dvth_mV), "dvt": dvt,
-            "vth0_V": vth0, "steps": steps, "runs": len(runs)}
+    rec = {"w": w, "l": l, "vds": vds, "dvth_mV": shift_key(dvth_mV), "dvt": dvt,
+           "vth0_V": vth0, "steps": steps, "runs": len(runs)}
+    if ng != 1:
+        rec["ng"] = ng
+    return rec
 
 
 def _known(sig, process, temp_c, vdd, key, entries):
@@ -250,47 +264,50 @@ def _known(sig, process, temp_c, vdd, key, entries):
 
 
 def calibrate(dvth_mV, w, l, process="tt", temp_c=25.0, vdd=1.8, *, folder, devices_path,
-              models_lines=None, build=None, vds=VDS):
-    """dvt (V) of a chardrift_pfet_01v8_hvt of w x l (um) whose constant-current threshold is
-    dvth_mV above that at dvt = 0 (see the module text). Runs go to folder; with build, the disk
-    cache under build/calib is read and written."""
+              models_lines=None, build=None, vds=None, ng=1):
+    """dvt (V) of the selected kit's derived PMOS of w x l (um) and ng gates whose
+    constant-current threshold is dvth_mV above that at dvt = 0 (see the module text). Runs go to
+    folder; with build, the disk cache under build/calib is read and written."""
+    vds = kit.active().calib_vds if vds is None else vds
     models_lines = kit.model_lines(process) if models_lines is None else models_lines
     sig = signature(devices_path, models_lines)
-    key = _entry_key(w, l, vds, dvth_mV)
+    key = _entry_key(w, l, vds, dvth_mV, ng)
     path = cache_path(build, process, temp_c, vdd) if build is not None else None
     rec = _known(sig, process, temp_c, vdd, key, lambda: _load(path, sig) if path is not None else {})
     if rec is not None:
         return rec["dvt"]
-    rec = _compute(folder, dvth_mV, w, l, process, temp_c, vdd, vds, devices_path, models_lines)
+    rec = _compute(folder, dvth_mV, w, l, process, temp_c, vdd, vds, devices_path, models_lines, ng)
     _memory[(sig, process, float(temp_c), float(vdd), key)] = rec
     if path is not None:
         _save(path, sig, process, float(temp_c), float(vdd), {key: rec})
     return rec["dvt"]
 
 
-def calibrate_all(requests, process, temp_c, vdd, build, devices_path, models_lines, pool, vds=VDS):
-    """requests: iterable of (w, l, dvth_mV). Runs the uncached ones through pool.map (one task per
-    request, its ngspice runs one after another in the worker folder it is given) and returns
-    {(w, l, dvth_mV): dvt}.
+def calibrate_all(requests, process, temp_c, vdd, build, devices_path, models_lines, pool, vds=None):
+    """requests: iterable of (w, l, dvth_mV) or (w, l, dvth_mV, ng). Runs the uncached ones through
+    pool.map (one task per request, its ngspice runs one after another in the worker folder it is
+    given) and returns {request: dvt}.
     When a request fails, the pool's error is raised after the finished ones are cached."""
+    vds = kit.active().calib_vds if vds is None else vds
     requests = list(requests)
     sig = signature(devices_path, models_lines)
     path = cache_path(build, process, temp_c, vdd)
     entries = _load(path, sig)
     found, missing = {}, {}
-    for w, l, dv in requests:
-        key = _entry_key(w, l, vds, dv)
+    for req in requests:
+        w, l, dv, ng = (*req, 1)[:4]
+        key = _entry_key(w, l, vds, dv, ng)
         rec = _known(sig, process, temp_c, vdd, key, lambda: entries)
         if rec is not None:
             found[key] = rec
         elif key not in missing:
-            missing[key] = (w, l, dv)
+            missing[key] = (w, l, dv, ng)
 
     done = {}
 
-    def task(key, w, l, dv):
+    def task(key, w, l, dv, ng):
         def run(folder):
-            done[key] = _compute(folder, dv, w, l, process, temp_c, vdd, vds, devices_path, models_lines)
+            done[key] = _compute(folder, dv, w, l, process, temp_c, vdd, vds, devices_path, models_lines, ng)
             return done[key]
         return run
 
@@ -303,4 +320,8 @@ def calibrate_all(requests, process, temp_c, vdd, build, devices_path, models_li
             found[k] = _memory[(sig, process, float(temp_c), float(vdd), k)] = r
         if new:
             _save(path, sig, process, float(temp_c), float(vdd), new)
-    return {(w, l, dv): found[_entry_key(w, l, vds, dv)]["dvt"] for w, l, dv in requests}
+    out = {}
+    for req in requests:
+        w, l, dv, ng = (*req, 1)[:4]
+        out[req] = found[_entry_key(w, l, vds, dv, ng)]["dvt"]
+    return out

@@ -9,9 +9,10 @@ from pathlib import Path
 
 import yaml
 
+from . import kit
 from .errors import InputError
 
-PFET = "chardrift_pfet_01v8_hvt"
+PFET = "chardrift_pfet_01v8_hvt"        # sky130's derived devices; every kit's: kit.Kit.pmos, .nmos
 NFET = "chardrift_nfet_01v8"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 CELL_KEYS = {"inputs", "outputs", "three_state", "grid", "area", "extra_index_1", "extra_index_2",
@@ -31,6 +32,7 @@ class Device:
     line: int
     w: float = None    # um, from params once parse_netlist has checked them
     l: float = None
+    ng: int = 1        # gates (fingers) of an sg13g2 device
 
 
 @dataclass
@@ -258,13 +260,19 @@ NUMBER = re.compile(r"[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?")
 
 # instance parameters of the derived devices (their kit subcircuits' own); ngspice ignores any
 # other name on a subcircuit instance without a word, so a misspelt one is refused here
-DEVICE_PARAMS = {"w", "l", "mult", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"}
+DEVICE_PARAMS = set(kit.KITS["sky130"].instance_params)
 
 
 def device_params(path, line, fields):
     """{name: value} of an instance line's name=number fields (names in lower case). Every device needs
-    exactly one positive w= and l= (um); a blank, garbled, repeated or unknown parameter fails."""
+    exactly one positive w= and l= (um); a blank, garbled, repeated or unknown parameter fails.
+
+    At sky130 w and l are plain numbers in um. The sg13g2 devices take metres, so there w and l
+    carry the suffix u (w=1.12u), and a bare number, which ngspice would read as metres, fails; ng
+    must be a whole number of gates."""
     device = fields[0]
+    k = kit.active()
+    allowed = k.instance_params
     params = {}
     for token in fields[1:]:
         if "=" not in token:
@@ -276,19 +284,26 @@ def device_params(path, line, fields):
             raise InputError(path, line, where, f"{token!r} is not name=number (no spaces around =)")
         if key == "dvt":
             raise InputError(path, line, where, "dvt is set by chardrift char, not in the netlist")
-        if key not in DEVICE_PARAMS:
+        if key not in allowed:
             raise InputError(path, line, where,
-                             f"not a parameter of the derived devices ({', '.join(sorted(DEVICE_PARAMS))})")
+                             f"not a parameter of the derived devices ({', '.join(sorted(allowed))})")
         if key in params:
             raise InputError(path, line, where, "given twice")
         if not value:
             raise InputError(path, line, where, "blank; a number is needed")
+        if k.size_unit and key in ("w", "l"):
+            if not value.endswith(k.size_unit):
+                raise InputError(path, line, where, f"{value!r} needs the suffix {k.size_unit} (um): the "
+                                 f"{k.name} devices read a bare number as metres")
+            value = value[:-len(k.size_unit)]
         if not NUMBER.fullmatch(value):
             raise InputError(path, line, where, f"{value!r} is not a number")
         number = float(value)
         if not math.isfinite(number):
             raise InputError(path, line, where, f"{value!r} is not a finite number")
         params[key] = number
+    if "ng" in params and (params["ng"] < 1 or params["ng"] != int(params["ng"])):
+        raise InputError(path, line, f"{device}.ng", f"{params['ng']:g} is not a whole number of gates >= 1")
     for key in ("w", "l"):
         if key not in params:
             raise InputError(path, line, f"{device}.{key}", f"missing; every device needs {key}= (um)")
@@ -303,15 +318,16 @@ def _device(path, line, fields):
         raise InputError(path, line, fields[0], "expected d g s b, a device name and name=number parameters "
                          "(no spaces around =)")
     d, g, s, b, model = nodes
-    if model == PFET:
+    k = kit.active()
+    if model == k.pmos:
         kind = "p"
-    elif model == NFET:
+    elif model == k.nmos:
         kind = "n"
     else:
-        raise InputError(path, line, fields[0], f"device {model} is not {PFET} or {NFET}")
+        raise InputError(path, line, fields[0], f"device {model} is not {k.pmos} or {k.nmos} (kit {k.name})")
     params = device_params(path, line, fields)
     return Device(fields[0], kind, d, g, s, b, " ".join(t for t in fields[1:] if "=" in t), line,
-                  params["w"], params["l"])
+                  params["w"], params["l"], int(params.get("ng", 1)))
 
 
 def parse_netlist(path, name):

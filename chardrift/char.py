@@ -32,7 +32,14 @@ CHUNK_POINTS = 250
 
 
 Corner = kit.Corner
-KIT_CORNER = Corner(kit.KIT_CORNER, "tt", 1.8, 25.0)
+
+
+def __getattr__(name):
+    # char.KIT_CORNER is the selected kit's typical corner, looked up when it is read, so that the
+    # aging check and the tests follow --kit
+    if name == "KIT_CORNER":
+        return kit.typical_corner()
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
 @dataclass
@@ -41,7 +48,7 @@ class CellResult:
     index_1: list
     index_2: list
     pin_cap: dict = field(default_factory=dict)         # pin -> (rise_pF, fall_pF)
-    leakage: list = field(default_factory=list)         # (when, nW)
+    leakage: list = field(default_factory=list)         # (when, the header's leakage unit)
     groups: list = field(default_factory=list)          # (ArcGroup, tables dict name -> 2D array)
 
 
@@ -111,8 +118,9 @@ def run_ops(pool, cell_list, view, corner, netlists, models_lines, devices_path)
     return dict(zip([c.name for c in cell_list], pool.map(counted(tasks, f"char {view}", "operating points, cell"))))
 
 
-def leakage_states(cell, ops, vdd):
-    return [(when_of(vec), -(ivdd + ivpb) * vdd * 1e9) for vec, ivdd, ivpb in ops.leak]   # nW
+def leakage_states(cell, ops, vdd, per_watt=1e9):
+    """(when, leakage) per input vector, in the unit whose watts x per_watt it is (nW by default)."""
+    return [(when_of(vec), -(ivdd + ivpb) * vdd * per_watt) for vec, ivdd, ivpb in ops.leak]
 
 
 def driven_nets(cell, vec):
@@ -153,6 +161,7 @@ class Shift:
     dvth_age_mV: float   # by the view's method, at the age
     ref_mV: float        # trap reference, end of the last stress half (the 1 mV check's reference)
     dvt_V: float = 0.0   # the calibrated dvt that carries dvth_mV (chardrift.calib)
+    ng: int = 1          # gates of an sg13g2 device, calibrated with them
 
 
 def device_size(cell, dev):
@@ -196,7 +205,7 @@ def aged_shifts(cell_list, fresh_ops, corner, traps, mission, age_s, seed, metho
                 memo[key] = (got, ref)
             (peak, at_age), (ref_peak, _) = memo[key]
             w, l = device_size(cell, dev)
-            shifts.append(Shift(cell.name, dev.name, dev.g, w, l, duty, peak, at_age, ref_peak))
+            shifts.append(Shift(cell.name, dev.name, dev.g, w, l, duty, peak, at_age, ref_peak, ng=dev.ng))
     return shifts
 
 
@@ -204,13 +213,18 @@ def calibrate_shifts(cell_list, shifts, corner, build, devices_path, models_line
     """Set each row's dvt to the calibrated value for its size and shift. Returns {cell: {device:
     dvt}} for every device of every cell: each PMOS its calibrated dvt, each NMOS 0."""
     from . import calib
-    got = calib.calibrate_all({(s.w, s.l, s.dvth_mV) for s in shifts}, corner.process, corner.temp_c,
+    got = calib.calibrate_all({_request(s) for s in shifts}, corner.process, corner.temp_c,
                               corner.vdd, build, devices_path, models_lines, pool)
     dvts = {c.name: {d.name: 0.0 for d in c.devices} for c in cell_list}
     for s in shifts:
-        s.dvt_V = got[(s.w, s.l, s.dvth_mV)]
+        s.dvt_V = got[_request(s)]
         dvts[s.cell][s.device] = s.dvt_V
     return dvts
+
+
+def _request(s):
+    """The calibration request of a shift row: sky130's as it always was, ng only where it is not 1."""
+    return (s.w, s.l, s.dvth_mV) if s.ng == 1 else (s.w, s.l, s.dvth_mV, s.ng)
 
 
 def view_misses(shifts, limit_mV):
@@ -228,8 +242,8 @@ def netlist_path(build, view, cell):
 
 
 def view_name(mission_name, method, corner, age_tag="", traps_tag=""):
-    """<mission>[_<age>][_<method> unless trap][_<corner> unless the kit's][_<trap set> unless the
-    default]; age_tag is set only when the age differs from the mission's own `age`."""
+    """<mission>[_<age>][_<method> unless trap][_<corner> unless the kit's typical one][_<trap set>
+    unless the kit's default]; age_tag is set only when the age differs from the mission's own `age`."""
     if mission_name is None:
         return f"fresh_{corner.name}"
     name = mission_name
@@ -237,7 +251,7 @@ def view_name(mission_name, method, corner, age_tag="", traps_tag=""):
         name += f"_{age_tag}"
     if method != "trap":
         name += f"_{method}"
-    if corner.name != kit.KIT_CORNER:
+    if corner.name != kit.active().typical:
         name += f"_{corner.name}"
     if traps_tag:
         name += f"_{traps_tag}"
@@ -278,7 +292,8 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
     results, tasks = {}, []
     for cell in cell_list:
         i1, i2 = grids[cell.name]
-        res = CellResult(cell, i1, i2, leakage=leakage_states(cell, ops[cell.name], corner.vdd))
+        res = CellResult(cell, i1, i2, leakage=leakage_states(cell, ops[cell.name], corner.vdd,
+                                                              levels.leakage_per_watt))
         results[cell.name] = res
         # pin capacitance: the largest over the pin's side states, middle slew, smallest load
         cap_pins = list(cell.inputs) + (list(cell.outputs) if cell.three_state else [])
@@ -424,6 +439,9 @@ def _command(args):
     import shlex
     from .repo import repo_path
     words = ["chardrift", "char", repo_path(args.cells_dir)]
+    chosen = getattr(args, "kit", None) or kit.DEFAULT_KIT
+    if chosen != kit.DEFAULT_KIT:
+        words += ["--kit", chosen]
     if args.cells:
         words += ["--cells", args.cells]
     if args.mission:
@@ -480,12 +498,32 @@ def fresh_matches(path, cell_list, corner=None):
             raise InputError(path, 0, cell.name, "index grid differs from the run's (cells.yaml and the kit)")
 
 
+def default_traps():
+    """The selected kit's own trap set, from the package's repository."""
+    from . import repo
+    return repo.default(repo.ROOT / kit.active().traps, "--traps", f"trap set of the kit {kit.active().name}")
+
+
 def traps_tag(path):
-    """The name a view from a trap set other than the default carries (traps.set_name); '' for
-    the default set."""
-    from .traps import DEFAULT_SET, set_name
-    name = set_name(path)
-    return "" if name == DEFAULT_SET else name
+    """The name a view from a trap set other than the kit's default carries (traps.set_name); ''
+    for the kit's default set."""
+    from . import repo
+    from .traps import set_name
+    if Path(path).resolve() == (repo.ROOT / kit.active().traps).resolve():
+        return ""
+    return set_name(path)
+
+
+def kit_comment(header):
+    """Header comment lines of a view of a kit other than sky130: what differs from the kit's own
+    Liberty beyond the tables."""
+    k = kit.active()
+    if k.name == kit.DEFAULT_KIT:
+        return []
+    unit = header["leakage_power_unit"].strip('"')
+    return [f"kit {k.name}: devices {k.pmos} and {k.nmos}, derived from the kit's {k.kit_pmos} and {k.kit_nmos}",
+            f"leakage in the kit's unit ({unit}); supply pins VPWR, VGND, VPB and VNB as the twins name them "
+            "(the kit's cells have VDD and VSS)"]
 
 
 def cmd_char(args):
@@ -500,7 +538,8 @@ def cmd_char(args):
     cell_list = cellmod.load_cells(args.cells_dir, only)
     if args.method not in ("trap", "ea", "perm"):
         raise OptionError("--method", f"unknown method {args.method!r} (trap, ea or perm)")
-    corner = KIT_CORNER if args.corner in ("kit", kit.KIT_CORNER) else kit.corner(args.corner)
+    k = kit.active()
+    corner = kit.typical_corner() if args.corner in ("kit", k.typical) else kit.corner(args.corner)
     header = kit.kit_header(kit.kit_liberty(corner.name))
     levels = kit.levels(header)
     limits = kit.kit_limits(cell_list, kit.kit_liberty(corner.name))
@@ -512,7 +551,7 @@ def cmd_char(args):
     if args.mission:
         from . import traps as trapmod
         mission = _resolve_mission(args.mission)
-        traps = trapmod.load_traps(args.traps or trapmod.default_traps_path())
+        traps = trapmod.load_traps(args.traps or default_traps())
         tag = traps_tag(traps.path)
         missions.check_stress_voltage(mission, traps)
         if args.age:
@@ -530,7 +569,9 @@ def cmd_char(args):
     elif args.age or args.aged_only:
         raise OptionError("--age" if args.age else "--aged-only", "needs --mission")
     build = Path(args.build)
-    out = Path(args.out)
+    if Path(args.out).exists() and not Path(args.out).is_dir():
+        raise OptionError("--out", f"{args.out} is a file, not a folder")
+    out = Path(args.out) / k.out_folder
     if out.exists() and not out.is_dir():
         raise OptionError("--out", f"{out} is a file, not a folder")
     jobs = args.jobs or spice.default_jobs()
@@ -550,7 +591,8 @@ def cmd_char(args):
     if fresh is not None:
         write_atomic(out / f"{fresh_view}.lib",
                      write_liberty(fresh_view, corner, header, fresh, limits,
-                                   comment=[f"fresh view at {corner.name}", "generated by: " + command]))
+                                   comment=[f"fresh view at {corner.name}", *kit_comment(header),
+                                            "generated by: " + command]))
         print(f"wrote {out / f'{fresh_view}.lib'}", flush=True)
     if mission is not None:
         progress(f"char {view}: {'operating points of the fresh view, ' if fresh_ops is None else ''}"
@@ -581,9 +623,9 @@ def cmd_char(args):
                                levels=levels)
         hot = extrapolated(mission)
         notes = [n for n in (EXTRAPOLATION_NOTE if hot else None,
-                             stress_note(mission.stress_voltage_V, corner.vdd)) if n]
-        comment = aged_comment(view, mission, args.method, age_s, traps, args.seed, corner, shifts, notes,
-                               command)
+                             stress_note(traps.stress_voltage_V, corner.vdd)) if n]
+        comment = kit_comment(header) + aged_comment(view, mission, args.method, age_s, traps, args.seed,
+                                                     corner, shifts, notes, command)
         lib_aged = write_liberty(view, corner, header, aged, limits, comment=comment)
         ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)

@@ -11,7 +11,9 @@ import math
 import signal
 import sys
 import threading
+from pathlib import Path
 
+from . import kit
 from .errors import InputError, OptionError, RunFailed, Terminated
 from .fileio import check_folder
 from .lock import BuildLock
@@ -24,6 +26,8 @@ TRAPS = "trap set CSV; default tests/cases/traps_sky130_pfet.csv of the package'
 JOBS = ("an integer >= 1; default the CPUs this process may run on (its affinity, {} here), "
         "not every core of the machine")
 NGSPICE_COMMANDS = ("char", "check")
+KIT = ("the process kit under $PDK_ROOT: sky130 (sky130A, the hd cells) or sg13g2 (ihp-sg13g2, its "
+       "sg13g2_stdcell cells and PSP devices); default sky130")
 
 
 def _duty(text):
@@ -47,7 +51,8 @@ def _parser():
                         "package's missions (missions/<name>.yaml of its repository, e.g. hot_cycle)")
     m.add_argument("--method", default="trap",
                    help="trap (the switching-trap reference), ea or perm (the CET map under the "
-                        "activation-energy or the permanent-shift transformation); default trap")
+                        "activation-energy or the permanent-shift transformation), or pslut (the "
+                        "phase-space table at T0, in 10-minute steps); default trap")
     m.add_argument("--seed", type=int, default=11, help=SEED + " (used by --method trap)")
     m.add_argument("--age", default=None,
                    help=f"age of the trace, {AGE}; default the mission's own `age` "
@@ -58,6 +63,10 @@ def _parser():
     m.add_argument("--traps", default=None, help=TRAPS)
     m.add_argument("--out", default="out",
                    help="output folder, for <mission>_<method>.csv; default out")
+    m.add_argument("--table", default=None,
+                   help="phase-space table of --method pslut; default build/pslut/<trap set>.npz, made "
+                        "on the duties of <out>/pslut/duties.txt when it does not exist yet. The entries "
+                        "a mission needs are computed and written back into it")
 
     c = sub.add_parser("compare", help="CET map (ea, perm) against the trap reference, per mission "
                        "and per group beside the document's tables")
@@ -67,7 +76,9 @@ def _parser():
                    help="the reference: trap (the switching-trap model), the only one; default trap")
     c.add_argument("--seed", type=int, default=11, help=SEED)
     c.add_argument("--method", default="ea,perm",
-                   help="CET methods, comma-separated, from ea and perm; default ea,perm")
+                   help="methods, comma-separated, from ea and perm (the CET map) and pslut (the "
+                        "phase-space table at T0, on build/pslut/<trap set>.npz and the duties of "
+                        "out/pslut/duties.txt, with the state family's own step beside it); default ea,perm")
     c.add_argument("--group", action="append", default=None,
                    help="only the missions of this group (a mission's `group` field); repeatable; "
                         "default every group")
@@ -89,16 +100,21 @@ def _parser():
                     help="what drives the aged view: trap (the switching-trap reference), ea or "
                          "perm (the CET map, written only if every shift is within 1 mV of the "
                          "reference); default trap")
+    ch.add_argument("--kit", default="sky130", help=KIT + "; with sg13g2 the views go to <out>/sg13g2/")
     ch.add_argument("--corner", default="kit",
-                    help="the kit corner to characterise at: kit or tt_025C_1v80 (the kit's typical corner), "
-                         "ss_100C_1v60 or ff_n40C_1v95 (its sign-off corners); default kit")
+                    help="the kit corner to characterise at: kit (the kit's typical corner); at sky130 also "
+                         "tt_025C_1v80 (its typical corner), ss_100C_1v60 or ff_n40C_1v95 (its sign-off "
+                         "corners); at sg13g2 typ_1p20V_25C, the one corner characterised so far; default kit")
     ch.add_argument("--seed", type=int, default=11, help=SEED)
     ch.add_argument("--jobs", type=int, default=None,
                     help="ngspice workers, one ngspice process each, " + JOBS.format(default_jobs()))
     ch.add_argument("--cells", default=None,
                     help="comma-separated subset of the cells in cells.yaml (e.g. "
                          "sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__nand2_1); default every cell")
-    ch.add_argument("--traps", default=None, help=TRAPS + "; used with --mission")
+    ch.add_argument("--traps", default=None,
+                    help="trap set CSV; default the kit's own, tests/cases/traps_sky130_pfet.csv (sky130) or "
+                         "tests/cases/traps_sg13g2_lv_pmos.csv (sg13g2) of the package's repository; used "
+                         "with --mission")
     ch.add_argument("--out", default="out",
                     help="output folder: Liberty views, derate CSV, report; default out")
     ch.add_argument("--build", default="build",
@@ -114,11 +130,13 @@ def _parser():
                            "separate ngspice run (limit 20%%)")
     ka.add_argument("cells_dir", nargs="?", default=None,
                     help="cell folder: cells.yaml and the cells' netlists; default cells/ of the package's "
-                         "repository")
+                         "repository (sg13g2: cells/sg13g2/)")
+    ka.add_argument("--kit", default="sky130", help=KIT)
     ka.add_argument("--fresh", default=None,
-                    help="fresh Liberty view; default out/fresh_tt_025C_1v80.lib")
-    ka.add_argument("--aged", default="out/hot_cycle.lib",
-                    help="aged Liberty view; default out/hot_cycle.lib")
+                    help="fresh Liberty view; default out/fresh_tt_025C_1v80.lib (sg13g2: "
+                         "out/sg13g2/fresh_typ_1p20V_25C.lib)")
+    ka.add_argument("--aged", default=None,
+                    help="aged Liberty view; default out/hot_cycle.lib (sg13g2: out/sg13g2/hot_cycle.lib)")
     ka.add_argument("--view", default="hot_cycle",
                     help="name of the aged view, whose netlists are in <build>/netlists/<view>; "
                          "default hot_cycle")
@@ -143,7 +161,8 @@ def _parser():
     ks.add_argument("--out", default="out", help="the folder that holds sheet/<library>/; default out")
     ks.add_argument("--cells-dir", default=None,
                     help="cell folder whose cells.yaml and netlists the timed paths' ngspice runs use; "
-                         "default cells/ of the package's repository")
+                         "default the folder of the library's kit in the package's repository, cells/ "
+                         "(sky130) or cells/sg13g2/ (sg13g2)")
     ks.add_argument("--build", default="build",
                     help="work folder of the timed-path ngspice runs; default build")
     ks.add_argument("--jobs", type=int, default=None,
@@ -154,8 +173,8 @@ def _parser():
     s.add_argument("--lib", required=True, help="a Liberty view that chardrift char wrote (e.g. out/hot_cycle.lib)")
     s.add_argument("--out", default="out", help="output folder; the sheet goes to <out>/sheet/<library>/; default out")
     s.add_argument("--cells-dir", default=None,
-                   help="cell folder whose cells.yaml gives each cell's function; default cells/ of the "
-                        "package's repository")
+                   help="cell folder whose cells.yaml gives each cell's function; default the folder of the "
+                        "library's kit in the package's repository, cells/ (sky130) or cells/sg13g2/ (sg13g2)")
     s.add_argument("--build", default="build",
                    help="work folder: derived devices, calibration and shift caches, ngspice run folders of "
                         "the plots; default build")
@@ -164,8 +183,9 @@ def _parser():
     s.add_argument("--no-plots", action="store_true",
                    help="write no delay-versus-age plots (the Verilog models, designs and SDF only)")
 
-    ps = sub.add_parser("pslut", help="phase-space table: the duty study that picks its distinctive duties")
-    pslut = ps.add_subparsers(dest="what", required=True, metavar="{study}")
+    ps = sub.add_parser("pslut", help="phase-space table: the duty study that picks its distinctive duties, "
+                        "and the table at T0")
+    pslut = ps.add_subparsers(dest="what", required=True, metavar="{study,build}")
     st = pslut.add_parser("study", help="two 10-minute intervals at 35 duties from 1%% to 99%% (1,225 "
                           "scenarios) and the Nelder-Mead fit of k = 3 to 12 distinctive duties; writes "
                           "<out>/pslut/duties.txt, duty_study.csv, .md and .png")
@@ -177,6 +197,15 @@ def _parser():
                     help="temperature of both intervals in K, from 200 to 450 (the missions' range); "
                          "default 300")
     st.add_argument("--out", default="out", help="output folder; the study goes to <out>/pslut/; default out")
+    bd = pslut.add_parser("build", help="every entry of the phase-space table at T0: D' and R' of each grid "
+                          "state (48 D x 21 C x 22 R) after a 10-minute step at each table duty and at 1 and "
+                          "10 Hz; writes <out>/pslut/<trap set>.npz, keeping the entries it holds already")
+    bd.add_argument("--traps", default=None, help=TRAPS)
+    bd.add_argument("--duties", default="out/pslut/duties.txt",
+                    help="the duty study's duties.txt (chardrift pslut study); default out/pslut/duties.txt")
+    bd.add_argument("--jobs", type=int, default=None,
+                    help="worker processes, " + JOBS.format(default_jobs()))
+    bd.add_argument("--out", default="build", help="build folder; the table goes to <out>/pslut/; default build")
     return p
 
 
@@ -189,6 +218,9 @@ def _check_options(args):
     seed = getattr(args, "seed", None)
     if seed is not None and seed < 0:
         raise OptionError("--seed", f"{seed}: the seed is an integer >= 0")
+    chosen = getattr(args, "kit", None)
+    if chosen is not None and chosen not in kit.KITS:
+        raise OptionError("--kit", f"{chosen!r} is not a kit chardrift knows; give one of {', '.join(kit.KITS)}")
 
 
 def _terminate(signum, frame):
@@ -236,13 +268,28 @@ def _run(args):
         return cmd_compare(args)
     if args.command == "char":
         from .char import cmd_char
-        return cmd_char(args)
+        with kit.using(args.kit):
+            return cmd_char(args)
     if args.command == "check" and args.what == "sheet":
         from .sheetcheck import cmd_check_sheet
         return cmd_check_sheet(args)
     if args.command == "check":
         from .checks import cmd_check
-        return cmd_check(args)
+        with kit.using(args.kit) as chosen:
+            # the other kit's defaults: its cell folder and the views char writes for it
+            views = Path("out") / chosen.out_folder
+            if chosen.name != kit.DEFAULT_KIT:
+                from . import repo
+                if args.cells_dir is None:
+                    args.cells_dir = str(repo.CELLS / chosen.name)
+                if args.fresh is None:
+                    args.fresh = str(views / f"fresh_{chosen.typical}.lib")
+            if args.aged is None:
+                args.aged = str(views / "hot_cycle.lib")
+            return cmd_check(args)
+    if args.command == "pslut" and args.what == "build":
+        from .pslut import cmd_pslut_build
+        return cmd_pslut_build(args)
     if args.command == "pslut":
         from .pslut import cmd_pslut
         return cmd_pslut(args)

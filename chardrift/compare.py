@@ -64,7 +64,12 @@ TABLE_COLUMNS = ("table", "section", "figure", "technology", "temperatures_K", "
 DOC_TABLES = {"day_300_350K": ("5.3", "5.5"), "day_300_400K": ("5.4",), "const_300K": ("7.1",)}
 TABLE_7_1_GROUPS = ("const_300K",)
 DOC_COLUMN = {"ea": "Ea", "perm": "dVthPerm"}
-METHOD_TITLE = {"ea": "Ea", "perm": "dVthPerm"}
+METHOD_TITLE = {"ea": "Ea", "perm": "dVthPerm", "ps": "PS", "pslut": "PS LUT"}
+PSLUT = "pslut"
+FAMILY = "ps"  # the state family's own step, no table: printed beside the PS LUT, not gated
+COMPARE_METHODS = METHODS + (PSLUT,)
+PSLUT_DUTIES = Path("out") / "pslut" / "duties.txt"
+PSLUT_BUILD = Path("build")
 LAYOUT_7_1 = (("Duration", ("1d", "1w", "1m")), ("Frequency", ("1Hz", "10Hz")),
               ("Duty cycle", ("10%", "50%", "90%")))
 _DURATION_COLUMN = {86400.0: "1d", 7 * 86400.0: "1w", 30 * 86400.0: "1m"}
@@ -257,11 +262,56 @@ def load_suite(folder):
 def _parse_methods(text):
     methods = [x.strip() for x in text.split(",") if x.strip()]
     if not methods:
-        raise OptionError("--method", "no method given (ea, perm)")
+        raise OptionError("--method", "no method given (ea, perm, pslut)")
     for x in methods:
-        if x not in METHODS:
-            raise OptionError("--method", f"unknown method {x!r} (use ea, perm or both: ea,perm)")
+        if x not in COMPARE_METHODS:
+            raise OptionError("--method", f"unknown method {x!r} (use ea, perm, pslut or a list: ea,perm,pslut)")
     return list(dict.fromkeys(methods))
+
+
+# ---- the phase-space table ----
+
+class PslutPlan(NamedTuple):
+    trap_set: str  # the set of the duty study, the one set the table is built for
+    table: Path
+    duties: Path
+    members: list  # missions the table can step
+    skipped: dict  # mission name -> why it is not a pslut mission
+
+
+def plan_pslut(missions, sets, loaded, duties=PSLUT_DUTIES, build=PSLUT_BUILD):
+    """Which missions the table steps, on which trap set; InputError for a missing or garbled duty
+    study or table before any run starts."""
+    from .pslut import Family, Table, mission_steps, read_duties, table_path
+
+    study = read_duties(duties)
+    names = [name for name, _ in sets]
+    if study.trap_set not in names:
+        raise OptionError("--method", f"pslut: the duty study {duties} is of the {study.trap_set} trap set, "
+                                      f"which is not among the sets compared ({', '.join(names)})")
+    family = Family(loaded[study.trap_set])
+    path = table_path(build, family.trap_set)
+    table = Table.open(path, family, duties, "chardrift compare --method pslut")
+    members, skipped = [], {}
+    for m in missions:
+        try:
+            for _ in mission_steps(m, family, table.frequencies):
+                pass
+        except InputError as e:
+            skipped[m.name] = e.message
+        else:
+            members.append(m)
+    return PslutPlan(study.trap_set, path, Path(duties), members, skipped)
+
+
+def common_points(model_time, ref_time):
+    """Indices (model, reference) of the model's points that fall on a reference point, matched to
+    the microsecond; the last reference point of a time where two share it."""
+    model_key = np.round(np.asarray(model_time) * 1e6).astype(np.int64)
+    ref_key = np.round(np.asarray(ref_time) * 1e6).astype(np.int64)
+    j = np.searchsorted(ref_key, model_key, side="right") - 1
+    ok = (j >= 0) & (ref_key[np.maximum(j, 0)] == model_key)
+    return np.flatnonzero(ok), j[ok]
 
 
 # ---- runs ----
@@ -275,9 +325,13 @@ def _init_worker(sets):
 
 
 def _run(job):
-    """One trace: ('trap' | 'ea' | 'perm', mission, seed, set name) -> (key, dvth or None, time or
-    None, error text or None, True if perm stopped beyond reach)."""
+    """One trace: ('trap' | 'ea' | 'perm', mission, seed, set name) -> ([(key, dvth or None, time or
+    None, error text or None, True if perm stopped beyond reach)], {}). A 'pslut' or 'ps' job
+    carries (the plan, its missions) in place of the mission and gives a row per mission, with
+    its counts."""
     method, mission, seed, tset = job
+    if method in (PSLUT, FAMILY):
+        return _run_pslut(method, mission, tset)
     key = (mission.name, method, tset)
     traps = _TRAPS[tset]
     try:
@@ -285,13 +339,57 @@ def _run(job):
             tr = trap_trace(traps, mission, seed=seed)
         else:
             tr = cet_trace(traps, mission, method)
-        return key, tr.dvth_mV, tr.time_s, None, False
+        return [(key, tr.dvth_mV, tr.time_s, None, False)], {}
     except PermBeyondReach as e:  # a finding of the method, listed as a miss
-        return key, None, None, str(e), True
+        return [(key, None, None, str(e), True)], {}
     except (RunFailed, InputError) as e:
-        return key, None, None, str(e), False
+        return [(key, None, None, str(e), False)], {}
     except Exception as e:  # a crash is a failed run, named, never a missing figure
-        return key, None, None, f"{type(e).__name__}: {e}", False
+        return [(key, None, None, f"{type(e).__name__}: {e}", False)], {}
+
+
+def _run_pslut(method, plan, tset):
+    """Every pslut mission through the table (one table, written back once), or through the state
+    family's own step (all missions side by side)."""
+    from .pslut import Family, Table, family_traces, table_trace
+
+    start = time.process_time()
+    family = Family(_TRAPS[tset])
+    rows, info = [], {"clamped": {}, "computed": 0}
+    try:
+        if method == PSLUT:
+            table = Table.open(plan.table, family, plan.duties, "chardrift compare --method pslut")
+            for m in plan.members:
+                key = (m.name, method, tset)
+                try:
+                    tr, stepper = table_trace(family, m, table)
+                except (RunFailed, InputError) as e:
+                    rows.append((key, None, None, str(e), False))
+                    continue
+                rows.append((key, tr.dvth_mV, tr.time_s, None, False))
+                info["clamped"][m.name] = stepper.clamped
+                info["computed"] += stepper.computed
+            if table.added:
+                try:
+                    table.save(family)
+                except OSError as e:  # the traces stand; the run still fails, naming the file
+                    rows.append(((f"(table {plan.table})", method, tset), None, None,
+                                 f"writing the table: {e}", False))
+            info["states"] = table.computed
+        else:
+            for m, (tr, clamped) in zip(plan.members, family_traces(family, plan.members)):
+                rows.append(((m.name, method, tset), tr.dvth_mV, tr.time_s, None, False))
+                info["clamped"][m.name] = clamped
+    except (RunFailed, InputError) as e:
+        done = {row[0] for row in rows}
+        rows += [((m.name, method, tset), None, None, str(e), False) for m in plan.members
+                 if (m.name, method, tset) not in done]
+    except Exception as e:
+        done = {row[0] for row in rows}
+        rows += [((m.name, method, tset), None, None, f"{type(e).__name__}: {e}", False) for m in plan.members
+                 if (m.name, method, tset) not in done]
+    info["cpu_s"] = time.process_time() - start
+    return rows, info
 
 
 def _points(mission):
@@ -302,10 +400,11 @@ def _points(mission):
     return 2 * sum(1 for _ in segments(mission))
 
 
-def run_all(missions, methods, sets, seed, jobs):
+def run_all(missions, methods, sets, seed, jobs, pslut=None):
     """Every trace of every trap set of `sets` ([(name, path)]): {(mission, method, set): (dvth,
-    time)}, {key: error} and {key: message} of perm runs stopped beyond reach; 'trap' is the
-    reference."""
+    time)}, {key: error}, {key: message} of perm runs stopped beyond reach, and the counts of the
+    pslut and ps jobs by method; 'trap' is the reference. With a PslutPlan, its missions go
+    through the table and through the state family's own step, on its trap set."""
     work = []
     for m in missions:
         pts = _points(m)
@@ -313,10 +412,13 @@ def run_all(missions, methods, sets, seed, jobs):
             work.append((pts * 4.0, ("trap", m, seed, name)))
             for x in methods:
                 work.append((pts * (1.0 if x == "ea" else 0.5), (x, m, seed, name)))
+    if pslut is not None and pslut.members:
+        # the two long jobs first
+        work += [(math.inf, (PSLUT, pslut, seed, pslut.trap_set)), (math.inf, (FAMILY, pslut, seed, pslut.trap_set))]
     work.sort(key=lambda w: -w[0])  # stable: equal costs keep the order above
     jobs_list = [j for _, j in work]
     sets_arg = tuple((name, str(path)) for name, path in sets)
-    results, errors, stops = {}, {}, {}
+    results, errors, stops, extra = {}, {}, {}, {}
     if jobs <= 1:
         _init_worker(sets_arg)
         outs = list(map(_run, jobs_list))
@@ -324,14 +426,17 @@ def run_all(missions, methods, sets, seed, jobs):
         with ProcessPoolExecutor(max_workers=jobs, initializer=_init_worker,
                                  initargs=(sets_arg,)) as pool:
             outs = list(pool.map(_run, jobs_list, chunksize=1))
-    for key, dv, t, err, stopped in outs:
-        if stopped:
-            stops[key] = err
-        elif err:
-            errors[key] = err
-        else:
-            results[key] = (dv, t)
-    return results, errors, stops
+    for job, (rows, info) in zip(jobs_list, outs):
+        if info:
+            extra[job[0]] = info
+        for key, dv, t, err, stopped in rows:
+            if stopped:
+                stops[key] = err
+            elif err:
+                errors[key] = err
+            else:
+                results[key] = (dv, t)
+    return results, errors, stops, extra
 
 
 # ---- printing ----
@@ -369,14 +474,17 @@ def _labels(snames):
     return ["ours"] if list(snames) == [DEFAULT_SET] else list(snames)
 
 
-def _left_out_note(members, methods, snames, finals, stops):
+def _left_out_note(members, methods, snames, finals, stops, ran=None):
     """One line naming each mission and method (and set) of the group without a final value, so
-    that a figure over fewer missions says so; None when every one has its value."""
+    that a figure over fewer missions says so; None when every one has its value. `ran`: the
+    (method, set) pairs that were run, where not every pair was."""
     show = _labels(snames) != ["ours"]
     out = []
     for mm in members:
         for s in snames:
             for x in methods:
+                if ran is not None and (x, s) not in ran:
+                    continue
                 if (mm.name, x, s) in finals and (mm.name, "trap", s) in finals:
                     continue
                 why = "perm stopped" if (mm.name, x, s) in stops else "run failed"
@@ -442,10 +550,18 @@ def _group_table_5(group, members, methods, snames, finals, doc, stops=None):
     return lines, misses
 
 
-def _group_table_7_1(group, members, methods, snames, finals, doc, stops=None):
+def _row_title(method, title):
+    return f"{'CET ' if method in METHODS else ''}{METHOD_TITLE[method]} {title}"
+
+
+def _group_table_7_1(group, members, methods, snames, finals, doc, stops=None, pslut_set=None):
     """The group's table (lines) and the miss lines of its columns with no usable mission; each
-    column holds the sets side by side."""
+    column holds the sets side by side. The table's methods (ps, pslut) run on pslut_set only."""
     lines = []
+    ran = [(x, s) for x in methods for s in snames if x in METHODS or s == pslut_set]
+    models = [x for x in ("CET", "PS", "PS LUT") if x == "CET" or any(m in methods for m in (FAMILY, PSLUT))]
+    width = max([38] + [len(_row_title(x, "Underestimation [%]")) + 1 for x in methods]
+                + [len(f"T7.1 22 nm {x} RMS of rel. error [%]") + 1 for x in models])
     n = len(members)
     labels = _labels(snames)
     show = labels != ["ours"]
@@ -453,44 +569,98 @@ def _group_table_7_1(group, members, methods, snames, finals, doc, stops=None):
     span = len(snames) * (ws + 1)  # one layout column: a sub-column per set
     lines.append(f"Group {group}: {n} missions, each mission's final value; a column gathers the "
                  "missions with that value (layout of Table 7.1, Section 7.1)")
-    head1 = f"{'':38s}" + "".join(f"| {title:<{span * len(cs)}s}" for title, cs in LAYOUT_7_1)
-    head2 = f"{'':38s}" + "".join("| " + "".join(f"{c:>{span - 1}s} " for c in cs)
-                                  for _, cs in LAYOUT_7_1)
+    head1 = f"{'':{width}s}" + "".join(f"| {title:<{span * len(cs)}s}" for title, cs in LAYOUT_7_1)
+    head2 = f"{'':{width}s}" + "".join("| " + "".join(f"{c:>{span - 1}s} " for c in cs)
+                                       for _, cs in LAYOUT_7_1)
     lines += [head1.rstrip(), head2.rstrip()]
     if show:
-        lines.append((f"{'':38s}" + "".join("| " + "".join(f"{lab:>{ws}s} " for _ in cs
-                                                             for lab in labels)
-                                             for _, cs in LAYOUT_7_1)).rstrip())
+        lines.append((f"{'':{width}s}" + "".join("| " + "".join(f"{lab:>{ws}s} " for _ in cs
+                                                                  for lab in labels)
+                                                  for _, cs in LAYOUT_7_1)).rstrip())
     member_cols = {mm.name: _table_7_1_column(mm) for mm in members}
     figs = {(x, c, s): _group_figure([mm.name for mm in members if c in member_cols[mm.name]],
-                                     x, finals, s)
+                                     x, finals, s) if (x, s) in ran else None
             for x in methods for _, cs in LAYOUT_7_1 for c in cs for s in snames}
     misses = [group_miss_line(group, x, figs[(x, c, s)], column=c, trap_set=s)
-              for x in methods for s in snames for _, cs in LAYOUT_7_1 for c in cs
+              for x in methods if x != FAMILY for s in snames for _, cs in LAYOUT_7_1 for c in cs
               if figs[(x, c, s)] is not None and figs[(x, c, s)].used == 0]
 
     for qty, title in (("rms_rel_error_pct", "RMS of rel. error [%]"),
                        ("underestimation_pct", "Underestimation [%]")):
         for x in methods:
-            row = f"{'CET ' + METHOD_TITLE[x] + ' ' + title:38s}"
+            row = f"{_row_title(x, title):{width}s}"
             for _, cs in LAYOUT_7_1:
                 row += "| " + "".join(f"{_cell(figs[(x, c, s)], qty):>{ws}s} "
                                       for c in cs for s in snames)
             lines.append(row.rstrip())
-        row = f"{'T7.1 22 nm CET ' + title:38s}"
-        for _, cs in LAYOUT_7_1:
-            row += "| " + "".join(
-                f"{(doc.get(('7.1', 'CET', qty, c)) or {'value': '-'})['value']:>{span - 1}s} "
-                for c in cs)
-        lines.append(row.rstrip())
+        for model in models:
+            row = f"{f'T7.1 22 nm {model} {title}':{width}s}"
+            for _, cs in LAYOUT_7_1:
+                row += "| " + "".join(
+                    f"{(doc.get(('7.1', model, qty, c)) or {'value': '-'})['value']:>{span - 1}s} "
+                    for c in cs)
+            lines.append(row.rstrip())
     lines.append("      (at 300 K = T0 the two methods use the same map and coincide)")
-    left = _left_out_note(members, methods, snames, finals, stops or {})
+    if models != ["CET"]:
+        lines.append(f"      (PS: the state family's own step, no table; PS LUT: the table; both on the "
+                     f"{pslut_set} set)")
+    left = _left_out_note(members, methods, snames, finals, stops or {}, ran)
     if left:
         lines.append(left)
     if misses:
         lines.append(NONE_NOTE)
     lines.append(NOTE)
     return lines, misses
+
+
+def _paired(model, ref, method):
+    """The model's and the reference's values at the same points: all of them for the CET map,
+    the common ones (the ends of the 10-minute steps) for the table and the state family."""
+    mv, mt = model
+    r, rt = ref
+    if method not in (PSLUT, FAMILY):
+        return mv, r
+    i, j = common_points(mt, rt)
+    if i.size == 0:
+        raise ValueError("no point of the model falls on a report point of the reference")
+    return np.asarray(mv)[i], np.asarray(r)[j]
+
+
+def _print_pslut(pslut, missions, results, errors, finals, extra):
+    """The table's counts, the state family's own step beside it (not gated), and the missions that
+    are not pslut missions (not misses)."""
+    table, family = extra.get(PSLUT, {}), extra.get(FAMILY, {})
+    s = pslut.trap_set
+    print()
+    print(f"Phase-space table (pslut) on the {s} set: {repo.repo_path(pslut.table)}, duties of "
+          f"{repo.repo_path(pslut.duties)}; {len(pslut.members)} missions in 10-minute steps at T0")
+    if table:
+        print(f"pslut: {table.get('computed', 0)} grid states computed by this run, {table.get('states', 0)} in "
+              f"the table; {table['cpu_s']:.1f} s CPU")
+    if family:
+        print(f"ps: the state family's own step for the same missions, {family['cpu_s']:.1f} s CPU")
+    print("State family's own step, no table (ps): the abstraction's error without interpolation, "
+          "not gated")
+    print(f"{'mission':30s} {'points':>6s} {'RMS [%]':>8s} {'under [%]':>9s} {'ref [mV]':>9s} "
+          f"{'PS [mV]':>9s} {f'>{MV_LIMIT:g} mV':>6s} {'worst [mV]':>10s}")
+    for m in pslut.members:
+        key, rkey = (m.name, FAMILY, s), (m.name, "trap", s)
+        if key not in results or rkey not in results:
+            print(f"{m.name:30s} run failed: {errors.get(key) or errors.get(rkey)}")
+            continue
+        try:
+            mv, r = _paired(results[key], results[rkey], FAMILY)
+            fig, chk = figures(mv, r), mv_check(mv, r)
+        except ValueError as e:
+            errors[key] = f"comparison against the reference: {e}"
+            print(f"{m.name:30s} comparison failed: {e}")
+            continue
+        finals[key] = float(mv[-1])
+        print(f"{m.name:30s} {fig.n:6d} {_fmt(fig.rms_pct):>8s} {_fmt(fig.under_pct, 1):>9s} {r[-1]:9.3f} "
+              f"{mv[-1]:9.3f} {chk.beyond:6d} {chk.worst_mV:10.3f}")
+    for m in missions:
+        if m.name in pslut.skipped:
+            print(f"not a pslut mission: {m.name}: {pslut.skipped[m.name]}")
 
 
 def _traps_paths(arg):
@@ -509,6 +679,7 @@ def cmd_compare(args):
         raise OptionError("--ref", f"unknown reference {ref!r} (the one reference is trap, the "
                                    "switching-trap model)")
     methods = _parse_methods(args.method)
+    cet = [x for x in methods if x in METHODS]
     doc = load_doc_tables(args.tables if args.tables else DEFAULT_TABLES)
     folder = (Path(args.missions_dir) if args.missions_dir
               else repo.default(repo.MISSIONS, "missions_dir", "missions folder"))
@@ -532,9 +703,13 @@ def cmd_compare(args):
             check_stress_voltage(m, loaded[name])
     show_sets = _labels(snames) != ["ours"]
     jobs = args.jobs if args.jobs and args.jobs > 0 else default_jobs()
+    pslut = plan_pslut(missions, sets, loaded) if PSLUT in methods else None
 
+    models = [f"CET map ({', '.join(cet)})"] if cet else []
+    if pslut is not None:
+        models.append(f"phase-space table (pslut) on the {pslut.trap_set} set")
     print(f"chardrift compare {folder}: {len(missions)} missions in {len(groups)} groups; "
-          f"reference: trap (switching-trap model, seed {args.seed}); CET map ({', '.join(methods)})")
+          f"reference: trap (switching-trap model, seed {args.seed}); {'; '.join(models)}")
     workers = f"{jobs} worker{'s' if jobs != 1 else ''}"
     if not show_sets:
         t = loaded[DEFAULT_SET]
@@ -549,15 +724,16 @@ def cmd_compare(args):
     print()
     sys.stdout.flush()
 
-    results, errors, stops = run_all(missions, methods, sets, args.seed, jobs)
+    results, errors, stops, extra = run_all(missions, cet, sets, args.seed, jobs, pslut)
 
     # per mission, method and set
     finals = {}
     rms_misses, mv_misses = [], []
     wset = max([3] + [len(s) for s in snames])
     set_col = (lambda s: f" {s:{wset}s}") if show_sets else (lambda s: "")
+    model_mv = "CET [mV]" if pslut is None else "model [mV]"
     hdr = (f"{'mission':30s} {'method':6s}{set_col('set')} {'points':>6s} {'<0.1mV':>6s} "
-           f"{'RMS [%]':>8s} {'under [%]':>9s} {'ref [mV]':>9s} {'CET [mV]':>9s} "
+           f"{'RMS [%]':>8s} {'under [%]':>9s} {'ref [mV]':>9s} {model_mv:>9s} "
            f"{f'>{MV_LIMIT:g} mV':>6s} {'worst [mV]':>10s}  {f'{RMS_LIMIT_PCT:g}% gate':8s} "
            f"{f'{MV_LIMIT:g} mV':4s}")
     print("Per mission and method (report points)" + (", each trap set" if show_sets else ""))
@@ -567,56 +743,66 @@ def cmd_compare(args):
             rkey = (m.name, "trap", s)
             if rkey in results and len(results[rkey][0]):
                 finals[rkey] = float(results[rkey][0][-1])
-        for x in methods:
-            for s in snames:
-                key = (m.name, x, s)
-                rkey = (m.name, "trap", s)
-                head = f"{m.name:30s} {x:6s}{set_col(s)}"
-                if key in stops:
-                    print(f"{head} stopped (listed as a miss): {stops[key]}")
-                    continue
-                if key not in results or rkey not in results:
-                    why = errors.get(key) or errors.get(rkey)
-                    print(f"{head} run failed: {why}")
-                    continue
-                mv, r = results[key][0], results[rkey][0]
-                try:
-                    fig = figures(mv, r)
-                    chk = mv_check(mv, r)
-                except ValueError as e:  # nothing to judge is a failed comparison, never a pass
-                    errors[key] = f"comparison against the reference: {e}"
-                    print(f"{head} comparison failed: {e}")
-                    continue
-                finals[key] = float(mv[-1])
-                ok_rms = rms_passes(fig)
-                ok_mv = chk.beyond == 0
-                why = f"  {NO_POINT}" if fig.used == 0 else ""
-                print(f"{head} {fig.n:6d} {fig.below:6d} {_fmt(fig.rms_pct):>8s} "
-                      f"{_fmt(fig.under_pct, 1):>9s} {r[-1]:9.3f} {mv[-1]:9.3f} {chk.beyond:6d} "
-                      f"{chk.worst_mV:10.3f}  {'pass' if ok_rms else 'MISS':8s} "
-                      f"{'pass' if ok_mv else 'MISS'}{why}")
-                if not ok_rms:
-                    rms_misses.append(rms_miss_line(m.name, x, fig, trap_set=s))
-                if not ok_mv:
-                    mv_misses.append(mv_miss_line(m.name, x, chk, trap_set=s))
+        runs = [(x, s) for x in cet for s in snames]
+        if pslut is not None and m in pslut.members:
+            runs.append((PSLUT, pslut.trap_set))
+        for x, s in runs:
+            key = (m.name, x, s)
+            rkey = (m.name, "trap", s)
+            head = f"{m.name:30s} {x:6s}{set_col(s)}"
+            if key in stops:
+                print(f"{head} stopped (listed as a miss): {stops[key]}")
+                continue
+            if key not in results or rkey not in results:
+                why = errors.get(key) or errors.get(rkey)
+                print(f"{head} run failed: {why}")
+                continue
+            try:
+                mv, r = _paired(results[key], results[rkey], x)
+                fig = figures(mv, r)
+                chk = mv_check(mv, r)
+            except ValueError as e:  # nothing to judge is a failed comparison, never a pass
+                errors[key] = f"comparison against the reference: {e}"
+                print(f"{head} comparison failed: {e}")
+                continue
+            finals[key] = float(mv[-1])
+            ok_rms = rms_passes(fig)
+            ok_mv = chk.beyond == 0
+            why = f"  {NO_POINT}" if fig.used == 0 else ""
+            clamped = extra.get(PSLUT, {}).get("clamped", {}).get(m.name, 0) if x == PSLUT else 0
+            why += f"  ({clamped} steps used clamped states)" if clamped else ""
+            print(f"{head} {fig.n:6d} {fig.below:6d} {_fmt(fig.rms_pct):>8s} "
+                  f"{_fmt(fig.under_pct, 1):>9s} {r[-1]:9.3f} {mv[-1]:9.3f} {chk.beyond:6d} "
+                  f"{chk.worst_mV:10.3f}  {'pass' if ok_rms else 'MISS':8s} "
+                  f"{'pass' if ok_mv else 'MISS'}{why}")
+            if not ok_rms:
+                rms_misses.append(rms_miss_line(m.name, x, fig, trap_set=s))
+            if not ok_mv:
+                mv_misses.append(mv_miss_line(m.name, x, chk, trap_set=s))
+    if pslut is not None:
+        _print_pslut(pslut, missions, results, errors, finals, extra)
     for m in missions:
         if extrapolated(m):
             print(f"note for {m.name}: {EXTRAPOLATION_NOTE}")
     print()
 
     group_misses = []
+    table_methods = cet + ([FAMILY, PSLUT] if pslut is not None else [])
     for g in sorted(groups):
         members = groups[g]
-        table = _group_table_7_1 if g in TABLE_7_1_GROUPS else _group_table_5
-        lines, misses = table(g, members, methods, snames, finals, doc, stops)
+        if g in TABLE_7_1_GROUPS:
+            lines, misses = _group_table_7_1(g, members, table_methods, snames, finals, doc, stops,
+                                             pslut.trap_set if pslut is not None else None)
+        else:
+            lines, misses = _group_table_5(g, members, cet, snames, finals, doc, stops)
         group_misses += misses
         print("\n".join(lines))
         print()
 
     rms_misses += group_misses
     stop_misses = [stop_miss_line(m.name, x, stops[(m.name, x, s)], trap_set=s)
-                   for m in missions for x in methods for s in snames if (m.name, x, s) in stops]
-    n_runs = len(missions) * (1 + len(methods)) * len(sets)
+                   for m in missions for x in cet for s in snames if (m.name, x, s) in stops]
+    n_runs = len(missions) * (1 + len(cet)) * len(sets) + (2 * len(pslut.members) if pslut is not None else 0)
     stopped = f", {len(stops)} stopped (perm: a target beyond reach)" if stops else ""
     print(f"runs: {n_runs - len(errors) - len(stops)} of {n_runs} done{stopped}; "
           f"{len(rms_misses)} misses of the {RMS_LIMIT_PCT:g} % gate and {len(mv_misses)} of the "

@@ -17,6 +17,10 @@ class InputError(Exception):
         where = f"{self.file}:{self.line}" if self.line else self.file
         super().__init__(f"{where}: {field}: {message}")
 
+    def __reduce__(self):
+        # a worker process sends its error back by pickle
+        return (self.__class__, (self.file, self.line, self.field, self.message))
+
 
 class OptionError(InputError):
     """A bad command-line value: names the option (`--age`) or the argument (`mission`), not a
@@ -26,6 +30,9 @@ class OptionError(InputError):
         super().__init__("command line", 0, option, message)
         self.option = option
         self.args = (str(self),)
+
+    def __reduce__(self):
+        return (self.__class__, (self.option, self.message))
 
     def __str__(self):
         kind = "option" if self.option.startswith("-") else "argument"

@@ -1,14 +1,16 @@
 """The process kit as read at run time: model section of a corner, cell Liberty header, grids and limits.
 
 Nothing here is copied into the repository: every value is read from $PDK_ROOT when a run starts.
+Two kits are known (sky130 and sg13g2); `select` or `using` picks the one every function reads.
 """
 
+import contextlib
 import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import InputError
+from .errors import InputError, OptionError
 
 KIT_LIB_NAME = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_CORNER = "tt_025C_1v80"
@@ -18,46 +20,138 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")     # the corners cha
 @dataclass(frozen=True)
 class Corner:
     name: str          # tt_025C_1v80
-    process: str       # the section of the combined model file: tt, ss, ff
+    process: str       # the section of the kit's model file: tt, ss, ff (mos_tt at sg13g2)
     vdd: float
     temp_c: float
 
 
+@dataclass(frozen=True)
+class Kit:
+    """What differs between the kits: folders, corners, devices and the sense of delvto.
+
+    dvt_sign is the sign of the dvt that raises a PMOS's |Vth|: BSIM4 adds delvto to the signed
+    vth0 (-1), PSP's delvto has the opposite sense on a PMOS (+1). bracket holds the calibration's
+    dvt bracket in units of dVth/1000, signed.
+    """
+    name: str
+    pdk: str                # folder under $PDK_ROOT
+    model_file: str         # inside the kit folder
+    typical: str
+    corners: tuple
+    processes: dict         # first word of a corner name -> section of the model file
+    liberty: str            # the cell Liberty of a corner, inside the kit folder
+    conditions: str         # operating_conditions that names the corner in that Liberty ("" for sky130)
+    device_file: str        # include of a section that holds the kit's device subcircuits
+    model: str              # bsim4 or psp
+    kit_pmos: str
+    kit_nmos: str
+    pmos: str               # the derived devices
+    nmos: str
+    dvt_sign: float
+    bracket: tuple
+    calib_vds: float        # |Vds| of the calibration's constant-current threshold
+    size_unit: str          # suffix of w and l in cell netlists ("" for um as plain numbers)
+    instance_params: frozenset
+    devices_name: str       # file of the derived devices under build/models
+    traps: str              # default trap set, inside the repository
+    out_folder: str         # views go to <out>/<out_folder>
+    init: str = ""          # the kit's own ngspice init, whose osdi lines the decks follow
+
+
+KITS = {
+    "sky130": Kit(
+        name="sky130", pdk="sky130A", model_file="libs.tech/combined/sky130.lib.spice",
+        typical=KIT_CORNER, corners=CORNERS, processes={"tt": "tt", "ss": "ss", "ff": "ff"},
+        liberty="libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib", conditions="",
+        device_file="models_fet.spice", model="bsim4",
+        kit_pmos="sky130_fd_pr__pfet_01v8_hvt", kit_nmos="sky130_fd_pr__nfet_01v8",
+        pmos="chardrift_pfet_01v8_hvt", nmos="chardrift_nfet_01v8",
+        dvt_sign=-1.0, bracket=(-0.95, -1.25), calib_vds=0.9, size_unit="",
+        instance_params=frozenset({"w", "l", "mult", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa",
+                                   "sb", "sd"}),
+        devices_name="chardrift_devices.spice", traps="tests/cases/traps_sky130_pfet.csv", out_folder=""),
+    "sg13g2": Kit(
+        name="sg13g2", pdk="ihp-sg13g2", model_file="libs.tech/ngspice/models/cornerMOSlv.lib",
+        typical="typ_1p20V_25C", corners=("typ_1p20V_25C",), processes={"typ": "mos_tt"},
+        liberty="libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib",
+        conditions="sg13g2_stdcell_{corner}",
+        device_file="sg13g2_moslv_mod.lib", model="psp",
+        kit_pmos="sg13_lv_pmos", kit_nmos="sg13_lv_nmos",
+        pmos="chardrift_sg13_lv_pmos", nmos="chardrift_sg13_lv_nmos",
+        dvt_sign=1.0, bracket=(0.9, 1.1), calib_vds=0.6, size_unit="u",
+        instance_params=frozenset({"w", "l", "ng", "m"}),
+        devices_name="chardrift_devices_sg13g2.spice", traps="tests/cases/traps_sg13g2_lv_pmos.csv",
+        out_folder="sg13g2", init="libs.tech/ngspice/.spiceinit"),
+}
+DEFAULT_KIT = "sky130"
+
+_active = [DEFAULT_KIT]
+
+
+def active():
+    return KITS[_active[0]]
+
+
+def select(name):
+    """Make `name` the kit every function reads; an unknown name is an option error (--kit)."""
+    if name not in KITS:
+        raise OptionError("--kit", f"{name!r} is not a kit chardrift knows; give one of {', '.join(KITS)}")
+    _active[0] = name
+    return KITS[name]
+
+
+@contextlib.contextmanager
+def using(name):
+    before = _active[0]
+    select(name)
+    try:
+        yield KITS[name]
+    finally:
+        _active[0] = before
+
+
 def pdk_root():
+    k = active()
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise InputError("$PDK_ROOT", 0, "PDK_ROOT", "not set; it must name the folder that holds sky130A")
-    pdk = os.environ.get("PDK", "sky130A")
+        raise InputError("$PDK_ROOT", 0, "PDK_ROOT", f"not set; it must name the folder that holds {k.pdk}")
+    pdk = os.environ.get("PDK", "sky130A") if k.name == "sky130" else k.pdk
     base = Path(root) / pdk
-    if not (base / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
-        raise InputError(str(base), 0, "PDK_ROOT/PDK",
-                         "no sky130 kit here (libs.tech/combined/sky130.lib.spice missing)")
+    if not (base / k.model_file).is_file():
+        what = "PDK_ROOT/PDK" if k.name == "sky130" else "PDK_ROOT"
+        raise InputError(str(base), 0, what, f"no {k.name} kit here ({k.model_file} missing)")
     return base
 
 
-def combined_lib():
-    return pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+def model_file():
+    return pdk_root() / active().model_file
 
 
-def kit_liberty(corner=KIT_CORNER):
-    p = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
+def kit_liberty(corner=None):
+    k = active()
+    p = pdk_root() / k.liberty.format(corner=corner or k.typical)
     if not p.is_file():
         raise InputError(str(p), 0, "kit Liberty", "missing")
     return p
 
 
-CORNER_OPTIONS = ("kit",) + CORNERS      # what --corner accepts; kit is the kit's typical corner
+SKY130_TYPICAL = Corner(KIT_CORNER, "tt", 1.8, 25.0)
+
+
+def corner_options():
+    """What --corner accepts with the selected kit; kit is the kit's typical corner."""
+    return ("kit",) + active().corners
 
 
 def corner(name):
     """A corner that chardrift characterises, with the supply and temperature of the kit's own Liberty of
     that corner (nom_voltage, nom_temperature) and the model section its name begins with."""
-    from .errors import OptionError
+    k = active()
     if name == "kit":
-        name = KIT_CORNER
-    if name not in CORNERS:
-        raise OptionError("--corner", f"{name!r} is not a corner chardrift characterises; give one of "
-                                      f"{', '.join(CORNER_OPTIONS)}")
+        name = k.typical
+    if name not in k.corners:
+        raise OptionError("--corner", f"{name!r} is not a corner chardrift characterises with the kit "
+                                      f"{k.name}; give one of {', '.join(corner_options())}")
     path = kit_liberty(name)
     head = _text(path)[:_text(path).find("cell (")]
     values = {}
@@ -66,26 +160,39 @@ def corner(name):
         if not m:
             raise InputError(path, 0, key, "missing from the kit Liberty header")
         values[key] = float(m.group(1))
-    m = re.search(r'default_operating_conditions\s*:\s*"?([\w.]+)"?\s*;', head)
-    if not m or m.group(1) != name:
-        raise InputError(path, 0, "default_operating_conditions", f"not {name}")
-    return Corner(name, name.split("_")[0], values["nom_voltage"], values["nom_temperature"])
+    if k.conditions:
+        # this kit names no default_operating_conditions: its one group must carry the corner's name
+        want = k.conditions.format(corner=name)
+        m = re.search(r'^\s*operating_conditions\s*\(\s*"?([\w.]+)"?\s*\)', head, re.M)
+        if not m or m.group(1) != want:
+            raise InputError(path, 0, "operating_conditions", f"not {want}")
+    else:
+        m = re.search(r'default_operating_conditions\s*:\s*"?([\w.]+)"?\s*;', head)
+        if not m or m.group(1) != name:
+            raise InputError(path, 0, "default_operating_conditions", f"not {name}")
+    return Corner(name, k.processes[name.split("_")[0]], values["nom_voltage"], values["nom_temperature"])
+
+
+def typical_corner():
+    """The kit's typical corner; sky130's is fixed, as chardrift has always run it."""
+    k = active()
+    return SKY130_TYPICAL if k.name == "sky130" else corner(k.typical)
 
 
 def model_section(process="tt", path=None):
-    """The `.param` lines and absolute include paths of `.lib <process>` in the combined file.
+    """The `.param` lines and absolute include paths of `.lib <process>` in the kit's model file.
 
     Inside the section only `.param`, `.include`, comments and blank lines are expected; any other
     line fails with file and line (so nothing the models need is dropped).
     """
-    path = Path(path) if path else combined_lib()
+    path = Path(path) if path else model_file()
     params, includes, inside, found, low, n = [], [], False, False, "", 0
     with open(path) as fh:
         for n, raw in enumerate(fh, 1):
             line = raw.strip()
             low = line.lower()
             if not inside:
-                if re.fullmatch(r"\.lib\s+" + re.escape(process), low):
+                if re.fullmatch(r"\.lib\s+" + re.escape(process.lower()), low):
                     inside = found = True
                 continue
             if low.startswith(".endl"):
@@ -114,10 +221,35 @@ def model_section(process="tt", path=None):
     return params, includes
 
 
+def osdi_files(path=None):
+    """The OSDI libraries that the kit's own ngspice init loads, with $PDK_ROOT and $PDK put in."""
+    k = active()
+    base = pdk_root()
+    path = Path(path) if path else base / k.init
+    if not path.is_file():
+        raise InputError(str(path), 0, "osdi", "the kit's ngspice init is missing")
+    out = []
+    for n, raw in enumerate(path.read_text().splitlines(), 1):
+        m = re.match(r"\s*osdi\s+(.+?)\s*$", raw)
+        if not m:
+            continue
+        name = m.group(1).strip("'\"").replace("$PDK_ROOT", str(base.parent)).replace("$PDK", k.pdk)
+        if not Path(name).is_file():
+            raise InputError(str(path), n, "osdi", f"{name} missing")
+        out.append(Path(name))
+    if not out:
+        raise InputError(str(path), 0, "osdi", "no osdi line; the PSP models cannot be loaded")
+    return out
+
+
 def model_lines(process="tt"):
-    """SPICE lines that load the corner's models, as every deck includes them."""
+    """SPICE lines that load the corner's models, as every deck includes them. A PSP kit first loads
+    its OSDI libraries with pre_osdi, which must run before the netlist is read."""
     params, includes = model_section(process)
-    return params + [f'.include "{p}"' for p in includes]
+    lines = []
+    if active().init:
+        lines += [".control"] + [f"pre_osdi {p}" for p in osdi_files()] + [".endc"]
+    return lines + params + [f'.include "{p}"' for p in includes]
 
 
 # ---- the kit's cell Liberty: header values and index grids ----------------------------------
@@ -173,9 +305,11 @@ class Header(dict):
         return self.path, self.lines.get(key, 0)
 
 
-# Units the writer and the decks carry: times in ns, loads in pF, volts, leakage in nW (energies
-# are then pJ, V x pF). Any other unit is an input error, not a silent conversion.
-CARRIED_UNITS = {"time_unit": ('"1ns"',), "voltage_unit": ('"1V"',), "leakage_power_unit": ('"1nW"',)}
+# Units the writer and the decks carry: times in ns, loads in pF, volts (energies are then pJ,
+# V x pF). Any other unit is an input error, not a silent conversion. Leakage is written in the
+# kit's own unit, nW (sky130) or pW (sg13g2), converted from watts by LEAKAGE_UNITS.
+CARRIED_UNITS = {"time_unit": ('"1ns"',), "voltage_unit": ('"1V"',), "leakage_power_unit": ('"1nW"', '"1pW"')}
+LEAKAGE_UNITS = {'"1nW"': 1e9, '"1pW"': 1e12}
 
 
 @dataclass(frozen=True)
@@ -197,6 +331,8 @@ class Levels:
     slew_lower_fall: float
     slew_upper_fall: float
     derate: float
+    leakage_per_watt: float = 1e9      # leakage in the header's unit: watts x this
+
 
     def ramp(self, slew, edge):
         """Rail-to-rail time of an input ramp of table slew `slew` on an edge."""
@@ -218,7 +354,7 @@ def levels(header):
     """The measurement levels of a header; a unit or level the writer cannot carry is an input error."""
     for key, ok in CARRIED_UNITS.items():
         if header[key].replace(" ", "") not in ok:
-            raise InputError(*header.where(key), key, f"{header[key]}: the writer carries only {ok[0]}")
+            raise InputError(*header.where(key), key, f"{header[key]}: the writer carries only {' or '.join(ok)}")
     cap = [x.strip().strip('"').lower() for x in header["capacitive_load_unit"].split(",")]
     if len(cap) != 2 or cap[1] != "pf" or _number(header, "capacitive_load_unit", cap[0]) != 1.0:
         raise InputError(*header.where("capacitive_load_unit"), "capacitive_load_unit",
@@ -241,7 +377,8 @@ def levels(header):
     return Levels(pct["input_threshold_pct_rise"], pct["input_threshold_pct_fall"],
                   pct["output_threshold_pct_rise"], pct["output_threshold_pct_fall"],
                   pct["slew_lower_threshold_pct_rise"], pct["slew_upper_threshold_pct_rise"],
-                  pct["slew_lower_threshold_pct_fall"], pct["slew_upper_threshold_pct_fall"], derate)
+                  pct["slew_lower_threshold_pct_fall"], pct["slew_upper_threshold_pct_fall"], derate,
+                  LEAKAGE_UNITS[header["leakage_power_unit"].replace(" ", "")])
 
 
 def _number(header, key, text):
@@ -258,16 +395,21 @@ def _floats(s):
     return [float(x) for x in s.replace('"', "").split(",") if x.strip()]
 
 
+def _cell_head(text, cell):
+    """The opening `cell (name) {` of a cell, its name quoted (sky130) or not (sg13g2)."""
+    return re.search(r'\bcell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
+
+
 def kit_grid(cell, path=None):
     """(index_1 slews in ns, index_2 loads in pF) of the kit cell's first cell_rise table."""
     path = path or kit_liberty()
     text = _text(path)
-    start = text.find(f'cell ("{cell}")')
-    if start < 0:
+    head = _cell_head(text, cell)
+    if head is None:
         raise InputError(path, 0, cell, "no such cell in the kit Liberty (cells.yaml grid)")
-    nxt = text.find("\n    cell (", start + 10)
-    block = text[start: nxt if nxt > 0 else len(text)]
-    m = re.search(r'cell_rise\s*\("[^"]*"\)\s*\{\s*index_1\("([^"]*)"\);\s*index_2\("([^"]*)"\);', block)
+    block = text[head.start():_closing(text, head.end() - 1, path, cell)]
+    m = re.search(r'cell_rise\s*\(\s*"?[^")]*"?\s*\)\s*\{\s*index_1\s*\(\s*"([^"]*)"\s*\)\s*;'
+                  r'\s*index_2\s*\(\s*"([^"]*)"\s*\)\s*;', block)
     if not m:
         raise InputError(path, 0, cell, "no cell_rise table with index_1 and index_2")
     return _floats(m.group(1)), _floats(m.group(2))
@@ -346,7 +488,7 @@ def kit_max_capacitance(cell, pin, path=None):
     output (an own cell takes the grid of a kit cell whose pins may be named otherwise)."""
     path = path or kit_liberty()
     text = _text(path)
-    m = re.search(r'cell\s*\(\s*"' + re.escape(cell) + r'"\s*\)\s*\{', text)
+    m = _cell_head(text, cell)
     if not m:
         raise InputError(path, 0, cell, "no such cell in the kit Liberty (cells.yaml grid)")
     end = _closing(text, m.end() - 1, path, cell) - 1

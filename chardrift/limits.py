@@ -16,10 +16,10 @@ def extrapolated(mission):
     return any(p.temperature_K > MODEL_LIMIT_K for p in mission.phases)
 
 
-def stress_note(stress_voltage_V, vdd):
-    """The note of an aged view whose corner supply differs from the mission's stress voltage; None
-    where they agree."""
-    stress = abs(stress_voltage_V)
+def stress_note(traps_voltage_V, vdd):
+    """The note of an aged view whose corner supply differs from the trap set's stress voltage
+    (`TrapSet.stress_voltage_V`); None where they agree."""
+    stress = abs(traps_voltage_V)
     if abs(vdd - stress) <= 1e-9:
         return None
     verb = "overstate" if vdd < stress else "understate"

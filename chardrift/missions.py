@@ -2,7 +2,6 @@
 
     name: hot_cycle
     group: short_300_400K            # compare tables gather missions by group
-    stress_voltage_V: -1.8           # must equal the trap set's; recorded, not scaled
     age: 1d                          # optional: the mission's length (default: one pass)
     phases:                          # repeated in order until the age
       - {temperature_K: 300, frequency_Hz: 1, duty: 0.9, duration: 1min}
@@ -12,6 +11,10 @@ Durations carry a unit: s, min, h, d, w, mo (30 d), y (365 d); a bare number is 
 A phase is a whole number of periods of its frequency (relative tolerance 1e-9). Each period
 starts with its stress part (duty times the period, PMOS gate low), then recovers. The duty runs
 from 0 (recovery only) to 1 (DC stress), both ends included, as `--duty` takes it.
+
+A mission names no stress voltage: the trap set carries it, so one mission runs with the trap
+set of either kit. A file may still give `stress_voltage_V`, and then it must equal the trap set's
+(check_stress_voltage), because the trap set is not scaled to another voltage.
 
 Age rule: the phases repeat in order until the age; if the age falls inside a phase, that phase
 is cut at the age, and the cut must be a whole number of its periods.
@@ -47,7 +50,7 @@ UNITS = {"s": 1.0, "min": 60.0, "h": 3600.0, "d": 86400.0, "w": 7 * 86400.0,
 _DURATION = re.compile(r"^\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*([a-z]+)\s*$")
 
 MISSION_KEYS = ("name", "group", "stress_voltage_V", "phases", "age")
-REQUIRED_KEYS = ("name", "group", "stress_voltage_V", "phases")
+REQUIRED_KEYS = ("name", "group", "phases")
 PHASE_KEYS = ("temperature_K", "frequency_Hz", "duty", "duration")
 _NAME = re.compile(r"^[A-Za-z0-9_.-]+$")
 
@@ -191,7 +194,7 @@ class _Table:
 class Mission:
     name: str
     group: str
-    stress_voltage_V: float
+    stress_voltage_V: float | None  # None: the trap set's
     phases: Phases  # a tuple of Phase is taken too
     age_s: float | None  # None: one pass of the phases
     path: str
@@ -516,7 +519,9 @@ def load_mission(path):
         lines = {key: _line(knode) for key, (knode, _) in items.items()}
         name = _text(loader, items["name"][1], path, "name")
         group = _text(loader, items["group"][1], path, "group")
-        volt = _number(loader, items["stress_voltage_V"][1], path, "stress_voltage_V")
+        volt = None
+        if "stress_voltage_V" in items:
+            volt = _number(loader, items["stress_voltage_V"][1], path, "stress_voltage_V")
 
         # a list that an alias or an anchored root brought in whole
         pnode = items["phases"][1]
@@ -669,7 +674,10 @@ def total_periods(mission, age_s=None):
 
 
 def check_stress_voltage(mission, traps):
-    """The mission's stress voltage must equal the trap set's: the trap set is not scaled."""
+    """A stress voltage that the mission still names must equal the trap set's: the trap set is not
+    scaled. A mission without one takes the trap set's."""
+    if mission.stress_voltage_V is None:
+        return
     if abs(mission.stress_voltage_V - traps.stress_voltage_V) > 1e-9 * max(1.0, abs(traps.stress_voltage_V)):
         raise InputError(mission.path, mission.lines.get("stress_voltage_V", 0), "stress_voltage_V",
                          f"{mission.stress_voltage_V:g} V differs from the trap set's "

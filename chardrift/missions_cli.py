@@ -16,18 +16,20 @@ from .fileio import write_atomic
 from .missions import (age_text, check_stress_voltage, load_mission, parse_duration, total_periods, with_age,
                        with_duty)
 from .reference import FINE_LIMIT, last_stress_point, trap_trace
-from .repo import mission_path
+from .repo import mission_path, repo_path
 from .cetmap import BINS_PER_DECADE, T_MAX_S, T_MIN_S
 from .traps import default_traps_path, load_traps
 from .transform import cet_trace, mean_energies
 
-METHODS = ("trap", "ea", "perm")
+METHODS = ("trap", "ea", "perm", "pslut")
 METHOD_TEXT = {
     "trap": " (switching-trap reference)",
     "ea": " (CET map; activation-energy transformation: one map at T0, times scaled by the "
           "mean activation energies)",
     "perm": " (CET map; permanent-shift transformation: one map per phase temperature, "
             "equal dVth_perm at each change)",
+    "pslut": " (phase-space table at T0: 10-minute steps, each interpolated between the table's grid "
+             "states and duties)",
 }
 DUTY_CHARS = 32
 ROWS_PER_BLOCK = 65536
@@ -51,18 +53,22 @@ def trace_name(mission_name, method, duty=None):
     return f"{mission_name}_{method}" + ("" if duty is None else f"_d{duty_text(duty)}") + ".csv"
 
 
-def render(mission, traps, trace, method, seed, duty=None):
+def render(mission, traps, trace, method, seed, duty=None, table=None):
     age = mission.age_s if mission.age_s is not None else mission.cycle_s
     n = total_periods(mission)
     points = ("the end of every stress half and every recovery half" if n <= FINE_LIMIT else
               "the end of the stress half and of the recovery half of each phase instance's "
               "last period")
+    if method == "pslut":
+        points = "the end of every 10-minute step"
     lines = [
         f"# chardrift mission {mission.name} (group {mission.group}, file {mission.path})",
         f"# method: {method}" + METHOD_TEXT[method],
         f"# trap set: {traps.path} ({len(traps)} traps, T0 {traps.T0:g} K, "
         f"stress voltage {traps.stress_voltage_V:g} V)",
-        f"# seed: {seed}" + ("" if method == "trap" else " (not used: the CET map is deterministic)"),
+        f"# seed: {seed}" + ("" if method == "trap" else
+                             " (not used: the phase-space table is deterministic)" if method == "pslut" else
+                             " (not used: the CET map is deterministic)"),
         f"# age: {age:.12g} s ({age_text(age)}"
         + (", one pass of the phases)" if mission.age_s is None else ")"),
         f"# report points: {points} ({n} periods)",
@@ -70,7 +76,9 @@ def render(mission, traps, trace, method, seed, duty=None):
     if duty is not None:
         lines.append(f"# duty: every phase's duty replaced by {duty_text(duty)} (--duty), as an aged view takes it "
                      "for a PMOS of that stress duty")
-    if method != "trap":
+    if table is not None:
+        lines += pslut_lines(*table)
+    elif method != "trap":
         ea_c, ea_e = mean_energies(traps)
         lines.append(f"# CET map: {BINS_PER_DECADE} bins a decade in log tau_c and log tau_e, "
                      f"{T_MIN_S:g} s to {T_MAX_S:g} s, permanent and recoverable traps in separate bins"
@@ -88,6 +96,17 @@ def render(mission, traps, trace, method, seed, duty=None):
             zip(trace.time_s[part], trace.phase[part], trace.temperature_K[part], trace.stress[part],
                 trace.dvth_mV[part])))
     return "".join(blocks)
+
+
+def pslut_lines(table, family, stepper):
+    duties = " ".join(f"{100 * d:.2f}" for d in table.duties)
+    return [
+        f"# table: {repo_path(table.path)} ({table.computed} of {table.clamp.size} grid states computed, "
+        f"{stepper.computed} of them by this run), on the CET map at T0 with {family.bins_per_decade} bins a "
+        f"decade ({len(family)} bins)",
+        f"# table duties (%): {duties}, from {table.meta['duties_file']}; duty 0 exact in the state family",
+        f"# clamped: {stepper.clamped} steps used a grid state or entry beyond the state family's reach",
+    ]
 
 
 def cmd_mission(args):
@@ -110,6 +129,10 @@ def cmd_mission(args):
     traps = load_traps(args.traps if args.traps else default_traps_path())
     check_stress_voltage(mission, traps)
 
+    if method == "pslut":
+        return _mission_pslut(args, mission, traps, out, duty)
+    if getattr(args, "table", None) is not None:
+        raise OptionError("--table", "the table is read by --method pslut only")
     if method == "trap":
         trace = trap_trace(traps, mission, seed=args.seed)
     else:
@@ -120,4 +143,28 @@ def cmd_mission(args):
     print(f"dVth {trace.dvth_mV[peak]:.3f} mV at the end of the last stress half ({trace.time_s[peak]:.12g} s), "
           "the shift an aged view takes")
     print(f"dVth {trace.dvth_mV[-1]:.3f} mV at the age ({trace.time_s[-1]:.12g} s)")
+    return 0
+
+
+def _mission_pslut(args, mission, traps, out, duty):
+    from .fileio import check_folder
+    from .pslut import Family, Table, table_path, table_trace
+
+    family = Family(traps)
+    given = getattr(args, "table", None)
+    path = Path(given) if given is not None else table_path("build", family.trap_set)
+    duties = Path(args.out) / "pslut" / "duties.txt"
+    table = Table.open(path, family, duties, f"chardrift mission {mission.name} --method pslut")
+    check_folder(path.parent, "--table")
+    trace, stepper = table_trace(family, mission, table)
+    if table.added:
+        table.save(family)
+    write_atomic(out, render(mission, traps, trace, "pslut", args.seed, duty, (table, family, stepper)))
+    print(f"wrote {out}: {len(trace.time_s)} points")
+    if table.added:
+        print(f"table {path}: {stepper.computed} grid states computed and written back")
+    if stepper.clamped:
+        print(f"{stepper.clamped} steps used a grid state or entry beyond the state family's reach")
+    print(f"dVth {trace.dvth_mV[-1]:.3f} mV at the age ({trace.time_s[-1]:.12g} s), the end of the last "
+          "10-minute step (the table gives no point inside a step)")
     return 0

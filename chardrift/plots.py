@@ -24,6 +24,7 @@ from .errors import InputError, RunFailed
 from .fileio import read_input, write_atomic
 from .limits import EXTRAPOLATION_NOTE, extrapolated
 from .repo import repo_path
+from .sheet import kit_cells
 
 AGES = ("1h", "1d", "1w", "1mo", "1y")
 METHODS = ("trap", "ea", "perm")
@@ -87,8 +88,9 @@ def library_aging(lib):
             seed = int(seed_text)
         except ValueError:
             raise InputError(lib, traps_line, "seed", f"{seed_text!r} is not an integer") from None
-        if corner_text not in kit.CORNERS:
-            raise InputError(lib, traps_line, "corner", f"{corner_text} is not a corner chardrift characterises")
+        if corner_text not in kit.active().corners:
+            raise InputError(lib, traps_line, "corner", f"{corner_text} is not a corner chardrift characterises "
+                             f"with the kit {kit.active().name}")
         corner = corner_text
         # a relative trap set is named from the repository's root
         traps_path = Path(traps_text)
@@ -115,9 +117,10 @@ def library_aging(lib):
             raise InputError(lib, 1, "header", "names neither an aged view ('aged view ...: mission ...') "
                              "nor a fresh one ('fresh view at ...')")
         corner = fresh.group(1)
-        if corner not in kit.CORNERS:
-            raise InputError(lib, line, "corner", f"{corner} is not a corner chardrift characterises")
-        method, seed, traps_path = "", reference.DEFAULT_SEED, repo.TRAPS
+        if corner not in kit.active().corners:
+            raise InputError(lib, line, "corner", f"{corner} is not a corner chardrift characterises "
+                             f"with the kit {kit.active().name}")
+        method, seed, traps_path = "", reference.DEFAULT_SEED, repo.ROOT / kit.active().traps
         mission = missions.load_mission(repo.MISSIONS / f"{FRESH_MISSION}.yaml")
         notes = [f"the library is fresh and names no mission, so the repository's {FRESH_MISSION} "
                  f"({repo_path(repo.MISSIONS / (FRESH_MISSION + '.yaml'))}), the default trap set "
@@ -817,7 +820,7 @@ def write_plots(lib, folder, build="build", jobs=None, lib_cells=None, only=None
     ages_s = [missions.parse_duration(a) for a in ages]
     for age, seconds in zip(ages, ages_s):
         missions.schedule(mission, seconds, field=f"plot age {age}")
-    cells = {c.name: c for c in cellmod.load_cells(cells_dir or repo.CELLS, [c.name for c in lib_cells])}
+    cells = {c.name: c for c in cellmod.load_cells(cells_dir or kit_cells(), [c.name for c in lib_cells])}
     plans = [cell_plan(lib, c, cells[c.name]) for c in lib_cells]
     cell_list = [p.cell for p in plans]
 

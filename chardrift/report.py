@@ -1,9 +1,13 @@
 """The aged view's report (Markdown) and the note of a withheld CET-driven view."""
 
+from . import kit
 from .liberty import RATIO_FLOOR_NS, derate_worst
 from .limits import EXTRAPOLATION_NOTE, MV_LIMIT, extrapolated
 from .missions import age_text
 from .repo import repo_path
+
+# names of the twins of the kit's own cells, whose kit tables signoff's reference compares
+TWIN_PREFIX = {"sky130": "sky130_fd_sc_hd__", "sg13g2": "sg13g2_"}
 
 
 def _shift_table(shifts):
@@ -32,10 +36,10 @@ def report_md(view, mission, method, age_s, corner, traps, seed, shifts, hot, cp
     L = _head("Aged view", view, mission, method, age_s, traps, seed)
     L += [f"- corner: {corner.name} (process {corner.process}, {corner.vdd:g} V, {corner.temp_c:g} C)",
           "- dvt: calibrated per size and shift so that the constant-current threshold "
-          "(|Id| = 100 nA x W/L at |Vds| = 0.9 V) moves by dVth (chardrift.calib)",
+          f"(|Id| = 100 nA x W/L at |Vds| = {kit.active().calib_vds:g} V) moves by dVth (chardrift.calib)",
           "- stress duty: a PMOS is stressed in an input vector when Vgs (gate less the higher channel "
           "terminal) is at most -VDD/2 at that vector's `.op`, every input low with probability d"]
-    own = sorted({r.cell for r in shifts if not r.cell.startswith("sky130_fd_sc_hd__")})
+    own = sorted({r.cell for r in shifts if not r.cell.startswith(TWIN_PREFIX[kit.active().name])})
     if own:
         L.append("- kit tables: the own cells (" + ", ".join(own) + ") have no kit table; signoff's reference "
                  "compares the kit twins only")

@@ -11,10 +11,11 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import liberty, repo, verilog
+from . import kit, liberty, repo, verilog
 from .errors import InputError, OptionError, RunFailed
 from .netlist import design_ports, evaluate, library_functions, parse_netlist
-from .sheet import built_designs, reference_point, require_char_library, run_tool, sta_problems, tool
+from .sheet import (attribute_line, built_designs, library_kit, reference_point, require_char_library, run_tool,
+                    sta_problems, tool)
 
 PATH_LIMIT_NS = 0.001      # the simulated delay within 1 ps of the sum along its path, and of OpenSTA's arrival
 TOP = "adder8"
@@ -430,15 +431,29 @@ def report(rows):
 
 
 def cmd_check_sheet(args):
-    from . import spice, timedpaths
-    from .fileio import write_atomic
+    """Every check runs with the kit of the library's corner; a fresh library of another kit fails."""
     if not args.lib:
         raise OptionError("--lib", "check sheet needs the library whose sheet it checks")
+    require_char_library(args.lib)
+    chosen = library_kit(args.lib)
+    if args.fresh:
+        require_char_library(args.fresh)
+        other = library_kit(args.fresh)
+        if other.name != chosen.name:
+            raise InputError(args.fresh, attribute_line(args.fresh, "default_operating_conditions"),
+                             "default_operating_conditions",
+                             f"a corner of the kit {other.name}, but {args.lib} is of the kit {chosen.name}")
+    with kit.using(chosen.name):
+        return _check_sheet_command(args)
+
+
+def _check_sheet_command(args):
+    from . import spice, timedpaths
+    from .fileio import write_atomic
     cells_dir = args.cells_dir
 
     # the cell folder of the timed paths, checked before the Icarus runs
     for lib in filter(None, (args.lib, args.fresh)):
-        require_char_library(lib)
         timedpaths.netlist_cells(Path(lib), cells_dir)
 
     rows = check_sheet(args.lib, args.out)

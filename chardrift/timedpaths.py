@@ -11,7 +11,7 @@ from . import cells as cellmod
 from . import devices, kit, liberty, repo, spice
 from .decks import run_deck
 from .errors import InputError, RunFailed
-from .sheet import reference_point, run_tool, sta_problems, tool
+from .sheet import kit_cells, reference_point, run_tool, sta_problems, tool
 from .netlist import design_ports, evaluate, library_functions, parse_netlist
 from .verilog import same_function
 
@@ -242,9 +242,9 @@ def choose(instances, lib_outputs, inputs, paths, edge, count=PATH_COUNT):
 
 def netlist_cells(lib, cells_dir=None, lib_cells=None):
     """{name: cells.Cell} of every cell of a library, taken from the cell folder whose netlists the
-    path runs use (default cells/ of the package's repository). A cell the folder lacks, or one whose
-    pins or functions differ from the library's, fails before any run."""
-    folder = Path(cells_dir or repo.CELLS)
+    path runs use (default the selected kit's folder of the package's repository). A cell the folder
+    lacks, or one whose pins or functions differ from the library's, fails before any run."""
+    folder = Path(cells_dir or kit_cells())
     lib_cells = lib_cells if lib_cells is not None else liberty.read_cells(lib)
     cells = {c.name: c for c in cellmod.load_cells(folder, [c.name for c in lib_cells])}
     yaml_path = folder / "cells.yaml"
@@ -262,8 +262,8 @@ def netlist_cells(lib, cells_dir=None, lib_cells=None):
 def time_design(lib, folder, design, build, jobs, fresh=None, fresh_folder=None, cells_dir=None):
     """Each start edge's timed path of one design of a sheet: (rows of lib, rows of fresh or None). The
     fresh library times the aged library's path and vector, so the two differ only by the aging. Every
-    transistor-level run takes its cells' netlists from cells_dir (default cells/ of the package's
-    repository)."""
+    transistor-level run takes its cells' netlists from cells_dir (default the selected kit's folder of
+    the package's repository), and its models and devices from the selected kit."""
     lib_cells = liberty.read_cells(lib)
     lib_outputs = library_functions(lib_cells, lib)
     cells = netlist_cells(lib, cells_dir, lib_cells)

@@ -230,8 +230,8 @@ Fourth review: the phase-space table and SG13G2
 -----------------------------------------------
 
 These findings are on the next release. Each row stays "open" until the issue that builds its part
-lands; the part stands on signoff/pending as ``plan:pslut_table`` (P1, P2) or ``plan:sg13g2`` (P3,
-P4).
+lands. All five are built: P1, P2 and P5 with the duty study and the table at T0, P3 and P4 with
+the SG13G2 twins at typ_1p20V_25C.
 
 .. list-table::
    :header-rows: 1
@@ -241,23 +241,44 @@ P4).
      - test or run
      - result
    * - P1 the table's budget did not add up
-     - planned: the projection solves delta and R' by a secant or Newton iteration with a fixed count;
-       entries computed on demand and kept in ``build/pslut/<trap set>.npz``; ``chardrift pslut build``
-       fills the grid, and both paths give the same entry; the full build's CPU time in doc/bench.md
-     - open (``plan:pslut_table``)
+     - ``chardrift.pslut``: the projection finds R' by Newton steps on the curve of members with shift
+       D', an Illinois secant or a bisection inside a bracket, with a fixed cap of 100 iterations (mean
+       about 12), no nested bisection; entries computed on demand and kept in
+       ``build/pslut/<trap set>.npz``; ``chardrift pslut build`` fills the grid;
+       tests/test_pslut_table.py::test_on_demand_and_the_build_give_the_same_entries
+     - pass: 1.13 ms of CPU an entry, 601 s for the 532,224 entries of the full T0 grid on the CET map
+       at 2 bins a decade (goal 2 ms and 15 minutes); compare's table stage 61 s of CPU (goal
+       2 minutes) (runs: ``chardrift pslut build --jobs 2`` and ``chardrift compare ... --method
+       ea,perm,pslut``, working tree of 2026-12-20; doc/bench.md "Phase-space table")
    * - P2 duties 0 and 1 fell outside the table
-     - planned: duty 1 a table duty, duty 0 stepped exactly in the family (R' = R + 600 s); tests at
-       duties 0, 0.005, 0.995 and 1; the usage example a 10-minute mission at T0
-     - open (``plan:pslut_table``)
+     - duty 1 a table duty, duty 0 stepped exactly in the family (R' = R + 600 s);
+       tests/test_pslut_table.py::test_duties_0_and_1_against_the_cet_map at duties 0, 0.005, 0.995
+       and 1 and after a day at 0.9 a day at 0, at 1 and 10 Hz, against the CET map's own evolution
+       (limit 1 mV a point)
+     - pass at 1, 0.99, 0.005 and 0.9 then 0 (a day at duty 1 ends at 21.781 against 21.860 mV, 0.9
+       then 0 at 5.144 against 5.149 mV); a listed miss at 0.995 and 1 Hz, worst 1.325 mV, from linear
+       interpolation in duty between 0.99 and 1 (signoff/pending) (run: ``python3 -m pytest
+       tests/test_pslut_table.py -s``, working tree of 2026-12-20)
    * - P3 every SG13G2 aged run would exit 2
-     - planned: the stress voltage belongs to the trap set; missions name none, and one that does
-       must equal its trap set's (exit 2 otherwise, tested)
-     - open (``plan:sg13g2``)
+     - the stress voltage belongs to the trap set (its header's ``stress_voltage_V``); the 35 missions
+       of missions/ name none; one that does must equal its trap set's within 1e-9 V, else exit 2
+       before any run; tests/test_missions.py::test_a_named_stress_voltage_must_equal_the_trap_sets,
+       ::test_a_stress_voltage_just_past_the_tolerance_fails and
+       ::test_char_aged_only_stops_on_another_stress_voltage_before_any_run
+     - pass: ``chardrift char cells/sg13g2/ --kit sg13g2 --mission hot_cycle`` writes both views with
+       the SG13G2 set at -1.2 V (run: that command, working tree of 2026-12-20)
    * - P4 the sky130 device derivation did not carry over
-     - planned: every PSP instance's delvto rewritten (a test counts the rewritten lines against the
-       instance lines), the include made absolute, a bare ``.ends`` read; the sign of dvt and the
-       calibration bracket per kit, with a per-kit test that a positive shift lowers abs(Id)
-     - open (``plan:sg13g2``)
+     - ``chardrift.devices``: every PSP instance's delvto rewritten, the include made absolute, a bare
+       ``.ends`` read; the sign of dvt and the calibration bracket per kit (``kit.Kit``);
+       tests/test_sg13g2.py::test_every_psp_instance_takes_dvt (rewritten lines against instance
+       lines), ::test_dvt_zero_equals_the_kit_device,
+       ::test_psp_delvto_has_the_opposite_sense_of_bsim4 and
+       ::test_calibrated_30mV_moves_the_threshold_by_30mV; per kit,
+       tests/test_devices.py::test_the_dvt_of_a_positive_shift_lowers_id
+     - pass: 6 of 6 instances rewritten in each device; at Vsg = 0.5 V, Vsd = 0.6 V, W/L = 1/0.13 um
+       dvt = +50 mV lowers abs(Id) from 4.005 to 1.781 uA; the calibrated dvt of 30 mV on inv_1's PMOS
+       (+29.8828 mV) moves the constant-current threshold by 30.0131 mV (run: ``python3 -m pytest -q -s
+       tests/test_sg13g2.py``, working tree of 2026-12-20)
    * - P5 the Nelder-Mead objective was unbounded and unordered
      - ``chardrift pslut study``: the simplex works on k - 1 gap variables mapped to sorted duties
        strictly inside (1%, 99%) by a softmax and a cumulative sum, clipped to +-15;

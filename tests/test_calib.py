@@ -259,3 +259,37 @@ def test_garbled_result_fails(monkeypatch, tmp_path, garble):
         calib.calibrate(23.5, 1.0, 0.15, "tt", 25.0, 1.8, folder=tmp_path, devices_path=dev,
                         models_lines=["* no models"])
     assert e.value.deck is not None
+
+
+# ---- the sg13g2 bracket: PSP's positive dvt, [0.9, 1.1] x dVth ------------------------------------
+
+class Positive(Linear):
+    """vth(dvt) = 0.4 V + ratio x dvt: PSP's sense on a PMOS."""
+
+    def __call__(self, dvts):
+        self.calls += 1
+        self.points += len(dvts)
+        return [0.4 + self.ratio * d for d in dvts]
+
+
+@pytest.mark.parametrize("dvth", [30.0, -30.0])
+@pytest.mark.parametrize("ratio,holds", [(1 / 0.89, False), (1 / 0.91, True), (1 / 1.09, True),
+                                         (1 / 1.11, False)])
+def test_sg13g2_bracket_just_past_each_end(ratio, holds, dvth):
+    stub = Positive(ratio)
+    with kit.using("sg13g2"):
+        if holds:
+            dvt, done, _ = calib.search(stub, dvth)
+            assert abs(1000 * dvt - dvth / ratio) < calib.TOLERANCE_MV
+            assert done == calib.step_count(0.2 * abs(dvth))
+        else:
+            with pytest.raises(RunFailed, match="does not hold"):
+                calib.search(stub, dvth)
+            assert stub.calls == 1
+
+
+def test_the_sky130_sense_finds_no_root_in_the_sg13g2_bracket():
+    """The stub of BSIM4's sense (threshold up for a negative dvt) against PSP's bracket: no root, a
+    failed run, never a value (design review, fourth round, P4)."""
+    with kit.using("sg13g2"), pytest.raises(RunFailed, match="does not hold"):
+        calib.search(Linear(0.92), 23.5)

@@ -132,6 +132,16 @@ def test_an_option_error_names_the_option_or_the_argument():
     assert str(OptionError("mission", "not found")) == "argument mission: not found"
 
 
+def test_errors_cross_a_process_boundary_whole():
+    """A worker process sends its error back by pickle; the message, file, line and option survive."""
+    import pickle
+    e = pickle.loads(pickle.dumps(InputError("m.yaml", 4, "phases[0].duty", "1.5 is outside 0 to 1")))
+    assert (str(e), e.file, e.line, e.field) == ("m.yaml:4: phases[0].duty: 1.5 is outside 0 to 1", "m.yaml", 4,
+                                                 "phases[0].duty")
+    o = pickle.loads(pickle.dumps(OptionError("--age", "7 has no unit")))
+    assert (str(o), o.option) == ("option --age: 7 has no unit", "--age")
+
+
 def test_no_numpy_repr_in_messages():
     """A numpy scalar printed with !r reads np.float64(...); the comparison says the number."""
     import numpy as np
@@ -145,10 +155,10 @@ def test_no_numpy_repr_in_messages():
 # ---- option values ----------------------------------------------------------------------------------
 
 def test_jobs_is_on_every_command_that_runs_workers():
-    assert set(_with_option("--jobs")) == {"compare", "char", "check aging", "check sheet", "sheet"}
+    assert set(_with_option("--jobs")) == {"compare", "char", "check aging", "check sheet", "sheet", "pslut build"}
 
 
-@pytest.mark.parametrize("command", ["compare", "char", "check aging", "check sheet", "sheet"])
+@pytest.mark.parametrize("command", ["compare", "char", "check aging", "check sheet", "sheet", "pslut build"])
 @pytest.mark.parametrize("jobs", ["0", "-1"])
 def test_jobs_below_one_is_exit_2_naming_jobs(capsys, command, jobs):
     argv = _argv(command, _commands()[command], "--jobs", jobs)
@@ -451,15 +461,15 @@ def _no_work(monkeypatch):
 
 
 def test_the_commands_with_folders():
-    assert set(_with_option("--out")) == {"mission", "char", "check sheet", "sheet", "pslut study"}
+    assert set(_with_option("--out")) == {"mission", "char", "check sheet", "sheet", "pslut study", "pslut build"}
     assert set(_with_option("--build")) == {"char", "check aging", "check sheet", "sheet"}
 
 
 @pytest.mark.parametrize("command,option", [(c, o) for o in ("--out", "--build")
                                             for c in ("mission", "char", "check aging", "check sheet", "sheet",
-                                                      "pslut study")
+                                                      "pslut study", "pslut build")
                                             if (c, o) not in {("check aging", "--out"), ("mission", "--build"),
-                                                              ("pslut study", "--build")}])
+                                                              ("pslut study", "--build"), ("pslut build", "--build")}])
 def test_an_unwritable_folder_is_exit_2_before_any_work(capsys, monkeypatch, tmp_path, command, option):
     """A folder under a regular file cannot be made, by root either."""
     _no_work(monkeypatch)

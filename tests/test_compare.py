@@ -704,3 +704,92 @@ def test_two_sets_same_text_for_a_seed(tmp_path, capsys, _root):
     # the seed is used: another gives another reference
     rc, other, _ = _run(capsys, *[x if x != "11" else "12" for x in args])
     assert rc == 0 and other != outs[0][1]
+
+
+# ---- the phase-space table's row ---------------------------------------------------------------------
+
+def test_a_ps_lut_figure_against_a_calculation_on_three_points():
+    # The table reports at the end of each 10-minute step; the reference also at the end of each
+    # stress half, which is left out. At the three common points the relative errors are
+    # (10.5 - 10) / 10 = 0.05, (19 - 20) / 20 = -0.05 and (41 - 40) / 40 = 0.025, so
+    # RMS = 100 sqrt((0.0025 + 0.0025 + 0.000625) / 3) = 4.330127 % and one of three is below.
+    model = (np.array([10.5, 19.0, 41.0]), np.array([600.0, 1200.0, 1800.0]))
+    ref = (np.array([9.0, 10.0, 21.0, 20.0, 42.0, 40.0]),
+           np.array([599.5, 600.0, 1199.5, 1200.0000000000002, 1799.5, 1800.0]))
+    mv, r = compare._paired(model, ref, "pslut")
+    assert mv.tolist() == [10.5, 19.0, 41.0] and r.tolist() == [10.0, 20.0, 40.0]
+    fig = compare.figures(mv, r)
+    assert fig.rms_pct == pytest.approx(100 * math.sqrt(0.005625 / 3), rel=1e-12)
+    assert fig.rms_pct == pytest.approx(4.330127, abs=1e-6)
+    assert fig.under_pct == pytest.approx(100 / 3)
+    chk = compare.mv_check(mv, r)
+    assert (chk.beyond, chk.worst_mV) == (0, 1.0)  # exactly 1 mV passes
+
+
+@pytest.mark.parametrize("first, last", [(9.0, 10.0), (10.0, 9.0)])
+def test_two_reference_points_at_one_time_take_the_last_in_either_order(first, last):
+    # at duty 1 the stress half and the period end at the same time
+    model = (np.array([9.5]), np.array([600.0]))
+    ref = (np.array([first, last]), np.array([600.0, 600.0]))
+    _, r = compare._paired(model, ref, "pslut")
+    assert r.tolist() == [last]
+
+
+@pytest.mark.parametrize("model", [[11.2, 20.0, 40.0], [10.0, 20.0, 38.7]])
+def test_the_worst_ps_lut_point_in_either_place(model):
+    times = np.array([600.0, 1200.0, 1800.0])
+    mv, r = compare._paired((np.array(model), times), (np.array([10.0, 20.0, 40.0]), times), "pslut")
+    chk = compare.mv_check(mv, r)
+    assert chk.beyond == 1 and chk.worst_mV == pytest.approx(1.3 if model[2] == 38.7 else 1.2, abs=1e-12)
+
+
+def test_no_common_point_fails_the_comparison():
+    with pytest.raises(ValueError, match="no point of the model"):
+        compare._paired((np.array([1.0]), np.array([600.0])), (np.array([1.0]), np.array([599.0])), "pslut")
+
+
+def _pslut_place(tmp_path):
+    """A working folder with a duty study under out/ and a folder of missions: two short T0 ones
+    in the const_300K group, and hot_cycle, which the table cannot step."""
+    from test_pslut_table import duties_file
+
+    duties_file(tmp_path / "out")
+    folder = tmp_path / "m"
+    folder.mkdir()
+    for name, f, duty in (("const_a", 1, 0.5), ("const_b", 10, 0.9)):
+        (folder / f"{name}.yaml").write_text(
+            f"name: {name}\ngroup: const_300K\nage: 30min\nphases:\n"
+            f"  - {{temperature_K: 300, frequency_Hz: {f}, duty: {duty}, duration: 10min}}\n")
+    shutil.copy(ROOT / "missions" / "hot_cycle.yaml", folder)
+    return folder
+
+
+def test_the_ps_lut_row_in_a_small_run(tmp_path, capsys, monkeypatch):
+    folder = _pslut_place(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    rc, out, err = _run(capsys, folder, "--method", "ea,pslut", "--jobs", "1")
+    assert rc == 0, (out, err)
+    lines = out.splitlines()
+    for name in ("const_a", "const_b"):
+        row = next(x for x in lines if x.startswith(f"{name} ") and " pslut " in x)
+        assert row.split()[2] == "3"  # the end of each 10-minute step
+        assert any(x.startswith(f"{name} ") and len(x.split()) == 8 for x in lines)  # its ps row
+    assert not any(x.startswith("hot_cycle ") and " pslut " in x for x in lines)
+    assert "not a pslut mission: hot_cycle: 60 s is not a whole number of 600 s steps" in lines
+    assert any(x.startswith("PS LUT RMS of rel. error [%]") for x in lines)
+    assert any(x.startswith("T7.1 22 nm PS LUT RMS of rel. error [%]") and "9.39" in x for x in lines)
+    assert any(x.startswith("PS RMS of rel. error [%]") for x in lines)
+    assert "runs: 10 of 10 done" in out
+    assert (tmp_path / "build" / "pslut" / "default.npz").exists()
+
+
+def test_ps_lut_needs_the_duty_study_of_a_set_compared(tmp_path, capsys, monkeypatch):
+    folder = _pslut_place(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    barrier = ROOT / "tests" / "cases" / "traps_sky130_pfet_barrier.csv"
+    rc, out, err = _run(capsys, folder, "--method", "pslut", "--traps", barrier, "--jobs", "1")
+    assert rc == 2 and "option --method: pslut: the duty study" in err and "default trap set" in err, err
+    (tmp_path / "out" / "pslut" / "duties.txt").unlink()
+    rc, out, err = _run(capsys, folder, "--method", "pslut", "--jobs", "1")
+    assert rc == 2 and "duties: no duty study here" in err, err
+    assert "Per mission" not in out

@@ -4,6 +4,7 @@ constant-current threshold by 50 mV."""
 import subprocess
 
 import numpy as np
+import pytest
 
 from chardrift import calib, devices, kit
 from conftest import need_tools
@@ -89,3 +90,29 @@ def test_dvt_moves_bsim4_vth_by_dvt(tmp_path, devices_file):
     v0, v1 = abs(float(f[1])), abs(float(f[2]))
     print(f"BSIM4 |vth|: {v0:.5f} V fresh, {v1:.5f} V with dvt = -0.05")
     assert abs((v1 - v0) - 0.050) < 0.0005
+
+
+# per kit: the sign of dvt
+BIAS = {"sky130": ("tt", 1.8, 0.9, 0.9, "w=1 l=0.15"), "sg13g2": ("mos_tt", 1.2, 0.5, 0.6, "w=1u l=0.13u")}
+
+
+@pytest.mark.parametrize("name", sorted(BIAS))
+def test_the_dvt_of_a_positive_shift_lowers_id(tmp_path, name):
+    """dvt = sign x 50 mV, the kit's sign of a PMOS |Vth| increase, lowers |Id| at a fixed bias."""
+    need_tools()
+    process, vdd, vsg, vsd, size = BIAS[name]
+    with kit.using(name) as k:
+        devices_file = devices.write_devices(tmp_path / "build", process)
+        deck = ["* the sign of dvt"] + kit.model_lines(process) + [
+            f'.include "{devices_file}"', ".temp 25", f"VS s 0 {vdd}", f"VG g 0 {vdd - vsg}",
+            f"VD0 s d0 {vsd}", f"X0 d0 g s s {k.pmos} {size} dvt=0",
+            f"VD1 s d1 {vsd}", f"X1 d1 g s s {k.pmos} {size} dvt={k.dvt_sign * 0.05}",
+            ".control", "set numdgt=12", "op", "echo ID $&i(VD0) $&i(VD1) > id.txt", ".endc", ".end"]
+    (tmp_path / "d.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", "d.sp"], cwd=tmp_path, check=True, capture_output=True)
+    f = (tmp_path / "id.txt").read_text().split()
+    assert f[0] == "ID"
+    fresh, shifted = abs(float(f[1])), abs(float(f[2]))
+    print(f"{name}: |Id| {1e6 * fresh:.3f} uA at dvt = 0, {1e6 * shifted:.3f} uA at dvt = "
+          f"{1000 * k.dvt_sign * 0.05:+.0f} mV (Vsg = {vsg} V, Vsd = {vsd} V)")
+    assert fresh > 1e-7 and shifted < fresh

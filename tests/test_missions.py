@@ -48,7 +48,7 @@ def _error(tmp_path, text):
 def test_committed_missions():
     hot = load_mission(ROOT / "missions" / "hot_cycle.yaml")
     assert (hot.name, hot.group, hot.stress_voltage_V, hot.age_s) == (
-        "hot_cycle", "short_300_400K", -1.8, 86400.0)
+        "hot_cycle", "short_300_400K", None, 86400.0)
     assert [(p.temperature_K, p.frequency_Hz, p.duty, p.duration_s, p.n_periods)
             for p in hot.phases] == [(300, 1, 0.9, 60, 60), (400, 1, 0.9, 60, 60)]
     assert schedule(hot) == ([(0, 60), (1, 60)], 720, [])
@@ -99,7 +99,9 @@ def _replace(old, new):
     (_replace("duty: 0.5", "duty: 0.5\n    dutty: 0.4"), 9, "phases[1].dutty"),
     (_replace("group: g\n", ""), 1, "group"),                         # missing field
     (_replace("    duration: 30s\n", ""), 6, "phases[1].duration"),
-    (_replace("stress_voltage_V: -1.8\n", ""), 1, "stress_voltage_V"),
+    (_replace("stress_voltage_V: -1.8", "stress_voltage_V: high"), 3, "stress_voltage_V"),
+    (_replace("stress_voltage_V: -1.8", "stress_voltage_V:"), 3, "stress_voltage_V"),
+    (_replace("stress_voltage_V: -1.8", "stress_voltage_V: .inf"), 3, "stress_voltage_V"),
     (_replace("duty: 0.9", "duty: -1e-9"), 5, "phases[0].duty"),      # duty outside 0 to 1
     (_replace("duty: 0.9", "duty: 1.000000001"), 5, "phases[0].duty"),
     (_replace("duty: 0.9", "duty: 1.2"), 5, "phases[0].duty"),
@@ -202,14 +204,122 @@ def test_with_duty_is_a_copy():
         with_duty(hot, 1.5)
 
 
-def test_stress_voltage_must_match_the_trap_set(tmp_path):
-    traps = load_traps(ROOT / "tests" / "cases" / "traps_sky130_pfet.csv")
-    m, p = _load(tmp_path, GOOD)
-    check_stress_voltage(m, traps)
-    m, p = _load(tmp_path, _replace("stress_voltage_V: -1.8", "stress_voltage_V: -1.5"))
+SKY130_SET = ROOT / "tests" / "cases" / "traps_sky130_pfet.csv"
+SG13G2_SET = ROOT / "tests" / "cases" / "traps_sg13g2_lv_pmos.csv"
+NO_VOLTAGE = _replace("stress_voltage_V: -1.8\n", "")
+
+
+def test_a_mission_without_a_stress_voltage_takes_the_trap_sets(tmp_path):
+    m, _ = _load(tmp_path, NO_VOLTAGE)
+    assert m.stress_voltage_V is None and "stress_voltage_V" not in m.lines
+    assert [ph.line for ph in m.phases] == [4, 5]
+    for path in (SKY130_SET, SG13G2_SET):
+        check_stress_voltage(m, load_traps(path))
+
+
+@pytest.mark.parametrize("text, good, bad", [
+    ("stress_voltage_V: -1.8", SKY130_SET, SG13G2_SET),
+    ("stress_voltage_V: -1.2", SG13G2_SET, SKY130_SET),
+    ("stress_voltage_V: -1.800000001", SKY130_SET, SG13G2_SET),   # inside 1e-9 relative
+    ("stress_voltage_V: -1.199999999", SG13G2_SET, SKY130_SET),
+])
+def test_a_named_stress_voltage_must_equal_the_trap_sets(tmp_path, text, good, bad):
+    m, p = _load(tmp_path, _replace("stress_voltage_V: -1.8", text))
+    check_stress_voltage(m, load_traps(good))
+    traps = load_traps(bad)
     with pytest.raises(InputError) as e:
         check_stress_voltage(m, traps)
     assert e.value.file == str(p) and e.value.field == "stress_voltage_V" and e.value.line == 3
+    assert f"differs from the trap set's {traps.stress_voltage_V:g} V" in e.value.message
+
+
+@pytest.mark.parametrize("text", ["stress_voltage_V: -1.800000002", "stress_voltage_V: -1.799999998",
+                                  "stress_voltage_V: 1.8", "stress_voltage_V: -1.5"])
+def test_a_stress_voltage_just_past_the_tolerance_fails(tmp_path, text):
+    m, p = _load(tmp_path, _replace("stress_voltage_V: -1.8", text))
+    with pytest.raises(InputError) as e:
+        check_stress_voltage(m, load_traps(SKY130_SET))
+    assert (e.value.file, e.value.line, e.value.field) == (str(p), 3, "stress_voltage_V")
+
+
+# ---- the stress-voltage check in char, mission and compare ---------------------------------------
+
+def _main(argv, capsys):
+    from chardrift.cli import main
+    rc = main([str(a) for a in argv])
+    return rc, capsys.readouterr()
+
+
+def _no_run(*args, **kwargs):
+    raise AssertionError("an ngspice run started")
+
+
+@pytest.mark.parametrize("voltage, traps", [("-1.2", SKY130_SET), ("-1.8", SG13G2_SET)])
+def test_char_aged_only_stops_on_another_stress_voltage_before_any_run(tmp_path, capsys, monkeypatch,
+                                                                       voltage, traps):
+    monkeypatch.setattr("chardrift.spice.run", _no_run)
+    p = tmp_path / "m.yaml"
+    p.write_text(_replace("stress_voltage_V: -1.8", f"stress_voltage_V: {voltage}"))
+    out, build = tmp_path / "out", tmp_path / "build"
+    rc, cap = _main(["char", ROOT / "cells", "--cells", "sky130_fd_sc_hd__inv_1", "--mission", p,
+                     "--traps", traps, "--aged-only", "--out", out, "--build", build, "--jobs", "1"], capsys)
+    assert rc == 2, cap.err
+    assert cap.err.startswith(f"chardrift: input error: {p}:3: stress_voltage_V: {voltage} V differs"), cap.err
+    assert not out.exists() and not build.exists()
+
+
+def test_char_takes_a_mission_without_a_stress_voltage_to_its_first_run(tmp_path, capsys, monkeypatch):
+    from chardrift.errors import RunFailed
+
+    def failing_run(deck_path, results_name):
+        raise RunFailed("no ngspice in this test", deck_path)
+    monkeypatch.setattr("chardrift.spice.run", failing_run)
+    p = tmp_path / "m.yaml"
+    p.write_text(NO_VOLTAGE)
+    rc, cap = _main(["char", ROOT / "cells", "--cells", "sky130_fd_sc_hd__inv_1", "--mission", p,
+                     "--traps", SG13G2_SET, "--out", tmp_path / "out", "--build", tmp_path / "build",
+                     "--jobs", "1"], capsys)
+    assert rc == 1 and "no ngspice in this test" in cap.err, cap.err
+    assert "stress_voltage_V" not in cap.err
+
+
+@pytest.mark.parametrize("voltage, traps", [("-1.2", SKY130_SET), ("-1.8", SG13G2_SET)])
+def test_mission_stops_on_another_stress_voltage(tmp_path, capsys, voltage, traps):
+    p = tmp_path / "m.yaml"
+    p.write_text(_replace("stress_voltage_V: -1.8", f"stress_voltage_V: {voltage}"))
+    out = tmp_path / "out"
+    rc, cap = _main(["mission", p, "--traps", traps, "--out", out], capsys)
+    assert rc == 2
+    assert cap.err.startswith(f"chardrift: input error: {p}:3: stress_voltage_V: {voltage} V differs"), cap.err
+    assert not out.exists() or not list(out.iterdir())
+
+
+@pytest.mark.parametrize("text, traps, voltage", [
+    (NO_VOLTAGE, SG13G2_SET, "-1.2"),
+    (NO_VOLTAGE, SKY130_SET, "-1.8"),
+    (_replace("stress_voltage_V: -1.8", "stress_voltage_V: -1.2"), SG13G2_SET, "-1.2"),
+    (GOOD, SKY130_SET, "-1.8"),
+])
+def test_mission_runs_at_the_trap_sets_voltage(tmp_path, capsys, text, traps, voltage):
+    p = tmp_path / "m.yaml"
+    p.write_text(text)
+    rc, cap = _main(["mission", p, "--traps", traps, "--out", tmp_path], capsys)
+    assert rc == 0, cap.err
+    head = (tmp_path / "two_trap.csv").read_text().splitlines()[2]
+    assert head.startswith(f"# trap set: {traps} (") and head.endswith(f"stress voltage {voltage} V)")
+
+
+@pytest.mark.parametrize("voltage, traps", [("-1.2", SKY130_SET), ("-1.8", SG13G2_SET)])
+def test_compare_stops_on_another_stress_voltage(tmp_path, capsys, voltage, traps):
+    folder = tmp_path / "missions"
+    folder.mkdir()
+    (folder / "a.yaml").write_text(NO_VOLTAGE.replace("name: two", "name: a"))
+    p = folder / "b.yaml"
+    p.write_text(_replace("stress_voltage_V: -1.8", f"stress_voltage_V: {voltage}").replace("name: two", "name: b"))
+    rc, cap = _main(["compare", folder, "--traps", traps, "--jobs", "1"], capsys)
+    assert rc == 2
+    assert cap.err.startswith(f"chardrift: input error: {p}:3: stress_voltage_V: {voltage} V differs"), cap.err
+    assert cap.out == ""
 
 
 def test_parse_duration_as_input_error():

@@ -349,3 +349,13 @@ def test_ci_runs_every_configuration_after_a_killed_one(tmp_path):
     assert status == 1
     assert "CI: signoff chardrift exited 137" in out
     assert "CI stage: signoff chardrift_cet" in out and "CI: signoff chardrift_cet" not in out
+
+
+def test_a_ps_lut_miss_is_matched_by_its_row(tmp_path, capsys):
+    line = compare.mv_miss_line("duty_change_300K_1d_1Hz", "pslut", compare.MvCheck(144, 6, 1.402))
+    assert line.startswith("mission:duty_change_300K_1d_1Hz:pslut:1mV  6 of 144 points beyond 1 mV, worst 1.402 mV")
+    args = project(tmp_path, lines=[line], rms=0, mv=1)
+    assert pending.main(args) == 0, capsys.readouterr().out
+    args = project(tmp_path / "other", rows=[f"{line.split()[0]}  6 of 144 points beyond 1 mV, worst 1.401 mV",
+                                             view_row()], lines=[line], rms=0, mv=1)
+    assert pending.main(args) == 1

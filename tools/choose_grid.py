@@ -9,7 +9,17 @@ than four fifths of the relative bound or three quarters of the absolute one (4%
 on the grown grid until nothing misses or the round count is reached, and prints (or, with --write,
 writes) the extra points into cells.yaml. The kit's points are always kept.
 
-    python3 tools/choose_grid.py cells/ --mission hot_cycle [--rounds 3] [--jobs N] [--cells A,B] [--write]
+    python3 tools/choose_grid.py cells/ --mission hot_cycle [--rounds 3] [--jobs N] [--cells A,B] [--geometric] [--write]
+    python3 tools/choose_grid.py cells/sg13g2/ --kit sg13g2 --write
+
+With --kit sg13g2 the cells are characterised at that kit's typical corner with its PSP devices and
+aged with its own trap set. The SG13G2 extra points were chosen with
+
+    python3 tools/choose_grid.py cells/sg13g2/ --kit sg13g2 --geometric --rounds 5 --write
+
+because arithmetic halving from the kit's first load interval (1 to 23.4 fF), where the delay at a
+slow input grows about as the square root of the load, needed a round for each halving and added
+slew points for misses that the load axis caused (three rounds: 579, 789 and 457 misses, 47 slews).
 """
 
 import argparse
@@ -59,6 +69,15 @@ def misses(result, g1, g2):
     return out
 
 
+def split(a, b, geometric):
+    """The point that splits a missing interval: its arithmetic middle; with --geometric the
+    geometric one where the interval spans a factor of 4 or more (a delay that grows as the square
+    root of a small load needs points packed towards its low end)."""
+    if geometric and a > 0 and b >= 4 * a:
+        return float(f"{(a * b) ** 0.5:.4g}")
+    return (a + b) / 2
+
+
 def write_extras(path, extras):
     text = Path(path).read_text()
     for name, (e1, e2) in extras.items():
@@ -84,7 +103,12 @@ def main(argv=None):
     ap.add_argument("--build", default="build/choose_grid")
     ap.add_argument("--write", action="store_true")
     ap.add_argument("--cells", default=None, help="comma-separated subset of cells.yaml (default: every cell)")
+    ap.add_argument("--kit", default=kit.DEFAULT_KIT, help="sky130 or sg13g2; default sky130")
+    ap.add_argument("--geometric", action="store_true",
+                    help="split an interval of a factor 4 or more at its geometric middle, and add no "
+                         "point for a midpoint off both axes while one axis alone misses")
     args = ap.parse_args(argv)
+    kit.select(args.kit)
     cell_list = cellmod.load_cells(args.cells_dir, args.cells.split(",") if args.cells else None)
     corner = char.KIT_CORNER
     build = Path(args.build)
@@ -92,7 +116,7 @@ def main(argv=None):
     devices_path = devices.write_devices(build, corner.process)
     models_lines = kit.model_lines(corner.process)
     mission = missions.load_mission(repo.MISSIONS / f"{args.mission}.yaml")
-    traps = trapmod.load_traps(trapmod.default_traps_path())
+    traps = trapmod.load_traps(repo.ROOT / kit.active().traps)
     extras = {c.name: (list(c.extra_index_1), list(c.extra_index_2)) for c in cell_list}
     zero = {c.name: {d.name: 0.0 for d in c.devices} for c in cell_list}
     dvts = None
@@ -118,15 +142,20 @@ def main(argv=None):
                 ms = misses(res, g1, g2)
                 total += len(ms)
                 e1, e2 = extras[res.cell.name]
+                # a midpoint off the grid in both axes misses by the sum of both axes' errors; with
+                # --geometric it adds a point only where no midpoint of one axis alone missed
+                single = any(k1 is None or k2 is None for k1, k2, *_ in ms)
                 for k1, k2, what, sim, got in ms:
                     print(f"round {rnd} {view} {res.cell.name} {what} interval ({k1}, {k2}): "
                           f"simulated {sim:.5f} ns, read {got:.5f} ns")
+                    if args.geometric and single and k1 is not None and k2 is not None:
+                        continue
                     if k1 is not None:
-                        m = (g1[k1] + g1[k1 + 1]) / 2
+                        m = split(g1[k1], g1[k1 + 1], args.geometric)
                         if m not in e1:
                             e1.append(m)
                     if k2 is not None:
-                        m = (g2[k2] + g2[k2 + 1]) / 2
+                        m = split(g2[k2], g2[k2 + 1], args.geometric)
                         if m not in e2:
                             e2.append(m)
                 e1.sort()

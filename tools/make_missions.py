@@ -12,7 +12,8 @@
 - group const_hot: constant 350 K and 400 K for 1 d at 1 Hz and 50% duty, 10-minute phases.
 
 hot_cycle.yaml and warm_cycle.yaml (the short cycles) are written separately and kept as they
-are. --check compares the committed files with what the tool writes and exits 1 on a difference.
+are. No mission names a stress voltage, which is the trap set's. --check compares the committed
+files with what the tool writes and exits 1 on a difference.
 """
 
 import argparse
@@ -27,7 +28,6 @@ sys.path.insert(0, str(ROOT))
 from chardrift.fileio import write_atomic  # noqa: E402
 
 SEED = 52553
-STRESS_VOLTAGE_V = -1.8  # the trap set's
 TITLE = '"Mission Scenario Aware Analysis of Threshold Voltage Degradation"'
 INTERVAL = "10min"
 INTERVALS = 144  # one day of 10-minute intervals
@@ -56,7 +56,7 @@ def _phase(T, f, duty_pct, duration):
 
 def _mission(name, group, age, phases, comment):
     return (HEADER.format(seed=SEED) + comment
-            + f"name: {name}\ngroup: {group}\nstress_voltage_V: {STRESS_VOLTAGE_V:g}\nage: {age}\n"
+            + f"name: {name}\ngroup: {group}\nage: {age}\n"
             + "phases:\n" + "".join(phases))
 
 
@@ -80,7 +80,7 @@ def day_missions(rng):
                     f"# 1-day scenarios with high-temperature probabilities on 10-minute intervals and both\n"
                     f"# final temperatures. The document's probabilities are not in our copy: 25%, 50% and\n"
                     f"# 75% are the project's choice. The document stresses a 22 nm technology at -0.8 V\n"
-                    f"# (130 nm at -1.5 V); this mission uses the stress voltage of the sky130 trap set.\n")
+                    f"# (130 nm at -1.5 V); this mission takes the stress voltage of its trap set.\n")
                 phases = [_phase(T, 1, 50, INTERVAL) for T in temps]
                 out[f"{name}.yaml"] = _mission(name, group, "1d", phases, comment)
     return out
@@ -99,7 +99,7 @@ def const_missions():
                     f"#   {TITLE}, Section 7.1:\n"
                     f"# constant 300 K scenarios of durations 1 d, 1 w, 1 month, frequencies 1 Hz and 10 Hz\n"
                     f"# and duty cycles 10%, 50% and 90% (its Figure 7.4). The document stresses a 22 nm\n"
-                    f"# technology at -0.8 V; this mission uses the stress voltage of the sky130 trap set.\n")
+                    f"# technology at -0.8 V; this mission takes the stress voltage of its trap set.\n")
                 out[f"{name}.yaml"] = _mission(name, "const_300K", age,
                                                [_phase(300, f, d, INTERVAL)], comment)
     for T in HOT_TEMPERATURES:

@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
-"""Generate the assumed trap sets tests/cases/traps_sky130_pfet.csv (seeded, reproducible).
+"""Generate the assumed trap sets in tests/cases/ (seeded, reproducible).
 
-    python3 tools/make_traps.py [--population default|barrier] [--out FILE] [--count N] [--check]
+    python3 tools/make_traps.py [--kit sky130|sg13g2] [--population default|barrier] [--out FILE]
+                                [--count N] [--check]
 
---population default (the default) writes tests/cases/traps_sky130_pfet.csv; --population barrier
-writes tests/cases/traps_sky130_pfet_barrier.csv (see the end of this text).
+--kit sky130 (the default) writes tests/cases/traps_sky130_pfet.csv, and with --population barrier
+tests/cases/traps_sky130_pfet_barrier.csv (see the end of this text). --kit sg13g2 writes
+tests/cases/traps_sg13g2_lv_pmos.csv, the set of the SG13G2 sg13_lv_pmos at -1.2 V: the same
+distribution and the same scaling target as the sky130 set, with its own seed. The stress voltage
+is the trap set's and goes into its header; missions name none.
 
 The distribution is assumed, not fitted to any measurement (method description, "Trap set"):
 
@@ -26,13 +30,14 @@ with log10 tau0_x normal (mean TAU0_LOG10_MEAN, sd TAU0_LOG10_SD) from its own g
 BARRIER_EA_RANGE_EV; the clipped counts are printed and written in the header.
 
 --check prints the expected shifts and the analytic seed-to-seed standard deviation of the
-switching-trap reference at every report point of missions/hot_cycle.yaml, for the population
-chosen with --population; it writes nothing.
+switching-trap reference at every report point of missions/hot_cycle.yaml, for the kit and
+population chosen; it writes nothing.
 """
 
 import argparse
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -41,9 +46,7 @@ sys.path.insert(0, str(ROOT))
 
 from chardrift.traps import K_B_EV, T0, TAU_PERM, TrapSet  # noqa: E402
 
-SEED = 20240611
 COUNT = 25_000
-STRESS_VOLTAGE_V = -1.8
 DC_TARGET_MV = 35.0  # expectation of 1 d DC stress at 400 K
 LOG_TAU_RANGE = (-6.0, 14.0)  # log10 s at T0
 EA_RANGE_EV = (0.2, 1.2)
@@ -62,10 +65,24 @@ TAU0_LOG10_MEAN = -12.0  # log10 s
 TAU0_LOG10_SD = 1.0  # decades
 BARRIER_EA_RANGE_EV = (0.1, 2.0)
 
-OUT = {
-    "default": ROOT / "tests" / "cases" / "traps_sky130_pfet.csv",
-    "barrier": ROOT / "tests" / "cases" / "traps_sky130_pfet_barrier.csv",
+CASES = ROOT / "tests" / "cases"
+
+
+class Kit(NamedTuple):
+    device: str
+    stress_voltage_V: float
+    seed: int
+    out: Path
+
+
+# SG13G2 keeps sky130's DC_TARGET_MV, an assumed scale and not a fit (method description,
+# "The SG13G2 set")
+KITS = {
+    "sky130": Kit("sky130 pfet_01v8_hvt", -1.8, 20240611, CASES / "traps_sky130_pfet.csv"),
+    "sg13g2": Kit("sg13g2 sg13_lv_pmos", -1.2, 130412, CASES / "traps_sg13g2_lv_pmos.csv"),
 }
+SEED = KITS["sky130"].seed
+BARRIER_OUT = CASES / "traps_sky130_pfet_barrier.csv"
 
 
 def _bivariate(rng, n, mean, sd, rho):
@@ -105,25 +122,26 @@ def generate(count=COUNT, seed=SEED, eta_mean_mV=1.0):
     return 10.0 ** logs[:, 0], 10.0 ** logs[:, 1], eta, ea_c, ea_e
 
 
-def trap_set(arrays, path="(generated)"):
+def trap_set(arrays, path="(generated)", kit="sky130"):
     tau_c, tau_e, eta, ea_c, ea_e = arrays
     return TrapSet(tau_c=tau_c, tau_e=tau_e, eta_mV=eta, ea_c=ea_c, ea_e=ea_e,
-                   permanent=tau_e > TAU_PERM, path=path, T0=T0, stress_voltage_V=STRESS_VOLTAGE_V)
+                   permanent=tau_e > TAU_PERM, path=path, T0=T0,
+                   stress_voltage_V=KITS[kit].stress_voltage_V)
 
 
 def dc_mission(T, age_s, duty=1.0):
     from chardrift.missions import Mission, Phase
     ph = Phase(temperature_K=T, frequency_Hz=1.0, duty=duty, duration_s=age_s,
                n_periods=int(round(age_s)), line=0)
-    return Mission(name=f"dc_{T:g}K", group="dc", stress_voltage_V=STRESS_VOLTAGE_V,
+    return Mission(name=f"dc_{T:g}K", group="dc", stress_voltage_V=None,
                    phases=(ph,), age_s=age_s, path="(generated)")
 
 
-def scaled(count=COUNT, seed=SEED):
+def scaled(count=COUNT, seed=SEED, kit="sky130"):
     """The trap set with eta scaled to DC_TARGET_MV for 1 d DC stress at 400 K."""
     from chardrift.reference import expected_shift
     arrays = generate(count, seed)
-    raw = expected_shift(trap_set(arrays), dc_mission(400.0, 86400.0))
+    raw = expected_shift(trap_set(arrays, kit=kit), dc_mission(400.0, 86400.0))
     tau_c, tau_e, eta, ea_c, ea_e = arrays
     return tau_c, tau_e, eta * (DC_TARGET_MV / raw), ea_c, ea_e
 
@@ -139,13 +157,13 @@ def _components_text():
     return lines + [f"#   truncated to 1e{LOG_TAU_RANGE[0]:g} s .. 1e{LOG_TAU_RANGE[1]:g} s;"]
 
 
-def _write_file(path, head, arrays):
+def _write_file(path, head, arrays, kit="sky130"):
     """The header lines, then the lines the loader reads, the column line and one row per trap."""
     tau_c, tau_e, eta, ea_c, ea_e = arrays
     lines = head + [
-        "# device: sky130 pfet_01v8_hvt, NBTI (PMOS gate low)",
+        f"# device: {KITS[kit].device}, NBTI (PMOS gate low)",
         f"# T0_K: {T0:g}",
-        f"# stress_voltage_V: {STRESS_VOLTAGE_V:g}",
+        f"# stress_voltage_V: {KITS[kit].stress_voltage_V:g}",
         f"# tau_perm_s: {TAU_PERM:g}",
         "# a trap is permanent when tau_e at T0 exceeds tau_perm (a fixed flag of the trap)",
         "tau_c_s,tau_e_s,eta_mV,ea_c_eV,ea_e_eV",
@@ -155,20 +173,25 @@ def _write_file(path, head, arrays):
     write_atomic(path, "\n".join(lines) + "\n" + rows + "\n")
 
 
-def write(path, arrays, count, seed):
+def write(path, arrays, count, seed, kit="sky130"):
     eta = arrays[2]
+    command = "tools/make_traps.py" + ("" if kit == "sky130" else f" --kit {kit}")
+    target = f"1 d DC stress at 400 K expects {DC_TARGET_MV:g} mV"
+    if kit == "sky130":
+        scale = [f"#   eta exponential, mean {eta.mean():.6g} mV (scaled: {target});"]
+    else:
+        scale = [f"#   eta exponential, mean {eta.mean():.6g} mV (scaled to the sky130 set's target, an assumed",
+                 f"#   scale: {target});"]
     lines = [
-        "# Trap set for NBTI of sky130 pfet_01v8_hvt: generated by tools/make_traps.py",
+        f"# Trap set for NBTI of {KITS[kit].device}: generated by {command}",
         f"# (numpy Generator(PCG64({seed})), {count} traps). Not to be edited: run the tool to write it again.",
         "# ASSUMED distribution, not fitted to any measurement (method description, Trap set):",
         "#   (log10 tau_c, log10 tau_e) at T0 from two bivariate normal components,",
-    ] + _components_text() + [
-        f"#   eta exponential, mean {eta.mean():.6g} mV (scaled: 1 d DC stress at 400 K expects "
-        f"{DC_TARGET_MV:g} mV);",
+    ] + _components_text() + scale + [
         f"#   ea_c normal ({EA_C_EV[0]}, sd {EA_C_EV[1]}) eV, ea_e normal ({EA_E_EV[0]}, sd {EA_E_EV[1]}) eV,"
         f" truncated to {EA_RANGE_EV[0]}..{EA_RANGE_EV[1]} eV.",
     ]
-    _write_file(path, lines, arrays)
+    _write_file(path, lines, arrays, kit)
 
 
 def barrier_energy(tau_s, log10_tau0, T=T0):
@@ -274,30 +297,38 @@ def check(traps):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--population", choices=tuple(OUT), default="default",
+    ap.add_argument("--kit", choices=tuple(KITS), default="sky130",
+                    help="the device and stress voltage of the set (default sky130)")
+    ap.add_argument("--population", choices=("default", "barrier"), default="default",
                     help="default: energies drawn independently of the times; barrier: energies "
-                         "from the times through an attempt time")
-    ap.add_argument("--out", default=None, help="default: tests/cases/traps_sky130_pfet[_barrier].csv")
+                         "from the times through an attempt time (sky130 only)")
+    ap.add_argument("--out", default=None,
+                    help="default: tests/cases/traps_sky130_pfet[_barrier].csv, or "
+                         "tests/cases/traps_sg13g2_lv_pmos.csv with --kit sg13g2")
     ap.add_argument("--count", type=int, default=COUNT)
-    ap.add_argument("--seed", type=int, default=SEED)
+    ap.add_argument("--seed", type=int, default=None, help="default: the kit's own seed")
     ap.add_argument("--tau0-seed", type=int, default=TAU0_SEED,
                     help="seed of the attempt-time draws (barrier population)")
     ap.add_argument("--check", action="store_true", help="print expected shifts, do not write")
     args = ap.parse_args(argv)
-    out = args.out or str(OUT[args.population])
-    arrays = scaled(args.count, args.seed)
+    if args.population == "barrier" and args.kit != "sky130":
+        ap.error("--population barrier: the barrier population is made for sky130 only")
+    kit = KITS[args.kit]
+    seed = kit.seed if args.seed is None else args.seed
+    out = args.out or str(BARRIER_OUT if args.population == "barrier" else kit.out)
+    arrays = scaled(args.count, seed, args.kit)
     clipped = None
     if args.population == "barrier":
         arrays, clipped = barrier(arrays, args.tau0_seed)
         for t in clipped_text(clipped, args.count):
             print(t)
     if args.check:
-        check(trap_set(arrays))
+        check(trap_set(arrays, kit=args.kit))
         return 0
     if clipped is None:
-        write(out, arrays, args.count, args.seed)
+        write(out, arrays, args.count, seed, args.kit)
     else:
-        write_barrier(out, arrays, clipped, args.count, args.seed, args.tau0_seed)
+        write_barrier(out, arrays, clipped, args.count, seed, args.tau0_seed)
     print(f"wrote {out}: {args.count} traps")
     return 0
 

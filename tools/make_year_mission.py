@@ -25,7 +25,6 @@ FREQUENCY_HZ = 10
 DUTY = 0.5
 PHASE = "1min"
 PHASE_S = 60.0
-STRESS_VOLTAGE_V = -1.8  # the trap set's
 DEFAULT_OUT = Path("/tmp/chardrift_year/year_1min.yaml")
 
 
@@ -36,7 +35,7 @@ def mission_text(phases=YEAR_PHASES, name=None):
     age = age_text(phases * PHASE_S)
     name = name or f"listed_{phases}x{PHASE}"
     head = (f"# Written by tools/make_year_mission.py --phases {phases}\n"
-            f"name: {name}\ngroup: listed_300_350K\nstress_voltage_V: {STRESS_VOLTAGE_V:g}\n"
+            f"name: {name}\ngroup: listed_300_350K\n"
             f"age: {age}\nphases:\n")
     rows = [f"  - {{temperature_K: {T}, frequency_Hz: {FREQUENCY_HZ}, duty: {DUTY:g}, "
             f"duration: {PHASE}}}\n" for T in TEMPERATURES_K]

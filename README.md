@@ -3,7 +3,9 @@
 chardrift turns an NBTI mission profile into aged timing views for sky130 cells. A seeded
 switching-trap reference gives each PMOS its threshold shift at its own stress duty; the shift is
 applied through BSIM4 `delvto` in ngspice, and chardrift writes fresh and aged NLDM Liberty, a
-derate table (aged/fresh per arc and table point) and a report of the shifts.
+derate table (aged/fresh per arc and table point) and a report of the shifts. Five twins of the
+IHP SG13G2 kit's cells are characterised the same way at its typical corner, on the kit's PSP
+devices (`chardrift char cells/sg13g2/ --kit sg13g2`, "SG13G2 twins" below).
 
 Cells (cells/cells.yaml, own netlists): five twins of kit cells (inv_1, inv_4, nand3_1, nand2_1,
 buf_1, under the kit's names) and three own cells, chardrift__oai22_1, chardrift__mux2t_1 (a
@@ -27,7 +29,8 @@ What is not built yet, and every unmet figure: signoff/pending.
 
 ## Set-up and the main job
 
-chardrift needs Python 3.11, the sky130A kit under `$PDK_ROOT`, and these tools on the PATH:
+chardrift needs Python 3.11, the sky130A kit under `$PDK_ROOT` (and ihp-sg13g2 there for `--kit sg13g2`),
+and these tools on the PATH:
 
 | tool | used by | how it is installed | version run here |
 |---|---|---|---|
@@ -57,17 +60,20 @@ four ngspice processes at once (`--jobs 4`). The whole suite took 360 s on 8 cor
 
 ## Commands
 
-    chardrift mission missions/hot_cycle.yaml|hot_cycle --method trap|ea|perm [--seed 11] [--age 1d]
-                      [--duty 0.9] [--traps FILE] [--out out/]
-    chardrift compare [missions/] --ref trap --seed 11 [--traps FILE ...] [--jobs N]
+    chardrift mission missions/hot_cycle.yaml|hot_cycle --method trap|ea|perm|pslut [--seed 11] [--age 1d]
+                      [--duty 0.9] [--traps FILE] [--table build/pslut/<set>.npz] [--out out/]
+    chardrift compare [missions/] --ref trap --seed 11 [--method ea,perm,pslut] [--traps FILE ...] [--jobs N]
     chardrift char cells/ [--mission hot_cycle] [--age 1d] [--method trap|ea|perm] [--traps FILE]
                       [--corner tt_025C_1v80|ss_100C_1v60|ff_n40C_1v95] [--cells A,B] [--jobs N]
                       [--out out/] [--build build/] [--aged-only]
-    chardrift check aging cells/ [--fresh out/fresh_tt_025C_1v80.lib] [--aged out/hot_cycle.lib] [--view hot_cycle]
+    chardrift char cells/sg13g2/ --kit sg13g2 [--mission hot_cycle] [options as above; --corner typ_1p20V_25C]
+    chardrift check aging cells/ [--kit sky130|sg13g2] [--fresh out/fresh_tt_025C_1v80.lib] [--aged out/hot_cycle.lib]
+                      [--view hot_cycle]
     chardrift sheet --lib out/hot_cycle.lib [--out out/] [--cells-dir cells/]
     chardrift check sheet --lib out/hot_cycle.lib [--fresh out/fresh_tt_025C_1v80.lib] [--out out/]
                       [--cells-dir cells/] [--build build/] [--jobs N]
     chardrift pslut study [--traps FILE] [--frequency 10] [--temperature 300] [--out out/]
+    chardrift pslut build [--traps FILE] [--duties out/pslut/duties.txt] [--jobs N] [--out build/]
 
 `chardrift <command> --help` lists every option with its values, units and default. Where a
 command takes `--jobs`, the default is the number of CPUs the process may run on (its affinity
@@ -96,7 +102,7 @@ mask, which `taskset` or a batch slot narrows), not every core of the machine.
   the kit's tt_025C_1v80 (`hot_cycle_ss_100C_1v60`), then the trap set's name unless the default set
   (`hot_cycle_perm_barrier`). `--corner ss_100C_1v60` or `ff_n40C_1v95` takes the header, supply,
   temperature and grids of the kit's Liberty of that corner and the models of its section; an aged
-  view there carries the mission's shifts at its own -1.8 V stress, which its header notes. Each PMOS carries its shift at the end of the last stress half
+  view there carries the mission's shifts at the trap set's -1.8 V stress, which its header notes. Each PMOS carries its shift at the end of the last stress half
   before the age, at its own stress duty, through a dvt calibrated so that its constant-current
   threshold moves by exactly that shift; the report lists both per transistor. A CET-driven view
   (`ea`, `perm`) is written only when every PMOS shift in it is within 1 mV of the trap reference;
@@ -145,6 +151,15 @@ mask, which `taskset` or a batch slot narrows), not every core of the machine.
   the table's build will read), `duty_study.csv`, `duty_study.md` and `duty_study.png`, and prints
   the chosen duties (k = 11 at 10 Hz and 300 K on the default set, doc/method.md "Duty study of the
   phase-space table"). It takes about 25 s on one core.
+- `pslut build` fills the phase-space table at T0, `build/pslut/<trap set>.npz`, on the duties of
+  `out/pslut/duties.txt`: for each of 22,176 grid states (D, C, R) it stores D' and R' after a
+  10-minute step at every table duty, at 1 Hz and 10 Hz, in about 10 CPU minutes.
+  `mission --method pslut` steps a T0 mission of whole 10-minute steps through the table, computing
+  the grid states it needs and writing them back, so a full build is not required. A phase at
+  another temperature, a phase that is not a whole number of steps, or a state off the grid is
+  exit 2. `compare --method ea,perm,pslut` adds the PS LUT row, held to the CET map's gates, beside
+  the state family's own step (not gated), and says which missions are not pslut missions (the
+  1-minute cycles and the 350 K and 400 K missions).
 
 To simulate a mapped design on the SDF in your own testbench, compile the models and the netlist
 with `iverilog -gspecify -ginterconnect` and annotate the instance:
@@ -235,6 +250,28 @@ as the sheet maps it, from b[0] to cout (slew 0.1 ns, load 10 fF, `bench/pairing
 The aging is +31.4 ps (2.4%) against our fresh view. Against the kit's library the aged view would
 seem 112.8 ps faster than fresh.
 
+## SG13G2 twins
+
+`--kit sg13g2` selects the IHP kit ihp-sg13g2 under `$PDK_ROOT`: its PSP 103.6 models (loaded through
+OSDI as the kit's own ngspice init loads them), its `sg13g2_stdcell` Liberty of typ_1p20V_25C for the
+header, limits and grids, and the trap set `tests/cases/traps_sg13g2_lv_pmos.csv` (assumed, -1.2 V
+stress). `cells/sg13g2/` holds twins of sg13g2_inv_1, inv_4, nand2_1, nand3_1 and buf_1 with the kit
+cells' transistor sizes.
+
+    chardrift char cells/sg13g2/ --kit sg13g2 --mission hot_cycle
+    chardrift check aging cells/sg13g2/ --kit sg13g2
+    chardrift sheet --lib out/sg13g2/fresh_typ_1p20V_25C.lib --out out/sg13g2
+    chardrift sheet --lib out/sg13g2/hot_cycle.lib --out out/sg13g2
+    chardrift check sheet --lib out/sg13g2/hot_cycle.lib --fresh out/sg13g2/fresh_typ_1p20V_25C.lib --out out/sg13g2
+
+`char` writes `out/sg13g2/fresh_typ_1p20V_25C.lib`, `out/sg13g2/hot_cycle.lib` and the derate table
+and report beside them. `sheet` and `check sheet` take the kit from the library's corner and the
+cells from `cells/sg13g2/`; Yosys maps adder8 with either view (bus2 needs the own cells, which have
+no SG13G2 netlists). A kit that is not on the machine, or a name chardrift does not know, is exit 2.
+Only typ_1p20V_25C is built so far. The median error against the kit's tables is 4.53%, and
+inv_1's rising delay at the middle of its kit grid grows by 18.087 ps (5.45%) after a day of
+hot_cycle (doc/method.md, "SG13G2 twins", which names the runs).
+
 ## Sign-off
 
 The project needs the sign-off command `signoff` (on the machine's PATH). CI runs
@@ -242,6 +279,7 @@ The project needs the sign-off command `signoff` (on the machine's PATH). CI run
     signoff run signoff/chardrift.toml        # fresh and trap-driven views, planted faults
     signoff run signoff/chardrift_cet.toml    # CET-driven views and views of the barrier set
     signoff run signoff/chardrift_corners.toml    # ss_100C_1v60 and ff_n40C_1v95 on a four-cell sample
+    signoff run signoff/chardrift_sg13g2.toml     # the five SG13G2 twins, fresh and hot_cycle, typ_1p20V_25C
 
 after building the views and their sheets (each configuration names the hot_cycle sheet's Verilog
 models, whose logic and specify delays signoff judges). Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
@@ -259,13 +297,14 @@ their figures:
     chardrift/      package (cli, traps, reference, missions, cetmap, transform, compare, cells,
                     devices, calib, stress, kit, spice, arcs, decks and decks/, char, liberty,
                     report, checks, verilog, netlist, sheet, sheetcheck, timedpaths, plots, pending,
-                    limits, repo)
-    cells/          own SPICE netlists and cells.yaml
+                    limits, pslut, lock, repo)
+    cells/          own SPICE netlists and cells.yaml; cells/sg13g2/ the SG13G2 twins
     designs/        adder8.v and bus2.v, mapped by the sheet
     tcl/            Yosys and OpenSTA scripts of the sheet
     missions/       mission YAML
-    libraries/      committed Liberty samples (generated by chardrift char; their header says so)
-    signoff/        chardrift.toml, the locked limits, pending
+    libraries/      committed Liberty samples (generated by chardrift char; their header says so);
+                    libraries/sg13g2/ those of the SG13G2 twins
+    signoff/        chardrift.toml and the other configurations, the locked limits, pending
     tests/          pytest; tests/cases/ the trap set and fixtures; tests/faults/ planted faults
     tools/          generators
     bench/          benchmarks

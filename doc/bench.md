@@ -159,3 +159,23 @@ against a budget of 2 CPU minutes:
 | barrier set, 400 K | 22.5 | 22.2 | 162 |
 
 About two thirds of the time is the simplex, and 5 s is the spline table of 981 duties.
+
+## Phase-space table
+
+The full T0 table was built with `chardrift pslut build --jobs 2` on the shared machine (load
+average 30 to 36 during the run, working tree of 2026-12-20). Worker CPU time was read with
+getrusage.
+
+| figure | ours | goal | the document's |
+|---|---|---|---|
+| entries | 532,224 (22,176 states x 12 duties x 2 frequencies) | | |
+| CPU an entry | 1.13 ms | 2 ms | |
+| CPU in all | 601 s (10.0 min) | 15 min | about two and a half weeks on two processes |
+| wall | 311 s on 2 workers | | |
+
+`chardrift compare missions/ ... --method ea,perm,pslut --jobs 2` from an empty build folder took
+147 s of CPU, against 87 s without pslut. The table job computed the 305 grid states that the 19
+T0 missions touch in 12.9 s of CPU, and the state family's own step for the same missions took
+48.3 s, together 61 s against a goal of 2 CPU minutes. A year of 10-minute steps (52,560) on a
+filled table took 2.3 to 3.4 s of CPU for the trace on one core, and 3.5 to 4.8 s for the whole
+`chardrift mission` command (goal 5 s).

@@ -28,7 +28,10 @@ below. Each row is one trap:
 
 Header lines `# T0_K: 300` and `# stress_voltage_V: -1.8` are read by the loader
 (`chardrift.traps.load_traps`, numpy only); a missing file, a missing column, a non-number or a
-non-positive time is an input error naming file, line and field.
+non-positive time is an input error naming file, line and field, and an empty file says that it is
+empty. The loader reads the rows in blocks into growing float64 columns and never holds the text
+whole (ten million rows in 452 MB, doc/bench.md "Large trap set"). The stress voltage belongs to
+the trap set, which belongs to a kit, and missions name none.
 
 Distribution (constants at the top of `tools/make_traps.py`):
 
@@ -93,6 +96,40 @@ The trace of `chardrift mission missions/hot_cycle.yaml --method trap` (seed 11)
 23.420 mV at 86,400 s, the end of a 0.1 s recovery at 400 K; the end of the stress half just
 before is 30.8 mV. The trace and `trap_shift` are separate draws of the same distribution at the
 age (see below).
+
+### The SG13G2 set
+
+The SG13G2 cells age with a second assumed set, `tests/cases/traps_sg13g2_lv_pmos.csv`, for the kit's
+`sg13_lv_pmos` stressed at Vgs = -1.2 V, the kit's supply (run: `python3 tools/make_traps.py --kit
+sg13g2`). It is written by the same generator with the same distribution as the sky130 set and its
+own seed (numpy `Generator(PCG64(130412))`), so its traps are other draws of the same population. Its
+header names the device, says that the set is generated and its distribution assumed, and carries
+`# stress_voltage_V: -1.2`. No barrier population is made for SG13G2.
+
+We kept the sky130 scale: one day of DC stress at 400 K expects 35 mV (mean eta 0.00196 mV). This is
+an assumption, as the sky130 scale is. Carrying the sky130 figure over through the oxide would need a
+field exponent that no measurement here gives. The kit's PSP parameters give `sg13_lv_pmos` an oxide
+of 1.97 nm against 4.23 nm for the sky130 `pfet_01v8_hvt`, so at their stress voltages the oxide
+field is 6.09 MV/cm against 4.26 MV/cm, 1.43 times higher. If the trapped charge grows as the field
+to a power n, and each charge moves the threshold in proportion to the oxide thickness, the SG13G2
+shift would be 1.43^n / 2.15 of the sky130 one: 0.95 at n = 2, 1.37 at n = 3 and 1.95 at n = 4. The
+factor depends more on the assumed n than on anything we measure, so we keep the same target, and
+any difference between the two kits' aged views comes from their devices and cells, not from their
+trap sets.
+
+| stress (run: `python3 tools/make_traps.py --kit sg13g2 --check`) | expected | seed 11 |
+|---|---|---|
+| DC (duty 1), 1 d at 400 K | 35.000 mV | 35.072 mV |
+| DC, 1 d at 350 K | 29.168 mV | 29.224 mV |
+| DC, 1 d at 300 K | 22.080 mV | 22.080 mV |
+| DC at 300 K, 1 h / 1 w / 1 mo / 1 y | 16.866 / 25.499 / 28.237 / 33.261 mV | |
+| hot_cycle, 1 d, duty 0.9 / 0.5 / 0.1 | 23.665 / 19.776 / 14.876 mV | 23.817 / 19.849 / 14.973 mV |
+| warm_cycle, 1 d, duty 0.9 | 19.883 mV | |
+
+17,393 of the 25,000 traps are permanent. The analytic seed-to-seed standard deviation over the
+2,880 report points of hot_cycle is at most 0.101 mV. Seeds 1 to 20 of the reference give a largest
+measured spread of 0.149 mV and a mean of 0.094 mV (run: `python3 -m pytest -q tests/test_traps.py -s
+-k sg13g2_seed_to_seed`, which fails above 0.2 mV).
 
 ### The barrier-correlated set
 
@@ -214,14 +251,13 @@ costs one uniform number per trap and report point (about 0.2 ms a point on this
 
     name: hot_cycle                  # letters, digits, _ - . (names the output file)
     group: short_300_400K            # compare tables gather missions by group
-    stress_voltage_V: -1.8           # must equal the trap set's; recorded, not scaled
     age: 1d                          # optional: the mission's length
     phases:                          # repeated in order until the age
       - {temperature_K: 300, frequency_Hz: 1, duty: 0.9, duration: 1min}
       - {temperature_K: 400, frequency_Hz: 1, duty: 0.9, duration: 1min}
 
 Units: temperature in K, frequency in Hz, duty as a fraction of the period under stress (the
-stress part comes first in each period), stress voltage in V. Durations (`duration`, `age`, and
+stress part comes first in each period). Durations (`duration`, `age`, and
 `--age` on the command line) carry a unit: `s`, `min`, `h`, `d`, `w`, `mo` (30 d), `y` (365 d),
 e.g. `1min`, `1.5h`, `1d`; a bare number is an input error.
 
@@ -230,9 +266,14 @@ and the field, e.g. `phases[1].duty`: YAML that does not parse; an unknown or re
 missing field; a duration that is zero, negative or without unit; a duty outside the open
 interval (0, 1); a temperature outside 200 to 450 K (both ends allowed); a frequency that is not
 positive; a non-finite number; a phase duration that is not a whole number of periods (relative
-tolerance 1e-9); a missing `stress_voltage_V`. Where both the mission and the trap set are
-known, a stress voltage that differs from the trap set's is an input error naming the mission
-file and field (`check_stress_voltage`).
+tolerance 1e-9). A mission names no stress voltage, because the voltage belongs to the trap set
+(-1.8 V for sky130, -1.2 V for SG13G2), so the same mission file runs with either kit. A file may
+still carry `stress_voltage_V`; it must then equal the trap set's within a relative 1e-9, and any
+other value is an input error naming the mission file, line and field, which `chardrift char`
+reports before its first ngspice run and `mission` and `compare` report the same way
+(`check_stress_voltage`). The phases are held as a table of distinct rows with a row number and a
+line for each phase, so a year of listed one-minute phases loads in 123 MB (doc/bench.md "A year
+of listed phases").
 
 **Age rule.** The mission's length is its `age`; without one it is one pass of its phases; the
 command line's `--age` overrides it. The phases repeat in order until the age. If the age falls
@@ -244,7 +285,7 @@ own stress duty, 0 to 1).
 
 `hot_cycle` (300 K / 400 K) and `warm_cycle` (300 K / 350 K) alternate every minute at 1 Hz and
 90% duty for one day; they mirror Figures 5.24 and 5.25, and 5.22 and 5.23, of the reference
-document, Section 5.2.5.3 (there at -0.8 V for a 22 nm technology; here at the trap set's -1.8 V).
+document, Section 5.2.5.3 (there at -0.8 V for a 22 nm technology; here at the trap set's stress voltage, -1.8 V with the sky130 set).
 
 **Output** (`chardrift mission <file> --method trap [--seed 11] [--age A] [--traps F] [--out
 out/]`): `out/<mission>_trap.csv`, written whole or not at all, with header lines naming the
@@ -342,6 +383,39 @@ than with raw delvto (run: `python3 tools/method_timing.py --jobs 2` at the work
 The aged delays themselves differ by less than 0.8% (1.095 ps of 144.6 ps on inv_1 with the
 barrier set). We have no measurement that says which mapping holds in strong inversion, so the
 timing study prints all three beside each method's error (see "The timing error of each method").
+
+### SG13G2 devices
+
+With `--kit sg13g2` the same module derives `chardrift_sg13_lv_pmos` and `chardrift_sg13_lv_nmos`
+into `build/models/chardrift_devices_sg13g2.spice`, from the subcircuits `sg13_lv_pmos` and
+`sg13_lv_nmos` of `sg13g2_moslv_mod.lib`, the file that the `mos_tt` section of the kit's
+`libs.tech/ngspice/models/cornerMOSlv.lib` includes. Each subcircuit holds six PSP 103.6 instances
+in `.if` branches (by gate count and size), each with `delvto=0` written in; every one of them
+becomes `delvto=dvt`, and a test counts the rewritten lines against the instance lines (6 of 6 in
+each device). The subcircuit's relative `.include sg13g2_moslv_parm.lib` is made absolute, and its
+bare `.ends` is read as the end of that subcircuit ("chardrift: design review of the plan", fourth
+round, P4). The PSP models are compiled OSDI libraries: each deck loads them with `pre_osdi` lines
+taken from the `osdi` lines of the kit's own ngspice init (`libs.tech/ngspice/.spiceinit`) under
+`$PDK_ROOT`, so a kit without them fails with its file and line. Widths and lengths are written with
+the suffix `u`, because these devices take metres.
+
+PSP's `delvto` has the opposite sense of BSIM4's on a PMOS: a positive value lowers |Id|. The sign
+of dvt and the calibration's bracket therefore belong to the kit (`kit.Kit.dvt_sign`,
+`kit.Kit.bracket`): at sg13g2 a PMOS whose |Vth| rises by dVth mV gets dvt = +dVth/1000 before
+calibration, and the bracket is [0.9, 1.1] x dVth/1000. The criterion of the calibration is the
+same as at sky130 (|Id| = 100 nA x W/L), at |Vds| = 0.6 V, half the kit's 1.2 V supply.
+
+Measured (run: `python3 -m pytest -q -s tests/test_sg13g2.py -k "dvt_zero or opposite_sense or 30mV"`
+at commit fbef6f1 with the working tree of 2026-12-20, typical section, 25 C):
+- `dvt = 0` gives the kit device's drain current: 4.004732 uA for the PMOS (Vsg = 0.5 V, Vsd = 0.6
+  V, W/L = 1/0.13 um) and 5.193845 uA for the NMOS at the same bias, equal to 1e-9 relative.
+- At that PMOS bias `dvt = +50 mV` lowers |Id| to 1.781 uA and `-50 mV` raises it to 7.588 uA. The
+  plan ("chardrift: architecture", section 15) gives 4.08, 1.83 and 7.68 uA at the same bias; we
+  did not find the cause of the 1 to 3% between its figures and ours.
+- On inv_1's PMOS (1.12/0.13 um) the calibrated dvt of a 30 mV shift is +29.8828 mV, and a
+  separate DC sweep at the calibration's step measures a threshold shift of 30.0131 mV (tolerance
+  0.05 mV). Raw `delvto = +30 mV` moves it by 30.1309 mV, 100.4% of itself, where BSIM4 at sky130
+  gives 91.8%: PSP's delvto is close to a rigid shift at the constant-current threshold.
 
 ## Stress duty of each PMOS
 
@@ -942,7 +1016,7 @@ corners (inv_1's slews run to 1.5 ns at tt and ff, to 5.0 ns at ss), so the extr
 cells.yaml, chosen at tt, are carried to each corner at the same fraction of the same kit interval:
 tt's 0.08780345 ns, the middle of 0.0531329 .. 0.122474, becomes ss's 0.1514885 ns, the middle of
 0.0793701 .. 0.223607. The aged corner views carry the mission's shifts, computed at the mission's
-own temperatures and its -1.8 V stress, and each PMOS's dvt is calibrated on the corner's own models
+own temperatures and the trap set's -1.8 V stress, and each PMOS's dvt is calibrated on the corner's own models
 at its temperature and supply (30.8 mV on a 1.0/0.15 PMOS: -33.501 mV at tt, -33.465 mV at ss). At
 1.6 V the 1.8 V stress overstates the shift, and at 1.95 V it understates it, because the trap set
 has no voltage scaling; the header, the report and the derate table of such a view say so, beside
@@ -997,6 +1071,57 @@ buf_1's fall at ss (4.48 against 4.15 ps), where ss's grid has no slew point at 
 signoff's arcs (424 items) and reference checks pass at every corner of the sample; adder8
 maps with every corner library (37 inv_1 and 60 nand2_1, the sample having no nand3) and OpenSTA reads
 each with no warning.
+
+## SG13G2 twins
+
+`chardrift char cells/sg13g2/ --kit sg13g2 --mission hot_cycle` characterises five twins of the IHP
+kit's `sg13g2_stdcell` cells (sg13g2_inv_1, inv_4, nand2_1, nand3_1 and buf_1, under the kit's
+names) at the kit's typ_1p20V_25C, and writes `out/sg13g2/fresh_typ_1p20V_25C.lib` and the aged
+`out/sg13g2/hot_cycle.lib` with its derate table and report. Each netlist in `cells/sg13g2/` copies
+w, l and ng of the kit's netlist of the same cell onto the derived PSP devices ("SG13G2 devices");
+the header, the thresholds (20/80 slew, 50% delay), the units, the limits and each cell's index
+grid come from the kit's Liberty of that corner, read at run time, and the models from the `mos_tt`
+section of `cornerMOSlv.lib`. The aged view takes the SG13G2 trap set at -1.2 V ("The SG13G2 set").
+Only this corner is built; the kit's slow_1p08V_125C and fast_1p32V_m40C stand on signoff/pending
+(`plan:sg13g2_corners`). The own cells (oai22, mux2t, einvp) have no SG13G2 netlists, so bus2,
+whose netlist names them, is not built with these libraries.
+
+The kit's grids are too coarse for 5% between points in the first load interval (1 to 23.4 fF):
+at a slow input the delay there grows about as the square root of the load, and signoff's arcs
+check failed 4 of 211 items on the kit's grids alone (inv_4 rise delay at 485.1 ps and 12.2 fF:
+-18.2%). The extra points of `cells/sg13g2/cells.yaml` were chosen by `python3 tools/choose_grid.py
+cells/sg13g2/ --kit sg13g2 --geometric --rounds 5 --write` (four rounds, 9 minutes 42 s on 8 cores,
+the last with no midpoint beyond 4% and 1.5 ps). inv_1's grid grows from 7 x 7 to 13 x 10 points,
+and the five cells from 1,568 to 3,000 table points.
+
+The shifts of hot_cycle at 1 d: 30.708 mV on every input PMOS (duty 0.9), against 30.796 mV for the
+sky130 set, and 22.855 mV on buf_1's second-stage PMOS (duty 0.1); the calibrated dvt on the
+1.12/0.13 um PMOS is +30.588 mV.
+
+Results (runs: `chardrift char cells/sg13g2/ --kit sg13g2 --mission hot_cycle`, `chardrift check
+aging cells/sg13g2/ --kit sg13g2`, `chardrift sheet` of both views, `chardrift check sheet --lib
+out/sg13g2/hot_cycle.lib --fresh out/sg13g2/fresh_typ_1p20V_25C.lib --out out/sg13g2` and `signoff run
+signoff/chardrift_sg13g2.toml`, working tree of 2026-12-20):
+
+| figure | result | limit |
+|---|---|---|
+| median error against the kit's typ tables (signoff reference) | 4.53% of 3,000 entries, inv_4 furthest at 7.47% (3.27% of 1,568 on the kit's grids alone) | 25% |
+| signoff arcs (one grid point and one between points per table, both views) | 187 of 187 | 5% or 2 ps |
+| inv_1 A->Y cell_rise at the middle of the kit grid (0.3294 ns, 64.8 fF), fresh / hot_cycle | 331.766 / 349.853 ps, +18.087 ps (+5.45%) | |
+| aging check, aged minus fresh rising delay against separate runs | 5 of 5 cells, worst 0.01% | 20% |
+| timed paths of adder8, OpenSTA against transistor-level ngspice | worst +7.75% (fresh, b[0] rise to sum[7] fall) | 10% |
+| aged minus fresh of the same paths, OpenSTA against ngspice | +34.463 / +36.400 ps and +45.370 / +48.770 ps | 20% |
+| Icarus -Tmax against OpenSTA's arrival, cin to cout | within 0.002 ps | 1 ps |
+| char, both views | 74.9 s wall on 8 workers, 524 s of CPU | |
+
+At the same share of its grid the SG13G2 inverter ages more than sky130's (+5.45% against +4.22% at
+tt's middle point); the shifts are within 0.1 mV of each other, so the difference is the devices'
+and the cells', as "The SG13G2 set" intended. We have not split it into its factors. Yosys and abc
+map adder8 with either library onto 26 inv_1, 45 nand2_1 and 13 nand3_1, and OpenSTA reads each
+library with the mapped netlist and its SDF with no warning. The views are signed off by
+`signoff/chardrift_sg13g2.toml`, which includes the locked `signoff/chardrift_sg13g2.limits.toml`,
+with committed samples in `libraries/sg13g2/`. The planted faults are in code that both kits share,
+so they run in the sky130 configuration only.
 
 ## Sheet
 
@@ -1361,3 +1486,150 @@ comes from the 300 K RMS at k = 10 (0.258%), which misses the margin (0.2565%) b
 k rests on small margins, and at k = 3 the single inner knot lands at 4.4% at 300 K and at 96% at
 400 K (two near-equal minima); that is what the fixed start and count give, and the study adds no
 restarts.
+
+## Phase-space lookup table
+
+The table replaces the CET map's full occupancy by three numbers and precomputes, once, where one
+10-minute step of constant stress takes each combination of them ("Mission Scenario Aware Analysis
+of Threshold Voltage Degradation", Section 7.1). The document defines its parameters in a section
+that is not in our copy, so the state below is our own formulation.
+
+| parameter | symbol | meaning |
+|---|---|---|
+| transient shift | D (mV) | the shift the state gives |
+| maximum capture time | C (s) | capture reach, the sum of d x dt over the steps |
+| emission front | R (s) | recovery reached since the fast traps were last filled |
+
+The emission front takes the place of the document's slope width. We chose a recovery time because
+a step at duty 0 is then exact in the family (R' = R + 600 s, delta and C unchanged), and because it
+can be matched to the fast shift that the exact step leaves. A slope width has no definition we
+could reproduce.
+
+A state stands for this occupancy of every bin k of the CET map at T0:
+
+    p_k = q_k (1 - exp(-C / tau_c,k - kappa C / tau_e,k)) exp(-R / tau_e,k)
+    q_k = 1 / (1 + kappa tau_c,k / tau_e,k),   kappa = (1 - delta) / delta
+
+that is, a fresh map after constant stress of duty delta for C / delta (traps slow against the
+period), then a recovery of R. delta is not stored. It is solved from sum eta_k p_k = D by Newton
+steps on log D in log delta inside the bracket [1e-15, 1], with a bisection where a step would leave
+it (at most 100 iterations, done at |log D error| <= 1e-12). A D at or above the family's at
+delta = 1 is clamped there, and its occupancy is scaled to its own D. Without the scaling a day at
+duty 1 ended 0.62 mV low, because the grid corners above the reachable edge fed in too small a D'.
+Clamped states are counted.
+
+The table uses the CET map at T0 with 2 bins a decade (929 bins on the default set), not the 8 of
+the compare tables, because every entry then costs a tenth. A day at duty 1, 0.99, 0.5 or 0.1, or a
+day at 0.9 and one at 0, ends within 0.016 mV of the map at 8 bins a decade.
+
+One step from a state:
+- the occupancy p is evolved exactly for 600 s at duty d and frequency f, p' = A p + B, with (A, B)
+  the closed-form power of the period map (section "CET map");
+- D' = sum eta_k p'_k exactly, F' = the same sum over the bins with tau_e,k < 600 s, and
+  C' = C + d x 600 s;
+- the projection finds R' (and delta') of the family member with shift D' and fast shift F'.
+
+If F' is at or above the family's fast shift at R = 0 (delta solved from D' there), then R' = 0.
+Otherwise R' is the root of log F along the curve of members with shift D', on which delta rises
+with R. Each iteration evaluates the family once, with its derivatives in delta and R: a Newton step
+on the curve in u = log(R + 1e-8 s), taken only inside the bracket and shorter than half its width,
+else an Illinois secant between the bracket's ends, else a bisection, and Newton steps in log delta
+keep the iterate on the curve. Where the curve ends at delta = 1 before F' is reached, R' is that
+end, counted as clamped. A row stops at 1e-12 on log D and 1e-10 on log F or on u. The count is
+capped at 100, a row that does not converge stops the run, and the mean is about 12 iterations.
+There is no nested bisection (fourth review round, P1). A fresh state (D = 0) takes its first step
+from the empty map exactly, p' = B, with no look-up.
+
+Grids of the table at T0:
+
+| axis | values |
+|---|---|
+| D | 48, evenly in log from 1e-3 mV to the set's total eta (48.9 mV) |
+| C | 21, two a decade from 1e-2 s to 1e8 s |
+| R | 0, then 21 two a decade from 1e-2 s to 1e8 s |
+| duty | the duty study's 11 duties and 1 (duty 0 is exact in the family) |
+| frequency | 1 Hz and 10 Hz |
+
+That is 22,176 grid states and 532,224 entries. An entry holds D' and R'; C' is closed form. The
+table lives in build/pslut/<trap set>.npz and is never committed. Its metadata names the trap set,
+a hash of the set's times and steps at T0, the binning, the solver, the duties' file and study
+command, and the command that made it. A table of another set, binning or solver is refused. A
+mission computes the grid states it touches and writes them back, merged with what another run
+wrote meanwhile, and `chardrift pslut build` fills every state with worker processes. A grid state
+gives the same bits either way, because each row of the solver is its own.
+
+Look-up, at each of the two table duties around the step's duty:
+- log D' and log(R' + 0.01 s) are interpolated over the 8 corners, with weights linear in log D,
+  log C and R's axis (linear in R from 0 to 1e-2 s, in log R above);
+- D' is then linear in duty between the two duties, the interpolation the duty study placed them
+  for, and log(R' + 0.01 s) too;
+- below the first table duty (1%) the lower end is duty 0, stepped exactly in the family at the
+  state itself.
+
+We interpolate logs because a step moves D by a small share, so D' taken linearly in log D would
+carry the chord's excess (up to 0.7% between grid values). R' changes by factors of ten between
+neighbouring grid states. Taken linearly it came out two to three times too large, which raised
+delta at the next step and raised D by 1.6 mV over a month at 50% and 1 Hz. With logs that month
+is within 0.31 mV of the map.
+
+A state off the grid is an input error, never a clamp. So is a phase at a temperature other than
+T0, a phase that is not a whole number of 10-minute steps, or a frequency not in the table.
+
+Duties 0 and 1 (fourth review round, P2), through the table against the CET map at T0 with 2 bins a
+decade, the worst point of the day (run: `python3 -m pytest tests/test_pslut_table.py -s`, working
+tree of 2026-12-20):
+
+| case | 1 Hz: table / map (mV), worst | 10 Hz: table / map (mV), worst |
+|---|---|---|
+| a day at duty 1 | 21.781 / 21.860, 0.097 | 21.781 / 21.860, 0.097 |
+| a day at 0.99 | 18.751 / 18.553, 0.299 | 18.971 / 19.170, 0.198 |
+| a day at 0.995 | 20.211 / 19.179, 1.325 | 20.308 / 19.718, 0.734 |
+| a day at 0.005 | 3.024 / 3.754, 0.730 | 3.302 / 3.966, 0.673 |
+| a day at 0.9, then a day at 0 | 5.144 / 5.149, 0.171 | 5.152 / 5.149, 0.098 |
+
+On the 8-bin map the review's figures are 21.864, 18.548 and 5.165 mV. Linear interpolation in duty
+between 0.99 and 1 spans the steep rise to DC stress, so a day at duty 0.995 and 1 Hz through the
+table is 1.33 mV off the map; that test case stands on signoff/pending.
+
+`compare --method ea,perm,pslut` holds the PS LUT to the CET map's gates (10% RMS and 1 mV a point
+against the trap reference) and prints beside it the state family's own step without the table
+("PS", not gated), so interpolation and abstraction can be told apart. The suite's 1-minute cycles
+and its 350 K and 400 K missions are not pslut missions, and compare says so for each. Table 7.1
+layout on the default set, each mission's final value (run: `chardrift compare missions/ --ref trap
+--seed 11 --traps tests/cases/traps_sky130_pfet.csv --traps tests/cases/traps_sky130_pfet_barrier.csv
+--method ea,perm,pslut --jobs 2`, working tree of 2026-12-20; the document's figures are for its
+22 nm set and printed for comparison only):
+
+| RMS of rel. error [%] | 1d | 1w | 1m | 1Hz | 10Hz | 10% | 50% | 90% |
+|---|---|---|---|---|---|---|---|---|
+| CET (ours) | 0.73 | 0.39 | 0.80 | 0.71 | 0.61 | 0.97 | 0.45 | 0.42 |
+| PS, the family without the table (ours) | 0.78 | 0.44 | 0.86 | 0.77 | 0.67 | 1.08 | 0.45 | 0.42 |
+| PS LUT (ours) | 1.34 | 1.01 | 2.18 | 1.81 | 1.32 | 2.09 | 1.15 | 1.36 |
+| CET (document) | 3.82 | 4.31 | 4.19 | 4.04 | 4.18 | 4.72 | 4.44 | 2.95 |
+| PS (document) | 5.39 | 6.71 | 14.9 | 8.45 | 11.23 | 15.34 | 4.98 | 6 |
+| PS LUT (document) | 9.39 | 9.7 | 8.17 | 9.39 | 8.82 | 12.45 | 6.72 | 6.99 |
+
+| underestimation [%] | 1d | 1w | 1m | 1Hz | 10Hz | 10% | 50% | 90% |
+|---|---|---|---|---|---|---|---|---|
+| CET (ours) | 66.67 | 66.67 | 100 | 77.78 | 77.78 | 100 | 66.67 | 66.67 |
+| PS (ours) | 66.67 | 66.67 | 100 | 77.78 | 77.78 | 100 | 66.67 | 66.67 |
+| PS LUT (ours) | 83.33 | 33.33 | 66.67 | 77.78 | 44.44 | 100 | 50.00 | 33.33 |
+| CET / PS / PS LUT (document) | 100/83/100 | 100/83/100 | 100/100/83 | 100/78/100 | 100/100/89 | 100/100/100 | 100/100/100 | 100/67/83 |
+
+Every constant 300 K mission passes both gates through the table (RMS 0.67 to 2.35% over its
+points, worst 0.828 mV); the family without the table gives RMS 0.50 to 0.90%, worst 0.377 mV.
+
+The duty-change day (`missions/duty_change_300K_1d_1Hz.yaml`, written by `tools/make_duty_change.py`
+with seed 7101) is one T0 day of 144 ten-minute phases at 1 Hz whose duties are drawn from {0, 0.1,
+0.5, 0.9, 1} (22, 30, 31, 28 and 33 of them). It is the table's harder case (reference final
+18.705 mV):
+
+| model | RMS | underestimation | worst | beyond 1 mV | end (mV) |
+|---|---|---|---|---|---|
+| CET, ea and perm (288 points) | 0.68% | 25.3% | 0.290 mV | 0 | 18.703 |
+| PS, the family without the table (144 points) | 4.02% | 11.8% | 1.324 mV | 4 | 18.736 |
+| PS LUT (144 points) | 4.02% | 9.0% | 1.366 mV | 4 | 19.031 |
+
+The miss is the family's own, not the interpolation's, and it stands on signoff/pending
+(`mission:duty_change_300K_1d_1Hz:pslut:1mV`). The review had found 3.8% and 1.4 mV for the family
+on such a day.
