@@ -111,25 +111,32 @@ the transient itself. Both give the same delays (largest difference 0.0000%).
 `.ci/run` prints each stage's wall time and the CPU time of its finished child processes (user plus
 system, from `/proc/<pid>/stat` of the CI shell), and at the end the total with an estimate for a
 machine of two cores (the total CPU time over two). Run: `.ci/run` on a clean clone with an empty
-HOME at commit 610e53e, 8 cores, beside other work on the machine (so the wall times are loaded):
+HOME at commit 7a4e000, 8 cores (`/usr/bin/time`: 9,216 s user, 557 s system, exit 0, SIGNOFF PASS in
+all four configurations):
 
 | stage | wall | CPU |
 |---|---|---|
-| install and tests (`python3 -m pytest -q -rx`, 789 tests) | 360 s | 499 s |
-| fresh and hot_cycle views, eight cells | 223 s | 1,680 s |
-| the CET and barrier views of the twins (their fresh and hot_cycle views now taken from the main views) | 241 s | 1,031 s |
-| corners ss_100C_1v60 and ff_n40C_1v95, fresh and aged, four cells | 138 s | 779 s |
-| aging checks of the six written aged views | 21 s | 76 s |
-| compare on both trap sets | 16 s | 119 s |
-| sheets of every library, with the plots of hot_cycle | 148 s | 668 s |
-| check sheet: OpenSTA, Icarus and the timed paths | 26 s | 82 s |
-| `signoff run signoff/chardrift.toml` (four fault builds) | 497 s | 3,507 s |
-| `signoff run signoff/chardrift_cet.toml` | 18 s | 67 s |
-| `signoff run signoff/chardrift_corners.toml` | 19 s | 56 s |
-| whole (`/usr/bin/time`: 8,094 s user, 471 s system) | 1,707 s | 8,564 s |
+| install and tests (`python3 -m pytest -q -rx`, 1,427 tests and one listed miss) | 603 s | 866 s |
+| fresh and hot_cycle views, eight cells | 230 s | 1,706 s |
+| the CET and barrier views of the twins (their fresh and hot_cycle views taken from the main views) | 257 s | 1,061 s |
+| corners ss_100C_1v60 and ff_n40C_1v95, fresh and aged, four cells | 152 s | 810 s |
+| SG13G2 twins: fresh and hot_cycle views (3,000 table points each), aging check, both sheets with the plots of hot_cycle, check sheet | 195 s | 870 s |
+| aging checks of the six written sky130 aged views | 25 s | 76 s |
+| pslut study (10 Hz, 300 K, default set) | 17 s | 19 s |
+| compare on both trap sets, with the PS LUT row | 40 s | 135 s |
+| sheets of every sky130 library, with the plots of hot_cycle | 152 s | 693 s |
+| check sheet: OpenSTA, Icarus and the timed paths | 25 s | 71 s |
+| `signoff run signoff/chardrift.toml` (four fault builds) | 435 s | 3,296 s |
+| `signoff run signoff/chardrift_cet.toml` | 14 s | 73 s |
+| `signoff run signoff/chardrift_corners.toml` | 16 s | 68 s |
+| `signoff run signoff/chardrift_sg13g2.toml` | 6 s | 27 s |
+| whole | 2,167 s | 9,772 s |
 
-The goal is 100 CPU minutes, so that CI ends within the hour on two cores; this run took 143 CPU
-minutes (two-core estimate 71 minutes), and the miss stands on signoff/pending (`bench:ci_cpu`).
+The goal is 100 CPU minutes, so that CI ends within the hour on two cores; this run took 163 CPU
+minutes (two-core estimate 81 minutes), and the miss stands on signoff/pending (`bench:ci_cpu`).
+Since the run at commit 610e53e (8,564 s, 143 minutes) the SG13G2 stage added 897 s and the tests
+367 s; the plan's estimate for the SG13G2 stage was about 25 CPU minutes ("chardrift: architecture",
+section 15), and it took 15.
 Savings taken: the twins' fresh and hot_cycle views of the CET configuration, which CI characterised
 a second time, are the main views' tables (`tools/lib_subset.py`: the CET stage went from 1,427 s
 to 1,031 s of CPU between commits a73e60d and 610e53e), and so are the corner sample's tt views;
