@@ -87,7 +87,7 @@ def thresholds(folder, name, dvts, w, l, process="tt", temp_c=25.0, vdd=1.8, vds
     icrit = I_PER_SQUARE * w / l
     shape = "" if ng == 1 else f" ng={ng:d}"
     instances = [spice.fill(point, {"k": j, "vds": f"{vds:.9g}", "device": k.pmos,
-                                    "w": f"{w:.9g}{k.size_unit}", "l": f"{l:.9g}{k.size_unit}{shape}",
+                                    "w": f"{w:.9g}{k.size_unit}", "l": f"{l:.9g}{k.size_unit}", "gates": shape,
                                     "dvt": f"{dvt:.12e}"}).rstrip("\n")
                  for j, dvt in enumerate(dvts)]
     results = f"{name}.txt"

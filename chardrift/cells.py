@@ -12,8 +12,6 @@ import yaml
 from . import kit
 from .errors import InputError
 
-PFET = "chardrift_pfet_01v8_hvt"        # sky130's derived devices; every kit's: kit.Kit.pmos, .nmos
-NFET = "chardrift_nfet_01v8"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 CELL_KEYS = {"inputs", "outputs", "three_state", "grid", "area", "extra_index_1", "extra_index_2",
              "arc_when", "disable"}
@@ -258,11 +256,6 @@ def vectors(inputs):
 
 NUMBER = re.compile(r"[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?")
 
-# instance parameters of the derived devices (their kit subcircuits' own); ngspice ignores any
-# other name on a subcircuit instance without a word, so a misspelt one is refused here
-DEVICE_PARAMS = set(kit.KITS["sky130"].instance_params)
-
-
 def device_params(path, line, fields):
     """{name: value} of an instance line's name=number fields (names in lower case). Every device needs
     exactly one positive w= and l= (um); a blank, garbled, repeated or unknown parameter fails.
@@ -271,6 +264,8 @@ def device_params(path, line, fields):
     carry the suffix u (w=1.12u), and a bare number, which ngspice would read as metres, fails; ng
     must be a whole number of gates."""
     device = fields[0]
+    # ngspice ignores an unknown name on a subcircuit instance without a word, so a misspelt one is
+    # refused here against the derived devices' own (kit.Kit.instance_params)
     k = kit.active()
     allowed = k.instance_params
     params = {}

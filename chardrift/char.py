@@ -498,18 +498,11 @@ def fresh_matches(path, cell_list, corner=None):
             raise InputError(path, 0, cell.name, "index grid differs from the run's (cells.yaml and the kit)")
 
 
-def default_traps():
-    """The selected kit's own trap set, from the package's repository."""
-    from . import repo
-    return repo.default(repo.ROOT / kit.active().traps, "--traps", f"trap set of the kit {kit.active().name}")
-
-
 def traps_tag(path):
     """The name a view from a trap set other than the kit's default carries (traps.set_name); ''
     for the kit's default set."""
-    from . import repo
-    from .traps import set_name
-    if Path(path).resolve() == (repo.ROOT / kit.active().traps).resolve():
+    from .traps import default_traps_path, set_name
+    if Path(path).resolve() == default_traps_path().resolve():
         return ""
     return set_name(path)
 
@@ -551,7 +544,7 @@ def cmd_char(args):
     if args.mission:
         from . import traps as trapmod
         mission = _resolve_mission(args.mission)
-        traps = trapmod.load_traps(args.traps or default_traps())
+        traps = trapmod.load_traps(args.traps or trapmod.default_traps_path())
         tag = traps_tag(traps.path)
         missions.check_stress_voltage(mission, traps)
         if args.age:
@@ -565,7 +558,7 @@ def cmd_char(args):
             age_s = mission.age_s
         if age_s is None:
             age_s = mission.cycle_s                                          # one pass
-        missions.schedule(mission, age_s, field="--age" if args.age else "age")   # whole periods, before any run
+        missions.schedule_parts(mission, age_s, field="--age" if args.age else "age")   # whole periods, before any run
     elif args.age or args.aged_only:
         raise OptionError("--age" if args.age else "--aged-only", "needs --mission")
     build = Path(args.build)

@@ -327,8 +327,8 @@ def _init_worker(sets):
 def _run(job):
     """One trace: ('trap' | 'ea' | 'perm', mission, seed, set name) -> ([(key, dvth or None, time or
     None, error text or None, True if perm stopped beyond reach)], {}). A 'pslut' or 'ps' job
-    carries (the plan, its missions) in place of the mission and gives a row per mission, with
-    its counts."""
+    carries its PslutPlan in place of the mission and gives a row per member mission, with its
+    counts."""
     method, mission, seed, tset = job
     if method in (PSLUT, FAMILY):
         return _run_pslut(method, mission, tset)
@@ -372,7 +372,7 @@ def _run_pslut(method, plan, tset):
             if table.added:
                 try:
                     table.save(family)
-                except OSError as e:  # the traces stand; the run still fails, naming the file
+                except (OSError, InputError) as e:  # the traces stand; the run still fails, naming the file
                     rows.append(((f"(table {plan.table})", method, tset), None, None,
                                  f"writing the table: {e}", False))
             info["states"] = table.computed

@@ -10,6 +10,7 @@ from pathlib import Path
 
 
 def write_atomic(path, text):
+    """Text, or bytes as given, under path whole or not at all."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = None
@@ -27,7 +28,7 @@ def write_atomic(path, text):
                 tmp = None
                 raise
             break
-        with os.fdopen(fd, "w") as fh:
+        with os.fdopen(fd, "wb" if isinstance(text, bytes) else "w") as fh:
             fh.write(text)
         os.replace(tmp, path)
     except BaseException:

@@ -120,7 +120,7 @@ def library_aging(lib):
         if corner not in kit.active().corners:
             raise InputError(lib, line, "corner", f"{corner} is not a corner chardrift characterises "
                              f"with the kit {kit.active().name}")
-        method, seed, traps_path = "", reference.DEFAULT_SEED, repo.ROOT / kit.active().traps
+        method, seed, traps_path = "", reference.DEFAULT_SEED, trapmod.default_traps_path()
         mission = missions.load_mission(repo.MISSIONS / f"{FRESH_MISSION}.yaml")
         notes = [f"the library is fresh and names no mission, so the repository's {FRESH_MISSION} "
                  f"({repo_path(repo.MISSIONS / (FRESH_MISSION + '.yaml'))}), the default trap set "
@@ -819,7 +819,7 @@ def write_plots(lib, folder, build="build", jobs=None, lib_cells=None, only=None
     ages = list(ages)
     ages_s = [missions.parse_duration(a) for a in ages]
     for age, seconds in zip(ages, ages_s):
-        missions.schedule(mission, seconds, field=f"plot age {age}")
+        missions.schedule_parts(mission, seconds, field=f"plot age {age}")
     cells = {c.name: c for c in cellmod.load_cells(cells_dir or kit_cells(), [c.name for c in lib_cells])}
     plans = [cell_plan(lib, c, cells[c.name]) for c in lib_cells]
     cell_list = [p.cell for p in plans]

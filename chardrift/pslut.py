@@ -1005,10 +1005,19 @@ class Table:
 
     @classmethod
     def open(cls, path, family, duties_path, command):
-        """The table at path, or an empty one on the duty study's duties when there is none yet."""
+        """The table at path, or an empty one on the duty study's duties when there is none yet. An
+        existing table built on other duties than those of an existing duties.txt is refused, so a
+        new study is never read through an old table."""
         path = Path(path)
         if path.exists():
-            return cls.read(path, family)
+            table = cls.read(path, family)
+            if Path(duties_path).exists():
+                study = read_duties(duties_path, trap_set=family.trap_set, temperature_K=family.T0)
+                if table.duties != table_duties(study):
+                    raise InputError(path, 0, "duties", f"the table holds the duties of "
+                                     f"{table.meta['duties_file']}, not those of {duties_path}; remove it to "
+                                     "build on these")
+            return table
         study = read_duties(duties_path, trap_set=family.trap_set, temperature_K=family.T0)
         return cls.empty(path, family, study, command)
 
@@ -1074,7 +1083,7 @@ class Table:
                 self._derive(np.flatnonzero(theirs.reshape(-1)))
             buffer = io.BytesIO()
             np.savez_compressed(buffer, **self.arrays())
-            write_bytes_atomic(self.path, buffer.getvalue())
+            write_atomic(self.path, buffer.getvalue())
         return self.path
 
     # ---- look-up ----
@@ -1161,29 +1170,7 @@ class Table:
         return j, (duty - duties[j]) / (duties[j + 1] - duties[j])
 
 
-BUILD_CHUNK = 4  # states a call: 4 x 24 rows
-
-
-def write_bytes_atomic(path, data):
-    """Bytes under their final name whole or not at all, as fileio.write_atomic writes text."""
-    import os
-    import secrets
-
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.parent / f".{path.name}.{secrets.token_hex(6)}.tmp"
-    try:
-        fd = os.open(tmp, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o666)
-        with os.fdopen(fd, "wb") as fh:
-            fh.write(data)
-        os.replace(tmp, path)
-    except BaseException:
-        try:
-            os.unlink(tmp)
-        except OSError:
-            pass
-        raise
-    return path
+BUILD_CHUNK = 4  # grid states a worker computes in one call, each at every table duty and frequency
 
 
 # ---- missions in 10-minute steps -------------------------------------------------------------------
@@ -1430,12 +1417,9 @@ def cmd_pslut_build(args):
     traps = load_traps(traps_path)
     family = Family(traps)
     duties_path = Path(args.duties)
-    study = read_duties(duties_path, trap_set=family.trap_set, temperature_K=family.T0)
+    read_duties(duties_path, trap_set=family.trap_set, temperature_K=family.T0)       # the build needs the study
     path = table_path(args.out, family.trap_set)
     table = Table.open(path, family, duties_path, build_command_line(args, traps_path, duties_path))
-    if table.duties != table_duties(study):
-        raise InputError(path, 0, "duties", f"the table holds the duties of {table.meta['duties_file']}, "
-                                            f"not those of {duties_path}; remove it to build on these")
     todo = np.argwhere(table.clamp == NOT_COMPUTED)
     total = table.clamp.size
     jobs = args.jobs if args.jobs else default_jobs()
@@ -1453,15 +1437,21 @@ def cmd_pslut_build(args):
                                  initargs=(str(traps_path),)) as pool:
             futures = [pool.submit(_build_task, (chunk, table.d_grid, table.duties, table.frequencies))
                        for chunk in chunks]
-            for future in as_completed(futures):
-                states, result, cpu = future.result()
-                table.put(states, *result)
-                work_cpu += cpu
-                done += len(states)
-                if time.perf_counter() - saved > SAVE_EVERY_S:
-                    table.save(family)
-                    saved = time.perf_counter()
-                    print(f"pslut build: {done} of {len(todo)} states, saved", file=sys.stderr, flush=True)
+            try:
+                for future in as_completed(futures):
+                    states, result, cpu = future.result()
+                    table.put(states, *result)
+                    work_cpu += cpu
+                    done += len(states)
+                    if time.perf_counter() - saved > SAVE_EVERY_S:
+                        table.save(family)
+                        saved = time.perf_counter()
+                        print(f"pslut build: {done} of {len(todo)} states, saved", file=sys.stderr, flush=True)
+            except BaseException:
+                # leaving the with block waits for every queued chunk; drop them so a failed or
+                # interrupted build stops after the chunks already running
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise
     except BaseException:
         if table.added:
             table.save(family)

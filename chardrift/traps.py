@@ -74,9 +74,12 @@ def set_name(path):
 
 
 def default_traps_path():
-    """The committed trap set, found from the package's repository (any working folder)."""
-    from . import repo
-    return repo.default(repo.TRAPS, "--traps", "trap set")
+    """The selected kit's committed trap set, found from the package's repository (any working
+    folder): tests/cases/traps_sky130_pfet.csv for sky130."""
+    from . import kit, repo
+    k = kit.active()
+    what = "trap set" if k.name == kit.DEFAULT_KIT else f"trap set of the kit {k.name}"
+    return repo.default(repo.ROOT / k.traps, "--traps", what)
 
 
 def _header_number(path, lineno, key, text):

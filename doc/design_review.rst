@@ -262,7 +262,7 @@ the SG13G2 twins at typ_1p20V_25C.
        tests/test_pslut_table.py -s``, working tree of 2026-12-20)
    * - P3 every SG13G2 aged run would exit 2
      - the stress voltage belongs to the trap set (its header's ``stress_voltage_V``); the 35 missions
-       of missions/ name none; one that does must equal its trap set's within 1e-9 V, else exit 2
+       of missions/ name none; one that does must equal its trap set's within a relative 1e-9, else exit 2
        before any run; tests/test_missions.py::test_a_named_stress_voltage_must_equal_the_trap_sets,
        ::test_a_stress_voltage_just_past_the_tolerance_fails and
        ::test_char_aged_only_stops_on_another_stress_voltage_before_any_run

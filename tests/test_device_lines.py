@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from chardrift import cells, char, cli, devices, spice
+from chardrift import cells, char, cli, devices, kit, spice
 from chardrift.cells import Device
 from chardrift.errors import InputError, RunFailed
 from conftest import need_tools
@@ -104,12 +104,13 @@ def test_a_device_field_past_its_limit_fails(tmp_path, params, field, message):
 def test_every_accepted_name_is_a_parameter_of_both_derived_devices():
     """ngspice drops a name the subcircuit lacks without a word, so each accepted one must be there."""
     text = devices.devices_text("tt")
-    for name in devices.DERIVED.values():
+    accepted = kit.KITS["sky130"].instance_params
+    for name in devices.derived_names(kit.KITS["sky130"]).values():
         body = re.search(rf"^\.subckt {name}\b.*?^\.ends", text, re.M | re.S).group(0)
         head = body.split("\n.param", 1)[0] + "\n" + "\n".join(
             ln for ln in body.splitlines() if ln.startswith((".param", "+")))
         declared = {k.lower() for k in re.findall(r"(\w+)\s*=", head)}
-        assert cells.DEVICE_PARAMS <= declared, (name, cells.DEVICE_PARAMS - declared)
+        assert accepted <= declared, (name, accepted - declared)
 
 
 def test_device_size_of_a_device_built_without_sizes():

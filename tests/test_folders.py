@@ -134,6 +134,12 @@ def test_a_failed_open_is_raised_past_a_failing_cleanup(tmp_path, monkeypatch):
     assert e.value is first
 
 
+def test_write_atomic_takes_bytes_as_they_are(tmp_path):
+    data = bytes(range(256))
+    path = fileio.write_atomic(tmp_path / "t.bin", data)
+    assert path.read_bytes() == data and [p.name for p in tmp_path.iterdir()] == ["t.bin"]
+
+
 def test_a_failed_write_is_raised_past_a_failing_cleanup(tmp_path, monkeypatch):
     real_fdopen = fileio.os.fdopen
     first = OSError(28, "No space left on device")

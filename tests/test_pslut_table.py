@@ -390,6 +390,18 @@ def test_a_garbled_table_is_an_input_error(family, saved, case, field):
     assert e.value.file == str(saved) and e.value.field == field, str(e.value)
 
 
+def test_a_table_on_other_duties_than_the_study_is_refused(family, saved, tmp_path):
+    """A new duty study is never read through a table built on the old one; without a study the
+    table's own duties serve."""
+    other = duties_file(tmp_path / "new", duties=(0.01, 0.2, 0.5, 0.99))
+    with pytest.raises(InputError) as e:
+        pslut.Table.open(saved, family, other, "test")
+    assert e.value.file == str(saved) and e.value.field == "duties" and str(other) in e.value.message
+    same = duties_file(tmp_path / "same")
+    assert pslut.Table.open(saved, family, same, "test").computed == 1
+    assert pslut.Table.open(saved, family, tmp_path / "none" / "duties.txt", "test").duties == DUTIES + (1.0,)
+
+
 def test_a_table_of_another_trap_set_is_refused(traps, saved):
     other = TrapSet(tau_c=traps.tau_c * 1.01, tau_e=traps.tau_e, eta_mV=traps.eta_mV, ea_c=traps.ea_c,
                     ea_e=traps.ea_e, permanent=traps.permanent, path=traps.path, T0=traps.T0,

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chardrift import calib, cells, char, devices, kit
+from chardrift import calib, cells, char, devices, kit, traps
 from chardrift.errors import InputError, OptionError
 from conftest import need_tools
 from listed import require
@@ -340,7 +340,7 @@ def test_views_of_the_kit_carry_no_corner_or_trap_set_name(sg13g2, root):
     assert char.view_name("hot_cycle", "trap", corner) == "hot_cycle"
     assert char.view_name(None, "trap", corner) == "fresh_typ_1p20V_25C"
     assert char.traps_tag(root / "tests" / "cases" / "traps_sg13g2_lv_pmos.csv") == ""
-    assert char.default_traps() == root / "tests" / "cases" / "traps_sg13g2_lv_pmos.csv"
+    assert traps.default_traps_path() == root / "tests" / "cases" / "traps_sg13g2_lv_pmos.csv"
 
 
 def test_select_puts_the_kit_back():

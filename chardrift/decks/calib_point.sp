@@ -1,2 +1,2 @@
 VD@{k} s d@{k} @{vds}
-X@{k} d@{k} g s s @{device} w=@{w} l=@{l} dvt=@{dvt}
+X@{k} d@{k} g s s @{device} w=@{w} l=@{l}@{gates} dvt=@{dvt}

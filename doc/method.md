@@ -263,8 +263,8 @@ e.g. `1min`, `1.5h`, `1d`; a bare number is an input error.
 
 Checks on load, each an input error (exit 2) naming the file, the line (from the YAML node marks)
 and the field, e.g. `phases[1].duty`: YAML that does not parse; an unknown or repeated key; a
-missing field; a duration that is zero, negative or without unit; a duty outside the open
-interval (0, 1); a temperature outside 200 to 450 K (both ends allowed); a frequency that is not
+missing field; a duration that is zero, negative or without unit; a duty outside 0 to 1 (0 is
+recovery only and 1 DC stress, both allowed); a temperature outside 200 to 450 K (both ends allowed); a frequency that is not
 positive; a non-finite number; a phase duration that is not a whole number of periods (relative
 tolerance 1e-9). A mission names no stress voltage, because the voltage belongs to the trap set
 (-1.8 V for sky130, -1.2 V for SG13G2), so the same mission file runs with either kit. A file may
