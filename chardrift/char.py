@@ -322,23 +322,12 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
     probe_tasks = []
     for k, (cell, gi, arc, grid_pts) in enumerate(meta):
         i1, i2 = results[cell.name].index_1, results[cell.name].index_2
-        pts = [(f"p{j}", i1[0], c) for j, c in ((0, i2[0]), (1, i2[-1]))]
-        # the probe's own window is generous: 2 ns, plus 400 ns a pF (ten time constants of a 40 kOhm
-        # driver) at the largest load
-        coarse = ((i2[0], 2.0, 2.0), (i2[-1], 2.0 + 400.0 * i2[-1], 2.0 + 400.0 * i2[-1]))
+        pts, coarse = probe_plan(i1, i2)
         deck = delay_deck(cell, arc, view, corner, netlists[cell.name], models_lines, devices_path, pts, coarse,
                           levels=levels)
 
-        def probe_task(folder, k=k, deck=deck, pts=pts, kind=arc.kind):
-            rows = run_deck(folder, f"probe_{view}_{k}", deck, "POINT")
-            if len(rows) != 2:
-                raise RunFailed("probe gave no two points", rows[0][1] if rows else None)
-            out = []
-            for (f, d, log), (_, _, c) in zip(rows, pts):
-                dly = spice.parse_number(f[2], d, log) * 1e9
-                slw = spice.parse_number(f[3], d, log) * 1e9 / levels.derate
-                out.append((c, max(dly, 0.0) + slw, max(dly, 1e-3)))
-            return out
+        def probe_task(folder, k=k, deck=deck, pts=pts):
+            return run_probe(folder, f"probe_{view}_{k}", deck, pts, levels)
         probe_tasks.append(probe_task)
     probes = pool.map(counted(probe_tasks, label, "probes, arc"))
 
@@ -396,6 +385,60 @@ def characterise(cell_list, view, corner, dvts, build, pool, models_lines, devic
                     tables[f"{out_edge}_power"] = best[2]
             res.groups.append((g, tables))
     return [results[c.name] for c in cell_list], ops
+
+
+def probe_plan(index_1, index_2):
+    """(points, window) of an arc's probe: the fastest slew at the smallest and the largest load, in a
+    generous window of 2 ns plus 400 ns a pF (ten time constants of a 40 kOhm driver)."""
+    pts = [(f"p{j}", index_1[0], c) for j, c in ((0, index_2[0]), (1, index_2[-1]))]
+    coarse = ((index_2[0], 2.0, 2.0), (index_2[-1], 2.0 + 400.0 * index_2[-1], 2.0 + 400.0 * index_2[-1]))
+    return pts, coarse
+
+
+def run_probe(folder, name, deck, pts, levels):
+    """Run a probe deck of probe_plan's points; ((load, expected response, delay) ns) at each load, the
+    expected response being the delay (not below 0) plus the slew."""
+    rows = run_deck(folder, name, deck, "POINT")
+    if len(rows) != 2:
+        raise RunFailed("probe gave no two points", rows[0][1] if rows else None)
+    out = []
+    for (f, d, log), (_, _, c) in zip(rows, pts):
+        dly = spice.parse_number(f[2], d, log) * 1e9
+        slw = spice.parse_number(f[3], d, log) * 1e9 / levels.derate
+        out.append((c, max(dly, 0.0) + slw, max(dly, 1e-3)))
+    return out
+
+
+def point_delay(cell, group, out_edge, corner, dvt, slew, load, folder, levels=None):
+    """The delay (ns) that char writes into the cell_<out_edge> table of a timing group at (slew, load),
+    a point of the caller's choosing: each of the group's side states probed and simulated as
+    characterise does on the cell's grid at the corner, the slowest kept. dvt: {device: V}."""
+    levels = levels or kit.levels(kit.kit_header(kit.kit_liberty(corner.name)))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{cell.name}.spice"
+    write_atomic(netlist, cellmod.view_netlist(cell, {d.name: dvt.get(d.name, 0.0) for d in cell.devices}))
+    devices_path = devices.write_devices(folder, corner.process)
+    models_lines = kit.model_lines(corner.process)
+    i1, i2 = grid_of(cell, corner.name)
+    worst = None
+    for k, (state, in_edge, edge, kind) in enumerate(group_arcs(cell, group)):
+        if edge != out_edge:
+            continue
+        arc = Arc(group.out, group.pin, state, in_edge, edge, kind)
+        pts, coarse = probe_plan(i1, i2)
+        probe = run_probe(folder, f"probe_{k}", delay_deck(cell, arc, "point", corner, netlist, models_lines,
+                                                           devices_path, pts, coarse, levels=levels), pts, levels)
+        at = [("0_0", slew, i2[0] if kind == "disable" else load)]
+        vals = run_delay_deck(folder, f"point_{k}", delay_deck(cell, arc, "point", corner, netlist, models_lines,
+                                                               devices_path, at, probe, levels=levels), 1)
+        if kind == "disable":
+            check_drive(vals, folder / f"point_{k}.sp")
+        d = vals["0_0"][0] * 1e9
+        worst = d if worst is None else max(worst, d)
+    if worst is None:
+        raise RunFailed(f"{cell.name}: no {out_edge} arc from {group.pin} ({group.timing_type})")
+    return worst
 
 
 def largest_cap(caps):

@@ -50,3 +50,41 @@ def default_sigint():
     KeyboardInterrupt; the child gets the default disposition back."""
     import signal
     signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
+# ---- a table read between its points against char at that point ---------------------------------
+
+BETWEEN_REL = 0.05      # the bound between grid points (issue 1): 5% of the simulated delay,
+BETWEEN_ABS_NS = 0.002  # or 2 ps, whichever is larger
+
+
+def within_bound(sim_ns, table_ns):
+    """Whether a table's reading lies within 5% or 2 ps (the larger) of the simulated delay. A value
+    that is not a finite number fails."""
+    import math
+    for v in (sim_ns, table_ns):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            return False
+    return abs(table_ns - sim_ns) <= max(BETWEEN_REL * abs(sim_ns), BETWEEN_ABS_NS)
+
+
+def table_and_char(lib, cell_name, pin, timing_type, out_edge, corner_name, slew, load, folder):
+    """(table ns, char ns, bound ns) at (slew, load): the written table of the group read by bilinear
+    interpolation, and the delay that chardrift char gives at that point on the view's own netlist
+    (the dvt of the library's header; none for a fresh view), by char.point_delay."""
+    from pathlib import Path
+
+    from chardrift import arcs, cells, char, kit
+    from chardrift.interp import bilinear
+    from chardrift.liberty import read_table
+    from chardrift.timedpaths import library_dvts
+    root = Path(__file__).resolve().parent.parent
+    kit.select("sky130")
+    (c,) = cells.load_cells(root / "cells", only=[cell_name])
+    (group,) = [g for g in arcs.arc_groups(c) if g.pin == pin and g.timing_type == timing_type]
+    i1, i2, values = read_table(lib, cell_name, pin, f"cell_{out_edge}", group.out, when=group.when,
+                                timing_type=timing_type)
+    table = bilinear(i1, i2, values, slew, load)
+    dvt = library_dvts(lib).get(cell_name, {})
+    sim = char.point_delay(c, group, out_edge, kit.corner(corner_name), dvt, slew, load, folder)
+    return table, sim, max(BETWEEN_REL * abs(sim), BETWEEN_ABS_NS)
