@@ -6,15 +6,18 @@
 # The extra points were chosen once by `python3 tools/choose_grid.py cells/ --rounds 3` (fresh and
 # hot_cycle aged views; three rounds, the last with no midpoint beyond 4% and 1.5 ps); the own cells'
 # by `python3 tools/choose_grid.py cells/ --cells chardrift__oai22_1,chardrift__mux2t_1,chardrift__einvp_1
-# --rounds 3 --write` (two rounds, the second with no midpoint beyond).
+# --rounds 3 --write` (two rounds, the second with no midpoint beyond). Under the disable definition
+# below, `python3 tools/choose_grid.py cells/ --cells chardrift__einvp_1 --rounds 3` finds no
+# midpoint of einvp beyond in its first round, so its points stand.
 # Own cells (chardrift__*) take the index grids of the kit cell named by `grid` and the area of
 # its LEF macro; `arc_when: true` gives every timing group its sensitising condition as `when`,
 # `three_state` is the condition under which the output is high impedance, and `disable` defines
 # the three_state_disable measurement, the driver's own turn-off: the output is held at `hold_vdd`
 # x VDD by an ideal source, and the delay runs from the enable at its input threshold to the moment
-# after which the current the cell drives into that source stays below `current_pct` % of its value
-# before the enable moved. The source fixes the output, so the delay does not depend on the load,
-# and the disable transitions are written as scalar 0, as in the kit.
+# after which the channel current of the output devices (each device with its drain or source on
+# the output), counted in its direction before the enable moved, stays below `current_pct` % of its
+# value then. The source fixes the output, so the delay does not depend on the load, and the
+# disable transitions are written as scalar 0, as in the kit.
 cells:
   sky130_fd_sc_hd__inv_1:
     inputs: [A]

@@ -409,10 +409,11 @@ def run_probe(folder, name, deck, pts, levels):
     return out
 
 
-def point_delay(cell, group, out_edge, corner, dvt, slew, load, folder, levels=None):
-    """The delay (ns) that char writes into the cell_<out_edge> table of a timing group at (slew, load),
-    a point of the caller's choosing: each of the group's side states probed and simulated as
-    characterise does on the cell's grid at the corner, the slowest kept. dvt: {device: V}."""
+def point_delays(cell, group, out_edge, corner, dvt, points, folder, levels=None):
+    """The delays (ns) that char writes into the cell_<out_edge> table of a timing group at points
+    [(slew, load)] of the caller's choosing: each of the group's side states probed on the cell's grid
+    at the corner and simulated as characterise does (one deck a state for all the points), the
+    slowest state kept at each point. dvt: {device: V}."""
     levels = levels or kit.levels(kit.kit_header(kit.kit_liberty(corner.name)))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -429,16 +430,21 @@ def point_delay(cell, group, out_edge, corner, dvt, slew, load, folder, levels=N
         pts, coarse = probe_plan(i1, i2)
         probe = run_probe(folder, f"probe_{k}", delay_deck(cell, arc, "point", corner, netlist, models_lines,
                                                            devices_path, pts, coarse, levels=levels), pts, levels)
-        at = [("0_0", slew, i2[0] if kind == "disable" else load)]
+        at = [(f"{n}_0", s, i2[0] if kind == "disable" else c) for n, (s, c) in enumerate(points)]
         vals = run_delay_deck(folder, f"point_{k}", delay_deck(cell, arc, "point", corner, netlist, models_lines,
-                                                               devices_path, at, probe, levels=levels), 1)
+                                                               devices_path, at, probe, levels=levels), len(at))
         if kind == "disable":
             check_drive(vals, folder / f"point_{k}.sp")
-        d = vals["0_0"][0] * 1e9
-        worst = d if worst is None else max(worst, d)
+        d = np.array([vals[key][0] * 1e9 for key, _, _ in at])
+        worst = d if worst is None else np.maximum(worst, d)
     if worst is None:
         raise RunFailed(f"{cell.name}: no {out_edge} arc from {group.pin} ({group.timing_type})")
-    return worst
+    return [float(x) for x in worst]
+
+
+def point_delay(cell, group, out_edge, corner, dvt, slew, load, folder, levels=None):
+    """point_delays at one point."""
+    return point_delays(cell, group, out_edge, corner, dvt, [(slew, load)], folder, levels)[0]
 
 
 def largest_cap(caps):

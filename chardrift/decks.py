@@ -103,8 +103,9 @@ def kit_levels():
 def delay_points(cell, arc, corner, points, probe, finer=1, levels=None):
     """Point lines of a delay deck: points are (key, slew_ns, cload_pF); finer divides the step.
     Levels (delay and slew thresholds, slew derate) are the header's (kit.Levels). A disable arc
-    runs from the pin at its input threshold to the last moment the current that the cell drives
-    into the holding source falls through the cell's current_pct of its value before the pin moved."""
+    runs from the pin at its input threshold to the last moment the channel current of the output
+    devices (channel_expression), counted in its direction before the pin moved, falls through the
+    cell's current_pct of its value then."""
     lv = levels or kit_levels()
     vdd = corner.vdd
     v0, v1 = (0.0, vdd) if arc.in_edge == "rise" else (vdd, 0.0)
@@ -112,6 +113,7 @@ def delay_points(cell, arc, corner, points, probe, finer=1, levels=None):
     vs_trig, vs_targ = (lo, hi) if arc.out_edge == "rise" else (hi, lo)
     template = "disable_point.sp" if arc.kind == "disable" else "delay_point.sp"
     fraction = cell.disable.get("current_pct", 0.0) / 100.0
+    channel = channel_expression(cell, arc.out) if arc.kind == "disable" else ""
     lines = []
     for key, slew, cl in points:
         ramp = lv.ramp(slew, arc.in_edge)
@@ -128,18 +130,54 @@ def delay_points(cell, arc, corner, points, probe, finer=1, levels=None):
             "vout": f"{lv.output(arc.out_edge) * vdd:.9g}",
             "in_edge": arc.in_edge, "out_edge": arc.out_edge,
             "vs_trig": f"{vs_trig:.9g}", "vs_targ": f"{vs_targ:.9g}",
-            "fraction": f"{fraction:.9g}",
+            "fraction": f"{fraction:.9g}", "channel": channel,
             "key": key, "results": "results.txt"}))
     return "\n".join(lines)
 
 
+def output_channels(cell, out, inst="xdut", port_net=None):
+    """(other terminal's voltage, channel current vector) of each device of the cell with exactly one
+    of its drain and source on the output, as ngspice names them in a deck whose cell instance is inst
+    and whose net of a port p is port_net(p) (the port's own name by default)."""
+    k = kit.active()
+    if not k.channel_current:
+        raise RunFailed(f"{cell.name}: kit {k.name} gives the decks no channel current, which a "
+                        f"three_state_disable arc is timed on")
+    port_net = port_net or (lambda p: p)
+    kit_device = {"p": k.kit_pmos, "n": k.kit_nmos}
+    found = []
+    for d in cell.devices:
+        if (d.d == out) == (d.s == out):
+            continue
+        other = d.s if d.d == out else d.d
+        found.append((f"v({port_net(other) if other in cell.ports else f'{inst}.{other}'})",
+                      k.channel_current.format(inst=f"{inst}.{d.name.lower()}", kit_device=kit_device[d.kind])))
+    if not found:
+        raise RunFailed(f"{cell.name}: no device has a drain or source on {out}")
+    return found
+
+
+def channel_expression(cell, out, inst="xdut", port_net=None):
+    """The channel current from the output into the cell, summed over its output devices. A MOSFET's
+    channel carries current from its higher terminal to its lower one, so each device's magnitude is
+    signed by whether the output is above or below its other terminal; the capacitive currents of the
+    gates (coupling from the enable into the output) are not in it."""
+    terms = []
+    for other, vec in output_channels(cell, out, inst, port_net):
+        dv = f"(v({(port_net or (lambda p: p))(out)}) - {other})"
+        terms.append(f"(({dv} gt 0) - ({dv} lt 0)) * abs({vec})")
+    return " + ".join(terms)
+
+
 def arc_fixture(cell, arc, vdd):
     """Netlist lines around the cell for one arc: an enabled output starts at the other rail
-    (`.ic`); a disabled output is held by an ideal source at the cell's hold_vdd of VDD."""
+    (`.ic`); a disabled output is held by an ideal source at the cell's hold_vdd of VDD, and the
+    channel currents of its output devices are saved."""
     if arc.kind == "enable":
         return f".ic v({arc.out})={0.0 if arc.out_edge == 'rise' else vdd:g}"
     if arc.kind == "disable":
-        return f"VHOLD {arc.out} 0 {cell.disable['hold_vdd'] * vdd:.9g}"
+        vectors = " ".join(vec for _, vec in output_channels(cell, arc.out))
+        return f"VHOLD {arc.out} 0 {cell.disable['hold_vdd'] * vdd:.9g}\n.save all {vectors}"
     return ""
 
 
@@ -178,11 +216,11 @@ MIN_DRIVE_A = 1e-6      # a driven output sources or sinks far more into the mid
 
 
 def check_drive(vals, deck):
-    """A disable point's current before the pin moved (the fourth value of its line) must show a
-    driven output; a smaller one means the cell never drove the holding source, and the run fails."""
+    """A disable point's channel current before the pin moved (the fourth value of its line) must show
+    a driven output; a smaller one means the cell never drove the holding source, and the run fails."""
     for key, v in vals.items():
         if not v[3] > MIN_DRIVE_A:
-            raise RunFailed(f"disable point {key}: {v[3]:.3e} A into the holding source before the pin "
+            raise RunFailed(f"disable point {key}: {v[3]:.3e} A of channel current before the pin "
                             f"moved (at most {MIN_DRIVE_A:g} A): the output was not driven", deck)
 
 

@@ -56,6 +56,8 @@ class Kit:
     traps: str              # default trap set, inside the repository
     out_folder: str         # views go to <out>/<out_folder>
     init: str = ""          # the kit's own ngspice init, whose osdi lines the decks follow
+    channel_current: str = ""   # ngspice vector of a derived device's channel current ({inst}: the
+                                # instance path, {kit_device}: the kit subcircuit); "" for none
 
 
 KITS = {
@@ -69,7 +71,8 @@ KITS = {
         dvt_sign=-1.0, bracket=(-0.95, -1.25), calib_vds=0.9, size_unit="",
         instance_params=frozenset({"w", "l", "mult", "nf", "ad", "as", "pd", "ps", "nrd", "nrs", "sa",
                                    "sb", "sd"}),
-        devices_name="chardrift_devices.spice", traps="tests/cases/traps_sky130_pfet.csv", out_folder=""),
+        devices_name="chardrift_devices.spice", traps="tests/cases/traps_sky130_pfet.csv", out_folder="",
+        channel_current="@m.{inst}.m{kit_device}[id]"),
     "sg13g2": Kit(
         name="sg13g2", pdk="ihp-sg13g2", model_file="libs.tech/ngspice/models/cornerMOSlv.lib",
         typical="typ_1p20V_25C", corners=("typ_1p20V_25C",), processes={"typ": "mos_tt"},

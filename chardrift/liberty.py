@@ -167,8 +167,8 @@ def _cell(r, tmpl, corner, max_transition, max_capacitance):
             if disable:
                 d = c.disable
                 L += [f"                /* disable: the driver's own turn-off, from {g.pin} at its input threshold to the",
-                      f"                   moment the current it drives into a source holding the output at "
-                      f"{d['hold_vdd']:g} x VDD",
+                      "                   moment the channel current of the output devices, the output held at "
+                      f"{d['hold_vdd']:g} x VDD,",
                       f"                   stays below {d['current_pct']:g}% of its value before {g.pin} moved; "
                       "independent of the load, no transition */"]
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):

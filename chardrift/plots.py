@@ -19,7 +19,8 @@ from . import cells as cellmod
 from . import cetmap, char, devices, kit, liberty, missions, reference, repo, spice, transform, verilog
 from . import traps as trapmod
 from .arcs import arc_groups, group_arcs, when_of
-from .decks import DELAY_T0_NS, MIN_DRIVE_A, STEPS_PER_RESPONSE, STEPS_PER_WINDOW, run_deck
+from .decks import (DELAY_T0_NS, MIN_DRIVE_A, STEPS_PER_RESPONSE, STEPS_PER_WINDOW, channel_expression,
+                    output_channels, run_deck)
 from .errors import InputError, RunFailed
 from .fileio import read_input, write_atomic
 from .limits import EXTRAPOLATION_NOTE, extrapolated
@@ -353,6 +354,11 @@ def copies_netlist(cell, dvts):
     return "".join(text)
 
 
+def _copy_net(k):
+    """The net of a port in copy k: a supply is shared, every other port carries the copy's tag."""
+    return lambda p: p if p in cellmod.SUPPLIES else f"{p}_c{k}"
+
+
 def copy_lines(cell, k, arc, state, vdd):
     tag = f"_c{k}"
     lines = []
@@ -368,7 +374,8 @@ def copy_lines(cell, k, arc, state, vdd):
 
 def edge_lines(cell, arc, in_edge, out_edge, kind, count, slew, levels, vdd):
     """One transient: every copy's input ramp, the step by count as decks.delay_points sets it, and
-    one delay measure per copy (a disable arc: to the fall of the current into the holding source)."""
+    one delay measure per copy (a disable arc: to the last fall of the output devices' channel current,
+    as delay decks time it, decks.channel_expression)."""
     v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
     ramp = levels.ramp(slew, in_edge)
     expected = arc.expected[out_edge]
@@ -384,13 +391,16 @@ def edge_lines(cell, arc, in_edge, out_edge, kind, count, slew, levels, vdd):
     for k in range(count):
         tag = f"_c{k}"
         if kind == "disable":
-            lines += [f"let ihold{k} = abs(i(VHOLD{tag}))",
-                      f"meas tran ion{k} find ihold{k} at={t0:.9g}n",
-                      f"let ioff{k} = ion{k} * {fraction:.9g}",
+            channel = channel_expression(cell, arc.out, f"x{k}", _copy_net(k))
+            lines += [f"let ichan{k} = {channel}",
+                      f"meas tran ion{k} find ichan{k} at={t0:.9g}n",
+                      f"let idriven{k} = ichan{k} * ((ion{k} gt 0) - (ion{k} lt 0))",
+                      f"let ionabs{k} = abs(ion{k})",
+                      f"let ioff{k} = ionabs{k} * {fraction:.9g}",
                       f"meas tran ten{k} when v({arc.pin}{tag})={vin:.9g} {in_edge}=1",
-                      f"meas tran toff{k} when ihold{k}=$&ioff{k} fall=LAST",
+                      f"meas tran toff{k} when idriven{k}=$&ioff{k} fall=LAST",
                       f"let dly{k} = toff{k} - ten{k}"]
-            values += [f"$&dly{k}", f"$&ion{k}"]
+            values += [f"$&dly{k}", f"$&ionabs{k}"]
         else:
             lines.append(f"meas tran dly{k} trig v({arc.pin}{tag}) val={vin:.9g} {in_edge}=1 "
                          f"targ v({arc.out}{tag}) val={vout:.9g} {out_edge}=1")
@@ -413,6 +423,7 @@ def age_deck(plan, arc, state, edges, variants, netlist, models_lines, devices_p
             copies.append(f".ic v({arc.out}_c{k})={0.0 if edges[0][1] == 'rise' else vdd:g}")
         elif kind == "disable":
             copies.append(f"VHOLD_c{k} {arc.out}_c{k} 0 {cell.disable['hold_vdd'] * vdd:.9g}")
+            copies.append(".save all " + " ".join(v for _, v in output_channels(cell, arc.out, f"x{k}", _copy_net(k))))
     control = []
     for in_edge, out_edge, _ in edges:
         control += edge_lines(cell, arc, in_edge, out_edge, kind, len(variants), plan.slew, levels, vdd)
@@ -445,7 +456,7 @@ def run_age_deck(folder, name, text, edges, count, kind):
         if kind == "disable":
             for k, current in enumerate(numbers[1::2]):
                 if not current > MIN_DRIVE_A:
-                    raise RunFailed(f"copy {k}: {current:.3e} A into the holding source before the pin moved "
+                    raise RunFailed(f"copy {k}: {current:.3e} A of channel current before the pin moved "
                                     f"(at most {MIN_DRIVE_A:g} A): the output was not driven", d, log)
             numbers = numbers[0::2]
         out[f[1]] = [x * 1e9 for x in numbers]

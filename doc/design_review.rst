@@ -135,20 +135,21 @@ Third review: after the own cells
      - test or run
      - result
    * - T1 disable transitions carry the test pull
-     - disable is the driver's own turn-off (output held at VDD/2 by an ideal source, delay to 10% of
-       the driven current; cells.yaml ``disable``, the Liberty comment, doc/method.md "Disable arcs"),
-       load-independent, transitions scalar 0; tests/test_disable.py (the written entries of both edges
-       at the first, middle and last slew of one row, fresh and hot_cycle samples, against a deck of its
-       own; a test of the fastest slew's coupling; a deck whose TE never moves and one whose output is
-       not driven fail); tests/test_bus_slew.py (OpenSTA on two einvp driving one bus into an inv_1)
-     - pass: fresh 0 -> Z 12.591/12.572, 3.034/3.034, 4.898/4.896 ps and 1 -> Z 32.544/32.529,
-       75.351/75.350, 269.825/269.866 ps at 0.01, 0.122474 and 1.5 ns; hot_cycle 0 -> Z
-       12.524/12.474, 3.162/3.160, 5.509/5.508 ps and 1 -> Z 33.715/33.702, 78.329/78.321,
-       293.672/293.715 ps (limit 2% or 1 ps); at 0.01 ns the channel current is through 10% at
-       0.370 ps and the source current at 12.572 ps, at 1.5 ns at 4.082 and 4.896 ps (run:
-       ``python3 -m pytest tests/test_disable.py -s``, working tree of 2026-12-20); bus slew 0.0959 ns fresh and 0.0996 ns aged, each equal to the largest
-       einvp enable or data transition at the bus load, against 0.499 ns with the old sample (run:
-       ``python3 -m pytest tests/test_disable.py tests/test_bus_slew.py -s`` at commit 7c1c3c2)
+     - disable is the driver's own turn-off (output held at VDD/2 by an ideal source, delay to the last
+       fall of the output devices' channel current through 10%; cells.yaml ``disable``, the Liberty
+       comment, doc/method.md "Disable arcs"), load-independent, transitions scalar 0;
+       tests/test_disable.py (the written entries of both edges at the first, middle and last slew of
+       one row, fresh and hot_cycle samples, against a deck of its own; the source current's late
+       crossing at the fastest slew; a deck whose TE never moves and one whose output is not driven
+       fail); tests/test_bus_slew.py (OpenSTA on two einvp driving one bus into an inv_1)
+     - pass: fresh 0 -> Z 0.366/0.367, 0.685/0.685, 4.082/4.082 ps and 1 -> Z 22.162/22.162,
+       63.132/63.143, 262.454/262.458 ps at 0.01, 0.122474 and 1.5 ns; hot_cycle 0 -> Z
+       0.340/0.340, 0.681/0.681, 4.223/4.223 ps and 1 -> Z 22.846/22.846, 65.744/65.756,
+       286.129/286.134 ps (limit 2% or 1 ps); at 0.01 ns the channel current is through 10% at
+       0.367 ps and the source current at 12.592 ps, at 1.5 ns at 4.082 and 4.897 ps; bus slew
+       0.0959 ns fresh and 0.0996 ns aged, each equal to the largest einvp enable or data transition
+       at the bus load (run: ``python3 -m pytest tests/test_disable.py tests/test_bus_slew.py -s``,
+       working tree of 2026-12-21)
    * - T2 TE capacitance from one side state
      - the largest over the pin's side states, rise and fall from that state (``char.largest_cap``);
        tests/test_pin_cap.py (unequal values in both orders, a tie, TE against a deck of its own)
@@ -226,6 +227,9 @@ Third review: after the own cells
        buf_1 and einvp
      - measured: corners 779 s, sheets with the plots 668 s, check sheet with the timed paths 82 s of
        CPU; the total misses its goal (``bench:ci_cpu``) (run: ``.ci/run`` at commit 610e53e)
+   * - T14 disable entries stepped with the enable slew
+     - timed on the output devices' channel current; tests/test_disable_between_slews.py
+     - pass: every slew midpoint of six views, worst 0.65 of the bound (run: that test, 2026-12-21)
 
 Fourth review: the phase-space table and SG13G2
 -----------------------------------------------

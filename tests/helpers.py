@@ -68,10 +68,10 @@ def within_bound(sim_ns, table_ns):
     return abs(table_ns - sim_ns) <= max(BETWEEN_REL * abs(sim_ns), BETWEEN_ABS_NS)
 
 
-def table_and_char(lib, cell_name, pin, timing_type, out_edge, corner_name, slew, load, folder):
-    """(table ns, char ns, bound ns) at (slew, load): the written table of the group read by bilinear
-    interpolation, and the delay that chardrift char gives at that point on the view's own netlist
-    (the dvt of the library's header; none for a fresh view), by char.point_delay."""
+def table_and_char_points(lib, cell_name, pin, timing_type, out_edge, corner_name, points, folder):
+    """[(table ns, char ns, bound ns)] at points [(slew, load)]: the written table of the group read by
+    bilinear interpolation, and the delay that chardrift char gives at that point on the view's own
+    netlist (the dvt of the library's header; none for a fresh view), by char.point_delays."""
     from pathlib import Path
 
     from chardrift import arcs, cells, char, kit
@@ -84,7 +84,13 @@ def table_and_char(lib, cell_name, pin, timing_type, out_edge, corner_name, slew
     (group,) = [g for g in arcs.arc_groups(c) if g.pin == pin and g.timing_type == timing_type]
     i1, i2, values = read_table(lib, cell_name, pin, f"cell_{out_edge}", group.out, when=group.when,
                                 timing_type=timing_type)
-    table = bilinear(i1, i2, values, slew, load)
     dvt = library_dvts(lib).get(cell_name, {})
-    sim = char.point_delay(c, group, out_edge, kit.corner(corner_name), dvt, slew, load, folder)
-    return table, sim, max(BETWEEN_REL * abs(sim), BETWEEN_ABS_NS)
+    sims = char.point_delays(c, group, out_edge, kit.corner(corner_name), dvt, points, folder)
+    return [(bilinear(i1, i2, values, s, ld), sim, max(BETWEEN_REL * abs(sim), BETWEEN_ABS_NS))
+            for (s, ld), sim in zip(points, sims)]
+
+
+def table_and_char(lib, cell_name, pin, timing_type, out_edge, corner_name, slew, load, folder):
+    """table_and_char_points at one point."""
+    return table_and_char_points(lib, cell_name, pin, timing_type, out_edge, corner_name, [(slew, load)],
+                                 folder)[0]

@@ -1,4 +1,5 @@
-"""einvp's three_state_disable arc (TE -> Z): the written tables against a second deck of the test's own."""
+"""einvp's three_state_disable arc (TE -> Z): the written tables against a second deck of the test's own,
+which times the channel current of the output devices in numpy."""
 
 import math
 import re
@@ -19,9 +20,9 @@ LOAD_INDEX = 4         # any load: the held output makes the entry the same at e
 PROBE = ((0.001, 3.0, 0.5), (0.1, 3.0, 0.5))   # a probe as char builds one; generous values
 REL_LIMIT = 0.02       # agreement: within 2% of the second simulation's delay
 ABS_LIMIT_S = 1e-12    # or within 1 ps
-SECOND_STEP_NS = 0.0005    # the second simulation's maximum time step (0.5 ps)
+SECOND_STEP_NS = 0.0001    # the second simulation's maximum time step (0.1 ps)
 
-# coupling at the fastest slew, channel against source
+# the holding source's current against the channel current (why the channel is timed)
 LATE_SOURCE_S = 5e-12      # the source's crossing at least this long after the channel's at 0.01 ns
 CLOSE_S = 1e-12            # and within this of it at 1.5 ns
 
@@ -198,23 +199,27 @@ def test_written_disable_entry_agrees_with_a_second_simulation(tmp_path, devices
 
     lv = decks.kit_levels()
     vdd = char.KIT_CORNER.vdd
+    channels = _output_channels(c)
+    extra = [v for pair in channels for v in pair]
     netlist = _view_netlist(tmp_path, c, _sample_dvt(root, view, c))
-    t, te, current, _ = _run_second(tmp_path / "second",
-                                    _second_deck(c, state, netlist, devices_file, vdd, _ramp_ns(slew), load))
+    t, te, _, rest = _run_second(tmp_path / "second",
+                                 _second_deck(c, state, netlist, devices_file, vdd, _ramp_ns(slew), load, extra),
+                                 len(extra))
     assert te[0] == pytest.approx(vdd) and te[-1] == pytest.approx(0.0, abs=1e-9)
-    second = second_delay(t, te, current, vdd, c.disable["current_pct"], lv.input_fall)
+    assert np.all(rest[:, 1::2] >= 0), "a drain current of negative sign: the channel sum needs another sign rule"
+    channel = _channel_current(c.disable["hold_vdd"] * vdd, rest, channels)
+    second = channel_delay(t, te, channel, vdd, c.disable["current_pct"], lv.input_fall)
     print(f"{view} A={a_level} cell_{out_edge} at {slew:g} ns, {load:g} pF: written {written * 1e12:.3f} ps, "
           f"second simulation {second * 1e12:.3f} ps")
     assert agrees(written, second), (written, second)
 
 
-def test_fastest_enable_times_the_coupling_and_the_slowest_the_channel(tmp_path, devices_file, root):
-    """0 -> Z, fresh. At 0.01 ns the output devices' channel current is below 10% within a picosecond
-    of TE's threshold, but TE and teb couple into Z through the gates of XMNE and XMPE, and the holding
-    source's current last falls through 10% on a pulse of the other sign, well after the channel. At
-    1.5 ns the coupling current is small and the two crossings lie within a picosecond. So the fall of
-    the cell_rise row from 0.01 ns to its middle slews is the coupling's, and its rise after them is the
-    channel's, which turns off later behind a slower TE."""
+def test_the_holding_source_current_would_time_the_coupling(tmp_path, devices_file, root):
+    """0 -> Z, fresh. TE and teb couple into Z through the gates of XMNE and XMPE, so the current in the
+    holding source is more than the channel current that the disable delay is timed on. At 0.01 ns the
+    source's current last falls through 10% on a pulse of the other sign, well after the channel has
+    turned off; at 1.5 ns the two crossings lie within a picosecond. Timed on the source, the entry
+    would jump between the two as the pulse's height passes 10%."""
     need_tools()
     c = _einvp(root)
     (state, _, _), = [a for a in _disable_arcs(c) if a[0]["A"] == 1]
@@ -395,3 +400,36 @@ def test_channel_current_signs_each_device_by_its_other_terminal():
     rest = np.array([[0.0, 3e-5, 1.8, 2e-5], [1.8, 3e-5, 0.0, 2e-5], [0.9, 3e-5, 1.8, 2e-5]])
     got = _channel_current(0.9, rest, [("v(gnd_rail)", "a"), ("v(x1.pz)", "b")])
     assert got == pytest.approx([1e-5, -1e-5, -2e-5])
+
+
+# ---- the channel current that the product's disable deck times -----------------------------------
+
+def test_the_product_times_the_channel_of_each_output_device(root):
+    """einvp's output devices are XMPE (other terminal pz) and XMNE (nz); each magnitude is signed by
+    whether Z is above or below that terminal. The vectors name the kit transistor inside each derived
+    device, as this file's own deck does."""
+    c = _einvp(root)
+    got = decks.output_channels(c, "Z")
+    assert got == [("v(xdut.pz)", "@m.xdut.xmpe.msky130_fd_pr__pfet_01v8_hvt[id]"),
+                   ("v(xdut.nz)", "@m.xdut.xmne.msky130_fd_pr__nfet_01v8[id]")]
+    assert [v.replace("xdut", "x1") for _, v in got] == [v for _, v in _output_channels(c)]
+    expr = decks.channel_expression(c, "Z")
+    assert expr.count("abs(@m.xdut.") == 2 and expr.count("gt 0") == 2 and expr.count("lt 0") == 2
+
+
+def test_a_kit_with_no_channel_vector_fails_a_disable_deck(root):
+    """The SG13G2 kit gives no channel current vector (no three-state cell is built on it): a disable
+    deck there fails before any run."""
+    c = _einvp(root)
+    kit.select("sg13g2")
+    try:
+        with pytest.raises(RunFailed, match="channel current"):
+            decks.output_channels(c, "Z")
+    finally:
+        kit.select("sky130")
+
+
+def test_an_output_no_device_touches_fails(root):
+    c = _einvp(root)
+    with pytest.raises(RunFailed, match="no device"):
+        decks.output_channels(c, "Q")

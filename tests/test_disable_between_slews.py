@@ -1,15 +1,15 @@
 """einvp's three_state_disable rows read between their slew points against chardrift char at that slew.
 
-The entry 0 -> Z (cell_rise, TE falling with A high) at the middle of the first slew interval, where
-the committed tables were found to miss 5% or 2 ps: tt fresh and hot_cycle at 0.016525 ns, and
-ss_100C_1v60 fresh at 0.053771 ns. A disable entry holds at every load, so the table is read at its
-first load.
+Both rows (0 -> Z, cell_rise, TE falling with A high; 1 -> Z, cell_fall, with A low) of every committed
+view that holds einvp, at the middle of every slew interval; and the 0 -> Z entry at the three points
+where the tables of an earlier disable measure were found to miss. A disable entry holds at every
+load, so the table is read at its first load. Bound: 5% or 2 ps, whichever is larger.
 """
 
 import pytest
 
 from conftest import need_tools
-from helpers import BETWEEN_ABS_NS, BETWEEN_REL, table_and_char, within_bound
+from helpers import BETWEEN_ABS_NS, BETWEEN_REL, table_and_char, table_and_char_points, within_bound
 
 CELL = "chardrift__einvp_1"
 CASES = [  # corner, view, library, slew (ns)
@@ -31,6 +31,36 @@ def test_zero_to_z_between_slew_points(tmp_path, root, corner, view, lib, slew):
     assert within_bound(sim, table), (
         f"0 -> Z at {slew:g} ns, {corner} {view}: the table misses between its slew points, "
         f"{table * 1e3:.2f} ps against char's {sim * 1e3:.2f} ps ({abs(table - sim) / bound:.1f}x the bound)")
+
+
+VIEWS = {  # every committed view that holds einvp: library, corner
+    "fresh_tt_025C_1v80": ("libraries/fresh_tt_025C_1v80.lib", "tt_025C_1v80"),
+    "hot_cycle": ("libraries/hot_cycle.lib", "tt_025C_1v80"),
+    "fresh_ss_100C_1v60": ("libraries/fresh_ss_100C_1v60.lib", "ss_100C_1v60"),
+    "hot_cycle_ss_100C_1v60": ("libraries/hot_cycle_ss_100C_1v60.lib", "ss_100C_1v60"),
+    "fresh_ff_n40C_1v95": ("libraries/fresh_ff_n40C_1v95.lib", "ff_n40C_1v95"),
+    "hot_cycle_ff_n40C_1v95": ("libraries/hot_cycle_ff_n40C_1v95.lib", "ff_n40C_1v95"),
+}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"], ids=["zero_to_z", "one_to_z"])
+@pytest.mark.parametrize("view", sorted(VIEWS))
+def test_disable_row_between_every_pair_of_slew_points(tmp_path, root, view, edge):
+    need_tools()
+    from chardrift.liberty import read_table
+    lib, corner = VIEWS[view]
+    i1, i2, _ = read_table(root / lib, CELL, "TE", f"cell_{edge}", "Z", timing_type="three_state_disable")
+    mids = [(a + b) / 2 for a, b in zip(i1, i1[1:])]
+    got = table_and_char_points(root / lib, CELL, "TE", "three_state_disable", edge, corner,
+                                [(s, i2[0]) for s in mids], tmp_path)
+    misses = []
+    for s, (table, sim, bound) in zip(mids, got):
+        print(f"{view} cell_{edge} at {s:.6g} ns: table {table * 1e3:.3f} ps, char {sim * 1e3:.3f} ps, "
+              f"{abs(table - sim) / bound:.2f} of the bound")
+        if not within_bound(sim, table):
+            misses.append(f"{s:.6g} ns: {table * 1e3:.2f} against {sim * 1e3:.2f} ps")
+    assert len(mids) == len(i1) - 1 >= 6
+    assert not misses, f"{view} cell_{edge}: the disable row misses between its slew points at " + "; ".join(misses)
 
 
 @pytest.mark.parametrize("sim,table,ok", [

@@ -53,6 +53,8 @@ def misses(result, g1, g2):
     out = []
     for grp, tables in result.groups:
         for name in TABLES:
+            if name not in tables:      # a disable group has no transition tables
+                continue
             t = tables[name]
             sub = [[t[i][j] for j in pos2] for i in pos1]
             for i, x1 in enumerate(r1):

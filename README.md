@@ -11,8 +11,9 @@ Cells (cells/cells.yaml, own netlists): five twins of kit cells (inv_1, inv_4, n
 buf_1, under the kit's names) and three own cells, chardrift__oai22_1, chardrift__mux2t_1 (a
 transmission-gate mux2) and chardrift__einvp_1 (a tri-state inverter with three_state_enable and
 three_state_disable arcs). A disable arc is the driver's own turn-off: the output is held at VDD/2,
-and the delay runs from TE at 50% to the fall of the driven current to 10%; it does not depend on
-the load and carries no transition (scalar 0, as in the kit). Each pin's capacitance is the largest
+and the delay runs from TE at 50% to the last fall of the channel current of the output devices
+through 10% of its value before TE moved; it does not depend on the load and carries no transition
+(scalar 0, as in the kit). Each pin's capacitance is the largest
 over the side states of the other inputs.
 
 Each device line of a cell netlist instantiates `chardrift_pfet_01v8_hvt` or `chardrift_nfet_01v8`

@@ -661,73 +661,59 @@ the middle of the kit grid the aged arc is slower (181.89 ps against 174.92 ps).
 
 A three_state_disable arc is the driver's own turn-off, as the kit's tables treat it. The output is
 held at VDD/2 by an ideal source (`VHOLD`, cells.yaml `hold_vdd: 0.5`), and the delay runs from TE
-at its input threshold (50%) to the last moment the current that the cell drives into that source
-falls through 10% of its value before TE moved (`current_pct: 10`; ngspice `meas ... when
-ihold=ioff fall=LAST`, so a dip of the current while TE still couples into the output does not end
-the arc early). The source fixes the output, so the delay does not depend on the load: each slew
-is simulated at the first load and the entry holds along the load axis. A disabled output has no
-edge of its own, so `rise_transition` and `fall_transition` of the group are the scalar 0, as in
-the kit, and OpenSTA takes the bus slew from the enable and data arcs only. cell_rise is 0 -> Z
-(A high, the output driven low), cell_fall 1 -> Z. A point whose current before TE moved is not
-above 1 uA fails the run, because the cell then did not drive the held output.
+at its input threshold (50%) to the last moment the channel current of the output devices falls
+through 10% of its value before TE moved (`current_pct: 10`; ngspice `meas ... when idriven=ioff
+fall=LAST`). The output devices are those with their drain or source on Z, einvp's XMNE and XMPE.
+ngspice gives each one's channel current (`@m.xdut.<device>.<kit transistor>[id]`) as a magnitude.
+A channel carries current from its higher terminal to its lower one, so the deck signs each
+magnitude by whether Z is above or below the device's other terminal (nz, pz), sums the devices,
+and counts the sum in its direction before TE moved: a current of the other sign counts as off.
+The gate currents by which TE and teb couple into Z flow into the holding source but through no
+channel, so they are not in the measure. The source fixes the output, so the delay does not depend
+on the load: each slew is simulated at the first load and the entry holds along the load axis. A
+disabled output has no edge of its own, so `rise_transition` and `fall_transition` of the group
+are the scalar 0, as in the kit, and OpenSTA takes the bus slew from the enable and data arcs only.
+cell_rise is 0 -> Z (A high, the output driven low), cell_fall 1 -> Z. A point whose channel
+current before TE moved is not above 1 uA fails the run, because the cell then did not drive the
+held output.
 
-The cell_rise row (0 -> Z) is not monotonic in the enable slew. In the fresh sample it falls from
-12.59 ps at 0.01 ns to 2.80 ps at 0.282 ns and rises again to 4.90 ps at 1.5 ns. The delay is timed
-on the current in the holding source, and that current carries more than the channel current of the
-output devices XMNE and XMPE. TE and the enable inverter's output (teb) couple into Z through the
-gates of XMNE and XMPE, and the source takes that charge as well. At 0.01 ns the channel current is
-through 10% only 0.37 ps after TE's threshold, while the source still carries 53.9 uA. The rise of
-teb then drives a current of the other sign into the source (41.4 uA at 10.6 ps), and the magnitude
-of the source current last falls through 10% on that pulse, at 12.57 ps. A slower TE couples less,
-so the delay first falls with the slew. At 1.5 ns the source current keeps its sign and crosses
-0.81 ps after the channel current (4.90 against 4.08 ps). From the middle slews on, the delay grows
-because the channel itself turns off later behind a slower TE. The 1 -> Z row grows with the slew
-throughout. We keep the source current as the measure, because it is the current that the cell
-drives into the held output, coupling included. Timed on the channel current alone, the fresh
-0 -> Z row would run from 0.37 ps at 0.01 ns through 0.69 ps at 0.122474 ns to 4.08 ps at 1.5 ns,
-and 1 -> Z from 22.16 through 63.13 to 262.49 ps.
+Both rows grow smoothly with the enable slew. Fresh at tt, 0 -> Z runs from 0.366 ps at 0.01 ns
+through 0.685 ps at 0.122474 ns to 4.082 ps at 1.5 ns, and 1 -> Z from 22.162 through 63.132 to
+262.454 ps. At ff_n40C_1v95 they run from 0.85 to 83.77 ps and from 17.90 to 246.60 ps. At
+ss_100C_1v60 the 0 -> Z row is negative at every slew, from -0.20 ps at 0.01 ns to -271.3 ps at
+5 ns: the channel current is through 10% while TE is still above its 50% level of 0.8 V (on the 5 ns
+ramp, at 0.85 V). A negative entry says that the driver has let go before the enable crosses its
+threshold, and OpenSTA and signoff's liberty check read it. The 1 -> Z row at ss runs from 30.72
+to 590.38 ps. The holding source's own current is not the measure because it carries the coupling.
+At 0.01 ns it last falls through 10% on a pulse of the other sign (38.0 uA at 10.5 ps), 12.592 ps
+after TE's threshold against the channel's 0.367 ps. A slightly slower TE makes that pulse too
+small to reach 10%, and an entry timed on the source then drops by about 10 ps within 3 ps of slew.
 
-At ss_100C_1v60 the 0 -> Z row turns negative from the third slew on (fresh: 18.39 ps at 0.01 ns,
-1.53 ps at 0.0794 ns, -7.40 ps at 0.2236 ns, -269.23 ps at 5 ns; `libraries/fresh_ss_100C_1v60.lib`).
-The current into the holding source has fallen through 10% of its starting value while TE is still
-above its 50% level of 0.8 V, and on a slow ramp that moment comes long before TE's threshold. We
-have not traced which device sets it at this corner. A negative entry says that the driver has let
-go before the enable crosses its threshold, and OpenSTA and signoff's liberty check read it. At ff
-the row stays positive (3.48 to 83.04 ps).
-
-The first definition used a 100 kOhm pull to the other rail and a 10% move of the output. It put
-the pull's RC into the disable tables: at 0.122474 ns and 4.6 fF the old sample gave 64.49 ps
-(0 -> Z) and 156.07 ps (1 -> Z), rising to 869 ps and 1018 ps at the largest load, with
-transitions of 0.708 ns. OpenSTA carries the largest slew of any arc into Z onto the gates that Z
-drives. The same point now gives 3.03 ps and 75.35 ps at every load (aged, hot_cycle: 3.16 ps and
-78.33 ps).
-
-| entry at 0.122474 ns | old definition, fresh | turn-off, fresh | turn-off, hot_cycle |
-|---|---|---|---|
-| cell_rise (0 -> Z), 4.6 fF | 64.49 ps | 3.03 ps | 3.16 ps |
-| cell_fall (1 -> Z), 4.6 fF | 156.07 ps | 75.35 ps | 78.33 ps |
-| rise/fall_transition | 0.708 ns | 0 (scalar) | 0 (scalar) |
-
-signoff does not simulate disable arcs. tests/test_disable.py simulates the written entries of both
-edges at the first, middle and last slew of one row (load index 4) again, for the committed fresh
-and hot_cycle samples, with a deck of its own whose source current is measured in numpy (limit 2% or
-1 ps). The same file pins the explanation above: at 0.01 ns the source's last crossing must come at
-least 5 ps after the channel's and fall on a current of the other sign, and at 1.5 ns the two must
-lie within 1 ps. tests/test_bus_slew.py runs OpenSTA on two einvp with complementary enables driving
-one bus net into an inv_1 (middle slew on every input). The bus slew is 0.0959 ns fresh and
-0.0996 ns aged, each equal to the largest einvp enable or data transition at the bus load of
-3.08 fF. With the old sample the same netlist gave 0.499 ns. Runs: `chardrift char cells/ --mission
-hot_cycle` and `python3 -m pytest tests/test_disable.py tests/test_bus_slew.py -s`, working tree of
-2026-12-20.
+signoff does not simulate disable arcs, so the project checks them in two ways.
+tests/test_disable_between_slews.py reads both rows of every committed view that holds einvp (fresh
+and hot_cycle at tt, ss_100C_1v60 and ff_n40C_1v95) at the middle of every slew interval. It
+compares each reading with chardrift char's own decks at that slew (`char.point_delays`), against 5%
+or 2 ps, whichever is larger. All 96 points pass; the worst is 0.65 of the bound, 1 -> Z at ss at
+0.4268 ns (151.92 ps read against 157.00 ps). tests/test_disable.py simulates the written entries
+of both edges at the first, middle and last slew of one row (load index 4) again, for the committed
+fresh and hot_cycle samples. It uses a deck of its own with a 0.1 ps step and sums the channel
+currents in numpy (limit 2% or 1 ps). The same file shows the source current's late crossing at
+0.01 ns: it must come at least 5 ps after the channel's, on a current of the other sign, and at 1.5 ns
+the two crossings must lie within 1 ps. tests/test_bus_slew.py runs OpenSTA on two einvp with
+complementary enables driving one bus net into an inv_1 (middle slew on every input). The bus slew
+is 0.0959 ns fresh and 0.0996 ns aged, each equal to the largest einvp enable or data transition at
+the bus load of 3.08 fF. Runs: `chardrift char cells/ --mission hot_cycle` and its corner runs (the
+committed samples), and `python3 -m pytest tests/test_disable.py tests/test_disable_between_slews.py
+tests/test_bus_slew.py -s`, working tree of 2026-12-21.
 
 | entry, 4.6 fF | slew | fresh, written | fresh, second deck | hot_cycle, written | hot_cycle, second deck |
 |---|---|---|---|---|---|
-| cell_rise (0 -> Z) | 0.01 ns | 12.591 ps | 12.572 ps | 12.524 ps | 12.474 ps |
-| cell_rise (0 -> Z) | 0.122474 ns | 3.034 ps | 3.034 ps | 3.162 ps | 3.160 ps |
-| cell_rise (0 -> Z) | 1.5 ns | 4.898 ps | 4.896 ps | 5.509 ps | 5.508 ps |
-| cell_fall (1 -> Z) | 0.01 ns | 32.544 ps | 32.529 ps | 33.715 ps | 33.702 ps |
-| cell_fall (1 -> Z) | 0.122474 ns | 75.351 ps | 75.350 ps | 78.329 ps | 78.321 ps |
-| cell_fall (1 -> Z) | 1.5 ns | 269.825 ps | 269.866 ps | 293.672 ps | 293.715 ps |
+| cell_rise (0 -> Z) | 0.01 ns | 0.366 ps | 0.367 ps | 0.340 ps | 0.340 ps |
+| cell_rise (0 -> Z) | 0.122474 ns | 0.685 ps | 0.685 ps | 0.681 ps | 0.681 ps |
+| cell_rise (0 -> Z) | 1.5 ns | 4.082 ps | 4.082 ps | 4.223 ps | 4.223 ps |
+| cell_fall (1 -> Z) | 0.01 ns | 22.162 ps | 22.162 ps | 22.846 ps | 22.846 ps |
+| cell_fall (1 -> Z) | 0.122474 ns | 63.132 ps | 63.143 ps | 65.744 ps | 65.756 ps |
+| cell_fall (1 -> Z) | 1.5 ns | 262.454 ps | 262.458 ps | 286.129 ps | 286.134 ps |
 
 ## CET map
 
