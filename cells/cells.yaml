@@ -8,7 +8,12 @@
 # by `python3 tools/choose_grid.py cells/ --cells chardrift__oai22_1,chardrift__mux2t_1,chardrift__einvp_1
 # --rounds 3 --write` (two rounds, the second with no midpoint beyond). Under the disable definition
 # below, `python3 tools/choose_grid.py cells/ --cells chardrift__einvp_1 --rounds 3` finds no
-# midpoint of einvp beyond in its first round, so its points stand.
+# midpoint of einvp beyond in its first round, so its points stand. These points are carried to
+# the other corners at the same fraction of the same kit interval. `corner_extra_index` holds each
+# corner's own points on top of them, chosen at that corner (fresh and hot_cycle) by
+# `python3 tools/choose_grid.py cells/ --cells <the corner sample> --corner <corner> --rounds 4
+# --write` (two rounds at ss_100C_1v60 and at ff_n40C_1v95, the second with no midpoint beyond),
+# counting only midpoints inside the corner's max_transition and max_capacitance.
 # Own cells (chardrift__*) take the index grids of the kit cell named by `grid` and the area of
 # its LEF macro; `arc_when: true` gives every timing group its sensitising condition as `when`,
 # `three_state` is the condition under which the output is high impedance, and `disable` defines
@@ -27,6 +32,9 @@ cells:
     area: 3.7536        # 1.38 x 2.72
     extra_index_1: [0.08780345, 0.2023925, 0.466527, 0.8630572, 1.075371, 1.287686]
     extra_index_2: [0.000917585, 0.00189271, 0.00245025, 0.006542975, 0.01747191, 0.04665575]
+    corner_extra_index:
+      ss_100C_1v60: {index_1: [0.916163], index_2: [0.00075738]}
+      ff_n40C_1v95: {index_1: [0.374419, 0.558635, 0.7569001, 0.9692141, 1.181529, 1.393843], index_2: [0.005646608]}
   sky130_fd_sc_hd__inv_4:
     inputs: [A]
     outputs: {Y: "!A"}
@@ -51,6 +59,9 @@ cells:
     area: 3.7536        # 1.38 x 2.72
     extra_index_1: [0.2023925, 0.466527, 1.075371, 1.287686]
     extra_index_2: [0.000908275, 0.00185406, 0.00239157, 0.00629723, 0.01658118, 0.04365985]
+    corner_extra_index:
+      ss_100C_1v60: {index_1: [0.0537714, 0.1514885], index_2: [0.00074189, 0.001822545, 0.002532515, 0.00359747]}
+      ff_n40C_1v95: {index_1: [0.863057, 1.181529, 1.393843], index_2: [0.00549032]}
   sky130_fd_sc_hd__buf_1:
     inputs: [A]
     outputs: {X: "A"}
@@ -59,6 +70,9 @@ cells:
     area: 3.7536        # 1.38 x 2.72
     extra_index_1: [1.075371]
     extra_index_2: [0.000881605, 0.00222729]
+    corner_extra_index:
+      ss_100C_1v60: {index_1: [1.202365], index_2: [0.000732725, 0.001198175, 0.002096915]}
+      ff_n40C_1v95: {index_1: [0.466527], index_2: [0.000706795, 0.001120385, 0.001876087]}
   chardrift__oai22_1:
     inputs: [A1, A2, B1, B2]
     outputs: {Y: "!((A1|A2)&(B1|B2))"}
@@ -86,3 +100,6 @@ cells:
     disable: {hold_vdd: 0.5, current_pct: 10}
     extra_index_1: [0.466527, 1.075371]
     extra_index_2: [0.00275429, 0.00384382, 0.00636582, 0.01220364, 0.0257168, 0.0569966]
+    corner_extra_index:
+      ss_100C_1v60: {index_1: [0.426784], index_2: [0.00265491, 0.00305733, 0.00378363, 0.00483381, 0.006729225]}
+      ff_n40C_1v95: {index_1: [0.2023925, 0.863057, 1.287686], index_2: [0.002573205, 0.002935615, 0.003560712, 0.004448497, 0.005979768, 0.008154523]}

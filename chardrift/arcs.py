@@ -139,9 +139,16 @@ def carried(extras, tt_index, index):
 def grid_of(cell, corner=None):
     """(index_1, index_2) of a cell at a corner of the selected kit: the kit cell's grid of that
     corner's Liberty and the extra points of cells.yaml, which are chosen at the kit's typical corner
-    and carried to the others."""
-    typical = kit.active().typical
+    and carried to the others, plus at another corner the points of `corner_extra_index` chosen there.
+    Those must lie inside the kit's grid of the corner."""
+    k = kit.active()
+    typical = k.typical
     name = corner or typical
+    yaml_path = cell.netlist.parent / "cells.yaml"
+    unknown = sorted(set(cell.corner_index) - (set(k.corners) - {typical}))
+    if unknown:
+        raise InputError(yaml_path, 0, f"cells.{cell.name}.corner_extra_index.{unknown[0]}",
+                         f"not a corner of kit {k.name} other than {typical}")
     i1, i2 = kit.kit_grid(cell.grid, kit.kit_liberty(name))
     e1, e2 = cell.extra_index_1, cell.extra_index_2
     if name != typical:
@@ -149,7 +156,14 @@ def grid_of(cell, corner=None):
         try:
             e1, e2 = carried(e1, t1, i1), carried(e2, t2, i2)
         except ValueError as e:
-            raise InputError(cell.netlist.parent / "cells.yaml", 0, f"cells.{cell.name}.extra_index", str(e)) from None
+            raise InputError(yaml_path, 0, f"cells.{cell.name}.extra_index", str(e)) from None
+        c1, c2 = cell.corner_index.get(name, ([], []))
+        for axis, own, grid in (("index_1", c1, i1), ("index_2", c2, i2)):
+            outside = [x for x in own if not grid[0] < x < grid[-1]]
+            if outside:
+                raise InputError(yaml_path, 0, f"cells.{cell.name}.corner_extra_index.{name}.{axis}",
+                                 f"{outside[0]:g} lies outside the kit's grid ({grid[0]:g} to {grid[-1]:g})")
+        e1, e2 = list(e1) + list(c1), list(e2) + list(c2)
     i1 = sorted(set(i1) | set(e1))
     i2 = sorted(set(i2) | set(e2))
     return i1, i2

@@ -14,7 +14,7 @@ from .errors import InputError
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 CELL_KEYS = {"inputs", "outputs", "three_state", "grid", "area", "extra_index_1", "extra_index_2",
-             "arc_when", "disable"}
+             "arc_when", "disable", "corner_extra_index"}
 DISABLE_KEYS = {"hold_vdd", "current_pct"}
 
 
@@ -49,6 +49,7 @@ class Cell:
     extra_index_2: list = field(default_factory=list)
     arc_when: bool = False      # every timing group carries its sensitising condition as `when`
     disable: dict = field(default_factory=dict)   # three_state_disable definition: hold_vdd, current_pct
+    corner_index: dict = field(default_factory=dict)  # corner -> (index_1, index_2) points chosen at that corner
 
     def pmos(self):
         return [d for d in self.devices if d.kind == "p"]
@@ -431,13 +432,43 @@ def load_cells(cells_dir, only=None):
                         spec["grid"], float(spec["area"]), net, ports, devices, sub,
                         [float(x) for x in spec.get("extra_index_1", [])],
                         [float(x) for x in spec.get("extra_index_2", [])],
-                        bool(spec.get("arc_when", False)), disable))
+                        bool(spec.get("arc_when", False)), disable,
+                        corner_points(spec.get("corner_extra_index", {}), path, name)))
     if wanted is not None:
         missing = set(wanted) - {c.name for c in out}
         if missing:
             raise InputError(path, 0, "cells", f"not in cells.yaml: {sorted(missing)[0]}")
     if not out:
         raise InputError(path, 0, "cells", "no cells")
+    return out
+
+
+def corner_points(spec, path, name):
+    """{corner: (index_1, index_2)} of cells.yaml's `corner_extra_index`: points chosen at a corner other
+    than the kit's typical one, added there to the kit's grid and the carried extra points. Each entry
+    maps index_1 and/or index_2 to lists of positive numbers (ns, pF)."""
+    field_name = f"cells.{name}.corner_extra_index"
+    if spec in (None, {}):
+        return {}
+    if not isinstance(spec, dict):
+        raise InputError(path, 0, field_name, "a mapping of corner to {index_1: [...], index_2: [...]}")
+    out = {}
+    for corner, axes in spec.items():
+        where = f"{field_name}.{corner}"
+        if not isinstance(axes, dict) or not axes or set(axes) - {"index_1", "index_2"}:
+            raise InputError(path, 0, where, "a mapping of index_1 and/or index_2 to lists of numbers")
+        got = []
+        for axis in ("index_1", "index_2"):
+            values = axes.get(axis, [])
+            if not isinstance(values, list):
+                raise InputError(path, 0, f"{where}.{axis}", "a list of numbers")
+            xs = []
+            for v in values:
+                if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
+                    raise InputError(path, 0, f"{where}.{axis}", f"{v!r} is not a positive number")
+                xs.append(float(v))
+            got.append(sorted(xs))
+        out[str(corner)] = tuple(got)
     return out
 
 

@@ -68,11 +68,23 @@ def within_bound(sim_ns, table_ns):
     return abs(table_ns - sim_ns) <= max(BETWEEN_REL * abs(sim_ns), BETWEEN_ABS_NS)
 
 
-def table_and_char_points(lib, cell_name, pin, timing_type, out_edge, corner_name, points, folder):
+def table_and_char_points(lib, cell_name, pin, timing_type, out_edge, corner_name, points, folder, jobs=1):
     """[(table ns, char ns, bound ns)] at points [(slew, load)]: the written table of the group read by
     bilinear interpolation, and the delay that chardrift char gives at that point on the view's own
-    netlist (the dvt of the library's header; none for a fresh view), by char.point_delays."""
+    netlist (the dvt of the library's header; none for a fresh view), by char.point_delays. With jobs
+    above 1 the points are split among that many ngspice processes, each in a folder of its own."""
+    from concurrent.futures import ThreadPoolExecutor
     from pathlib import Path
+    if jobs > 1 and len(points) > 1:
+        parts = [points[k::jobs] for k in range(min(jobs, len(points)))]
+        with ThreadPoolExecutor(len(parts)) as pool:
+            done = list(pool.map(lambda k: table_and_char_points(lib, cell_name, pin, timing_type, out_edge,
+                                                                 corner_name, parts[k], Path(folder) / f"part{k}"),
+                                 range(len(parts))))
+        got = {}
+        for part, rows in zip(parts, done):
+            got.update(zip(part, rows))
+        return [got[pt] for pt in points]
 
     from chardrift import arcs, cells, char, kit
     from chardrift.interp import bilinear

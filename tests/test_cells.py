@@ -128,3 +128,31 @@ def test_three_state_garbled_or_misplaced_fails(tmp_path, spec, field):
     with pytest.raises(InputError) as e:
         cells.load_cells(d)
     assert e.value.field == field
+
+
+CORNERED = "cells:\n  c1: {inputs: [A], outputs: {Y: '!A'}, grid: sky130_fd_sc_hd__inv_1, area: 1, corner_extra_index: %s}\n"
+
+
+@pytest.mark.parametrize("spec,ok", [
+    ("{ff_n40C_1v95: {index_1: [0.9, 0.2], index_2: [0.005]}}", True),
+    ("{ss_100C_1v60: {index_2: [0.005]}}", True),
+    ("{}", True),
+    ("[0.9]", False),                                          # not a mapping
+    ("{ff_n40C_1v95: [0.9]}", False),                          # an entry that is not a mapping
+    ("{ff_n40C_1v95: {}}", False),                             # an empty entry
+    ("{ff_n40C_1v95: {index_3: [0.9]}}", False),               # no such axis
+    ("{ff_n40C_1v95: {index_1: 0.9}}", False),                 # not a list
+    ("{ff_n40C_1v95: {index_1: [0]}}", False), ("{ff_n40C_1v95: {index_1: [-0.1]}}", False),
+    ("{ff_n40C_1v95: {index_1: [.nan]}}", False), ("{ff_n40C_1v95: {index_1: [fast]}}", False),
+    ("{ff_n40C_1v95: {index_1: [true]}}", False),
+])
+def test_corner_extra_index_parses_or_fails(tmp_path, spec, ok):
+    d = _cells_dir(tmp_path, CORNERED % spec, NET)
+    if ok:
+        c = cells.load_cells(d)[0]
+        if "ff_" in spec:
+            assert c.corner_index == {"ff_n40C_1v95": ([0.2, 0.9], [0.005])}
+    else:
+        with pytest.raises(InputError) as e:
+            cells.load_cells(d)
+        assert e.value.field.startswith("cells.c1.corner_extra_index"), e.value.field

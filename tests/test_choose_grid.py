@@ -52,3 +52,43 @@ def test_absolute_limit_just_past():
 def test_miss_names_both_intervals():
     got = choose_grid.misses(_result(EXACT * 1.2), G1, G2)
     assert {(k1, k2) for k1, k2, *_ in got} == {(0, 0)}
+
+
+# The limits: the centre (0.2 ns, 0.02 pF) of _result misses; it counts only when its slew is not above
+# max_transition and its load not above the output's max_capacitance.
+@pytest.mark.parametrize("max_transition,max_capacitance,counted", [
+    (None, None, True), (0.2, None, True), (0.19999, None, False),
+    (None, {"Y": 0.02}, True), (None, {"Y": 0.019999}, False), (None, {"Z": 0.001}, True),
+    (0.3, {"Y": 0.019999}, False), (0.19999, {"Y": 0.03}, False),
+])
+def test_a_midpoint_past_the_limits_does_not_count(max_transition, max_capacitance, counted):
+    got = choose_grid.misses(_result(EXACT * 1.2), G1, G2, max_transition, max_capacitance)
+    assert bool(got) is counted
+
+
+CELLS_YAML = """cells:
+  a:
+    inputs: [A]
+    grid: g
+    extra_index_1: [0.5]
+  b:
+    inputs: [A]
+    grid: g
+"""
+
+
+def test_corner_points_are_written_beside_the_other_corners(tmp_path):
+    import yaml
+    path = tmp_path / "cells.yaml"
+    path.write_text(CELLS_YAML)
+    choose_grid.write_extras(path, {"a": ([0.9], [0.004, 0.006])}, "ff_n40C_1v95", {"a": {}})
+    loaded = yaml.safe_load(path.read_text())["cells"]
+    assert loaded["a"]["corner_extra_index"] == {"ff_n40C_1v95": {"index_1": [0.9], "index_2": [0.004, 0.006]}}
+    choose_grid.write_extras(path, {"a": ([], [0.2])}, "ss_100C_1v60",
+                             {"a": {"ff_n40C_1v95": ([0.9], [0.004, 0.006])}})
+    choose_grid.write_extras(path, {"a": ([0.25], [])}, None)        # the typical corner's own keys
+    loaded = yaml.safe_load(path.read_text())["cells"]
+    assert loaded["a"]["corner_extra_index"] == {"ff_n40C_1v95": {"index_1": [0.9], "index_2": [0.004, 0.006]},
+                                                 "ss_100C_1v60": {"index_2": [0.2]}}
+    assert loaded["a"]["extra_index_1"] == [0.25] and "extra_index_2" not in loaded["a"]
+    assert loaded["b"] == {"inputs": ["A"], "grid": "g"}

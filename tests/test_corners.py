@@ -38,11 +38,14 @@ def test_char_with_a_corner_the_kit_does_not_have_is_exit_2(root, tmp_path):
 def test_the_ss_grid_of_inv_1_with_the_extra_points_carried(root):
     """As sky130_fd_sc_hd__ss_100C_1v60.lib writes them, inv_1's slews run from 0.01 to 5.0 ns. The tt
     extra 0.08780345 ns is the middle of tt's 0.0531329 .. 0.122474, so at ss it is the middle of
-    0.0793701 .. 0.223607, 0.15148855 ns."""
+    0.0793701 .. 0.223607, 0.15148855 ns. The kit's 7 points and the 6 carried ones on each axis are
+    joined by ss's own points of corner_extra_index (0.916163 ns and 0.00075738 pF)."""
     (inv,) = cells.load_cells(root / "cells", ["sky130_fd_sc_hd__inv_1"])
     i1, i2 = arcs.grid_of(inv, "ss_100C_1v60")
     assert i1[0] == 0.01 and i1[-1] == 5.0
-    assert any(abs(x - 0.15148855) < 1e-6 for x in i1) and len(i1) == 13 and len(i2) == 13
+    assert any(abs(x - 0.15148855) < 1e-6 for x in i1)
+    assert inv.corner_index["ss_100C_1v60"] == ([0.916163], [0.00075738])
+    assert 0.916163 in i1 and 0.00075738 in i2 and len(i1) == 14 and len(i2) == 14
     written = liberty.library_grids(root / SS)["sky130_fd_sc_hd__inv_1"]
     assert written[0] == pytest.approx(i1) and written[1] == pytest.approx(i2)
 
@@ -167,3 +170,35 @@ def test_the_header_comment_names_the_corners_kit_liberty():
     limits = kit.Limits(kit.kit_max_transition(path), {"x_inv": {"Y": kit.Limit(0.1, str(path), 1, "g/Y")}})
     head = liberty.write_liberty("v", kit.corner("ss_100C_1v60"), kit.kit_header(path), [r], limits).split("*/")[0]
     assert "from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib" in head
+
+
+def _with_corner_points(cell, corner, i1=(), i2=()):
+    import dataclasses
+    return dataclasses.replace(cell, corner_index={corner: (list(i1), list(i2))})
+
+
+def test_corner_points_join_that_corner_only(root):
+    """inv_1 with only a point of its own at ff on each axis: the ff grid gains them beside the kit's and
+    the carried points, the tt and ss grids do not."""
+    import dataclasses
+    (inv,) = cells.load_cells(root / "cells", ["sky130_fd_sc_hd__inv_1"])
+    bare = dataclasses.replace(inv, corner_index={})
+    plain = {c: arcs.grid_of(bare, c) for c in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")}
+    own = _with_corner_points(inv, "ff_n40C_1v95", [0.7], [0.0123])
+    assert arcs.grid_of(own, "ff_n40C_1v95") == (sorted(plain["ff_n40C_1v95"][0] + [0.7]),
+                                                 sorted(plain["ff_n40C_1v95"][1] + [0.0123]))
+    for c in ("tt_025C_1v80", "ss_100C_1v60"):
+        assert arcs.grid_of(own, c) == plain[c]
+
+
+@pytest.mark.parametrize("corner,i1,i2,field", [
+    ("tt_025C_1v80", [0.7], [], "cells.sky130_fd_sc_hd__inv_1.corner_extra_index.tt_025C_1v80"),  # the typical one
+    ("nokit_corner", [0.7], [], "cells.sky130_fd_sc_hd__inv_1.corner_extra_index.nokit_corner"),
+    ("ff_n40C_1v95", [1.6], [], "cells.sky130_fd_sc_hd__inv_1.corner_extra_index.ff_n40C_1v95.index_1"),  # past 1.5 ns
+    ("ff_n40C_1v95", [], [0.0001], "cells.sky130_fd_sc_hd__inv_1.corner_extra_index.ff_n40C_1v95.index_2"),
+])
+def test_a_corner_point_of_no_corner_or_outside_its_grid_fails(root, corner, i1, i2, field):
+    (inv,) = cells.load_cells(root / "cells", ["sky130_fd_sc_hd__inv_1"])
+    with pytest.raises(InputError) as e:
+        arcs.grid_of(_with_corner_points(inv, corner, i1, i2), "ff_n40C_1v95")
+    assert e.value.field == field

@@ -8,6 +8,7 @@ load, so the table is read at its first load. Bound: 5% or 2 ps, whichever is la
 
 import pytest
 
+from chardrift import spice
 from conftest import need_tools
 from helpers import BETWEEN_ABS_NS, BETWEEN_REL, table_and_char, table_and_char_points, within_bound
 
@@ -52,7 +53,7 @@ def test_disable_row_between_every_pair_of_slew_points(tmp_path, root, view, edg
     i1, i2, _ = read_table(root / lib, CELL, "TE", f"cell_{edge}", "Z", timing_type="three_state_disable")
     mids = [(a + b) / 2 for a, b in zip(i1, i1[1:])]
     got = table_and_char_points(root / lib, CELL, "TE", "three_state_disable", edge, corner,
-                                [(s, i2[0]) for s in mids], tmp_path)
+                                [(s, i2[0]) for s in mids], tmp_path, jobs=spice.default_jobs())
     misses = []
     for s, (table, sim, bound) in zip(mids, got):
         print(f"{view} cell_{edge} at {s:.6g} ns: table {table * 1e3:.3f} ps, char {sim * 1e3:.3f} ps, "

@@ -103,7 +103,8 @@ mask, which `taskset` or a batch slot narrows), not every core of the machine.
   the mission's own `age` (`hot_cycle_1w`), then `_<method>` unless `trap`, then `_<corner>` unless
   the kit's tt_025C_1v80 (`hot_cycle_ss_100C_1v60`), then the trap set's name unless the default set
   (`hot_cycle_perm_barrier`). `--corner ss_100C_1v60` or `ff_n40C_1v95` takes the header, supply,
-  temperature and grids of the kit's Liberty of that corner and the models of its section; an aged
+  temperature and grids of the kit's Liberty of that corner (with cells.yaml's extra points carried
+  and the corner's own `corner_extra_index` points) and the models of its section; an aged
   view there carries the mission's shifts at the trap set's -1.8 V stress, which its header notes. Each PMOS carries its shift at the end of the last stress half
   before the age, at its own stress duty, through a dvt calibrated so that its constant-current
   threshold moves by exactly that shift; the report lists both per transistor. A CET-driven view

@@ -1001,7 +1001,14 @@ pF) and oai22's Y (0.073252 against 0.0732522 pF). The kit's grids differ betwee
 corners (inv_1's slews run to 1.5 ns at tt and ff, to 5.0 ns at ss), so the extra points of
 cells.yaml, chosen at tt, are carried to each corner at the same fraction of the same kit interval:
 tt's 0.08780345 ns, the middle of 0.0531329 .. 0.122474, becomes ss's 0.1514885 ns, the middle of
-0.0793701 .. 0.223607. The aged corner views carry the mission's shifts, computed at the mission's
+0.0793701 .. 0.223607. Each corner then has points of its own, in cells.yaml's `corner_extra_index`,
+chosen there by the rule that chose tt's: `python3 tools/choose_grid.py cells/ --cells <sample>
+--corner ss_100C_1v60|ff_n40C_1v95 --rounds 4 --write` characterises the sample, fresh and aged by
+hot_cycle at that corner, on the kit's grid with the carried points and the middle of every
+interval, and adds the middle of each interval where a table read between its points misses 4% or
+1.5 ps. Both runs stopped in their second round with no midpoint beyond (first rounds: 47 at ss, 86
+at ff). The bound between points holds inside each view's max_transition and max_capacitance, and
+only midpoints there count. The ss tables run on to 5 ns, past what the kit accepts. The aged corner views carry the mission's shifts, computed at the mission's
 own temperatures and the trap set's -1.8 V stress, and each PMOS's dvt is calibrated on the corner's own models
 at its temperature and supply (30.8 mV on a 1.0/0.15 PMOS: -33.501 mV at tt, -33.465 mV at ss). At
 1.6 V the 1.8 V stress overstates the shift, and at 1.95 V it understates it, because the trap set
@@ -1014,13 +1021,13 @@ hot_cycle corners are the main views' tables of those four cells, taken unchange
 (`tools/lib_subset.py`), so CI does not characterise them twice; the twins' views of the CET
 configuration are taken the same way. Results (run: `.ci/run`'s corner stage, `chardrift char cells/
 --mission hot_cycle --corner ss_100C_1v60|ff_n40C_1v95 --cells <sample>` and `signoff run
-signoff/chardrift_corners.toml`, working tree of 2026-12-20):
+signoff/chardrift_corners.toml`, working tree of 2026-12-21):
 
 | corner | median error against the kit's tables (limit 25%) | inv_1 A->Y cell_rise at the middle of the kit grid, fresh / hot_cycle (ps) | aged minus fresh (ps) |
 |---|---|---|---|
 | tt_025C_1v80 | 8.80% | 136.958 / 142.733 (0.122474 ns, 9.52 fF) | +5.775 |
-| ss_100C_1v60 | 17.97% | 271.532 / 284.783 (0.223607 ns, 14.31 fF) | +13.251 |
-| ff_n40C_1v95 | 12.39% | 132.040 / 136.973 (0.122474 ns, 10.89 fF) | +4.933 |
+| ss_100C_1v60 | 18.66% | 271.532 / 284.783 (0.223607 ns, 14.31 fF) | +13.251 |
+| ff_n40C_1v95 | 12.49% | 132.040 / 136.973 (0.122474 ns, 10.89 fF) | +4.933 |
 
 The middle points of the table above differ between corners, so its last column does not compare
 them. At one point (0.122474 ns, 9.52 fF) separate ngspice runs per corner, fresh and with the dvt of
