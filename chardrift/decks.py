@@ -162,9 +162,10 @@ def channel_expression(cell, out, inst="xdut", port_net=None):
     channel carries current from its higher terminal to its lower one, so each device's magnitude is
     signed by whether the output is above or below its other terminal; the capacitive currents of the
     gates (coupling from the enable into the output) are not in it."""
+    net = port_net(out) if port_net else out
     terms = []
     for other, vec in output_channels(cell, out, inst, port_net):
-        dv = f"(v({(port_net or (lambda p: p))(out)}) - {other})"
+        dv = f"(v({net}) - {other})"
         terms.append(f"(({dv} gt 0) - ({dv} lt 0)) * abs({vec})")
     return " + ".join(terms)
 

@@ -366,7 +366,7 @@ def copy_lines(cell, k, arc, state, vdd):
         if pin != arc.pin:
             lines.append(f"V{pin}{tag} {pin}{tag} 0 {vdd if state.get(pin, 0) else 0:g}")
     lines.append(f"VIN{tag} {arc.pin}{tag} 0 PWL(0 0 1n 0 1.1n {vdd:g})")
-    ports = " ".join(p if p in cellmod.SUPPLIES else p + tag for p in cell.ports)
+    ports = " ".join(map(_copy_net(k), cell.ports))
     lines.append(f"X{k} {ports} {cell.name}{tag}")
     lines.append(f"CLOAD{tag} {arc.out}{tag} 0 {arc.load:.8g}p")
     return lines

@@ -229,7 +229,7 @@ Third review: after the own cells
        CPU; the total misses its goal (``bench:ci_cpu``) (run: ``.ci/run`` at commit 610e53e)
    * - T14 disable entries stepped with the enable slew
      - timed on the output devices' channel current; tests/test_disable_between_slews.py
-     - pass: every slew midpoint of six views, worst 0.65 of the bound (run: that test, 2026-12-21)
+     - pass: every slew midpoint of six views, worst 0.59 of the bound (run: that test, 2026-12-21)
    * - T15 corner grids only carried from tt
      - points chosen at ss and ff (``choose_grid.py --corner``, cells.yaml ``corner_extra_index``);
        tests/test_corner_between_points.py

@@ -271,6 +271,41 @@ def test_deck_holds_one_named_copy_per_age_and_method(tmp_path, root, devices_fi
     assert text.count("fall=LAST") == 3
 
 
+def test_disable_copies_give_the_written_entries(tmp_path, root, devices_file):
+    """einvp's TE->Z disable arc in the plots' own deck, a fresh copy and one with the dvt of the aged
+    sample's header, both edges: each copy's delay at the plan's slew against the fresh and the aged
+    library read there (within 2% or 1 ps); the two edges differ by far more, so a swapped edge fails."""
+    need_tools()
+    from chardrift import kit
+    from chardrift.interp import bilinear
+    from chardrift.timedpaths import library_dvts
+    cell_lib = next(c for c in liberty.read_cells(root / AGED) if c.name == "chardrift__einvp_1")
+    cell = next(c for c in plots.cellmod.load_cells(root / "cells", ["chardrift__einvp_1"]))
+    plan = plots.cell_plan(root / AGED, cell_lib, cell)
+    arc = plan.arcs[2]
+    assert arc.group.timing_type == "three_state_disable"
+    aged_dvt = library_dvts(root / AGED)[cell.name]
+    netlist = tmp_path / "copies.spice"
+    netlist.write_text(plots.copies_netlist(cell, [{}, aged_dvt]))
+    variants = [plots.Variant("fresh", 0.0, ""), plots.Variant("1d", 86400.0, "trap")]
+    got = {}
+    for k, state in enumerate(arc.group.states):
+        edges = [(i, o, kd) for st, i, o, kd in plots.group_arcs(cell, arc.group) if st == state]
+        text = plots.age_deck(plan, arc, state, edges, variants, netlist, kit.model_lines("tt"), devices_file,
+                              decks.kit_levels(), char.KIT_CORNER)
+        got.update(plots.run_age_deck(tmp_path, f"disable_{k}", text, edges, len(variants), "disable"))
+    assert set(got) == {"rise", "fall"}
+    for edge, values in got.items():
+        for lib, value in ((FRESH, values[0]), (AGED, values[1])):
+            i1, i2, table = liberty.read_table(root / lib, cell.name, "TE", f"cell_{edge}", "Z",
+                                               timing_type="three_state_disable")
+            written = bilinear(i1, i2, table, plan.slew, i2[0])
+            print(f"cell_{edge} at {plan.slew:g} ns, {lib}: plots deck {value * 1e3:.3f} ps, written "
+                  f"{written * 1e3:.3f} ps")
+            assert abs(value - written) <= max(0.02 * abs(written), 0.001), (edge, lib, value, written)
+    assert got["fall"][0] > 20 * got["rise"][0] > 0
+
+
 @pytest.mark.parametrize("edit, field", [
     (lambda t: t.replace("delay_ns", "delay"), "columns"),
     (lambda t: t.replace(",0.0864", ",0.08x64", 1), "delay_ns"),

@@ -693,8 +693,8 @@ signoff does not simulate disable arcs, so the project checks them in two ways.
 tests/test_disable_between_slews.py reads both rows of every committed view that holds einvp (fresh
 and hot_cycle at tt, ss_100C_1v60 and ff_n40C_1v95) at the middle of every slew interval. It
 compares each reading with chardrift char's own decks at that slew (`char.point_delays`), against 5%
-or 2 ps, whichever is larger. All 96 points pass; the worst is 0.65 of the bound, 1 -> Z at ss at
-0.4268 ns (151.92 ps read against 157.00 ps). tests/test_disable.py simulates the written entries
+or 2 ps, whichever is larger. All 112 points pass; the worst is 0.59 of the bound, 1 -> Z at ss at
+0.151489 ns (86.43 ps read against 89.06 ps). tests/test_disable.py simulates the written entries
 of both edges at the first, middle and last slew of one row (load index 4) again, for the committed
 fresh and hot_cycle samples. It uses a deck of its own with a 0.1 ps step and sums the channel
 currents in numpy (limit 2% or 1 ps). The same file shows the source current's late crossing at
