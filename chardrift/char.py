@@ -435,11 +435,10 @@ def point_delays(cell, group, out_edge, corner, dvt, points, folder, levels=None
                                                                devices_path, at, probe, levels=levels), len(at))
         if kind == "disable":
             check_drive(vals, folder / f"point_{k}.sp")
-        d = np.array([vals[key][0] * 1e9 for key, _, _ in at])
-        worst = d if worst is None else np.maximum(worst, d)
+        worst = slowest(worst, (np.array([vals[key][0] * 1e9 for key, _, _ in at]),))
     if worst is None:
         raise RunFailed(f"{cell.name}: no {out_edge} arc from {group.pin} ({group.timing_type})")
-    return [float(x) for x in worst]
+    return [float(x) for x in worst[0]]
 
 
 def point_delay(cell, group, out_edge, corner, dvt, slew, load, folder, levels=None):

@@ -58,6 +58,24 @@ def test_point_delay_at_a_grid_point_gives_the_written_entry(tmp_path, root):
         assert sim == pytest.approx(table, rel=1e-5, abs=1e-7), (cell, edge, sim, table)
 
 
+def test_point_delay_keeps_the_slowest_side_state_as_char_does(tmp_path, root):
+    """oai22's A1 -> Y falls from three side states of A2, B1 and B2. At this inner grid point of the
+    fresh tt view they take 71.42, 81.79 and 63.86 ps in the order group_arcs gives them, so the
+    slowest is neither the first nor the last; char.point_delay gives the written entry, 81.79 ps."""
+    need_tools()
+    from chardrift import arcs, cells
+    from chardrift.liberty import read_table
+    lib = root / "libraries/fresh_tt_025C_1v80.lib"
+    cell = "chardrift__oai22_1"
+    (c,) = cells.load_cells(root / "cells", only=[cell])
+    (group,) = [g for g in arcs.arc_groups(c) if g.pin == "A1"]
+    assert sum(1 for _, _, edge, _ in arcs.group_arcs(c, group) if edge == "fall") == 3
+    i1, i2, values = read_table(lib, cell, "A1", "cell_fall", "Y", when=group.when)
+    table, sim, _ = table_and_char(lib, cell, "A1", "combinational", "fall", "tt_025C_1v80", i1[3], i2[4], tmp_path)
+    assert table == values[3][4]
+    assert sim == pytest.approx(table, rel=1e-5, abs=1e-7), (sim, table)
+
+
 def test_point_delay_of_a_missing_edge_fails(tmp_path, root):
     """A group asked for an output edge that none of its arcs has fails and runs nothing."""
     from chardrift import arcs, cells, char, kit
