@@ -188,9 +188,9 @@ Third review: after the own cells
      - ``.ci/run`` prints each stage's wall and CPU time and the total with a two-core estimate;
        doc/bench.md keeps the table; the twins' and the corner sample's tt views are taken from the
        main views instead of characterised again
-     - not met, listed as ``bench:ci_cpu``: 9,772 s of CPU (163 minutes), two-core estimate 81 minutes,
-       the fault builds 3,296 s and the SG13G2 stage 897 s of it (run: ``.ci/run`` at commit 7a4e000;
-       143 minutes at commit 610e53e, before the SG13G2 stage)
+     - not met, listed as ``bench:ci_cpu``: 12,859 s of CPU (214 minutes), two-core estimate 107
+       minutes, the fault builds 3,935 s, the tests 1,671 s and the corners 1,635 s of it (run:
+       ``.ci/run`` at commit e8dfa23; 163 minutes at commit 7a4e000, 143 minutes at commit 610e53e)
    * - T9 not every library can carry the sheet
      - adder8 is mapped with every library that holds buf_1 and nand2_1 (every library CI writes,
        the corner sample inv_1, nand2_1, buf_1 and einvp included), bus2 only with one that holds its

@@ -49,15 +49,15 @@ naming any other tool it does not find. The main job needs only Python, ngspice 
 This characterises the cells of `cells/` fresh (`out/fresh_tt_025C_1v80.lib`) and aged by the
 embedded default mission `missions/hot_cycle.yaml` (300 K / 400 K on 1-minute intervals, 1 Hz, 90%
 duty, age 1 day, trap reference with seed 11): `out/hot_cycle.lib`, `out/hot_cycle_derate.csv`,
-`out/hot_cycle_report.md`. It took 230 s on 8 cores (1,706 s of CPU, so about 14 minutes on two
-cores) in the CI stage "fresh and hot_cycle views" of `.ci/run` at commit 7a4e000.
+`out/hot_cycle_report.md`. It took 350 s on 8 cores (1,973 s of CPU, so about 16 minutes on two
+cores) in the CI stage "fresh and hot_cycle views" of `.ci/run` at commit e8dfa23.
 
 ## Tests
 
     pip install -e ".[test]" && python3 -m pytest -q
 
 The tests run ngspice, OpenSTA, Yosys and Icarus. They run one at a time, but a test may start up to
-four ngspice processes at once (`--jobs 4`). The whole suite (1,427 tests) took 603 s on 8 cores, 866 s
+four ngspice processes at once (`--jobs 4`). The whole suite (1,506 tests) took 956 s on 8 cores, 1,671 s
 of CPU, in the same CI run.
 
 ## Commands

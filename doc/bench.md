@@ -111,29 +111,36 @@ the transient itself. Both give the same delays (largest difference 0.0000%).
 `.ci/run` prints each stage's wall time and the CPU time of its finished child processes (user plus
 system, from `/proc/<pid>/stat` of the CI shell), and at the end the total with an estimate for a
 machine of two cores (the total CPU time over two). Run: `.ci/run` on a clean clone with an empty
-HOME at commit 7a4e000, 8 cores (`/usr/bin/time`: 9,216 s user, 557 s system, exit 0, SIGNOFF PASS in
-all four configurations):
+HOME at commit e8dfa23, 8 cores (`/usr/bin/time`: 12,149 s user, 710 s system, exit 0, SIGNOFF PASS
+in all four configurations):
 
 | stage | wall | CPU |
 |---|---|---|
-| install and tests (`python3 -m pytest -q -rx`, 1,427 tests and one listed miss) | 603 s | 866 s |
-| fresh and hot_cycle views, eight cells | 230 s | 1,706 s |
-| the CET and barrier views of the twins (their fresh and hot_cycle views taken from the main views) | 257 s | 1,061 s |
-| corners ss_100C_1v60 and ff_n40C_1v95, fresh and aged, four cells | 152 s | 810 s |
-| SG13G2 twins: fresh and hot_cycle views (3,000 table points each), aging check, both sheets with the plots of hot_cycle, check sheet | 195 s | 870 s |
-| aging checks of the six written sky130 aged views | 25 s | 76 s |
-| pslut study (10 Hz, 300 K, default set) | 17 s | 19 s |
-| compare on both trap sets, with the PS LUT row | 40 s | 135 s |
-| sheets of every sky130 library, with the plots of hot_cycle | 152 s | 693 s |
-| check sheet: OpenSTA, Icarus and the timed paths | 25 s | 71 s |
-| `signoff run signoff/chardrift.toml` (four fault builds) | 435 s | 3,296 s |
-| `signoff run signoff/chardrift_cet.toml` | 14 s | 73 s |
-| `signoff run signoff/chardrift_corners.toml` | 16 s | 68 s |
+| install and tests (`python3 -m pytest -q -rx`, 1,505 tests and one listed miss) | 956 s | 1,671 s |
+| fresh and hot_cycle views, eight cells | 350 s | 1,973 s |
+| the CET and barrier views of the twins (their fresh and hot_cycle views taken from the main views) | 291 s | 1,226 s |
+| corners ss_100C_1v60 and ff_n40C_1v95, fresh and aged, four cells | 530 s | 1,635 s |
+| SG13G2 twins: fresh and hot_cycle views (3,000 table points each), aging check, both sheets with the plots of hot_cycle, check sheet | 254 s | 1,088 s |
+| aging checks of the six written sky130 aged views | 31 s | 92 s |
+| pslut study (10 Hz, 300 K, default set) | 20 s | 21 s |
+| compare on both trap sets, with the PS LUT row | 43 s | 145 s |
+| sheets of every sky130 library, with the plots of hot_cycle | 169 s | 754 s |
+| check sheet: OpenSTA, Icarus and the timed paths | 39 s | 124 s |
+| `signoff run signoff/chardrift.toml` (four fault builds) | 561 s | 3,935 s |
+| `signoff run signoff/chardrift_cet.toml` | 17 s | 88 s |
+| `signoff run signoff/chardrift_corners.toml` | 21 s | 79 s |
 | `signoff run signoff/chardrift_sg13g2.toml` | 6 s | 27 s |
-| whole | 2,167 s | 9,772 s |
+| whole | 3,288 s | 12,859 s |
 
-The goal is 100 CPU minutes, so that CI ends within the hour on two cores; this run took 163 CPU
-minutes (two-core estimate 81 minutes), and the miss stands on signoff/pending (`bench:ci_cpu`).
+The goal is 100 CPU minutes, so that CI ends within the hour on two cores; this run took 214 CPU
+minutes (two-core estimate 107 minutes), and the miss stands on signoff/pending (`bench:ci_cpu`).
+Since the run at commit 7a4e000 (9,772 s) the CPU time grew by 3,087 s. The corners took 825 s more,
+because ss and ff now carry points of their own (inv_1 at ff has 19 slews). The tests took 805 s
+more, mostly the check of einvp's disable rows at every slew midpoint of six views. The main views
+and the fault builds took 267 s and 639 s more. char's probe sets an arc's step from its response
+at the fastest slew, and einvp's 0 -> Z disable delay there is under 1 ps, so the step rule (a
+hundredth of the expected response, which is at least 1 ps) runs every point of that row at a
+10 fs step, over ramps of up to 8.3 ns. The rule was not changed.
 Since the run at commit 610e53e (8,564 s, 143 minutes) the SG13G2 stage added 897 s and the tests
 367 s; the plan's estimate for the SG13G2 stage was about 25 CPU minutes ("chardrift: architecture",
 section 15), and it took 15.
